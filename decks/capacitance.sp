@@ -1,0 +1,18 @@
+* ivshift input capacitance: {cell} at {corner}, charge drawn from each input source over one swing
+.lib {models}/cornerMOSlv.lib {process}
+.include {netlist}
+
+.param vdd={vdd} ramp=1e-10 cload=1e-15 t1=2e-11 t2=1e-9 tend=2e-9
+{level_params}
+
+VDD vdd 0 {{vdd}}
+VSS vss 0 0
+VSW sw 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}} {{t2}} {{vdd}} {{t2+ramp}} 0)
+{input_sources}
+X1 {ports} {cell}
+CLOAD {output} 0 {{cload}}
+
+{charge_measures}
+.meas tran level1 find v(sw) at='t2'
+.meas tran level2 find v(sw) at='tend'
+.end

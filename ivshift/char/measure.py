@@ -1,0 +1,255 @@
+"""Arc, capacitance and leakage measurements in one worker"""
+
+import math
+from dataclasses import dataclass, field
+
+from ivshift.spice import SpiceError
+
+NS = 1e-9
+PF = 1e-12
+START = 0.02 * NS
+SETTLED = 0.02
+FIRST_WINDOW = 0.3 * NS
+MIN_SETTLE = 0.05 * NS
+GUESS_OHMS = 20e3
+SETTLE_MARGIN = 1.5
+WINDOW_SLACK = 1.5
+ARC_MEASURES = (
+    "delay1", "delay2", "slew1", "slew2", "charge1", "charge2",
+    "idle1", "idle2", "level0", "level1", "level2",
+)
+
+
+@dataclass
+class ArcJob:
+    """Points of one sensitising state at one input slew, loads ascending."""
+
+    corner: str
+    cell: str
+    key: str
+    deck: str
+    vdd: float
+    temperature: float
+    levels: dict
+    pin: str
+    sense: str
+    slew_fraction: float
+    output_threshold: dict
+    slew: float
+    loads: list
+    steps: int
+    probe: str
+    offsets: dict = field(default_factory=dict)
+    offset_source: str = None
+    max_step: float = None
+
+    def step_count(self, window):
+        if self.max_step:
+            return int(math.ceil(window.tend / self.max_step))
+        return self.steps
+
+
+@dataclass
+class Window:
+    """Edge times of one run, in seconds."""
+
+    ramp: float
+    settle: float
+
+    @property
+    def t1(self):
+        return START
+
+    @property
+    def t2(self):
+        return START + self.ramp + self.settle
+
+    @property
+    def tend(self):
+        return self.t2 + self.ramp + self.settle
+
+
+def output_edges(sense):
+    """Output edge for the rising and then the falling input edge."""
+    if sense == "positive_unate":
+        return "rise", "fall"
+    if sense == "negative_unate":
+        return "fall", "rise"
+    raise ValueError(f"a single side state has a unate sense, not {sense}")
+
+
+def arc_params(job, load, window):
+    params = {
+        "ramp": window.ramp,
+        "cload": load * PF,
+        "t1": window.t1,
+        "t2": window.t2,
+        "tend": window.tend,
+    }
+    first, second = output_edges(job.sense)
+    params["out1"] = job.output_threshold[first] / 100
+    params["out2"] = job.output_threshold[second] / 100
+    for pin, level in job.levels.items():
+        params[f"gain_{pin}"] = 1.0 if pin == job.pin else 0.0
+        params[f"level_{pin}"] = float(level) if pin != job.pin else 0.0
+    return params
+
+
+def context(job, load, what="arc"):
+    side = ",".join(f"{p}={v}" for p, v in job.levels.items() if p != job.pin) or "none"
+    return f"corner {job.corner}, cell {job.cell}, {what} {job.pin} ({side}), point slew {job.slew} ns load {load} pF"
+
+
+def run_arc_point(engine, job, load, window, steps):
+    engine.context = context(job, load)
+    engine.set_point(arc_params(job, load, window), job.temperature, job.offsets)
+    engine.check_batch(job.probe, job.offset_source)
+    step = window.tend / steps
+    values = engine.tran(step, window.tend + step, ARC_MEASURES)
+    first, second = output_edges(job.sense)
+    start_level = 0.0 if first == "rise" else job.vdd
+    levels = (values["level0"], values["level1"], values["level2"])
+    targets = (start_level, job.vdd - start_level, start_level)
+    settled = all(abs(v - t) <= SETTLED * job.vdd for v, t in zip(levels, targets))
+    return values, settled
+
+
+def energy(values, index, edge, load, vdd, window):
+    """Internal energy of one edge in joules: supply energy less leakage and the load's CV^2."""
+    charge = values[f"charge{index}"]
+    idle = values[f"idle{index}"]
+    span = window.t2 - window.t1 if index == 1 else window.tend - window.t2
+    supplied = -vdd * charge
+    leaked = -vdd * idle * span
+    load_energy = load * PF * vdd * vdd if edge == "rise" else 0.0
+    return supplied - leaked - load_energy
+
+
+def point_result(job, values, load, window):
+    first, second = output_edges(job.sense)
+    result = {}
+    for index, edge in ((1, first), (2, second)):
+        result[f"cell_{edge}"] = values[f"delay{index}"] / NS
+        result[f"{edge}_transition"] = abs(values[f"slew{index}"]) / NS
+        result[f"{edge}_power"] = energy(values, index, edge, load, job.vdd, window) / PF
+    return result
+
+
+def settle_time(result, ramp):
+    worst = max(result["cell_rise"], result["cell_fall"]) * NS
+    slew = max(result["rise_transition"], result["fall_transition"]) * NS
+    return max(worst - ramp / 2, 0.0) + 3.0 * slew
+
+
+def guess_settle(history, load, ramp):
+    if not history:
+        return FIRST_WINDOW + ramp + GUESS_OHMS * load * PF
+    if len(history) == 1:
+        (load0, time0), = history
+        return SETTLE_MARGIN * time0 * min(max(1.0, load / load0), 4.0)
+    (load0, time0), (load1, time1) = history[-2:]
+    slope = max((time1 - time0) / (load1 - load0), 0.0)
+    return SETTLE_MARGIN * (time1 + slope * (load - load1))
+
+
+def measure_point(engine, job, load, settle, ramp):
+    """One point, with at most one rerun for a window that was too short and one for too long.
+
+    The second correction keeps the step size, and so the result, from depending on which
+    points came before in the row.
+    """
+    window = Window(ramp, max(settle, MIN_SETTLE))
+    try:
+        values, settled = run_arc_point(engine, job, load, window, job.step_count(window))
+    except SpiceError:
+        values, settled = None, False
+    if not settled:
+        window = Window(ramp, 2 * window.settle)
+        values, settled = run_arc_point(engine, job, load, window, job.step_count(window))
+        if not settled:
+            raise SpiceError(f"{context(job, load)}: output did not settle within {window.tend:.4g} s")
+    result = point_result(job, values, load, window)
+    target = max(SETTLE_MARGIN * settle_time(result, ramp), MIN_SETTLE)
+    if window.settle > WINDOW_SLACK * target:
+        window = Window(ramp, target)
+        values, settled = run_arc_point(engine, job, load, window, job.step_count(window))
+        if not settled:
+            raise SpiceError(f"{context(job, load)}: output did not settle within {window.tend:.4g} s")
+        result = point_result(job, values, load, window)
+    result["window"] = window.tend
+    return result
+
+
+def measure_row(engine, job):
+    """Measure each load of one slew row, sizing each window from the points before it."""
+    engine.load(f"{job.corner}_{job.cell}_arc", job.deck)
+    ramp = job.slew * NS / job.slew_fraction
+    results, history = [], []
+    for load in job.loads:
+        result = measure_point(engine, job, load, guess_settle(history, load, ramp), ramp)
+        results.append(result)
+        history.append((load, settle_time(result, ramp)))
+    return results
+
+
+@dataclass
+class CapacitanceJob:
+    corner: str
+    cell: str
+    deck: str
+    vdd: float
+    temperature: float
+    pin: str
+    levels: dict
+    slew: float
+    load: float
+    slew_fraction: float
+    steps: int
+    settle: float
+
+
+def measure_capacitance(engine, job):
+    """Rise and fall capacitance of one pin in pF, as charge over swing."""
+    engine.load(f"{job.corner}_{job.cell}_capacitance", job.deck)
+    ramp = job.slew * NS / job.slew_fraction
+    window = Window(ramp, job.settle)
+    params = {"ramp": ramp, "cload": job.load * PF, "t1": window.t1, "t2": window.t2, "tend": window.tend}
+    for pin, level in job.levels.items():
+        params[f"gain_{pin}"] = 1.0 if pin == job.pin else 0.0
+        params[f"level_{pin}"] = float(level) if pin != job.pin else 0.0
+    engine.context = f"corner {job.corner}, cell {job.cell}, capacitance of {job.pin}"
+    engine.set_point(params, job.temperature)
+    name = job.pin.lower()
+    step = window.tend / job.steps
+    values = engine.tran(step, window.tend + step, (f"charge_rise_{name}", f"charge_fall_{name}"))
+    rise = -values[f"charge_rise_{name}"] / job.vdd / PF
+    fall = values[f"charge_fall_{name}"] / job.vdd / PF
+    return {"rise_capacitance": rise, "fall_capacitance": fall}
+
+
+@dataclass
+class LeakageJob:
+    corner: str
+    cell: str
+    deck: str
+    vdd: float
+    temperature: float
+    states: list
+
+
+def measure_leakage(engine, job):
+    """Static power in pW delivered by every source, for each input state."""
+    engine.load(f"{job.corner}_{job.cell}_leakage", job.deck)
+    powers = []
+    pins = list(job.states[0])
+    for state in job.states:
+        params = {f"gain_{p}": 0.0 for p in pins}
+        params.update({f"level_{p}": float(v) for p, v in state.items()})
+        engine.context = f"corner {job.corner}, cell {job.cell}, leakage in state {state}"
+        engine.set_point(params, job.temperature)
+        vectors = ["vdd#branch"] + [f"vin_{p.lower()}#branch" for p in pins]
+        values = engine.op(vectors)
+        power = -job.vdd * values["vdd#branch"]
+        power -= sum(job.vdd * state[p] * values[f"vin_{p.lower()}#branch"] for p in pins)
+        powers.append(power / 1e-12)
+    return powers

@@ -1,0 +1,312 @@
+"""ngspice engine"""
+
+import ctypes
+import ctypes.util
+import multiprocessing
+import os
+import re
+import shutil
+from pathlib import Path
+
+from ivshift.kit import KIT, Kit
+
+LIBRARY_NAMES = ("libngspice.so.0", "libngspice.so")
+ERROR_PATTERNS = (
+    re.compile(r"\berror\b", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"no convergence", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"could not find", re.I),
+    re.compile(r"unknown (model|subckt|device)", re.I),
+)
+MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
+FAILED_MEASURE = re.compile(r"^\.meas\w*\s+\w+\s+(\w+)\s.*failed!", re.I)
+
+
+class SpiceError(RuntimeError):
+    """A simulation failed; the message names the corner, cell, arc and point."""
+
+
+class EngineError(RuntimeError):
+    """The engine could not be set up."""
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.c_void_p),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_ControlledExit = ctypes.CFUNCTYPE(
+    ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p
+)
+
+_engine = None
+
+
+class Engine:
+    """One libngspice instance in this process, working in its own run folder."""
+
+    def __init__(self, run_dir, pdk=KIT, kit=None):
+        global _engine
+        if _engine is not None:
+            raise EngineError("libngspice is already loaded in this process")
+        self.kit = kit or Kit()
+        self.run_dir = Path(run_dir).resolve()
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(self.kit.spiceinit, self.run_dir / ".spiceinit")
+
+        # set the kit variables before the library reads .spiceinit
+        os.environ["PDK"] = pdk
+        os.environ["PDK_ROOT"] = str(self.kit.root.parent)
+        os.environ["OMP_NUM_THREADS"] = "1"
+        os.chdir(self.run_dir)
+
+        self.lines = []
+        self._callbacks = (
+            _SendChar(self._on_char),
+            _SendStat(lambda text, ident, user: 0),
+            _ControlledExit(self._on_exit),
+        )
+        self.lib = self._load()
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Init(*self._callbacks, None, None, None, None)
+        startup = list(self.lines)
+        osdi_failures = [l for l in startup if "osdi" in l.lower() and ("error" in l.lower() or "not" in l.lower())]
+        if pdk != KIT or osdi_failures:
+            raise EngineError(
+                f"ngspice could not load the {KIT} OSDI models with PDK={pdk}: "
+                f"{'; '.join(osdi_failures) or 'wrong kit'}. Set PDK={KIT}."
+            )
+        self.command("set num_threads=1")
+        self.runs = 0
+        self.circuit = None
+        self.temperature = None
+        self.offsets = {}
+        self.params = {}
+        self.reference = None
+        self.context = ""
+        _engine = self
+
+    @staticmethod
+    def _load():
+        for name in LIBRARY_NAMES:
+            try:
+                return ctypes.CDLL(name)
+            except OSError:
+                continue
+        found = ctypes.util.find_library("ngspice")
+        if found:
+            return ctypes.CDLL(found)
+        raise EngineError("libngspice not found")
+
+    def _on_char(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.lines.append(line)
+        return 0
+
+    def _on_exit(self, status, unload, quit_, ident, user):
+        self.lines.append(f"stderr ngspice exited with status {status}")
+        return 0
+
+    # plain commands
+
+    def command(self, text):
+        self.lines.clear()
+        status = self.lib.ngSpice_Command(text.encode())
+        errors = [l for l in self.lines if l.startswith("stderr") and any(p.search(l) for p in ERROR_PATTERNS)]
+        if status != 0 or errors:
+            raise SpiceError(f"{self.context}: ngspice command '{text}' failed: {' | '.join(errors) or status}")
+        return list(self.lines)
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SpiceError(f"{self.context}: vector {name} missing")
+        vector = info.contents
+        return [vector.v_realdata[i] for i in range(vector.v_length)]
+
+    def rss_kb(self):
+        for line in Path("/proc/self/status").read_text().splitlines():
+            if line.startswith("VmRSS:"):
+                return int(line.split()[1])
+        raise EngineError("VmRSS not found")
+
+    # circuit and operating point
+
+    def load(self, key, text):
+        """Load a circuit once; a second call with the same key keeps it."""
+        if self.circuit == key:
+            return False
+        if self.circuit is not None:
+            self.command("destroy all")
+            self.command("remcirc")
+        path = self.run_dir / f"{re.sub(r'[^A-Za-z0-9_.-]', '_', key)}.sp"
+        path.write_text(text)
+        self.circuit = None
+        self.command(f"source {path}")
+        self.circuit = key
+        self.params = {}
+        self.temperature = None
+        self.offsets = {}
+        self.reference = None
+        return True
+
+    def set_point(self, params, temperature, offsets=None):
+        """Apply parameters, then temperature and gate offsets again, since reset clears both."""
+        offsets = dict(offsets or {})
+        changed = {k: v for k, v in params.items() if self.params.get(k) != v}
+        if changed or self.temperature is None:
+            for name, value in changed.items():
+                self.command(f"alterparam {name.lower()}={value:.12g}")
+            self.command("reset")
+            self.params.update(changed)
+            self.temperature = None
+            self.offsets = {}
+        self.command(f"option temp={temperature:.6g}")
+        self.temperature = temperature
+        for source, value in offsets.items():
+            self.command(f"alter {source} dc={value:.12g}")
+        self.offsets = offsets
+
+    def readback(self, device, source=None):
+        """Read one PMOS vth and one offset source by an operating point."""
+        self.command("op")
+        vth = self._print(f"@{device}[vth]")
+        offset = None
+        if source:
+            offset = self._print(f"@{source}[dc]")
+        self.command("destroy all")
+        return vth, offset
+
+    def _print(self, expression):
+        lines = self.command(f"print {expression}")
+        for line in lines:
+            body = line.split(" ", 1)[1] if line.startswith("stdout") else line
+            match = re.match(r"^\s*\S+\s*=\s*([-+0-9.eE]+)", body)
+            if match:
+                return float(match.group(1))
+        raise SpiceError(f"{self.context}: could not read {expression}")
+
+    def check_batch(self, device, source=None):
+        """Compare the readback with the first one taken at this point; a mismatch is an error."""
+        vth, offset = self.readback(device, source)
+        key = (self.temperature, tuple(sorted(self.params.items())), tuple(sorted(self.offsets.items())))
+        if source is not None and abs(offset - self.offsets.get(source, offset)) > 1e-9:
+            raise SpiceError(f"{self.context}: offset {source} reads {offset}, set {self.offsets[source]}")
+        if self.reference is None:
+            self.reference = {}
+        expected = self.reference.setdefault(key, vth)
+        if abs(vth - expected) > 1e-9 * max(1.0, abs(expected)):
+            raise SpiceError(f"{self.context}: vth of {device} reads {vth}, expected {expected}")
+        return vth, offset
+
+    # analyses
+
+    def tran(self, step, stop, measures):
+        """Run a transient with a fixed largest step and return the named measures."""
+        self.runs += 1
+        try:
+            lines = self.command(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
+            return self._measures(lines, measures)
+        finally:
+            self.command("destroy all")
+
+    def op(self, vectors):
+        self.runs += 1
+        try:
+            self.command("op")
+            values = {}
+            for name in vectors:
+                data = self.vector(name)
+                if len(data) != 1:
+                    raise SpiceError(f"{self.context}: vector {name} has {len(data)} values")
+                values[name] = data[0]
+            return values
+        finally:
+            self.command("destroy all")
+
+    def _measures(self, lines, names):
+        found, failed = {}, []
+        for line in lines:
+            stream, _, body = line.partition(" ")
+            body = body.strip()
+            if stream == "stderr":
+                match = FAILED_MEASURE.match(body)
+                if match:
+                    failed.append(match.group(1))
+                continue
+            match = MEASURE_LINE.match(body)
+            if match and match.group(1).lower() in names:
+                found[match.group(1).lower()] = float(match.group(2))
+        missing = [n for n in names if n not in found]
+        if failed or missing:
+            raise SpiceError(f"{self.context}: measure failed: {', '.join(sorted(set(failed + missing)))}")
+        return found
+
+
+# worker pool
+
+_worker = None
+
+
+def _init_worker(root, slots, pdk):
+    global _worker
+    index = slots.get()
+    run_dir = Path(root) / f"w{index:02d}"
+    _worker = Engine(run_dir, pdk=pdk)
+
+
+def _call(job):
+    function, args = job
+    return function(_worker, *args)
+
+
+def engine():
+    if _worker is None:
+        raise EngineError("not inside an ivshift worker")
+    return _worker
+
+
+class Pool:
+    """Worker processes, each with one ngspice instance and its own run folder."""
+
+    def __init__(self, jobs=None, root="build/run", pdk=KIT):
+        self.jobs = jobs or os.cpu_count()
+        context = multiprocessing.get_context("spawn")
+        manager_queue = context.Queue()
+        for index in range(self.jobs):
+            manager_queue.put(index)
+        root = Path(root).resolve()
+        root.mkdir(parents=True, exist_ok=True)
+        self.pool = context.Pool(self.jobs, initializer=_init_worker, initargs=(str(root), manager_queue, pdk))
+
+    def map(self, function, argument_lists):
+        """Run function(engine, *args) for each argument list, in order."""
+        return self.pool.map(_call, [(function, tuple(a)) for a in argument_lists], chunksize=1)
+
+    def imap(self, function, argument_lists):
+        return self.pool.imap(_call, [(function, tuple(a)) for a in argument_lists], chunksize=1)
+
+    def close(self):
+        self.pool.close()
+        self.pool.join()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        if exc[0] is not None:
+            self.pool.terminate()
+            self.pool.join()
+        else:
+            self.close()
