@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 PROCESSES = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 AGES = {"fresh": 0.0, "1y": 3.156e7, "10y": 3.156e8}
-NAME = re.compile(r"^(tt|ss|ff)_(\d+)p(\d+)V_(m?)(\d+)C_(fresh|1y|10y)$")
+NAME = re.compile(r"^(tt|ss|ff)_(\d)p(\d{2})V_(m?)(\d+)C_(fresh|1y|10y)$")
 
 
 class CornerError(ValueError):

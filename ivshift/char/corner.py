@@ -96,6 +96,13 @@ def _leakage(engine, job):
     return result, engine.runs - runs, time.process_time() - start
 
 
+def matches_reference(result, reference):
+    """Every delay and slew within 0.5% or 0.2 ps of the 1 ps run."""
+    return all(
+        abs(result[t] - reference[t]) <= max(STEP_PCT / 100 * abs(reference[t]), STEP_NS) for t in TIMING
+    )
+
+
 def _steps(engine, job, ladder):
     """Smallest step count that matches a 1 ps run at one grid point."""
     runs, start = engine.runs, time.process_time()
@@ -103,9 +110,8 @@ def _steps(engine, job, ladder):
     chosen, errors = None, {}
     for steps in ladder:
         result = measure_row(engine, replace(job, steps=steps, max_step=None))[0]
-        excess = [abs(result[t] - reference[t]) - max(STEP_PCT / 100 * abs(reference[t]), STEP_NS) for t in TIMING]
         errors[steps] = max(abs(result[t] - reference[t]) for t in TIMING)
-        if max(excess) <= 0:
+        if matches_reference(result, reference):
             chosen = steps
             break
     return (chosen, errors, reference), engine.runs - runs, time.process_time() - start

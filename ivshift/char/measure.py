@@ -110,8 +110,12 @@ def run_arc_point(engine, job, load, window, steps):
     start_level = 0.0 if first == "rise" else job.vdd
     levels = (values["level0"], values["level1"], values["level2"])
     targets = (start_level, job.vdd - start_level, start_level)
-    settled = all(abs(v - t) <= SETTLED * job.vdd for v, t in zip(levels, targets))
-    return values, settled
+    return values, is_settled(levels, targets, job.vdd)
+
+
+def is_settled(levels, targets, vdd):
+    """Each level within 2% of the supply of its rail."""
+    return all(abs(level - target) <= SETTLED * vdd for level, target in zip(levels, targets))
 
 
 def energy(values, index, edge, load, vdd, window):

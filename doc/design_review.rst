@@ -1,0 +1,127 @@
+Design review findings
+======================
+
+This page is the project's table of design-review findings. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A finding whose part is not built yet names the part that will cover it, and it stands on ``signoff/pending`` under the key given until that part passes. The findings come from the design review of the first plan, and the fixes are described in the architecture. Severity is high where a wrong library could pass signoff, medium where a check, a figure or a budget fails in a way you can see, and low where only cost is at stake.
+
+First plan
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1 ``reset`` undoes temperature and offsets
+     - With the temperature at -40 C and a 50 mV gate offset applied, ``alterparam`` with ``reset`` returns the PMOS vth to its 27 C value (0.4393 V in place of 0.4792 V) and the offset to 0 V. Every point after a slew or supply step then runs fresh at 27 C, and a 1-year library equal to fresh could pass signoff.
+     - high
+     - The engine applies temperature and every gate offset again after each ``reset``. Before each batch it reads back one PMOS vth and one offset voltage, and a mismatch is an error.
+     - ``tests/test_spice.py::test_reset_matches_fresh_load`` (a point after ``alterparam`` and ``reset`` equals a freshly loaded circuit at -40 C with a 50 mV gate offset).
+   * - O2 Polarity check fails on a correct design
+     - For ``sg13g2_inv_1`` at 1.20 V, 2.5074 ns and 1 fF, a +30 mV offset shortens ``cell_fall`` from 143.7 to 104.1 ps, because a weaker PMOS lowers the switching threshold. A rule that aged delay exceeds fresh at every entry fails on a clean copy, and a reversed ring falls outside a 0 to 80 mV bracket and raises.
+     - medium
+     - The check uses output-rising delay of single-stage inverting arcs, and the ring inversion searches a signed range of -40 to 80 mV.
+     - Not built yet. The aged libraries will cover it with the polarity ``[[fault]]`` entry, which must pass on a clean copy and fail on the patched one. Pending key ``design:fault:polarity``.
+   * - O3 Periodic stress ages more than constant stress
+     - With ξ1 = 0.9e-9 and ξ2 = 0.5e-4 as printed in Table 5.1 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits, at 25 C and a 1 s period, a 50% duty gives 3.61 times the static ΔVth at 1 and 10 years and α = 0.9 gives 5.2 times. Even ξ2 = 0.5 gives 1.12 times at α = 0.9.
+     - high
+     - The constants are used as printed. The ratio of dynamic to static ΔVth is a reported figure with a test that it stays at or below 1, and a violation is a listed miss in every report.
+     - Not built yet. The RD model will cover it with that ratio test for α from 0.1 to 0.9 in both orders. Pending key ``design:rd``.
+   * - O4 K1 has lost its mantissa
+     - Only "e+25" of K1 survives in Table 5.1 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits, and its Table 2.1 has lost K. ΔVth scales as K1^(2/3), so the lost digit moves every aged ΔVth by up to 4.6 times.
+     - high
+     - A working value with its written reasoning, one pending row over all aged corners until K1 has a cited source, and the aged delay reported at both ends of the mantissa's range. Checks that do not need K1 stay free of it.
+     - Not built yet. The RD model will cover it with the report's sensitivity line. Pending key ``design:rd:k1``, which covers every aged corner.
+   * - O5 Rings age unequally
+     - In the ``sg13g2_a221oi_1`` ring (A1 = B1 = 0, A2 = B2 = 1), XP0 and XP1 are stressed in every state while XP2 on C1 sees α = 0.5. One ΔVth on every PMOS recovers a value that matches no device.
+     - medium
+     - A ring's age is the RD model's per-PMOS pattern for its stress mode, scaled by one factor. The recovered figure is the ΔVth of the arc PMOS.
+     - Not built yet. The ring oscillators will cover it with planted cases built from that pattern. Pending key ``design:rings``.
+   * - L1 Polarity check fails on a correct design
+     - The O2 case seen across offsets. At 2.5074 ns and 1 fF, ``cell_fall`` is 144.6, 131.3 and 105.0 ps for 0, 10 and 30 mV.
+     - medium
+     - As O2.
+     - As O2, under ``design:fault:polarity``.
+   * - L2 Static stress through the integrator grows as t^(1/3)
+     - Each 1 s stress phase adds Kv·√1 s to u, so at α = 1 u grows with the cycle count and the log-log slope from 10^5 to 10^6 s is 0.333. At α = 0.999 the result at 10^5 s depends on the period (71, 44 and 21 at 0.01, 1 and 100 s), and equation 2.13 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits divides by zero at α = 1.
+     - high
+     - Unbroken stress is one phase. α = 0 is handled as no stress and α = 1 as static stress. The 1 s period is stated with the model's dependence on it, and the study reports periods of 0.01, 1 and 100 s.
+     - Not built yet. The RD model integrator will cover it with the slope test at α = 1 and tests at α = 0 and α = 1. Pending key ``design:rd``.
+   * - L3 K1 has lost its mantissa
+     - The O4 case.
+     - high
+     - As O4.
+     - As O4, under ``design:rd:k1``.
+   * - L4 Inversion metric averaged opposite edges
+     - At 1.20 V, 0.174 ns and 39 fF, ``sg13g2_inv_1`` ``cell_fall`` has a minimum at 25 C and ``cell_rise`` a maximum at 42.5 C, while their mean peaks at 82.5 C where neither edge turns. At 1.10 V the mean is monotonic although ``cell_fall`` has a minimum at 65 C.
+     - medium
+     - The figure is reported for each edge of each default arc, with minima as inversion points and maxima listed apart. The dense sweep runs on the same edges.
+     - Not built yet. Temperature inversion will cover it with the dense-sweep comparison per edge. Pending key ``design:inversion``.
+   * - L5 Rings at 0.55 V do not start, and the wrong kit loads
+     - A 41-stage ``sg13g2_nand2_2`` ring at 0.55 V and -40 C held every node at 0.2865 V for 600 ns from its operating point, and from alternating initial conditions it runs at a 110.8 ns period. ngspice ran two threads with OMP_NUM_THREADS=1, and with this machine's PDK set to sky130A the kit's ``.spiceinit`` loads the wrong OSDI files.
+     - medium
+     - The engine sets ``PDK=ihp-sg13g2`` and ``num_threads=1`` in every worker. Rings start from alternating initial conditions and must give a first full period, and the ring table has its own budget line with a measured CI subset.
+     - ``tests/test_spice.py::test_wrong_pdk_fails`` (``PDK=nokit`` fails with a clear error). The ring part is not built yet, and the ring oscillators will cover it with a ring test at 0.55 V and -40 C. Pending key ``design:rings``.
+   * - B1 Release set over budget
+     - The 7x7 grid and 84 midpoints make 133 evaluations per corner. At 1 ps steps a 1.20 V corner costs at least 5,450 core-s and a 0.55 V, -40 C corner about 1.6·10^5 core-s. Even at 600 steps per run the set needed about 3.7 h on 8 cores against 3 h, and 15 h on 2 cores.
+     - medium
+     - A fixed step count per run, checked against a 1 ps run. The grid is refined at each supply's extreme temperatures and reused at the others, and ``make release`` takes a corner count so that it resumes across sessions.
+     - The per-corner cost in ``doc/results.md`` (runs and core-seconds per cell for ``tt_1p20V_25C_fresh``, with projections for the release set). The release run is not built yet. Pending key ``design:release``.
+   * - B2 CI over 60 minutes on 2 cores
+     - The three-corner sample, a polarity fault that recharacterised the aged corners, five more temperatures for the inversion check and the ring cases came to about 64,000 core-s, against 7,200 core-s available.
+     - medium
+     - Fixed step counts, the polarity fault caught at one grid point and one ring run, the inversion check on ``sg13g2_inv_1`` at 1.20 V, two planted ring cases and the study on one cell. The step count is chosen per corner against 1 ps runs at two grid points (the fastest point, and the largest slew into the smallest load), because a count set at the fastest point alone missed by 10% at the slow-ramp corner of the grid.
+     - CI's own run time, printed by ``.ci/run``.
+   * - B3 Ring table cannot give 2 mV off its grid
+     - The six rings hold 1,806 devices, so a 9-point ΔVth axis over the full grid costs about 203,000 core-s. Linear interpolation in supply from 0.90 to 0.75 V misses ln f by about 2%, which is about 12 mV.
+     - medium
+     - Each case is inverted by root finding with ngspice ring runs at its own supply and temperature. The published table holds only the Liberty's points at three ages.
+     - Not built yet. The ring oscillators will cover it with the planted cases. Pending key ``design:rings``.
+   * - B4 RD integration slower than planned
+     - β depends on the cycle index, so each of the 3.156·10^8 cycles in 10 years needs its own value. A trajectory took 7 to 17 s against a plan of 2 s, and an unchunked float64 array is 2.5 GB.
+     - low
+     - One normalised trajectory per duty and temperature, scaled for each PMOS and supply, integrated in chunks of 10^7 cycles and budgeted at 20 s.
+     - Not built yet. The RD model integrator will cover it with a benchmark in the study's report. Pending key ``design:rd``.
+   * - B5 Worker memory grows with every run
+     - ngspice keeps every transient as a plot, about 1.5 MB per 4,000-step ``sg13g2_a221oi_1`` run, so a corner of about 9,800 runs grows a worker past 2 GB.
+     - medium
+     - The engine runs ``destroy all`` once a run's measures are read.
+     - ``tests/test_spice.py::test_memory_flat`` (1,000 runs in one worker with resident memory flat).
+
+Second review
+-------------
+
+These cases were found by reading the plan, and nothing was simulated. Each holds for the plan by the reasoning given. None of the parts involved is built yet, so the fix states the rule the part must follow when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1 Stress tied to operating condition
+     - An aged corner takes its stress at its own supply and temperature, so no corner set describes one aged chip. A monitor that lived ten years at 1.20 V and 125 C and is read at -40 C would get the ΔVth of ten years at -40 C. With Ea = 0.49 eV and n = 1/6, ΔVth goes roughly as exp(-Ea/6kT), about 5.4 times smaller at -40 C than at 125 C.
+     - high
+     - An aged corner carries a stress supply and temperature apart from its operating supply and temperature, and both are stated in the library comment and in the corner's record. By default one stated stress condition applies across the whole operating grid.
+     - Not built yet. The aged libraries will cover it. Pending key ``design:aged:stress_condition``.
+   * - S2 Inversion bound set from the error it limits
+     - Per-corner step counts allow up to 0.5% error at each temperature. An error running from -0.5% at -40 C to +0.5% at 125 C can move a fitted minimum by about 30 C, while the rise and fall turning points are only about 17 C apart.
+     - medium
+     - The bound is fixed in advance below the rise-to-fall gap, without using the fit's error. Every temperature of the reference point is simulated with one common, tightened step and tolerance setting.
+     - Not built yet. Temperature inversion will cover it. Pending key ``design:inversion``.
+   * - S3 Study verdict rests on ξ1 and ξ2
+     - Time slicing (Online NBTI Wear-out Estimation, Section 5.1) with K = 1000 at 50% duty, scored at 1 day, is about 48% off with ξ2 = 0.5e-4 and about 1% off with ξ2 = 0.5.
+     - high
+     - The study's verdict, the aged corners and the ring ageing patterns stay pending until ξ1, ξ2 and K1 have a cited source and dynamic ageing stays at or below static.
+     - Not built yet. The method study will cover it. Pending keys ``design:study`` and ``design:rd:xi``.
+   * - S4 Held rings have no single arc ΔVth
+     - An ``sg13g2_nand2_2`` ring held with B = 0 leaves every arc PMOS unstressed. An ``sg13g2_inv_1`` ring held at one stage has stressed and unstressed arc PMOS in alternate stages, a factor of 2 apart.
+     - medium
+     - Each ring's held state is defined stage by stage and names the stressed PMOS whose ΔVth is reported. A mode that leaves the arc PMOS unstressed is rejected, and planted cases record their stress mode and include held ones.
+     - Not built yet. The ring oscillators will cover it. Pending key ``design:rings``.

@@ -1,0 +1,113 @@
+# Worker jobs for the engine tests
+
+from ivshift.char.corner import Setup
+from ivshift.char.measure import (
+    ARC_MEASURES, CapacitanceJob, LeakageJob, Window, arc_params, measure_capacitance, measure_leakage,
+    measure_row, run_arc_point,
+)
+from ivshift.netlist import offset_path, pmos_devices, read_shifts
+
+
+def inverter_setup(root):
+    return Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1"], root=root)
+
+
+def probe(engine, setup):
+    device = pmos_devices(setup.kit, "sg13g2_inv_1")[0]
+    return f"n.x1.{device.lower()}.nsg13_lv_pmos", offset_path(device)
+
+
+def point_after_reset(engine, root, temperature, offset):
+    """Delay and vth at one point reached through alterparam and reset."""
+    setup = inverter_setup(root)
+    state = setup.states["sg13g2_inv_1"][0]
+    device, source = probe(engine, setup)
+    engine.load("o1_inverter", setup.decks["sg13g2_inv_1"]["arc"])
+    job = setup.arc_job("sg13g2_inv_1", state, 0.174, [0.039], 400)
+    window = Window(0.174e-9 / 0.6, 1e-9)
+    other = Window(0.5e-9 / 0.6, 2e-9)
+    job.temperature = 27.0
+    run_arc_point(engine, job, 0.3, other, 400)
+    job.offsets, job.offset_source, job.temperature = {source: offset}, source, temperature
+    engine.set_point(arc_params(job, 0.039, window), temperature, {source: offset})
+    vth, read = engine.readback(device, source)
+    values, settled = run_arc_point(engine, job, 0.039, window, 400)
+    return vth, read, values["delay1"], values["delay2"]
+
+
+def point_fresh(engine, root, temperature, offset):
+    """The same point on a circuit loaded once with every value written into the deck."""
+    setup = Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1"], root=root, shifts={"sg13g2_inv_1": {"XP0": offset}})
+    state = setup.states["sg13g2_inv_1"][0]
+    device, _ = probe(engine, setup)
+    job = setup.arc_job("sg13g2_inv_1", state, 0.174, [0.039], 400)
+    window = Window(0.174e-9 / 0.6, 1e-9)
+    params = arc_params(job, 0.039, window)
+    lines = []
+    for line in setup.decks["sg13g2_inv_1"]["arc"].splitlines():
+        if line.startswith(".param"):
+            names = [field.split("=")[0] for field in line.split()[1:]]
+            line = ".param " + " ".join(
+                f"{name}={params[name]:.12g}" if name in params else next(
+                    field for field in line.split()[1:] if field.startswith(name + "=")
+                ) for name in names
+            )
+        lines.append(line)
+    lines.insert(1, f".options temp={temperature}")
+    engine.load("o1_fresh", "\n".join(lines) + "\n")
+    vth = engine.readback(device)[0]
+    read = read_shifts(setup.netlists["sg13g2_inv_1"])["XP0"]
+    step = window.tend / 400
+    values = engine.tran(step, window.tend + step, ARC_MEASURES)
+    return vth, read, values["delay1"], values["delay2"]
+
+
+def memory_over_runs(engine, root, count):
+    """Resident memory after a warm-up and after count more runs."""
+    setup = inverter_setup(root)
+    state = setup.states["sg13g2_inv_1"][0]
+    engine.load("b5_inverter", setup.decks["sg13g2_inv_1"]["arc"])
+    job = setup.arc_job("sg13g2_inv_1", state, 0.0186, [0.001], 100)
+    window = Window(0.0186e-9 / 0.6, 0.1e-9)
+    loads = (0.001, 0.002)
+    for index in range(50):
+        engine.set_point(arc_params(job, loads[index % 2], window), 25.0)
+        run_arc_point(engine, job, loads[index % 2], window, 100)
+    before = engine.rss_kb()
+    for index in range(count):
+        engine.set_point(arc_params(job, loads[index % 2], window), 25.0)
+        run_arc_point(engine, job, loads[index % 2], window, 100)
+    return before, engine.rss_kb()
+
+
+def unreachable_crossing(engine, root):
+    """A window far too short for the load, so the output crossing is never reached."""
+    setup = inverter_setup(root)
+    state = setup.states["sg13g2_inv_1"][0]
+    engine.load("missing_crossing", setup.decks["sg13g2_inv_1"]["arc"])
+    job = setup.arc_job("sg13g2_inv_1", state, 0.174, [0.3], 100)
+    window = Window(0.174e-9 / 0.6, 1e-12)
+    engine.set_point(arc_params(job, 0.3, window), 25.0)
+    return run_arc_point(engine, job, 0.3, window, 100)
+
+
+def started(engine):
+    return engine.run_dir.name
+
+
+def inverter_figures(engine, root, slew, load, steps):
+    """Arc, capacitance and leakage of sg13g2_inv_1 at one point, by the product's own code."""
+    setup = inverter_setup(root)
+    state = setup.states["sg13g2_inv_1"][0]
+    arc = measure_row(engine, setup.arc_job("sg13g2_inv_1", state, slew, [load], steps))[0]
+    cell = setup.cells["sg13g2_inv_1"]
+    capacitance = measure_capacitance(engine, CapacitanceJob(
+        corner=setup.corner.name, cell=cell.name, deck=setup.decks[cell.name]["capacitance"],
+        vdd=setup.corner.vdd, temperature=setup.corner.temperature, pin="A", levels={"A": 0},
+        slew=slew, load=load, slew_fraction=setup.header.slew_fraction, steps=steps, settle=2e-9,
+    ))
+    leakage = measure_leakage(engine, LeakageJob(
+        corner=setup.corner.name, cell=cell.name, deck=setup.decks[cell.name]["leakage"],
+        vdd=setup.corner.vdd, temperature=setup.corner.temperature, states=list(cell.states()),
+    ))
+    return arc, capacitance, leakage

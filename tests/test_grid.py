@@ -1,0 +1,69 @@
+# Bilinear interpolation and the refinement rule
+
+import pytest
+
+from ivshift.char import grid
+
+SLEWS = [0.1, 0.3, 0.7]
+LOADS = [0.01, 0.05, 0.2]
+# corners all differ, and the table is not a plane
+TABLE = [[1.0, 2.0, 4.0], [1.5, 3.5, 6.0], [2.5, 4.0, 9.0]]
+
+
+def by_hand(x0, x1, y0, y1, q00, q01, q10, q11, x, y):
+    u, v = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
+    return q00 * (1 - u) * (1 - v) + q10 * u * (1 - v) + q01 * (1 - u) * v + q11 * u * v
+
+
+def test_on_grid_points():
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            assert grid.bilinear(SLEWS, LOADS, TABLE, slew, load) == pytest.approx(TABLE[i][j])
+
+
+def test_off_grid_both_axes_first_interval():
+    expected = by_hand(0.1, 0.3, 0.01, 0.05, 1.0, 2.0, 1.5, 3.5, 0.15, 0.02)
+    assert grid.bilinear(SLEWS, LOADS, TABLE, 0.15, 0.02) == pytest.approx(expected)
+
+
+def test_off_grid_both_axes_last_interval():
+    expected = by_hand(0.3, 0.7, 0.05, 0.2, 3.5, 6.0, 4.0, 9.0, 0.6, 0.12)
+    print("last interval", expected)
+    assert grid.bilinear(SLEWS, LOADS, TABLE, 0.6, 0.12) == pytest.approx(expected)
+
+
+def test_off_grid_mixed_intervals():
+    expected = by_hand(0.1, 0.3, 0.05, 0.2, 2.0, 4.0, 3.5, 6.0, 0.25, 0.1)
+    assert grid.bilinear(SLEWS, LOADS, TABLE, 0.25, 0.1) == pytest.approx(expected)
+
+
+def test_one_axis_off_grid():
+    assert grid.bilinear(SLEWS, LOADS, TABLE, 0.5, 0.2) == pytest.approx(0.5 * (6.0 + 9.0))
+    assert grid.bilinear(SLEWS, LOADS, TABLE, 0.7, 0.125) == pytest.approx(0.5 * (4.0 + 9.0))
+
+
+def test_bad_table_fails():
+    with pytest.raises(ValueError):
+        grid.bilinear(SLEWS, LOADS, [[1.0, 2.0]], 0.2, 0.02)
+
+
+def test_miss_just_past_the_percentage():
+    print("at 100 ps the bound is 3% = 3 ps")
+    assert not grid.miss(0.100, 0.10299)[1]
+    assert grid.miss(0.100, 0.10301)[1]
+    assert grid.miss(0.100, 0.09699)[1]
+
+
+def test_miss_just_past_the_floor():
+    print("at 20 ps, 3% is 0.6 ps, so the 1.2 ps floor holds")
+    assert not grid.miss(0.020, 0.02119)[1]
+    assert grid.miss(0.020, 0.02121)[1]
+    assert grid.miss(0.020, 0.01879)[1]
+
+
+def test_refine_adds_only_missed_intervals():
+    index = [0.0186, 0.0966, 0.174]
+    checks = [(0, 0.100, 0.10299), (1, 0.100, 0.10301)]
+    assert grid.refine_axis(index, checks) == [0.1353]
+    assert grid.refine_axis(index, [(0, 0.100, 0.10299)]) == []
+    assert grid.merge(index, [0.1353]) == [0.0186, 0.0966, 0.1353, 0.174]

@@ -1,0 +1,104 @@
+# Liberty writer, corner names and netlists
+
+import numpy as np
+import pytest
+
+from ivshift.char.corner import matches_reference
+from ivshift.corners import Corner, CornerError
+from ivshift.kit import Kit
+from ivshift.liberty import read_back, write_library
+from ivshift.netlist import pmos_devices, read_shifts, write_netlist
+
+SLEWS = [0.02, 0.1, 0.5]
+LOADS = [0.001, 0.01, 0.1]
+
+
+def fake_results():
+    """Made-up tables whose entries all differ, for the writer alone."""
+    kit = Kit()
+    results = {}
+    for offset, name in enumerate(("sg13g2_inv_1", "sg13g2_nand2_2")):
+        cell = kit.cell(name)
+        states = {}
+        for number, pin in enumerate(cell.inputs):
+            base = np.add.outer(np.array(SLEWS), 10 * np.array(LOADS)) + 0.01 * (number + offset)
+            tables = {
+                "cell_rise": base, "cell_fall": 0.9 * base, "rise_transition": 1.1 * base,
+                "fall_transition": 0.8 * base, "rise_power": 0.001 + 0 * base, "fall_power": 0.002 + 0 * base,
+            }
+            side = {p: 1 for p in cell.inputs if p != pin}
+            states[f"{pin}_side"] = {
+                "pin": pin, "output": cell.outputs[0], "side": side, "sense": "negative_unate",
+                "tables": {k: v.tolist() for k, v in tables.items()},
+            }
+        results[name] = {
+            "slews": SLEWS, "loads": LOADS, "states": states,
+            "capacitance": {p: {"rise_capacitance": 0.003, "fall_capacitance": 0.004} for p in cell.inputs},
+            "leakage": [{"state": s, "power": 10.0 + i} for i, s in enumerate(cell.states())],
+        }
+    return results
+
+
+def test_written_library_reads_back(tmp_path):
+    path = write_library("tt_1p20V_25C_fresh", fake_results(), tmp_path / "fake.lib")
+    library = read_back(path)
+    assert str(library.args[0]) == "ivshift_tt_1p20V_25C_fresh"
+    assert float(library["nom_voltage"]) == 1.2
+    template = library.get_groups("lu_table_template")[0]
+    assert str(template.args[0]) == "delay_template_3x3"
+    cells = {str(c.args[0]): c for c in library.get_groups("cell")}
+    nand = cells["sg13g2_nand2_2"]
+    output = [p for p in nand.get_groups("pin") if str(p.args[0]) == "Y"][0]
+    assert str(output["function"]).strip('"') == "!(A&B)"
+    timing = output.get_groups("timing")
+    assert [str(t["related_pin"]).strip('"') for t in timing] == ["A", "B"]
+    values = timing[1].get_group("cell_rise").get_array("values")
+    assert values[2][1] == pytest.approx(0.5 + 0.1 + 0.02)
+    leakage = nand.get_groups("leakage_power")
+    assert [str(l["when"]).strip('"') for l in leakage] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert float(nand["cell_leakage_power"]) == pytest.approx(11.5)
+    assert float([p for p in nand.get_groups("pin") if str(p.args[0]) == "A"][0]["capacitance"]) == pytest.approx(0.0035)
+
+
+def test_grids_must_agree(tmp_path):
+    results = fake_results()
+    results["sg13g2_inv_1"]["loads"] = [0.001, 0.02, 0.1]
+    with pytest.raises(ValueError, match="different grids"):
+        write_library("tt_1p20V_25C_fresh", results, tmp_path / "fake.lib")
+
+
+def test_corner_names():
+    corner = Corner.parse("tt_0p55V_m40C_10y")
+    assert (corner.process, corner.vdd, corner.temperature, corner.age) == ("tt", 0.55, -40.0, "10y")
+    assert corner.name == "tt_0p55V_m40C_10y"
+    assert Corner("ss", 1.08, 125).name == "ss_1p08V_125C_fresh"
+    assert Corner.parse("ff_1p32V_m40C_fresh").model_section == "mos_ff"
+    for bad in ("nokit_1p20V_25C_fresh", "tt_1p2V_25C_fresh", "tt_1p20V_25C_5y", ""):
+        with pytest.raises(CornerError):
+            Corner.parse(bad)
+
+
+def test_netlist_sources_read_back(tmp_path):
+    kit = Kit()
+    corner = Corner.parse("tt_1p20V_25C_fresh")
+    path = write_netlist(kit, corner, "sg13g2_nand2_2", {"XP0": 0.0123}, root=tmp_path)
+    shifts = read_shifts(path)
+    assert shifts == {"XP1": 0.0, "XP0": 0.0123}
+    assert set(shifts) == set(pmos_devices(kit, "sg13g2_nand2_2"))
+    text = path.read_text()
+    assert "XP0 Y shift_XP0 VDD VDD sg13_lv_pmos" in text
+    assert "VSHIFT_XP0 shift_XP0 A dc 0.0123" in text
+    with pytest.raises(KeyError):
+        write_netlist(kit, corner, "sg13g2_nand2_2", {"XN0": 0.01}, root=tmp_path)
+
+
+def test_step_tolerance_just_past_each_limit():
+    reference = {"cell_rise": 0.100, "cell_fall": 0.020, "rise_transition": 0.100, "fall_transition": 0.100}
+    print("0.5% of 100 ps is 0.5 ps; at 20 ps the 0.2 ps floor holds")
+    assert matches_reference(dict(reference, cell_rise=0.10049), reference)
+    assert not matches_reference(dict(reference, cell_rise=0.10051), reference)
+    assert not matches_reference(dict(reference, cell_rise=0.09949), reference)
+    assert matches_reference(dict(reference, cell_fall=0.02019), reference)
+    assert not matches_reference(dict(reference, cell_fall=0.02021), reference)
+    with pytest.raises(KeyError):
+        matches_reference({"cell_rise": 0.1}, reference)

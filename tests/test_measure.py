@@ -1,0 +1,113 @@
+# Measurements against a second simulation and by hand
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import jobs
+from ivshift.char.measure import Window, energy, is_settled, output_edges
+from ivshift.kit import Kit
+from ivshift.spice import Pool
+
+CASES = Path(__file__).parent / "cases"
+
+
+def batch(deck, folder):
+    """Run a plain batch ngspice deck beside the kit's .spiceinit and return its printed figures."""
+    kit = Kit()
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root.parent))
+    run = subprocess.run(
+        ["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True, timeout=300,
+    )
+    assert run.returncode == 0, run.stderr
+    figures = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+@pytest.fixture(scope="module")
+def product(tmp_path_factory):
+    root = tmp_path_factory.mktemp("product")
+    with Pool(1, root=root / "run") as pool:
+        return pool.map(jobs.inverter_figures, [(str(root / "build"), 0.174, 0.039, 600)])[0]
+
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("second")
+    figures = batch(CASES / "inv_second_sim.sp", folder)
+    figures.update(batch(CASES / "inv_second_leakage.sp", folder))
+    return figures
+
+
+def test_delay_against_second_simulation(product, second):
+    arc = product[0]
+    print(f"cell_fall {arc['cell_fall']:.5f} ns, batch deck {second['fall_delay'] * 1e9:.5f} ns")
+    assert arc["cell_fall"] == pytest.approx(second["fall_delay"] * 1e9, rel=0.01)
+    assert arc["cell_rise"] == pytest.approx(second["rise_delay"] * 1e9, rel=0.01)
+
+
+def test_transition_against_second_simulation(product, second):
+    arc = product[0]
+    print(f"fall_transition {arc['fall_transition']:.5f} ns, batch deck {second['fall_slew'] * 1e9:.5f} ns")
+    assert arc["fall_transition"] == pytest.approx(second["fall_slew"] * 1e9, rel=0.02)
+    assert arc["rise_transition"] == pytest.approx(second["rise_slew"] * 1e9, rel=0.02)
+
+
+def test_capacitance_against_second_simulation(product, second):
+    capacitance = product[1]
+    rise = -second["input_rise"] / 1.2 / 1e-12
+    fall = second["input_fall"] / 1.2 / 1e-12
+    print(f"rise_capacitance {capacitance['rise_capacitance']:.6f} pF, batch deck {rise:.6f} pF")
+    assert capacitance["rise_capacitance"] == pytest.approx(rise, rel=0.01)
+    assert capacitance["fall_capacitance"] == pytest.approx(fall, rel=0.01)
+
+
+def test_leakage_against_second_simulation(product, second):
+    leakage = product[2]
+    print(f"leakage {leakage} pW, batch deck {second['leak_low'] / 1e-12:.4f} and {second['leak_high'] / 1e-12:.4f} pW")
+    assert leakage[0] == pytest.approx(second["leak_low"] / 1e-12, rel=0.001)
+    assert leakage[1] == pytest.approx(second["leak_high"] / 1e-12, rel=0.001)
+
+
+def test_energy_against_second_simulation(product, second):
+    arc = product[0]
+    span = 5e-9
+    rise = -1.2 * second["supply_rise"] + 1.2 * second["idle_after_fall"] * span - 39e-15 * 1.2 ** 2
+    fall = -1.2 * second["supply_fall"] + 1.2 * second["idle_after_rise"] * span
+    print(f"rise_power {arc['rise_power']:.6g} pJ against {rise / 1e-12:.6g}; fall_power {arc['fall_power']:.6g} against {fall / 1e-12:.6g}")
+    assert arc["rise_power"] == pytest.approx(rise / 1e-12, rel=0.03)
+    assert arc["fall_power"] == pytest.approx(fall / 1e-12, rel=0.03)
+
+
+def test_energy_by_hand():
+    window = Window(ramp=0.2e-9, settle=1.8e-9)
+    values = {"charge1": -1.0e-15, "idle1": -5e-11, "charge2": -50e-15, "idle2": -2e-11}
+    print("output falls on edge 1: 1.2 V times 1 fC, less 1.2 V times 50 pA over 2 ns")
+    assert energy(values, 1, "fall", 0.039, 1.2, window) == pytest.approx(1.2e-15 - 1.2 * 5e-11 * 2e-9)
+    print("output rises on edge 2: 1.2 V times 50 fC, less leakage and 39 fF times 1.44 V^2")
+    expected = 60e-15 - 1.2 * 2e-11 * 2e-9 - 39e-15 * 1.44
+    assert energy(values, 2, "rise", 0.039, 1.2, window) == pytest.approx(expected)
+
+
+def test_output_edges():
+    assert output_edges("negative_unate") == ("fall", "rise")
+    assert output_edges("positive_unate") == ("rise", "fall")
+    with pytest.raises(ValueError):
+        output_edges("non_unate")
+
+
+def test_settled_limit():
+    print("2% of 1.2 V is 24 mV: 23 mV off a rail settles, 25 mV does not")
+    assert is_settled([0.023, 1.2 - 0.023], [0.0, 1.2], 1.2)
+    assert not is_settled([0.025, 1.2], [0.0, 1.2], 1.2)
+    assert not is_settled([0.0, 1.2 - 0.025], [0.0, 1.2], 1.2)

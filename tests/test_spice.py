@@ -1,0 +1,66 @@
+# ngspice engine
+
+import multiprocessing
+
+import pytest
+
+import jobs
+from ivshift.spice import EngineError, Pool, SpiceError
+
+
+def test_reset_matches_fresh_load(tmp_path):
+    print("design review O1: a point after alterparam and reset against a fresh load at -40 C, 50 mV")
+    with Pool(1, root=tmp_path / "run") as pool:
+        after = pool.map(jobs.point_after_reset, [(str(tmp_path / "a"), -40.0, 0.05)])[0]
+    with Pool(1, root=tmp_path / "run_fresh") as pool:
+        fresh = pool.map(jobs.point_fresh, [(str(tmp_path / "b"), -40.0, 0.05)])[0]
+    print("after reset", after, "fresh", fresh)
+    assert after[0] == pytest.approx(fresh[0], rel=1e-9)
+    assert after[1] == pytest.approx(0.05, abs=1e-12)
+    assert fresh[1] == pytest.approx(0.05, abs=1e-12)
+    assert after[2] == pytest.approx(fresh[2], rel=1e-6)
+    assert after[3] == pytest.approx(fresh[3], rel=1e-6)
+
+
+def test_reset_differs_from_nominal(tmp_path):
+    print("the same point at 27 C and no offset must differ, or the comparison above proves nothing")
+    with Pool(1, root=tmp_path / "run") as pool:
+        cold = pool.map(jobs.point_fresh, [(str(tmp_path / "a"), -40.0, 0.05)])[0]
+    with Pool(1, root=tmp_path / "run2") as pool:
+        nominal = pool.map(jobs.point_fresh, [(str(tmp_path / "b"), 27.0, 0.0)])[0]
+    assert abs(cold[0] - nominal[0]) > 0.02
+    assert abs(cold[3] - nominal[3]) / nominal[3] > 0.01
+
+
+def test_memory_flat(tmp_path):
+    print("design review B5: resident memory over 1000 runs in one worker")
+    with Pool(1, root=tmp_path / "run") as pool:
+        before, after = pool.map(jobs.memory_over_runs, [(str(tmp_path / "a"), 1000)])[0]
+    print(f"VmRSS {before} kB before, {after} kB after")
+    assert after - before < 8 * 1024
+
+
+def test_missing_crossing_raises(tmp_path):
+    with Pool(1, root=tmp_path / "run") as pool:
+        with pytest.raises(SpiceError, match=r"corner tt_1p20V_25C_fresh, cell sg13g2_inv_1, arc A .*measure failed"):
+            pool.map(jobs.unreachable_crossing, [(str(tmp_path / "a"),)])
+
+
+def test_wrong_pdk_fails(tmp_path):
+    print("design review L5: PDK=nokit must stop the worker with a clear error")
+    with pytest.raises(EngineError, match="PDK=nokit"):
+        context = multiprocessing.get_context("spawn")
+        with context.Pool(1) as pool:
+            pool.apply(_start_engine, (str(tmp_path / "run"), "nokit"))
+
+
+def test_workers_have_own_folders(tmp_path):
+    with Pool(2, root=tmp_path / "run") as pool:
+        names = set(pool.map(jobs.started, [()] * 8))
+    assert names <= {"w00", "w01"}
+    assert (tmp_path / "run" / "w00" / ".spiceinit").exists()
+
+
+def _start_engine(run_dir, pdk):
+    from ivshift.spice import Engine
+    Engine(run_dir, pdk=pdk)
