@@ -89,6 +89,7 @@ class Engine:
             )
         self.command("set num_threads=1")
         self.runs = 0
+        self.loads = 0
         self.circuit = None
         self.temperature = None
         self.offsets = {}
@@ -144,7 +145,11 @@ class Engine:
     # circuit and operating point
 
     def load(self, key, text):
-        """Load a circuit once; a second call with the same key keeps it."""
+        """Make a circuit current, loading it only when the key differs from the current one.
+
+        ngspice can hold several circuits, but alterparam works only on the last one loaded,
+        so an earlier circuit is removed and loaded again when it is needed.
+        """
         if self.circuit == key:
             return False
         if self.circuit is not None:
@@ -154,11 +159,11 @@ class Engine:
         path.write_text(text)
         self.circuit = None
         self.command(f"source {path}")
+        self.loads += 1
         self.circuit = key
         self.params = {}
         self.temperature = None
         self.offsets = {}
-        self.reference = None
         return True
 
     def set_point(self, params, temperature, offsets=None):
@@ -200,7 +205,7 @@ class Engine:
     def check_batch(self, device, source=None):
         """Compare the readback with the first one taken at this point; a mismatch is an error."""
         vth, offset = self.readback(device, source)
-        key = (self.temperature, tuple(sorted(self.params.items())), tuple(sorted(self.offsets.items())))
+        key = (self.circuit, self.temperature, tuple(sorted(self.params.items())), tuple(sorted(self.offsets.items())))
         if source is not None and abs(offset - self.offsets.get(source, offset)) > 1e-9:
             raise SpiceError(f"{self.context}: offset {source} reads {offset}, set {self.offsets[source]}")
         if self.reference is None:

@@ -111,3 +111,14 @@ def inverter_figures(engine, root, slew, load, steps):
         vdd=setup.corner.vdd, temperature=setup.corner.temperature, states=list(cell.states()),
     ))
     return arc, capacitance, leakage
+
+
+def alternate_circuits(engine, root):
+    """One point of two cells in turn, so the first circuit is made current again."""
+    setup = Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1", "sg13g2_nand2_2"], root=root)
+    inverter = setup.arc_job("sg13g2_inv_1", setup.states["sg13g2_inv_1"][0], 0.174, [0.039], 400)
+    nand = setup.arc_job("sg13g2_nand2_2", setup.states["sg13g2_nand2_2"][0], 0.5, [0.1], 400)
+    first = measure_row(engine, inverter)[0]
+    other = measure_row(engine, nand)[0]
+    again = measure_row(engine, inverter)[0]
+    return first, other, again, engine.loads

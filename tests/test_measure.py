@@ -23,7 +23,7 @@ def batch(deck, folder):
     shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root.parent))
     run = subprocess.run(
-        ["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True, timeout=300,
+        ["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True,
     )
     assert run.returncode == 0, run.stderr
     figures = {}

@@ -64,3 +64,12 @@ def test_workers_have_own_folders(tmp_path):
 def _start_engine(run_dir, pdk):
     from ivshift.spice import Engine
     Engine(run_dir, pdk=pdk)
+
+
+def test_circuit_loaded_again(tmp_path):
+    print("two cells in turn in one worker: a circuit loaded again gives the same point")
+    with Pool(1, root=tmp_path / "run") as pool:
+        first, other, again, loads = pool.map(jobs.alternate_circuits, [(str(tmp_path / "a"),)])[0]
+    assert loads == 3
+    assert again == first
+    assert other["cell_rise"] != first["cell_rise"]
