@@ -15,7 +15,7 @@ signoff:
 test: pytest lib signoff
 
 report:
-	$(PYTHON) -m ivshift report -j $(JOBS)
+	$(PYTHON) -m ivshift report
 
 release:
 	@echo "make release is not built yet: see design:release in signoff/pending" >&2

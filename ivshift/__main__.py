@@ -24,7 +24,6 @@ def main(argv=None):
     report = commands.add_parser("report", help="write doc/results.md from the last run")
     report.add_argument("--corner", default=DEFAULT_CORNERS[0])
     report.add_argument("--root", default="build")
-    report.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="workers the run used")
     args = parser.parse_args(argv)
 
     if args.command == "lib":
@@ -33,7 +32,7 @@ def main(argv=None):
             path = write_library(corner, results, Path(args.root) / "lib" / f"ivshift_{corner}.lib")
             log(f"wrote {path}")
     if args.command == "report":
-        log(f"wrote {write_results(args.corner, args.root, workers=args.jobs)}")
+        log(f"wrote {write_results(args.corner, args.root)}")
     return 0
 
 

@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import subprocess
 import time
 from dataclasses import replace
 from pathlib import Path
@@ -25,6 +26,17 @@ STEP_NS = 0.0002
 MAX_ROUNDS = 10
 TIMING = DELAY_TABLES + SLEW_TABLES
 SOURCES = [Path(__file__).with_name(n) for n in ("measure.py", "corner.py", "decks.py")]
+
+
+def git_commit():
+    """Commit of the working tree, marked when tracked files differ from it."""
+    here = Path(__file__).resolve().parent
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=here, capture_output=True, text=True)
+    if head.returncode != 0:
+        return "unknown (not a git checkout)"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=here,
+                           capture_output=True, text=True)
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def log(message):
@@ -260,6 +272,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None)
 
     own_pool = pool is None
     pool = pool or Pool(jobs, root=Path(root) / "run")
+    pool_size = pool.jobs
     try:
         tally = Tally()
         start = time.time()
@@ -297,6 +310,9 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None)
             "runs": tally.runs.get(name, 0),
             "core_seconds": round(tally.seconds.get(name, 0.0), 2),
             "wall_seconds_corner": round(elapsed, 1),
+            "workers": pool_size,
+            "commit": git_commit(),
+            "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
             "worst_midpoint": worst_for(rows, name),
         }
         for state in setup.states[name]:
