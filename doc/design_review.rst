@@ -69,7 +69,7 @@ First plan
      - The 7x7 grid and 84 midpoints make 133 evaluations per corner. At 1 ps steps a 1.20 V corner costs at least 5,450 core-s and a 0.55 V, -40 C corner about 1.6·10^5 core-s. Even at 600 steps per run the set needed about 3.7 h on 8 cores against 3 h, and 15 h on 2 cores.
      - medium
      - A fixed step count per run, checked against a 1 ps run. The grid is refined at each supply's extreme temperatures and reused at the others, and ``make release`` takes a corner count so that it resumes across sessions.
-     - The per-corner cost in ``doc/results.md`` (runs and core-seconds per cell for ``tt_1p20V_25C_fresh``, with projections for the release set). The release run is not built yet. Pending key ``design:release``.
+     - The per-corner cost in ``doc/results.md`` (runs and core-seconds per cell for ``tt_1p20V_25C_fresh``, with projections for the release set). The projection misses the 3 h budget and stands on the pending list as ``design:budget:release``. The release run is not built yet. Pending key ``design:release``.
    * - B2 CI over 60 minutes on 2 cores
      - The three-corner sample, a polarity fault that recharacterised the aged corners, five more temperatures for the inversion check and the ring cases came to about 64,000 core-s, against 7,200 core-s available.
      - medium

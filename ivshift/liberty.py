@@ -81,20 +81,20 @@ def header_attributes(writer, header, corner):
 
 def templates(writer, slews, loads):
     size = f"{len(slews)}x{len(loads)}"
-    delay, power = f"delay_template_{size}", f"power_template_{size}"
-    writer.open(f"lu_table_template ({delay})")
-    writer.attribute("variable_1", "input_net_transition")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line(f"index_1 ({index(slews)});")
-    writer.line(f"index_2 ({index(loads)});")
-    writer.close()
-    writer.open(f"power_lut_template ({power})")
-    writer.attribute("variable_1", "input_transition_time")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line(f"index_1 ({index(slews)});")
-    writer.line(f"index_2 ({index(loads)});")
-    writer.close()
-    return delay, power
+    names = []
+    for group, kind, variable in (
+        ("lu_table_template", "delay", "input_net_transition"),
+        ("power_lut_template", "power", "input_transition_time"),
+    ):
+        name = f"{kind}_template_{size}"
+        writer.open(f"{group} ({name})")
+        writer.attribute("variable_1", variable)
+        writer.attribute("variable_2", "total_output_net_capacitance")
+        writer.line(f"index_1 ({index(slews)});")
+        writer.line(f"index_2 ({index(loads)});")
+        writer.close()
+        names.append(name)
+    return names
 
 
 def leakage_when(state):

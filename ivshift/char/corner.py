@@ -90,21 +90,10 @@ class Setup:
         return digest.hexdigest()
 
 
-def _row(engine, job):
+def _counted(engine, function, *args):
+    """Run one measurement and return it with its run count and CPU seconds."""
     runs, start = engine.runs, time.process_time()
-    result = measure_row(engine, job)
-    return result, engine.runs - runs, time.process_time() - start
-
-
-def _capacitance(engine, job):
-    runs, start = engine.runs, time.process_time()
-    result = measure_capacitance(engine, job)
-    return result, engine.runs - runs, time.process_time() - start
-
-
-def _leakage(engine, job):
-    runs, start = engine.runs, time.process_time()
-    result = measure_leakage(engine, job)
+    result = function(engine, *args)
     return result, engine.runs - runs, time.process_time() - start
 
 
@@ -115,9 +104,8 @@ def matches_reference(result, reference):
     )
 
 
-def _steps(engine, job, ladder):
+def probe_steps(engine, job, ladder):
     """Smallest step count that matches a 1 ps run at one grid point."""
-    runs, start = engine.runs, time.process_time()
     reference = measure_row(engine, replace(job, max_step=REFERENCE_STEP))[0]
     chosen, errors = None, {}
     for steps in ladder:
@@ -126,7 +114,7 @@ def _steps(engine, job, ladder):
         if matches_reference(result, reference):
             chosen = steps
             break
-    return (chosen, errors, reference), engine.runs - runs, time.process_time() - start
+    return chosen, errors, reference
 
 
 class Tally:
@@ -154,10 +142,10 @@ def choose_steps(setup, pool, tally):
     for name in setup.cells:
         for state in setup.states[name]:
             for slew, load in step_points(setup):
-                jobs.append((setup.arc_job(name, state, slew, [load], steps=0), STEP_LADDER))
+                jobs.append((probe_steps, setup.arc_job(name, state, slew, [load], steps=0), STEP_LADDER))
                 owners.append((name, state.key, slew, load))
     chosen = {}
-    for (name, key, slew, load), ((steps, errors, reference), runs, seconds) in zip(owners, pool.map(_steps, jobs)):
+    for (name, key, slew, load), ((steps, errors, reference), runs, seconds) in zip(owners, pool.map(_counted, jobs)):
         tally.add(name, runs, seconds)
         if steps is None:
             raise RuntimeError(
@@ -182,9 +170,9 @@ def measure_points(setup, pool, steps, wanted, points, tally):
     states = {(n, s.key): s for n in setup.cells for s in setup.states[n]}
     jobs, owners = [], []
     for (name, key, slew), loads in sorted(rows.items()):
-        jobs.append((setup.arc_job(name, states[(name, key)], slew, sorted(loads), steps),))
+        jobs.append((measure_row, setup.arc_job(name, states[(name, key)], slew, sorted(loads), steps)))
         owners.append((name, key, slew, sorted(loads)))
-    for (name, key, slew, loads), (results, runs, seconds) in zip(owners, pool.map(_row, jobs)):
+    for (name, key, slew, loads), (results, runs, seconds) in zip(owners, pool.map(_counted, jobs)):
         tally.add(name, runs, seconds)
         for load, result in zip(loads, results):
             points[(name, key, slew, load)] = result
@@ -201,20 +189,15 @@ def midpoint_checks(setup, points, slews, loads):
         for state in setup.states[name]:
             for quantity in TIMING:
                 values = table(points, name, state.key, slews, loads, quantity)
-                for i, mid in enumerate(grid.midpoints(slews)):
-                    mid = grid.round_index(mid)
-                    for j, load in enumerate(loads):
-                        simulated = points[(name, state.key, mid, load)][quantity]
-                        interpolated = grid.bilinear(slews, loads, values, mid, load)
-                        slew_checks.append((i, simulated, interpolated))
-                        rows.append((name, state.key, quantity, mid, load, simulated, interpolated))
-                for j, mid in enumerate(grid.midpoints(loads)):
-                    mid = grid.round_index(mid)
-                    for i, slew in enumerate(slews):
-                        simulated = points[(name, state.key, slew, mid)][quantity]
-                        interpolated = grid.bilinear(slews, loads, values, slew, mid)
-                        load_checks.append((j, simulated, interpolated))
-                        rows.append((name, state.key, quantity, slew, mid, simulated, interpolated))
+                checks = [(i, grid.round_index(mid), load, slew_checks)
+                          for i, mid in enumerate(grid.midpoints(slews)) for load in loads]
+                checks += [(j, slew, grid.round_index(mid), load_checks)
+                           for j, mid in enumerate(grid.midpoints(loads)) for slew in slews]
+                for interval, slew, load, target in checks:
+                    simulated = points[(name, state.key, slew, load)][quantity]
+                    interpolated = grid.bilinear(slews, loads, values, slew, load)
+                    target.append((interval, simulated, interpolated))
+                    rows.append((name, state.key, quantity, slew, load, simulated, interpolated))
     return slew_checks, load_checks, rows
 
 
@@ -360,7 +343,7 @@ def measure_pin_capacitance(setup, pool, steps, points, slews, loads, tally):
             result = points[(name, state.key, nearest, loads[0])]
             ramp = slew * NS / setup.header.slew_fraction
             settle = 2.0 * settle_time(result, ramp) + 0.05 * NS
-            jobs.append((CapacitanceJob(
+            jobs.append((measure_capacitance, CapacitanceJob(
                 corner=setup.corner.name, cell=name, deck=setup.decks[name]["capacitance"],
                 vdd=setup.corner.vdd, temperature=setup.corner.temperature, pin=pin,
                 levels={**state.levels, pin: 0}, slew=slew, load=load,
@@ -368,7 +351,7 @@ def measure_pin_capacitance(setup, pool, steps, points, slews, loads, tally):
             ),))
             owners.append((name, pin, state.key))
     capacitance = {name: {} for name in setup.cells}
-    for (name, pin, key), (result, runs, seconds) in zip(owners, pool.map(_capacitance, jobs)):
+    for (name, pin, key), (result, runs, seconds) in zip(owners, pool.map(_counted, jobs)):
         tally.add(name, runs, seconds)
         result["state"] = key
         result["slew"] = slew
@@ -380,12 +363,12 @@ def measure_pin_capacitance(setup, pool, steps, points, slews, loads, tally):
 def measure_cell_leakage(setup, pool, tally):
     jobs = []
     for name, cell in setup.cells.items():
-        jobs.append((LeakageJob(
+        jobs.append((measure_leakage, LeakageJob(
             corner=setup.corner.name, cell=name, deck=setup.decks[name]["leakage"],
             vdd=setup.corner.vdd, temperature=setup.corner.temperature, states=list(cell.states()),
         ),))
     leakage = {}
-    for (name, cell), (powers, runs, seconds) in zip(setup.cells.items(), pool.map(_leakage, jobs)):
+    for (name, cell), (powers, runs, seconds) in zip(setup.cells.items(), pool.map(_counted, jobs)):
         tally.add(name, runs, seconds)
         leakage[name] = [{"state": state, "power": power} for state, power in zip(cell.states(), powers)]
     return leakage

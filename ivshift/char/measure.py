@@ -89,9 +89,16 @@ def arc_params(job, load, window):
     first, second = output_edges(job.sense)
     params["out1"] = job.output_threshold[first] / 100
     params["out2"] = job.output_threshold[second] / 100
-    for pin, level in job.levels.items():
-        params[f"gain_{pin}"] = 1.0 if pin == job.pin else 0.0
-        params[f"level_{pin}"] = float(level) if pin != job.pin else 0.0
+    params.update(drive_params(job.levels, job.pin))
+    return params
+
+
+def drive_params(levels, pin):
+    """The switching pin follows the ramp, every other input holds its level."""
+    params = {}
+    for other, level in levels.items():
+        params[f"gain_{other}"] = 1.0 if other == pin else 0.0
+        params[f"level_{other}"] = float(level) if other != pin else 0.0
     return params
 
 
@@ -218,9 +225,7 @@ def measure_capacitance(engine, job):
     ramp = job.slew * NS / job.slew_fraction
     window = Window(ramp, job.settle)
     params = {"ramp": ramp, "cload": job.load * PF, "t1": window.t1, "t2": window.t2, "tend": window.tend}
-    for pin, level in job.levels.items():
-        params[f"gain_{pin}"] = 1.0 if pin == job.pin else 0.0
-        params[f"level_{pin}"] = float(level) if pin != job.pin else 0.0
+    params.update(drive_params(job.levels, job.pin))
     engine.context = f"corner {job.corner}, cell {job.cell}, capacitance of {job.pin}"
     engine.set_point(params, job.temperature)
     name = job.pin.lower()

@@ -32,7 +32,7 @@ The project needs the machine's `signoff` command, which simulates the written l
 
 ## How a corner is characterised
 
-Each worker process loads libngspice once, in its own run folder under `build/run/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice thread. It loads each deck once per cell and corner and steps slew and load with `alterparam`. Because `reset` returns the temperature and every `alter` to the netlist's values, the engine sets both again after each reset, and reads back one PMOS vth and one gate-offset voltage before every run.
+Each worker process loads libngspice once, in its own run folder under `build/run/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice thread. It loads a cell's deck when its next job moves to that cell, since `alterparam` works only on the circuit loaded last, and steps slew and load with `alterparam`. Because `reset` returns the temperature and every `alter` to the netlist's values, the engine sets both again after each reset, and reads back one PMOS vth and one gate-offset voltage before every run.
 
 An arc run drives one input with a straight ramp lasting index/0.6, so that the index is the 20 to 80% time, first rising and then falling, while the other inputs hold a sensitising state. It measures the 50% delay, the 20 to 80% output transition and the supply charge of each edge. Internal energy is the supply energy less leakage and, for a rising output, the load's CV². Input capacitance is the charge drawn from the input source over one swing, and leakage is the power delivered by every source in each input state.
 
