@@ -5,7 +5,7 @@ import multiprocessing
 import pytest
 
 import jobs
-from ivshift.spice import EngineError, Pool, SpiceError
+from ivshift.spice import Engine, EngineError, Pool, SpiceError
 
 
 def test_reset_matches_fresh_load(tmp_path):
@@ -73,3 +73,35 @@ def test_circuit_loaded_again(tmp_path):
     assert loads == 3
     assert again == first
     assert other["cell_rise"] != first["cell_rise"]
+
+
+def parser():
+    engine = Engine.__new__(Engine)
+    engine.context = "corner tt_1p20V_25C_fresh, cell sg13g2_inv_1, arc A (none), point slew 0.174 ns load 0.039 pF"
+    return engine
+
+
+def test_measures_read():
+    lines = ["stdout delay1              =  1.732513e-10 targ=  4.18e-10 trig=  2.45e-10", "stdout level0 = 1.2"]
+    assert parser()._measures(lines, ("delay1", "level0")) == {"delay1": 1.732513e-10, "level0": 1.2}
+
+
+def test_missing_measure_fails():
+    lines = ["stdout delay1              =  1.732513e-10 targ=  4.18e-10 trig=  2.45e-10"]
+    with pytest.raises(SpiceError, match="measure failed: level0"):
+        parser()._measures(lines, ("delay1", "level0"))
+
+
+def test_failed_measure_line_fails():
+    lines = [
+        "stdout delay1              =  1.732513e-10 targ=  4.18e-10 trig=  2.45e-10",
+        "stderr .meas tran delay1 trig v(sw) val=0.6 rise=1 targ v(y) val=0.6 cross=1 failed!",
+    ]
+    with pytest.raises(SpiceError, match="delay1"):
+        parser()._measures(lines, ("delay1",))
+
+
+def test_garbled_measure_line_fails():
+    lines = ["stdout delay1 = not-a-number"]
+    with pytest.raises(SpiceError, match="delay1"):
+        parser()._measures(lines, ("delay1",))

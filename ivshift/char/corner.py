@@ -316,10 +316,11 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None)
 
 
 def worst_for(rows, name):
+    """The midpoint check of a cell that comes closest to, or furthest past, the refinement bound."""
     mine = [r for r in rows if r[0] == name]
     if not mine:
-        return None
-    row = max(mine, key=lambda r: abs(r[5] - r[6]) / max(0.03 * abs(r[5]), 0.0012))
+        raise ValueError(f"no midpoint checks for {name}")
+    row = max(mine, key=lambda r: abs(r[5] - r[6]) / max(grid.REFINE_PCT / 100 * abs(r[5]), grid.REFINE_NS))
     error = abs(row[5] - row[6])
     return {
         "state": row[1], "table": row[2], "slew": row[3], "load": row[4],
@@ -329,7 +330,7 @@ def worst_for(rows, name):
 
 
 def reference_point(setup, slews, loads):
-    """The shipped grid's third slew and load."""
+    """The shipped grid's third slew, into its smallest load."""
     return setup.header.slew_index[2], setup.header.load_index[0]
 
 
