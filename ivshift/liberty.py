@@ -4,7 +4,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from ivshift.char.arcs import DELAY_TABLES, POWER_TABLES, SLEW_TABLES, cell_arcs
+from ivshift.char.arcs import POWER_TABLES, cell_arcs
 from ivshift.char.corner import default_tables
 from ivshift.corners import Corner
 from ivshift.kit import Kit, read_header

@@ -3,8 +3,6 @@
 import re
 from pathlib import Path
 
-from ivshift.kit import Kit
-
 PMOS_MODEL = "sg13_lv_pmos"
 
 

@@ -94,7 +94,7 @@ class Engine:
         self.temperature = None
         self.offsets = {}
         self.params = {}
-        self.reference = None
+        self.reference = {}
         self.context = ""
         _engine = self
 
@@ -208,8 +208,6 @@ class Engine:
         key = (self.circuit, self.temperature, tuple(sorted(self.params.items())), tuple(sorted(self.offsets.items())))
         if source is not None and abs(offset - self.offsets.get(source, offset)) > 1e-9:
             raise SpiceError(f"{self.context}: offset {source} reads {offset}, set {self.offsets[source]}")
-        if self.reference is None:
-            self.reference = {}
         expected = self.reference.setdefault(key, vth)
         if abs(vth - expected) > 1e-9 * max(1.0, abs(expected)):
             raise SpiceError(f"{self.context}: vth of {device} reads {vth}, expected {expected}")
@@ -276,12 +274,6 @@ def _call(job):
     return function(_worker, *args)
 
 
-def engine():
-    if _worker is None:
-        raise EngineError("not inside an ivshift worker")
-    return _worker
-
-
 class Pool:
     """Worker processes, each with one ngspice instance and its own run folder."""
 
@@ -298,9 +290,6 @@ class Pool:
     def map(self, function, argument_lists):
         """Run function(engine, *args) for each argument list, in order."""
         return self.pool.map(_call, [(function, tuple(a)) for a in argument_lists], chunksize=1)
-
-    def imap(self, function, argument_lists):
-        return self.pool.imap(_call, [(function, tuple(a)) for a in argument_lists], chunksize=1)
 
     def close(self):
         self.pool.close()

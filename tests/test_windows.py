@@ -37,7 +37,7 @@ class StandIn:
 
 def job():
     return ArcJob(
-        corner="tt_1p20V_25C_fresh", cell="sg13g2_inv_1", key="A_none", deck="", vdd=1.2, temperature=25.0,
+        corner="tt_1p20V_25C_fresh", cell="sg13g2_inv_1", deck="", vdd=1.2, temperature=25.0,
         levels={"A": 0}, pin="A", sense="negative_unate", slew_fraction=0.6,
         output_threshold={"rise": 50.0, "fall": 50.0}, slew=0.06, loads=[0.01], steps=600, probe="p",
     )

@@ -4,13 +4,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# output edge of each delay and slew table
-TABLE_EDGES = {
-    "cell_rise": "rise",
-    "rise_transition": "rise",
-    "cell_fall": "fall",
-    "fall_transition": "fall",
-}
 DELAY_TABLES = ("cell_rise", "cell_fall")
 SLEW_TABLES = ("rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")

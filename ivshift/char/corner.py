@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import os
 import subprocess
 import time
 from dataclasses import replace
@@ -69,7 +70,7 @@ class Setup:
         cell = self.cells[name]
         device = pmos_devices(self.kit, name)[0]
         return ArcJob(
-            corner=self.corner.name, cell=name, key=state.key, deck=self.decks[name]["arc"],
+            corner=self.corner.name, cell=name, deck=self.decks[name]["arc"],
             vdd=self.corner.vdd, temperature=self.corner.temperature,
             levels={**state.levels, state.pin: 0}, pin=state.pin, sense=state.sense,
             slew_fraction=self.header.slew_fraction, output_threshold=self.header.output_threshold,
@@ -107,14 +108,11 @@ def matches_reference(result, reference):
 def probe_steps(engine, job, ladder):
     """Smallest step count that matches a 1 ps run at one grid point."""
     reference = measure_row(engine, replace(job, max_step=REFERENCE_STEP))[0]
-    chosen, errors = None, {}
     for steps in ladder:
         result = measure_row(engine, replace(job, steps=steps, max_step=None))[0]
-        errors[steps] = max(abs(result[t] - reference[t]) for t in TIMING)
         if matches_reference(result, reference):
-            chosen = steps
-            break
-    return chosen, errors, reference
+            return steps
+    return None
 
 
 class Tally:
@@ -145,7 +143,7 @@ def choose_steps(setup, pool, tally):
                 jobs.append((probe_steps, setup.arc_job(name, state, slew, [load], steps=0), STEP_LADDER))
                 owners.append((name, state.key, slew, load))
     chosen = {}
-    for (name, key, slew, load), ((steps, errors, reference), runs, seconds) in zip(owners, pool.map(_counted, jobs)):
+    for (name, key, slew, load), (steps, runs, seconds) in zip(owners, pool.map(_counted, jobs)):
         tally.add(name, runs, seconds)
         if steps is None:
             raise RuntimeError(
@@ -294,6 +292,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None)
             "core_seconds": round(tally.seconds.get(name, 0.0), 2),
             "wall_seconds_corner": round(elapsed, 1),
             "workers": pool_size,
+            "cores": os.cpu_count(),
             "commit": git_commit(),
             "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
             "worst_midpoint": worst_for(rows, name),
@@ -329,13 +328,9 @@ def worst_for(rows, name):
     }
 
 
-def reference_point(setup, slews, loads):
-    """The shipped grid's third slew, into its smallest load."""
-    return setup.header.slew_index[2], setup.header.load_index[0]
-
-
 def measure_pin_capacitance(setup, pool, steps, points, slews, loads, tally):
-    slew, load = reference_point(setup, slews, loads)
+    # the shipped grid's third slew, into its smallest load
+    slew, load = setup.header.slew_index[2], setup.header.load_index[0]
     jobs, owners = [], []
     for name, cell in setup.cells.items():
         for pin in cell.inputs:

@@ -26,7 +26,6 @@ class ArcJob:
 
     corner: str
     cell: str
-    key: str
     deck: str
     vdd: float
     temperature: float
