@@ -2,6 +2,10 @@
 .lib {models}/cornerMOSlv.lib {process}
 .include {netlist}
 
+* The default charge tolerance (1e-14 C) exceeds a femtofarad node's whole swing, so the
+* step on a sharp output edge is left to the step cap; these keep truncation error in control.
+.options reltol=1e-5 chgtol=1e-18
+
 .param vdd={vdd} ramp=1e-10 cload=1e-15 t1=2e-11 t2=1e-9 tend=2e-9
 {level_params}
 

@@ -6,33 +6,60 @@ import sys
 from pathlib import Path
 
 from ivshift.char.corner import characterise, log
+from ivshift.char.plan import PlanError, read_plan, write_plan
+from ivshift.corners import Corner, CornerError
+from ivshift.kit import CELLS, KitError
 from ivshift.liberty import write_library
 from ivshift.report import write as write_results
+from ivshift.spice import EngineError, SpiceError
 
-DEFAULT_CORNERS = ["tt_1p20V_25C_fresh"]
-DEFAULT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_2"]
+KIT_CORNERS = ["tt_1p20V_25C_fresh", "ss_1p08V_125C_fresh", "ff_1p32V_m40C_fresh"]
+
+
+def characterise_corners(args):
+    corners = [Corner.parse(name) for name in args.corner or KIT_CORNERS]
+    cells = args.cell or CELLS
+    unknown = [name for name in cells if name not in CELLS]
+    if unknown:
+        raise KitError(f"not a cell of ivshift: {', '.join(unknown)} (cells: {', '.join(CELLS)})")
+    plans = {c.name: read_plan(args.plan, c.name) for c in corners} if args.plan else {}
+    for corner in corners:
+        plan = plans.get(corner.name)
+        log(f"{corner.name}: {len(cells)} cells, {'planned grid' if plan else 'refined grid'}, {args.jobs} workers")
+        results = characterise(corner, cells, jobs=args.jobs, root=args.root, plan=plan)
+        path = write_library(corner, results, Path(args.root) / "lib" / f"{corner.library}.lib")
+        log(f"wrote {path}")
+        if not plan:
+            log(f"wrote {write_plan(results, Path(args.root) / 'plan')}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ivshift")
     commands = parser.add_subparsers(dest="command", required=True)
     lib = commands.add_parser("lib", help="characterise corners and write their Liberty")
-    lib.add_argument("--corner", action="append", help="corner name, repeatable")
-    lib.add_argument("--cell", action="append", help="cell name, repeatable")
+    lib.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
+    lib.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
+    lib.add_argument("--plan", help="folder of plan files: use their grids and step counts, simulate table points only")
     lib.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     lib.add_argument("--root", default="build")
-    report = commands.add_parser("report", help="write doc/results.md from the last run")
-    report.add_argument("--corner", default=DEFAULT_CORNERS[0])
+    report = commands.add_parser("report", help="write doc/results.md from the last runs")
+    report.add_argument("--corner", action="append", help="corner name, repeatable (default: the kit corners)")
     report.add_argument("--root", default="build")
     args = parser.parse_args(argv)
 
-    if args.command == "lib":
-        for corner in args.corner or DEFAULT_CORNERS:
-            results = characterise(corner, args.cell or DEFAULT_CELLS, jobs=args.jobs, root=args.root)
-            path = write_library(corner, results, Path(args.root) / "lib" / f"ivshift_{corner}.lib")
-            log(f"wrote {path}")
-    if args.command == "report":
-        log(f"wrote {write_results(args.corner, args.root)}")
+    try:
+        if args.command == "lib":
+            if args.jobs < 1:
+                raise ValueError(f"-j must be at least 1, not {args.jobs}")
+            characterise_corners(args)
+        if args.command == "report":
+            log(f"wrote {write_results(args.corner or KIT_CORNERS, args.root)}")
+    except (CornerError, KitError, PlanError, ValueError, FileNotFoundError, KeyError) as error:
+        print(f"ivshift: error: {error}", file=sys.stderr)
+        return 2
+    except (SpiceError, EngineError, RuntimeError) as error:
+        print(f"ivshift: failed: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -287,9 +287,21 @@ class Pool:
         root.mkdir(parents=True, exist_ok=True)
         self.pool = context.Pool(self.jobs, initializer=_init_worker, initargs=(str(root), manager_queue, pdk))
 
-    def map(self, function, argument_lists):
-        """Run function(engine, *args) for each argument list, in order."""
-        return self.pool.map(_call, [(function, tuple(a)) for a in argument_lists], chunksize=1)
+    def map(self, function, argument_lists, label=None, each=None):
+        """Run function(engine, *args) for each argument list, in order.
+
+        each(index, result) is called as every result arrives. With a label, a progress line
+        is printed at every tenth of the jobs.
+        """
+        jobs = [(function, tuple(a)) for a in argument_lists]
+        results, every = [], max(1, len(jobs) // 10)
+        for done, result in enumerate(self.pool.imap(_call, jobs, chunksize=1), 1):
+            results.append(result)
+            if each:
+                each(done - 1, result)
+            if label and (done % every == 0 or done == len(jobs)):
+                print(f"[ivshift] {label}: {done}/{len(jobs)}", flush=True)
+        return results
 
     def close(self):
         self.pool.close()

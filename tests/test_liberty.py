@@ -23,8 +23,8 @@ def fake_results():
         for number, pin in enumerate(cell.inputs):
             base = np.add.outer(np.array(SLEWS), 10 * np.array(LOADS)) + 0.01 * (number + offset)
             tables = {
-                "cell_rise": base, "cell_fall": 0.9 * base, "rise_transition": 1.1 * base,
-                "fall_transition": 0.8 * base, "rise_power": 0.001 + 0 * base, "fall_power": 0.002 + 0 * base,
+                "cell_rise": base, "cell_fall": 0.9 * base, "rise_transition": 0.3 * base,
+                "fall_transition": 0.25 * base, "rise_power": 0.001 + 0 * base, "fall_power": 0.002 + 0 * base,
             }
             side = {p: 1 for p in cell.inputs if p != pin}
             states[f"{pin}_side"] = {
@@ -58,6 +58,17 @@ def test_written_library_reads_back(tmp_path):
     assert [str(l["when"]).strip('"') for l in leakage] == ["!A&!B", "!A&B", "A&!B", "A&B"]
     assert float(nand["cell_leakage_power"]) == pytest.approx(11.5)
     assert float([p for p in nand.get_groups("pin") if str(p.args[0]) == "A"][0]["capacitance"]) == pytest.approx(0.0035)
+
+
+def test_transition_just_past_the_slew_index_fails(tmp_path):
+    results = fake_results()
+    table = results["sg13g2_nand2_2"]["states"]["B_side"]["tables"]["fall_transition"]
+    table[2][2] = 0.5
+    write_library("tt_1p20V_25C_fresh", results, tmp_path / "inside.lib")
+    table[2][2] = 0.50001
+    print("fall_transition of 0.50001 ns against a slew index ending at 0.5 ns")
+    with pytest.raises(ValueError, match=r"sg13g2_nand2_2, arc B_side: fall_transition reaches 0.50001 ns"):
+        write_library("tt_1p20V_25C_fresh", results, tmp_path / "past.lib")
 
 
 def test_grids_must_agree(tmp_path):

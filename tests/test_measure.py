@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 import jobs
-from ivshift.char.measure import Window, energy, is_settled, output_edges
+from ivshift.char.measure import Window, energy, is_settled, output_edge
 from ivshift.kit import Kit
 from ivshift.spice import Pool
 
@@ -91,19 +91,22 @@ def test_energy_against_second_simulation(product, second):
 
 def test_energy_by_hand():
     window = Window(ramp=0.2e-9, settle=1.8e-9)
-    values = {"charge1": -1.0e-15, "idle1": -5e-11, "charge2": -50e-15, "idle2": -2e-11}
-    print("output falls on edge 1: 1.2 V times 1 fC, less 1.2 V times 50 pA over 2 ns")
-    assert energy(values, 1, "fall", 0.039, 1.2, window) == pytest.approx(1.2e-15 - 1.2 * 5e-11 * 2e-9)
-    print("output rises on edge 2: 1.2 V times 50 fC, less leakage and 39 fF times 1.44 V^2")
+    print("output falls: 1.2 V times 1 fC, less 1.2 V times 50 pA over 2 ns")
+    falling = {"charge1": -1.0e-15}
+    assert energy(falling, -5e-11, "fall", 0.039, 1.2, window) == pytest.approx(1.2e-15 - 1.2 * 5e-11 * 2e-9)
+    print("output rises: 1.2 V times 50 fC, less leakage and 39 fF times 1.44 V^2")
+    rising = {"charge1": -50e-15}
     expected = 60e-15 - 1.2 * 2e-11 * 2e-9 - 39e-15 * 1.44
-    assert energy(values, 2, "rise", 0.039, 1.2, window) == pytest.approx(expected)
+    assert energy(rising, -2e-11, "rise", 0.039, 1.2, window) == pytest.approx(expected)
 
 
-def test_output_edges():
-    assert output_edges("negative_unate") == ("fall", "rise")
-    assert output_edges("positive_unate") == ("rise", "fall")
+def test_output_edge():
+    assert output_edge("negative_unate") == "fall"
+    assert output_edge("positive_unate") == "rise"
+    assert output_edge("negative_unate", start_high=True) == "rise"
+    assert output_edge("positive_unate", start_high=True) == "fall"
     with pytest.raises(ValueError):
-        output_edges("non_unate")
+        output_edge("non_unate")
 
 
 def test_settled_limit():

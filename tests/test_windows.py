@@ -23,31 +23,31 @@ class StandIn:
         return 0.4, 0.0
 
     def tran(self, step, stop, measures):
-        settle = self.params["t2"] - self.params["t1"] - self.params["ramp"]
+        settle = self.params["tend"] - self.params["t1"] - self.params["ramp"]
         self.windows.append(settle)
         if self.fail_first and len(self.windows) == 1:
             raise SpiceError("measure failed: delay1")
         reached = settle >= self.needed
-        return {
-            "delay1": 0.1 * NS, "delay2": 0.12 * NS, "slew1": -0.08 * NS, "slew2": 0.09 * NS,
-            "charge1": -1e-15, "charge2": -6e-14, "idle1": -5e-11, "idle2": -4e-11,
-            "level0": 1.2, "level1": 0.0 if reached else 0.5, "level2": 1.2,
-        }
+        if self.params["gain_A"] > 0:
+            return {"delay1": 0.1 * NS, "slew1": -0.08 * NS, "charge1": -1e-15, "idle0": -4e-11,
+                    "level0": 1.2, "level1": 0.0 if reached else 0.5}
+        return {"delay1": 0.12 * NS, "slew1": 0.09 * NS, "charge1": -6e-14, "idle0": -5e-11,
+                "level0": 0.0, "level1": 1.2 if reached else 0.5}
 
 
 def job():
     return ArcJob(
         corner="tt_1p20V_25C_fresh", cell="sg13g2_inv_1", deck="", vdd=1.2, temperature=25.0,
         levels={"A": 0}, pin="A", sense="negative_unate", slew_fraction=0.6,
-        output_threshold={"rise": 50.0, "fall": 50.0}, slew=0.06, loads=[0.01], steps=600, probe="p",
+        input_threshold={"rise": 50.0, "fall": 50.0}, output_threshold={"rise": 50.0, "fall": 50.0}, slew=0.06, loads=[0.01], steps=600, probe="p",
     )
 
 
 def test_short_window_doubled_once():
     engine = StandIn(needed=0.3 * NS)
     result = measure_point(engine, job(), 0.01, 0.2 * NS, 0.1 * NS)
-    print("windows", engine.windows)
-    assert engine.windows[:2] == pytest.approx([0.2 * NS, 0.4 * NS])
+    print("windows of each edge's run", engine.windows)
+    assert engine.windows[:4] == pytest.approx([0.2 * NS, 0.2 * NS, 0.4 * NS, 0.4 * NS])
     assert result["cell_fall"] == pytest.approx(0.1)
     assert result["fall_transition"] == pytest.approx(0.08)
 
@@ -55,7 +55,8 @@ def test_short_window_doubled_once():
 def test_failed_measure_doubled_once():
     engine = StandIn(needed=0.1 * NS, fail_first=True)
     measure_point(engine, job(), 0.01, 0.2 * NS, 0.1 * NS)
-    assert engine.windows[1] == pytest.approx(0.4 * NS)
+    print("windows of each edge's run", engine.windows)
+    assert engine.windows[1:3] == pytest.approx([0.4 * NS, 0.4 * NS])
 
 
 def test_window_that_never_settles_fails():
@@ -69,10 +70,10 @@ def test_long_window_trimmed_just_past_the_slack():
     target = 1.5 * ((0.12 - 0.05) + 3 * 0.09) * NS
     engine = StandIn(needed=0.0)
     measure_point(engine, job(), 0.01, 1.5 * target * 0.999, 0.1 * NS)
-    assert len(engine.windows) == 1
+    assert len(engine.windows) == 2
     engine = StandIn(needed=0.0)
     measure_point(engine, job(), 0.01, 1.5 * target * 1.001, 0.1 * NS)
-    assert engine.windows[1] == pytest.approx(target)
+    assert engine.windows[2:] == pytest.approx([target, target])
 
 
 def row(name, simulated, interpolated):

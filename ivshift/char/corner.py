@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import math
 import os
 import subprocess
 import time
@@ -11,12 +12,13 @@ from pathlib import Path
 import numpy as np
 
 from ivshift.char import decks, grid
+from ivshift.char.journal import Journal
 from ivshift.char.arcs import DELAY_TABLES, POWER_TABLES, SLEW_TABLES, sensitising_states, slowest
 from ivshift.char.measure import (
     ArcJob, CapacitanceJob, LeakageJob, NS, measure_capacitance, measure_leakage, measure_row, settle_time,
 )
 from ivshift.corners import Corner
-from ivshift.kit import Kit, read_header
+from ivshift.kit import CELLS, Kit, KitError, read_header
 from ivshift.netlist import offset_path, pmos_devices, read_shifts, write_netlist
 from ivshift.spice import Pool
 
@@ -26,7 +28,9 @@ STEP_PCT = 0.5
 STEP_NS = 0.0002
 MAX_ROUNDS = 10
 TIMING = DELAY_TABLES + SLEW_TABLES
-SOURCES = [Path(__file__).with_name(n) for n in ("measure.py", "corner.py", "decks.py")]
+SOURCES = [Path(__file__).with_name(n) for n in ("measure.py", "corner.py", "decks.py", "grid.py")]
+PROVISIONAL_STEPS = 600
+EXTEND_MARGIN = 1.2
 
 
 def git_commit():
@@ -49,8 +53,11 @@ class Setup:
 
     def __init__(self, corner, cells, root="build", shifts=None):
         self.kit = Kit()
-        self.header = read_header(self.kit.shipped_liberty("tt"))
         self.corner = corner if isinstance(corner, Corner) else Corner.parse(corner)
+        self.header = read_header(self.kit.shipped_liberty(self.corner.process))
+        unknown = [name for name in cells if name not in CELLS]
+        if unknown:
+            raise KitError(f"not a cell of ivshift: {', '.join(unknown)} (cells: {', '.join(CELLS)})")
         self.root = Path(root)
         self.cells = {name: self.kit.cell(name) for name in cells}
         self.netlists, self.decks, self.states = {}, {}, {}
@@ -73,14 +80,16 @@ class Setup:
             corner=self.corner.name, cell=name, deck=self.decks[name]["arc"],
             vdd=self.corner.vdd, temperature=self.corner.temperature,
             levels={**state.levels, state.pin: 0}, pin=state.pin, sense=state.sense,
-            slew_fraction=self.header.slew_fraction, output_threshold=self.header.output_threshold,
+            slew_fraction=self.header.slew_fraction, input_threshold=self.header.input_threshold,
+            output_threshold=self.header.output_threshold,
             slew=slew, loads=list(loads), steps=steps,
             probe=f"n.x1.{device.lower()}.nsg13_lv_pmos", offset_source=offset_path(device),
             offsets={}, max_step=max_step,
         )
 
-    def input_hash(self):
+    def input_hash(self, plan=None):
         digest = hashlib.sha256()
+        digest.update(json.dumps(plan, sort_keys=True).encode())
         for name in sorted(self.cells):
             digest.update(Path(self.netlists[name]).read_bytes())
             for kind in sorted(self.decks[name]):
@@ -115,8 +124,12 @@ def probe_steps(engine, job, ladder):
     return None
 
 
-class Tally:
-    def __init__(self):
+class Runner:
+    """Worker pool, per-cell run counts and the journal of one corner's run."""
+
+    def __init__(self, pool, journal):
+        self.pool = pool
+        self.journal = journal
         self.runs = {}
         self.seconds = {}
 
@@ -124,40 +137,104 @@ class Tally:
         self.runs[cell] = self.runs.get(cell, 0) + runs
         self.seconds[cell] = self.seconds.get(cell, 0.0) + seconds
 
+    def map(self, jobs, label):
+        """Results of (key, cell, function, *args) jobs in order, taking finished ones from the journal."""
+        results, todo = [None] * len(jobs), []
+        for index, (key, cell, *_) in enumerate(jobs):
+            entry = self.journal.get(key)
+            if entry is None:
+                todo.append(index)
+            else:
+                results[index] = entry["value"]
+                self.add(cell, entry["runs"], entry["seconds"])
 
-def step_points(setup):
+        def keep(position, outcome):
+            index = todo[position]
+            key, cell = jobs[index][:2]
+            value, runs, seconds = outcome
+            self.journal.put(key, cell, value, runs, seconds)
+            self.add(cell, runs, seconds)
+            results[index] = value
+
+        if len(todo) < len(jobs):
+            log(f"{label}: {len(jobs) - len(todo)} of {len(jobs)} jobs taken from {self.journal.path}")
+        if todo:
+            self.pool.map(_counted, [jobs[i][2:] for i in todo], label=label, each=keep)
+        return results
+
+
+def step_points(slews, loads):
     """The fastest grid point, and the largest slew into the smallest load.
 
     The second has the longest window for the shortest output edge, so a step count that holds
     there holds across the grid.
     """
-    slews, loads = setup.header.slew_index, setup.header.load_index
     return [(min(slews), min(loads)), (max(slews), min(loads))]
 
 
-def choose_steps(setup, pool, tally):
+def choose_steps(setup, runner, slews, loads):
+    """Step count of each cell: the largest that any of its states needs at the step points."""
     jobs, owners = [], []
     for name in setup.cells:
         for state in setup.states[name]:
-            for slew, load in step_points(setup):
-                jobs.append((probe_steps, setup.arc_job(name, state, slew, [load], steps=0), STEP_LADDER))
+            for slew, load in step_points(slews, loads):
+                job = setup.arc_job(name, state, slew, [load], steps=0)
+                jobs.append((f"probe/{name}/{state.key}/{slew}/{load}", name, probe_steps, job, STEP_LADDER))
                 owners.append((name, state.key, slew, load))
-    chosen = {}
-    for (name, key, slew, load), (steps, runs, seconds) in zip(owners, pool.map(_counted, jobs)):
-        tally.add(name, runs, seconds)
+    chosen = {name: {} for name in setup.cells}
+    results = runner.map(jobs, f"{setup.corner.name}: step probes")
+    for (name, key, slew, load), steps in zip(owners, results):
         if steps is None:
             raise RuntimeError(
                 f"corner {setup.corner.name}, cell {name}, arc {key}, point slew {slew} ns load {load} pF: "
                 f"no step count up to {STEP_LADDER[-1]} matches the 1 ps run within {STEP_PCT}% or "
                 f"{STEP_NS * 1000} ps"
             )
-        chosen[f"{name}/{key}/{slew}/{load}"] = steps
-    steps = max(chosen.values())
-    log(f"{setup.corner.name}: {steps} steps per run (against 1 ps runs at {step_points(setup)})")
+        chosen[name][f"{key}/{slew}/{load}"] = steps
+    steps = {name: max(choice.values()) for name, choice in chosen.items()}
+    log(f"{setup.corner.name}: steps per run {steps} (against 1 ps runs at {step_points(slews, loads)})")
     return steps, chosen
 
 
-def measure_points(setup, pool, steps, wanted, points, tally):
+def extension_point(slews, transition, margin=EXTEND_MARGIN):
+    """A slew to append when an output transition lies past the index, else None.
+
+    The point is the transition times the margin, rounded up to two significant digits.
+    """
+    if transition <= max(slews):
+        return None
+    target = transition * margin
+    scale = 10 ** (math.floor(math.log10(target)) - 1)
+    return grid.round_index(math.ceil(round(target / scale, 9)) * scale)
+
+
+def extend_slews(setup, runner, slews, loads):
+    """Append slews until every state's output transition at the largest load lies inside the index.
+
+    The provisional step count only places the index end, and the margin covers its error; the
+    written tables are checked against the final index by the Liberty writer.
+    """
+    slews = list(slews)
+    for _ in range(MAX_ROUNDS):
+        slew, load = max(slews), max(loads)
+        jobs = [
+            (f"extend/{name}/{state.key}/{slew}/{load}", name, measure_row,
+             setup.arc_job(name, state, slew, [load], PROVISIONAL_STEPS))
+            for name in setup.cells for state in setup.states[name]
+        ]
+        results = runner.map(jobs, f"{setup.corner.name}: slews at {slew} ns, {load} pF")
+        transition = 0.0
+        for rows in results:
+            transition = max(transition, rows[0]["rise_transition"], rows[0]["fall_transition"])
+        point = extension_point(slews, transition)
+        if point is None:
+            return slews
+        log(f"{setup.corner.name}: output transition {transition:.4g} ns past the slew index, adds {point} ns")
+        slews.append(point)
+    raise RuntimeError(f"corner {setup.corner.name}: slew index still short after {MAX_ROUNDS} extensions")
+
+
+def measure_points(setup, runner, steps, wanted, points, label):
     """Simulate every wanted (cell, state key, slew, load) not yet in points."""
     rows = {}
     for name, key, slew, load in wanted:
@@ -168,10 +245,11 @@ def measure_points(setup, pool, steps, wanted, points, tally):
     states = {(n, s.key): s for n in setup.cells for s in setup.states[n]}
     jobs, owners = [], []
     for (name, key, slew), loads in sorted(rows.items()):
-        jobs.append((measure_row, setup.arc_job(name, states[(name, key)], slew, sorted(loads), steps)))
-        owners.append((name, key, slew, sorted(loads)))
-    for (name, key, slew, loads), (results, runs, seconds) in zip(owners, pool.map(_counted, jobs)):
-        tally.add(name, runs, seconds)
+        loads = sorted(loads)
+        job = setup.arc_job(name, states[(name, key)], slew, loads, steps[name])
+        jobs.append((f"row/{name}/{key}/{slew}/{loads}", name, measure_row, job))
+        owners.append((name, key, slew, loads))
+    for (name, key, slew, loads), results in zip(owners, runner.map(jobs, label)):
         for load, result in zip(loads, results):
             points[(name, key, slew, load)] = result
 
@@ -199,27 +277,43 @@ def midpoint_checks(setup, points, slews, loads):
     return slew_checks, load_checks, rows
 
 
+def table_points(setup, slews, loads):
+    return [(name, state.key, slew, load) for name in setup.cells for state in setup.states[name]
+            for slew in slews for load in loads]
+
+
 def wanted_points(setup, slews, loads):
     mid_slews = [grid.round_index(m) for m in grid.midpoints(slews)]
     mid_loads = [grid.round_index(m) for m in grid.midpoints(loads)]
-    wanted = []
+    wanted = table_points(setup, slews, loads)
     for name in setup.cells:
         for state in setup.states[name]:
-            for slew in slews:
-                for load in list(loads) + mid_loads:
-                    wanted.append((name, state.key, slew, load))
-            for slew in mid_slews:
-                for load in loads:
-                    wanted.append((name, state.key, slew, load))
+            wanted += [(name, state.key, slew, load) for slew in slews for load in mid_loads]
+            wanted += [(name, state.key, slew, load) for slew in mid_slews for load in loads]
     return wanted
 
 
-def refine(setup, pool, steps, tally):
-    slews = [grid.round_index(s) for s in setup.header.slew_index]
-    loads = [grid.round_index(l) for l in setup.header.load_index]
+def largest_transition(setup, points, slews, loads):
+    return max(
+        points[(name, state.key, slew, load)][quantity]
+        for name in setup.cells for state in setup.states[name]
+        for slew in slews for load in loads for quantity in SLEW_TABLES
+    )
+
+
+def refine(setup, runner, steps, slews, loads):
+    slews = [grid.round_index(s) for s in slews]
+    loads = [grid.round_index(l) for l in loads]
     points = {}
     for round_number in range(1, MAX_ROUNDS + 1):
-        measure_points(setup, pool, steps, wanted_points(setup, slews, loads), points, tally)
+        label = f"{setup.corner.name}: round {round_number}, points of grid {len(slews)}x{len(loads)}"
+        measure_points(setup, runner, steps, wanted_points(setup, slews, loads), points, label)
+        transition = largest_transition(setup, points, slews, loads)
+        if transition > max(slews):
+            raise RuntimeError(
+                f"corner {setup.corner.name}: output transition {transition:.4g} ns lies past the slew index "
+                f"end {max(slews)} ns after its extension"
+            )
         slew_checks, load_checks, rows = midpoint_checks(setup, points, slews, loads)
         added_slews = grid.refine_axis(slews, slew_checks)
         added_loads = grid.refine_axis(loads, load_checks)
@@ -230,16 +324,13 @@ def refine(setup, pool, steps, tally):
         slews = grid.merge(slews, added_slews)
         loads = grid.merge(loads, added_loads)
     else:
-        measure_points(setup, pool, steps, wanted_points(setup, slews, loads), points, tally)
+        label = f"{setup.corner.name}: last check, grid {len(slews)}x{len(loads)}"
+        measure_points(setup, runner, steps, wanted_points(setup, slews, loads), points, label)
         rows = midpoint_checks(setup, points, slews, loads)[2]
     return slews, loads, points, rows, round_number
 
 
-def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None):
-    """Measure every arc, capacitance and leakage of the cells at one corner, with caching."""
-    setup = Setup(corner, cells, root, shifts)
-    digest = setup.input_hash()
-    cache = Path(root) / "char" / setup.corner.name
+def read_cache(cache, cells, digest):
     cached = {}
     for name in cells:
         path = cache / f"{name}.json"
@@ -247,6 +338,23 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None)
             data = json.loads(path.read_text())
             if data.get("input_hash") == digest:
                 cached[name] = data
+    return cached
+
+
+def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None, plan=None):
+    """Measure every arc, capacitance and leakage of the cells at one corner, with caching.
+
+    Without a plan the step counts are probed and the grid is refined. With one, its grid and
+    step counts are used and only the table points are simulated.
+    """
+    setup = Setup(corner, cells, root, shifts)
+    if plan is not None:
+        missing = [name for name in cells if name not in plan["steps"]]
+        if missing:
+            raise KitError(f"the plan of {setup.corner.name} has no step count for {', '.join(missing)}")
+    digest = setup.input_hash(plan)
+    cache = Path(root) / "char" / setup.corner.name
+    cached = read_cache(cache, cells, digest)
     if len(cached) == len(cells):
         log(f"{setup.corner.name}: cached in {cache}")
         return cached
@@ -254,13 +362,22 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None)
     own_pool = pool is None
     pool = pool or Pool(jobs, root=Path(root) / "run")
     pool_size = pool.jobs
+    journal = Journal(cache, digest)
     try:
-        tally = Tally()
+        runner = Runner(pool, journal)
         start = time.time()
-        steps, step_choice = choose_steps(setup, pool, tally)
-        slews, loads, points, rows, rounds = refine(setup, pool, steps, tally)
-        capacitance = measure_pin_capacitance(setup, pool, steps, points, slews, loads, tally)
-        leakage = measure_cell_leakage(setup, pool, tally)
+        if plan is None:
+            slews = extend_slews(setup, runner, setup.header.slew_index, setup.header.load_index)
+            steps, step_choice = choose_steps(setup, runner, slews, setup.header.load_index)
+            slews, loads, points, rows, rounds = refine(setup, runner, steps, slews, setup.header.load_index)
+        else:
+            slews, loads = plan["slews"], plan["loads"]
+            steps = {name: plan["steps"][name] for name in cells}
+            step_choice, points, rows, rounds = None, {}, None, 0
+            label = f"{setup.corner.name}: table points of the planned grid {len(slews)}x{len(loads)}"
+            measure_points(setup, runner, steps, table_points(setup, slews, loads), points, label)
+        capacitance = measure_pin_capacitance(setup, runner, steps, points, slews, loads)
+        leakage = measure_cell_leakage(setup, runner)
         elapsed = time.time() - start
     finally:
         if own_pool:
@@ -275,8 +392,9 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None)
             "cell": name,
             "vdd": setup.corner.vdd,
             "temperature": setup.corner.temperature,
-            "steps": steps,
-            "step_choice": step_choice,
+            "mode": "refined" if plan is None else "planned",
+            "steps": steps[name],
+            "step_choice": step_choice[name] if step_choice else None,
             "slews": slews,
             "loads": loads,
             "rounds": rounds,
@@ -288,14 +406,14 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None)
             "states": {},
             "capacitance": capacitance[name],
             "leakage": leakage[name],
-            "runs": tally.runs.get(name, 0),
-            "core_seconds": round(tally.seconds.get(name, 0.0), 2),
+            "runs": runner.runs.get(name, 0),
+            "core_seconds": round(runner.seconds.get(name, 0.0), 2),
             "wall_seconds_corner": round(elapsed, 1),
             "workers": pool_size,
             "cores": os.cpu_count(),
             "commit": git_commit(),
             "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
-            "worst_midpoint": worst_for(rows, name),
+            "worst_midpoint": worst_for(rows, name) if rows else None,
         }
         for state in setup.states[name]:
             data["states"][state.key] = {
@@ -310,7 +428,8 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None)
             }
         (cache / f"{name}.json").write_text(json.dumps(data, indent=1))
         results[name] = data
-    log(f"{setup.corner.name}: {sum(tally.runs.values())} runs, {elapsed:.0f} s, grid {len(slews)}x{len(loads)}")
+    journal.remove()
+    log(f"{setup.corner.name}: {sum(runner.runs.values())} runs, {elapsed:.0f} s, grid {len(slews)}x{len(loads)}")
     return results
 
 
@@ -328,7 +447,7 @@ def worst_for(rows, name):
     }
 
 
-def measure_pin_capacitance(setup, pool, steps, points, slews, loads, tally):
+def measure_pin_capacitance(setup, runner, steps, points, slews, loads):
     # the shipped grid's third slew, into its smallest load
     slew, load = setup.header.slew_index[2], setup.header.load_index[0]
     jobs, owners = [], []
@@ -339,16 +458,16 @@ def measure_pin_capacitance(setup, pool, steps, points, slews, loads, tally):
             result = points[(name, state.key, nearest, loads[0])]
             ramp = slew * NS / setup.header.slew_fraction
             settle = 2.0 * settle_time(result, ramp) + 0.05 * NS
-            jobs.append((measure_capacitance, CapacitanceJob(
+            jobs.append((f"capacitance/{name}/{pin}", name, measure_capacitance, CapacitanceJob(
                 corner=setup.corner.name, cell=name, deck=setup.decks[name]["capacitance"],
                 vdd=setup.corner.vdd, temperature=setup.corner.temperature, pin=pin,
                 levels={**state.levels, pin: 0}, slew=slew, load=load,
-                slew_fraction=setup.header.slew_fraction, steps=steps, settle=settle,
-            ),))
+                slew_fraction=setup.header.slew_fraction, steps=steps[name], settle=settle,
+            )))
             owners.append((name, pin, state.key))
     capacitance = {name: {} for name in setup.cells}
-    for (name, pin, key), (result, runs, seconds) in zip(owners, pool.map(_counted, jobs)):
-        tally.add(name, runs, seconds)
+    results = runner.map(jobs, f"{setup.corner.name}: pin capacitance")
+    for (name, pin, key), result in zip(owners, results):
         result["state"] = key
         result["slew"] = slew
         result["load"] = load
@@ -356,16 +475,15 @@ def measure_pin_capacitance(setup, pool, steps, points, slews, loads, tally):
     return capacitance
 
 
-def measure_cell_leakage(setup, pool, tally):
+def measure_cell_leakage(setup, runner):
     jobs = []
     for name, cell in setup.cells.items():
-        jobs.append((measure_leakage, LeakageJob(
+        jobs.append((f"leakage/{name}", name, measure_leakage, LeakageJob(
             corner=setup.corner.name, cell=name, deck=setup.decks[name]["leakage"],
             vdd=setup.corner.vdd, temperature=setup.corner.temperature, states=list(cell.states()),
-        ),))
+        )))
     leakage = {}
-    for (name, cell), (powers, runs, seconds) in zip(setup.cells.items(), pool.map(_counted, jobs)):
-        tally.add(name, runs, seconds)
+    for (name, cell), powers in zip(setup.cells.items(), runner.map(jobs, f"{setup.corner.name}: leakage")):
         leakage[name] = [{"state": state, "power": power} for state, power in zip(cell.states(), powers)]
     return leakage
 

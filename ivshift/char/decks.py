@@ -35,16 +35,15 @@ def charge_measures(cell):
     return "\n".join(lines)
 
 
-def fill(name, kit, corner, cell, netlist, header):
-    fields = dict(
+def fields(kit, corner, cell, netlist, header):
+    """Values of a deck template's fields for one cell and corner."""
+    return dict(
         cell=cell.name,
         corner=corner.name,
         models=kit.models,
         process=corner.model_section,
         netlist=Path(netlist).resolve(),
         vdd=f"{corner.vdd:.6g}",
-        input_rise=header.input_threshold["rise"] / 100,
-        input_fall=header.input_threshold["fall"] / 100,
         slew_low=header.slew_lower["rise"] / 100,
         slew_high=header.slew_upper["rise"] / 100,
         level_params=level_params(cell),
@@ -53,4 +52,7 @@ def fill(name, kit, corner, cell, netlist, header):
         output=cell.outputs[0],
         charge_measures=charge_measures(cell),
     )
-    return template(name).format(**fields)
+
+
+def fill(name, kit, corner, cell, netlist, header):
+    return template(name).format(**fields(kit, corner, cell, netlist, header))

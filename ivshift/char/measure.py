@@ -14,10 +14,7 @@ MIN_SETTLE = 0.05 * NS
 GUESS_OHMS = 20e3
 SETTLE_MARGIN = 1.5
 WINDOW_SLACK = 1.5
-ARC_MEASURES = (
-    "delay1", "delay2", "slew1", "slew2", "charge1", "charge2",
-    "idle1", "idle2", "level0", "level1", "level2",
-)
+ARC_MEASURES = ("delay1", "slew1", "charge1", "idle0", "level0", "level1")
 
 
 @dataclass
@@ -33,6 +30,7 @@ class ArcJob:
     pin: str
     sense: str
     slew_fraction: float
+    input_threshold: dict
     output_threshold: dict
     slew: float
     loads: list
@@ -60,44 +58,51 @@ class Window:
         return START
 
     @property
-    def t2(self):
+    def tend(self):
         return START + self.ramp + self.settle
 
-    @property
-    def tend(self):
-        return self.t2 + self.ramp + self.settle
 
-
-def output_edges(sense):
-    """Output edge for the rising and then the falling input edge."""
+def output_edge(sense, start_high=False):
+    """Output edge of a rising input, or of a falling one when the input starts high."""
     if sense == "positive_unate":
-        return "rise", "fall"
-    if sense == "negative_unate":
-        return "fall", "rise"
-    raise ValueError(f"a single side state has a unate sense, not {sense}")
+        edge = "rise"
+    elif sense == "negative_unate":
+        edge = "fall"
+    else:
+        raise ValueError(f"a single side state has a unate sense, not {sense}")
+    if start_high:
+        return "fall" if edge == "rise" else "rise"
+    return edge
 
 
-def arc_params(job, load, window):
-    params = {
-        "ramp": window.ramp,
-        "cload": load * PF,
-        "t1": window.t1,
-        "t2": window.t2,
-        "tend": window.tend,
-    }
-    first, second = output_edges(job.sense)
-    params["out1"] = job.output_threshold[first] / 100
-    params["out2"] = job.output_threshold[second] / 100
-    params.update(drive_params(job.levels, job.pin))
+def trigger_level(input_threshold, start_high):
+    """Level of the ramp node sw, as a share of the supply, where the pin crosses its threshold.
+
+    When the pin starts high it is the supply less sw, so its falling threshold is met.
+    """
+    if start_high:
+        return 1 - input_threshold["fall"] / 100
+    return input_threshold["rise"] / 100
+
+
+def arc_params(job, load, window, start_high):
+    params = {"ramp": window.ramp, "cload": load * PF, "t1": window.t1, "tend": window.tend}
+    params["in1"] = trigger_level(job.input_threshold, start_high)
+    params["out1"] = job.output_threshold[output_edge(job.sense, start_high)] / 100
+    params.update(drive_params(job.levels, job.pin, start_high))
     return params
 
 
-def drive_params(levels, pin):
-    """The switching pin follows the ramp, every other input holds its level."""
+def drive_params(levels, pin, start_high=False):
+    """The switching pin follows the ramp, or its mirror when it starts high; other inputs hold."""
     params = {}
     for other, level in levels.items():
-        params[f"gain_{other}"] = 1.0 if other == pin else 0.0
-        params[f"level_{other}"] = float(level) if other != pin else 0.0
+        if other == pin:
+            params[f"gain_{other}"] = -1.0 if start_high else 1.0
+            params[f"level_{other}"] = 1.0 if start_high else 0.0
+        else:
+            params[f"gain_{other}"] = 0.0
+            params[f"level_{other}"] = float(level)
     return params
 
 
@@ -106,17 +111,27 @@ def context(job, load, what="arc"):
     return f"corner {job.corner}, cell {job.cell}, {what} {job.pin} ({side}), point slew {job.slew} ns load {load} pF"
 
 
-def run_arc_point(engine, job, load, window, steps):
+def run_edge(engine, job, load, window, steps, start_high):
+    """One input edge from the operating point of the state before it."""
     engine.context = context(job, load)
-    engine.set_point(arc_params(job, load, window), job.temperature, job.offsets)
+    engine.set_point(arc_params(job, load, window, start_high), job.temperature, job.offsets)
     engine.check_batch(job.probe, job.offset_source)
     step = window.tend / steps
     values = engine.tran(step, window.tend + step, ARC_MEASURES)
-    first, second = output_edges(job.sense)
-    start_level = 0.0 if first == "rise" else job.vdd
-    levels = (values["level0"], values["level1"], values["level2"])
-    targets = (start_level, job.vdd - start_level, start_level)
+    start_level = 0.0 if output_edge(job.sense, start_high) == "rise" else job.vdd
+    levels = (values["level0"], values["level1"])
+    targets = (start_level, job.vdd - start_level)
     return values, is_settled(levels, targets, job.vdd)
+
+
+def run_arc_point(engine, job, load, window, steps):
+    """Both edges of a point, each in its own run, with the input rising and then falling."""
+    values, settled = {}, True
+    for start_high in (False, True):
+        edge_values, edge_settled = run_edge(engine, job, load, window, steps, start_high)
+        values[output_edge(job.sense, start_high)] = edge_values
+        settled = settled and edge_settled
+    return values, settled
 
 
 def is_settled(levels, targets, vdd):
@@ -124,24 +139,27 @@ def is_settled(levels, targets, vdd):
     return all(abs(level - target) <= SETTLED * vdd for level, target in zip(levels, targets))
 
 
-def energy(values, index, edge, load, vdd, window):
-    """Internal energy of one edge in joules: supply energy less leakage and the load's CV^2."""
-    charge = values[f"charge{index}"]
-    idle = values[f"idle{index}"]
-    span = window.t2 - window.t1 if index == 1 else window.tend - window.t2
-    supplied = -vdd * charge
-    leaked = -vdd * idle * span
+def energy(values, static, edge, load, vdd, window):
+    """Internal energy of one edge in joules: supply energy less leakage and the load's CV^2.
+
+    static is the supply current of the state the edge ends in, read at the start of the other
+    edge's run, where that state is an operating point. The current at the end of this run can
+    still be charging a stack node.
+    """
+    supplied = -vdd * values["charge1"]
+    leaked = -vdd * static * (window.tend - window.t1)
     load_energy = load * PF * vdd * vdd if edge == "rise" else 0.0
     return supplied - leaked - load_energy
 
 
 def point_result(job, values, load, window):
-    first, second = output_edges(job.sense)
+    """Delay, transition and internal energy of both output edges, from one run per edge."""
     result = {}
-    for index, edge in ((1, first), (2, second)):
-        result[f"cell_{edge}"] = values[f"delay{index}"] / NS
-        result[f"{edge}_transition"] = abs(values[f"slew{index}"]) / NS
-        result[f"{edge}_power"] = energy(values, index, edge, load, job.vdd, window) / PF
+    for edge, edge_values in values.items():
+        other = values["fall" if edge == "rise" else "rise"]
+        result[f"cell_{edge}"] = edge_values["delay1"] / NS
+        result[f"{edge}_transition"] = abs(edge_values["slew1"]) / NS
+        result[f"{edge}_power"] = energy(edge_values, other["idle0"], edge, load, job.vdd, window) / PF
     return result
 
 
@@ -222,14 +240,15 @@ def measure_capacitance(engine, job):
     """Rise and fall capacitance of one pin in pF, as charge over swing."""
     engine.load(f"{job.corner}_{job.cell}_capacitance", job.deck)
     ramp = job.slew * NS / job.slew_fraction
-    window = Window(ramp, job.settle)
-    params = {"ramp": ramp, "cload": job.load * PF, "t1": window.t1, "t2": window.t2, "tend": window.tend}
+    t2 = START + ramp + job.settle
+    tend = t2 + ramp + job.settle
+    params = {"ramp": ramp, "cload": job.load * PF, "t1": START, "t2": t2, "tend": tend}
     params.update(drive_params(job.levels, job.pin))
     engine.context = f"corner {job.corner}, cell {job.cell}, capacitance of {job.pin}"
     engine.set_point(params, job.temperature)
     name = job.pin.lower()
-    step = window.tend / job.steps
-    values = engine.tran(step, window.tend + step, (f"charge_rise_{name}", f"charge_fall_{name}"))
+    step = tend / job.steps
+    values = engine.tran(step, tend + step, (f"charge_rise_{name}", f"charge_fall_{name}"))
     rise = -values[f"charge_rise_{name}"] / job.vdd / PF
     fall = values[f"charge_fall_{name}"] / job.vdd / PF
     return {"rise_capacitance": rise, "fall_capacitance": fall}
