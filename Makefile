@@ -1,10 +1,16 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: lib test pytest signoff report release
+.PHONY: lib sample samples test pytest signoff report release
 
 lib:
 	$(PYTHON) -m ivshift lib -j $(JOBS)
+
+sample:
+	$(PYTHON) -m ivshift lib -j $(JOBS) --plan lib
+
+samples:
+	cp build/lib/ivshift_*_fresh.lib build/plan/ivshift_*_fresh.plan.toml lib/
 
 pytest:
 	$(PYTHON) -m pytest -q -s tests
@@ -12,7 +18,7 @@ pytest:
 signoff:
 	signoff run signoff/ivshift.toml
 
-test: pytest lib signoff
+test: pytest sample signoff
 
 report:
 	$(PYTHON) -m ivshift report

@@ -10,7 +10,7 @@ from ivshift.char.plan import PlanError, read_plan, write_plan
 from ivshift.corners import Corner, CornerError
 from ivshift.kit import CELLS, KitError
 from ivshift.liberty import write_library
-from ivshift.report import write as write_results
+from ivshift.report import ReportError, write as write_results
 from ivshift.spice import EngineError, SpiceError
 
 KIT_CORNERS = ["tt_1p20V_25C_fresh", "ss_1p08V_125C_fresh", "ff_1p32V_m40C_fresh"]
@@ -54,7 +54,7 @@ def main(argv=None):
             characterise_corners(args)
         if args.command == "report":
             log(f"wrote {write_results(args.corner or KIT_CORNERS, args.root)}")
-    except (CornerError, KitError, PlanError, ValueError, FileNotFoundError, KeyError) as error:
+    except (CornerError, KitError, PlanError, ReportError, ValueError, FileNotFoundError, KeyError) as error:
         print(f"ivshift: error: {error}", file=sys.stderr)
         return 2
     except (SpiceError, EngineError, RuntimeError) as error:

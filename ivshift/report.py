@@ -1,109 +1,174 @@
 """Results page"""
 
+import csv
 import json
+import statistics
 from datetime import datetime, timezone
 from pathlib import Path
 
-from ivshift.kit import CELLS, Kit
 from ivshift.char.arcs import sensitising_states
 from ivshift.char.grid import miss
+from ivshift.kit import CELLS, Kit
 
 RELEASE_CORNERS = 165
-SIGNOFF_REPORT = Path("build/signoff/ivshift/report.json")
+SIGNOFF = Path("build/signoff")
+
+
+class ReportError(RuntimeError):
+    pass
 
 
 def load_corner(root, corner):
-    folder = Path(root) / "char" / corner
+    folder = Path(root) / "char" / corner / "refined"
     files = sorted(folder.glob("*.json"))
     if not files:
-        raise FileNotFoundError(f"no characterisation results in {folder}")
-    return {f.stem: json.loads(f.read_text()) for f in files}
+        raise ReportError(f"no refined characterisation records in {folder}")
+    records = {f.stem: json.loads(f.read_text()) for f in files}
+    return {name: records[name] for name in CELLS if name in records}
 
 
-def kit_median(corner, report=SIGNOFF_REPORT):
-    report = Path(report)
-    data = json.loads(report.read_text())
-    key = f"kit_median_error_{corner}_plain_pct"
-    if key not in data.get("figures", {}):
-        raise KeyError(f"{report} has no figure {key}")
-    when = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return data["figures"][key], data["verdict"], when
+def signoff_run(corner, folder=SIGNOFF):
+    """The newest signoff report that judged the corner, with its reference table."""
+    found = []
+    for report in Path(folder).glob("*/report.json"):
+        data = json.loads(report.read_text())
+        items = data.get("checks", {}).get("arcs", {}).get("items", [])
+        if any(f"/{corner}/" in item["name"] for item in items):
+            found.append((report.stat().st_mtime, report, data))
+    if not found:
+        raise ReportError(f"no signoff report in {folder} judged {corner}")
+    mtime, report, data = max(found)
+    when = datetime.fromtimestamp(mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return report, data, when
 
 
-def render(corner, results, median, verdict, signed):
+def arc_errors(data, corner):
+    """Delay and slew items of the arcs check at the corner, with their errors against ngspice."""
+    rows = []
+    for item in data["checks"]["arcs"]["items"]:
+        if f"/{corner}/" not in item["name"] or "table_ps" not in item:
+            continue
+        simulated = max(item["ngspice_ps"], key=lambda value: abs(value - item["table_ps"]))
+        error = item["table_ps"] - simulated
+        rows.append((item["name"], item["status"], error, 100 * error / simulated))
+    if not rows:
+        raise ReportError(f"signoff report has no delay or slew item at {corner}")
+    return rows
+
+
+def reference_medians(report, corner):
+    """Median error against the kit's tables, of delays and of slews, from signoff's reference table."""
+    path = report.parent / "models" / f"reference.{corner}.csv"
+    if not path.exists():
+        raise ReportError(f"{path} is missing")
+    errors = {"delay": [], "slew": []}
+    with open(path) as stream:
+        for row in csv.DictReader(stream):
+            kind = "slew" if "transition" in row["table"] else "delay"
+            errors[kind].append(abs(float(row["error_pct"])))
+    if not errors["delay"] or not errors["slew"]:
+        raise ReportError(f"{path} lacks delay or slew rows")
+    return {kind: statistics.median(values) for kind, values in errors.items()}
+
+
+def all_states():
     kit = Kit()
-    first = next(iter(results.values()))
-    states = {name: len(results[name]["states"]) for name in results}
-    total_states = sum(states.values())
-    core = sum(d["core_seconds"] for d in results.values())
-    runs = sum(d["runs"] for d in results.values())
-    per_state = core / total_states
-    all_states = sum(
-        len(sensitising_states(c, p, c.outputs[0])) for c in (kit.cell(n) for n in CELLS) for p in c.inputs
-    )
-    six = per_state * all_states
+    return sum(len(sensitising_states(c, p, c.outputs[0])) for c in (kit.cell(n) for n in CELLS) for p in c.inputs)
+
+
+def corner_section(corner, records, signed):
+    report, data, when = signed
+    first = next(iter(records.values()))
+    runs = sum(d["runs"] for d in records.values())
+    core = sum(d["core_seconds"] for d in records.values())
+    medians = reference_medians(report, corner)
+    figure = data["figures"].get(f"kit_median_error_{corner}_plain_pct")
+    if figure is None:
+        raise ReportError(f"{report} has no figure kit_median_error_{corner}_plain_pct")
+    errors = arc_errors(data, corner)
+    worst = max(errors, key=lambda row: abs(row[3]))
+    failed = [row for row in errors if row[1] != "pass"]
+    extended = [s for s in first["slews"] if s > 2.5074]
     lines = [
-        "# Results",
-        "",
-        f"This page is generated by `python -m ivshift report` (ivshift/report.py) from the characterisation "
-        f"records in build/char/ and signoff's report. The figures of {corner} come from `make lib` at commit "
-        f"{first['commit']} on {first['date']}, with {first['workers']} workers on a machine with "
-        f"{first['cores']} cores, and from `signoff run signoff/ivshift.toml` on {signed} on the library "
-        f"that run wrote.",
-        "",
         f"## {corner}",
         "",
-        f"The corner was characterised with {first['steps']} steps per run. The step count is the smallest of "
-        f"the ladder that matched 1 ps runs within 0.5% or 0.2 ps, at the fastest grid point and at the largest "
-        f"slew into the smallest load. The grid was refined in {first['rounds']} rounds from the shipped 7x7 "
-        f"indices to {len(first['slews'])} slews and {len(first['loads'])} loads.",
+        f"Characterised by `make lib` at commit {first['commit']} on {first['date']}, with {first['workers']} "
+        f"workers on a machine with {first['cores']} cores, and judged by `signoff run {report.parent.name}` "
+        f"on {when}, on the library that a planned run wrote at the grid and step counts below.",
         "",
         "| figure | value |",
         "|---|---|",
         f"| slew index (ns) | {', '.join(f'{s:g}' for s in first['slews'])} |",
         f"| load index (pF) | {', '.join(f'{l:g}' for l in first['loads'])} |",
+        f"| slews added past the shipped index (ns) | {', '.join(f'{s:g}' for s in extended) or 'none'} |",
+        f"| refinement rounds | {first['rounds']} |",
         f"| simulations | {runs} |",
-        f"| core-seconds | {core:.1f} |",
-        f"| wall-clock seconds | {first['wall_seconds_corner']:.1f} |",
-        f"| kit median error of delays and slews (signoff, plain netlists) | {median:.2f}% (bound 25%) |",
-        f"| signoff verdict | {verdict} |",
+        f"| core-seconds | {core:.0f} |",
+        f"| wall-clock seconds | {first['wall_seconds_corner']:.0f} |",
+        f"| kit median error, delays and slews (signoff figure) | {figure:.2f}% (bound 25%) |",
+        f"| kit median error of delays | {medians['delay']:.2f}% |",
+        f"| kit median error of slews | {medians['slew']:.2f}% |",
+        f"| delay and slew items judged by signoff | {len(errors)}, {len(failed)} failed |",
+        f"| worst arc error signoff found | {worst[3]:+.2f}% ({worst[2]:+.2f} ps) in {worst[0]} |",
         "",
-        "| cell | sensitising states | simulations | core-seconds | worst midpoint miss after refinement | inside 3% or 1.2 ps |",
-        "|---|---|---|---|---|---|",
+        "| cell | sensitising states | steps per run | simulations | core-seconds | worst midpoint miss after refinement | inside 3% or 1.2 ps |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for name, data in results.items():
-        worst = data["worst_midpoint"]
+    for name, record in records.items():
+        worst_mid = record["worst_midpoint"]
         where = (
-            f"{worst['error_pct']:.2f}% ({worst['error_ps']:.2f} ps) in {worst['table']} of {worst['state']} "
-            f"at {worst['slew']:g} ns, {worst['load']:g} pF"
+            f"{worst_mid['error_pct']:.2f}% ({worst_mid['error_ps']:.2f} ps) in {worst_mid['table']} of "
+            f"{worst_mid['state']} at {worst_mid['slew']:g} ns, {worst_mid['load']:g} pF"
         )
-        inside = "yes" if not miss(worst["simulated"], worst["interpolated"])[1] else "no"
-        lines.append(f"| {name} | {states[name]} | {data['runs']} | {data['core_seconds']:.1f} | {where} | {inside} |")
+        inside = "yes" if not miss(worst_mid["simulated"], worst_mid["interpolated"])[1] else "no"
+        lines.append(
+            f"| {name} | {len(record['states'])} | {record['steps']} | {record['runs']} | "
+            f"{record['core_seconds']:.0f} | {where} | {inside} |"
+        )
+    return lines, core, runs
+
+
+def render(corners, root):
+    sections, costs = [], {}
+    for corner in corners:
+        records = load_corner(root, corner)
+        if sorted(records) != sorted(CELLS):
+            raise ReportError(f"{corner}: refined records cover {sorted(records)}, not all six cells")
+        lines, core, runs = corner_section(corner, records, signoff_run(corner))
+        sections += lines + [""]
+        costs[corner] = (core, runs)
+    states = all_states()
+    largest = max(core for core, _ in costs.values())
+    lines = [
+        "# Results",
+        "",
+        "This page is generated by `python -m ivshift report` (ivshift/report.py) from the refined "
+        "characterisation records in build/char/ and from signoff's reports in build/signoff/. Each corner "
+        "names the run that made its figures.",
+        "",
+        "A refined run (`make lib`) extends the shipped slew index until every output transition lies inside "
+        "it, probes each cell's step count against 1 ps runs, and refines the grid until interpolation "
+        "misses direct simulation at no midpoint by more than 3% or 1.2 ps. It writes each corner's grid and "
+        "step counts to a plan, which is committed beside the library sample in lib/. A planned run "
+        "(`make sample`, as in CI) simulates the table points of that grid only, and signoff judges its "
+        "library. Every edge is simulated from the operating point of the state before it.",
+        "",
+    ]
+    lines += sections
     lines += [
+        "## Cost",
         "",
-        "A midpoint miss is the error of bilinear interpolation in the final tables against direct simulation "
-        "at the midpoint of an interval. The refinement bound is 3% or 1.2 ps, whichever is larger.",
-        "",
-        "## Cost estimates",
-        "",
-        f"The measured cost is {per_state:.1f} core-seconds per sensitising state, counting the step-count "
-        f"probes, the refinement, capacitance and leakage. The six cells have {all_states} sensitising states, "
-        f"so one corner of all six costs about {six:.0f} core-seconds, about {six / 8 / 60:.1f} minutes on 8 "
-        f"cores and {six / 2 / 60:.1f} minutes on 2. The release set of {RELEASE_CORNERS} libraries would then "
-        f"take about {six * RELEASE_CORNERS / 8 / 3600:.1f} hours on 8 cores and "
-        f"{six * RELEASE_CORNERS / 2 / 3600:.1f} hours on 2.",
-        "",
-        "These estimates assume that a run costs the same at every corner, which holds while the step count "
-        "is fixed. Corners at low supply may need a larger step count or a finer grid, and that is measured "
-        "when they are built.",
+        f"The six cells have {states} sensitising states. The dearest refined corner above cost "
+        f"{largest:.0f} core-seconds, so one corner of six cells takes about {largest / 8 / 60:.1f} minutes "
+        f"on 8 cores and {largest / 2 / 60:.1f} on 2. Refining each of the {RELEASE_CORNERS} libraries of the "
+        f"release set that way would take about {largest * RELEASE_CORNERS / 8 / 3600:.1f} hours on 8 cores and "
+        f"{largest * RELEASE_CORNERS / 2 / 3600:.1f} hours on 2. Corners at low supply have longer edges and "
+        "may need a longer slew index, and that is measured when they are built.",
         "",
     ]
     return "\n".join(lines)
 
 
-def write(corner="tt_1p20V_25C_fresh", root="build", path="doc/results.md"):
-    results = load_corner(root, corner)
-    median, verdict, signed = kit_median(corner)
-    text = render(corner, results, median, verdict, signed)
-    Path(path).write_text(text)
+def write(corners, root="build", path="doc/results.md"):
+    Path(path).write_text(render(corners, root))
     return path

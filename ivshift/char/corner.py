@@ -353,12 +353,13 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
         if missing:
             raise KitError(f"the plan of {setup.corner.name} has no step count for {', '.join(missing)}")
     digest = setup.input_hash(plan)
-    cache = Path(root) / "char" / setup.corner.name
+    cache = Path(root) / "char" / setup.corner.name / ("refined" if plan is None else "planned")
     cached = read_cache(cache, cells, digest)
     if len(cached) == len(cells):
         log(f"{setup.corner.name}: cached in {cache}")
         return cached
 
+    commit = git_commit()
     own_pool = pool is None
     pool = pool or Pool(jobs, root=Path(root) / "run")
     pool_size = pool.jobs
@@ -411,7 +412,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
             "wall_seconds_corner": round(elapsed, 1),
             "workers": pool_size,
             "cores": os.cpu_count(),
-            "commit": git_commit(),
+            "commit": commit,
             "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
             "worst_midpoint": worst_for(rows, name) if rows else None,
         }

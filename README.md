@@ -2,7 +2,7 @@
 
 ivshift characterises IHP SG13G2 standard cells with ngspice, fresh and after NBTI ageing, over supply and temperature, and writes NLDM Liberty that OpenSTA and Yosys read. Ageing enters the kit's transistor netlist as a DC source in series with every PMOS gate, so a fresh corner carries sources of 0 V and an aged corner carries the ΔVth of each device. Every number in a written library comes from the project's own ngspice runs on the kit's models. The kit's shipped libraries give the header facts and the starting index grid, and are compared with, but no table is copied from them.
 
-This revision characterises sg13g2_inv_1 and sg13g2_nand2_2 at tt 1.20 V 25 C, fresh. The parts that are not built yet stand on `signoff/pending`, one row each with its reason.
+This revision characterises all six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for: tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C. The parts that are not built yet stand on `signoff/pending`, one row each with its reason.
 
 ## Set-up
 
@@ -10,32 +10,37 @@ You need Python 3.11 and the tools of the machine: ngspice with libngspice, Open
 
 | command | what it does |
 |---|---|
-| `make lib` | characterises the default corner set (tt_1p20V_25C_fresh, both cells) and writes `build/lib/ivshift_tt_1p20V_25C_fresh.lib` |
-| `make test` | runs the pytest tests, characterises the CI sample afresh, then runs `signoff run signoff/ivshift.toml` whole |
+| `make lib` | refines the three kit corners from the shipped grid and writes `build/lib/ivshift_<corner>.lib` and the grid and step counts of each in `build/plan/` |
+| `make samples` | copies those libraries and plans into `lib/`, where they are committed |
+| `make sample` | characterises the corners afresh at the committed plans in `lib/`, simulating table points only |
+| `make test` | runs the pytest tests, then `make sample`, then `signoff run signoff/ivshift.toml` whole |
+| `make report` | writes `doc/results.md` from the refined records and signoff's reports |
 
-`make lib JOBS=2` sets the worker count, which defaults to the number of cores. `make report` writes `doc/results.md` from the last run.
+`make lib JOBS=2` sets the worker count, which defaults to the number of cores. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell. A run prints a progress line at every tenth of each phase. A killed run keeps every finished job in a journal under `build/char/`, and the same command resumes it. A bad corner or cell name, or a missing or garbled plan, stops with one line and exit status 2, and a failed simulation with exit status 1.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. `signoff/ivshift.toml` lists the CI sample.
+The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. `signoff/ivshift.toml` lists the CI sample, and `signoff/pending` lists every unmet figure and every part not built yet.
 
 ## Layout
 
 | path | holds |
 |---|---|
 | `ivshift/` | the package: kit check, ngspice engine, characterisation, Liberty writer, results page |
-| `decks/` | SPICE deck templates for arcs, input capacitance and leakage |
+| `decks/` | SPICE deck templates for one arc edge, input capacitance and leakage |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `lib/` | the committed Liberty sample, compared with the rebuilt one by signoff |
+| `lib/` | the committed Liberty samples and their plans, compared with the rebuilt ones by signoff |
 | `tests/` | pytest tests, with `tests/cases/` for inputs the project writes |
 | `doc/` | the design-review table and the results page |
 
 ## How a corner is characterised
 
-Each worker process loads libngspice once, in its own run folder under `build/run/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice thread. It loads a cell's deck when its next job moves to that cell, since `alterparam` works only on the circuit loaded last, and steps slew and load with `alterparam`. Because `reset` returns the temperature and every `alter` to the netlist's values, the engine sets both again after each reset, and reads back one PMOS vth and one gate-offset voltage before every run.
+Each worker process loads libngspice once, in its own run folder under `build/run/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice thread. It loads a cell's deck when its next job moves to that cell, since `alterparam` works only on the circuit loaded last, and steps slew and load with `alterparam`. Because `reset` returns the temperature and every `alter` to the netlist's values, the engine sets both again after each `reset`, and reads back one PMOS vth and one gate-offset voltage before every run.
 
-An arc run drives one input with a straight ramp lasting index/0.6, so that the index is the 20 to 80% time, first rising and then falling, while the other inputs hold a sensitising state. It measures the 50% delay, the 20 to 80% output transition and the supply charge of each edge. Internal energy is the supply energy less leakage and, for a rising output, the load's CV². Input capacitance is the charge drawn from the input source over one swing, and leakage is the power delivered by every source in each input state.
+An arc point is two runs. In each, one input is driven with a straight ramp lasting index/0.6, so that the index is the 20 to 80% time, from the operating point of the state before the edge, while the other inputs hold a sensitising state. The first run raises the input and the second lowers it. Starting every edge from an operating point matters for sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_a221oi_1, whose stack and internal nodes otherwise carry the previous edge's charge into the next one (up to 8% in delay at the fastest point). Each run measures the 50% delay, the 20 to 80% output transition and the supply charge. Internal energy is the supply energy less leakage and, for a rising output, the load's CV². The leakage current is that of the state the edge ends in, read at the start of the other edge's run. Input capacitance is the charge drawn from the input source over one swing, and leakage is the power delivered by every source in each input state.
 
-Each run has a fixed step count for the corner. It is the smallest count that matches 1 ps runs within 0.5% or 0.2 ps at the fastest grid point and at the largest slew into the smallest load. The grid starts from the shipped 7x7 indices, and a midpoint is added wherever direct simulation there misses bilinear interpolation by more than 3% or 1.2 ps. A failed measure or a run that does not settle stops the corner with an error that names the corner, cell, arc and point.
+The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice's default charge tolerance of 1e-14 C, which exceeds a 1 fF node's whole swing, the step on a sharp output edge is set by the step cap alone, and sg13g2_mux2_1 needed more than 3,200 steps per run at a 4.5 ns input slew. Each cell then has a fixed step count per corner, the largest time step being the window over that count. It is the smallest count that matches 1 ps runs within 0.5% or 0.2 ps at the fastest grid point and at the largest slew into the smallest load, for every sensitising state of the cell.
+
+The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added wherever direct simulation there misses bilinear interpolation by more than 3% or 1.2 ps. A failed measure or a run that does not settle stops the corner with an error that names the corner, cell, arc and point.
 
 Arcs follow the function read from the kit's Verilog. Every pin gets a default arc that holds, entry by entry, the slowest of its sensitising side states, and a `when` arc for each condition that the kit's Verilog lists for that pin.
