@@ -23,7 +23,7 @@ def probe(engine, setup):
 
 
 def point_after_reset(engine, root, temperature, offset):
-    """Delay and vth at one point reached through alterparam and reset."""
+    """Output-rising delay and slew, and vth, at one point reached through alterparam and reset."""
     setup = inverter_setup(root)
     state = setup.states["sg13g2_inv_1"][0]
     device, source = probe(engine, setup)
@@ -34,20 +34,20 @@ def point_after_reset(engine, root, temperature, offset):
     job.temperature = 27.0
     run_arc_point(engine, job, 0.3, other, 400)
     job.offsets, job.offset_source, job.temperature = {source: offset}, source, temperature
-    engine.set_point(arc_params(job, 0.039, window, False), temperature, {source: offset})
+    engine.set_point(arc_params(job, 0.039, window, True), temperature, {source: offset})
     vth, read = engine.readback(device, source)
     values, settled = run_arc_point(engine, job, 0.039, window, 400)
-    return vth, read, values["fall"]["delay1"], values["fall"]["slew1"]
+    return vth, read, values["rise"]["delay1"], values["rise"]["slew1"]
 
 
 def point_fresh(engine, root, temperature, offset):
-    """The same point on a circuit loaded once with every value written into the deck."""
+    """The output-rising edge of the same point, on a circuit loaded once with every value written into the deck."""
     setup = Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1"], root=root, shifts={"sg13g2_inv_1": {"XP0": offset}})
     state = setup.states["sg13g2_inv_1"][0]
     device, _ = probe(engine, setup)
     job = setup.arc_job("sg13g2_inv_1", state, 0.174, [0.039], 400)
     window = Window(0.174e-9 / 0.6, 1e-9)
-    params = arc_params(job, 0.039, window, False)
+    params = arc_params(job, 0.039, window, True)
     lines = []
     for line in setup.decks["sg13g2_inv_1"]["arc"].splitlines():
         if line.startswith(".param"):
