@@ -1,13 +1,15 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+SAMPLE ?= tt_1p20V_25C_fresh
+RELEASE_SAMPLE = ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
 
-.PHONY: lib sample samples test pytest signoff report release
+.PHONY: lib sample samples test pytest signoff signoff-release report release
 
 lib:
 	$(PYTHON) -m ivshift lib -j $(JOBS)
 
 sample:
-	$(PYTHON) -m ivshift lib -j $(JOBS) --plan lib
+	$(PYTHON) -m ivshift lib -j $(JOBS) --plan lib $(addprefix --corner ,$(SAMPLE))
 
 samples:
 	cp build/lib/ivshift_*_fresh.lib build/plan/ivshift_*_fresh.plan.toml lib/
@@ -17,6 +19,10 @@ pytest:
 
 signoff:
 	signoff run signoff/ivshift.toml
+
+signoff-release:
+	$(MAKE) sample SAMPLE="$(RELEASE_SAMPLE)"
+	signoff run signoff/ivshift-release.toml
 
 test: pytest sample signoff
 

@@ -69,11 +69,11 @@ First plan
      - The 7x7 grid and 84 midpoints make 133 evaluations per corner. At 1 ps steps a 1.20 V corner costs at least 5,450 core-s and a 0.55 V, -40 C corner about 1.6·10^5 core-s. Even at 600 steps per run the set needed about 3.7 h on 8 cores against 3 h, and 15 h on 2 cores.
      - medium
      - A fixed step count per run, checked against a 1 ps run. The grid is refined at each supply's extreme temperatures and reused at the others, and ``make release`` takes a corner count so that it resumes across sessions.
-     - The per-corner cost in ``doc/results.md`` (runs and core-seconds per cell for ``tt_1p20V_25C_fresh``, with projections for the release set). The projection misses the 3 h budget and stands on the pending list as ``design:budget:release``. The release run is not built yet. Pending key ``design:release``.
+     - The per-corner cost in ``doc/results.md`` (runs and core-seconds per cell for each kit corner, with projections for the release set). The projection misses the 3 h budget and stands on the pending list as ``design:budget:release``. The release run is not built yet. Pending key ``design:release``.
    * - B2 CI over 60 minutes on 2 cores
      - The three-corner sample, a polarity fault that recharacterised the aged corners, five more temperatures for the inversion check and the ring cases came to about 64,000 core-s, against 7,200 core-s available.
      - medium
-     - Fixed step counts, the polarity fault caught at one grid point and one ring run, the inversion check on ``sg13g2_inv_1`` at 1.20 V, two planted ring cases and the study on one cell. The step count is chosen per corner against 1 ps runs at two grid points (the fastest point, and the largest slew into the smallest load), because a count set at the fastest point alone missed by 10% at the slow-ramp corner of the grid.
+     - Fixed step counts, the polarity fault caught at one grid point and one ring run, the inversion check on ``sg13g2_inv_1`` at 1.20 V, two planted ring cases and the study on one cell. The step count is chosen per cell and corner against 1 ps runs at two grid points (the fastest point, and the largest slew into the smallest load), because a count set at the fastest point alone missed by 10% at the slow-ramp corner of the grid. CI characterises the tt corner at the grid and step counts of its committed plan, and the ss and ff kit corners are judged by ``signoff/ivshift-release.toml``.
      - CI's own run time, printed by ``.ci/run``.
    * - B3 Ring table cannot give 2 mV off its grid
      - The six rings hold 1,806 devices, so a 9-point ΔVth axis over the full grid costs about 203,000 core-s. Linear interpolation in supply from 0.90 to 0.75 V misses ln f by about 2%, which is about 12 mV.

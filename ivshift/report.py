@@ -18,11 +18,11 @@ class ReportError(RuntimeError):
     pass
 
 
-def load_corner(root, corner):
-    folder = Path(root) / "char" / corner / "refined"
+def load_corner(root, corner, mode="refined"):
+    folder = Path(root) / "char" / corner / mode
     files = sorted(folder.glob("*.json"))
     if not files:
-        raise ReportError(f"no refined characterisation records in {folder}")
+        raise ReportError(f"no {mode} characterisation records in {folder}")
     records = {f.stem: json.loads(f.read_text()) for f in files}
     return {name: records[name] for name in CELLS if name in records}
 
@@ -63,9 +63,13 @@ def reference_medians(report, corner):
         raise ReportError(f"{path} is missing")
     errors = {"delay": [], "slew": []}
     with open(path) as stream:
-        for row in csv.DictReader(stream):
-            kind = "slew" if "transition" in row["table"] else "delay"
-            errors[kind].append(abs(float(row["error_pct"])))
+        for number, row in enumerate(csv.DictReader(stream), 2):
+            try:
+                kind = "slew" if row["table"].endswith("_transition") else "delay"
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except (KeyError, TypeError, ValueError):
+                raise ReportError(f"{path}:{number}: unreadable row {row}") from None
+            errors[kind].append(100 * abs(own - kit) / abs(kit))
     if not errors["delay"] or not errors["slew"]:
         raise ReportError(f"{path} lacks delay or slew rows")
     return {kind: statistics.median(values) for kind, values in errors.items()}
@@ -76,9 +80,12 @@ def all_states():
     return sum(len(sensitising_states(c, p, c.outputs[0])) for c in (kit.cell(n) for n in CELLS) for p in c.inputs)
 
 
-def corner_section(corner, records, signed):
+def corner_section(corner, records, planned, signed):
     report, data, when = signed
     first = next(iter(records.values()))
+    sample = next(iter(planned.values()))
+    planned_core = sum(d["core_seconds"] for d in planned.values())
+    planned_runs = sum(d["runs"] for d in planned.values())
     runs = sum(d["runs"] for d in records.values())
     core = sum(d["core_seconds"] for d in records.values())
     medians = reference_medians(report, corner)
@@ -92,9 +99,10 @@ def corner_section(corner, records, signed):
     lines = [
         f"## {corner}",
         "",
-        f"Characterised by `make lib` at commit {first['commit']} on {first['date']}, with {first['workers']} "
-        f"workers on a machine with {first['cores']} cores, and judged by `signoff run {report.parent.name}` "
-        f"on {when}, on the library that a planned run wrote at the grid and step counts below.",
+        f"Refined by `make lib` at commit {first['commit']} on {first['date']}, with {first['workers']} "
+        f"workers on a machine with {first['cores']} cores. The library was written by a planned run at commit "
+        f"{sample['commit']} on {sample['date']}, with {sample['workers']} workers, and judged by "
+        f"`signoff run signoff/{report.parent.name}.toml` on {when}.",
         "",
         "| figure | value |",
         "|---|---|",
@@ -105,6 +113,7 @@ def corner_section(corner, records, signed):
         f"| simulations | {runs} |",
         f"| core-seconds | {core:.0f} |",
         f"| wall-clock seconds | {first['wall_seconds_corner']:.0f} |",
+        f"| planned run: simulations and core-seconds | {planned_runs}, {planned_core:.0f} |",
         f"| kit median error, delays and slews (signoff figure) | {figure:.2f}% (bound 25%) |",
         f"| kit median error of delays | {medians['delay']:.2f}% |",
         f"| kit median error of slews | {medians['slew']:.2f}% |",
@@ -125,20 +134,23 @@ def corner_section(corner, records, signed):
             f"| {name} | {len(record['states'])} | {record['steps']} | {record['runs']} | "
             f"{record['core_seconds']:.0f} | {where} | {inside} |"
         )
-    return lines, core, runs
+    return lines, core, planned_core
 
 
 def render(corners, root):
-    sections, costs = [], {}
+    sections, costs, planned = [], {}, {}
     for corner in corners:
         records = load_corner(root, corner)
-        if sorted(records) != sorted(CELLS):
-            raise ReportError(f"{corner}: refined records cover {sorted(records)}, not all six cells")
-        lines, core, runs = corner_section(corner, records, signoff_run(corner))
+        sample = load_corner(root, corner, "planned")
+        for mode, found in (("refined", records), ("planned", sample)):
+            if sorted(found) != sorted(CELLS):
+                raise ReportError(f"{corner}: {mode} records cover {sorted(found)}, not all six cells")
+        lines, core, planned[corner] = corner_section(corner, records, sample, signoff_run(corner))
         sections += lines + [""]
-        costs[corner] = (core, runs)
+        costs[corner] = core
     states = all_states()
-    largest = max(core for core, _ in costs.values())
+    largest = max(costs.values())
+    tt = "tt_1p20V_25C_fresh"
     lines = [
         "# Results",
         "",
@@ -152,6 +164,13 @@ def render(corners, root):
         "step counts to a plan, which is committed beside the library sample in lib/. A planned run "
         "(`make sample`, as in CI) simulates the table points of that grid only, and signoff judges its "
         "library. Every edge is simulated from the operating point of the state before it.",
+        "",
+        f"CI characterises {tt} alone, all six cells, at its committed plan, and `signoff run "
+        "signoff/ivshift.toml` judges it. The planned runs cost "
+        + ", ".join(f"{planned[c]:.0f} core-seconds at {c}" for c in corners)
+        + ", so the three corners with the tests and signoff would not fit the CI plan of 45 minutes on 2 cores. "
+        "The ss and ff kit corners are therefore judged by `signoff/ivshift-release.toml`, which `make "
+        "signoff-release` runs by hand.",
         "",
     ]
     lines += sections
