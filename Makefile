@@ -12,7 +12,9 @@ sample:
 	$(PYTHON) -m ivshift lib -j $(JOBS) --plan lib $(addprefix --corner ,$(SAMPLE))
 
 samples:
-	cp build/lib/ivshift_*_fresh.lib build/plan/ivshift_*_fresh.plan.toml lib/
+	cp build/plan/ivshift_*_fresh.plan.toml lib/
+	$(MAKE) sample SAMPLE="$(SAMPLE) $(RELEASE_SAMPLE)"
+	cp build/lib/ivshift_*_fresh.lib lib/
 
 pytest:
 	$(PYTHON) -m pytest -q -s tests

@@ -43,12 +43,16 @@ def signoff_run(corner, folder=SIGNOFF):
 
 
 def arc_errors(data, corner):
-    """Delay and slew items of the arcs check at the corner, with their errors against ngspice."""
+    """Delay and slew items of the arcs check at the corner, with their errors against ngspice.
+
+    An item lists one simulation per side state that its arc covers, and the table must hold the
+    slowest of them.
+    """
     rows = []
     for item in data["checks"]["arcs"]["items"]:
         if f"/{corner}/" not in item["name"] or "table_ps" not in item:
             continue
-        simulated = max(item["ngspice_ps"], key=lambda value: abs(value - item["table_ps"]))
+        simulated = max(item["ngspice_ps"])
         error = item["table_ps"] - simulated
         rows.append((item["name"], item["status"], error, 100 * error / simulated))
     if not rows:

@@ -143,7 +143,6 @@ def a221oi_figures(engine, root, key, slew, load, steps):
     return arc, list(zip(states, leakage))
 
 
-
 def second_edges(engine, root, cell, key, slew, load, steps, between):
     """Each edge of a point from the product, and as the second edge of a toggle that waits between edges.
 

@@ -5,7 +5,7 @@ import pytest
 import jobs
 from ivshift.spice import Pool
 from listed import listed_misses
-from test_measure import CASES, batch
+from test_measure import batches
 
 KEY = "C1_A11_A20_B10_B21"
 PINS = ("A1", "A2", "B1", "B2", "C1")
@@ -27,10 +27,7 @@ def product(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("second")
-    figures = batch(CASES / "a221oi_second_sim.sp", folder)
-    figures.update(batch(CASES / "a221oi_second_leakage.sp", folder))
-    return figures
+    return batches(tmp_path_factory.mktemp("second"), "a221oi_second_sim.sp", "a221oi_second_leakage.sp")
 
 
 def hand_energy(second, edge):

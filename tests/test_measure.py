@@ -41,12 +41,17 @@ def product(tmp_path_factory):
         return pool.map(jobs.inverter_figures, [(str(root / "build"), 0.174, 0.039, 600)])[0]
 
 
+def batches(folder, *names):
+    """Printed figures of several batch decks of tests/cases, run in one folder."""
+    figures = {}
+    for name in names:
+        figures.update(batch(CASES / name, folder))
+    return figures
+
+
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("second")
-    figures = batch(CASES / "inv_second_sim.sp", folder)
-    figures.update(batch(CASES / "inv_second_leakage.sp", folder))
-    return figures
+    return batches(tmp_path_factory.mktemp("second"), "inv_second_sim.sp", "inv_second_leakage.sp")
 
 
 def test_delay_against_second_simulation(product, second):

@@ -44,6 +44,12 @@ def test_worst_arc_error_in_both_orders(tmp_path):
         assert worst[3] == pytest.approx(-5.0)
 
 
+def test_arc_error_against_the_slowest_side_state():
+    rows = arc_errors({"checks": {"arcs": {"items": [item("slew/A-Y/rise", 163.7, [55.9, 164.3])]}}}, CORNER)
+    print(rows)
+    assert rows[0][2] == pytest.approx(-0.6)
+
+
 def test_missing_reference_table_fails(tmp_path):
     report = write_report(tmp_path, [item("delay/A-Y/rise", 100, [101])], ROWS)
     (report.parent / "models" / f"reference.{CORNER}.csv").unlink()
