@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 import jobs
-from ivshift.char.measure import Window, energy, is_settled, output_edge
+from ivshift.char.measure import Window, drive_params, energy, is_settled, output_edge, trigger_level
 from ivshift.kit import Kit
 from ivshift.spice import Pool
 
@@ -119,3 +119,14 @@ def test_settled_limit():
     assert is_settled([0.023, 1.2 - 0.023], [0.0, 1.2], 1.2)
     assert not is_settled([0.025, 1.2], [0.0, 1.2], 1.2)
     assert not is_settled([0.0, 1.2 - 0.025], [0.0, 1.2], 1.2)
+
+
+def test_falling_input_mirrors_the_ramp():
+    thresholds = {"rise": 40.0, "fall": 70.0}
+    print("a pin that starts high is the supply less sw, so it crosses 70% falling where sw crosses 30%")
+    assert trigger_level(thresholds, False) == pytest.approx(0.4)
+    assert trigger_level(thresholds, True) == pytest.approx(0.3)
+    rising = drive_params({"A": 0, "B": 1}, "A")
+    falling = drive_params({"A": 0, "B": 1}, "A", start_high=True)
+    assert rising == {"gain_A": 1.0, "level_A": 0.0, "gain_B": 0.0, "level_B": 1.0}
+    assert falling == {"gain_A": -1.0, "level_A": 1.0, "gain_B": 0.0, "level_B": 1.0}
