@@ -1,9 +1,8 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-SAMPLE ?= tt_1p20V_25C_fresh
-RELEASE_SAMPLE = ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
+SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
 
-.PHONY: lib sample samples test pytest signoff signoff-release report release
+.PHONY: lib sample samples test pytest signoff report release
 
 lib:
 	$(PYTHON) -m ivshift lib -j $(JOBS)
@@ -13,7 +12,7 @@ sample:
 
 samples:
 	cp build/plan/ivshift_*_fresh.plan.toml lib/
-	$(MAKE) sample SAMPLE="$(SAMPLE) $(RELEASE_SAMPLE)"
+	$(MAKE) sample
 	cp build/lib/ivshift_*_fresh.lib lib/
 
 pytest:
@@ -21,10 +20,6 @@ pytest:
 
 signoff:
 	signoff run signoff/ivshift.toml
-
-signoff-release:
-	$(MAKE) sample SAMPLE="$(RELEASE_SAMPLE)"
-	signoff run signoff/ivshift-release.toml
 
 test: pytest sample signoff
 

@@ -154,7 +154,6 @@ def render(corners, root):
         costs[corner] = core
     states = all_states()
     largest = max(costs.values())
-    tt = "tt_1p20V_25C_fresh"
     lines = [
         "# Results",
         "",
@@ -169,12 +168,9 @@ def render(corners, root):
         "(`make sample`, as in CI) simulates the table points of that grid only, and signoff judges its "
         "library. Every edge is simulated from the operating point of the state before it.",
         "",
-        f"CI characterises {tt} alone, all six cells, at its committed plan, and `signoff run "
-        "signoff/ivshift.toml` judges it. The planned runs cost "
-        + ", ".join(f"{planned[c]:.0f} core-seconds at {c}" for c in corners)
-        + ", so the three corners with the tests and signoff would not fit the CI plan of 45 minutes on 2 cores. "
-        "The ss and ff kit corners are therefore judged by `signoff/ivshift-release.toml`, which `make "
-        "signoff-release` runs by hand.",
+        "CI characterises the three kit corners, all six cells, at their committed plans, and `signoff run "
+        "signoff/ivshift.toml` judges them. The planned runs cost "
+        + ", ".join(f"{planned[c]:.0f} core-seconds at {c}" for c in corners) + ".",
         "",
     ]
     lines += sections

@@ -14,14 +14,13 @@ You need Python 3.11 and the tools of the machine: ngspice with libngspice, Open
 | `make samples` | copies those plans into `lib/`, characterises the corners again at them and copies the libraries into `lib/`, where both are committed |
 | `make sample` | characterises the corners afresh at the committed plans in `lib/`, simulating table points only |
 | `make test` | runs the pytest tests, then `make sample`, then `signoff run signoff/ivshift.toml` whole |
-| `make signoff-release` | characterises the ss and ff kit corners at their plans and runs `signoff run signoff/ivshift-release.toml` |
 | `make report` | writes `doc/results.md` from the refined records and signoff's reports |
 
 `make lib JOBS=2` sets the worker count, which defaults to the number of cores. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell. A run prints a progress line at every tenth of each phase. A killed run keeps every finished job in a journal under `build/char/`, and the same command resumes it. A bad corner or cell name, or a missing or garbled plan, stops with one line and exit status 2, and a failed simulation with exit status 1.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. `signoff/ivshift.toml` lists the CI sample, all six cells at tt 1.20 V 25 C. `signoff/ivshift-release.toml` holds the ss and ff kit corners, which do not fit the CI budget, and `make signoff-release` characterises and judges them. `signoff/pending` lists every unmet figure and every part not built yet.
+The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. `signoff/ivshift.toml` lists the CI sample, all six cells at the three kit corners. `signoff/pending` lists every unmet figure and every part not built yet.
 
 ## Layout
 
