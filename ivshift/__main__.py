@@ -19,9 +19,6 @@ KIT_CORNERS = ["tt_1p20V_25C_fresh", "ss_1p08V_125C_fresh", "ff_1p32V_m40C_fresh
 def characterise_corners(args):
     corners = [Corner.parse(name) for name in args.corner or KIT_CORNERS]
     cells = args.cell or CELLS
-    unknown = [name for name in cells if name not in CELLS]
-    if unknown:
-        raise KitError(f"not a cell of ivshift: {', '.join(unknown)} (cells: {', '.join(CELLS)})")
     plans = {c.name: read_plan(args.plan, c.name) for c in corners} if args.plan else {}
     for corner in corners:
         plan = plans.get(corner.name)
