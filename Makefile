@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
 
-.PHONY: lib sample samples test pytest signoff report release
+.PHONY: lib sample samples settled test pytest signoff report release
 
 lib:
 	$(PYTHON) -m ivshift lib -j $(JOBS)
@@ -14,6 +14,9 @@ samples:
 	cp build/plan/ivshift_*_fresh.plan.toml lib/
 	$(MAKE) sample
 	cp build/lib/ivshift_*_fresh.lib lib/
+
+settled:
+	$(PYTHON) -m ivshift settled -j $(JOBS) --plan lib $(addprefix --corner ,$(SAMPLE))
 
 pytest:
 	$(PYTHON) -m pytest -q -s tests

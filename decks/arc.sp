@@ -15,11 +15,15 @@ VSS vss 0 0
 VSW sw 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}})
 {input_sources}
 X1 {ports} {cell}
-CLOAD {output} 0 {{cload}}
+* The load hangs from a 0 V source, so the charge it receives is integrated over the same
+* time points as the supply's and subtracted in the same rule (ivshift/char/measure.py, energy).
+VLOAD {output} load 0
+CLOAD load 0 {{cload}}
 
 .meas tran delay1 trig v(sw) val='vdd*in1' rise=1 targ v({output}) val='vdd*out1' cross=1 td='t1'
 .meas tran slew1 trig v({output}) val='vdd*slew_low' cross=1 td='t1' targ v({output}) val='vdd*slew_high' cross=1 td='t1'
 .meas tran charge1 integ i(VDD) from='t1' to='tend'
+.meas tran chargeload integ i(VLOAD) from='t1' to='tend'
 .meas tran idle0 find i(VDD) at='t1'
 .meas tran level0 find v({output}) at='t1'
 .meas tran level1 find v({output}) at='tend'

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from ivshift.char.corner import characterise, log
 from ivshift.char.plan import PlanError, read_plan, write_plan
+from ivshift.char.settled import settle
 from ivshift.corners import Corner, CornerError
 from ivshift.kit import CELLS, KitError
 from ivshift.liberty import write_library
@@ -30,6 +31,15 @@ def characterise_corners(args):
             log(f"wrote {write_plan(results, Path(args.root) / 'plan')}")
 
 
+def settle_corners(args):
+    corners = [Corner.parse(name) for name in args.corner or KIT_CORNERS]
+    cells = args.cell or CELLS
+    plans = {c.name: read_plan(args.plan, c.name) for c in corners}
+    for corner in corners:
+        log(f"{corner.name}: settled runs of {len(cells)} cells on the grid of {args.plan}, {args.jobs} workers")
+        settle(corner, cells, plans[corner.name], jobs=args.jobs, root=args.root)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ivshift")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -39,16 +49,24 @@ def main(argv=None):
     lib.add_argument("--plan", help="folder of plan files: use their grids and step counts, simulate table points only")
     lib.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     lib.add_argument("--root", default="build")
+    settled = commands.add_parser("settled", help="internal energy at the corners and centre of each power table from settled runs")
+    settled.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
+    settled.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
+    settled.add_argument("--plan", default="lib", help="folder of plan files whose grids and step counts are used (default: lib)")
+    settled.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    settled.add_argument("--root", default="build")
     report = commands.add_parser("report", help="write doc/results.md from the last runs")
     report.add_argument("--corner", action="append", help="corner name, repeatable (default: the kit corners)")
     report.add_argument("--root", default="build")
     args = parser.parse_args(argv)
 
     try:
+        if args.command in ("lib", "settled") and args.jobs < 1:
+            raise ValueError(f"-j must be at least 1, not {args.jobs}")
         if args.command == "lib":
-            if args.jobs < 1:
-                raise ValueError(f"-j must be at least 1, not {args.jobs}")
             characterise_corners(args)
+        if args.command == "settled":
+            settle_corners(args)
         if args.command == "report":
             log(f"wrote {write_results(args.corner or KIT_CORNERS, args.root)}")
     except (CornerError, KitError, PlanError, ReportError, ValueError, FileNotFoundError, KeyError) as error:

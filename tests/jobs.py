@@ -173,3 +173,14 @@ def second_edges(engine, root, cell, key, slew, load, steps, between):
         second[f"cell_{edge}"] = values["delay2"] * 1e9
         second[f"{edge}_transition"] = abs(values["slew2"]) * 1e9
     return product, second
+
+
+def planned_rows(engine, root, cell, key, slews, loads, steps):
+    """Whole rows of the planned grid for one state, as `make sample` measures them, by slew and load."""
+    setup = Setup("tt_1p20V_25C_fresh", [cell], root=root)
+    state = next(s for s in setup.states[cell] if s.key == key)
+    points = {}
+    for slew in slews:
+        for load, result in zip(loads, measure_row(engine, setup.arc_job(cell, state, slew, loads, steps))):
+            points[(slew, load)] = result
+    return points

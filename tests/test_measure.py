@@ -96,13 +96,25 @@ def test_energy_against_second_simulation(product, second):
 
 def test_energy_by_hand():
     window = Window(ramp=0.2e-9, settle=1.8e-9)
-    print("output falls: 1.2 V times 1 fC, less 1.2 V times 50 pA over 2 ns")
-    falling = {"charge1": -1.0e-15}
-    assert energy(falling, -5e-11, "fall", 0.039, 1.2, window) == pytest.approx(1.2e-15 - 1.2 * 5e-11 * 2e-9)
-    print("output rises: 1.2 V times 50 fC, less leakage and 39 fF times 1.44 V^2")
-    rising = {"charge1": -50e-15}
-    expected = 60e-15 - 1.2 * 2e-11 * 2e-9 - 39e-15 * 1.44
-    assert energy(rising, -2e-11, "rise", 0.039, 1.2, window) == pytest.approx(expected)
+    print("output falls: 1.2 V times 1 fC, less 1.2 V times 50 pA over 2 ns; the load's discharge is not the supply's")
+    falling = {"charge1": -1.0e-15, "chargeload": -39e-15}
+    assert energy(falling, -5e-11, "fall", 1.2, window) == pytest.approx(1.2e-15 - 1.2 * 5e-11 * 2e-9)
+    print("output rises: 1.2 V times 50 fC, less leakage and 1.2 V times the 46.5 fC the load received")
+    rising = {"charge1": -50e-15, "chargeload": 46.5e-15}
+    expected = 60e-15 - 1.2 * 2e-11 * 2e-9 - 1.2 * 46.5e-15
+    assert energy(rising, -2e-11, "rise", 1.2, window) == pytest.approx(expected)
+
+
+def test_energy_of_an_unsettled_window():
+    """A window that ends with the output 1% short of the rail loses the same charge from the supply
+    and from the load, so the internal energy stays; 39 fF times 1.44 V^2 would take 0.56 fJ too much."""
+    window = Window(ramp=0.2e-9, settle=1.8e-9)
+    internal = 4.8e-15
+    settled = {"charge1": -(internal / 1.2 + 39e-15 * 1.2), "chargeload": 39e-15 * 1.2}
+    short = {"charge1": -(internal / 1.2 + 0.99 * 39e-15 * 1.2), "chargeload": 0.99 * 39e-15 * 1.2}
+    for values in (settled, short):
+        assert energy(values, 0.0, "rise", 1.2, window) == pytest.approx(internal)
+    assert 39e-15 * 1.44 * 0.01 / internal > 0.1
 
 
 def test_output_edge():

@@ -29,9 +29,9 @@ class StandIn:
             raise SpiceError("measure failed: delay1")
         reached = settle >= self.needed
         if self.params["gain_A"] > 0:
-            return {"delay1": 0.1 * NS, "slew1": -0.08 * NS, "charge1": -1e-15, "idle0": -4e-11,
+            return {"delay1": 0.1 * NS, "slew1": -0.08 * NS, "charge1": -1e-15, "chargeload": -1.2e-14, "idle0": -4e-11,
                     "level0": 1.2, "level1": 0.0 if reached else 0.5}
-        return {"delay1": 0.12 * NS, "slew1": 0.09 * NS, "charge1": -6e-14, "idle0": -5e-11,
+        return {"delay1": 0.12 * NS, "slew1": 0.09 * NS, "charge1": -6e-14, "chargeload": 1.2e-14, "idle0": -5e-11,
                 "level0": 0.0, "level1": 1.2 if reached else 0.5}
 
 

@@ -14,7 +14,7 @@ MIN_SETTLE = 0.05 * NS
 GUESS_OHMS = 20e3
 SETTLE_MARGIN = 1.5
 WINDOW_SLACK = 1.5
-ARC_MEASURES = ("delay1", "slew1", "charge1", "idle0", "level0", "level1")
+ARC_MEASURES = ("delay1", "slew1", "charge1", "chargeload", "idle0", "level0", "level1")
 
 
 @dataclass
@@ -139,16 +139,24 @@ def is_settled(levels, targets, vdd):
     return all(abs(level - target) <= SETTLED * vdd for level, target in zip(levels, targets))
 
 
-def energy(values, static, edge, load, vdd, window):
-    """Internal energy of one edge in joules: supply energy less leakage and the load's CV^2.
+def energy(values, static, edge, vdd, window):
+    """Internal energy of one edge in joules: supply energy less leakage and what the load received.
 
     static is the supply current of the state the edge ends in, read at the start of the other
     edge's run, where that state is an operating point. The current at the end of this run can
     still be charging a stack node.
+
+    On a rising output the supply also charges the load. Its energy there is the supply voltage
+    times the charge the load received in this run, integrated over the same time points as the
+    supply's charge, not the ideal load times the supply squared. At large loads the load's share
+    is a hundred times the internal energy, so either a window that ends a little before the
+    output reaches the rail, or the integration rule's error on the load's charge, would pass
+    whole into the difference. On a falling output the load discharges to ground and draws
+    nothing from the supply.
     """
     supplied = -vdd * values["charge1"]
     leaked = -vdd * static * (window.tend - window.t1)
-    load_energy = load * PF * vdd * vdd if edge == "rise" else 0.0
+    load_energy = vdd * values["chargeload"] if edge == "rise" else 0.0
     return supplied - leaked - load_energy
 
 
@@ -159,7 +167,7 @@ def point_result(job, values, load, window):
         other = values["fall" if edge == "rise" else "rise"]
         result[f"cell_{edge}"] = edge_values["delay1"] / NS
         result[f"{edge}_transition"] = abs(edge_values["slew1"]) / NS
-        result[f"{edge}_power"] = energy(edge_values, other["idle0"], edge, load, job.vdd, window) / PF
+        result[f"{edge}_power"] = energy(edge_values, other["idle0"], edge, job.vdd, window) / PF
     return result
 
 

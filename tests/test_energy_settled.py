@@ -1,0 +1,77 @@
+# Internal energy of the planned tt grid against settled batch runs
+
+import pytest
+
+import jobs
+from ivshift.char.plan import read_plan
+from ivshift.spice import Pool
+from listed import listed_misses
+from test_measure import batches
+
+# the project's bound for internal energy against a settled run, set once in the internal energy issue
+ENERGY_PCT = 5.0
+VDD = 1.2
+SPAN = 60e-9
+# the points of the decks: the four corners of the tt power table and its centre, in the decks' order
+POINTS = [(0.0186, 0.001), (0.0186, 0.3), (4.5, 0.001), (4.5, 0.3), (0.3294, 0.039)]
+ARCS = [("sg13g2_inv_1", "A_none", "energy_settled_inv_1.sp"), ("sg13g2_nand2_2", "B_A1", "energy_settled_nand2_2.sp")]
+
+
+@pytest.fixture(scope="module")
+def product(tmp_path_factory):
+    root = tmp_path_factory.mktemp("product")
+    plan = read_plan("lib", "tt_1p20V_25C_fresh")
+    slews = sorted({slew for slew, _ in POINTS})
+    assert all(slew in plan["slews"] and load in plan["loads"] for slew, load in POINTS)
+    work = [(str(root / "build"), cell, key, slews, plan["loads"], plan["steps"][cell]) for cell, key, _ in ARCS]
+    with Pool(len(work), root=root / "run") as pool:
+        return dict(zip([cell for cell, _, _ in ARCS], pool.map(jobs.planned_rows, work)))
+
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    return {cell: batches(tmp_path_factory.mktemp(cell), deck) for cell, _, deck in ARCS}
+
+
+def settled_energy(figures, edge, index, load):
+    """Internal energy in pJ of one copy in a settled deck: supply energy less leakage, and on a
+    rising output the load's capacitance times the supply squared."""
+    tag = f"{edge[0]}{index}"
+    energy = -VDD * figures[f"q_{tag}"] + VDD * figures[f"idle_{tag}"] * SPAN
+    if edge == "rise":
+        energy -= load * 1e-12 * VDD ** 2
+    return energy / 1e-12
+
+
+def test_settled_decks_settle(second):
+    """Every output of the decks ends within 0.1 mV of its rail, so the load took its whole charge."""
+    for cell, figures in second.items():
+        for index in range(1, len(POINTS) + 1):
+            assert figures[f"start_r{index}"] < 1e-4 and figures[f"end_r{index}"] > VDD - 1e-4, (cell, index)
+            assert figures[f"start_f{index}"] > VDD - 1e-4 and figures[f"end_f{index}"] < 1e-4, (cell, index)
+
+
+def test_settled_energy_by_hand():
+    """One copy worked out by hand: 1.2 V times 364.032 fC, less 1.2 V times 33.88 pA over 60 ns and 300 fF times 1.44 V^2."""
+    figures = {"q_r2": -364.032e-15, "idle_r2": -33.88e-12}
+    expected = 1.2 * 364.032e-15 - 1.2 * 33.88e-12 * 60e-9 - 300e-15 * 1.44
+    assert settled_energy(figures, "rise", 2, 0.3) == pytest.approx(expected / 1e-12)
+    assert settled_energy({"q_f2": 0.5e-15, "idle_f2": 0.0}, "fall", 2, 0.3) == pytest.approx(-0.0006)
+
+
+@pytest.mark.parametrize("cell,key,deck", ARCS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_energy_against_settled_run(product, second, cell, key, deck, edge):
+    misses = listed_misses("test:energy:")
+    failures = []
+    for index, (slew, load) in enumerate(POINTS, 1):
+        table = product[cell][(slew, load)][f"{edge}_power"]
+        settled = settled_energy(second[cell], edge, index, load)
+        error = 100 * (table / settled - 1)
+        name = f"test:energy:{cell}/{key}/{edge}_power/{slew}/{load}"
+        listed = name in misses
+        print(f"{cell} {key} {edge}_power at {slew} ns, {load} pF: {table:.6g} pJ, settled {settled:.6g} pJ, "
+              f"{error:+.2f}%{' (listed miss)' if listed else ''}")
+        if (abs(error) > ENERGY_PCT) != listed:
+            failures.append(f"{name}: {error:+.2f}%, {'listed' if listed else 'not listed'}")
+    assert not failures, failures
