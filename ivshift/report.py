@@ -12,6 +12,8 @@ from ivshift.kit import CELLS, Kit
 
 RELEASE_CORNERS = 165
 SIGNOFF = Path("build/signoff")
+# the project's bound for internal energy against a settled run (tests/test_energy_settled.py)
+ENERGY_PCT = 5.0
 
 
 class ReportError(RuntimeError):
@@ -79,12 +81,83 @@ def reference_medians(report, corner):
     return {kind: statistics.median(values) for kind, values in errors.items()}
 
 
+def load_settled(root, corner):
+    """The settled run of a corner, as written by python -m ivshift settled."""
+    path = Path(root) / "char" / corner / "settled" / "settled.json"
+    if not path.exists():
+        raise ReportError(f"{path} is missing: make settled writes it")
+    try:
+        data = json.loads(path.read_text())
+        for point in data["points"]:
+            for name in ("cell", "key", "slew", "load", "rise_power", "fall_power"):
+                point[name]
+        for name in ("commit", "date", "workers", "span_ns", "step_ps", "core_seconds"):
+            data[name]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"{path} is garbled: {error!r}") from None
+    if not data["points"]:
+        raise ReportError(f"{path} holds no point")
+    return data
+
+
+def energy_errors(settled, planned):
+    """Each planned internal energy against its settled run: (cell, key, table, slew, load, planned pJ,
+    settled pJ, error in percent)."""
+    rows = []
+    for point in settled["points"]:
+        record = planned.get(point["cell"])
+        if record is None or point["key"] not in record["states"]:
+            raise ReportError(f"the planned run has no {point['cell']} {point['key']}")
+        if point["slew"] not in record["slews"] or point["load"] not in record["loads"]:
+            raise ReportError(f"{point['cell']}: slew {point['slew']} ns, load {point['load']} pF is not a point "
+                              "of the planned grid; the settled and planned runs differ in their plan")
+        row, column = record["slews"].index(point["slew"]), record["loads"].index(point["load"])
+        for table in ("rise_power", "fall_power"):
+            value = record["states"][point["key"]]["tables"][table][row][column]
+            reference = point[table]
+            rows.append((point["cell"], point["key"], table, point["slew"], point["load"], value, reference,
+                         100 * (value / reference - 1)))
+    return rows
+
+
+def worst_energy(rows):
+    """The row of largest absolute error of each cell, cells in the order first met."""
+    worst = {}
+    for row in rows:
+        if row[0] not in worst or abs(row[7]) > abs(worst[row[0]][7]):
+            worst[row[0]] = row
+    return worst
+
+
+def energy_section(settled, planned):
+    rows = energy_errors(settled, planned)
+    lines = [
+        "Internal energy against settled runs: `make settled` at commit "
+        f"{settled['commit']} on {settled['date']}, with {settled['workers']} workers and "
+        f"{settled['core_seconds']:.0f} core-seconds, ran the arc deck with a {settled['step_ps']:g} ps step and "
+        f"a window of {settled['span_ns']:g} ns from the start of the input ramp, at the four corners and the "
+        "centre of every power table of every state. Each figure is the planned run's table entry over the "
+        f"settled run's, less one. The project's bound is {ENERGY_PCT:g}%.",
+        "",
+        "| cell | points | worst error | at | past the bound |",
+        "|---|---|---|---|---|",
+    ]
+    for cell, row in worst_energy(rows).items():
+        mine = [r for r in rows if r[0] == cell]
+        past = sum(1 for r in mine if abs(r[7]) > ENERGY_PCT)
+        lines.append(
+            f"| {cell} | {len(mine)} | {row[7]:+.2f}% ({row[5]:.5g} pJ against {row[6]:.5g} pJ) | {row[2]} of "
+            f"{row[1]} at {row[3]:g} ns, {row[4]:g} pF | {past} |"
+        )
+    return lines
+
+
 def all_states():
     kit = Kit()
     return sum(len(sensitising_states(c, p, c.outputs[0])) for c in (kit.cell(n) for n in CELLS) for p in c.inputs)
 
 
-def corner_section(corner, records, planned, signed):
+def corner_section(corner, records, planned, signed, settled):
     report, data, when = signed
     first = next(iter(records.values()))
     sample = next(iter(planned.values()))
@@ -138,6 +211,7 @@ def corner_section(corner, records, planned, signed):
             f"| {name} | {len(record['states'])} | {record['steps']} | {record['runs']} | "
             f"{record['core_seconds']:.0f} | {where} | {inside} |"
         )
+    lines += [""] + energy_section(settled, planned)
     return lines, core, planned_core
 
 
@@ -149,7 +223,9 @@ def render(corners, root):
         for mode, found in (("refined", records), ("planned", sample)):
             if sorted(found) != sorted(CELLS):
                 raise ReportError(f"{corner}: {mode} records cover {sorted(found)}, not all six cells")
-        lines, core, planned[corner] = corner_section(corner, records, sample, signoff_run(corner))
+        lines, core, planned[corner] = corner_section(
+            corner, records, sample, signoff_run(corner), load_settled(root, corner)
+        )
         sections += lines + [""]
         costs[corner] = core
     states = all_states()
@@ -157,8 +233,8 @@ def render(corners, root):
     lines = [
         "# Results",
         "",
-        "This page is generated by `python -m ivshift report` (ivshift/report.py) from the refined "
-        "characterisation records in build/char/ and from signoff's reports in build/signoff/. Each corner "
+        "This page is generated by `python -m ivshift report` (ivshift/report.py) from the refined, planned "
+        "and settled records in build/char/ and from signoff's reports in build/signoff/. Each corner "
         "names the run that made its figures.",
         "",
         "A refined run (`make lib`) extends the shipped slew index until every output transition lies inside "

@@ -37,7 +37,9 @@ The project needs the machine's `signoff` command, which simulates the written l
 
 Each worker process loads libngspice once, in its own run folder under `build/run/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice thread. It loads a cell's deck when its next job moves to that cell, since `alterparam` works only on the circuit loaded last, and steps slew and load with `alterparam`. Because `reset` returns the temperature and every `alter` to the netlist's values, the engine sets both again after each `reset`, and reads back one PMOS vth and one gate-offset voltage before every run.
 
-An arc point is two runs. In each, one input is driven with a straight ramp lasting index/0.6, so that the index is the 20 to 80% time, from the operating point of the state before the edge, while the other inputs hold a sensitising state. The first run raises the input and the second lowers it. Starting every edge from an operating point matters for sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_a221oi_1, whose stack and internal nodes otherwise carry the previous edge's charge into the next one (up to 8% in delay at the fastest point). Each run measures the 50% delay, the 20 to 80% output transition and the supply charge. Internal energy is the supply energy less leakage and, for a rising output, the load's CV². The leakage current is that of the state the edge ends in, read at the start of the other edge's run. Input capacitance is the charge drawn from the input source over one swing, and leakage is the power delivered by every source in each input state.
+An arc point is two runs. In each, one input is driven with a straight ramp lasting index/0.6, so that the index is the 20 to 80% time, from the operating point of the state before the edge, while the other inputs hold a sensitising state. The first run raises the input and the second lowers it. Starting every edge from an operating point matters for sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_a221oi_1, whose stack and internal nodes otherwise carry the previous edge's charge into the next one (up to 8% in delay at the fastest point). Each run measures the 50% delay, the 20 to 80% output transition and the supply charge. Internal energy is the supply energy less leakage and, for a rising output, the energy the load received: the supply voltage times the load's charge, integrated through a 0 V source in series with the load over the same time points as the supply's charge. At large loads the load's share is a hundred times the internal energy, so the ideal CV² would pass any shortfall of a window that ends just before the rail, or any error of the integration rule on the load's charge, whole into the difference. The leakage current is that of the state the edge ends in, read at the start of the other edge's run.
+
+`make settled` runs the arc deck again with a 1 ps step and a 60 ns window at the four corners and the centre of every power table, and doc/results.md gives each cell's worst internal energy error against it. tests/test_energy_settled.py compares sg13g2_inv_1 and sg13g2_nand2_2 (input B) at the same five points of the tt grid with plain batch decks written for the test (tests/cases/energy_settled_*.sp), within 5%, the project's bound for internal energy. Input capacitance is the charge drawn from the input source over one swing, and leakage is the power delivered by every source in each input state.
 
 The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice's default charge tolerance of 1e-14 C, which exceeds a 1 fF node's whole swing, the step on a sharp output edge is set by the step cap alone, and sg13g2_mux2_1 needed more than 3,200 steps per run at a 4.5 ns input slew. Each cell then has a fixed step count per corner, the largest time step being the window over that count. It is the smallest count that matches 1 ps runs within 0.5% or 0.2 ps at the fastest grid point and at the largest slew into the smallest load, for every sensitising state of the cell.
 
