@@ -1,5 +1,8 @@
 # Internal energy of the planned tt grid against settled batch runs
 
+import runpy
+from pathlib import Path
+
 import pytest
 
 import jobs
@@ -12,8 +15,8 @@ from test_measure import batches
 ENERGY_PCT = 5.0
 VDD = 1.2
 SPAN = 60e-9
-# the points of the decks: the four corners of the tt power table and its centre, in the decks' order
-POINTS = [(0.0186, 0.001), (0.0186, 0.3), (4.5, 0.001), (4.5, 0.3), (0.3294, 0.039)]
+# the points of the decks, in their order, from the script that writes them
+POINTS = runpy.run_path(str(Path(__file__).parent / "cases" / "write_energy_settled.py"))["POINTS"]
 ARCS = [("sg13g2_inv_1", "A_none", "energy_settled_inv_1.sp"), ("sg13g2_nand2_2", "B_A1", "energy_settled_nand2_2.sp")]
 
 
@@ -41,6 +44,13 @@ def settled_energy(figures, edge, index, load):
     if edge == "rise":
         energy -= load * 1e-12 * VDD ** 2
     return energy / 1e-12
+
+
+def test_decks_are_as_written(tmp_path):
+    """The committed decks are what their script writes now."""
+    script = runpy.run_path(str(Path(__file__).parent / "cases" / "write_energy_settled.py"))
+    for name, (title, instance, held) in script["CELLS"].items():
+        assert (Path(__file__).parent / "cases" / name).read_text() == script["deck"](title, instance, held), name
 
 
 def test_settled_decks_settle(second):

@@ -64,7 +64,8 @@ def settle(corner, cells, plan, jobs=None, root="build", pool=None):
         raise ValueError(f"the plan of {setup.corner.name} has no step count for {', '.join(missing)}")
     points = table_points(plan["slews"], plan["loads"])
     folder = Path(root) / "char" / setup.corner.name / "settled"
-    digest = setup.input_hash({"plan": plan, "span": SPAN, "step": STEP})
+    # the plan's step counts do not enter: a settled run has its own step
+    digest = setup.input_hash({"slews": plan["slews"], "loads": plan["loads"], "span": SPAN, "step": STEP})
     commit = git_commit()
     own_pool = pool is None
     pool = pool or Pool(jobs, root=Path(root) / "run")

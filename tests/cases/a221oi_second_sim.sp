@@ -18,11 +18,13 @@ cl y 0 39f
 .meas tran supply_fall integ i(vdd) from=1n to=6n
 .meas tran supply_rise integ i(vdd) from=7n to=12n
 .meas tran idle_fall find i(vdd) at=6n
-.meas tran idle_rise find i(vdd) at=12n
+.meas tran idle_rise find i(vdd) at=0.5n
 .meas tran level_low find v(y) at=6n
 .meas tran level_high find v(y) at=12n
 
-* internal energy as ivshift defines it: supply energy less leakage over the span and the load's CV^2
+* internal energy as ivshift defines it: supply energy less leakage over the span and the load's CV^2.
+* The rising output ends in the state the deck starts in, so its leakage is the current at 0.5 ns; at 12 ns
+* net2 still draws about 10 nA, which is not leakage.
 .meas tran fall_energy param='-1.2*supply_fall + 1.2*idle_fall*5e-9'
 .meas tran rise_energy param='-1.2*supply_rise + 1.2*idle_rise*5e-9 - 39e-15*1.2*1.2'
 .end
