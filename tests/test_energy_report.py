@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from ivshift.char.settled import RAIL, SPAN, check_rails, settled_window, table_points
+from ivshift.char.settled import RAIL, check_rails, table_points
 from ivshift.report import ReportError, energy_errors, load_settled, worst_energy
 from ivshift.spice import SpiceError
 
@@ -17,13 +17,6 @@ def test_table_points_are_corners_and_centre():
     assert table_points([0.1], [0.2]) == [(0.1, 0.2)]
     with pytest.raises(ValueError):
         table_points([], LOADS)
-
-
-def test_window_lasts_the_span_from_the_ramp_start():
-    window = settled_window(7.5e-9)
-    assert window.tend - window.t1 == pytest.approx(SPAN)
-    with pytest.raises(ValueError, match="does not fit"):
-        settled_window(SPAN)
 
 
 def test_rails_just_inside_and_just_past():

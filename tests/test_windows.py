@@ -3,17 +3,16 @@
 import pytest
 
 from ivshift.char.corner import worst_for
-from ivshift.char.measure import ArcJob, NS, measure_point
+from ivshift.char.measure import ArcJob, NS, SPAN, START, arc_window, measure_point
 from ivshift.spice import SpiceError
 
 
 class StandIn:
     """Answers like the engine: a run settles only when its window reaches the output's settling time."""
 
-    def __init__(self, needed, fail_first=False):
+    def __init__(self, needed):
         self.needed = needed
-        self.fail_first = fail_first
-        self.windows = []
+        self.runs = []
         self.context = ""
 
     def set_point(self, params, temperature, offsets=None):
@@ -23,11 +22,9 @@ class StandIn:
         return 0.4, 0.0
 
     def tran(self, step, stop, measures):
-        settle = self.params["tend"] - self.params["t1"] - self.params["ramp"]
-        self.windows.append(settle)
-        if self.fail_first and len(self.windows) == 1:
-            raise SpiceError("measure failed: delay1")
-        reached = settle >= self.needed
+        window = self.params["tend"] - self.params["t1"]
+        self.runs.append((step, stop, window))
+        reached = window - self.params["ramp"] >= self.needed
         if self.params["gain_A"] > 0:
             return {"delay1": 0.1 * NS, "slew1": -0.08 * NS, "charge1": -1e-15, "chargeload": -1.2e-14, "idle0": -4e-11,
                     "level0": 1.2, "level1": 0.0 if reached else 0.5}
@@ -35,45 +32,45 @@ class StandIn:
                 "level0": 0.0, "level1": 1.2 if reached else 0.5}
 
 
-def job():
+def job(slew=0.06):
     return ArcJob(
         corner="tt_1p20V_25C_fresh", cell="sg13g2_inv_1", deck="", vdd=1.2, temperature=25.0,
         levels={"A": 0}, pin="A", sense="negative_unate", slew_fraction=0.6,
-        input_threshold={"rise": 50.0, "fall": 50.0}, output_threshold={"rise": 50.0, "fall": 50.0}, slew=0.06, loads=[0.01], steps=600, probe="p",
+        input_threshold={"rise": 50.0, "fall": 50.0}, output_threshold={"rise": 50.0, "fall": 50.0}, slew=slew,
+        loads=[0.01], steps=600, probe="p",
     )
 
 
-def test_short_window_doubled_once():
+def test_each_edge_one_run_over_the_window():
     engine = StandIn(needed=0.3 * NS)
-    result = measure_point(engine, job(), 0.01, 0.2 * NS, 0.1 * NS)
-    print("windows of each edge's run", engine.windows)
-    assert engine.windows[:4] == pytest.approx([0.2 * NS, 0.2 * NS, 0.4 * NS, 0.4 * NS])
+    result = measure_point(engine, job(), 0.01)
+    print("runs (step, stop, window from the ramp start):", engine.runs)
+    assert len(engine.runs) == 2
+    for step, stop, window in engine.runs:
+        assert window == pytest.approx(SPAN)
+        assert step == pytest.approx((START + SPAN) / 600)
+        assert stop == pytest.approx(START + SPAN + step)
     assert result["cell_fall"] == pytest.approx(0.1)
     assert result["fall_transition"] == pytest.approx(0.08)
 
 
-def test_failed_measure_doubled_once():
-    engine = StandIn(needed=0.1 * NS, fail_first=True)
-    measure_point(engine, job(), 0.01, 0.2 * NS, 0.1 * NS)
-    print("windows of each edge's run", engine.windows)
-    assert engine.windows[1:3] == pytest.approx([0.4 * NS, 0.4 * NS])
+def test_output_that_settles_just_inside_the_window():
+    ramp = 0.06 * NS / 0.6
+    measure_point(StandIn(needed=SPAN - ramp), job(), 0.01)
 
 
-def test_window_that_never_settles_fails():
-    engine = StandIn(needed=10 * NS)
+def test_output_that_settles_just_past_the_window_fails():
+    ramp = 0.06 * NS / 0.6
     with pytest.raises(SpiceError, match="did not settle"):
-        measure_point(engine, job(), 0.01, 0.2 * NS, 0.1 * NS)
+        measure_point(StandIn(needed=(SPAN - ramp) * 1.001), job(), 0.01)
 
 
-def test_long_window_trimmed_just_past_the_slack():
-    print("settling time here is 0.12 - 0.05 + 3 x 0.09 = 0.34 ns, target 1.5 x 0.34 = 0.51 ns, slack 1.5 x 0.51")
-    target = 1.5 * ((0.12 - 0.05) + 3 * 0.09) * NS
-    engine = StandIn(needed=0.0)
-    measure_point(engine, job(), 0.01, 1.5 * target * 0.999, 0.1 * NS)
-    assert len(engine.windows) == 2
-    engine = StandIn(needed=0.0)
-    measure_point(engine, job(), 0.01, 1.5 * target * 1.001, 0.1 * NS)
-    assert engine.windows[2:] == pytest.approx([target, target])
+def test_ramp_past_the_window_fails():
+    arc_window(SPAN * 0.999)
+    with pytest.raises(ValueError, match="does not fit"):
+        arc_window(SPAN)
+    with pytest.raises(ValueError, match="does not fit"):
+        measure_point(StandIn(needed=0.0), job(slew=SPAN / NS * 0.6), 0.01)
 
 
 def row(name, simulated, interpolated):

@@ -9,11 +9,11 @@ NS = 1e-9
 PF = 1e-12
 START = 0.02 * NS
 SETTLED = 0.02
-FIRST_WINDOW = 0.3 * NS
-MIN_SETTLE = 0.05 * NS
-GUESS_OHMS = 20e3
-SETTLE_MARGIN = 1.5
-WINDOW_SLACK = 1.5
+# Every arc run lasts this long from the start of the input ramp. Its step cap is this over the
+# cell's step count; the edge itself is resolved by truncation control (the deck's reltol and
+# chgtol). The window is long enough for charge that keeps flowing into stack nodes after the
+# output has settled, which is part of the edge's internal energy.
+SPAN = 60e-9
 ARC_MEASURES = ("delay1", "slew1", "charge1", "chargeload", "idle0", "level0", "level1")
 
 
@@ -177,55 +177,28 @@ def settle_time(result, ramp):
     return max(worst - ramp / 2, 0.0) + 3.0 * slew
 
 
-def guess_settle(history, load, ramp):
-    if not history:
-        return FIRST_WINDOW + ramp + GUESS_OHMS * load * PF
-    if len(history) == 1:
-        (load0, time0), = history
-        return SETTLE_MARGIN * time0 * min(max(1.0, load / load0), 4.0)
-    (load0, time0), (load1, time1) = history[-2:]
-    slope = max((time1 - time0) / (load1 - load0), 0.0)
-    return SETTLE_MARGIN * (time1 + slope * (load - load1))
+def arc_window(ramp):
+    """The window of every arc run: SPAN from the start of the input ramp."""
+    if ramp >= SPAN:
+        raise ValueError(f"an input ramp of {ramp / NS:.4g} ns does not fit the arc window of {SPAN / NS:.4g} ns")
+    return Window(ramp, SPAN - ramp)
 
 
-def measure_point(engine, job, load, settle, ramp):
-    """One point, with at most one rerun for a window that was too short and one for too long.
-
-    The second correction keeps the step size, and so the result, from depending on which
-    points came before in the row.
-    """
-    window = Window(ramp, max(settle, MIN_SETTLE))
-    try:
-        values, settled = run_arc_point(engine, job, load, window, job.step_count(window))
-    except SpiceError:
-        values, settled = None, False
+def measure_point(engine, job, load):
+    """Both edges of one point, each in one run over the arc window."""
+    window = arc_window(job.slew * NS / job.slew_fraction)
+    values, settled = run_arc_point(engine, job, load, window, job.step_count(window))
     if not settled:
-        window = Window(ramp, 2 * window.settle)
-        values, settled = run_arc_point(engine, job, load, window, job.step_count(window))
-        if not settled:
-            raise SpiceError(f"{context(job, load)}: output did not settle within {window.tend:.4g} s")
+        raise SpiceError(f"{context(job, load)}: output did not settle within {window.tend:.4g} s")
     result = point_result(job, values, load, window)
-    target = max(SETTLE_MARGIN * settle_time(result, ramp), MIN_SETTLE)
-    if window.settle > WINDOW_SLACK * target:
-        window = Window(ramp, target)
-        values, settled = run_arc_point(engine, job, load, window, job.step_count(window))
-        if not settled:
-            raise SpiceError(f"{context(job, load)}: output did not settle within {window.tend:.4g} s")
-        result = point_result(job, values, load, window)
     result["window"] = window.tend
     return result
 
 
 def measure_row(engine, job):
-    """Measure each load of one slew row, sizing each window from the points before it."""
+    """Measure each load of one slew row."""
     engine.load(f"{job.corner}_{job.cell}_arc", job.deck)
-    ramp = job.slew * NS / job.slew_fraction
-    results, history = [], []
-    for load in job.loads:
-        result = measure_point(engine, job, load, guess_settle(history, load, ramp), ramp)
-        results.append(result)
-        history.append((load, settle_time(result, ramp)))
-    return results
+    return [measure_point(engine, job, load) for load in job.loads]
 
 
 @dataclass

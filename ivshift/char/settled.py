@@ -1,8 +1,8 @@
 """Internal energy at the corners and centre of each power table, from settled runs
 
-A settled run is the arc deck of the planned run with a 1 ps step and a window that lasts 60 ns
-from the start of the input ramp, so that every output has reached its rail. Its energy is the
-reference that the planned run's internal_power tables are compared with.
+A settled run is the arc deck and window of the planned run with a 1 ps step, and a check that
+every output has reached its rail. Its energy is the reference that the planned run's
+internal_power tables are compared with.
 """
 
 import json
@@ -12,10 +12,9 @@ from pathlib import Path
 
 from ivshift.char.corner import Runner, Setup, git_commit, log
 from ivshift.char.journal import Journal
-from ivshift.char.measure import NS, Window, point_result, run_arc_point
+from ivshift.char.measure import NS, SPAN, arc_window, point_result, run_arc_point
 from ivshift.spice import Pool, SpiceError
 
-SPAN = 60e-9
 STEP = 1e-12
 RAIL = 1e-3
 EDGES = ("rise", "fall")
@@ -30,12 +29,6 @@ def table_points(slews, loads):
     return list(dict.fromkeys(points))
 
 
-def settled_window(ramp):
-    if ramp >= SPAN:
-        raise ValueError(f"an input ramp of {ramp / NS:.4g} ns does not fit a settled run of {SPAN / NS:.4g} ns")
-    return Window(ramp, SPAN - ramp)
-
-
 def check_rails(values, vdd):
     """Every output ends within 0.1% of the supply of its rail, so the load took its whole charge."""
     for edge, edge_values in values.items():
@@ -48,7 +41,7 @@ def check_rails(values, vdd):
 def settled_point(engine, job, load):
     """Rise and fall internal energy in pJ of one point, from one settled run per edge."""
     engine.load(f"{job.corner}_{job.cell}_arc", job.deck)
-    window = settled_window(job.slew * NS / job.slew_fraction)
+    window = arc_window(job.slew * NS / job.slew_fraction)
     steps = int(math.ceil(round(window.tend / STEP, 6)))
     values, _ = run_arc_point(engine, job, load, window, steps)
     check_rails(values, job.vdd)
