@@ -14,6 +14,7 @@ RELEASE_CORNERS = 165
 SIGNOFF = Path("build/signoff")
 # the project's bound for internal energy against a settled run (tests/test_energy_settled.py)
 ENERGY_PCT = 5.0
+PENDING = Path("signoff/pending")
 
 
 class ReportError(RuntimeError):
@@ -129,8 +130,38 @@ def worst_energy(rows):
     return worst
 
 
-def energy_section(settled, planned):
+def energy_key(corner, row):
+    return f"energy:{corner}:{row[0]}/{row[1]}/{row[2]}/{row[3]:g}/{row[4]:g}"
+
+
+def listed_energy(path=PENDING):
+    """Keys of the energy rows of the pending list; a row without a reason is an error."""
+    if not Path(path).exists():
+        raise ReportError(f"{path} is missing")
+    keys = set()
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if line.startswith("energy:"):
+            key, _, reason = line.partition(" ")
+            if not reason.strip():
+                raise ReportError(f"{path}:{number}: row {key} has no reason")
+            keys.add(key)
+    return keys
+
+
+def check_listed(corner, rows, listed):
+    """Every point past the energy bound stands on the pending list, and every listed point of the corner misses."""
+    misses = {energy_key(corner, row) for row in rows if abs(row[7]) > ENERGY_PCT}
+    mine = {key for key in listed if key.startswith(f"energy:{corner}:")}
+    if misses - mine:
+        raise ReportError(f"past the {ENERGY_PCT:g}% energy bound and not on the pending list: {sorted(misses - mine)}")
+    if mine - misses:
+        raise ReportError(f"on the pending list but inside the {ENERGY_PCT:g}% energy bound: {sorted(mine - misses)}")
+    return sorted(misses)
+
+
+def energy_section(corner, settled, planned, listed):
     rows = energy_errors(settled, planned)
+    misses = check_listed(corner, rows, listed)
     lines = [
         "Internal energy against settled runs: `make settled` at commit "
         f"{settled['commit']} on {settled['date']}, with {settled['workers']} workers and "
@@ -149,6 +180,8 @@ def energy_section(settled, planned):
             f"| {cell} | {len(mine)} | {row[7]:+.2f}% ({row[5]:.5g} pJ against {row[6]:.5g} pJ) | {row[2]} of "
             f"{row[1]} at {row[3]:g} ns, {row[4]:g} pF | {past} |"
         )
+    if misses:
+        lines += ["", "Points past the bound, each a row of signoff/pending: " + ", ".join(f"`{m}`" for m in misses) + "."]
     return lines
 
 
@@ -157,7 +190,7 @@ def all_states():
     return sum(len(sensitising_states(c, p, c.outputs[0])) for c in (kit.cell(n) for n in CELLS) for p in c.inputs)
 
 
-def corner_section(corner, records, planned, signed, settled):
+def corner_section(corner, records, planned, signed, settled, listed):
     report, data, when = signed
     first = next(iter(records.values()))
     sample = next(iter(planned.values()))
@@ -211,7 +244,7 @@ def corner_section(corner, records, planned, signed, settled):
             f"| {name} | {len(record['states'])} | {record['steps']} | {record['runs']} | "
             f"{record['core_seconds']:.0f} | {where} | {inside} |"
         )
-    lines += [""] + energy_section(settled, planned)
+    lines += [""] + energy_section(corner, settled, planned, listed)
     return lines, core, planned_core
 
 
@@ -224,7 +257,7 @@ def render(corners, root):
             if sorted(found) != sorted(CELLS):
                 raise ReportError(f"{corner}: {mode} records cover {sorted(found)}, not all six cells")
         lines, core, planned[corner] = corner_section(
-            corner, records, sample, signoff_run(corner), load_settled(root, corner)
+            corner, records, sample, signoff_run(corner), load_settled(root, corner), listed_energy()
         )
         sections += lines + [""]
         costs[corner] = core

@@ -10,7 +10,7 @@ from test_measure import batches
 KEY = "C1_A11_A20_B10_B21"
 PINS = ("A1", "A2", "B1", "B2", "C1")
 STATES = ("00000", "10010", "10011", "11111")
-SPAN = 5e-9
+SPAN = 60e-9
 LOAD = 39e-15
 VDD = 1.2
 # the bounds of the inverter comparison in test_measure.py
@@ -38,8 +38,9 @@ def hand_energy(second, edge):
 
 def test_energy_by_hand(second):
     print(f"batch output settles at {second['level_low']:.4g} V and {second['level_high']:.6g} V")
-    assert second["level_low"] < 0.02 * VDD
-    assert second["level_high"] > 0.98 * VDD
+    # within 0.1 mV of the rails, so the load took its whole charge and CV^2 is its energy
+    assert second["level_low"] < 1e-4
+    assert second["level_high"] > VDD - 1e-4
     for edge in ("rise", "fall"):
         energy = hand_energy(second, edge)
         print(f"{edge}: {energy:.6g} J by hand from the charges, {second[f'{edge}_energy']:.6g} J in the deck")

@@ -5,7 +5,7 @@ import json
 import pytest
 
 from ivshift.char.settled import RAIL, check_rails, table_points
-from ivshift.report import ReportError, energy_errors, load_settled, worst_energy
+from ivshift.report import ReportError, check_listed, energy_errors, energy_key, listed_energy, load_settled, worst_energy
 from ivshift.spice import SpiceError
 
 SLEWS = [0.0186, 0.174, 0.3294, 4.5]
@@ -79,3 +79,35 @@ def test_cut_settled_run_fails(tmp_path):
     write_settled(tmp_path, '{"points": [')
     with pytest.raises(ReportError, match="is garbled"):
         load_settled(tmp_path, "tt_1p20V_25C_fresh")
+
+
+def miss(error, slew=0.1):
+    return ("sg13g2_nor3_1", "B_A0_C0", "fall_power", slew, 0.039, 1.0, 1.0, error)
+
+
+def test_points_just_past_the_bound_must_be_listed():
+    key = "energy:tt_1p20V_25C_fresh:sg13g2_nor3_1/B_A0_C0/fall_power/0.1/0.039"
+    assert energy_key("tt_1p20V_25C_fresh", miss(5.01)) == key
+    for error in (5.01, -5.01):
+        with pytest.raises(ReportError, match="not on the pending list"):
+            check_listed("tt_1p20V_25C_fresh", [miss(error)], set())
+        assert check_listed("tt_1p20V_25C_fresh", [miss(error)], {key}) == [key]
+    assert check_listed("tt_1p20V_25C_fresh", [miss(4.99)], set()) == []
+    with pytest.raises(ReportError, match="inside the 5% energy bound"):
+        check_listed("tt_1p20V_25C_fresh", [miss(4.99)], {key})
+
+
+def test_listed_rows_of_other_corners_are_not_judged_here():
+    other = "energy:ss_1p08V_125C_fresh:sg13g2_nor3_1/B_A0_C0/fall_power/0.1/0.039"
+    assert check_listed("tt_1p20V_25C_fresh", [miss(1.0)], {other}) == []
+
+
+def test_pending_list_missing_or_row_without_reason_fails(tmp_path):
+    with pytest.raises(ReportError, match="is missing"):
+        listed_energy(tmp_path / "pending")
+    path = tmp_path / "pending"
+    path.write_text("design:rd  not built\nenergy:tt_1p20V_25C_fresh:sg13g2_inv_1/A_none/rise_power/0.1/0.01\n")
+    with pytest.raises(ReportError, match="has no reason"):
+        listed_energy(path)
+    path.write_text("energy:tt_1p20V_25C_fresh:sg13g2_inv_1/A_none/rise_power/0.1/0.01   +6% against the settled run\n")
+    assert listed_energy(path) == {"energy:tt_1p20V_25C_fresh:sg13g2_inv_1/A_none/rise_power/0.1/0.01"}
