@@ -49,7 +49,7 @@ def settled_point(engine, job, load):
     return {f"{edge}_power": result[f"{edge}_power"] for edge in EDGES}
 
 
-def settle(corner, cells, plan, jobs=None, root="build", pool=None):
+def settle(corner, cells, plan, jobs=None, root="build"):
     """Settled energies of every state of the cells at the corners and centre of the plan's grid."""
     setup = Setup(corner, cells, root)
     missing = [name for name in cells if name not in plan["steps"]]
@@ -60,8 +60,7 @@ def settle(corner, cells, plan, jobs=None, root="build", pool=None):
     # the plan's step counts do not enter: a settled run has its own step
     digest = setup.input_hash({"slews": plan["slews"], "loads": plan["loads"], "span": SPAN, "step": STEP})
     commit = git_commit()
-    own_pool = pool is None
-    pool = pool or Pool(jobs, root=Path(root) / "run")
+    pool = Pool(jobs, root=Path(root) / "run")
     work, owners = [], []
     for name in cells:
         for state in setup.states[name]:
@@ -75,8 +74,7 @@ def settle(corner, cells, plan, jobs=None, root="build", pool=None):
         runner = Runner(pool, journal)
         results = runner.map(work, f"{setup.corner.name}: settled runs at {len(points)} points of each power table")
     finally:
-        if own_pool:
-            pool.close()
+        pool.close()
     record = {
         "corner": setup.corner.name,
         "input_hash": digest,
