@@ -4,9 +4,11 @@ import json
 
 import pytest
 
-from ivshift.char.settled import RAIL, check_rails, table_points
+from ivshift.char.measure import SPAN
+from ivshift.char.settled import RAIL, check_rails, settled_point, table_points
 from ivshift.report import ReportError, check_listed, energy_errors, energy_key, listed_energy, load_settled, worst_energy
 from ivshift.spice import SpiceError
+from test_windows import StandIn, job
 
 SLEWS = [0.0186, 0.174, 0.3294, 4.5]
 LOADS = [0.001, 0.039, 0.3]
@@ -111,3 +113,24 @@ def test_pending_list_missing_or_row_without_reason_fails(tmp_path):
         listed_energy(path)
     path.write_text("energy:tt_1p20V_25C_fresh:sg13g2_inv_1/A_none/rise_power/0.1/0.01   +6% against the settled run\n")
     assert listed_energy(path) == {"energy:tt_1p20V_25C_fresh:sg13g2_inv_1/A_none/rise_power/0.1/0.01"}
+
+
+class Loading(StandIn):
+    def load(self, name, deck):
+        self.loaded = name
+
+
+def test_settled_point_runs_each_edge_at_1_ps_over_the_arc_window():
+    engine = Loading(needed=0.0)
+    energies = settled_point(engine, job(), 0.01)
+    print("runs (step, stop, window from the ramp start):", engine.runs)
+    assert len(engine.runs) == 2
+    for step, stop, window in engine.runs:
+        assert step == pytest.approx(1e-12, rel=1e-3)
+        assert window == pytest.approx(SPAN)
+    assert sorted(energies) == ["fall_power", "rise_power"]
+
+
+def test_settled_point_short_of_the_rail_fails():
+    with pytest.raises(SpiceError, match="edge ends at 0.5 V"):
+        settled_point(Loading(needed=SPAN), job(), 0.01)
