@@ -5,7 +5,7 @@ import json
 import pytest
 
 from ivshift.char.measure import SPAN
-from ivshift.char.settled import RAIL, check_rails, settled_point, table_points
+from ivshift.char.settled import RAIL, check_rails, settled_point, power_points
 from ivshift.report import ReportError, check_listed, energy_errors, energy_key, listed_energy, load_settled, worst_energy
 from ivshift.spice import SpiceError
 from test_windows import StandIn, job
@@ -15,10 +15,10 @@ LOADS = [0.001, 0.039, 0.3]
 
 
 def test_table_points_are_corners_and_centre():
-    assert table_points(SLEWS, LOADS) == [(0.0186, 0.001), (0.0186, 0.3), (4.5, 0.001), (4.5, 0.3), (0.3294, 0.039)]
-    assert table_points([0.1], [0.2]) == [(0.1, 0.2)]
+    assert power_points(SLEWS, LOADS) == [(0.0186, 0.001), (0.0186, 0.3), (4.5, 0.001), (4.5, 0.3), (0.3294, 0.039)]
+    assert power_points([0.1], [0.2]) == [(0.1, 0.2)]
     with pytest.raises(ValueError):
-        table_points([], LOADS)
+        power_points([], LOADS)
 
 
 def test_rails_just_inside_and_just_past():

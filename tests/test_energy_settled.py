@@ -14,9 +14,10 @@ from test_measure import batches
 # the project's bound for internal energy against a settled run, set once in the internal energy issue
 ENERGY_PCT = 5.0
 VDD = 1.2
-SPAN = 60e-9
-# the points of the decks, in their order, from the script that writes them
-POINTS = runpy.run_path(str(Path(__file__).parent / "cases" / "write_energy_settled.py"))["POINTS"]
+# the decks' points, in their order, and their span, from the script that writes them
+WRITER = runpy.run_path(str(Path(__file__).parent / "cases" / "write_energy_settled.py"))
+POINTS = WRITER["POINTS"]
+SPAN = WRITER["SPAN_NS"] * 1e-9
 ARCS = [("sg13g2_inv_1", "A_none", "energy_settled_inv_1.sp"), ("sg13g2_nand2_2", "B_A1", "energy_settled_nand2_2.sp")]
 
 
@@ -46,11 +47,10 @@ def settled_energy(figures, edge, index, load):
     return energy / 1e-12
 
 
-def test_decks_are_as_written(tmp_path):
+def test_decks_are_as_written():
     """The committed decks are what their script writes now."""
-    script = runpy.run_path(str(Path(__file__).parent / "cases" / "write_energy_settled.py"))
-    for name, (title, instance, held) in script["CELLS"].items():
-        assert (Path(__file__).parent / "cases" / name).read_text() == script["deck"](title, instance, held), name
+    for name, (title, instance, held) in WRITER["CELLS"].items():
+        assert (Path(__file__).parent / "cases" / name).read_text() == WRITER["deck"](title, instance, held), name
 
 
 def test_settled_decks_settle(second):

@@ -74,7 +74,6 @@ class Setup:
             ]
 
     def arc_job(self, name, state, slew, loads, steps, max_step=None):
-        cell = self.cells[name]
         device = pmos_devices(self.kit, name)[0]
         return ArcJob(
             corner=self.corner.name, cell=name, deck=self.decks[name]["arc"],

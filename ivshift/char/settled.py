@@ -20,7 +20,7 @@ RAIL = 1e-3
 EDGES = ("rise", "fall")
 
 
-def table_points(slews, loads):
+def power_points(slews, loads):
     """The four corners of a table and its centre, the point at index n // 2 on each axis."""
     if not slews or not loads:
         raise ValueError("a table needs at least one slew and one load")
@@ -55,7 +55,7 @@ def settle(corner, cells, plan, jobs=None, root="build"):
     missing = [name for name in cells if name not in plan["steps"]]
     if missing:
         raise ValueError(f"the plan of {setup.corner.name} has no step count for {', '.join(missing)}")
-    points = table_points(plan["slews"], plan["loads"])
+    points = power_points(plan["slews"], plan["loads"])
     folder = Path(root) / "char" / setup.corner.name / "settled"
     # the plan's step counts do not enter: a settled run has its own step
     digest = setup.input_hash({"slews": plan["slews"], "loads": plan["loads"], "span": SPAN, "step": STEP})
