@@ -11,6 +11,8 @@ from ivshift.char.settled import settle
 from ivshift.corners import Corner, CornerError
 from ivshift.kit import CELLS, KitError
 from ivshift.liberty import write_library
+from ivshift.mapping import MappingError
+from ivshift.paths import PathError, misses, retime, summary, time_corner
 from ivshift.report import ReportError, write as write_results
 from ivshift.spice import EngineError, SpiceError
 
@@ -40,6 +42,29 @@ def settle_corners(args):
         settle(corner, cells, plans[corner.name], jobs=args.jobs, root=args.root)
 
 
+def time_paths(args):
+    """Exit status 1 when a path misses the bound: the comparison is an accuracy gate."""
+    missed = 0
+    for name in args.corner or KIT_CORNERS:
+        corner = Corner.parse(name)
+        liberty = Path(args.lib_dir) / f"{corner.library}.lib"
+        if args.retime:
+            log(f"{corner.name}: timing the stored paths again with {liberty}")
+            result = retime(corner, liberty, args.root)
+        else:
+            result = time_corner(corner, liberty, args.root, jobs=args.jobs)
+        for line in summary(result):
+            log(line)
+        wrong = misses(result["paths"], result["bound_pct"])
+        log(f"{corner.name}: {len(result['paths']) - len(wrong)} of {len(result['paths'])} paths within "
+            f"{result['bound_pct']:g}% of ngspice")
+        missed += len(wrong)
+    if missed:
+        print(f"ivshift: {missed} paths miss the bound", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ivshift")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -58,18 +83,28 @@ def main(argv=None):
     report = commands.add_parser("report", help="write doc/results.md from the last runs")
     report.add_argument("--corner", action="append", help="corner name, repeatable (default: the kit corners)")
     report.add_argument("--root", default="build")
+    paths = commands.add_parser("paths", help="map the designs onto each library and compare OpenSTA path delays with ngspice")
+    paths.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
+    paths.add_argument("--lib-dir", default="build/lib", help="folder of the libraries (default: build/lib)")
+    paths.add_argument("--retime", action="store_true",
+                       help="time the stored netlists and vectors again with the library, against the stored ngspice delays")
+    paths.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    paths.add_argument("--root", default="build")
     args = parser.parse_args(argv)
 
     try:
-        if args.command in ("lib", "settled") and args.jobs < 1:
+        if args.command in ("lib", "settled", "paths") and args.jobs < 1:
             raise ValueError(f"-j must be at least 1, not {args.jobs}")
         if args.command == "lib":
             characterise_corners(args)
         if args.command == "settled":
             settle_corners(args)
+        if args.command == "paths":
+            return time_paths(args)
         if args.command == "report":
             log(f"wrote {write_results(args.corner or KIT_CORNERS, args.root)}")
-    except (CornerError, KitError, PlanError, ReportError, ValueError, FileNotFoundError, KeyError) as error:
+    except (CornerError, KitError, PlanError, ReportError, MappingError, PathError, ValueError, FileNotFoundError,
+            KeyError) as error:
         print(f"ivshift: error: {error}", file=sys.stderr)
         return 2
     except (SpiceError, EngineError, RuntimeError) as error:

@@ -1,0 +1,512 @@
+"""Timed paths against ngspice"""
+
+import hashlib
+import itertools
+import json
+import os
+import re
+import subprocess
+import tempfile
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ivshift.char.corner import git_commit, log
+from ivshift.char.journal import Journal
+from ivshift.char.measure import NS, PF, SETTLED
+from ivshift.corners import Corner
+from ivshift.kit import Kit, read_header
+from ivshift.mapping import DESIGNS, ROOT, map_design, read_netlist
+from ivshift.spice import Pool, SpiceError
+
+PATHS_SCRIPT = ROOT / "tcl" / "paths.tcl"
+DECK = ROOT / "decks" / "path.sp"
+BOUND_PCT = 10.0
+SLEW = 0.174
+LOAD = 0.039
+ENDPOINTS = 3
+PER_ENDPOINT = 20
+START = 0.1 * NS
+SPAN_PER_ARRIVAL = 10
+MIN_SPAN = 5 * NS
+STEPS = 200
+SOURCES = [Path(__file__), Path(__file__).with_name("mapping.py"), DECK, PATHS_SCRIPT, ROOT / "tcl" / "map.tcl"]
+
+POINT = re.compile(r"^((?:-?[\d.]+\s+)*)([\^v])\s+(\S+)\s+\((\S+)\)$")
+QUIET = (
+    re.compile(r"^-+$"),
+    re.compile(r"^Cap\s+Slew\s+Delay\s+Time\s+Description$"),
+    re.compile(r"^Path (Group|Type): \S+$"),
+    re.compile(r"^[\d.]+\s+[\d.]+\s+[v^]\s+input external delay$"),
+    re.compile(r"^[\d.]+\s+data arrival time$"),
+    re.compile(r"^\(Path is unconstrained\)$"),
+)
+EDGES = {"^": "rise", "v": "fall"}
+
+
+class PathError(RuntimeError):
+    pass
+
+
+@dataclass
+class Point:
+    pin: str
+    edge: str
+    cell: str
+    time: float
+
+
+@dataclass
+class Report:
+    """One path as OpenSTA reports it, times in ns."""
+
+    label: str
+    start: str = None
+    end: str = None
+    points: list = field(default_factory=list)
+
+    @property
+    def arrival(self):
+        return self.points[-1].time
+
+    @property
+    def start_edge(self):
+        return self.points[0].edge
+
+    @property
+    def end_edge(self):
+        return self.points[-1].edge
+
+    def stages(self):
+        """Instance, output pin and edge of every cell output on the path."""
+        found = []
+        for previous, point in zip(self.points, self.points[1:]):
+            if "/" in previous.pin and "/" in point.pin and previous.pin.split("/")[0] == point.pin.split("/")[0]:
+                instance, pin = point.pin.rsplit("/", 1)
+                found.append((instance, pin, point.edge))
+        return found
+
+
+def parse_reports(text):
+    """Paths of the output of tcl/paths.tcl, by marker, in report order; a line it cannot place is an error.
+
+    A marker whose report says "No paths found." maps to an empty list.
+    """
+    groups, marker, current = {}, None, None
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line:
+            continue
+        if line.startswith("== "):
+            fields = line.split()
+            if len(fields) < 3 or fields[1] not in ("path", "vector"):
+                raise PathError(f"OpenSTA report: unreadable marker: {line}")
+            marker, current = " ".join(fields[2:]), None
+            if marker in groups:
+                raise PathError(f"OpenSTA report: marker {marker} twice")
+            groups[marker] = []
+            continue
+        if marker is None:
+            raise PathError(f"OpenSTA report: line before any marker: {line}")
+        if line == "No paths found.":
+            continue
+        if line.startswith("Startpoint:"):
+            current = Report(f"{marker} #{len(groups[marker]) + 1}", start=line.split()[1])
+            groups[marker].append(current)
+            continue
+        if current is None:
+            raise PathError(f"OpenSTA report: line outside a path under {marker}: {line}")
+        if line.startswith("Endpoint:"):
+            current.end = line.split()[1]
+            continue
+        if any(p.match(line) for p in QUIET):
+            continue
+        point = POINT.match(line)
+        if not point:
+            raise PathError(f"OpenSTA report: unparsed line in {current.label}: {line}")
+        numbers = point.group(1).split()
+        if len(numbers) < 2:
+            raise PathError(f"OpenSTA report: no time in {current.label}: {line}")
+        current.points.append(Point(point.group(3), EDGES[point.group(2)], point.group(4), float(numbers[-1])))
+    for reports in groups.values():
+        for report in reports:
+            if not report.points or report.end is None:
+                raise PathError(f"OpenSTA report: path {report.label} is incomplete")
+            if report.points[0].cell != "in" or report.points[-1].cell != "out":
+                raise PathError(f"OpenSTA report: path {report.label} does not run from an input to an output")
+    return groups
+
+
+def run_sta(liberty, netlist, top, slew=SLEW, load=LOAD, endpoints=ENDPOINTS, vectors=None):
+    environment = dict(os.environ, LIBERTY=str(liberty), NETLIST=str(netlist), TOP=top,
+                       SLEW=f"{slew:g}", LOAD=f"{load:g}", ENDPOINTS=str(endpoints), PER_ENDPOINT=str(PER_ENDPOINT))
+    if vectors is not None:
+        environment["VECTORS"] = str(vectors)
+    else:
+        environment.pop("VECTORS", None)
+    result = subprocess.run(["sta", "-no_splash", "-exit", str(PATHS_SCRIPT)], env=environment,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    problems = [l for l in output.splitlines() if re.match(r"^(Warning|Error)\b", l.strip())]
+    if result.returncode != 0 or problems:
+        raise PathError(f"OpenSTA on {netlist}: {(problems or output.strip().splitlines()[-1:] or ['failed'])[0]}")
+    return output
+
+
+# logic of the mapped netlist
+
+def evaluate(netlist, cells, values):
+    """Values of every net for a dict of input values, from the kit's Verilog of each cell."""
+    nets = dict(values)
+    pending = list(netlist.instances)
+    while pending:
+        waiting = []
+        for name, cell, pins in pending:
+            model = cells[cell]
+            if all(pins[p] in nets for p in model.inputs):
+                outputs = model.evaluate({p: nets[pins[p]] for p in model.inputs})
+                for pin, value in outputs.items():
+                    nets[pins[pin]] = value
+            else:
+                waiting.append((name, cell, pins))
+        if len(waiting) == len(pending):
+            raise PathError(f"{netlist.name}: a loop or an undriven net at {', '.join(w[0] for w in waiting)}")
+        pending = waiting
+    for target, source in netlist.assigns.items():
+        nets[target] = nets[source]
+    return nets
+
+
+def fan_in(netlist, cells, net):
+    """Primary inputs that reach a net."""
+    drivers = {}
+    for name, cell, pins in netlist.instances:
+        for pin in cells[cell].outputs:
+            drivers[pins[pin]] = (cell, pins)
+    found, stack, seen = set(), [netlist.assigns.get(net, net)], set()
+    while stack:
+        current = stack.pop()
+        if current in seen:
+            continue
+        seen.add(current)
+        if current in netlist.inputs:
+            found.add(current)
+        elif current in drivers:
+            cell, pins = drivers[current]
+            stack.extend(pins[p] for p in cells[cell].inputs)
+    return found
+
+
+def stage_nets(netlist, report):
+    """Net at every cell output along a reported path."""
+    by_name = {name: pins for name, _, pins in netlist.instances}
+    nets = []
+    for instance, pin, _ in report.stages():
+        if instance not in by_name:
+            raise PathError(f"{netlist.name}: path {report.label} names instance {instance}, not in the netlist")
+        nets.append(by_name[instance][pin])
+    return nets
+
+
+def sensitising_vectors(netlist, cells, report):
+    """Start edges and side-input values under which every net of the path switches and the end takes its edge.
+
+    The edges between may differ from OpenSTA's, which takes the worst sense of a non-unate arc.
+    Inputs outside the endpoint's fan-in are held low. The vectors come in counting order, rising
+    start first.
+    """
+    start, end = report.start, report.end
+    if start not in netlist.inputs or end not in netlist.outputs:
+        raise PathError(f"{netlist.name}: path {report.label} is not from an input to an output")
+    side = [p for p in netlist.inputs if p != start and p in fan_in(netlist, cells, end)]
+    held = {p: 0 for p in netlist.inputs if p != start and p not in side}
+    nets = stage_nets(netlist, report)
+    final = 1 if report.end_edge == "rise" else 0
+    found = []
+    for start_edge in ("rise", "fall"):
+        first = 0 if start_edge == "rise" else 1
+        for bits in itertools.product((0, 1), repeat=len(side)):
+            vector = {**held, **dict(zip(side, bits))}
+            before = evaluate(netlist, cells, {**vector, start: first})
+            after = evaluate(netlist, cells, {**vector, start: 1 - first})
+            if after[end] == final and before[end] != final and all(before[n] != after[n] for n in nets):
+                found.append((start_edge, vector))
+    return found
+
+
+# OpenSTA under case analysis
+
+def vector_line(label, report, start_edge, vector):
+    cases = " ".join(f"{port} {value}" for port, value in vector.items())
+    return f"{label} {report.start} {start_edge} {report.end} {report.end_edge} {{{cases}}}"
+
+
+def time_vectors(liberty, netlist_path, netlist, candidates, slew=SLEW, load=LOAD):
+    """OpenSTA's path under each (report, start edge, vector) candidate, in order."""
+    lines = [vector_line(f"v{n}", report, edge, vector) for n, (report, edge, vector) in enumerate(candidates)]
+    with tempfile.TemporaryDirectory() as folder:
+        listing = Path(folder) / "vectors.txt"
+        listing.write_text("\n".join(lines) + "\n")
+        output = run_sta(liberty, netlist_path, netlist.name, slew, load, vectors=listing)
+    groups = parse_reports(output)
+    timed = []
+    for n, (report, _, _) in enumerate(candidates):
+        found = groups.get(f"v{n}")
+        if not found:
+            raise PathError(f"OpenSTA found no path from {report.start} to {report.end} under case analysis "
+                            f"for {report.label}")
+        timed.append(found[0])
+    return timed
+
+
+def worst(timed):
+    """Index of the largest arrival; the first one on a tie."""
+    if not timed:
+        raise PathError("no timed vector to choose from")
+    times = [t.arrival for t in timed]
+    return times.index(max(times))
+
+
+# ngspice of the same path
+
+def node(name):
+    return re.sub(r"\[(\d+)\]", r"_\1", name)
+
+
+def subckt_ports(path):
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            return fields[2:]
+    raise PathError(f"{path}: no .subckt line")
+
+
+def path_deck(kit, corner, header, netlist, files, report, start_edge, vector, slew=SLEW, load=LOAD, span=MIN_SPAN):
+    """Filled decks/path.sp for one path and vector, and the nets whose levels prove that it switched."""
+    alias = {target: source for target, source in netlist.assigns.items()}
+
+    def spice_node(net):
+        return node(alias.get(net, net))
+
+    names = {}
+    for net in set(netlist.inputs) | {pin for _, _, pins in netlist.instances for pin in pins.values()}:
+        names.setdefault(spice_node(net).lower(), set()).add(net)
+    clashes = [sorted(n) for n in names.values() if len(n) > 1]
+    if clashes:
+        raise PathError(f"{netlist.name}: nets {clashes[0]} share one SPICE node name")
+    instances = []
+    for name, cell, pins in netlist.instances:
+        if cell not in files:
+            raise PathError(f"{netlist.name}: no netlist for {cell} at {corner.name}")
+        ports = [{"VDD": "vdd", "VSS": "vss"}.get(p) or spice_node(pins[p]) for p in subckt_ports(files[cell])]
+        instances.append(f"X{node(name)} {' '.join(ports)} {cell}")
+    holds = [f"VHOLD_{node(port)} {node(port)} 0 {'{vdd}' if value else '0'}" for port, value in vector.items()]
+    loads = [f"CLOAD_{node(port)} {spice_node(port)} 0 {{cload}}" for port in netlist.outputs]
+    first = 0 if start_edge == "rise" else 1
+    cells = kit_cells(kit, netlist)
+    values = (evaluate(netlist, cells, {**vector, report.start: first}),
+              evaluate(netlist, cells, {**vector, report.start: 1 - first}))
+    checked = stage_nets(netlist, report)
+    checked += [report.end] if spice_node(report.end) not in map(spice_node, checked) else []
+    levels, expected = [], {}
+    for number, net in enumerate(checked):
+        levels.append(f".meas tran before{number} find v({spice_node(net)}) at='t1'")
+        levels.append(f".meas tran after{number} find v({spice_node(net)}) at='tend'")
+        expected[number] = (net, values[0][net], values[1][net])
+    ramp = slew * NS / header.slew_fraction
+    text = DECK.read_text().format(
+        design=netlist.name, corner=corner.name, start=report.start, end=report.end, temperature=f"{corner.temperature:g}",
+        models=kit.models, process=corner.model_section,
+        includes="\n".join(f".include {Path(files[c]).resolve()}" for c in netlist.cells()),
+        vdd=f"{corner.vdd:.6g}", ramp=f"{ramp:.6g}", t1=f"{START:.6g}", tend=f"{START + ramp + span:.6g}",
+        cload=f"{load * PF:.6g}", start_node=node(report.start), end_node=spice_node(report.end),
+        level0="vdd" if first else "0", level1="0" if first else "vdd",
+        start_edge=start_edge, end_edge=report.end_edge,
+        in_threshold=f"{header.input_threshold[start_edge] / 100:g}",
+        out_threshold=f"{header.output_threshold[report.end_edge] / 100:g}",
+        holds="\n".join(holds), instances="\n".join(instances), loads="\n".join(loads), levels="\n".join(levels),
+    )
+    return text, START + ramp + span, expected
+
+
+def kit_cells(kit, netlist):
+    return {cell: kit.cell(cell) for cell in netlist.cells()}
+
+
+@dataclass
+class PathJob:
+    corner: str
+    label: str
+    deck: str
+    vdd: float
+    temperature: float
+    tend: float
+    steps: int
+    expected: dict
+
+    @property
+    def key(self):
+        return hashlib.sha256(f"{self.deck}|{self.steps}|{self.temperature}".encode()).hexdigest()[:24]
+
+
+def run_path(engine, job):
+    """One path run; a net of the path that does not reach its level is an error, not a zero."""
+    engine.context = f"corner {job.corner}, path {job.label}"
+    engine.load(f"path_{job.key}", job.deck)
+    engine.set_point({}, job.temperature)
+    step = job.tend / job.steps
+    names = ["delay"] + [f"{w}{n}" for n in job.expected for w in ("before", "after")]
+    values = engine.tran(step, job.tend + step, names)
+    for number, (net, before, after) in job.expected.items():
+        for when, level in (("before", before), ("after", after)):
+            reading = values[f"{when}{number}"]
+            if abs(reading - level * job.vdd) > SETTLED * job.vdd:
+                raise SpiceError(f"{engine.context}: net {net} reads {reading:.4g} V {when} the edge, "
+                                 f"not {level * job.vdd:.4g} V: the path did not switch")
+    return values["delay"] / NS
+
+
+# one corner
+
+def error_pct(sta, spice):
+    return (sta - spice) / spice * 100.0
+
+
+def misses(rows, bound=BOUND_PCT):
+    return [r for r in rows if abs(r["error_pct"]) > bound]
+
+
+def corner_files(root, corner, cells):
+    files = {cell: Path(root) / corner.name / f"{cell}.sp" for cell in cells}
+    missing = [str(p) for p in files.values() if not p.is_file()]
+    if missing:
+        raise PathError(f"cell netlists missing ({', '.join(missing)}): characterise {corner.name} first")
+    return files
+
+
+def prepare(corner, liberty, root="build", designs=None):
+    """Map each design, and for each reported endpoint and edge take the longest path that a vector
+    sensitises, with the vector that OpenSTA times slowest on it."""
+    kit = Kit()
+    header = read_header(kit.shipped_liberty(corner.process))
+    folder = Path(root) / "paths" / corner.name
+    prepared = []
+    for design in designs or DESIGNS:
+        netlist, netlist_path = map_design(design, liberty, folder)
+        cells = kit_cells(kit, netlist)
+        files = corner_files(root, corner, netlist.cells())
+        groups = parse_reports(run_sta(liberty, netlist_path, design))
+        if not groups or not all(groups.values()):
+            empty = [m for m, reports in groups.items() if not reports]
+            raise PathError(f"{design}: OpenSTA reported no path to {', '.join(empty) or 'any endpoint'}")
+        chosen, candidates = [], []
+        for marker, reports in groups.items():
+            for rank, report in enumerate(reports):
+                found = sensitising_vectors(netlist, cells, report)
+                if found:
+                    break
+            else:
+                raise PathError(f"{design}: none of the {len(reports)} longest paths to {marker} is sensitised "
+                                f"by any input vector")
+            first = len(candidates)
+            candidates.extend((report, edge, vector) for edge, vector in found)
+            chosen.append((marker, reports, rank, first, len(found)))
+        timed = time_vectors(liberty, netlist_path, netlist, candidates)
+        for marker, reports, rank, first, count in chosen:
+            pick = first + worst(timed[first:first + count])
+            report, start_edge, vector = candidates[pick]
+            span = max(MIN_SPAN, SPAN_PER_ARRIVAL * reports[0].arrival * NS)
+            deck, tend, expected = path_deck(kit, corner, header, netlist, files, report, start_edge, vector, span=span)
+            prepared.append(dict(
+                design=design, marker=marker, graph=reports[0], report=report, false_paths=rank,
+                start_edge=start_edge, vector=vector, timed=timed[pick], vectors=count,
+                job=PathJob(corner.name, f"{design} {report.label}", deck, corner.vdd, corner.temperature,
+                            tend, STEPS, expected),
+            ))
+    return prepared
+
+
+def row(item, delay):
+    report, timed = item["report"], item["timed"]
+    return dict(
+        design=item["design"], end=report.end, end_edge=report.end_edge,
+        start=report.start, start_edge=item["start_edge"],
+        stages=len(report.stages()), cells=[p.cell for p in report.points[1::2] if p.cell not in ("in", "out")],
+        graph_ns=item["graph"].arrival, false_paths=item["false_paths"], reported_ns=report.arrival,
+        sta_ns=timed.arrival, spice_ns=delay, error_pct=error_pct(timed.arrival, delay),
+        vector={k: v for k, v in sorted(item["vector"].items())}, vectors=item["vectors"],
+        through=[p.pin for p in report.points], timed_through=[p.pin for p in timed.points],
+    )
+
+
+def input_hash(corner, liberty, root):
+    digest = hashlib.sha256()
+    for path in SOURCES + [Path(liberty)] + sorted((Path(root) / corner.name).glob("*.sp")):
+        digest.update(Path(path).read_bytes())
+    digest.update(json.dumps([SLEW, LOAD, ENDPOINTS, STEPS, MIN_SPAN, SPAN_PER_ARRIVAL]).encode())
+    return digest.hexdigest()
+
+
+def time_corner(corner, liberty, root="build", jobs=None, pool=None):
+    """Paths of every design at one corner, with OpenSTA and ngspice delays, written to paths.json."""
+    corner = corner if isinstance(corner, Corner) else Corner.parse(corner)
+    liberty = Path(liberty)
+    if not liberty.is_file():
+        raise PathError(f"library {liberty} not found")
+    started = time.time()
+    prepared = prepare(corner, liberty, root)
+    log(f"{corner.name}: {len(prepared)} paths over {len(DESIGNS)} designs, ngspice on {jobs or os.cpu_count()} workers")
+    folder = Path(root) / "paths" / corner.name
+    journal = Journal(folder, input_hash(corner, liberty, root))
+    if journal.resumed:
+        log(f"{corner.name}: resuming, {journal.resumed} paths already simulated")
+    todo = [item["job"] for item in prepared if journal.get(item["job"].key) is None]
+    if todo:
+        own = pool is None
+        pool = pool or Pool(jobs, root=Path(root) / "run")
+        try:
+            def keep(index, result):
+                journal.put(todo[index].key, todo[index].label, result, 1, 0.0)
+            pool.map(run_path, [(job,) for job in todo], label=f"{corner.name} paths", each=keep)
+        finally:
+            if own:
+                pool.close()
+    rows = [row(item, journal.get(item["job"].key)["value"]) for item in prepared]
+    result = dict(corner=corner.name, library=str(liberty), commit=git_commit(), slew_ns=SLEW, load_pf=LOAD,
+                  bound_pct=BOUND_PCT, steps=STEPS, seconds=round(time.time() - started, 1), paths=rows)
+    (folder / "paths.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def retime(corner, liberty, root="build"):
+    """Time the stored paths again with another library, against the stored ngspice delays."""
+    corner = corner if isinstance(corner, Corner) else Corner.parse(corner)
+    stored = Path(root) / "paths" / corner.name / "paths.json"
+    if not stored.is_file():
+        raise PathError(f"{stored} not found: run the path comparison first")
+    try:
+        previous = json.loads(stored.read_text())
+        rows = previous["paths"]
+    except (json.JSONDecodeError, KeyError) as error:
+        raise PathError(f"{stored}: unreadable ({error})") from error
+    fresh = []
+    for design in sorted({r["design"] for r in rows}):
+        netlist_path = Path(root) / "paths" / corner.name / f"{design}.v"
+        netlist = read_netlist(netlist_path)
+        mine = [r for r in rows if r["design"] == design]
+        candidates = [(Report(f"{r['end']} {r['end_edge']}", r["start"], r["end"],
+                              [Point(r["start"], r["start_edge"], "in", 0.0), Point(r["end"], r["end_edge"], "out", 0.0)]),
+                       r["start_edge"], r["vector"]) for r in mine]
+        timed = time_vectors(liberty, netlist_path, netlist, candidates)
+        for r, t in zip(mine, timed):
+            fresh.append({**r, "sta_ns": t.arrival, "error_pct": error_pct(t.arrival, r["spice_ns"])})
+    return dict(previous, library=str(liberty), paths=fresh)
+
+
+def summary(result):
+    lines = []
+    for r in result["paths"]:
+        mark = "MISS" if abs(r["error_pct"]) > result["bound_pct"] else "ok"
+        lines.append(f"{result['corner']} {r['design']} {r['start']} {r['start_edge']} -> {r['end']} {r['end_edge']}: "
+                     f"OpenSTA {r['sta_ns']:.4f} ns, ngspice {r['spice_ns']:.4f} ns, {r['error_pct']:+.2f}% {mark}")
+    return lines
