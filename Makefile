@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
 
-.PHONY: lib sample samples settled test pytest signoff report release
+.PHONY: lib sample samples settled paths test pytest signoff report release
 
 lib:
 	$(PYTHON) -m ivshift lib -j $(JOBS)
@@ -18,13 +18,16 @@ samples:
 settled:
 	$(PYTHON) -m ivshift settled -j $(JOBS) --plan lib $(addprefix --corner ,$(SAMPLE))
 
+paths:
+	$(PYTHON) -m ivshift paths -j $(JOBS) $(addprefix --corner ,$(SAMPLE))
+
 pytest:
 	$(PYTHON) -m pytest -q -s tests
 
 signoff:
 	signoff run signoff/ivshift.toml
 
-test: pytest sample signoff
+test: pytest sample paths signoff
 
 report:
 	$(PYTHON) -m ivshift report

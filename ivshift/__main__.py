@@ -56,6 +56,9 @@ def time_paths(args):
         for line in summary(result):
             log(line)
         wrong = misses(result["paths"], result["bound_pct"])
+        for row in wrong:
+            print(f"path miss: {corner.name} {row['design']} {row['start']} {row['start_edge']} -> {row['end']} "
+                  f"{row['end_edge']} {row['error_pct']:+.2f}%", flush=True)
         log(f"{corner.name}: {len(result['paths']) - len(wrong)} of {len(result['paths'])} paths within "
             f"{result['bound_pct']:g}% of ngspice")
         missed += len(wrong)

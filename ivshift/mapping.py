@@ -14,7 +14,7 @@ PORT = re.compile(r"^(input|output)\s+(?:\[(\d+):(\d+)\]\s+)?([A-Za-z_]\w*)$")
 WIRE = re.compile(r"^wire\s+(?:\[(\d+):(\d+)\]\s+)?([A-Za-z_]\w*)$")
 INSTANCE = re.compile(r"^([A-Za-z_\\$][^\s(]*)\s+([^\s(]+)\s*\((.*)\)$", re.S)
 CONNECTION = re.compile(r"^\.([A-Za-z_]\w*)\((.*)\)$")
-ASSIGN = re.compile(r"^assign\s+(\S+)\s*=\s*(\S+)$")
+ASSIGN = re.compile(r"^assign\s+(\S+)\s*=\s*(.+)$")
 BIT = re.compile(r"^[A-Za-z_]\w*(\[\d+\])?$")
 CONSTANT = re.compile(r"^\d*'[bhd][0-9a-fA-FxXzZ]+$")
 
@@ -104,25 +104,33 @@ def read_netlist(path):
 
 
 def library_cells(liberty):
+    """Output pins of every cell of a library, by cell."""
     path = Path(liberty)
     if not path.is_file():
         raise MappingError(f"library {path} not found")
-    names = re.findall(r"^\s*cell\s*\(\s*\"?([A-Za-z_]\w*)\"?\s*\)", path.read_text(), re.M)
-    if not names:
+    text = path.read_text()
+    starts = [(m.start(), m.group(1)) for m in re.finditer(r"^\s*cell\s*\(\s*\"?([A-Za-z_]\w*)\"?\s*\)", text, re.M)]
+    if not starts:
         raise MappingError(f"{path}: no cell")
-    return names
+    cells = {}
+    for (start, name), (end, _) in zip(starts, starts[1:] + [(len(text), None)]):
+        body = text[start:end]
+        cells[name] = re.findall(r"pin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{\s*direction\s*:\s*output\s*;", body)
+        if not cells[name]:
+            raise MappingError(f"{path}: cell {name} has no output pin")
+    return cells
 
 
 def check_mapped(netlist, cells):
-    """The netlist uses cells of the library and nothing else."""
+    """The netlist uses cells of the library and nothing else, and every output has a driver."""
     if not netlist.instances:
         raise MappingError(f"{netlist.name}: the mapped netlist uses no cell of the library")
     foreign = sorted({cell for _, cell, _ in netlist.instances if cell not in cells})
     if foreign:
         raise MappingError(f"{netlist.name}: unmapped gates remain: {', '.join(foreign)}")
     driven = set(netlist.inputs) | set(netlist.assigns)
-    for _, _, pins in netlist.instances:
-        driven.update(pins.values())
+    for _, cell, pins in netlist.instances:
+        driven.update(pins[p] for p in cells[cell] if p in pins)
     floating = [o for o in netlist.outputs if o not in driven]
     if floating:
         raise MappingError(f"{netlist.name}: outputs driven by nothing: {', '.join(floating)}")

@@ -158,22 +158,28 @@ def run_sta(liberty, netlist, top, slew=SLEW, load=LOAD, endpoints=ENDPOINTS, ve
 def evaluate(netlist, cells, values):
     """Values of every net for a dict of input values, from the kit's Verilog of each cell."""
     nets = dict(values)
-    pending = list(netlist.instances)
+    pending = [("cell", item) for item in netlist.instances] + [("assign", item) for item in netlist.assigns.items()]
     while pending:
         waiting = []
-        for name, cell, pins in pending:
+        for kind, item in pending:
+            if kind == "assign":
+                target, source = item
+                if source in nets:
+                    nets[target] = nets[source]
+                else:
+                    waiting.append((kind, item))
+                continue
+            _, cell, pins = item
             model = cells[cell]
             if all(pins[p] in nets for p in model.inputs):
-                outputs = model.evaluate({p: nets[pins[p]] for p in model.inputs})
-                for pin, value in outputs.items():
+                for pin, value in model.evaluate({p: nets[pins[p]] for p in model.inputs}).items():
                     nets[pins[pin]] = value
             else:
-                waiting.append((name, cell, pins))
+                waiting.append((kind, item))
         if len(waiting) == len(pending):
-            raise PathError(f"{netlist.name}: a loop or an undriven net at {', '.join(w[0] for w in waiting)}")
+            names = [item[0] for _, item in waiting]
+            raise PathError(f"{netlist.name}: a loop or an undriven net at {', '.join(names)}")
         pending = waiting
-    for target, source in netlist.assigns.items():
-        nets[target] = nets[source]
     return nets
 
 
@@ -183,7 +189,7 @@ def fan_in(netlist, cells, net):
     for name, cell, pins in netlist.instances:
         for pin in cells[cell].outputs:
             drivers[pins[pin]] = (cell, pins)
-    found, stack, seen = set(), [netlist.assigns.get(net, net)], set()
+    found, stack, seen = set(), [net], set()
     while stack:
         current = stack.pop()
         if current in seen:
@@ -191,6 +197,8 @@ def fan_in(netlist, cells, net):
         seen.add(current)
         if current in netlist.inputs:
             found.add(current)
+        elif current in netlist.assigns:
+            stack.append(netlist.assigns[current])
         elif current in drivers:
             cell, pins = drivers[current]
             stack.extend(pins[p] for p in cells[cell].inputs)
@@ -198,29 +206,45 @@ def fan_in(netlist, cells, net):
 
 
 def stage_nets(netlist, report):
-    """Net at every cell output along a reported path."""
-    by_name = {name: pins for name, _, pins in netlist.instances}
-    nets = []
-    for instance, pin, _ in report.stages():
+    """Instance, on-path input pin and output net of every cell along a reported path."""
+    by_name = {name: (cell, pins) for name, cell, pins in netlist.instances}
+    stages = []
+    for previous, point in zip(report.points, report.points[1:]):
+        if "/" not in point.pin or "/" not in previous.pin:
+            continue
+        instance, pin = point.pin.rsplit("/", 1)
+        source_instance, source_pin = previous.pin.rsplit("/", 1)
+        if instance != source_instance:
+            continue
         if instance not in by_name:
             raise PathError(f"{netlist.name}: path {report.label} names instance {instance}, not in the netlist")
-        nets.append(by_name[instance][pin])
-    return nets
+        stages.append((instance, source_pin, by_name[instance][1][pin]))
+    return stages
+
+
+def passes(netlist, cells, instance, pin, nets):
+    """The instance's output follows its input pin at these net values."""
+    cell, pins = {name: (cell, pins) for name, cell, pins in netlist.instances}[instance]
+    model = cells[cell]
+    state = {p: nets[pins[p]] for p in model.inputs}
+    flipped = {**state, pin: 1 - state[pin]}
+    return model.evaluate(state) != model.evaluate(flipped)
 
 
 def sensitising_vectors(netlist, cells, report):
-    """Start edges and side-input values under which every net of the path switches and the end takes its edge.
+    """Start edges and side-input values under which the path carries the start's edge to its end.
 
-    The edges between may differ from OpenSTA's, which takes the worst sense of a non-unate arc.
-    Inputs outside the endpoint's fan-in are held low. The vectors come in counting order, rising
-    start first.
+    Every cell of the path must pass its on-path input to its output both before and after the edge,
+    so every net of the path switches, and the end must take the reported edge. The edges between may
+    differ from OpenSTA's, which takes the worst sense of a non-unate arc. Inputs outside the
+    endpoint's fan-in are held low. The vectors come in counting order, rising start first.
     """
     start, end = report.start, report.end
     if start not in netlist.inputs or end not in netlist.outputs:
         raise PathError(f"{netlist.name}: path {report.label} is not from an input to an output")
     side = [p for p in netlist.inputs if p != start and p in fan_in(netlist, cells, end)]
     held = {p: 0 for p in netlist.inputs if p != start and p not in side}
-    nets = stage_nets(netlist, report)
+    stages = stage_nets(netlist, report)
     final = 1 if report.end_edge == "rise" else 0
     found = []
     for start_edge in ("rise", "fall"):
@@ -229,7 +253,10 @@ def sensitising_vectors(netlist, cells, report):
             vector = {**held, **dict(zip(side, bits))}
             before = evaluate(netlist, cells, {**vector, start: first})
             after = evaluate(netlist, cells, {**vector, start: 1 - first})
-            if after[end] == final and before[end] != final and all(before[n] != after[n] for n in nets):
+            if after[end] != final or before[end] == final:
+                continue
+            if all(passes(netlist, cells, instance, pin, nets)
+                   for instance, pin, _ in stages for nets in (before, after)):
                 found.append((start_edge, vector))
     return found
 
@@ -306,7 +333,7 @@ def path_deck(kit, corner, header, netlist, files, report, start_edge, vector, s
     cells = kit_cells(kit, netlist)
     values = (evaluate(netlist, cells, {**vector, report.start: first}),
               evaluate(netlist, cells, {**vector, report.start: 1 - first}))
-    checked = stage_nets(netlist, report)
+    checked = [net for _, _, net in stage_nets(netlist, report)]
     checked += [report.end] if spice_node(report.end) not in map(spice_node, checked) else []
     levels, expected = [], {}
     for number, net in enumerate(checked):
@@ -373,7 +400,8 @@ def error_pct(sta, spice):
 
 
 def misses(rows, bound=BOUND_PCT):
-    return [r for r in rows if abs(r["error_pct"]) > bound]
+    """Rows past the bound; an error of exactly the bound, less rounding, is within it."""
+    return [r for r in rows if abs(r["error_pct"]) > bound + 1e-9]
 
 
 def corner_files(root, corner, cells):
@@ -472,8 +500,10 @@ def time_corner(corner, liberty, root="build", jobs=None, pool=None):
             if own:
                 pool.close()
     rows = [row(item, journal.get(item["job"].key)["value"]) for item in prepared]
-    result = dict(corner=corner.name, library=str(liberty), commit=git_commit(), slew_ns=SLEW, load_pf=LOAD,
-                  bound_pct=BOUND_PCT, steps=STEPS, seconds=round(time.time() - started, 1), paths=rows)
+    result = dict(corner=corner.name, library=str(liberty), commit=git_commit(),
+                  date=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), workers=jobs or os.cpu_count(),
+                  simulated=len(todo), slew_ns=SLEW, load_pf=LOAD, bound_pct=BOUND_PCT, steps=STEPS,
+                  wall_seconds=round(time.time() - started, 1), paths=rows)
     (folder / "paths.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -506,7 +536,7 @@ def retime(corner, liberty, root="build"):
 def summary(result):
     lines = []
     for r in result["paths"]:
-        mark = "MISS" if abs(r["error_pct"]) > result["bound_pct"] else "ok"
+        mark = "MISS" if misses([r], result["bound_pct"]) else "ok"
         lines.append(f"{result['corner']} {r['design']} {r['start']} {r['start_edge']} -> {r['end']} {r['end_edge']}: "
                      f"OpenSTA {r['sta_ns']:.4f} ns, ngspice {r['spice_ns']:.4f} ns, {r['error_pct']:+.2f}% {mark}")
     return lines

@@ -1,0 +1,264 @@
+# Path logic: reports, bound and sensitising vectors
+
+from pathlib import Path
+
+import pytest
+
+from ivshift.kit import Kit
+from ivshift.mapping import Netlist
+from ivshift.paths import (
+    PathError, Point, Report, error_pct, evaluate, fan_in, misses, parse_reports, sensitising_vectors, worst,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def cells(*names):
+    kit = Kit()
+    return {name: kit.cell(name) for name in names}
+
+
+def path(label, *points):
+    """A report from (pin, edge, cell) points, one time step apart."""
+    return Report(label, points[0][0], points[-1][0],
+                  [Point(pin, edge, cell, 0.1 * number) for number, (pin, edge, cell) in enumerate(points)])
+
+
+def timed(*arrivals):
+    return [Report(f"t{n}", "a", "y", [Point("a", "rise", "in", 0.0), Point("y", "rise", "out", arrival)])
+            for n, arrival in enumerate(arrivals)]
+
+
+# OpenSTA reports
+
+def test_reports_parse():
+    groups = parse_reports(read("sta_report_adder4.txt"))
+    assert list(groups) == ["sum[3] rise", "sum[3] fall"]
+    assert [len(reports) for reports in groups.values()] == [2, 1]
+    first, second = groups["sum[3] rise"]
+    assert (first.label, first.start, first.end) == ("sum[3] rise #1", "b[0]", "sum[3]")
+    assert (first.start_edge, first.end_edge, first.arrival) == ("fall", "rise", 0.79214)
+    assert first.stages() == [
+        ("_22_", "Y", "rise"), ("_23_", "Y", "fall"), ("_24_", "Y", "rise"), ("_26_", "Y", "fall"),
+        ("_29_", "Y", "rise"), ("_31_", "Y", "fall"), ("_34_", "Y", "rise"), ("_36_", "Y", "fall"),
+        ("_37_", "Y", "rise"),
+    ]
+    assert (second.start, second.start_edge, second.end_edge, second.arrival) == ("a[0]", "rise", "rise", 0.75533)
+    assert [stage[0] for stage in second.stages()] == ["_23_", "_24_", "_26_", "_29_", "_31_", "_34_", "_36_", "_37_"]
+    (fall,) = groups["sum[3] fall"]
+    assert (fall.start, fall.end, fall.start_edge, fall.end_edge, fall.arrival) == ("b[0]", "sum[3]", "fall", "fall", 0.74842)
+    assert fall.stages()[-1] == ("_37_", "Y", "fall")
+    print(f"adder4 report: {first.start} {first.start_edge} -> {first.end} {first.end_edge} "
+          f"at {first.arrival} ns over {len(first.stages())} stages")
+
+
+def test_garbled_line_fails():
+    with pytest.raises(PathError, match=r"unparsed line in busy rise #1: 0\.03900 +0\.54355 +0\.51$") as error:
+        parse_reports(read("sta_report_garbled.txt"))
+    print(f"garbled report: {error.value}")
+
+
+def test_no_paths_found_is_empty():
+    groups = parse_reports(read("sta_report_no_paths.txt"))
+    assert list(groups) == ["v0", "v1"]
+    assert groups["v0"] == []
+    (report,) = groups["v1"]
+    assert (report.start, report.start_edge, report.end, report.end_edge, report.arrival) == (
+        "r[3]", "fall", "busy", "rise", 0.42756)
+    print(f"no paths found: v0 empty, v1 {report.start} -> {report.end} at {report.arrival} ns")
+
+
+def test_path_short_of_output_fails():
+    with pytest.raises(PathError, match="busy fall #1 does not run from an input to an output") as error:
+        parse_reports(read("sta_report_not_output.txt"))
+    print(f"path short of the output: {error.value}")
+
+
+# worst timed vector
+
+@pytest.mark.parametrize("arrivals, index", [
+    ((0.30, 0.42), 1),
+    ((0.42, 0.30), 0),
+    ((0.30, 0.42, 0.42), 1),
+])
+def test_worst_picks_largest(arrivals, index):
+    assert worst(timed(*arrivals)) == index
+    print(f"worst of {arrivals}: index {index}")
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(PathError, match="no timed vector"):
+        worst([])
+    print("worst of no vector fails")
+
+
+# error bound
+
+@pytest.mark.parametrize("sta, spice, missed", [
+    (1.1, 1.0, False),
+    (0.9, 1.0, False),
+    (1.1001, 1.0, True),
+    (0.8999, 1.0, True),
+    (1.0999, 1.0, False),
+    (0.9001, 1.0, False),
+])
+def test_bound(sta, spice, missed):
+    error = error_pct(sta, spice)
+    rows = [dict(error_pct=error)]
+    assert error == pytest.approx((sta - spice) * 100.0)
+    assert misses(rows) == (rows if missed else [])
+    print(f"OpenSTA {sta} ns against ngspice {spice} ns: {error:+.2f}%, {'miss' if missed else 'within'}")
+
+
+# sensitising vectors
+
+def mux_chain():
+    """y = s ? c : (s ? b : a), with an inverter from d to z beside it.
+
+    Both muxes share the select, so the path from b through the first mux into the A0 input of the
+    second needs s high and low at once.
+    """
+    return Netlist(
+        "chain",
+        inputs=["a", "b", "c", "s", "d"],
+        outputs=["y", "z"],
+        instances=[
+            ("_0_", "sg13g2_mux2_1", {"A0": "a", "A1": "b", "S": "s", "X": "n"}),
+            ("_1_", "sg13g2_mux2_1", {"A0": "n", "A1": "c", "S": "s", "X": "y"}),
+            ("_2_", "sg13g2_inv_1", {"A": "d", "Y": "z"}),
+        ],
+    )
+
+
+MUXES = cells("sg13g2_mux2_1", "sg13g2_inv_1")
+
+
+def test_true_path_vectors():
+    report = path("y rise #1",
+                  ("a", "rise", "in"), ("_0_/A0", "rise", "sg13g2_mux2_1"), ("_0_/X", "rise", "sg13g2_mux2_1"),
+                  ("_1_/A0", "rise", "sg13g2_mux2_1"), ("_1_/X", "rise", "sg13g2_mux2_1"), ("y", "rise", "out"))
+    found = sensitising_vectors(mux_chain(), MUXES, report)
+    assert found == [
+        ("rise", {"d": 0, "b": 0, "c": 0, "s": 0}),
+        ("rise", {"d": 0, "b": 0, "c": 1, "s": 0}),
+        ("rise", {"d": 0, "b": 1, "c": 0, "s": 0}),
+        ("rise", {"d": 0, "b": 1, "c": 1, "s": 0}),
+    ]
+    print(f"a -> y: {len(found)} vectors, all with s low")
+
+
+def test_false_path_has_no_vector():
+    report = path("y rise #2",
+                  ("b", "rise", "in"), ("_0_/A1", "rise", "sg13g2_mux2_1"), ("_0_/X", "rise", "sg13g2_mux2_1"),
+                  ("_1_/A0", "rise", "sg13g2_mux2_1"), ("_1_/X", "rise", "sg13g2_mux2_1"), ("y", "rise", "out"))
+    assert sensitising_vectors(mux_chain(), MUXES, report) == []
+    print("b -> y through both muxes: no vector")
+
+
+def test_side_mux_taking_the_edge_is_no_vector():
+    # n = s ? a : b and y = s ? a : n; with s high, a reaches y through A1, not through n, although
+    # every net of the path a -> n -> y switches
+    netlist = Netlist(
+        "bypass",
+        inputs=["a", "b", "s"],
+        outputs=["y"],
+        instances=[
+            ("_0_", "sg13g2_mux2_1", {"A0": "b", "A1": "a", "S": "s", "X": "n"}),
+            ("_1_", "sg13g2_mux2_1", {"A0": "n", "A1": "a", "S": "s", "X": "y"}),
+        ],
+    )
+    report = path("y rise #1",
+                  ("a", "rise", "in"), ("_0_/A1", "rise", "sg13g2_mux2_1"), ("_0_/X", "rise", "sg13g2_mux2_1"),
+                  ("_1_/A0", "rise", "sg13g2_mux2_1"), ("_1_/X", "rise", "sg13g2_mux2_1"), ("y", "rise", "out"))
+    assert sensitising_vectors(netlist, MUXES, report) == []
+    print("a -> n -> y while s takes a through A1: no vector")
+
+
+def test_assign_read_by_a_cell():
+    netlist = Netlist(
+        "alias",
+        inputs=["a"],
+        outputs=["y", "z"],
+        instances=[("_0_", "sg13g2_inv_1", {"A": "a", "Y": "n"}), ("_1_", "sg13g2_inv_1", {"A": "y", "Y": "z"})],
+        assigns={"y": "n"},
+    )
+    inverters = cells("sg13g2_inv_1")
+    for value in (0, 1):
+        nets = evaluate(netlist, inverters, {"a": value})
+        assert (nets["y"], nets["z"]) == (1 - value, value)
+    assert fan_in(netlist, inverters, "z") == {"a"}
+    print("assign y = n read by an inverter: evaluated and traced back to a")
+
+
+def test_inputs_beside_the_path_held_low():
+    report = path("z fall #1", ("d", "rise", "in"), ("_2_/A", "rise", "sg13g2_inv_1"),
+                  ("_2_/Y", "fall", "sg13g2_inv_1"), ("z", "fall", "out"))
+    found = sensitising_vectors(mux_chain(), MUXES, report)
+    assert found == [("rise", {"a": 0, "b": 0, "c": 0, "s": 0})]
+    print(f"d -> z: {found}")
+
+
+def test_reconvergent_nand_vectors():
+    # y = nand(nand(a, b), nand(a, c)) = a & (b | c); the upper nand switches only with b high, and
+    # with c high the lower one falls too, which takes the last nand's other input to its controlling
+    # value after the edge, so only b = 1, c = 0 carries the edge along this path alone
+    netlist = Netlist(
+        "nands",
+        inputs=["a", "b", "c"],
+        outputs=["y"],
+        instances=[
+            ("_0_", "sg13g2_nand2_2", {"A": "a", "B": "b", "Y": "p"}),
+            ("_1_", "sg13g2_nand2_2", {"A": "a", "B": "c", "Y": "q"}),
+            ("_2_", "sg13g2_nand2_2", {"A": "p", "B": "q", "Y": "y"}),
+        ],
+    )
+    report = path("y rise #1",
+                  ("a", "rise", "in"), ("_0_/A", "rise", "sg13g2_nand2_2"), ("_0_/Y", "fall", "sg13g2_nand2_2"),
+                  ("_2_/A", "fall", "sg13g2_nand2_2"), ("_2_/Y", "rise", "sg13g2_nand2_2"), ("y", "rise", "out"))
+    found = sensitising_vectors(netlist, cells("sg13g2_nand2_2"), report)
+    assert found == [("rise", {"b": 1, "c": 0})]
+    print(f"a -> nand -> nand -> y: {found}")
+
+
+def test_xnor_takes_both_start_edges():
+    # y = xnor(a, nand(b, c)) rises with a rising while the nand is high, and with a falling while it is low
+    netlist = Netlist(
+        "parity",
+        inputs=["a", "b", "c"],
+        outputs=["y"],
+        instances=[
+            ("_0_", "sg13g2_nand2_2", {"A": "b", "B": "c", "Y": "n"}),
+            ("_1_", "sg13g2_xnor2_1", {"A": "a", "B": "n", "Y": "y"}),
+        ],
+    )
+    report = path("y rise #1", ("a", "rise", "in"), ("_1_/A", "rise", "sg13g2_xnor2_1"),
+                  ("_1_/Y", "rise", "sg13g2_xnor2_1"), ("y", "rise", "out"))
+    found = sensitising_vectors(netlist, cells("sg13g2_nand2_2", "sg13g2_xnor2_1"), report)
+    assert found == [
+        ("rise", {"b": 0, "c": 0}),
+        ("rise", {"b": 0, "c": 1}),
+        ("rise", {"b": 1, "c": 0}),
+        ("fall", {"b": 1, "c": 1}),
+    ]
+    print(f"a -> xnor -> y: {found}")
+
+
+# loops
+
+def test_loop_fails():
+    netlist = Netlist(
+        "ring",
+        inputs=["a"],
+        outputs=["y"],
+        instances=[
+            ("_0_", "sg13g2_inv_1", {"A": "m", "Y": "y"}),
+            ("_1_", "sg13g2_inv_1", {"A": "y", "Y": "m"}),
+        ],
+    )
+    with pytest.raises(PathError, match="a loop or an undriven net at _0_, _1_") as error:
+        evaluate(netlist, cells("sg13g2_inv_1"), {"a": 0})
+    print(f"ring of inverters: {error.value}")

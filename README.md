@@ -13,7 +13,8 @@ You need Python 3.11 and the tools of the machine: ngspice with libngspice, Open
 | `make lib` | refines the three kit corners from the shipped grid and writes `build/lib/ivshift_<corner>.lib` and the grid and step counts of each in `build/plan/` |
 | `make samples` | copies those plans into `lib/`, characterises the corners again at them and copies the libraries into `lib/`, where both are committed |
 | `make sample` | characterises the corners afresh at the committed plans in `lib/`, simulating table points only |
-| `make test` | runs the pytest tests, then `make sample`, then `signoff run signoff/ivshift.toml` whole |
+| `make paths` | maps three small designs onto each library of `build/lib/`, times their longest paths with OpenSTA and compares them with ngspice runs of the same paths |
+| `make test` | runs the pytest tests, then `make sample`, then `make paths`, then `signoff run signoff/ivshift.toml` whole |
 | `make report` | writes `doc/results.md` from the refined records and signoff's reports |
 
 `make lib JOBS=2` sets the worker count, which defaults to the number of cores. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell. A run prints a progress line at every tenth of each phase. A killed run keeps every finished job in a journal under `build/char/`, and the same command resumes it. A bad corner or cell name, or a missing or garbled plan, stops with one line and exit status 2, and a failed simulation with exit status 1.
@@ -27,10 +28,11 @@ The project needs the machine's `signoff` command, which simulates the written l
 | path | holds |
 |---|---|
 | `ivshift/` | the package: kit check, ngspice engine, characterisation, Liberty writer, results page |
-| `decks/` | SPICE deck templates for one arc edge, input capacitance and leakage |
+| `decks/` | SPICE deck templates for one arc edge, input capacitance, leakage and a whole path |
+| `tcl/` | the Yosys mapping script and the OpenSTA path script |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `lib/` | the committed Liberty samples and their plans, compared with the rebuilt ones by signoff |
-| `tests/` | pytest tests, with `tests/cases/` for inputs the project writes |
+| `tests/` | pytest tests, with `tests/cases/` for inputs the project writes, including the three designs |
 | `doc/` | the design-review table and the results page |
 
 ## How a corner is characterised
@@ -46,3 +48,15 @@ The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice
 The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added wherever direct simulation there misses bilinear interpolation by more than 3% or 1.2 ps. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
 
 Arcs follow the function read from the kit's Verilog. Every pin gets a default arc that holds, entry by entry, the slowest of its sensitising side states, and a `when` arc for each condition that the kit's Verilog lists for that pin.
+
+## Mapping and timed paths
+
+`make paths` proves that a written library works in a flow. For each library, Yosys maps three designs of `tests/cases/` onto it with `tcl/map.tcl`: a 4-bit ripple-carry adder (adder4), a 4-bit magnitude comparator (compare4), and a 4-to-1 multiplexer with an and-or-invert flag (mux4). Between them they use all six cells. Yosys' default Liberty script ends in ABC's `&nf` mapper, which crashes on a library with no buffer cell, so the script runs ABC's classic `map` instead. A mapped netlist that uses no cell of the library, keeps an unmapped gate, ties a net to a constant (the library has no tie cell) or leaves an output undriven stops the run.
+
+`tcl/paths.tcl` drives every input with a 0.174 ns transition, loads every output with 0.039 pF (the shipped grid's third points), and reports for each of the three worst endpoints of a design the 20 longest paths by pins, rising and falling. A graph-based report can name a path that no input vector makes switch, because it takes the worst sense of each non-unate arc and ignores reconvergent fanout (in adder4, b[0] falling to cout rising). For each endpoint and edge the run therefore takes the longest reported path under which some vector of the other inputs makes every net of the path switch and the endpoint take its edge, and counts the longer false paths it passed over. Inputs outside the endpoint's fan-in are held low. OpenSTA times the path again under case analysis of each such vector, which selects the `when` arcs of that state, and the vector it finds slowest is kept. A held input gets a transition of zero, because OpenSTA merges the slews of arcs from constant inputs into the nets they drive.
+
+`decks/path.sp` then runs the kit's transistor netlists of the mapped design, the same `build/<corner>/<cell>.sp` files that the library was characterised from, with the start point driven by the same straight ramp and the other inputs held at the vector. It measures the delay from the input's 50% crossing to the endpoint's last 50% crossing in the reported direction, and checks that every net of the path starts and ends within 2% of the rail that the vector gives; a path that does not switch is an error. Each run lasts 5 ns, or ten times the path's graph-based arrival if longer, at 200 steps with the arc deck's tolerances. The OpenSTA arrival under the vector must be within 10% of the ngspice delay on every path. The comparison is an accuracy gate: a miss prints a `path miss:` line and fails `make paths` and CI, and never stands on `signoff/pending`. `python3 -m ivshift paths --retime` times the stored netlists and vectors again with the current libraries against the stored ngspice delays, which the `slow_arc` fault uses.
+
+The path errors are positive and grow with the number of stages (up to +8.6% on 10-stage adder paths, under 2% on the single-cell and two-stage mux4 paths, run at 6af1e2e in doc/results.md). A test that scaled every pin capacitance of the tt library by 0.8 turned the same paths to -6% to 0%, so most of the bias is the pin capacitance, which is the charge that the input draws over a whole swing and therefore includes the Miller charge drawn after the driving edge has passed its 50% point.
+
+tests/test_paths_spice.py checks mux4 at tt: the single-cell path to busy equals the `when` arc's table entry exactly, because the transition and load are grid points; the two-stage path to y agrees with a plain batch deck (tests/cases/path_second_mux4.sp) within 0.5%; and a 15% error in the arc that busy runs through (tests/faults/slow_arc.py on a copy of the library) fails the comparison. The `slow_arc` fault of `signoff/ivshift.toml` plants the same error in the built tt library and times the stored paths again.
