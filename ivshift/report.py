@@ -206,7 +206,9 @@ def paths_section(data):
         f"rising and falling, with an input transition of {data['slew_ns']:g} ns and {data['load_pf']:g} pF on "
         "every output. OpenSTA times each path under case analysis of the side-input vector that it finds "
         "slowest among those that sensitise the path, and ngspice runs the kit's transistor netlists under the "
-        f"same vector. The bound is {data['bound_pct']:g}%, and "
+        "same vector. The column without case analysis is the longest reported path to that endpoint and edge, "
+        "false or not, as a plain report shows it. "
+        f"The bound is {data['bound_pct']:g}%, and "
         f"{sum(1 for r in rows if abs(r['error_pct']) <= data['bound_pct'])} of {len(rows)} paths are within it. "
         f"The worst is {worst['error_pct']:+.2f}% ({worst['design']}, {worst['start']} to {worst['end']} "
         f"{worst['end_edge']}).",
