@@ -7,8 +7,9 @@ import pytest
 from ivshift.kit import Kit
 from ivshift.mapping import Netlist
 from ivshift.paths import (
-    PathError, Point, Report, error_pct, evaluate, fan_in, misses, parse_reports, sensitising_vectors, worst,
+    PathError, Point, Report, error_pct, evaluate, fan_in, misses, parse_reports, retime, sensitising_vectors, worst,
 )
+from ivshift.report import ReportError, load_paths
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -262,3 +263,31 @@ def test_loop_fails():
     with pytest.raises(PathError, match="a loop or an undriven net at _0_, _1_") as error:
         evaluate(netlist, cells("sg13g2_inv_1"), {"a": 0})
     print(f"ring of inverters: {error.value}")
+
+
+# stored paths
+
+def test_retime_without_stored_paths_fails(tmp_path):
+    with pytest.raises(PathError, match="not found") as error:
+        retime("tt_1p20V_25C_fresh", CASES / "mapped_no_cell.lib", tmp_path)
+    print(f"no stored paths: {error.value}")
+
+
+def test_retime_of_garbled_paths_fails(tmp_path):
+    folder = tmp_path / "paths" / "tt_1p20V_25C_fresh"
+    folder.mkdir(parents=True)
+    (folder / "paths.json").write_text('{"corner": "tt_1p20V_25C_fresh", "paths": [')
+    with pytest.raises(PathError, match="unreadable") as error:
+        retime("tt_1p20V_25C_fresh", CASES / "mapped_no_cell.lib", tmp_path)
+    print(f"garbled stored paths: {error.value}")
+
+
+@pytest.mark.parametrize("text, message", [(None, "not found"), ('{"corner": "tt_1p20V_25C_fresh"}', "unreadable")])
+def test_results_page_needs_paths(tmp_path, text, message):
+    folder = tmp_path / "paths" / "tt_1p20V_25C_fresh"
+    folder.mkdir(parents=True)
+    if text is not None:
+        (folder / "paths.json").write_text(text)
+    with pytest.raises(ReportError, match=message) as error:
+        load_paths(tmp_path, "tt_1p20V_25C_fresh")
+    print(f"results page: {error.value}")
