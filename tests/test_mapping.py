@@ -7,7 +7,7 @@ import pytest
 
 from ivshift.kit import Kit
 from ivshift.mapping import DESIGNS, MappingError, check_mapped, library_cells, map_design, read_netlist
-from ivshift.paths import evaluate
+from ivshift.paths import evaluate, kit_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -27,11 +27,6 @@ def bus(name, width, value):
 
 def word(nets, name, width):
     return sum(nets[f"{name}[{i}]"] << i for i in range(width))
-
-
-def logic(netlist):
-    kit = Kit()
-    return {cell: kit.cell(cell) for cell in netlist.cells()}
 
 
 # mapping onto the written library
@@ -56,7 +51,7 @@ def test_designs_use_every_cell(mapped):
 
 def test_adder4_adds(mapped):
     netlist = mapped["adder4"]
-    cells = logic(netlist)
+    cells = kit_cells(Kit(), netlist)
     count = 0
     for a, b, carry in itertools.product(range(16), range(16), range(2)):
         nets = evaluate(netlist, cells, {**bus("a", 4, a), **bus("b", 4, b), "cin": carry})
@@ -68,7 +63,7 @@ def test_adder4_adds(mapped):
 
 def test_compare4_compares(mapped):
     netlist = mapped["compare4"]
-    cells = logic(netlist)
+    cells = kit_cells(Kit(), netlist)
     count = 0
     for a, b in itertools.product(range(16), range(16)):
         nets = evaluate(netlist, cells, {**bus("a", 4, a), **bus("b", 4, b)})
@@ -80,7 +75,7 @@ def test_compare4_compares(mapped):
 
 def test_mux4_selects(mapped):
     netlist = mapped["mux4"]
-    cells = logic(netlist)
+    cells = kit_cells(Kit(), netlist)
     count = 0
     for d, s, r in itertools.product(range(16), range(4), range(32)):
         nets = evaluate(netlist, cells, {**bus("d", 4, d), **bus("s", 2, s), **bus("r", 5, r)})
