@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ivshift.char.corner import git_commit, log
+from ivshift.char.corner import counted, git_commit, log
 from ivshift.char.journal import Journal
 from ivshift.char.measure import NS, PF, SETTLED
 from ivshift.corners import Corner
@@ -78,12 +78,14 @@ class Report:
         return self.points[-1].edge
 
     def stages(self):
-        """Instance, output pin and edge of every cell output on the path."""
+        """Instance, input pin, output pin and output edge of every cell on the path."""
         found = []
         for previous, point in zip(self.points, self.points[1:]):
-            if "/" in previous.pin and "/" in point.pin and previous.pin.split("/")[0] == point.pin.split("/")[0]:
+            if "/" in previous.pin and "/" in point.pin:
                 instance, pin = point.pin.rsplit("/", 1)
-                found.append((instance, pin, point.edge))
+                source_instance, source_pin = previous.pin.rsplit("/", 1)
+                if instance == source_instance:
+                    found.append((instance, source_pin, pin, point.edge))
         return found
 
 
@@ -207,18 +209,12 @@ def fan_in(netlist, cells, net):
 
 def stage_nets(netlist, report):
     """Instance, on-path input pin and output net of every cell along a reported path."""
-    by_name = {name: (cell, pins) for name, cell, pins in netlist.instances}
+    by_name = {name: pins for name, _, pins in netlist.instances}
     stages = []
-    for previous, point in zip(report.points, report.points[1:]):
-        if "/" not in point.pin or "/" not in previous.pin:
-            continue
-        instance, pin = point.pin.rsplit("/", 1)
-        source_instance, source_pin = previous.pin.rsplit("/", 1)
-        if instance != source_instance:
-            continue
+    for instance, source_pin, pin, _ in report.stages():
         if instance not in by_name:
             raise PathError(f"{netlist.name}: path {report.label} names instance {instance}, not in the netlist")
-        stages.append((instance, source_pin, by_name[instance][1][pin]))
+        stages.append((instance, source_pin, by_name[instance][pin]))
     return stages
 
 
@@ -493,16 +489,17 @@ def time_corner(corner, liberty, root="build", jobs=None, pool=None):
         own = pool is None
         pool = pool or Pool(jobs, root=Path(root) / "run")
         try:
-            def keep(index, result):
-                journal.put(todo[index].key, todo[index].label, result, 1, 0.0)
-            pool.map(run_path, [(job,) for job in todo], label=f"{corner.name} paths", each=keep)
+            def keep(index, outcome):
+                journal.put(todo[index].key, todo[index].label, *outcome)
+            pool.map(counted, [(run_path, job) for job in todo], label=f"{corner.name} paths", each=keep)
         finally:
             if own:
                 pool.close()
     rows = [row(item, journal.get(item["job"].key)["value"]) for item in prepared]
     result = dict(corner=corner.name, library=str(liberty), commit=git_commit(),
                   date=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), workers=jobs or os.cpu_count(),
-                  simulated=len(todo), slew_ns=SLEW, load_pf=LOAD, bound_pct=BOUND_PCT, steps=STEPS,
+                  simulated=len(todo), core_seconds=round(sum(journal.get(i["job"].key)["seconds"] for i in prepared), 1),
+                  slew_ns=SLEW, load_pf=LOAD, bound_pct=BOUND_PCT, steps=STEPS,
                   wall_seconds=round(time.time() - started, 1), paths=rows)
     (folder / "paths.json").write_text(json.dumps(result, indent=1) + "\n")
     return result

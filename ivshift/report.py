@@ -201,7 +201,8 @@ def paths_section(data):
     rows = data["paths"]
     worst = max(rows, key=lambda r: abs(r["error_pct"]))
     lines = [
-        f"Timed paths: `python -m ivshift paths` at commit {data['commit']} on {data['date']} mapped the three "
+        f"Timed paths: `python -m ivshift paths` at commit {data['commit']} on {data['date']}, with "
+        f"{data['workers']} workers and {data['core_seconds']:.0f} core-seconds of ngspice, mapped the three "
         f"designs onto this library and timed the longest sensitisable path to each of the worst endpoints, "
         f"rising and falling, with an input transition of {data['slew_ns']:g} ns and {data['load_pf']:g} pF on "
         "every output. OpenSTA times each path under case analysis of the side-input vector that it finds "

@@ -44,15 +44,15 @@ def test_reports_parse():
     assert (first.label, first.start, first.end) == ("sum[3] rise #1", "b[0]", "sum[3]")
     assert (first.start_edge, first.end_edge, first.arrival) == ("fall", "rise", 0.79214)
     assert first.stages() == [
-        ("_22_", "Y", "rise"), ("_23_", "Y", "fall"), ("_24_", "Y", "rise"), ("_26_", "Y", "fall"),
-        ("_29_", "Y", "rise"), ("_31_", "Y", "fall"), ("_34_", "Y", "rise"), ("_36_", "Y", "fall"),
-        ("_37_", "Y", "rise"),
+        ("_22_", "A", "Y", "rise"), ("_23_", "B", "Y", "fall"), ("_24_", "A", "Y", "rise"), ("_26_", "A", "Y", "fall"),
+        ("_29_", "A", "Y", "rise"), ("_31_", "A", "Y", "fall"), ("_34_", "A", "Y", "rise"), ("_36_", "A", "Y", "fall"),
+        ("_37_", "B", "Y", "rise"),
     ]
     assert (second.start, second.start_edge, second.end_edge, second.arrival) == ("a[0]", "rise", "rise", 0.75533)
     assert [stage[0] for stage in second.stages()] == ["_23_", "_24_", "_26_", "_29_", "_31_", "_34_", "_36_", "_37_"]
     (fall,) = groups["sum[3] fall"]
     assert (fall.start, fall.end, fall.start_edge, fall.end_edge, fall.arrival) == ("b[0]", "sum[3]", "fall", "fall", 0.74842)
-    assert fall.stages()[-1] == ("_37_", "Y", "fall")
+    assert fall.stages()[-1] == ("_37_", "B", "Y", "fall")
     print(f"adder4 report: {first.start} {first.start_edge} -> {first.end} {first.end_edge} "
           f"at {first.arrival} ns over {len(first.stages())} stages")
 

@@ -99,7 +99,7 @@ class Setup:
         return digest.hexdigest()
 
 
-def _counted(engine, function, *args):
+def counted(engine, function, *args):
     """Run one measurement and return it with its run count and CPU seconds."""
     runs, start = engine.runs, time.process_time()
     result = function(engine, *args)
@@ -158,7 +158,7 @@ class Runner:
         if len(todo) < len(jobs):
             log(f"{label}: {len(jobs) - len(todo)} of {len(jobs)} jobs taken from {self.journal.path}")
         if todo:
-            self.pool.map(_counted, [jobs[i][2:] for i in todo], label=label, each=keep)
+            self.pool.map(counted, [jobs[i][2:] for i in todo], label=label, each=keep)
         return results
 
 
