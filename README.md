@@ -57,6 +57,6 @@ Arcs follow the function read from the kit's Verilog. Every pin gets a default a
 
 `decks/path.sp` then runs the kit's transistor netlists of the mapped design, the same `build/<corner>/<cell>.sp` files that the library was characterised from, with the start point driven by the same straight ramp and the other inputs held at the vector. It measures the delay from the input's 50% crossing to the endpoint's last 50% crossing in the reported direction, and checks that every net of the path starts and ends within 2% of the rail that the vector gives; a path that does not switch is an error. Each run lasts 5 ns, or ten times the path's graph-based arrival if longer, at 200 steps with the arc deck's tolerances. The OpenSTA arrival under the vector must be within 10% of the ngspice delay on every path. The comparison is an accuracy gate: a miss prints a `path miss:` line and fails `make paths` and CI, and never stands on `signoff/pending`. `python3 -m ivshift paths --retime` times the stored netlists and vectors again with the current libraries against the stored ngspice delays, which the `slow_arc` fault uses.
 
-The path errors are all positive: at most +8.6% over the three kit corners on the 5- to 10-stage paths of adder4 and compare4, and under 2% on the single-cell and two-stage mux4 paths (the run at 2feff78 that doc/results.md reports). Timing the same tt paths again with `paths --retime` on a copy of the tt library whose pin capacitances were all scaled by 0.8 gave -5.9% to +0.5%, so most of the bias comes from the pin capacitance. It is the charge that the input draws over a whole swing, and so includes the Miller charge that the receiving cell draws after the driving edge has passed its 50% point.
+The path errors are all positive: at most +8.6% over the three kit corners on the 5- to 10-stage paths of adder4 and compare4, and under 2% on the single-cell and two-stage mux4 paths (the run at e8fca10 that doc/results.md reports). Timing the same tt paths again with `paths --retime` on a copy of the tt library whose pin capacitances were all scaled by 0.8 gave -5.9% to +0.5%, so most of the bias comes from the pin capacitance. It is the charge that the input draws over a whole swing, and so includes the Miller charge that the receiving cell draws after the driving edge has passed its 50% point.
 
 tests/test_paths_spice.py checks mux4 at tt: the single-cell path to busy equals the `when` arc's table entry exactly, because the transition and load are grid points; the two-stage path to y agrees with a plain batch deck (tests/cases/path_second_mux4.sp) within 0.5%; and a 15% error in the arc that busy runs through (tests/faults/slow_arc.py on a copy of the library) fails the comparison. The `slow_arc` fault of `signoff/ivshift.toml` plants the same error in the built tt library and times the stored paths again.

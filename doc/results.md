@@ -48,7 +48,7 @@ Internal energy against settled runs: `make settled` at commit dc3138e on 2026-1
 
 Points past the bound, each a row of signoff/pending: `energy:tt_1p20V_25C_fresh:sg13g2_nor3_1/B_A0_C0/fall_power/0.3294/0.039`.
 
-Timed paths: `python -m ivshift paths` at commit 2feff78 on 2026-12-21 01:01 UTC mapped the three designs onto this library and timed the longest sensitisable path to each of the worst endpoints, rising and falling, with an input transition of 0.174 ns and 0.039 pF on every output. OpenSTA times each path under case analysis of the side-input vector that it finds slowest among those that sensitise the path, and ngspice runs the kit's transistor netlists under the same vector. The column without case analysis is the longest reported path to that endpoint and edge, false or not, as a plain report shows it. The bound is 10%, and 16 of 16 paths are within it. The worst is +8.61% (compare4, a[3] to gt rise).
+Timed paths: `python -m ivshift paths` at commit e8fca10 on 2026-12-21 02:07 UTC, with 8 workers and 80 core-seconds of ngspice, mapped the three designs onto this library and timed the longest sensitisable path to each of the worst endpoints, rising and falling, with an input transition of 0.174 ns and 0.039 pF on every output. OpenSTA times each path under case analysis of the side-input vector that it finds slowest among those that sensitise the path, and ngspice runs the kit's transistor netlists under the same vector. The column without case analysis is the longest reported path to that endpoint and edge, false or not, as a plain report shows it. The bound is 10%, and 16 of 16 paths are within it. The worst is +8.61% (compare4, a[3] to gt rise).
 
 | design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | OpenSTA (ns) | ngspice (ns) | error |
 |---|---|---|---|---|---|---|---|
@@ -109,7 +109,7 @@ Internal energy against settled runs: `make settled` at commit a769753 on 2026-1
 | sg13g2_mux2_1 | 60 | +0.14% (0.013345 pJ against 0.013327 pJ) | rise_power of A0_A11_S0 at 6.9 ns, 0.001 pF | 0 |
 | sg13g2_xnor2_1 | 40 | +0.28% (0.0020768 pJ against 0.002071 pJ) | fall_power of B_A0 at 6.9 ns, 0.3 pF | 0 |
 
-Timed paths: `python -m ivshift paths` at commit 2feff78 on 2026-12-21 01:02 UTC mapped the three designs onto this library and timed the longest sensitisable path to each of the worst endpoints, rising and falling, with an input transition of 0.174 ns and 0.039 pF on every output. OpenSTA times each path under case analysis of the side-input vector that it finds slowest among those that sensitise the path, and ngspice runs the kit's transistor netlists under the same vector. The column without case analysis is the longest reported path to that endpoint and edge, false or not, as a plain report shows it. The bound is 10%, and 16 of 16 paths are within it. The worst is +8.03% (compare4, a[3] to gt rise).
+Timed paths: `python -m ivshift paths` at commit e8fca10 on 2026-12-21 02:07 UTC, with 8 workers and 79 core-seconds of ngspice, mapped the three designs onto this library and timed the longest sensitisable path to each of the worst endpoints, rising and falling, with an input transition of 0.174 ns and 0.039 pF on every output. OpenSTA times each path under case analysis of the side-input vector that it finds slowest among those that sensitise the path, and ngspice runs the kit's transistor netlists under the same vector. The column without case analysis is the longest reported path to that endpoint and edge, false or not, as a plain report shows it. The bound is 10%, and 16 of 16 paths are within it. The worst is +8.03% (compare4, a[3] to gt rise).
 
 | design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | OpenSTA (ns) | ngspice (ns) | error |
 |---|---|---|---|---|---|---|---|
@@ -170,7 +170,7 @@ Internal energy against settled runs: `make settled` at commit f949933 with unco
 | sg13g2_mux2_1 | 60 | +0.06% (0.029711 pJ against 0.029692 pJ) | rise_power of A1_A00_S1 at 2.5074 ns, 0.001 pF | 0 |
 | sg13g2_xnor2_1 | 40 | +2.69% (6.7631e-05 pJ against 6.5856e-05 pJ) | fall_power of B_A0 at 0.0186 ns, 0.001 pF | 0 |
 
-Timed paths: `python -m ivshift paths` at commit 2feff78 on 2026-12-21 01:02 UTC mapped the three designs onto this library and timed the longest sensitisable path to each of the worst endpoints, rising and falling, with an input transition of 0.174 ns and 0.039 pF on every output. OpenSTA times each path under case analysis of the side-input vector that it finds slowest among those that sensitise the path, and ngspice runs the kit's transistor netlists under the same vector. The column without case analysis is the longest reported path to that endpoint and edge, false or not, as a plain report shows it. The bound is 10%, and 16 of 16 paths are within it. The worst is +7.99% (adder4, b[0] to cout fall).
+Timed paths: `python -m ivshift paths` at commit e8fca10 on 2026-12-21 02:08 UTC, with 8 workers and 86 core-seconds of ngspice, mapped the three designs onto this library and timed the longest sensitisable path to each of the worst endpoints, rising and falling, with an input transition of 0.174 ns and 0.039 pF on every output. OpenSTA times each path under case analysis of the side-input vector that it finds slowest among those that sensitise the path, and ngspice runs the kit's transistor netlists under the same vector. The column without case analysis is the longest reported path to that endpoint and edge, false or not, as a plain report shows it. The bound is 10%, and 16 of 16 paths are within it. The worst is +7.99% (adder4, b[0] to cout fall).
 
 | design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | OpenSTA (ns) | ngspice (ns) | error |
 |---|---|---|---|---|---|---|---|
