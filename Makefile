@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
 
-.PHONY: lib sample samples settled paths test pytest signoff report release
+.PHONY: lib sample samples settled paths stress rd test pytest signoff report release
 
 lib:
 	$(PYTHON) -m ivshift lib -j $(JOBS)
@@ -20,6 +20,12 @@ settled:
 
 paths:
 	$(PYTHON) -m ivshift paths -j $(JOBS) $(addprefix --corner ,$(SAMPLE))
+
+stress:
+	$(PYTHON) -m ivshift stress -j $(JOBS)
+
+rd:
+	$(PYTHON) -m ivshift rd -j $(JOBS) --period 0.01 1 100
 
 pytest:
 	$(PYTHON) -m pytest -q -s tests

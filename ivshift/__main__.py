@@ -5,16 +5,18 @@ import os
 import sys
 from pathlib import Path
 
+from ivshift import ageing
 from ivshift.char.corner import characterise, log
 from ivshift.char.plan import PlanError, read_plan, write_plan
 from ivshift.char.settled import settle
-from ivshift.corners import Corner, CornerError
+from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner, CornerError
 from ivshift.kit import CELLS, KitError
 from ivshift.liberty import write_library
 from ivshift.mapping import MappingError
 from ivshift.paths import PathError, misses, retime, summary, time_corner
-from ivshift.report import ReportError, write as write_results
+from ivshift.report import ReportError, write as write_results, write_ageing
 from ivshift.spice import EngineError, SpiceError
+from ivshift.stress import pmos_stress, read_workload, stress_table
 
 KIT_CORNERS = ["tt_1p20V_25C_fresh", "ss_1p08V_125C_fresh", "ff_1p32V_m40C_fresh"]
 
@@ -68,6 +70,39 @@ def time_paths(args):
     return 0
 
 
+def stress(args):
+    """Write the stress table, then print the duties at the first supply and temperature."""
+    workload = read_workload(args.workload) if args.workload else {}
+    supplies = args.vdd or GRID_SUPPLIES
+    temperatures = args.temp or GRID_TEMPERATURES
+    cells = args.cell or CELLS
+    table = stress_table(args.process, supplies, temperatures, cells, jobs=args.jobs, root=args.root)
+    vdd, temperature = supplies[0], temperatures[0]
+    for name in dict.fromkeys(cells):
+        records = pmos_stress(table, name, vdd, temperature, workload.get(name))
+        for device, record in records.items():
+            bias = "unstressed"
+            if record["alpha"] > 0:
+                bias = f"vgs {record['vgs']:.4f} V, vth {record['vth']:.4f} V"
+            log(f"{name} {device} at {vdd:.2f} V, {temperature:g} C: duty {record['alpha']:.4g}, "
+                f"stressed in {' '.join(record['stressed']) or 'no state'}, {bias}")
+
+
+def age(args):
+    """ΔVth of every PMOS at the report's stress conditions, and the model's own figures."""
+    record = ageing.run(args.root, periods=args.period or ageing.PERIODS, mantissa=args.k1_mantissa, workload=args.workload,
+                        jobs=args.jobs)
+    for condition in record["conditions"]:
+        for cell, devices in record["cells"][condition].items():
+            shifts = ", ".join(f"{device} {entry['alpha']:.4g} {entry['shift']['10y'] * 1000:.2f} mV"
+                               for device, entry in devices.items())
+            log(f"{condition} {cell}: duty and ΔVth at 10 years: {shifts}")
+    for alpha, worst in record["ratio_misses"].items():
+        log(f"dynamic over static ΔVth at duty {alpha}: {worst:.3f}, above 1 (signoff/pending)")
+    bench = record["benchmark"]
+    log(f"benchmark: {bench['cycles']} cycles in {bench['cpu_seconds']} CPU seconds, peak {bench['peak_rss_mb']} MB")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ivshift")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -86,6 +121,8 @@ def main(argv=None):
     report = commands.add_parser("report", help="write doc/results.md from the last runs")
     report.add_argument("--corner", action="append", help="corner name, repeatable (default: the kit corners)")
     report.add_argument("--root", default="build")
+    report.add_argument("--ageing", action="store_true",
+                        help="rewrite only the stress and ΔVth section of doc/results.md, from the last rd run")
     paths = commands.add_parser("paths", help="map the designs onto each library and compare OpenSTA path delays with ngspice")
     paths.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
     paths.add_argument("--lib-dir", default="build/lib", help="folder of the libraries (default: build/lib)")
@@ -93,10 +130,27 @@ def main(argv=None):
                        help="time the stored netlists and vectors again with the library, against the stored ngspice delays")
     paths.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     paths.add_argument("--root", default="build")
+    stressed = commands.add_parser("stress", help="PMOS stress per input state over supplies and temperatures, and duties")
+    stressed.add_argument("--vdd", type=float, action="extend", nargs="+",
+                          help="supply in volts, repeatable (default: the grid supplies)")
+    stressed.add_argument("--temp", type=float, action="extend", nargs="+",
+                          help="temperature in C, repeatable (default: the grid temperatures)")
+    stressed.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
+    stressed.add_argument("--process", default="tt", help="process corner: tt, ss or ff (default: tt)")
+    stressed.add_argument("--workload", help="TOML file of the probability that each input is high (default: 0.5)")
+    stressed.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    stressed.add_argument("--root", default="build")
+    aged = commands.add_parser("rd", help="per-PMOS ΔVth from the stress table by the RD model, with its own figures")
+    aged.add_argument("--period", type=float, action="extend", nargs="+",
+                      help="stress periods in seconds for the period table (default: 1 100); 0.01 takes about 100 times longer")
+    aged.add_argument("--k1-mantissa", type=float, help="K1 mantissa, 1 to 9.99 (default: the working value)")
+    aged.add_argument("--workload", help="TOML file of the probability that each input is high (default: 0.5)")
+    aged.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    aged.add_argument("--root", default="build")
     args = parser.parse_args(argv)
 
     try:
-        if args.command in ("lib", "settled", "paths") and args.jobs < 1:
+        if args.command in ("lib", "settled", "paths", "stress", "rd") and args.jobs < 1:
             raise ValueError(f"-j must be at least 1, not {args.jobs}")
         if args.command == "lib":
             characterise_corners(args)
@@ -104,8 +158,14 @@ def main(argv=None):
             settle_corners(args)
         if args.command == "paths":
             return time_paths(args)
-        if args.command == "report":
+        if args.command == "report" and args.ageing:
+            log(f"wrote {write_ageing(args.root)}")
+        elif args.command == "report":
             log(f"wrote {write_results(args.corner or KIT_CORNERS, args.root)}")
+        if args.command == "rd":
+            age(args)
+        if args.command == "stress":
+            stress(args)
     except (CornerError, KitError, PlanError, ReportError, MappingError, PathError, ValueError, FileNotFoundError,
             KeyError) as error:
         print(f"ivshift: error: {error}", file=sys.stderr)

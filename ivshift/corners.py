@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 PROCESSES = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 AGES = {"fresh": 0.0, "1y": 3.156e7, "10y": 3.156e8}
+GRID_SUPPLIES = (1.20, 1.15, 1.10, 1.05, 1.00, 0.90, 0.75, 0.65, 0.55)
+GRID_TEMPERATURES = (-40, 0, 25, 55, 85, 125)
 NAME = re.compile(r"^(tt|ss|ff)_(\d)p(\d{2})V_(m?)(\d+)C_(fresh|1y|10y)$")
 
 

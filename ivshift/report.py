@@ -9,6 +9,7 @@ from pathlib import Path
 from ivshift.char.arcs import sensitising_states
 from ivshift.char.grid import miss
 from ivshift.kit import CELLS, Kit
+from ivshift.rd import RDError
 
 RELEASE_CORNERS = 165
 SIGNOFF = Path("build/signoff")
@@ -326,6 +327,7 @@ def render(corners, root):
         "",
     ]
     lines += sections
+    lines += ageing_section(root) + [""]
     lines += [
         "## Cost",
         "",
@@ -342,4 +344,131 @@ def render(corners, root):
 
 def write(corners, root="build", path="doc/results.md"):
     Path(path).write_text(render(corners, root))
+    return path
+
+
+AGEING_TITLE = "## Stress and ΔVth"
+
+
+def millivolts(value):
+    return f"{value * 1000:.2f}"
+
+
+def ageing_section(root):
+    """Duties, ΔVth and the RD model's own figures from the last `python -m ivshift rd` run."""
+    from ivshift import ageing
+
+    try:
+        data = ageing.read(root)
+    except RDError as error:
+        raise ReportError(str(error)) from None
+    table = data["stress_table"]
+    ages = list(data["ages"])
+    low, high = data["mantissa_range"]
+    lines = [
+        AGEING_TITLE,
+        "",
+        f"These figures were made by `python -m ivshift rd` at commit {data['commit']} on {data['date']}, from "
+        f"the stress table that `python -m ivshift stress` wrote at commit {table['commit']} on {table['date']} "
+        "(tt, nine supplies and six temperatures, every input state of the six cells). The RD model's constants "
+        "come from Table 5.1 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI "
+        "Circuits, a 90 nm study, and were not fitted to SG13G2. Each input is high with probability 0.5"
+        + (f" except as {data['workload']} gives" if data["workload"] else "")
+        + f", and a stressed PMOS sees a square wave of its duty at a {data['period']:g} s period. K1 has lost its "
+        f"mantissa, and the working value {data['mantissa']:g} stands on signoff/pending (design:rd:k1). With ξ1 and "
+        "ξ2 as printed, periodic stress ages a PMOS more than static stress at every duty (the ratio table below), "
+        "which stands on signoff/pending (design:rd:xi and the test:rd:ratio rows).",
+        "",
+    ]
+
+    # per-PMOS tables
+    for condition in data["conditions"]:
+        default = condition == data["default"]
+        vdd, temperature = condition.split("_")
+        heading = f"Stress at {vdd.replace('V', ' V')}, {temperature.replace('C', ' C')}"
+        lines += [f"{heading}{' (the default stress condition)' if default else ''}:", ""]
+        columns = ["cell", "PMOS", "duty", "Vgs (V)", "Vth (V)"] + [f"ΔVth {age} (mV)" for age in ages]
+        if default:
+            columns += [f"ΔVth 10y at K1 mantissa {low:g} (mV)", f"ΔVth 10y at K1 mantissa {high:g} (mV)"]
+        lines += ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+        for cell, devices in data["cells"][condition].items():
+            for device, entry in devices.items():
+                bias = ["-", "-"] if entry["alpha"] == 0 else [f"{entry['vgs']:.4f}", f"{entry['vth']:.4f}"]
+                row = [cell, device, f"{entry['alpha']:.4g} ({entry['kind']})"] + bias
+                row += [millivolts(entry["shift"][age]) for age in ages]
+                if default:
+                    row += [millivolts(data["ends"][f"{end:g}"][cell][device]["10y"]) for end in (low, high)]
+                lines.append("| " + " | ".join(row) + " |")
+        lines.append("")
+
+    # calibration
+    difference, tuned = data["calibration"]["difference"], data["calibration"]["tuned"]
+    lines += [
+        "The K1 working value reproduces the 6.7 mV between α = 0.5 and α = 0.1 after 10 years at 1.2 V and 75 C "
+        "that Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits, Section 5.1, "
+        "computed with equation 2.13. With the sg13g2_inv_1 PMOS's own PSP threshold there "
+        f"({difference['vth']:.4f} V), equation 2.13 now gives {millivolts(difference['reached'])} mV, and a "
+        f"mantissa of {difference['mantissa']:.3f} would give the figure exactly. The other surviving figure, the "
+        "50 mV after 10 years that Online NBTI Wear-out Estimation, Section 5.1, tuned its RD model to, states no "
+        f"stress condition. At the default stress condition the same PMOS reaches {millivolts(tuned['reached']['1'])} mV "
+        f"after 10 years of static stress and {millivolts(tuned['reached']['0.5'])} mV at α = 0.5.",
+        "",
+    ]
+
+    # dynamic over static
+    times = list(data["ratio_times"])
+    lines += [
+        f"Dynamic over static ΔVth at equal time, {data['default'].split('_')[1].replace('C', ' C')}, "
+        f"{data['period']:g} s period. Kv cancels, so the ratio holds for every PMOS. The project's bound is 1.",
+        "",
+        "| duty | " + " | ".join(times) + " |",
+        "|---|" + "---|" * len(times),
+    ]
+    for alpha, values in data["ratios"].items():
+        lines.append(f"| {alpha} | " + " | ".join(f"{v:.3f}" for v in values) + " |")
+    misses = data["ratio_misses"]
+    lines += ["", f"{len(misses)} of {len(data['ratios'])} duties exceed the bound." if misses
+              else "Every duty is at or below the bound.", ""]
+
+    # bounds and the period
+    bounds = data["bounds"]
+    lines += [
+        f"Long-term bounds on the sg13g2_inv_1 PMOS at the default stress condition (duty {bounds['alpha']:g}):",
+        "",
+        "| method | " + " | ".join(f"ΔVth {age} (mV)" for age in ages) + " |",
+        "|---|" + "---|" * len(ages),
+        "| full integration | " + " | ".join(millivolts(bounds["full"][age]) for age in ages) + " |",
+        "| equation 2.12 | " + " | ".join(millivolts(bounds["2.12"][age]) for age in ages) + " |",
+        "| equation 2.13 | " + " | ".join(millivolts(bounds["2.13"][age]) for age in ages) + " |",
+        "",
+        "The model depends on the stress period. The same PMOS at duty 0.5:",
+        "",
+        "| period (s) | " + " | ".join(f"ΔVth {age} (mV)" for age in ages) + " |",
+        "|---|" + "---|" * len(ages),
+    ]
+    for period, values in sorted(data["periods"].items(), key=lambda item: float(item[0])):
+        lines.append(f"| {period} | " + " | ".join(millivolts(values[age]) for age in ages) + " |")
+    bench = data["benchmark"]
+    lines += [
+        "",
+        f"One trajectory of {bench['cycles']:,} cycles (10 years at {bench['period']:g} s, duty {bench['alpha']:g}, "
+        f"{bench['temperature']:g} C) took {bench['cpu_seconds']:.1f} CPU seconds and a peak of "
+        f"{bench['peak_rss_mb']:.0f} MB in a fresh process, against a budget of 20 s and 2 GB. The whole run took "
+        f"{data['wall_seconds']:.0f} s with {data['jobs']} workers.",
+    ]
+    return lines
+
+
+def write_ageing(root="build", path="doc/results.md"):
+    """Replace the stress and ΔVth section of an existing results page, or append it."""
+    page = Path(path).read_text().rstrip("\n").split("\n")
+    section = ageing_section(root)
+    if AGEING_TITLE in page:
+        start = page.index(AGEING_TITLE)
+        end = next((i for i in range(start + 1, len(page)) if page[i].startswith("## ")), len(page))
+        page[start:end] = section + ([""] if end < len(page) else [])
+    else:
+        cost = page.index("## Cost") if "## Cost" in page else len(page)
+        page[cost:cost] = section + [""]
+    Path(path).write_text("\n".join(page) + "\n")
     return path
