@@ -29,12 +29,12 @@ First plan
      - With ξ1 = 0.9e-9 and ξ2 = 0.5e-4 as printed in Table 5.1 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits, at 25 C and a 1 s period, a 50% duty gives 3.61 times the static ΔVth at 1 and 10 years and α = 0.9 gives 5.2 times. Even ξ2 = 0.5 gives 1.12 times at α = 0.9.
      - high
      - The constants are used as printed. The ratio of dynamic to static ΔVth is a reported figure with a test that it stays at or below 1, and a violation is a listed miss in every report.
-     - Not built yet. The RD model will cover it with that ratio test for α from 0.1 to 0.9 in both orders. Pending key ``design:rd``.
+     - ``tests/test_rd.py::test_dynamic_at_or_below_static`` (α from 0.1 to 0.9 at 125 C and a 1 s period, after 1 day, 30 days and 1 year) and ``test_ratio_misses_just_past_the_bound`` (the comparison in both orders). Every duty misses, 2.50 at α = 0.1 to 5.20 at α = 0.9 after 10 years (``python -m ivshift rd``, doc/results.md), so each stands on ``signoff/pending`` as ``test:rd:ratio:ALPHA`` with ``design:rd:xi``.
    * - O4 K1 has lost its mantissa
      - Only "e+25" of K1 survives in Table 5.1 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits, and its Table 2.1 has lost K. ΔVth scales as K1^(2/3), so the lost digit moves every aged ΔVth by up to 4.6 times.
      - high
      - A working value with its written reasoning, one pending row over all aged corners until K1 has a cited source, and the aged delay reported at both ends of the mantissa's range. Checks that do not need K1 stay free of it.
-     - Not built yet. The RD model will cover it with the report's sensitivity line. Pending key ``design:rd:k1``, which covers every aged corner.
+     - The working mantissa 2.6 in ``ivshift/data/rd_constants.toml``, with its reasoning, and the ΔVth at both ends of the mantissa's range in doc/results.md (``python -m ivshift rd``). ``tests/test_rd.py::test_shift_scales_as_k1_to_two_thirds`` and ``test_k1_mantissa_range``. Pending key ``design:rd:k1``, which covers every aged corner.
    * - O5 Rings age unequally
      - In the ``sg13g2_a221oi_1`` ring (A1 = B1 = 0, A2 = B2 = 1), XP0 and XP1 are stressed in every state while XP2 on C1 sees α = 0.5. One ΔVth on every PMOS recovers a value that matches no device.
      - medium
@@ -49,7 +49,7 @@ First plan
      - Each 1 s stress phase adds Kv·√1 s to u, so at α = 1 u grows with the cycle count and the log-log slope from 10^5 to 10^6 s is 0.333. At α = 0.999 the result at 10^5 s depends on the period (71, 44 and 21 at 0.01, 1 and 100 s), and equation 2.13 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits divides by zero at α = 1.
      - high
      - Unbroken stress is one phase. α = 0 is handled as no stress and α = 1 as static stress. The 1 s period is stated with the model's dependence on it, and the study reports periods of 0.01, 1 and 100 s.
-     - Not built yet. The RD model integrator will cover it with the slope test at α = 1 and tests at α = 0 and α = 1. Pending key ``design:rd``.
+     - ``tests/test_rd.py::test_static_slope_is_one_sixth`` (slope 0.1667 from 10^7 to 3·10^8 s), ``test_static_stress_is_one_phase_at_every_period`` and ``test_never_stressed_does_not_age``. ``test_random_bound_undefined_at_static_stress`` (equation 2.13 at α = 1 is an error). The period table of doc/results.md gives 0.01, 1 and 100 s.
    * - L3 K1 has lost its mantissa
      - The O4 case.
      - high
@@ -84,7 +84,7 @@ First plan
      - β depends on the cycle index, so each of the 3.156·10^8 cycles in 10 years needs its own value. A trajectory took 7 to 17 s against a plan of 2 s, and an unchunked float64 array is 2.5 GB.
      - low
      - One normalised trajectory per duty and temperature, scaled for each PMOS and supply, integrated in chunks of 10^7 cycles and budgeted at 20 s.
-     - Not built yet. The RD model integrator will cover it with a benchmark in the study's report. Pending key ``design:rd``.
+     - The benchmark line of doc/results.md (``python -m ivshift rd``, one 10-year trajectory at a 1 s period in a fresh process), and ``tests/test_rd.py::test_integrator_against_a_plain_loop_across_chunks``.
    * - B5 Worker memory grows with every run
      - ngspice keeps every transient as a plot, about 1.5 MB per 4,000-step ``sg13g2_a221oi_1`` run, so a corner of about 9,800 runs grows a worker past 2 GB.
      - medium

@@ -137,6 +137,18 @@ def test_long_term_bound_holds():
         assert full <= bound
 
 
+def test_bounds_by_hand():
+    print("equations 2.11 to 2.13 written out by hand at cycle 1000, α 0.25, 1 s, 125 C")
+    alpha, cycle, kv = 0.25, 1000, 1e-9
+    c = math.exp(-0.49 / (8.617333262e-5 * 398.15)) / 1e10
+    beta = 1 - (2 * 0.9e-9 * 2.15e-9 + math.sqrt(0.5e-4 * c * (1 - alpha))) / (2 * 1.4e-9 + math.sqrt(c * cycle))
+    periodic = (kv * math.sqrt(alpha) / (1 - beta ** 3)) ** (1 / 3)
+    random = (kv * math.sqrt(alpha / alpha) / (1 - beta ** 3)) ** (1 / 3)
+    assert rd.recovery_factor([cycle], alpha, 1.0, 125.0, CONSTANTS)[0] == pytest.approx(beta, rel=1e-12)
+    assert rd.periodic_bound(kv, alpha, 1.0, 125.0, [cycle], CONSTANTS)[0] == pytest.approx(periodic, rel=1e-12)
+    assert rd.random_bound(kv, alpha, 1.0, 125.0, [cycle], CONSTANTS)[0] == pytest.approx(random, rel=1e-12)
+
+
 def test_random_bound_undefined_at_static_stress():
     with pytest.raises(rd.RDError):
         rd.random_bound(1e-9, 1.0, 1.0, 125.0, [100], CONSTANTS)

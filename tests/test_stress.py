@@ -14,6 +14,7 @@ from ivshift.stress import (
     StressError, WorkloadError, measure_stress, pmos_stress, prepare, read_table, read_workload, stress_table,
     table_path,
 )
+from test_measure import batch
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -164,3 +165,15 @@ def test_cli_missing_workload(tmp_path):
     assert len(result.stderr.strip().splitlines()) == 1
     assert "Traceback" not in result.stderr
     assert "workload file not found" in result.stderr
+
+
+def test_bias_against_second_simulation(table, tmp_path):
+    print("nor3_1 in A1_B0_C1 against a plain batch deck, tests/cases/stress_second_nor3.sp")
+    second = batch(CASES / "stress_second_nor3.sp", tmp_path)
+    point = table["points"]["1.20"]["125"]["sg13g2_nor3_1"]["A1_B0_C1"]["pmos"]
+    print(f"XP1 vgs {point['XP1']['vgs']:.5f} V against {second['xp1_vsg']:.5f} V from node voltages, "
+          f"vth {point['XP1']['vth']:.5f} V against {second['xp1_vth']:.5f} V")
+    assert point["XP1"]["vgs"] == pytest.approx(second["xp1_vsg"], abs=1e-4)
+    assert point["XP1"]["vth"] == pytest.approx(second["xp1_vth"], abs=1e-4)
+    assert point["XP0"]["vgs"] == pytest.approx(second["xp0_vsg"], abs=1e-4)
+    assert point["XP1"]["stressed"] and not point["XP0"]["stressed"]

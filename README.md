@@ -2,7 +2,7 @@
 
 ivshift characterises IHP SG13G2 standard cells with ngspice, fresh and after NBTI ageing, over supply and temperature, and writes NLDM Liberty that OpenSTA and Yosys read. Ageing enters the kit's transistor netlist as a DC source in series with every PMOS gate, so a fresh corner carries sources of 0 V and an aged corner carries the ΔVth of each device. Every number in a written library comes from the project's own ngspice runs on the kit's models. The kit's shipped libraries give the header facts and the starting index grid, and are compared with, but no table is copied from them.
 
-This revision characterises all six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for: tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C. The parts that are not built yet stand on `signoff/pending`, one row each with its reason.
+This revision characterises all six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for: tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C. It also gives each PMOS of the six cells its stress duty and its ΔVth after 1 and 10 years by the reaction-diffusion model, but no aged library is written from them yet. The parts that are not built yet stand on `signoff/pending`, one row each with its reason.
 
 ## Set-up
 
@@ -14,6 +14,8 @@ You need Python 3.11 and the tools of the machine: ngspice with libngspice, Open
 | `make samples` | copies those plans into `lib/`, characterises the corners again at them and copies the libraries into `lib/`, where both are committed |
 | `make sample` | characterises the corners afresh at the committed plans in `lib/`, simulating table points only |
 | `make paths` | maps three small designs onto each library of `build/lib/`, times their longest paths with OpenSTA and compares them with ngspice runs of the same paths |
+| `make stress` | simulates the operating point of every input state of the six cells over the nine supplies and six temperatures of the grid, and writes the stress table `build/stress/tt.json` |
+| `make rd` | gives every PMOS its ΔVth after 1 and 10 years from the stress table, with the RD model's own figures, in `build/rd/rd.json` |
 | `make test` | runs the pytest tests, then `make sample`, then `make paths`, then `signoff run signoff/ivshift.toml` whole |
 | `make report` | writes `doc/results.md` from the refined records and signoff's reports |
 
@@ -48,6 +50,24 @@ The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice
 The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added wherever direct simulation there misses bilinear interpolation by more than 3% or 1.2 ps. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
 
 Arcs follow the function read from the kit's Verilog. Every pin gets a default arc that holds, entry by entry, the slowest of its sensitising side states, and a `when` arc for each condition that the kit's Verilog lists for that pin.
+
+## Stress and the RD model
+
+A PMOS is stressed in an input state when its gate is below its source by more than its threshold, as the kit's PSP model reports both at the operating point of that state (`decks/stress.sp`). Its duty is the probability of the states in which it is stressed, with each input high half the time unless a workload file gives other probabilities:
+
+```toml
+# probability that each input is high
+[sg13g2_inv_1]
+A = 0.1
+```
+
+Pass it with `--workload FILE` to `python3 -m ivshift stress` and `python3 -m ivshift rd`. A stack PMOS whose source sits on a node between two off devices is judged by the leakage level of that node in the operating point, so in sg13g2_nor3_1 the middle PMOS (XP1) is stressed in three of eight states, not two, and that count changes at -40 C for some supplies.
+
+`ivshift/rd.py` is the reaction-diffusion model of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits: stress by its equation 2.7, recovery by equation 2.8, and the long-term bounds of equations 2.12 and 2.13. Its constants are those of the thesis's Table 5.1, kept with their transcribed text and reading in `ivshift/data/rd_constants.toml`. They come from a 90 nm study and are not fitted to SG13G2. Vgs and Vth are each stressed PMOS's own, read at the stress condition (1.20 V and 125 C by default), never at the corner a library is read at. A stressed PMOS sees a square wave of its duty at a 1 s period, integrated cycle by cycle in chunks of 10^7 cycles. A PMOS stressed in every state is under static stress, one unbroken phase, and one never stressed does not age.
+
+Two of the constants are uncertain, and you must read every aged figure with both in mind. K1 has lost its mantissa, so the working value 2.6 reproduces a figure of the same thesis, and doc/results.md gives ΔVth at both ends of the mantissa's range (1 and 9.99). The recovery constants ξ1 and ξ2, used as printed, make periodic stress age a PMOS more than static stress at every duty. Both stand on `signoff/pending`.
+
+`make rd` includes a 0.01 s stress period, whose 3·10^10 cycles over 10 years take about a quarter of an hour on one core, so it is left out of CI. `python3 -m ivshift report --ageing` rewrites the stress and ΔVth section of doc/results.md from the last `rd` run.
 
 ## Mapping and timed paths
 
