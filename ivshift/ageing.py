@@ -54,7 +54,7 @@ def probe_threshold(root, vdd, temperature):
 
 def run(root="build", periods=PERIODS, mantissa=None, workload=None, jobs=1):
     """ΔVth of every PMOS at the report's stress conditions, with the model's own figures."""
-    started, cpu = time.time(), time.process_time()
+    started, cpu, commit = time.time(), time.process_time(), git_commit()
     constants = rd.load_constants(k1_mantissa=mantissa)
     low, high = rd.mantissa_range()
     table = read_table(table_path(root, "tt"))
@@ -132,7 +132,7 @@ def run(root="build", periods=PERIODS, mantissa=None, workload=None, jobs=1):
         bench = pool.apply(_benchmark, (constants,))
 
     record = {
-        "commit": git_commit(),
+        "commit": commit,
         "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
         "stress_table": {"path": str(table_path(root, "tt")), "commit": table.get("commit"), "date": table.get("date")},
         "workload": str(workload) if workload else None,

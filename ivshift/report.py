@@ -377,7 +377,10 @@ def ageing_section(root):
         + f", and a stressed PMOS sees a square wave of its duty at a {data['period']:g} s period. K1 has lost its "
         f"mantissa, and the working value {data['mantissa']:g} stands on signoff/pending (design:rd:k1). With ξ1 and "
         "ξ2 as printed, periodic stress ages a PMOS more than static stress at every duty (the ratio table below), "
-        "which stands on signoff/pending (design:rd:xi and the test:rd:ratio rows).",
+        "which stands on signoff/pending (design:rd:xi and the test:rd:ratio rows). A stack PMOS whose source "
+        "sits on a node between two off devices is judged by that node's leakage level at the operating point, "
+        "which a cell that switches faster than the node charges may never reach. That is why sg13g2_nor3_1 XP1 "
+        "is stressed in A1_B0_C1 and has a duty of 0.375, not 0.25.",
         "",
     ]
 
