@@ -191,6 +191,127 @@ Timed paths: `python -m ivshift paths` at commit e8fca10 on 2026-12-21 02:08 UTC
 | mux4 | s[0] fall to y rise | 2 | 0 | 0.2513 | 0.2494 | 0.2475 | +0.75% |
 | mux4 | s[0] rise to y fall | 2 | 0 | 0.2774 | 0.2759 | 0.2722 | +1.38% |
 
+## Stress and ΔVth
+
+These figures were made by `python -m ivshift rd` at commit 2e58ab8 on 2026-12-21 04:26 UTC, from the stress table that `python -m ivshift stress` wrote at commit f814848 on 2026-12-21 03:50 UTC (tt, nine supplies and six temperatures, every input state of the six cells). The RD model's constants come from Table 5.1 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits, a 90 nm study, and were not fitted to SG13G2. Each input is high with probability 0.5, and a stressed PMOS sees a square wave of its duty at a 1 s period. K1 has lost its mantissa, and the working value 2.6 stands on signoff/pending (design:rd:k1). With ξ1 and ξ2 as printed, periodic stress ages a PMOS more than static stress at every duty (the ratio table below), which stands on signoff/pending (design:rd:xi and the test:rd:ratio rows). A stack PMOS whose source sits on a node between two off devices is judged by that node's leakage level at the operating point, which a cell that switches faster than the node charges may never reach. That is why sg13g2_nor3_1 XP1 is stressed in A1_B0_C1 and has a duty of 0.375, not 0.25.
+
+Stress at 1.20 V, 125 C (the default stress condition):
+
+| cell | PMOS | duty | Vgs (V) | Vth (V) | ΔVth 1y (mV) | ΔVth 10y (mV) | ΔVth 10y at K1 mantissa 1 (mV) | ΔVth 10y at K1 mantissa 9.99 (mV) |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | XP0 | 0.5 (periodic) | 1.2000 | 0.3698 | 64.85 | 95.32 | 50.41 | 233.84 |
+| sg13g2_nand2_2 | XP1 | 0.5 (periodic) | 1.2000 | 0.3698 | 64.85 | 95.32 | 50.41 | 233.84 |
+| sg13g2_nand2_2 | XP0 | 0.5 (periodic) | 1.2000 | 0.3698 | 64.85 | 95.32 | 50.41 | 233.84 |
+| sg13g2_nor3_1 | XP2 | 0.125 (periodic) | 1.2000 | 0.3698 | 46.91 | 68.93 | 36.45 | 169.09 |
+| sg13g2_nor3_1 | XP1 | 0.375 (periodic) | 1.1840 | 0.3724 | 57.59 | 84.63 | 44.76 | 207.62 |
+| sg13g2_nor3_1 | XP0 | 0.5 (periodic) | 1.2000 | 0.3698 | 64.85 | 95.32 | 50.41 | 233.84 |
+| sg13g2_a221oi_1 | XP2 | 0.2812 (periodic) | 1.2000 | 0.3698 | 55.48 | 81.53 | 43.12 | 200.00 |
+| sg13g2_a221oi_1 | XP4 | 0.4375 (periodic) | 1.1956 | 0.3705 | 61.62 | 90.57 | 47.90 | 222.17 |
+| sg13g2_a221oi_1 | XP1 | 0.4375 (periodic) | 1.1956 | 0.3705 | 61.62 | 90.57 | 47.90 | 222.17 |
+| sg13g2_a221oi_1 | XP3 | 0.5 (periodic) | 1.2000 | 0.3698 | 64.85 | 95.32 | 50.41 | 233.84 |
+| sg13g2_a221oi_1 | XP0 | 0.5 (periodic) | 1.2000 | 0.3698 | 64.85 | 95.32 | 50.41 | 233.84 |
+| sg13g2_mux2_1 | XP1 | 0.5 (periodic) | 1.2000 | 0.3706 | 64.77 | 95.19 | 50.34 | 233.52 |
+| sg13g2_mux2_1 | XP5 | 0.5 (periodic) | 1.2000 | 0.3698 | 64.85 | 95.32 | 50.41 | 233.83 |
+| sg13g2_mux2_1 | XP4 | 0.375 (periodic) | 1.2000 | 0.3706 | 59.49 | 87.43 | 46.24 | 214.47 |
+| sg13g2_mux2_1 | XP0 | 0.5 (periodic) | 1.2000 | 0.3719 | 64.61 | 94.95 | 50.22 | 232.94 |
+| sg13g2_mux2_1 | XP3 | 0.5 (periodic) | 1.2000 | 0.3706 | 64.76 | 95.19 | 50.34 | 233.52 |
+| sg13g2_mux2_1 | XP2 | 0.375 (periodic) | 1.2000 | 0.3706 | 59.49 | 87.43 | 46.24 | 214.47 |
+| sg13g2_xnor2_1 | XP4 | 0.25 (periodic) | 1.2000 | 0.3698 | 54.02 | 79.38 | 41.98 | 194.73 |
+| sg13g2_xnor2_1 | XP3 | 0.25 (periodic) | 1.2000 | 0.3698 | 54.02 | 79.38 | 41.98 | 194.73 |
+| sg13g2_xnor2_1 | XP2 | 0.5 (periodic) | 1.2000 | 0.3698 | 64.85 | 95.32 | 50.41 | 233.84 |
+| sg13g2_xnor2_1 | XP1 | 0.5 (periodic) | 1.2000 | 0.3719 | 64.61 | 94.95 | 50.22 | 232.94 |
+| sg13g2_xnor2_1 | XP0 | 0.5 (periodic) | 1.2000 | 0.3719 | 64.61 | 94.95 | 50.22 | 232.94 |
+
+Stress at 1.20 V, 25 C:
+
+| cell | PMOS | duty | Vgs (V) | Vth (V) | ΔVth 1y (mV) | ΔVth 10y (mV) |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | XP0 | 0.5 (periodic) | 1.2000 | 0.4406 | 25.63 | 37.66 |
+| sg13g2_nand2_2 | XP1 | 0.5 (periodic) | 1.2000 | 0.4406 | 25.63 | 37.66 |
+| sg13g2_nand2_2 | XP0 | 0.5 (periodic) | 1.2000 | 0.4406 | 25.63 | 37.66 |
+| sg13g2_nor3_1 | XP2 | 0.125 (periodic) | 1.2000 | 0.4406 | 18.54 | 27.24 |
+| sg13g2_nor3_1 | XP1 | 0.375 (periodic) | 1.1674 | 0.4454 | 21.95 | 32.25 |
+| sg13g2_nor3_1 | XP0 | 0.5 (periodic) | 1.2000 | 0.4406 | 25.63 | 37.66 |
+| sg13g2_a221oi_1 | XP2 | 0.2812 (periodic) | 1.2000 | 0.4406 | 21.93 | 32.22 |
+| sg13g2_a221oi_1 | XP4 | 0.4375 (periodic) | 1.1901 | 0.4420 | 24.06 | 35.36 |
+| sg13g2_a221oi_1 | XP1 | 0.4375 (periodic) | 1.1901 | 0.4420 | 24.06 | 35.36 |
+| sg13g2_a221oi_1 | XP3 | 0.5 (periodic) | 1.2000 | 0.4406 | 25.63 | 37.66 |
+| sg13g2_a221oi_1 | XP0 | 0.5 (periodic) | 1.2000 | 0.4406 | 25.63 | 37.66 |
+| sg13g2_mux2_1 | XP1 | 0.5 (periodic) | 1.2000 | 0.4414 | 25.59 | 37.60 |
+| sg13g2_mux2_1 | XP5 | 0.5 (periodic) | 1.2000 | 0.4406 | 25.63 | 37.66 |
+| sg13g2_mux2_1 | XP4 | 0.375 (periodic) | 1.2000 | 0.4414 | 23.50 | 34.54 |
+| sg13g2_mux2_1 | XP0 | 0.5 (periodic) | 1.2000 | 0.4430 | 25.51 | 37.49 |
+| sg13g2_mux2_1 | XP3 | 0.5 (periodic) | 1.2000 | 0.4414 | 25.59 | 37.60 |
+| sg13g2_mux2_1 | XP2 | 0.375 (periodic) | 1.2000 | 0.4414 | 23.50 | 34.54 |
+| sg13g2_xnor2_1 | XP4 | 0.25 (periodic) | 1.2000 | 0.4406 | 21.35 | 31.37 |
+| sg13g2_xnor2_1 | XP3 | 0.25 (periodic) | 1.2000 | 0.4406 | 21.35 | 31.37 |
+| sg13g2_xnor2_1 | XP2 | 0.5 (periodic) | 1.2000 | 0.4406 | 25.63 | 37.66 |
+| sg13g2_xnor2_1 | XP1 | 0.5 (periodic) | 1.2000 | 0.4430 | 25.51 | 37.49 |
+| sg13g2_xnor2_1 | XP0 | 0.5 (periodic) | 1.2000 | 0.4430 | 25.51 | 37.49 |
+
+Stress at 0.55 V, 125 C:
+
+| cell | PMOS | duty | Vgs (V) | Vth (V) | ΔVth 1y (mV) | ΔVth 10y (mV) |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | XP0 | 0.5 (periodic) | 0.5500 | 0.3666 | 15.63 | 22.98 |
+| sg13g2_nand2_2 | XP1 | 0.5 (periodic) | 0.5500 | 0.3666 | 15.63 | 22.98 |
+| sg13g2_nand2_2 | XP0 | 0.5 (periodic) | 0.5500 | 0.3666 | 15.63 | 22.98 |
+| sg13g2_nor3_1 | XP2 | 0.125 (periodic) | 0.5500 | 0.3666 | 11.31 | 16.61 |
+| sg13g2_nor3_1 | XP1 | 0.375 (periodic) | 0.5384 | 0.3685 | 13.73 | 20.18 |
+| sg13g2_nor3_1 | XP0 | 0.5 (periodic) | 0.5500 | 0.3666 | 15.63 | 22.98 |
+| sg13g2_a221oi_1 | XP2 | 0.2812 (periodic) | 0.5500 | 0.3666 | 13.37 | 19.65 |
+| sg13g2_a221oi_1 | XP4 | 0.4375 (periodic) | 0.5470 | 0.3671 | 14.82 | 21.78 |
+| sg13g2_a221oi_1 | XP1 | 0.4375 (periodic) | 0.5470 | 0.3671 | 14.82 | 21.78 |
+| sg13g2_a221oi_1 | XP3 | 0.5 (periodic) | 0.5500 | 0.3666 | 15.63 | 22.98 |
+| sg13g2_a221oi_1 | XP0 | 0.5 (periodic) | 0.5500 | 0.3666 | 15.63 | 22.98 |
+| sg13g2_mux2_1 | XP1 | 0.5 (periodic) | 0.5500 | 0.3674 | 15.59 | 22.92 |
+| sg13g2_mux2_1 | XP5 | 0.5 (periodic) | 0.5500 | 0.3666 | 15.63 | 22.97 |
+| sg13g2_mux2_1 | XP4 | 0.375 (periodic) | 0.5500 | 0.3674 | 14.32 | 21.05 |
+| sg13g2_mux2_1 | XP0 | 0.5 (periodic) | 0.5500 | 0.3688 | 15.52 | 22.82 |
+| sg13g2_mux2_1 | XP3 | 0.5 (periodic) | 0.5500 | 0.3674 | 15.59 | 22.92 |
+| sg13g2_mux2_1 | XP2 | 0.375 (periodic) | 0.5500 | 0.3674 | 14.32 | 21.05 |
+| sg13g2_xnor2_1 | XP4 | 0.25 (periodic) | 0.5499 | 0.3666 | 13.02 | 19.13 |
+| sg13g2_xnor2_1 | XP3 | 0.25 (periodic) | 0.5500 | 0.3666 | 13.02 | 19.13 |
+| sg13g2_xnor2_1 | XP2 | 0.5 (periodic) | 0.5500 | 0.3666 | 15.63 | 22.98 |
+| sg13g2_xnor2_1 | XP1 | 0.5 (periodic) | 0.5500 | 0.3688 | 15.52 | 22.82 |
+| sg13g2_xnor2_1 | XP0 | 0.5 (periodic) | 0.5500 | 0.3688 | 15.52 | 22.82 |
+
+The K1 working value reproduces the 6.7 mV between α = 0.5 and α = 0.1 after 10 years at 1.2 V and 75 C that Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits, Section 5.1, computed with equation 2.13. With the sg13g2_inv_1 PMOS's own PSP threshold there (0.4069 V), equation 2.13 now gives 6.63 mV, and a mantissa of 2.640 would give the figure exactly. The other surviving figure, the 50 mV after 10 years that Online NBTI Wear-out Estimation, Section 5.1, tuned its RD model to, states no stress condition. At the default stress condition the same PMOS reaches 26.40 mV after 10 years of static stress and 95.32 mV at α = 0.5.
+
+Dynamic over static ΔVth at equal time, 125 C, 1 s period. Kv cancels, so the ratio holds for every PMOS. The project's bound is 1.
+
+| duty | 1d | 30d | 1y | 10y |
+|---|---|---|---|---|
+| 0.1 | 2.433 | 2.492 | 2.501 | 2.504 |
+| 0.2 | 2.780 | 2.852 | 2.863 | 2.866 |
+| 0.3 | 3.034 | 3.118 | 3.131 | 3.135 |
+| 0.4 | 3.257 | 3.355 | 3.370 | 3.374 |
+| 0.5 | 3.472 | 3.588 | 3.605 | 3.610 |
+| 0.6 | 3.696 | 3.835 | 3.856 | 3.862 |
+| 0.7 | 3.948 | 4.123 | 4.150 | 4.157 |
+| 0.8 | 4.264 | 4.501 | 4.537 | 4.547 |
+| 0.9 | 4.738 | 5.129 | 5.187 | 5.203 |
+
+9 of 9 duties exceed the bound.
+
+Long-term bounds on the sg13g2_inv_1 PMOS at the default stress condition (duty 0.5):
+
+| method | ΔVth 1y (mV) | ΔVth 10y (mV) |
+|---|---|---|
+| full integration | 64.85 | 95.32 |
+| equation 2.12 | 64.98 | 95.38 |
+| equation 2.13 | 72.94 | 107.06 |
+
+The model depends on the stress period. The same PMOS at duty 0.5:
+
+| period (s) | ΔVth 1y (mV) | ΔVth 10y (mV) |
+|---|---|---|
+| 0.01 | 64.97 | 95.37 |
+| 1 | 64.85 | 95.32 |
+| 100 | 63.67 | 94.78 |
+
+One trajectory of 315,600,000 cycles (10 years at 1 s, duty 0.5, 125 C) took 8.0 CPU seconds and a peak of 312 MB in a fresh process, against a budget of 20 s and 2 GB. The whole run took 922 s with 5 workers.
+
 ## Cost
 
 The six cells have 37 sensitising states. The dearest refined corner above cost 6263 core-seconds, so one corner of six cells takes about 13.0 minutes on 8 cores and 52.2 on 2. Refining each of the 165 libraries of the release set that way would take about 35.9 hours on 8 cores and 143.5 hours on 2. Corners at low supply have longer edges and may need a longer slew index, and that is measured when they are built.
