@@ -90,8 +90,8 @@ def stress(args):
 
 def age(args):
     """ΔVth of every PMOS at the report's stress conditions, and the model's own figures."""
-    record = ageing.run(args.root, periods=args.period or ageing.PERIODS, mantissa=args.k1_mantissa, workload=args.workload,
-                        jobs=args.jobs)
+    record = ageing.run(args.root, periods=args.period or ageing.PERIODS, mantissa=args.k1_mantissa,
+                        workload=args.workload, jobs=args.jobs)
     for condition in record["conditions"]:
         for cell, devices in record["cells"][condition].items():
             shifts = ", ".join(f"{device} {entry['alpha']:.4g} {entry['shift']['10y'] * 1000:.2f} mV"

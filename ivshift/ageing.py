@@ -136,7 +136,7 @@ def run(root="build", periods=PERIODS, mantissa=None, workload=None, jobs=1):
         "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
         "stress_table": {"path": str(table_path(root, "tt")), "commit": table.get("commit"), "date": table.get("date")},
         "workload": str(workload) if workload else None,
-        "mantissa": constants.k1 / 1e25,
+        "mantissa": rd.mantissa(constants),
         "mantissa_range": [low, high],
         "period": PERIOD,
         "ages": rd.AGES,

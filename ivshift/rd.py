@@ -340,10 +340,13 @@ def ratios(alphas, temperature, period, times, constants):
     return {alpha: (shift(1.0, alpha, period, temperature, times, constants) / static).tolist() for alpha in alphas}
 
 
+def mantissa(constants):
+    return constants.k1 / 10 ** math.floor(math.log10(constants.k1))
+
+
 def mantissa_for(target, reached, constants):
     """K1 mantissa that moves a ΔVth figure from reached to target volts; ΔVth scales as K1^(2/3)."""
-    exponent = math.floor(math.log10(constants.k1))
-    return constants.k1 / 10 ** exponent * (target / reached) ** (1 / (2 * constants.power))
+    return mantissa(constants) * (target / reached) ** (1 / (2 * constants.power))
 
 
 def benchmark(alpha, temperature, period, seconds, constants):
@@ -355,9 +358,8 @@ def benchmark(alpha, temperature, period, seconds, constants):
             "cpu_seconds": round(used, 2), "peak_rss_mb": round(resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024, 1)}
 
 
-def with_mantissa(constants, mantissa):
-    exponent = math.floor(math.log10(constants.k1))
-    return replace(constants, k1=mantissa * 10.0 ** exponent)
+def with_mantissa(constants, value):
+    return replace(constants, k1=value * 10.0 ** math.floor(math.log10(constants.k1)))
 
 
 def ratio_misses(ratios, bound=1.0):

@@ -6,6 +6,7 @@ import statistics
 from datetime import datetime, timezone
 from pathlib import Path
 
+from ivshift import ageing
 from ivshift.char.arcs import sensitising_states
 from ivshift.char.grid import miss
 from ivshift.kit import CELLS, Kit
@@ -356,8 +357,6 @@ def millivolts(value):
 
 def ageing_section(root):
     """Duties, ΔVth and the RD model's own figures from the last `python -m ivshift rd` run."""
-    from ivshift import ageing
-
     try:
         data = ageing.read(root)
     except RDError as error:
