@@ -1,8 +1,10 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
+KIT_SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
+AGED_SAMPLE ?= tt_1p20V_25C_1y tt_1p20V_25C_10y
+SAMPLE ?= $(KIT_SAMPLE) $(AGED_SAMPLE)
 
-.PHONY: lib sample samples settled paths stress rd test pytest signoff report release
+.PHONY: lib sample samples settled paths polarity k1 stress rd test pytest signoff report release
 
 lib:
 	$(PYTHON) -m ivshift lib -j $(JOBS)
@@ -11,15 +13,21 @@ sample:
 	$(PYTHON) -m ivshift lib -j $(JOBS) --plan lib $(addprefix --corner ,$(SAMPLE))
 
 samples:
-	cp build/plan/ivshift_*_fresh.plan.toml lib/
+	cp $(foreach corner,$(SAMPLE),build/plan/ivshift_$(corner).plan.toml) lib/
 	$(MAKE) sample
-	cp build/lib/ivshift_*_fresh.lib lib/
+	cp $(foreach corner,$(SAMPLE),build/lib/ivshift_$(corner).lib) lib/
 
 settled:
-	$(PYTHON) -m ivshift settled -j $(JOBS) --plan lib $(addprefix --corner ,$(SAMPLE))
+	$(PYTHON) -m ivshift settled -j $(JOBS) --plan lib $(addprefix --corner ,$(KIT_SAMPLE))
 
 paths:
-	$(PYTHON) -m ivshift paths -j $(JOBS) $(addprefix --corner ,$(SAMPLE))
+	$(PYTHON) -m ivshift paths -j $(JOBS) $(addprefix --corner ,$(KIT_SAMPLE))
+
+polarity:
+	$(PYTHON) -m ivshift polarity -j $(JOBS)
+
+k1:
+	$(PYTHON) -m ivshift k1 -j $(JOBS) --corner tt_1p20V_25C_10y
 
 stress:
 	$(PYTHON) -m ivshift stress -j $(JOBS)
@@ -33,7 +41,7 @@ pytest:
 signoff:
 	signoff run signoff/ivshift.toml
 
-test: pytest sample paths signoff
+test: pytest sample polarity paths signoff
 
 report:
 	$(PYTHON) -m ivshift report

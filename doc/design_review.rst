@@ -24,7 +24,7 @@ First plan
      - For ``sg13g2_inv_1`` at 1.20 V, 2.5074 ns and 1 fF, a +30 mV offset shortens ``cell_fall`` from 143.7 to 104.1 ps, because a weaker PMOS lowers the switching threshold. A rule that aged delay exceeds fresh at every entry fails on a clean copy, and a reversed ring falls outside a 0 to 80 mV bracket and raises.
      - medium
      - The check uses output-rising delay of single-stage inverting arcs, and the ring inversion searches a signed range of -40 to 80 mV.
-     - Not built yet. The aged libraries will cover it with the polarity ``[[fault]]`` entry, which must pass on a clean copy and fail on the patched one. Pending key ``design:fault:polarity``.
+     - ``python -m ivshift polarity`` (``make polarity``, in CI): ``sg13g2_inv_1`` ``cell_rise`` at 10 years must exceed fresh by 5% at 0.174 ns and at 2.5074 ns, both into 0.039 pF. The ``offset_polarity`` ``[[fault]]`` entry of ``signoff/ivshift.toml`` reverses the gate-offset source (``tests/faults/offset_polarity.patch``), and the check then fails on its values (-14.6% and -38.8% against +19.0% and +43.0% on a clean copy). ``tests/test_polarity.py`` holds the margin just past its limit, both orders, and missing or garbled points.
    * - O3 Periodic stress ages more than constant stress
      - With ξ1 = 0.9e-9 and ξ2 = 0.5e-4 as printed in Table 5.1 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits, at 25 C and a 1 s period, a 50% duty gives 3.61 times the static ΔVth at 1 and 10 years and α = 0.9 gives 5.2 times. Even ξ2 = 0.5 gives 1.12 times at α = 0.9.
      - high
@@ -33,8 +33,8 @@ First plan
    * - O4 K1 has lost its mantissa
      - Only "e+25" of K1 survives in Table 5.1 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits, and its Table 2.1 has lost K. ΔVth scales as K1^(2/3), so the lost digit moves every aged ΔVth by up to 4.6 times.
      - high
-     - A working value with its written reasoning, one pending row over all aged corners until K1 has a cited source, and the aged delay reported at both ends of the mantissa's range. Checks that do not need K1 stay free of it.
-     - The working mantissa 2.6 in ``ivshift/data/rd_constants.toml``, with its reasoning, and the ΔVth at both ends of the mantissa's range in doc/results.md (``python -m ivshift rd``). ``tests/test_rd.py::test_shift_scales_as_k1_to_two_thirds`` and ``test_k1_mantissa_range``. Pending key ``design:rd:k1``, which covers every aged corner.
+     - K1 is calibrated to the one surviving figure that states its condition, the 6.7 mV between α = 0.5 and α = 0.1 after 10 years at 1.2 V and 75 C in Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits, Section 5.1. The assumption and what the other figure comes out as are written beside the value, and the aged delay is reported at both ends of the calibration's plausible range. Checks that do not need K1 stay free of it.
+     - The mantissa 2.6 and its plausible range 2.0 to 3.5 in ``ivshift/data/rd_constants.toml``. ``tests/test_rd.py::test_k1_plausible_range_from_the_threshold_spread`` recomputes both from the kit's PSP threshold, and ``test_shift_scales_as_k1_to_two_thirds`` and ``test_k1_mantissa_range`` hold the scaling and the range. ``python -m ivshift k1`` gives every default arc's delay at 10 years at both ends of the range (doc/results.md, Aged corners).
    * - O5 Rings age unequally
      - In the ``sg13g2_a221oi_1`` ring (A1 = B1 = 0, A2 = B2 = 1), XP0 and XP1 are stressed in every state while XP2 on C1 sees α = 0.5. One ΔVth on every PMOS recovers a value that matches no device.
      - medium
@@ -44,7 +44,7 @@ First plan
      - The O2 case seen across offsets. At 2.5074 ns and 1 fF, ``cell_fall`` is 144.6, 131.3 and 105.0 ps for 0, 10 and 30 mV.
      - medium
      - As O2.
-     - As O2, under ``design:fault:polarity``.
+     - As O2.
    * - L2 Static stress through the integrator grows as t^(1/3)
      - Each 1 s stress phase adds Kv·√1 s to u, so at α = 1 u grows with the cycle count and the log-log slope from 10^5 to 10^6 s is 0.333. At α = 0.999 the result at 10^5 s depends on the period (71, 44 and 21 at 0.01, 1 and 100 s), and equation 2.13 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits divides by zero at α = 1.
      - high
@@ -54,7 +54,7 @@ First plan
      - The O4 case.
      - high
      - As O4.
-     - As O4, under ``design:rd:k1``.
+     - As O4.
    * - L4 Inversion metric averaged opposite edges
      - At 1.20 V, 0.174 ns and 39 fF, ``sg13g2_inv_1`` ``cell_fall`` has a minimum at 25 C and ``cell_rise`` a maximum at 42.5 C, while their mean peaks at 82.5 C where neither edge turns. At 1.10 V the mean is monotonic although ``cell_fall`` has a minimum at 65 C.
      - medium
@@ -109,7 +109,7 @@ These cases were found by reading the plan, and nothing was simulated. Each hold
      - An aged corner takes its stress at its own supply and temperature, so no corner set describes one aged chip. A monitor that lived ten years at 1.20 V and 125 C and is read at -40 C would get the ΔVth of ten years at -40 C. With Ea = 0.49 eV and n = 1/6, ΔVth goes roughly as exp(-Ea/6kT), about 5.4 times smaller at -40 C than at 125 C.
      - high
      - An aged corner carries a stress supply and temperature apart from its operating supply and temperature, and both are stated in the library comment and in the corner's record. By default one stated stress condition applies across the whole operating grid.
-     - Not built yet. The aged libraries will cover it. Pending key ``design:aged:stress_condition``.
+     - ``tests/test_aged.py::test_operating_corner_does_not_enter_the_shifts``: four 1-year corners at 1.20 and 0.55 V and at 25, -40 and 125 C carry exactly the same gate offsets in their netlists, and a stress condition of 1.20 V 25 C or 0.55 V 125 C changes them. Each aged library states its stress condition, age and period in its header comment, and doc/results.md with its figures.
    * - S2 Inversion bound set from the error it limits
      - Per-corner step counts allow up to 0.5% error at each temperature. An error running from -0.5% at -40 C to +0.5% at 125 C can move a fitted minimum by about 30 C, while the rise and fall turning points are only about 17 C apart.
      - medium
@@ -125,3 +125,36 @@ These cases were found by reading the plan, and nothing was simulated. Each hold
      - medium
      - Each ring's held state is defined stage by stage and names the stressed PMOS whose ΔVth is reported. A mode that leaves the arc PMOS unstressed is rejected, and planted cases record their stress mode and include held ones.
      - Not built yet. The ring oscillators will cover it. Pending key ``design:rings``.
+
+Review after the first corner
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 Aged low-supply corners run past the slew index
+     - ``sg13g2_nor3_1`` A to Y at 0.55 V and -40 C into 0.5 pF has a fresh rise slew of 144 ns and 330 ns with PMOS offsets near 50 mV. Linear extrapolation past an index that ends at 144 ns misses ``rise_transition`` by -20.6%, and no check runs a point beyond the index.
+     - high
+     - The slew extension is taken at the supply's slowest corner (oldest age, slower extreme temperature), and every written output transition must lie inside its library's slew index.
+     - The Liberty writer refuses a library with an output transition past its slew index (``tests/test_liberty.py``). The aged corners at 1.20 V extend their own index. Extension at the supply's slowest corner comes with the release grid, pending key ``design:corners:grid``.
+   * - R2 Vgs and Vth read at the read corner
+     - Stressed at 1.20 V and 125 C, the ``sg13g2_inv_1`` PMOS has Vgs - Vth of 0.830 V, against 0.183 V at 0.55 V and 125 C and 0.074 V at 0.55 V and -40 C. A build that read them at the corner would under-age the low-supply corners by half or more and still pass a test that varies temperature only.
+     - high
+     - The RD model reads only the stress condition.
+     - ``tests/test_aged.py::test_operating_corner_does_not_enter_the_shifts`` takes its corners across two supplies (1.20 and 0.55 V) and two temperatures, and a stress supply of 0.55 V lowers every offset (64.85 to 15.63 mV at 1 year).
+   * - R3 The ring-cut check compared two ageings
+     - OpenSTA timed the cut ring on a Liberty aged from random-input duties, while the ngspice ring used the ring's own pattern. Periods differed by 8 to 19% at 0.55 V and -40 C.
+     - medium
+     - The timed-path check uses an ngspice ring built from the library's own cell netlists.
+     - Not built yet. Pending key ``design:rings``.
+   * - R4 Grid reuse alone missed the release budget
+     - 20 refined corners and 145 reused ones come to about 3.1 to 3.2 h on 8 cores before union grids and low-supply extensions.
+     - low
+     - Grid and step-count reuse per supply, and a cheaper simulation per point.
+     - Not built yet. Pending keys ``design:release`` and ``design:budget:release``.

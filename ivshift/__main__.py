@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from ivshift import ageing
+from ivshift import aged as aged_points, ageing
 from ivshift.char.corner import characterise, log
 from ivshift.char.plan import PlanError, read_plan, write_plan
 from ivshift.char.settled import settle
@@ -14,7 +14,7 @@ from ivshift.kit import CELLS, KitError
 from ivshift.liberty import write_library
 from ivshift.mapping import MappingError
 from ivshift.paths import PathError, misses, retime, summary, time_corner
-from ivshift.report import ReportError, write as write_results, write_ageing
+from ivshift.report import ReportError, write as write_results, write_aged, write_ageing
 from ivshift.spice import EngineError, SpiceError
 from ivshift.stress import pmos_stress, read_workload, stress_table
 
@@ -25,11 +25,23 @@ def characterise_corners(args):
     corners = [Corner.parse(name) for name in args.corner or KIT_CORNERS]
     cells = args.cell or CELLS
     plans = {c.name: read_plan(args.plan, c.name) for c in corners} if args.plan else {}
+    condition = ageing.StressCondition(args.stress_vdd, args.stress_temp)
     for corner in corners:
         plan = plans.get(corner.name)
         log(f"{corner.name}: {len(cells)} cells, {'planned grid' if plan else 'refined grid'}, {args.jobs} workers")
-        results = characterise(corner, cells, jobs=args.jobs, root=args.root, plan=plan)
-        path = write_library(corner, results, Path(args.root) / "lib" / f"{corner.library}.lib")
+        shifts, record, notes = None, None, ()
+        if corner.age != "fresh":
+            shifts, record = ageing.corner_shifts(corner, cells, condition, root=args.root, jobs=args.jobs)
+            notes = ageing.header_note(record)
+            log(f"{corner.name}: stressed at {condition.describe()}")
+            for cell, devices in record["cells"].items():
+                log(f"{corner.name} {cell}: ΔVth " + ", ".join(
+                    f"{device} {entry['shift'] * 1000:.2f} mV (duty {entry['alpha']:.4g})"
+                    for device, entry in devices.items()))
+        results = characterise(corner, cells, jobs=args.jobs, root=args.root, plan=plan, shifts=shifts)
+        if record:
+            log(f"wrote {ageing.write_shifts(args.root, record)}")
+        path = write_library(corner, results, Path(args.root) / "lib" / f"{corner.library}.lib", notes=notes)
         log(f"wrote {path}")
         if not plan:
             log(f"wrote {write_plan(results, Path(args.root) / 'plan')}")
@@ -49,6 +61,9 @@ def time_paths(args):
     missed = 0
     for name in args.corner or KIT_CORNERS:
         corner = Corner.parse(name)
+        if corner.age != "fresh":
+            raise ValueError(f"{corner.name}: paths are simulated on the kit's fresh netlists, so aged corners "
+                             f"cannot be compared")
         liberty = Path(args.lib_dir) / f"{corner.library}.lib"
         if args.retime:
             log(f"{corner.name}: timing the stored paths again with {liberty}")
@@ -103,6 +118,42 @@ def age(args):
     log(f"benchmark: {bench['cycles']} cycles in {bench['cpu_seconds']} CPU seconds, peak {bench['peak_rss_mb']} MB")
 
 
+def check_polarity(args):
+    """Exit status 1 when aged cell_rise of sg13g2_inv_1 is not above fresh by the margin."""
+    condition = ageing.StressCondition(args.stress_vdd, args.stress_temp)
+    rows = aged_points.polarity(condition, root=args.root, jobs=args.jobs)
+    missed = 0
+    for row in rows:
+        line = (f"{row['cell']} {row['pin']} cell_rise at {row['point'].replace('/', ' ns, ')} pF: "
+                f"{aged_points.POLARITY_AGE} {row['aged'] * 1000:.2f} ps against fresh {row['fresh'] * 1000:.2f} ps, "
+                f"{row['change_pct']:+.2f}% (margin {aged_points.POLARITY_MARGIN_PCT:+g}%)")
+        if row["passed"]:
+            log(f"polarity: {line}")
+        else:
+            print(f"polarity miss: {line}", flush=True)
+            missed += 1
+    if missed:
+        print(f"ivshift: {missed} of {len(rows)} polarity points below the margin", file=sys.stderr)
+        return 1
+    log(f"polarity: {len(rows)} of {len(rows)} points above the margin")
+    return 0
+
+
+def k1_sensitivity(args):
+    condition = ageing.StressCondition(args.stress_vdd, args.stress_temp)
+    for name in args.corner:
+        record = aged_points.k1_ends(Corner.parse(name), args.cell or CELLS, condition, root=args.root, jobs=args.jobs)
+        fresh = record["runs"]["fresh"]["delays"]
+        for mantissa, run in record["runs"].items():
+            if mantissa == "fresh":
+                continue
+            for cell, pins in run["delays"].items():
+                log(f"k1 {mantissa}: {cell} " + ", ".join(
+                    f"{pin} cell_rise {values['cell_rise'] / fresh[cell][pin]['cell_rise'] - 1:+.2%} "
+                    f"cell_fall {values['cell_fall'] / fresh[cell][pin]['cell_fall'] - 1:+.2%}"
+                    for pin, values in pins.items()))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ivshift")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -112,6 +163,10 @@ def main(argv=None):
     lib.add_argument("--plan", help="folder of plan files: use their grids and step counts, simulate table points only")
     lib.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     lib.add_argument("--root", default="build")
+    lib.add_argument("--stress-vdd", type=float, default=ageing.DEFAULT_STRESS[0],
+                     help="supply in volts at which aged corners were stressed (default: 1.20)")
+    lib.add_argument("--stress-temp", type=float, default=ageing.DEFAULT_STRESS[1],
+                     help="temperature in C at which aged corners were stressed (default: 125)")
     settled = commands.add_parser("settled", help="internal energy at the corners and centre of each power table from settled runs")
     settled.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
     settled.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
@@ -123,6 +178,8 @@ def main(argv=None):
     report.add_argument("--root", default="build")
     report.add_argument("--ageing", action="store_true",
                         help="rewrite only the stress and ΔVth section of doc/results.md, from the last rd run")
+    report.add_argument("--aged", action="store_true",
+                        help="rewrite only the aged corners section of doc/results.md, from the last aged runs")
     paths = commands.add_parser("paths", help="map the designs onto each library and compare OpenSTA path delays with ngspice")
     paths.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
     paths.add_argument("--lib-dir", default="build/lib", help="folder of the libraries (default: build/lib)")
@@ -147,10 +204,22 @@ def main(argv=None):
     aged.add_argument("--workload", help="TOML file of the probability that each input is high (default: 0.5)")
     aged.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     aged.add_argument("--root", default="build")
+    polarity = commands.add_parser("polarity", help="sg13g2_inv_1 cell_rise at 10 years above fresh by the margin, "
+                                                    "at the reference point and the largest slew")
+    k1 = commands.add_parser("k1", help="reference-point delays of aged corners at both ends of K1's plausible range")
+    k1.add_argument("--corner", action="append", required=True, help="aged corner name, repeatable")
+    k1.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
+    for command in (polarity, k1):
+        command.add_argument("--stress-vdd", type=float, default=ageing.DEFAULT_STRESS[0],
+                             help="supply in volts at which aged corners were stressed (default: 1.20)")
+        command.add_argument("--stress-temp", type=float, default=ageing.DEFAULT_STRESS[1],
+                             help="temperature in C at which aged corners were stressed (default: 125)")
+        command.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+        command.add_argument("--root", default="build")
     args = parser.parse_args(argv)
 
     try:
-        if args.command in ("lib", "settled", "paths", "stress", "rd") and args.jobs < 1:
+        if args.command in ("lib", "settled", "paths", "stress", "rd", "polarity", "k1") and args.jobs < 1:
             raise ValueError(f"-j must be at least 1, not {args.jobs}")
         if args.command == "lib":
             characterise_corners(args)
@@ -160,12 +229,18 @@ def main(argv=None):
             return time_paths(args)
         if args.command == "report" and args.ageing:
             log(f"wrote {write_ageing(args.root)}")
+        elif args.command == "report" and args.aged:
+            log(f"wrote {write_aged(args.root)}")
         elif args.command == "report":
             log(f"wrote {write_results(args.corner or KIT_CORNERS, args.root)}")
         if args.command == "rd":
             age(args)
         if args.command == "stress":
             stress(args)
+        if args.command == "polarity":
+            return check_polarity(args)
+        if args.command == "k1":
+            k1_sensitivity(args)
     except (CornerError, KitError, PlanError, ReportError, MappingError, PathError, ValueError, FileNotFoundError,
             KeyError) as error:
         print(f"ivshift: error: {error}", file=sys.stderr)

@@ -1,12 +1,15 @@
 """Per-PMOS ΔVth of the cells"""
 
 import json
+import math
 import multiprocessing
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from ivshift import rd
 from ivshift.char.corner import git_commit, log
+from ivshift.corners import Corner
 from ivshift.kit import CELLS
 from ivshift.stress import pmos_stress, read_table, read_workload, stress_table, table_path, write_atomic
 
@@ -166,3 +169,119 @@ def read(root="build"):
     if not path.exists():
         raise rd.RDError(f"{path}: no RD record (run python -m ivshift rd)")
     return json.loads(path.read_text())
+
+
+# stress condition of the aged corners
+
+# Supplies and temperatures the stress table can be asked for: the grid's range and the kit corners'.
+STRESS_SUPPLIES = (0.55, 1.32)
+STRESS_TEMPERATURES = (-40.0, 125.0)
+
+
+@dataclass(frozen=True)
+class StressCondition:
+    """Supply, temperature and square-wave period under which an aged corner spent its age."""
+
+    vdd: float = DEFAULT_STRESS[0]
+    temperature: float = DEFAULT_STRESS[1]
+    period: float = PERIOD
+
+    def __post_init__(self):
+        low, high = STRESS_SUPPLIES
+        if not low <= self.vdd <= high or round(self.vdd, 2) != self.vdd:
+            raise ValueError(f"stress supply {self.vdd:g} V must lie within {low:g} to {high:g} V, "
+                             f"with at most two decimals")
+        low, high = STRESS_TEMPERATURES
+        if not low <= self.temperature <= high or round(self.temperature) != self.temperature:
+            raise ValueError(f"stress temperature {self.temperature:g} C must be a whole number "
+                             f"within {low:g} to {high:g} C")
+        if not (math.isfinite(self.period) and self.period > 0):
+            raise ValueError(f"stress period {self.period:g} s must be positive")
+
+    @property
+    def key(self):
+        return condition_key(self.vdd, self.temperature)
+
+    def describe(self):
+        return (f"{self.vdd:.2f} V and {self.temperature:g} C, each PMOS under a square wave of its duty "
+                f"with a {self.period:g} s period")
+
+
+def corner_shifts(corner, cells, condition=StressCondition(), root="build", jobs=1, workload=None,
+                  mantissa=None):
+    """Gate shift of every PMOS of the cells at an aged corner, and the record behind them.
+
+    Only the stress condition and the age enter. The corner's own supply and temperature do not,
+    so every aged corner of one age and process carries the same shifts.
+    """
+    corner = corner if isinstance(corner, Corner) else Corner.parse(corner)
+    if corner.age == "fresh":
+        return {cell: {} for cell in cells}, None
+    constants = rd.load_constants(k1_mantissa=mantissa)
+    probabilities = read_workload(workload) if workload else {}
+    table = stress_table(corner.process, [condition.vdd], [condition.temperature], cells, jobs=jobs,
+                         root=Path(root) / "aged")
+    stress = {cell: pmos_stress(table, cell, condition.vdd, condition.temperature, probabilities.get(cell))
+              for cell in cells}
+    ages = {corner.age: rd.AGES[corner.age]}
+
+    # integrate each distinct duty once, in parallel
+    cycles = rd.cycles_at(ages.values(), condition.period)
+    duties = sorted({r["alpha"] for records in stress.values() for r in records.values() if 0 < r["alpha"] < 1})
+    rd.prefetch([(alpha, condition.temperature, condition.period, cycles, constants) for alpha in duties], jobs)
+
+    shifts, devices = {}, {}
+    for cell, records in stress.items():
+        aged = rd.age_pmos(records, condition.temperature, constants, condition.period, ages)
+        shifts[cell] = {device: entry["shift"][corner.age] for device, entry in aged.items()}
+        devices[cell] = {
+            device: {"alpha": entry["alpha"], "kind": entry["kind"], "vgs": records[device]["vgs"],
+                     "vth": records[device]["vth"], "kv": entry["kv"], "shift": entry["shift"][corner.age]}
+            for device, entry in aged.items()
+        }
+    record = {
+        "corner": corner.name,
+        "age": corner.age,
+        "seconds": rd.AGES[corner.age],
+        "stress": {"vdd": condition.vdd, "temperature": condition.temperature, "period": condition.period},
+        "mantissa": rd.mantissa(constants),
+        "workload": str(workload) if workload else None,
+        "stress_table": {"commit": table.get("commit"), "date": table.get("date")},
+        "commit": git_commit(),
+        "cells": devices,
+    }
+    return shifts, record
+
+
+def shifts_path(root, corner):
+    return Path(root) / str(corner) / "ageing.json"
+
+
+def write_shifts(root, record):
+    path = shifts_path(root, record["corner"])
+    write_atomic(path, json.dumps(record, indent=1))
+    return path
+
+
+def read_shifts_record(root, corner):
+    path = shifts_path(root, corner)
+    if not path.exists():
+        raise rd.RDError(f"{path}: no ageing record for {corner} (run python -m ivshift lib --corner {corner})")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise rd.RDError(f"{path}: not an ageing record: {error}") from None
+
+
+def header_note(record):
+    """Lines for an aged library's header comment."""
+    stress = record["stress"]
+    years = record["seconds"] / rd.YEAR
+    source = f"workload {record['workload']}" if record["workload"] else "each input high half the time"
+    return [
+        f"Aged for {years:g} {'year' if years == 1 else 'years'} ({record['seconds']:.4g} s) at the stress condition "
+        f"{stress['vdd']:.2f} V, {stress['temperature']:g} C,",
+        f"with each PMOS stressed by a square wave of its duty at a {stress['period']:g} s period. The corner's own",
+        f"supply and temperature do not enter the gate shifts. RD model with the K1 mantissa {record['mantissa']:.3g},",
+        f"{source}.",
+    ]

@@ -98,6 +98,20 @@ def mantissa_range(path=CONSTANTS):
     return tuple(tomllib.loads(Path(path).read_text())["k1"]["mantissa_range"])
 
 
+def plausible_range(path=CONSTANTS):
+    """Ends of the K1 mantissa that the calibration allows, inside the range the exponent leaves."""
+    k1 = tomllib.loads(Path(path).read_text())["k1"]
+    try:
+        low, high = k1["plausible_range"]
+    except (KeyError, ValueError):
+        raise RDError(f"{path}: K1 needs a plausible_range of two mantissas") from None
+    outer_low, outer_high = k1["mantissa_range"]
+    if not outer_low <= low <= k1["working_mantissa"] <= high <= outer_high:
+        raise RDError(f"{path}: K1 plausible range {low} to {high} must hold the working mantissa "
+                      f"{k1['working_mantissa']} and lie within {outer_low} to {outer_high}")
+    return float(low), float(high)
+
+
 def diffusion(temperature, constants):
     """C of Table 2.1 in m^2/s, at a temperature in C."""
     kelvin = temperature + KELVIN

@@ -6,7 +6,8 @@ import statistics
 from datetime import datetime, timezone
 from pathlib import Path
 
-from ivshift import ageing
+from ivshift import aged, ageing
+from ivshift.char.corner import default_tables
 from ivshift.char.arcs import sensitising_states
 from ivshift.char.grid import miss
 from ivshift.kit import CELLS, Kit
@@ -322,12 +323,13 @@ def render(corners, root):
         "(`make sample`, as in CI) simulates the table points of that grid only, and signoff judges its "
         "library. Every edge is simulated from the operating point of the state before it.",
         "",
-        "CI characterises the three kit corners, all six cells, at their committed plans, and `signoff run "
-        "signoff/ivshift.toml` judges them. The planned runs cost "
+        "CI characterises the three kit corners and the two aged corners, all six cells, at their committed plans, "
+        "and `signoff run signoff/ivshift.toml` judges them. The planned runs of the kit corners cost "
         + ", ".join(f"{planned[c]:.0f} core-seconds at {c}" for c in corners) + ".",
         "",
     ]
     lines += sections
+    lines += aged_section(root) + [""]
     lines += ageing_section(root) + [""]
     lines += [
         "## Cost",
@@ -374,7 +376,9 @@ def ageing_section(root):
         "Circuits, a 90 nm study, and were not fitted to SG13G2. Each input is high with probability 0.5"
         + (f" except as {data['workload']} gives" if data["workload"] else "")
         + f", and a stressed PMOS sees a square wave of its duty at a {data['period']:g} s period. K1 has lost its "
-        f"mantissa, and the working value {data['mantissa']:g} stands on signoff/pending (design:rd:k1). With ξ1 and "
+        f"mantissa, and the value {data['mantissa']:g} is calibrated to the one figure below that states its "
+        "condition (ivshift/data/rd_constants.toml). The two columns at the mantissa's ends span the whole range "
+        "that the surviving exponent leaves. With ξ1 and "
         "ξ2 as printed, periodic stress ages a PMOS more than static stress at every duty (the ratio table below), "
         "which stands on signoff/pending (design:rd:xi and the test:rd:ratio rows). A stack PMOS whose source "
         "sits on a node between two off devices is judged by that node's leakage level at the operating point, "
@@ -461,16 +465,161 @@ def ageing_section(root):
     return lines
 
 
-def write_ageing(root="build", path="doc/results.md"):
-    """Replace the stress and ΔVth section of an existing results page, or append it."""
+def replace_section(path, title, section, before):
+    """Replace one section of an existing results page, or insert it ahead of another."""
     page = Path(path).read_text().rstrip("\n").split("\n")
-    section = ageing_section(root)
-    if AGEING_TITLE in page:
-        start = page.index(AGEING_TITLE)
+    if title in page:
+        start = page.index(title)
         end = next((i for i in range(start + 1, len(page)) if page[i].startswith("## ")), len(page))
         page[start:end] = section + ([""] if end < len(page) else [])
     else:
-        cost = page.index("## Cost") if "## Cost" in page else len(page)
-        page[cost:cost] = section + [""]
+        place = page.index(before) if before in page else len(page)
+        page[place:place] = section + [""]
     Path(path).write_text("\n".join(page) + "\n")
     return path
+
+
+def write_ageing(root="build", path="doc/results.md"):
+    return replace_section(path, AGEING_TITLE, ageing_section(root), "## Cost")
+
+
+# aged corners
+
+AGED_TITLE = "## Aged corners"
+AGED_CORNERS = ("tt_1p20V_25C_1y", "tt_1p20V_25C_10y")
+FRESH_CORNER = "tt_1p20V_25C_fresh"
+
+
+def reference_delays(records):
+    """Default-arc delays of each cell at the reference point, by pin and edge, from planned tables."""
+    slew, load = aged.REFERENCE
+    delays = {}
+    for name, data in records.items():
+        rows = [i for i, s in enumerate(data["slews"]) if abs(s - slew) < 1e-9]
+        columns = [j for j, l in enumerate(data["loads"]) if abs(l - load) < 1e-9]
+        if not rows or not columns:
+            raise ReportError(f"{data['corner']} {name}: the grid lacks the reference point {slew} ns, {load} pF")
+        for pin in data["inputs"]:
+            tables = default_tables(data, pin, data["outputs"][0])
+            delays.setdefault(name, {})[pin] = {q: tables[q][rows[0]][columns[0]] for q in aged.DELAYS}
+    return delays
+
+
+def read_json(path, what):
+    path = Path(path)
+    if not path.exists():
+        raise ReportError(f"{path}: no {what}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: unreadable {what}: {error}") from None
+
+
+def change(value, base):
+    return f"{value * 1000:.2f} ({100 * (value / base - 1):+.2f}%)"
+
+
+def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER):
+    """Aged corners against fresh at the reference point, with their gate shifts and the runs behind them."""
+    shifts = {c: read_json(ageing.shifts_path(root, c), f"ageing record of {c}") for c in corners}
+    conditions = {json.dumps(r["stress"], sort_keys=True) for r in shifts.values()}
+    if len(conditions) != 1:
+        raise ReportError(f"the aged corners {', '.join(corners)} were stressed under different conditions")
+    stress = next(iter(shifts.values()))["stress"]
+    planned = {c: load_corner(root, c, "planned") for c in corners}
+    refined = {c: load_corner(root, c) for c in corners}
+    base = reference_delays(load_corner(root, fresh, "planned"))
+    delays = {c: reference_delays(planned[c]) for c in corners}
+    slew, load = aged.REFERENCE
+    condition = (f"{stress['vdd']:.2f} V and {stress['temperature']:g} C, with each PMOS stressed by a square wave "
+                 f"of its duty at a {stress['period']:g} s period")
+    lines = [
+        AGED_TITLE,
+        "",
+        f"An aged corner describes a part that spent its age at the stress condition and is read at the corner's "
+        f"own supply and temperature. Every aged figure here was stressed at {condition}, each input high half the "
+        f"time, with the K1 mantissa {next(iter(shifts.values()))['mantissa']:g}. The gate shifts depend on the "
+        "stress condition and the age only, so every aged corner of one age carries the same netlists. The aged "
+        "libraries set `unlike_kit` in signoff/ivshift.toml, because the kit's tables describe fresh parts.",
+        "",
+        "| corner | refined | planned run | signoff |",
+        "|---|---|---|---|",
+    ]
+    for corner in corners:
+        first = next(iter(refined[corner].values()))
+        sample = next(iter(planned[corner].values()))
+        report, data, when = signoff_run(corner)
+        errors = arc_errors(data, corner)
+        worst = max(errors, key=lambda row: abs(row[3]))
+        failed = [row for row in errors if row[1] != "pass"]
+        lines.append(
+            f"| {corner} | commit {first['commit']}, {first['date']}, grid {len(first['slews'])}x{len(first['loads'])}, "
+            f"{sum(d['core_seconds'] for d in refined[corner].values()):.0f} core-seconds | commit {sample['commit']}, "
+            f"{sample['date']}, {sum(d['core_seconds'] for d in planned[corner].values()):.0f} core-seconds | "
+            f"`signoff run signoff/{report.parent.name}.toml` on {when}: {len(errors)} delay and slew items, "
+            f"{len(failed)} failed, worst {worst[3]:+.2f}% ({worst[2]:+.2f} ps) in {worst[0]} |")
+
+    # gate shifts
+    ages = [shifts[c]["age"] for c in corners]
+    lines += ["", "Gate shift of each PMOS:", "",
+              "| cell | PMOS | duty | Vgs at stress (V) | Vth at stress (V) | " + " | ".join(f"ΔVth {a} (mV)" for a in ages) + " |",
+              "|---|---|---|---|---|" + "---|" * len(ages)]
+    first = shifts[corners[0]]["cells"]
+    for cell, devices in first.items():
+        for device, entry in devices.items():
+            bias = ["-", "-"] if entry["alpha"] == 0 else [f"{entry['vgs']:.4f}", f"{entry['vth']:.4f}"]
+            row = [cell, device, f"{entry['alpha']:.4g}"] + bias
+            row += [millivolts(shifts[c]["cells"][cell][device]["shift"]) for c in corners]
+            lines.append("| " + " | ".join(row) + " |")
+
+    # delays at the reference point
+    lines += ["", f"Delay of each default arc at {slew:g} ns and {load:g} pF, in ps, with the change from fresh "
+              f"({fresh}, planned run at commit {next(iter(load_corner(root, fresh, 'planned').values()))['commit']}):", "",
+              "| cell | arc | edge | fresh | " + " | ".join(ages) + " |",
+              "|---|---|---|---|" + "---|" * len(ages)]
+    for cell, pins in base.items():
+        for pin, values in pins.items():
+            for edge in aged.DELAYS:
+                row = [cell, f"{pin} to {planned[corners[0]][cell]['outputs'][0]}", edge, f"{values[edge] * 1000:.2f}"]
+                row += [change(delays[c][cell][pin][edge], values[edge]) for c in corners]
+                lines.append("| " + " | ".join(row) + " |")
+    lines += ["", "A weaker PMOS lowers the switching threshold of an inverting stage, so an aged `cell_fall` can be "
+              "shorter than fresh."]
+
+    # K1 at the ends of its plausible range
+    ten = next(c for c in corners if c.endswith("10y"))
+    k1 = read_json(Path(root) / "k1" / f"{ten}.json", "K1 record")
+    low, high = k1["plausible_range"]
+    mantissas = [f"{low:g}", f"{k1['working']:g}", f"{high:g}"]
+    lines += ["", f"K1 moves every aged delay. `python -m ivshift k1` at commit {k1['commit']} on {k1['date']} ran "
+              f"every sensitising state of {ten} at {slew:g} ns and {load:g} pF with {k1['steps']} steps per run, "
+              f"fresh and at the mantissas {', '.join(mantissas)}, the ends and middle of the calibration's plausible "
+              "range (ivshift/data/rd_constants.toml). Change of each default arc's delay from fresh:", "",
+              "| cell | arc | edge | fresh (ps) | " + " | ".join(f"K1 mantissa {m}" for m in mantissas) + " |",
+              "|---|---|---|---|" + "---|" * len(mantissas)]
+    fresh_runs = k1["runs"]["fresh"]["delays"]
+    for cell, pins in fresh_runs.items():
+        for pin, values in pins.items():
+            for edge in aged.DELAYS:
+                row = [cell, pin, edge, f"{values[edge] * 1000:.2f}"]
+                row += [f"{100 * (k1['runs'][m]['delays'][cell][pin][edge] / values[edge] - 1):+.2f}%" for m in mantissas]
+                lines.append("| " + " | ".join(row) + " |")
+    probe = k1["runs"]
+    lines += ["", "The sg13g2_inv_1 PMOS shift at 10 years is " + ", ".join(
+        f"{millivolts(probe[m]['shifts']['sg13g2_inv_1']['XP0'])} mV at {m}" for m in mantissas) + "."]
+
+    # polarity check
+    check = read_json(Path(root) / "polarity" / "polarity.json", "polarity record")
+    lines += ["", f"Polarity of the gate offsets: `python -m ivshift polarity` at commit {check['commit']} on "
+              f"{check['date']} ran sg13g2_inv_1 fresh and at {check['corner']} with {check['steps']} steps per run. "
+              f"Aged `cell_rise` must exceed fresh by {check['margin_pct']:g}%:", "",
+              "| point | fresh (ps) | aged (ps) | change | passed |", "|---|---|---|---|---|"]
+    for row in check["rows"]:
+        point = row["point"].replace("/", " ns, ") + " pF"
+        lines.append(f"| {point} | {row['fresh'] * 1000:.2f} | {row['aged'] * 1000:.2f} | {row['change_pct']:+.2f}% | "
+                     f"{'yes' if row['passed'] else 'no'} |")
+    return lines
+
+
+def write_aged(root="build", path="doc/results.md"):
+    return replace_section(path, AGED_TITLE, aged_section(root), AGEING_TITLE)

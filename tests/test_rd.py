@@ -1,12 +1,13 @@
 # Reaction-diffusion model and its integrator
 
 import math
+import tomllib
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from ivshift import rd
+from ivshift import ageing, rd
 from listed import listed_misses
 
 YEAR = 3.156e7
@@ -226,3 +227,33 @@ def test_constants_file_without_a_value_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(rd.RDError):
         rd.load_constants(path)
+
+
+def test_k1_plausible_range_from_the_threshold_spread(tmp_path):
+    print("K1 calibrated to 6.7 mV between duties 0.5 and 0.1 at 10 years, 1.2 V, 75 C, over the lost threshold's spread")
+    k1 = tomllib.loads(rd.CONSTANTS.read_text())["k1"]
+    probe = ageing.probe_threshold(tmp_path, 1.2, 75.0)
+    spread = k1["calibration_threshold_spread"]
+    ends = []
+    for threshold in (probe["vth"] - spread, probe["vth"], probe["vth"] + spread):
+        reached = rd.difference_213(probe["vgs"], threshold, 75.0, 10 * YEAR, (0.5, 0.1), CONSTANTS)
+        ends.append(rd.mantissa_for(0.0067, reached, CONSTANTS))
+        print(f"threshold {threshold:.4f} V: {reached * 1000:.3f} mV at the working mantissa, calibrated {ends[-1]:.3f}")
+    low, high = rd.plausible_range()
+    assert round(ends[1], 1) == k1["working_mantissa"]
+    assert math.floor(ends[0] * 10) / 10 == low
+    assert math.ceil(ends[2] * 10) / 10 == high
+
+
+@pytest.mark.parametrize("line,message", [
+    ("", "plausible_range of two mantissas"),
+    ("plausible_range = [2.7, 3.5]", "must hold the working mantissa"),
+    ("plausible_range = [2.0, 10.5]", "must hold the working mantissa"),
+    ("plausible_range = [2.0]", "plausible_range of two mantissas"),
+])
+def test_garbled_plausible_range_fails(tmp_path, line, message):
+    text = rd.CONSTANTS.read_text().replace("plausible_range = [2.0, 3.5]", line)
+    path = tmp_path / "constants.toml"
+    path.write_text(text)
+    with pytest.raises(rd.RDError, match=message):
+        rd.plausible_range(path)

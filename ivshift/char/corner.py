@@ -58,6 +58,9 @@ class Setup:
         unknown = [name for name in cells if name not in CELLS]
         if unknown:
             raise KitError(f"not a cell of ivshift: {', '.join(unknown)} (cells: {', '.join(CELLS)})")
+        if self.corner.age != "fresh" and shifts is None:
+            raise ValueError(f"{self.corner.name} is an aged corner: its gate shifts come from the stress "
+                             f"condition (python -m ivshift lib)")
         self.root = Path(root)
         self.cells = {name: self.kit.cell(name) for name in cells}
         self.netlists, self.decks, self.states = {}, {}, {}

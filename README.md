@@ -2,7 +2,7 @@
 
 ivshift characterises IHP SG13G2 standard cells with ngspice, fresh and after NBTI ageing, over supply and temperature, and writes NLDM Liberty that OpenSTA and Yosys read. Ageing enters the kit's transistor netlist as a DC source in series with every PMOS gate, so a fresh corner carries sources of 0 V and an aged corner carries the ΔVth of each device. Every number in a written library comes from the project's own ngspice runs on the kit's models. The kit's shipped libraries give the header facts and the starting index grid, and are compared with, but no table is copied from them.
 
-This revision characterises all six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for: tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C. It also gives each PMOS of the six cells its stress duty and its ΔVth after 1 and 10 years by the reaction-diffusion model, but no aged library is written from them yet. The parts that are not built yet stand on `signoff/pending`, one row each with its reason.
+This revision characterises all six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for: tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C. It also gives each PMOS of the six cells its stress duty and its ΔVth after 1 and 10 years by the reaction-diffusion model, and writes the first aged libraries from them: tt 1.20 V 25 C after 1 and 10 years at one stated stress condition. The parts that are not built yet stand on `signoff/pending`, one row each with its reason.
 
 ## Set-up
 
@@ -11,19 +11,22 @@ You need Python 3.11 and the tools of the machine: ngspice with libngspice, Open
 | command | what it does |
 |---|---|
 | `make lib` | refines the three kit corners from the shipped grid and writes `build/lib/ivshift_<corner>.lib` and the grid and step counts of each in `build/plan/` |
+| `python3 -m ivshift lib --corner tt_1p20V_25C_10y` | refines an aged corner the same way, with the gate shifts of its age at the stress condition |
 | `make samples` | copies those plans into `lib/`, characterises the corners again at them and copies the libraries into `lib/`, where both are committed |
-| `make sample` | characterises the corners afresh at the committed plans in `lib/`, simulating table points only |
-| `make paths` | maps three small designs onto each library of `build/lib/`, times their longest paths with OpenSTA and compares them with ngspice runs of the same paths |
+| `make sample` | characterises the kit corners and the two aged corners afresh at the committed plans in `lib/`, simulating table points only |
+| `make paths` | maps three small designs onto the library of each kit corner in `build/lib/`, times their longest paths with OpenSTA and compares them with ngspice runs of the same paths |
 | `make stress` | simulates the operating point of every input state of the six cells over the nine supplies and six temperatures of the grid, and writes the stress table `build/stress/tt.json` |
 | `make rd` | gives every PMOS its ΔVth after 1 and 10 years from the stress table, with the RD model's own figures, in `build/rd/rd.json` |
-| `make test` | runs the pytest tests, then `make sample`, then `make paths`, then `signoff run signoff/ivshift.toml` whole |
+| `make polarity` | checks that `sg13g2_inv_1` at 10 years is slower to rise than fresh by the stated margin, at two points |
+| `make k1` | runs every sensitising state of tt 1.20 V 25 C 10 years at the reference point with K1 at both ends of its plausible range |
+| `make test` | runs the pytest tests, then `make sample`, `make polarity` and `make paths`, then `signoff run signoff/ivshift.toml` whole |
 | `make report` | writes `doc/results.md` from the refined records and signoff's reports |
 
 `make lib JOBS=2` sets the worker count, which defaults to the number of cores. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell. A run prints a progress line at every tenth of each phase. A killed run keeps every finished job in a journal under `build/char/`, and the same command resumes it. A bad corner or cell name, or a missing or garbled plan, stops with one line and exit status 2, and a failed simulation with exit status 1.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. `signoff/ivshift.toml` lists the CI sample, all six cells at the three kit corners. `signoff/pending` lists every unmet figure and every part not built yet.
+The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. `signoff/ivshift.toml` lists the CI sample, all six cells at the three kit corners and at the two aged corners. `signoff/pending` lists every unmet figure and every part not built yet.
 
 ## Layout
 
@@ -65,9 +68,19 @@ Pass it with `--workload FILE` to `python3 -m ivshift stress` and `python3 -m iv
 
 `ivshift/rd.py` is the reaction-diffusion model of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits: stress by its equation 2.7, recovery by equation 2.8, and the long-term bounds of equations 2.12 and 2.13. Its constants are those of the thesis's Table 5.1, kept with their transcribed text and reading in `ivshift/data/rd_constants.toml`. They come from a 90 nm study and are not fitted to SG13G2. Vgs and Vth are each stressed PMOS's own, read at the stress condition (1.20 V and 125 C by default), never at the corner a library is read at. A stressed PMOS sees a square wave of its duty at a 1 s period, integrated cycle by cycle in chunks of 10^7 cycles. A PMOS stressed in every state is under static stress, one unbroken phase, and one never stressed does not age.
 
-Two of the constants are uncertain, and you must read every aged figure with both in mind. K1 has lost its mantissa, so the working value 2.6 reproduces a figure of the same thesis, and doc/results.md gives ΔVth at both ends of the mantissa's range (1 and 9.99). The recovery constants ξ1 and ξ2, used as printed, make periodic stress age a PMOS more than static stress at every duty. Both stand on `signoff/pending`.
+Two of the constants are uncertain, and you must read every aged figure with both in mind. K1 has lost its mantissa. Its value 2.6 is calibrated to the 6.7 mV between duties 0.5 and 0.1 after 10 years at 1.2 V and 75 C that the same thesis gives in its Section 5.1, with the kit's own PMOS threshold in place of the lost one. A threshold within 0.1 V of that one moves the mantissa between 2.0 and 3.5, its plausible range, and doc/results.md gives the aged delays at both ends. The recovery constants ξ1 and ξ2, used as printed, make periodic stress age a PMOS more than static stress at every duty, and stand on `signoff/pending`.
 
 `make rd` includes a 0.01 s stress period, whose 3·10^10 cycles over 10 years take about a quarter of an hour on one core, so it is left out of CI. `python3 -m ivshift report --ageing` rewrites the stress and ΔVth section of doc/results.md from the last `rd` run.
+
+## Aged corners
+
+An aged corner describes a part that spent its age at one stress condition and is read at the corner's own supply and temperature. The stress condition is 1.20 V and 125 C unless you give `--stress-vdd` and `--stress-temp` to `python3 -m ivshift lib`, and one condition holds for every aged corner of a run. The RD model reads each PMOS's Vgs and Vth from an operating point at the stress condition only, so the gate shifts depend on the age and not on the corner, and every aged corner of one age has the same netlists. A monitor that aged ten years at 1.20 V and 125 C and is read at -40 C therefore keeps the ΔVth of ten years at 125 C, not that of ten years at -40 C, which is about five times smaller.
+
+`build/<corner>/<cell>.sp` is the kit subcircuit with one DC source in series with every PMOS gate, its ΔVth written as a literal, so that the gate sees its input plus the shift and the PMOS is weaker. `build/<corner>/ageing.json` keeps each PMOS's duty, bias and shift with the stress condition, and the header comment of each aged library states the condition, the age and the stress period. signoff simulates the same netlists, and the aged corners set `unlike_kit` in `signoff/ivshift.toml`, because the kit's tables describe fresh parts.
+
+A weaker PMOS slows the output's rising edge. It also lowers the switching threshold of an inverting stage, so an aged `cell_fall` can be shorter than fresh. `make polarity` therefore judges output-rising delay only: `sg13g2_inv_1` at 10 years must rise at least 5% slower than fresh at 0.174 ns and at 2.5074 ns, both into 0.039 pF. It runs those two points, not a corner, and exits 1 when either misses. With the gate-offset source reversed (`tests/faults/offset_polarity.patch`) both points miss.
+
+`python3 -m ivshift report --aged` rewrites the aged-corner section of doc/results.md from the last aged runs, `make k1` and `make polarity`.
 
 ## Mapping and timed paths
 
