@@ -1,10 +1,10 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-KIT_SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
-AGED_SAMPLE ?= tt_1p20V_25C_1y tt_1p20V_25C_10y
-SAMPLE ?= $(KIT_SAMPLE) $(AGED_SAMPLE)
+SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
+AGED ?= tt_1p20V_25C_1y tt_1p20V_25C_10y
+AGED_CI_CELLS ?= sg13g2_inv_1 sg13g2_nand2_2 sg13g2_nor3_1
 
-.PHONY: lib sample samples settled paths polarity k1 stress rd test pytest signoff report release
+.PHONY: lib sample samples aged aged-lib aged-ci settled paths polarity k1 stress rd test pytest signoff report release
 
 lib:
 	$(PYTHON) -m ivshift lib -j $(JOBS)
@@ -13,15 +13,25 @@ sample:
 	$(PYTHON) -m ivshift lib -j $(JOBS) --plan lib $(addprefix --corner ,$(SAMPLE))
 
 samples:
-	cp $(foreach corner,$(SAMPLE),build/plan/ivshift_$(corner).plan.toml) lib/
-	$(MAKE) sample
-	cp $(foreach corner,$(SAMPLE),build/lib/ivshift_$(corner).lib) lib/
+	cp $(foreach corner,$(SAMPLE) $(AGED),build/plan/ivshift_$(corner).plan.toml) lib/
+	$(MAKE) sample aged-lib
+	cp $(foreach corner,$(SAMPLE) $(AGED),build/lib/ivshift_$(corner).lib) lib/
+
+aged-lib:
+	$(PYTHON) -m ivshift lib -j $(JOBS) --plan lib $(addprefix --corner ,$(AGED))
+
+aged: aged-lib
+	signoff run signoff/ivshift-aged.toml
+
+aged-ci:
+	$(PYTHON) -m ivshift lib -j $(JOBS) --plan lib --root build/aged-ci $(addprefix --corner ,$(AGED)) \
+		$(addprefix --cell ,$(AGED_CI_CELLS))
 
 settled:
-	$(PYTHON) -m ivshift settled -j $(JOBS) --plan lib $(addprefix --corner ,$(KIT_SAMPLE))
+	$(PYTHON) -m ivshift settled -j $(JOBS) --plan lib $(addprefix --corner ,$(SAMPLE))
 
 paths:
-	$(PYTHON) -m ivshift paths -j $(JOBS) $(addprefix --corner ,$(KIT_SAMPLE))
+	$(PYTHON) -m ivshift paths -j $(JOBS) $(addprefix --corner ,$(SAMPLE))
 
 polarity:
 	$(PYTHON) -m ivshift polarity -j $(JOBS)
@@ -39,9 +49,10 @@ pytest:
 	$(PYTHON) -m pytest -q -s tests
 
 signoff:
-	signoff run signoff/ivshift.toml
+	status=0; signoff run signoff/ivshift.toml || status=1; \
+		signoff run signoff/ivshift-aged-ci.toml || status=1; exit $$status
 
-test: pytest sample polarity paths signoff
+test: pytest sample aged-ci polarity paths signoff
 
 report:
 	$(PYTHON) -m ivshift report

@@ -152,10 +152,10 @@ def k1_ends(corner, cells=CELLS, condition=ageing.StressCondition(), root="build
 
 
 def read_k1(root, corner):
-    path = Path(root) / "k1" / f"{corner}.json"
-    if not path.exists():
-        raise PointError(f"{path}: no K1 record (run python -m ivshift k1 --corner {corner})")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise PointError(f"{path}: not a K1 record: {error}") from None
+    return ageing.read_record(Path(root) / "k1" / f"{corner}.json", "K1 record",
+                              f"run python -m ivshift k1 --corner {corner}")
+
+
+def read_polarity(root):
+    return ageing.read_record(Path(root) / "polarity" / "polarity.json", "polarity record",
+                              "run python -m ivshift polarity")

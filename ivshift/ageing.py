@@ -165,10 +165,7 @@ def run(root="build", periods=PERIODS, mantissa=None, workload=None, jobs=1):
 
 
 def read(root="build"):
-    path = output_path(root)
-    if not path.exists():
-        raise rd.RDError(f"{path}: no RD record (run python -m ivshift rd)")
-    return json.loads(path.read_text())
+    return read_record(output_path(root), "RD record", "run python -m ivshift rd")
 
 
 # stress condition of the aged corners
@@ -263,14 +260,20 @@ def write_shifts(root, record):
     return path
 
 
-def read_shifts_record(root, corner):
-    path = shifts_path(root, corner)
+def read_record(path, what, hint):
+    """A JSON record that a run wrote; a missing or unreadable one is an error naming the run."""
+    path = Path(path)
     if not path.exists():
-        raise rd.RDError(f"{path}: no ageing record for {corner} (run python -m ivshift lib --corner {corner})")
+        raise rd.RDError(f"{path}: no {what} ({hint})")
     try:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
-        raise rd.RDError(f"{path}: not an ageing record: {error}") from None
+        raise rd.RDError(f"{path}: unreadable {what}: {error}") from None
+
+
+def read_shifts_record(root, corner):
+    return read_record(shifts_path(root, corner), f"ageing record of {corner}",
+                       f"run python -m ivshift lib --corner {corner}")
 
 
 def header_note(record):

@@ -33,10 +33,10 @@ def load_corner(root, corner, mode="refined"):
     return {name: records[name] for name in CELLS if name in records}
 
 
-def signoff_run(corner, folder=SIGNOFF):
+def signoff_run(corner, folder=SIGNOFF, name="*"):
     """The newest signoff report that judged the corner, with its reference table."""
     found = []
-    for report in Path(folder).glob("*/report.json"):
+    for report in Path(folder).glob(f"{name}/report.json"):
         data = json.loads(report.read_text())
         items = data.get("checks", {}).get("arcs", {}).get("items", [])
         if any(f"/{corner}/" in item["name"] for item in items):
@@ -323,13 +323,15 @@ def render(corners, root):
         "(`make sample`, as in CI) simulates the table points of that grid only, and signoff judges its "
         "library. Every edge is simulated from the operating point of the state before it.",
         "",
-        "CI characterises the three kit corners and the two aged corners, all six cells, at their committed plans, "
-        "and `signoff run signoff/ivshift.toml` judges them. The planned runs of the kit corners cost "
+        "CI characterises the three kit corners, all six cells, at their committed plans, and `signoff run "
+        "signoff/ivshift.toml` judges them. It characterises the two aged corners for three cells, which "
+        "`signoff run signoff/ivshift-aged-ci.toml` judges (section Aged corners). The planned runs of the kit "
+        "corners cost "
         + ", ".join(f"{planned[c]:.0f} core-seconds at {c}" for c in corners) + ".",
         "",
     ]
     lines += sections
-    lines += aged_section(root) + [""]
+    lines += aged_section(root, ci_root=Path(root) / "aged-ci") + [""]
     lines += ageing_section(root) + [""]
     lines += [
         "## Cost",
@@ -505,23 +507,18 @@ def reference_delays(records):
     return delays
 
 
-def read_json(path, what):
-    path = Path(path)
-    if not path.exists():
-        raise ReportError(f"{path}: no {what}")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: unreadable {what}: {error}") from None
-
-
 def change(value, base):
     return f"{value * 1000:.2f} ({100 * (value / base - 1):+.2f}%)"
 
 
-def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER):
+def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER, ci_root=None):
     """Aged corners against fresh at the reference point, with their gate shifts and the runs behind them."""
-    shifts = {c: read_json(ageing.shifts_path(root, c), f"ageing record of {c}") for c in corners}
+    try:
+        shifts = {c: ageing.read_shifts_record(root, c) for c in corners}
+        k1 = aged.read_k1(root, next(c for c in corners if c.endswith("10y")))
+        check = aged.read_polarity(root)
+    except RDError as error:
+        raise ReportError(str(error)) from None
     conditions = {json.dumps(r["stress"], sort_keys=True) for r in shifts.values()}
     if len(conditions) != 1:
         raise ReportError(f"the aged corners {', '.join(corners)} were stressed under different conditions")
@@ -548,7 +545,7 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER):
     for corner in corners:
         first = next(iter(refined[corner].values()))
         sample = next(iter(planned[corner].values()))
-        report, data, when = signoff_run(corner)
+        report, data, when = signoff_run(corner, name="ivshift-aged")
         errors = arc_errors(data, corner)
         worst = max(errors, key=lambda row: abs(row[3]))
         failed = [row for row in errors if row[1] != "pass"]
@@ -559,9 +556,34 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER):
             f"`signoff run signoff/{report.parent.name}.toml` on {when}: {len(errors)} delay and slew items, "
             f"{len(failed)} failed, worst {worst[3]:+.2f}% ({worst[2]:+.2f} ps) in {worst[0]} |")
 
+    # cost per cell, which chose the CI sample
+    ci = {c: load_corner(ci_root, c, "planned") for c in corners} if ci_root else {}
+    lines += ["", "Planned cost per cell, which chose CI's aged sample (signoff/ivshift-aged-ci.toml). CI runs the "
+              "cells marked, and `make aged` runs all six:", "",
+              "| cell | " + " | ".join(f"{c} core-seconds" for c in corners) + " | in CI |",
+              "|---|" + "---|" * len(corners) + "---|"]
+    for cell in planned[corners[0]]:
+        inside = all(cell in ci.get(c, {}) for c in corners)
+        lines.append(f"| {cell} | " + " | ".join(f"{planned[c][cell]['core_seconds']:.0f}" for c in corners)
+                     + f" | {'yes' if inside else 'no'} |")
+    if ci:
+        spent = sum(d["core_seconds"] for c in corners for d in ci[c].values())
+        sample = next(iter(ci[corners[0]].values()))
+        lines += ["", f"CI's own planned runs of those cells (`make aged-ci` at commit {sample['commit']} on "
+                  f"{sample['date']}, {sample['workers']} workers) cost {spent:.0f} core-seconds for both corners, "
+                  f"about {spent / 2 / 60:.1f} minutes on 2 cores."]
+        for corner in corners:
+            report, data, when = signoff_run(corner, name="ivshift-aged-ci")
+            errors = arc_errors(data, corner)
+            failed = [row for row in errors if row[1] != "pass"]
+            lines[-1] += (f" At {corner}, `signoff run signoff/ivshift-aged-ci.toml` on {when} judged {len(errors)} "
+                          f"delay and slew items, {len(failed)} failed.")
+
     # gate shifts
     ages = [shifts[c]["age"] for c in corners]
-    lines += ["", "Gate shift of each PMOS:", "",
+    lines += ["", "Gate shift of each PMOS. The duties follow the stress table's operating-point rule, so a stack PMOS "
+              "whose source sits on a node between two off devices is judged by that node's leakage level (section "
+              "Stress and ΔVth).", "",
               "| cell | PMOS | duty | Vgs at stress (V) | Vth at stress (V) | " + " | ".join(f"ΔVth {a} (mV)" for a in ages) + " |",
               "|---|---|---|---|---|" + "---|" * len(ages)]
     first = shifts[corners[0]]["cells"]
@@ -587,8 +609,7 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER):
               "shorter than fresh."]
 
     # K1 at the ends of its plausible range
-    ten = next(c for c in corners if c.endswith("10y"))
-    k1 = read_json(Path(root) / "k1" / f"{ten}.json", "K1 record")
+    ten = k1["corner"]
     low, high = k1["plausible_range"]
     mantissas = [f"{low:g}", f"{k1['working']:g}", f"{high:g}"]
     lines += ["", f"K1 moves every aged delay. `python -m ivshift k1` at commit {k1['commit']} on {k1['date']} ran "
@@ -609,7 +630,6 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER):
         f"{millivolts(probe[m]['shifts']['sg13g2_inv_1']['XP0'])} mV at {m}" for m in mantissas) + "."]
 
     # polarity check
-    check = read_json(Path(root) / "polarity" / "polarity.json", "polarity record")
     lines += ["", f"Polarity of the gate offsets: `python -m ivshift polarity` at commit {check['commit']} on "
               f"{check['date']} ran sg13g2_inv_1 fresh and at {check['corner']} with {check['steps']} steps per run. "
               f"Aged `cell_rise` must exceed fresh by {check['margin_pct']:g}%:", "",
@@ -621,5 +641,5 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER):
     return lines
 
 
-def write_aged(root="build", path="doc/results.md"):
-    return replace_section(path, AGED_TITLE, aged_section(root), AGEING_TITLE)
+def write_aged(root="build", path="doc/results.md", ci_root="build/aged-ci"):
+    return replace_section(path, AGED_TITLE, aged_section(root, ci_root=ci_root), AGEING_TITLE)

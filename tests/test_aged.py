@@ -15,7 +15,7 @@ from ivshift.char.measure import measure_row
 from ivshift.corners import Corner
 from ivshift.kit import Kit
 from ivshift.netlist import read_shifts, write_netlist
-from ivshift.spice import Pool
+from ivshift.spice import Pool, SpiceError
 from test_measure import batch
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -196,3 +196,14 @@ def test_cli_rejects_a_bad_stress_condition(tmp_path, option, message):
     lines = run.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("ivshift: error: ") and message in lines[0]
     assert not root.exists()
+
+
+def test_offset_that_differs_from_the_netlist_stops_the_run(tmp_path):
+    setup = Setup(TEN_YEARS, ["sg13g2_inv_1"], root=tmp_path, shifts={"sg13g2_inv_1": {"XP0": 0.0953}})
+    job = setup.arc_job("sg13g2_inv_1", setup.states["sg13g2_inv_1"][0], SLEW, [LOAD], STEPS)
+    print(f"netlist offset {job.netlist_offset} V read back from {job.offset_source}, then a job that expects 0.0954 V")
+    assert job.netlist_offset == 0.0953
+    job.netlist_offset = 0.0954
+    with Pool(JOBS, root=tmp_path / "run") as pool:
+        with pytest.raises(SpiceError, match="the netlist has 0.0954 V"):
+            pool.map(measure_row, [(job,)])

@@ -6,6 +6,7 @@ import pytest
 from ivshift.char.corner import matches_reference
 from ivshift.corners import Corner, CornerError
 from ivshift.kit import Kit
+from ivshift.ageing import header_note
 from ivshift.liberty import read_back, write_library
 from ivshift.netlist import pmos_devices, read_shifts, write_netlist
 
@@ -113,3 +114,15 @@ def test_step_tolerance_just_past_each_limit():
     assert not matches_reference(dict(reference, cell_fall=0.02021), reference)
     with pytest.raises(KeyError):
         matches_reference({"cell_rise": 0.1}, reference)
+
+
+def test_aged_header_states_the_stress_condition(tmp_path):
+    record = {"stress": {"vdd": 1.2, "temperature": 125.0, "period": 1.0}, "seconds": 3.156e8,
+              "mantissa": 2.6, "workload": None}
+    path = write_library("tt_1p20V_25C_10y", fake_results(), tmp_path / "aged.lib", notes=header_note(record))
+    head = path.read_text().split("library (", 1)[0]
+    print(head)
+    assert "Aged for 10 years (3.156e+08 s) at the stress condition 1.20 V, 125 C," in head
+    assert "at a 1 s period" in head
+    assert head.rstrip().endswith("*/")
+    assert str(read_back(path).args[0]) == "ivshift_tt_1p20V_25C_10y"

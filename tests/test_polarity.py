@@ -90,18 +90,18 @@ def test_bad_stress_condition_is_one_line():
 
 
 def test_missing_and_garbled_records_fail(tmp_path):
-    with pytest.raises(PointError, match="no K1 record"):
+    with pytest.raises(ValueError, match="no K1 record"):
         read_k1(tmp_path, "tt_1p20V_25C_10y")
     (tmp_path / "k1").mkdir()
     (tmp_path / "k1" / "tt_1p20V_25C_10y.json").write_text("{ not json")
-    with pytest.raises(PointError, match="not a K1 record"):
+    with pytest.raises(ValueError, match="unreadable K1 record"):
         read_k1(tmp_path, "tt_1p20V_25C_10y")
 
     with pytest.raises(ValueError, match="no ageing record"):
         ageing.read_shifts_record(tmp_path, "tt_1p20V_25C_1y")
     (tmp_path / "tt_1p20V_25C_1y").mkdir()
     ageing.shifts_path(tmp_path, "tt_1p20V_25C_1y").write_text("[1, 2")
-    with pytest.raises(ValueError, match="not an ageing record"):
+    with pytest.raises(ValueError, match="unreadable ageing record"):
         ageing.read_shifts_record(tmp_path, "tt_1p20V_25C_1y")
     with pytest.raises(report.ReportError, match="unreadable ageing record of tt_1p20V_25C_1y"):
         report.aged_section(tmp_path)

@@ -63,10 +63,11 @@ class Setup:
                              f"condition (python -m ivshift lib)")
         self.root = Path(root)
         self.cells = {name: self.kit.cell(name) for name in cells}
-        self.netlists, self.decks, self.states = {}, {}, {}
+        self.netlists, self.decks, self.states, self.shifts = {}, {}, {}, {}
         for name, cell in self.cells.items():
             path = write_netlist(self.kit, self.corner, name, (shifts or {}).get(name, {}), root)
             self.netlists[name] = path
+            self.shifts[name] = read_shifts(path)
             self.decks[name] = {
                 kind: decks.fill(kind, self.kit, self.corner, cell, path, self.header)
                 for kind in ("arc", "capacitance", "leakage")
@@ -86,7 +87,7 @@ class Setup:
             output_threshold=self.header.output_threshold,
             slew=slew, loads=list(loads), steps=steps,
             probe=f"n.x1.{device.lower()}.nsg13_lv_pmos", offset_source=offset_path(device),
-            offsets={}, max_step=max_step,
+            offsets={}, max_step=max_step, netlist_offset=self.shifts[name][device],
         )
 
     def input_hash(self, plan=None):

@@ -39,6 +39,7 @@ class ArcJob:
     offsets: dict = field(default_factory=dict)
     offset_source: str = None
     max_step: float = None
+    netlist_offset: float = None
 
     def step_count(self, window):
         if self.max_step:
@@ -115,7 +116,10 @@ def run_edge(engine, job, load, window, steps, start_high):
     """One input edge from the operating point of the state before it."""
     engine.context = context(job, load)
     engine.set_point(arc_params(job, load, window, start_high), job.temperature, job.offsets)
-    engine.check_batch(job.probe, job.offset_source)
+    _, offset = engine.check_batch(job.probe, job.offset_source)
+    if job.netlist_offset is not None and abs(offset - job.netlist_offset) > 1e-9:
+        raise SpiceError(f"{engine.context}: offset {job.offset_source} reads {offset} V, "
+                         f"the netlist has {job.netlist_offset} V")
     step = window.tend / steps
     values = engine.tran(step, window.tend + step, ARC_MEASURES)
     start_level = 0.0 if output_edge(job.sense, start_high) == "rise" else job.vdd

@@ -12,21 +12,23 @@ You need Python 3.11 and the tools of the machine: ngspice with libngspice, Open
 |---|---|
 | `make lib` | refines the three kit corners from the shipped grid and writes `build/lib/ivshift_<corner>.lib` and the grid and step counts of each in `build/plan/` |
 | `python3 -m ivshift lib --corner tt_1p20V_25C_10y` | refines an aged corner the same way, with the gate shifts of its age at the stress condition |
-| `make samples` | copies those plans into `lib/`, characterises the corners again at them and copies the libraries into `lib/`, where both are committed |
-| `make sample` | characterises the kit corners and the two aged corners afresh at the committed plans in `lib/`, simulating table points only |
+| `make samples` | copies the plans of the kit corners and the two aged corners into `lib/`, characterises the corners again at them and copies the libraries into `lib/`, where both are committed |
+| `make sample` | characterises the kit corners afresh at the committed plans in `lib/`, simulating table points only |
+| `make aged` | characterises the two aged corners, all six cells, at their committed plans and runs `signoff run signoff/ivshift-aged.toml` |
+| `make aged-ci` | characterises the two aged corners for three cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1) under `build/aged-ci/` |
 | `make paths` | maps three small designs onto the library of each kit corner in `build/lib/`, times their longest paths with OpenSTA and compares them with ngspice runs of the same paths |
 | `make stress` | simulates the operating point of every input state of the six cells over the nine supplies and six temperatures of the grid, and writes the stress table `build/stress/tt.json` |
 | `make rd` | gives every PMOS its ΔVth after 1 and 10 years from the stress table, with the RD model's own figures, in `build/rd/rd.json` |
 | `make polarity` | checks that `sg13g2_inv_1` at 10 years is slower to rise than fresh by the stated margin, at two points |
 | `make k1` | runs every sensitising state of tt 1.20 V 25 C 10 years at the reference point with K1 at both ends of its plausible range |
-| `make test` | runs the pytest tests, then `make sample`, `make polarity` and `make paths`, then `signoff run signoff/ivshift.toml` whole |
+| `make test` | runs the pytest tests, then `make sample`, `make aged-ci`, `make polarity` and `make paths`, then `signoff run` whole on `signoff/ivshift.toml` and `signoff/ivshift-aged-ci.toml` |
 | `make report` | writes `doc/results.md` from the refined records and signoff's reports |
 
 `make lib JOBS=2` sets the worker count, which defaults to the number of cores. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell. A run prints a progress line at every tenth of each phase. A killed run keeps every finished job in a journal under `build/char/`, and the same command resumes it. A bad corner or cell name, or a missing or garbled plan, stops with one line and exit status 2, and a failed simulation with exit status 1.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. `signoff/ivshift.toml` lists the CI sample, all six cells at the three kit corners and at the two aged corners. `signoff/pending` lists every unmet figure and every part not built yet.
+The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. `signoff/ivshift.toml` lists the CI sample of fresh corners, all six cells at the three kit corners. signoff judges every cell of a configuration at each of its corners, so the aged corners take their own: `signoff/ivshift-aged-ci.toml` holds the three cells that CI's budget allows at both aged corners, and `signoff/ivshift-aged.toml` holds all six, with the committed aged samples, for `make aged`. `signoff/pending` lists every unmet figure and every part not built yet.
 
 ## Layout
 
