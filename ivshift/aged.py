@@ -100,6 +100,7 @@ def polarity_rows(fresh, aged, points, cell=POLARITY_CELL, margin_pct=POLARITY_M
 
 def polarity(condition=ageing.StressCondition(), root="build", jobs=1):
     """Run the polarity check of sg13g2_inv_1 at 10 years; return its rows."""
+    started = time.time()
     root = Path(root) / "polarity"
     aged_corner = Corner("tt", 1.20, 25.0, POLARITY_AGE)
     fresh_corner = Corner("tt", 1.20, 25.0, "fresh")
@@ -113,7 +114,8 @@ def polarity(condition=ageing.StressCondition(), root="build", jobs=1):
     rows = polarity_rows(fresh, aged, [point_key(*p) for p in points])
     record = {"commit": git_commit(), "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
               "corner": aged_corner.name, "steps": STEPS, "margin_pct": POLARITY_MARGIN_PCT,
-              "shifts": shifts[POLARITY_CELL], "stress": record["stress"], "rows": rows}
+              "shifts": shifts[POLARITY_CELL], "stress": record["stress"], "rows": rows,
+              "workers": jobs, "wall_seconds": round(time.time() - started, 1)}
     write_atomic(root / "polarity.json", json.dumps(record, indent=1))
     return rows
 

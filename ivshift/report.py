@@ -528,16 +528,17 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER, ci_root=None):
     base = reference_delays(load_corner(root, fresh, "planned"))
     delays = {c: reference_delays(planned[c]) for c in corners}
     slew, load = aged.REFERENCE
-    condition = (f"{stress['vdd']:.2f} V and {stress['temperature']:g} C, with each PMOS stressed by a square wave "
-                 f"of its duty at a {stress['period']:g} s period")
+    condition = (f"{stress['vdd']:.2f} V and {stress['temperature']:g} C, each PMOS by a square wave of its duty "
+                 f"at a {stress['period']:g} s period")
     lines = [
         AGED_TITLE,
         "",
         f"An aged corner describes a part that spent its age at the stress condition and is read at the corner's "
-        f"own supply and temperature. Every aged figure here was stressed at {condition}, each input high half the "
-        f"time, with the K1 mantissa {next(iter(shifts.values()))['mantissa']:g}. The gate shifts depend on the "
-        "stress condition and the age only, so every aged corner of one age carries the same netlists. The aged "
-        "libraries set `unlike_kit` in signoff/ivshift.toml, because the kit's tables describe fresh parts.",
+        f"own supply and temperature. Every aged figure here comes from parts stressed at {condition}, with each "
+        f"input high half the time and the K1 mantissa {next(iter(shifts.values()))['mantissa']:g}. The gate shifts "
+        "depend on the stress condition and the age only, so every aged corner of one age carries the same "
+        "netlists. The aged corners set `unlike_kit` in signoff/ivshift-aged.toml and signoff/ivshift-aged-ci.toml, "
+        "because the kit's tables describe fresh parts.",
         "",
         "| corner | refined | planned run | signoff |",
         "|---|---|---|---|",
@@ -622,7 +623,7 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER, ci_root=None):
     for cell, pins in fresh_runs.items():
         for pin, values in pins.items():
             for edge in aged.DELAYS:
-                row = [cell, pin, edge, f"{values[edge] * 1000:.2f}"]
+                row = [cell, f"{pin} to {planned[corners[0]][cell]['outputs'][0]}", edge, f"{values[edge] * 1000:.2f}"]
                 row += [f"{100 * (k1['runs'][m]['delays'][cell][pin][edge] / values[edge] - 1):+.2f}%" for m in mantissas]
                 lines.append("| " + " | ".join(row) + " |")
     probe = k1["runs"]
@@ -631,7 +632,9 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER, ci_root=None):
 
     # polarity check
     lines += ["", f"Polarity of the gate offsets: `python -m ivshift polarity` at commit {check['commit']} on "
-              f"{check['date']} ran sg13g2_inv_1 fresh and at {check['corner']} with {check['steps']} steps per run. "
+              f"{check['date']} ran sg13g2_inv_1 fresh and at {check['corner']} with {check['steps']} steps per run, "
+              f"in {check['wall_seconds']:.0f} s with {check['workers']} workers, including the RD "
+              "integration of its 10 years. "
               f"Aged `cell_rise` must exceed fresh by {check['margin_pct']:g}%:", "",
               "| point | fresh (ps) | aged (ps) | change | passed |", "|---|---|---|---|---|"]
     for row in check["rows"]:

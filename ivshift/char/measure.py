@@ -117,7 +117,10 @@ def run_edge(engine, job, load, window, steps, start_high):
     engine.context = context(job, load)
     engine.set_point(arc_params(job, load, window, start_high), job.temperature, job.offsets)
     _, offset = engine.check_batch(job.probe, job.offset_source)
-    if job.netlist_offset is not None and abs(offset - job.netlist_offset) > 1e-9:
+
+    # an offset that the job does not alter must read as the netlist wrote it
+    altered = job.offset_source in job.offsets
+    if job.netlist_offset is not None and not altered and abs(offset - job.netlist_offset) > 1e-9:
         raise SpiceError(f"{engine.context}: offset {job.offset_source} reads {offset} V, "
                          f"the netlist has {job.netlist_offset} V")
     step = window.tend / steps

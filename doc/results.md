@@ -191,6 +191,140 @@ Timed paths: `python -m ivshift paths` at commit e8fca10 on 2026-12-21 02:08 UTC
 | mux4 | s[0] fall to y rise | 2 | 0 | 0.2513 | 0.2494 | 0.2475 | +0.75% |
 | mux4 | s[0] rise to y fall | 2 | 0 | 0.2774 | 0.2759 | 0.2722 | +1.38% |
 
+## Aged corners
+
+An aged corner describes a part that spent its age at the stress condition and is read at the corner's own supply and temperature. Every aged figure here comes from parts stressed at 1.20 V and 125 C, each PMOS by a square wave of its duty at a 1 s period, with each input high half the time and the K1 mantissa 2.6. The gate shifts depend on the stress condition and the age only, so every aged corner of one age carries the same netlists. The aged corners set `unlike_kit` in signoff/ivshift-aged.toml and signoff/ivshift-aged-ci.toml, because the kit's tables describe fresh parts.
+
+| corner | refined | planned run | signoff |
+|---|---|---|---|
+| tt_1p20V_25C_1y | commit 6d45a57 with uncommitted changes, 2026-12-21 06:03 UTC, grid 12x12, 7924 core-seconds | commit e18cd5c with uncommitted changes, 2026-12-21 06:41 UTC, 1665 core-seconds | `signoff run signoff/ivshift-aged.toml` on 2026-12-21 06:50 UTC: 312 delay and slew items, 0 failed, worst +2.62% (+0.45 ps) in sg13g2_nand2_2/tt_1p20V_25C_1y/slew/B-Y/rise/between |
+| tt_1p20V_25C_10y | commit 37bc455 with uncommitted changes, 2026-12-21 06:22 UTC, grid 14x13, 7623 core-seconds | commit e18cd5c with uncommitted changes, 2026-12-21 06:46 UTC, 2124 core-seconds | `signoff run signoff/ivshift-aged.toml` on 2026-12-21 06:50 UTC: 312 delay and slew items, 0 failed, worst -2.29% (-3.58 ps) in sg13g2_a221oi_1/tt_1p20V_25C_10y/delay/C1-Y@A1&!A2&!B1&!B2/fall/between |
+
+Planned cost per cell, which chose CI's aged sample (signoff/ivshift-aged-ci.toml). CI runs the cells marked, and `make aged` runs all six:
+
+| cell | tt_1p20V_25C_1y core-seconds | tt_1p20V_25C_10y core-seconds | in CI |
+|---|---|---|---|
+| sg13g2_inv_1 | 10 | 13 | yes |
+| sg13g2_nand2_2 | 43 | 50 | yes |
+| sg13g2_nor3_1 | 83 | 107 | yes |
+| sg13g2_a221oi_1 | 901 | 1240 | no |
+| sg13g2_mux2_1 | 422 | 467 | no |
+| sg13g2_xnor2_1 | 206 | 246 | no |
+
+CI's own planned runs of those cells (`make aged-ci` at commit e18cd5c with uncommitted changes on 2026-12-21 06:46 UTC, 8 workers) cost 335 core-seconds for both corners, about 2.8 minutes on 2 cores. At tt_1p20V_25C_1y, `signoff run signoff/ivshift-aged-ci.toml` on 2026-12-21 06:55 UTC judged 48 delay and slew items, 0 failed. At tt_1p20V_25C_10y, `signoff run signoff/ivshift-aged-ci.toml` on 2026-12-21 06:55 UTC judged 48 delay and slew items, 0 failed.
+
+Gate shift of each PMOS. The duties follow the stress table's operating-point rule, so a stack PMOS whose source sits on a node between two off devices is judged by that node's leakage level (section Stress and ΔVth).
+
+| cell | PMOS | duty | Vgs at stress (V) | Vth at stress (V) | ΔVth 1y (mV) | ΔVth 10y (mV) |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | XP0 | 0.5 | 1.2000 | 0.3698 | 64.85 | 95.32 |
+| sg13g2_nand2_2 | XP1 | 0.5 | 1.2000 | 0.3698 | 64.85 | 95.32 |
+| sg13g2_nand2_2 | XP0 | 0.5 | 1.2000 | 0.3698 | 64.85 | 95.32 |
+| sg13g2_nor3_1 | XP2 | 0.125 | 1.2000 | 0.3698 | 46.91 | 68.93 |
+| sg13g2_nor3_1 | XP1 | 0.375 | 1.1840 | 0.3724 | 57.59 | 84.63 |
+| sg13g2_nor3_1 | XP0 | 0.5 | 1.2000 | 0.3698 | 64.85 | 95.32 |
+| sg13g2_a221oi_1 | XP2 | 0.2812 | 1.2000 | 0.3698 | 55.48 | 81.53 |
+| sg13g2_a221oi_1 | XP4 | 0.4375 | 1.1956 | 0.3705 | 61.62 | 90.57 |
+| sg13g2_a221oi_1 | XP1 | 0.4375 | 1.1956 | 0.3705 | 61.62 | 90.57 |
+| sg13g2_a221oi_1 | XP3 | 0.5 | 1.2000 | 0.3698 | 64.85 | 95.32 |
+| sg13g2_a221oi_1 | XP0 | 0.5 | 1.2000 | 0.3698 | 64.85 | 95.32 |
+| sg13g2_mux2_1 | XP1 | 0.5 | 1.2000 | 0.3706 | 64.77 | 95.19 |
+| sg13g2_mux2_1 | XP5 | 0.5 | 1.2000 | 0.3698 | 64.85 | 95.32 |
+| sg13g2_mux2_1 | XP4 | 0.375 | 1.2000 | 0.3706 | 59.49 | 87.43 |
+| sg13g2_mux2_1 | XP0 | 0.5 | 1.2000 | 0.3719 | 64.61 | 94.95 |
+| sg13g2_mux2_1 | XP3 | 0.5 | 1.2000 | 0.3706 | 64.76 | 95.19 |
+| sg13g2_mux2_1 | XP2 | 0.375 | 1.2000 | 0.3706 | 59.49 | 87.43 |
+| sg13g2_xnor2_1 | XP4 | 0.25 | 1.2000 | 0.3698 | 54.02 | 79.38 |
+| sg13g2_xnor2_1 | XP3 | 0.25 | 1.2000 | 0.3698 | 54.02 | 79.38 |
+| sg13g2_xnor2_1 | XP2 | 0.5 | 1.2000 | 0.3698 | 64.85 | 95.32 |
+| sg13g2_xnor2_1 | XP1 | 0.5 | 1.2000 | 0.3719 | 64.61 | 94.95 |
+| sg13g2_xnor2_1 | XP0 | 0.5 | 1.2000 | 0.3719 | 64.61 | 94.95 |
+
+Delay of each default arc at 0.174 ns and 0.039 pF, in ps, with the change from fresh (tt_1p20V_25C_fresh, planned run at commit e18cd5c):
+
+| cell | arc | edge | fresh | 1y | 10y |
+|---|---|---|---|---|---|
+| sg13g2_inv_1 | A to Y | cell_rise | 192.83 | 216.65 (+12.35%) | 229.42 (+18.98%) |
+| sg13g2_inv_1 | A to Y | cell_fall | 173.34 | 173.32 (-0.01%) | 173.26 (-0.05%) |
+| sg13g2_nand2_2 | A to Y | cell_rise | 138.70 | 154.47 (+11.37%) | 162.60 (+17.24%) |
+| sg13g2_nand2_2 | A to Y | cell_fall | 166.43 | 166.35 (-0.05%) | 166.36 (-0.04%) |
+| sg13g2_nand2_2 | B to Y | cell_rise | 142.69 | 158.90 (+11.36%) | 167.43 (+17.33%) |
+| sg13g2_nand2_2 | B to Y | cell_fall | 167.02 | 167.07 (+0.03%) | 167.14 (+0.07%) |
+| sg13g2_nor3_1 | A to Y | cell_rise | 461.38 | 528.53 (+14.55%) | 565.00 (+22.46%) |
+| sg13g2_nor3_1 | A to Y | cell_fall | 180.28 | 179.93 (-0.19%) | 179.75 (-0.29%) |
+| sg13g2_nor3_1 | B to Y | cell_rise | 456.10 | 519.17 (+13.83%) | 553.53 (+21.36%) |
+| sg13g2_nor3_1 | B to Y | cell_fall | 177.44 | 177.23 (-0.12%) | 177.13 (-0.17%) |
+| sg13g2_nor3_1 | C to Y | cell_rise | 438.71 | 494.97 (+12.82%) | 526.15 (+19.93%) |
+| sg13g2_nor3_1 | C to Y | cell_fall | 173.30 | 173.23 (-0.04%) | 173.20 (-0.06%) |
+| sg13g2_a221oi_1 | A1 to Y | cell_rise | 496.57 | 574.63 (+15.72%) | 617.37 (+24.33%) |
+| sg13g2_a221oi_1 | A1 to Y | cell_fall | 275.91 | 274.51 (-0.51%) | 273.79 (-0.77%) |
+| sg13g2_a221oi_1 | A2 to Y | cell_rise | 511.26 | 591.67 (+15.73%) | 635.72 (+24.34%) |
+| sg13g2_a221oi_1 | A2 to Y | cell_fall | 277.91 | 276.53 (-0.50%) | 275.79 (-0.76%) |
+| sg13g2_a221oi_1 | B1 to Y | cell_rise | 479.72 | 553.39 (+15.36%) | 594.09 (+23.84%) |
+| sg13g2_a221oi_1 | B1 to Y | cell_fall | 262.81 | 262.25 (-0.21%) | 261.95 (-0.33%) |
+| sg13g2_a221oi_1 | B2 to Y | cell_rise | 494.42 | 570.43 (+15.37%) | 612.46 (+23.88%) |
+| sg13g2_a221oi_1 | B2 to Y | cell_fall | 264.76 | 264.23 (-0.20%) | 263.95 (-0.31%) |
+| sg13g2_a221oi_1 | C1 to Y | cell_rise | 468.90 | 537.67 (+14.67%) | 576.05 (+22.85%) |
+| sg13g2_a221oi_1 | C1 to Y | cell_fall | 177.81 | 177.72 (-0.05%) | 177.68 (-0.08%) |
+| sg13g2_mux2_1 | A0 to X | cell_rise | 245.70 | 264.74 (+7.75%) | 275.59 (+12.17%) |
+| sg13g2_mux2_1 | A0 to X | cell_fall | 262.73 | 279.94 (+6.55%) | 288.84 (+9.94%) |
+| sg13g2_mux2_1 | A1 to X | cell_rise | 245.54 | 264.54 (+7.74%) | 275.48 (+12.19%) |
+| sg13g2_mux2_1 | A1 to X | cell_fall | 262.74 | 279.95 (+6.55%) | 288.84 (+9.93%) |
+| sg13g2_mux2_1 | S to X | cell_rise | 277.89 | 311.67 (+12.16%) | 329.52 (+18.58%) |
+| sg13g2_mux2_1 | S to X | cell_fall | 290.75 | 305.52 (+5.08%) | 313.89 (+7.96%) |
+| sg13g2_xnor2_1 | A to Y | cell_rise | 330.16 | 378.91 (+14.76%) | 405.38 (+22.78%) |
+| sg13g2_xnor2_1 | A to Y | cell_fall | 289.88 | 304.91 (+5.18%) | 312.12 (+7.67%) |
+| sg13g2_xnor2_1 | B to Y | cell_rise | 326.42 | 369.52 (+13.20%) | 393.28 (+20.48%) |
+| sg13g2_xnor2_1 | B to Y | cell_fall | 281.44 | 296.13 (+5.22%) | 303.14 (+7.71%) |
+
+A weaker PMOS lowers the switching threshold of an inverting stage, so an aged `cell_fall` can be shorter than fresh.
+
+K1 moves every aged delay. `python -m ivshift k1` at commit e18cd5c with uncommitted changes on 2026-12-21 06:47 UTC ran every sensitising state of tt_1p20V_25C_10y at 0.174 ns and 0.039 pF with 600 steps per run, fresh and at the mantissas 2, 2.6, 3.5, the ends and middle of the calibration's plausible range (ivshift/data/rd_constants.toml). Change of each default arc's delay from fresh:
+
+| cell | arc | edge | fresh (ps) | K1 mantissa 2 | K1 mantissa 2.6 | K1 mantissa 3.5 |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A to Y | cell_rise | 192.83 | +15.59% | +18.98% | +23.96% |
+| sg13g2_inv_1 | A to Y | cell_fall | 173.34 | -0.01% | -0.05% | +0.02% |
+| sg13g2_nand2_2 | A to Y | cell_rise | 138.70 | +14.23% | +17.24% | +21.57% |
+| sg13g2_nand2_2 | A to Y | cell_fall | 166.43 | -0.05% | -0.04% | -0.03% |
+| sg13g2_nand2_2 | B to Y | cell_rise | 142.69 | +14.27% | +17.33% | +21.74% |
+| sg13g2_nand2_2 | B to Y | cell_fall | 167.02 | +0.05% | +0.07% | +0.08% |
+| sg13g2_nor3_1 | A to Y | cell_rise | 461.38 | +18.40% | +22.47% | +28.30% |
+| sg13g2_nor3_1 | A to Y | cell_fall | 180.28 | -0.25% | -0.29% | -0.37% |
+| sg13g2_nor3_1 | B to Y | cell_rise | 456.10 | +17.49% | +21.37% | +26.96% |
+| sg13g2_nor3_1 | B to Y | cell_fall | 177.44 | -0.14% | -0.17% | -0.21% |
+| sg13g2_nor3_1 | C to Y | cell_rise | 438.71 | +16.29% | +19.92% | +25.27% |
+| sg13g2_nor3_1 | C to Y | cell_fall | 173.30 | -0.05% | -0.06% | -0.07% |
+| sg13g2_a221oi_1 | A1 to Y | cell_rise | 496.57 | +19.89% | +24.33% | +30.78% |
+| sg13g2_a221oi_1 | A1 to Y | cell_fall | 275.91 | -0.63% | -0.77% | -0.96% |
+| sg13g2_a221oi_1 | A2 to Y | cell_rise | 511.26 | +19.91% | +24.34% | +30.81% |
+| sg13g2_a221oi_1 | A2 to Y | cell_fall | 277.91 | -0.63% | -0.76% | -0.95% |
+| sg13g2_a221oi_1 | B1 to Y | cell_rise | 479.72 | +19.47% | +23.84% | +30.24% |
+| sg13g2_a221oi_1 | B1 to Y | cell_fall | 262.81 | -0.27% | -0.33% | -0.41% |
+| sg13g2_a221oi_1 | B2 to Y | cell_rise | 494.42 | +19.49% | +23.88% | +30.29% |
+| sg13g2_a221oi_1 | B2 to Y | cell_fall | 264.76 | -0.25% | -0.31% | -0.39% |
+| sg13g2_a221oi_1 | C1 to Y | cell_rise | 468.90 | +18.62% | +22.85% | +29.06% |
+| sg13g2_a221oi_1 | C1 to Y | cell_fall | 177.81 | -0.07% | -0.08% | -0.09% |
+| sg13g2_mux2_1 | A0 to X | cell_rise | 245.70 | +9.88% | +12.17% | +15.70% |
+| sg13g2_mux2_1 | A0 to X | cell_fall | 262.73 | +8.21% | +9.94% | +12.39% |
+| sg13g2_mux2_1 | A1 to X | cell_rise | 245.54 | +9.88% | +12.19% | +15.78% |
+| sg13g2_mux2_1 | A1 to X | cell_fall | 262.74 | +8.21% | +9.93% | +12.39% |
+| sg13g2_mux2_1 | S to X | cell_rise | 277.89 | +15.28% | +18.58% | +23.30% |
+| sg13g2_mux2_1 | S to X | cell_fall | 290.75 | +6.47% | +7.96% | +10.14% |
+| sg13g2_xnor2_1 | A to Y | cell_rise | 330.16 | +18.66% | +22.78% | +28.77% |
+| sg13g2_xnor2_1 | A to Y | cell_fall | 289.88 | +6.41% | +7.67% | +9.40% |
+| sg13g2_xnor2_1 | B to Y | cell_rise | 326.42 | +16.73% | +20.48% | +25.97% |
+| sg13g2_xnor2_1 | B to Y | cell_fall | 281.44 | +6.45% | +7.71% | +9.43% |
+
+The sg13g2_inv_1 PMOS shift at 10 years is 80.02 mV at 2, 95.32 mV at 2.6, 116.21 mV at 3.5.
+
+Polarity of the gate offsets: `python -m ivshift polarity` at commit e18cd5c with uncommitted changes on 2026-12-21 07:04 UTC ran sg13g2_inv_1 fresh and at tt_1p20V_25C_10y with 600 steps per run, in 16 s with 8 workers, including the RD integration of its 10 years. Aged `cell_rise` must exceed fresh by 5%:
+
+| point | fresh (ps) | aged (ps) | change | passed |
+|---|---|---|---|---|
+| 0.174 ns, 0.039 pF | 192.83 | 229.42 | +18.98% | yes |
+| 2.5074 ns, 0.039 pF | 671.88 | 960.64 | +42.98% | yes |
+
 ## Stress and ΔVth
 
 These figures were made by `python -m ivshift rd` at commit 2e58ab8 on 2026-12-21 04:26 UTC, from the stress table that `python -m ivshift stress` wrote at commit f814848 on 2026-12-21 03:50 UTC (tt, nine supplies and six temperatures, every input state of the six cells). The RD model's constants come from Table 5.1 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits, a 90 nm study, and were not fitted to SG13G2. Each input is high with probability 0.5, and a stressed PMOS sees a square wave of its duty at a 1 s period. K1 has lost its mantissa, and the value 2.6 is calibrated to the one figure below that states its condition (ivshift/data/rd_constants.toml). The two columns at the mantissa's ends span the whole range that the surviving exponent leaves. With ξ1 and ξ2 as printed, periodic stress ages a PMOS more than static stress at every duty (the ratio table below), which stands on signoff/pending (design:rd:xi and the test:rd:ratio rows). A stack PMOS whose source sits on a node between two off devices is judged by that node's leakage level at the operating point, which a cell that switches faster than the node charges may never reach. That is why sg13g2_nor3_1 XP1 is stressed in A1_B0_C1 and has a duty of 0.375, not 0.25.
