@@ -154,6 +154,28 @@ def k1_sensitivity(args):
                     for pin, values in pins.items()))
 
 
+def write_report(args):
+    if args.ageing:
+        log(f"wrote {write_ageing(args.root)}")
+    elif args.aged:
+        log(f"wrote {write_aged(args.root)}")
+    else:
+        log(f"wrote {write_results(args.corner or KIT_CORNERS, args.root)}")
+
+
+COMMANDS = {
+    "lib": characterise_corners, "settled": settle_corners, "paths": time_paths, "report": write_report,
+    "stress": stress, "rd": age, "polarity": check_polarity, "k1": k1_sensitivity,
+}
+
+
+def stress_options(command):
+    command.add_argument("--stress-vdd", type=float, default=ageing.DEFAULT_STRESS[0],
+                         help="supply in volts at which aged corners were stressed (default: 1.20)")
+    command.add_argument("--stress-temp", type=float, default=ageing.DEFAULT_STRESS[1],
+                         help="temperature in C at which aged corners were stressed (default: 125)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ivshift")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -163,10 +185,7 @@ def main(argv=None):
     lib.add_argument("--plan", help="folder of plan files: use their grids and step counts, simulate table points only")
     lib.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     lib.add_argument("--root", default="build")
-    lib.add_argument("--stress-vdd", type=float, default=ageing.DEFAULT_STRESS[0],
-                     help="supply in volts at which aged corners were stressed (default: 1.20)")
-    lib.add_argument("--stress-temp", type=float, default=ageing.DEFAULT_STRESS[1],
-                     help="temperature in C at which aged corners were stressed (default: 125)")
+    stress_options(lib)
     settled = commands.add_parser("settled", help="internal energy at the corners and centre of each power table from settled runs")
     settled.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
     settled.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
@@ -210,37 +229,15 @@ def main(argv=None):
     k1.add_argument("--corner", action="append", required=True, help="aged corner name, repeatable")
     k1.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
     for command in (polarity, k1):
-        command.add_argument("--stress-vdd", type=float, default=ageing.DEFAULT_STRESS[0],
-                             help="supply in volts at which aged corners were stressed (default: 1.20)")
-        command.add_argument("--stress-temp", type=float, default=ageing.DEFAULT_STRESS[1],
-                             help="temperature in C at which aged corners were stressed (default: 125)")
+        stress_options(command)
         command.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
         command.add_argument("--root", default="build")
     args = parser.parse_args(argv)
 
     try:
-        if args.command in ("lib", "settled", "paths", "stress", "rd", "polarity", "k1") and args.jobs < 1:
+        if getattr(args, "jobs", 1) < 1:
             raise ValueError(f"-j must be at least 1, not {args.jobs}")
-        if args.command == "lib":
-            characterise_corners(args)
-        if args.command == "settled":
-            settle_corners(args)
-        if args.command == "paths":
-            return time_paths(args)
-        if args.command == "report" and args.ageing:
-            log(f"wrote {write_ageing(args.root)}")
-        elif args.command == "report" and args.aged:
-            log(f"wrote {write_aged(args.root)}")
-        elif args.command == "report":
-            log(f"wrote {write_results(args.corner or KIT_CORNERS, args.root)}")
-        if args.command == "rd":
-            age(args)
-        if args.command == "stress":
-            stress(args)
-        if args.command == "polarity":
-            return check_polarity(args)
-        if args.command == "k1":
-            k1_sensitivity(args)
+        return COMMANDS[args.command](args) or 0
     except (CornerError, KitError, PlanError, ReportError, MappingError, PathError, ValueError, FileNotFoundError,
             KeyError) as error:
         print(f"ivshift: error: {error}", file=sys.stderr)
@@ -248,7 +245,6 @@ def main(argv=None):
     except (SpiceError, EngineError, RuntimeError) as error:
         print(f"ivshift: failed: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -195,10 +195,6 @@ class StressCondition:
         if not (math.isfinite(self.period) and self.period > 0):
             raise ValueError(f"stress period {self.period:g} s must be positive")
 
-    @property
-    def key(self):
-        return condition_key(self.vdd, self.temperature)
-
     def describe(self):
         return (f"{self.vdd:.2f} V and {self.temperature:g} C, each PMOS under a square wave of its duty "
                 f"with a {self.period:g} s period")
