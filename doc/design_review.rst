@@ -74,7 +74,7 @@ First plan
      - The three-corner sample, a polarity fault that recharacterised the aged corners, five more temperatures for the inversion check and the ring cases came to about 64,000 core-s, against 7,200 core-s available.
      - medium
      - Fixed step counts, the polarity fault caught at one grid point and one ring run, the inversion check on ``sg13g2_inv_1`` at 1.20 V, two planted ring cases and the study on one cell. The step count is chosen per cell and corner against 1 ps runs at two grid points (the fastest point, and the largest slew into the smallest load), because a count set at the fastest point alone missed by 10% at the slow-ramp corner of the grid. CI characterises the three kit corners at the grids and step counts of their committed plans.
-     - CI's own run time, printed by ``.ci/run``.
+     - CI's own run time, printed by ``.ci/run``. With the aged sample (three cells at both aged corners, 335 core-seconds) and the polarity check, ``.ci/run`` on a clean clone of 2031503 passed in 2,798 s on 2 cores (``taskset -c 0,1``), inside the 60 minutes and above the 45 planned. The aged corners' other three cells cost 3,482 core-seconds more, which is why CI leaves them to ``make aged``.
    * - B3 Ring table cannot give 2 mV off its grid
      - The six rings hold 1,806 devices, so a 9-point ΔVth axis over the full grid costs about 203,000 core-s. Linear interpolation in supply from 0.90 to 0.75 V misses ln f by about 2%, which is about 12 mV.
      - medium
