@@ -519,10 +519,14 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER, ci_root=None):
         check = aged.read_polarity(root)
     except RDError as error:
         raise ReportError(str(error)) from None
-    conditions = {json.dumps(r["stress"], sort_keys=True) for r in shifts.values()}
+    conditions = {json.dumps([r["stress"], r["workload"], r["mantissa"]], sort_keys=True) for r in shifts.values()}
     if len(conditions) != 1:
-        raise ReportError(f"the aged corners {', '.join(corners)} were stressed under different conditions")
-    stress = next(iter(shifts.values()))["stress"]
+        raise ReportError(f"the aged corners {', '.join(corners)} were aged under different conditions, "
+                          f"workloads or K1")
+    first_record = next(iter(shifts.values()))
+    stress = first_record["stress"]
+    workload = (f"the input probabilities of {first_record['workload']}" if first_record["workload"]
+                else "each input high half the time")
     planned = {c: load_corner(root, c, "planned") for c in corners}
     refined = {c: load_corner(root, c) for c in corners}
     base = reference_delays(load_corner(root, fresh, "planned"))
@@ -534,8 +538,8 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER, ci_root=None):
         AGED_TITLE,
         "",
         f"An aged corner describes a part that spent its age at the stress condition and is read at the corner's "
-        f"own supply and temperature. Every aged figure here comes from parts stressed at {condition}, with each "
-        f"input high half the time and the K1 mantissa {next(iter(shifts.values()))['mantissa']:g}. The gate shifts "
+        f"own supply and temperature. Every aged figure here comes from parts stressed at {condition}, with "
+        f"{workload} and the K1 mantissa {first_record['mantissa']:g}. The gate shifts "
         "depend on the stress condition and the age only, so every aged corner of one age carries the same "
         "netlists. The aged corners set `unlike_kit` in signoff/ivshift-aged.toml and signoff/ivshift-aged-ci.toml, "
         "because the kit's tables describe fresh parts.",
@@ -644,5 +648,5 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER, ci_root=None):
     return lines
 
 
-def write_aged(root="build", path="doc/results.md", ci_root="build/aged-ci"):
-    return replace_section(path, AGED_TITLE, aged_section(root, ci_root=ci_root), AGEING_TITLE)
+def write_aged(root="build", path="doc/results.md"):
+    return replace_section(path, AGED_TITLE, aged_section(root, ci_root=Path(root) / "aged-ci"), AGEING_TITLE)
