@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
@@ -52,7 +53,14 @@ signoff:
 	status=0; signoff run signoff/ivshift.toml || status=1; \
 		signoff run signoff/ivshift-aged-ci.toml || status=1; exit $$status
 
-test: pytest sample aged-ci polarity paths signoff
+# CI's items in order; each prints its wall-clock and CPU seconds, its children included
+CI_ITEMS = pytest sample aged-ci polarity paths signoff
+
+test:
+	@for item in $(CI_ITEMS); do \
+		TIMEFORMAT="[ivshift] make $$item: %R s wall-clock, %U s user and %S s system CPU"; \
+		time $(MAKE) --no-print-directory $$item || exit 1; \
+	done
 
 report:
 	$(PYTHON) -m ivshift report

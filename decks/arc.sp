@@ -1,4 +1,4 @@
-* ivshift arc: {cell} at {corner}, one edge on the switching input from its operating point
+* ivshift arc: {cell} at {process} {vdd} V, one edge on the switching input from its operating point
 .lib {models}/cornerMOSlv.lib {process}
 .include {netlist}
 
@@ -6,25 +6,42 @@
 * step on a sharp output edge is left to the step cap; these keep truncation error in control.
 .options reltol=1e-5 chgtol=1e-18
 
-.param vdd={vdd} ramp=1e-10 cload=1e-15 t1=2e-11 tend=2e-9
-.param in1=0.5 out1=0.5 slew_low={slew_low} slew_high={slew_high}
-{level_params}
-
-VDD vdd 0 {{vdd}}
+* One circuit serves every point, temperature and age of this cell, process and supply. A point
+* is set by alter on the load, the ramp and the input sources, the age by alter on every gate
+* offset source, so every value below is a placeholder except the supply, the thresholds and
+* the window, which are written in.
+VDD vdd 0 {vdd}
 VSS vss 0 0
-VSW sw 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}})
+VSW sw 0 pwl(0 0 {t1} 0 {t1_ramp} {vdd})
 {input_sources}
 X1 {ports} {cell}
 * The load hangs from a 0 V source, so the charge it receives is integrated over the same
 * time points as the supply's and subtracted in the same rule (ivshift/char/measure.py, energy).
 VLOAD {output} load 0
-CLOAD load 0 {{cload}}
+CLOAD load 0 1e-15
 
-.meas tran delay1 trig v(sw) val='vdd*in1' rise=1 targ v({output}) val='vdd*out1' cross=1 td='t1'
-.meas tran slew1 trig v({output}) val='vdd*slew_low' cross=1 td='t1' targ v({output}) val='vdd*slew_high' cross=1 td='t1'
-.meas tran charge1 integ i(VDD) from='t1' to='tend'
-.meas tran chargeload integ i(VLOAD) from='t1' to='tend'
-.meas tran idle0 find i(VDD) at='t1'
-.meas tran level0 find v({output}) at='t1'
-.meas tran level1 find v({output}) at='tend'
+* Supply and load charge integrated onto 1 pF capacitors, so that truncation control holds the
+* charge as it holds every node voltage. Each source is zero until the ramp starts, so at the
+* operating point the capacitor holds 0 V and at the end of the run only the run's own charge.
+BQDD 0 qdd i='i(VDD)*u(time-{t1})'
+CQDD qdd 0 1e-12
+RQDD qdd 0 1e12
+BQLOAD 0 qload i='i(VLOAD)*u(time-{t1})'
+CQLOAD qload 0 1e-12
+RQLOAD qload 0 1e12
+
+* delay_<input edge>_<output edge>: the switching node sw rises on both input edges; a falling
+* pin is the supply less sw, so its threshold is met where sw reaches the supply less it.
+.meas tran delay_rise_rise trig v(sw) val={in_rise} rise=1 targ v({output}) val={out_rise} cross=1 td={t1}
+.meas tran delay_rise_fall trig v(sw) val={in_rise} rise=1 targ v({output}) val={out_fall} cross=1 td={t1}
+.meas tran delay_fall_rise trig v(sw) val={in_fall} rise=1 targ v({output}) val={out_rise} cross=1 td={t1}
+.meas tran delay_fall_fall trig v(sw) val={in_fall} rise=1 targ v({output}) val={out_fall} cross=1 td={t1}
+.meas tran slew1 trig v({output}) val={slew_low} cross=1 td={t1} targ v({output}) val={slew_high} cross=1 td={t1}
+.meas tran charge1 integ i(VDD) from={t1} to={tend}
+.meas tran chargeload integ i(VLOAD) from={t1} to={tend}
+.meas tran qdd1 find v(qdd) at={tend}
+.meas tran qload1 find v(qload) at={tend}
+.meas tran idle0 find i(VDD) at={t1}
+.meas tran level0 find v({output}) at={t1}
+.meas tran level1 find v({output}) at={tend}
 .end

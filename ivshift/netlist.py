@@ -53,6 +53,21 @@ def write_netlist(kit, corner, cell, shifts, root="build"):
     return path
 
 
+def write_base_netlist(kit, cell, root="build"):
+    """The netlist that the arc deck of every corner includes: all offsets 0 V, altered per run.
+
+    It is written only when its text changes, so that corners run one after another in one
+    process leave it alone.
+    """
+    path = Path(root) / "netlist" / f"{cell}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = (f"* {cell}: kit netlist with a gate-offset source on every PMOS, 0 V here; "
+            f"the engine alters each to the corner's shift\n") + aged_subckt(kit, cell, {})
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
 def read_shifts(path):
     """Gate shifts written in a netlist, by PMOS instance."""
     shifts = {}

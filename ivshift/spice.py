@@ -6,6 +6,7 @@ import multiprocessing
 import os
 import re
 import shutil
+import time
 from pathlib import Path
 
 from ivshift.kit import KIT, Kit
@@ -70,6 +71,9 @@ class Engine:
         os.chdir(self.run_dir)
 
         self.lines = []
+        # CPU seconds inside ngspice by command verb (tran, op, alter, source, ...), with the
+        # callbacks that take its output
+        self.seconds = {}
         self._callbacks = (
             _SendChar(self._on_char),
             _SendStat(lambda text, ident, user: 0),
@@ -91,9 +95,8 @@ class Engine:
         self.runs = 0
         self.loads = 0
         self.circuit = None
-        self.temperature = None
-        self.offsets = {}
-        self.params = {}
+        self.text = None
+        self.forget()
         self.reference = {}
         self.context = ""
         _engine = self
@@ -123,7 +126,10 @@ class Engine:
 
     def command(self, text):
         self.lines.clear()
+        start = time.process_time()
         status = self.lib.ngSpice_Command(text.encode())
+        verb = text.split(None, 1)[0]
+        self.seconds[verb] = self.seconds.get(verb, 0.0) + time.process_time() - start
         errors = [l for l in self.lines if l.startswith("stderr") and any(p.search(l) for p in ERROR_PATTERNS)]
         if status != 0 or errors:
             raise SpiceError(f"{self.context}: ngspice command '{text}' failed: {' | '.join(errors) or status}")
@@ -150,7 +156,7 @@ class Engine:
         ngspice can hold several circuits, but alterparam works only on the last one loaded,
         so an earlier circuit is removed and loaded again when it is needed.
         """
-        if self.circuit == key:
+        if self.circuit == key and self.text == text:
             return False
         if self.circuit is not None:
             self.command("destroy all")
@@ -160,11 +166,17 @@ class Engine:
         self.circuit = None
         self.command(f"source {path}")
         self.loads += 1
-        self.circuit = key
+        self.circuit, self.text = key, text
+        self.forget()
+        return True
+
+    def forget(self):
+        """The circuit holds its netlist values again: nothing altered, no temperature set."""
         self.params = {}
+        self.values = {}
         self.temperature = None
         self.offsets = {}
-        return True
+        self.due = True
 
     def set_point(self, params, temperature, offsets=None):
         """Apply parameters, then temperature and gate offsets again, since reset clears both."""
@@ -174,14 +186,61 @@ class Engine:
             for name, value in changed.items():
                 self.command(f"alterparam {name.lower()}={value:.12g}")
             self.command("reset")
-            self.params.update(changed)
-            self.temperature = None
-            self.offsets = {}
+            params = {**self.params, **changed}
+            self.forget()
+            self.params = params
         self.command(f"option temp={temperature:.6g}")
         self.temperature = temperature
         for source, value in offsets.items():
             self.command(f"alter {source} dc={value:.12g}")
         self.offsets = offsets
+
+    def set_arc(self, values, temperature, offsets):
+        """Alter a point's instance values; on a change of temperature or age, every gate offset.
+
+        There is no reset, so the circuit keeps every value altered before: an instance value is
+        altered when it differs from the one the circuit holds, and when the temperature or any
+        offset differs, the temperature and every offset source in offsets, zeros included, are
+        set again and read back before the next run (check_offsets).
+        """
+        offsets = dict(offsets)
+        if temperature != self.temperature or offsets != self.offsets:
+            self.command(f"option temp={temperature:.6g}")
+            self.temperature = None
+            for source in sorted(offsets):
+                self.command(f"alter {source} dc={offsets[source]:.12g}")
+            self.temperature, self.offsets, self.due = temperature, offsets, True
+        for target, value in values.items():
+            if self.values.get(target) != value:
+                self.values.pop(target, None)
+                if isinstance(value, tuple):
+                    text = "[ " + " ".join(f"{v:.12g}" for v in value) + " ]"
+                else:
+                    text = f"{value:.12g}"
+                self.command(f"alter {target} = {text}")
+                self.values[target] = value
+
+    def check_offsets(self, device):
+        """When due, read the vth of one PMOS and every offset source from an operating point.
+
+        Due after a load, a change of temperature or age, and at the start of each batch. An
+        offset that reads other than it was set is an error, and so is a vth that differs from
+        the first one read in the same state of the circuit.
+        """
+        if not self.due:
+            return
+        self.command("op")
+        vth = self._print(f"@{device}[vth]")
+        read = {source: self._print(f"@{source}[dc]") for source in sorted(self.offsets)}
+        self.command("destroy all")
+        for source, value in read.items():
+            if abs(value - self.offsets[source]) > 1e-9:
+                raise SpiceError(f"{self.context}: offset {source} reads {value} V, set {self.offsets[source]} V")
+        key = (self.text, self.temperature, tuple(sorted(self.offsets.items())), tuple(sorted(self.values.items())))
+        expected = self.reference.setdefault(key, vth)
+        if abs(vth - expected) > 1e-9 * max(1.0, abs(expected)):
+            raise SpiceError(f"{self.context}: vth of {device} reads {vth}, expected {expected}")
+        self.due = False
 
     def readback(self, device, source=None):
         """Read one PMOS vth and one offset source by an operating point."""
@@ -205,7 +264,7 @@ class Engine:
     def check_batch(self, device, source=None):
         """Compare the readback with the first one taken at this point; a mismatch is an error."""
         vth, offset = self.readback(device, source)
-        key = (self.circuit, self.temperature, tuple(sorted(self.params.items())), tuple(sorted(self.offsets.items())))
+        key = (self.text, self.temperature, tuple(sorted(self.params.items())), tuple(sorted(self.offsets.items())))
         if source is not None and abs(offset - self.offsets.get(source, offset)) > 1e-9:
             raise SpiceError(f"{self.context}: offset {source} reads {offset}, set {self.offsets[source]}")
         expected = self.reference.setdefault(key, vth)

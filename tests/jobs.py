@@ -1,14 +1,15 @@
 # Worker jobs for the engine tests
 
+from dataclasses import replace
 from pathlib import Path
 
 from ivshift.char import decks
 from ivshift.char.corner import Setup
 from ivshift.char.measure import (
-    ARC_MEASURES, START, CapacitanceJob, LeakageJob, Window, arc_params, drive_params, measure_capacitance,
-    measure_leakage, measure_row, output_edge, run_arc_point, trigger_level,
+    ARC_MEASURES, START, CapacitanceJob, LeakageJob, arc_values, arc_window, drive_params, energy, measure_capacitance,
+    measure_leakage, measure_row, output_edge, run_arc_point, run_edge, trigger_level,
 )
-from ivshift.netlist import offset_path, pmos_devices, read_shifts
+from ivshift.netlist import pmos_devices
 
 CASES = Path(__file__).parent / "cases"
 
@@ -17,71 +18,135 @@ def inverter_setup(root):
     return Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1"], root=root)
 
 
-def probe(engine, setup):
-    device = pmos_devices(setup.kit, "sg13g2_inv_1")[0]
-    return f"n.x1.{device.lower()}.nsg13_lv_pmos", offset_path(device)
-
-
-def point_after_reset(engine, root, temperature, offset):
-    """Output-rising delay and slew, and vth, at one point reached through alterparam and reset."""
-    setup = inverter_setup(root)
-    state = setup.states["sg13g2_inv_1"][0]
-    device, source = probe(engine, setup)
-    engine.load("o1_inverter", setup.decks["sg13g2_inv_1"]["arc"])
-    job = setup.arc_job("sg13g2_inv_1", state, 0.174, [0.039], 400)
-    window = Window(0.174e-9 / 0.6, 1e-9)
-    other = Window(0.5e-9 / 0.6, 2e-9)
-    job.temperature = 27.0
-    run_arc_point(engine, job, 0.3, other, 400)
-    job.offsets, job.offset_source, job.temperature = {source: offset}, source, temperature
-    engine.set_point(arc_params(job, 0.039, window, True), temperature, {source: offset})
-    vth, read = engine.readback(device, source)
-    values, settled = run_arc_point(engine, job, 0.039, window, 400)
-    return vth, read, values["rise"]["delay1"], values["rise"]["slew1"]
-
-
-def point_fresh(engine, root, temperature, offset):
-    """The output-rising edge of the same point, on a circuit loaded once with every value written into the deck."""
-    setup = Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1"], root=root, shifts={"sg13g2_inv_1": {"XP0": offset}})
-    state = setup.states["sg13g2_inv_1"][0]
-    device, _ = probe(engine, setup)
-    job = setup.arc_job("sg13g2_inv_1", state, 0.174, [0.039], 400)
-    window = Window(0.174e-9 / 0.6, 1e-9)
-    params = arc_params(job, 0.039, window, True)
+def fresh_deck(setup, job, load, start_high):
+    """The arc deck of one edge with every value written in: the corner netlist's offsets, the
+    point's instance values and the temperature, for a circuit loaded for that edge alone."""
+    window = arc_window(job.slew * 1e-9 / job.slew_fraction, job.span)
+    values = arc_values(job, load, window, start_high)
     lines = []
-    for line in setup.decks["sg13g2_inv_1"]["arc"].splitlines():
-        if line.startswith(".param"):
-            names = [field.split("=")[0] for field in line.split()[1:]]
-            line = ".param " + " ".join(
-                f"{name}={params[name]:.12g}" if name in params else next(
-                    field for field in line.split()[1:] if field.startswith(name + "=")
-                ) for name in names
-            )
+    for line in job.deck.splitlines():
+        fields = line.split()
+        name = fields[0].lower() if fields else ""
+        if name == ".include":
+            line = f".include {setup.netlists[job.cell].resolve()}"
+        elif name == "cload":
+            line = f"CLOAD load 0 {values['@cload[capacitance]']:.12g}"
+        elif name == "vsw":
+            line = "VSW sw 0 pwl(" + " ".join(f"{v:.12g}" for v in values["@vsw[pwl]"]) + ")"
+        elif name.startswith("ein_"):
+            fields[-1] = f"{values[f'@{name}[gain]']:.12g}"
+            line = " ".join(fields)
+        elif name.startswith("vin_"):
+            fields[-1] = f"{values[f'@{name}[dc]']:.12g}"
+            line = " ".join(fields)
         lines.append(line)
-    lines.insert(1, f".options temp={temperature}")
-    engine.load("o1_fresh", "\n".join(lines) + "\n")
-    vth = engine.readback(device)[0]
-    read = read_shifts(setup.netlists["sg13g2_inv_1"])["XP0"]
-    step = window.tend / 400
-    values = engine.tran(step, window.tend + step, ARC_MEASURES)
-    return vth, read, values["delay1"], values["slew1"]
+    lines.insert(1, f".options temp={job.temperature:.6g}")
+    return "\n".join(lines) + "\n", window
+
+
+def fresh_point(engine, setup, job, load, steps):
+    """Both edges of one point, each on a circuit loaded for it with every value written in."""
+    result = {}
+    for start_high in (False, True):
+        text, window = fresh_deck(setup, job, load, start_high)
+        engine.load(f"fresh_{job.cell}_{start_high}", text)
+        engine.check_batch(job.probe)
+        values = engine.tran(window.tend / steps, window.tend + window.tend / steps, ARC_MEASURES)
+        edge = output_edge(job.sense, start_high)
+        result[f"cell_{edge}"] = values[f"delay_{'fall' if start_high else 'rise'}_{edge}"]
+        result[f"{edge}_transition"] = abs(values["slew1"])
+        result[f"qdd_{edge}"] = values["qdd1"]
+    return result
+
+
+def altered_point(engine, job, load, steps):
+    """Both edges of one point in the circuit as it is, by the product's own run_edge."""
+    window = arc_window(job.slew * 1e-9 / job.slew_fraction, job.span)
+    engine.load(job.circuit, job.deck)
+    engine.due = True
+    result = {}
+    for start_high in (False, True):
+        values, _ = run_edge(engine, job, load, window, steps, start_high)
+        edge = output_edge(job.sense, start_high)
+        result[f"cell_{edge}"] = values["delay1"]
+        result[f"{edge}_transition"] = abs(values["slew1"])
+        result[f"qdd_{edge}"] = values["qdd1"]
+    return result
+
+
+# the four moves of design review T1, each in both orders of the two points
+MOVES = ("hot to cold", "cold to hot", "fresh to aged", "aged to fresh")
+CONDITIONS = {"hot": (125.0, False), "cold": (-40.0, False), "fresh": (25.0, False), "aged": (25.0, True)}
+AGED_SHIFT = 0.0953
+
+
+def chain():
+    """Points and conditions visited in one circuit, and the move that each visit checks.
+
+    Point a is the fastest grid point, b the largest slew into the largest load: the largest
+    change of load and slew between two points.
+    """
+    visits = []
+    for before, after in (("hot", "cold"), ("fresh", "aged")):
+        visits += [("a", before, None), ("b", after, f"{before} to {after}"), ("a", before, f"{after} to {before}"),
+                   ("b", before, None), ("a", after, f"{before} to {after}"), ("b", before, f"{after} to {before}")]
+    return visits
+
+
+def moved_points(engine, root, cell, steps):
+    """Each visit of the chain in one loaded circuit, against the same point on a circuit loaded for it."""
+    fresh = Setup("tt_1p20V_25C_fresh", [cell], root=f"{root}/fresh")
+    devices = pmos_devices(fresh.kit, cell)
+    aged = Setup("tt_1p20V_25C_10y", [cell], root=f"{root}/aged", shifts={cell: {d: AGED_SHIFT for d in devices}})
+    points = {"a": (min(fresh.header.slew_index), min(fresh.header.load_index)),
+              "b": (max(fresh.header.slew_index), max(fresh.header.load_index))}
+    state = fresh.states[cell][0]
+
+    def job_for(point, condition):
+        slew, load = points[point]
+        temperature, old = CONDITIONS[condition]
+        setup = aged if old else fresh
+        job = setup.arc_job(cell, state, slew, [load], steps)
+        return setup, replace(job, temperature=temperature), load
+
+    moved = []
+    for point, condition, move in chain():
+        setup, job, load = job_for(point, condition)
+        result = altered_point(engine, job, load, steps)
+        if move:
+            moved.append((move, point, condition, result))
+    checks = []
+    for move, point, condition, result in moved:
+        setup, job, load = job_for(point, condition)
+        checks.append((move, point, condition, result, fresh_point(engine, setup, job, load, steps)))
+    return checks
+
+
+def offset_behind_the_engine(engine, root):
+    """A run of an aged inverter whose offset source is altered after the engine set it."""
+    setup = Setup("tt_1p20V_25C_10y", ["sg13g2_inv_1"], root=root, shifts={"sg13g2_inv_1": {"XP0": 0.0953}})
+    job = setup.arc_job("sg13g2_inv_1", setup.states["sg13g2_inv_1"][0], 0.174, [0.039], 35)
+    engine.load(job.circuit, job.deck)
+    window = arc_window(0.174e-9 / 0.6)
+    run_arc_point(engine, job, 0.039, window, 35)
+    engine.command("alter v.x1.vshift_xp0 dc=0.0954")
+    engine.due = True
+    return run_arc_point(engine, job, 0.039, window, 35)
 
 
 def memory_over_runs(engine, root, count):
     """Resident memory after a warm-up and after count more runs."""
     setup = inverter_setup(root)
     state = setup.states["sg13g2_inv_1"][0]
-    engine.load("b5_inverter", setup.decks["sg13g2_inv_1"]["arc"])
-    job = setup.arc_job("sg13g2_inv_1", state, 0.0186, [0.001], 100)
-    window = Window(0.0186e-9 / 0.6, 0.1e-9)
+    job = setup.arc_job("sg13g2_inv_1", state, 0.0186, [0.001], 35)
+    engine.load(job.circuit, job.deck)
+    window = arc_window(0.0186e-9 / 0.6)
     loads = (0.001, 0.002)
     for index in range(50):
-        engine.set_point(arc_params(job, loads[index % 2], window, False), 25.0)
-        run_arc_point(engine, job, loads[index % 2], window, 100)
+        run_arc_point(engine, job, loads[index % 2], window, 35)
     before = engine.rss_kb()
     for index in range(count):
-        engine.set_point(arc_params(job, loads[index % 2], window, False), 25.0)
-        run_arc_point(engine, job, loads[index % 2], window, 100)
+        run_arc_point(engine, job, loads[index % 2], window, 35)
     return before, engine.rss_kb()
 
 
@@ -89,11 +154,12 @@ def unreachable_crossing(engine, root):
     """A window far too short for the load, so the output crossing is never reached."""
     setup = inverter_setup(root)
     state = setup.states["sg13g2_inv_1"][0]
-    engine.load("missing_crossing", setup.decks["sg13g2_inv_1"]["arc"])
-    job = setup.arc_job("sg13g2_inv_1", state, 0.174, [0.3], 100)
-    window = Window(0.174e-9 / 0.6, 1e-12)
-    engine.set_point(arc_params(job, 0.3, window, False), 25.0)
-    return run_arc_point(engine, job, 0.3, window, 100)
+    span = 0.3e-9
+    deck = decks.fill_arc(setup.kit, setup.corner, setup.cells["sg13g2_inv_1"], setup.root / "netlist" / "sg13g2_inv_1.sp",
+                          setup.header, span=span)
+    job = replace(setup.arc_job("sg13g2_inv_1", state, 0.174, [0.3], 100), deck=deck, span=span, circuit="short")
+    engine.load(job.circuit, job.deck)
+    return run_arc_point(engine, job, 0.3, arc_window(0.174e-9 / 0.6, span), 100)
 
 
 def started(engine):
@@ -184,3 +250,20 @@ def planned_rows(engine, root, cell, key, slews, loads, steps):
         for load, result in zip(loads, measure_row(engine, setup.arc_job(cell, state, slew, loads, steps))):
             points[(slew, load)] = result
     return points
+
+
+def charge_readings(engine, root, slew, load, steps):
+    """Internal energy of both edges of sg13g2_inv_1 at one point by both charge readings, at the
+    step count given and with a 1 ps step."""
+    setup = inverter_setup(root)
+    job = setup.arc_job("sg13g2_inv_1", setup.states["sg13g2_inv_1"][0], slew, [load], steps)
+    engine.load(job.circuit, job.deck)
+    window = arc_window(slew * 1e-9 / 0.6)
+    found = {}
+    for name, count in (("run", steps), ("1 ps", int(round(window.tend / 1e-12)))):
+        values, _ = run_arc_point(engine, job, load, window, count)
+        for edge in ("rise", "fall"):
+            other = values["fall" if edge == "rise" else "rise"]
+            for reading in ("capacitor", "integral"):
+                found[(name, edge, reading)] = energy(values[edge], other["idle0"], edge, job.vdd, window, reading) / 1e-12
+    return found

@@ -18,6 +18,8 @@ from ivshift.netlist import read_shifts, write_netlist
 from ivshift.spice import Pool, SpiceError
 from test_measure import batch
 
+import jobs
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 JOBS = 1
@@ -198,12 +200,25 @@ def test_cli_rejects_a_bad_stress_condition(tmp_path, option, message):
     assert not root.exists()
 
 
-def test_offset_that_differs_from_the_netlist_stops_the_run(tmp_path):
+def test_job_carries_every_offset_of_the_netlist(tmp_path):
+    setup = Setup(TEN_YEARS, ["sg13g2_nand2_2"], root=tmp_path, shifts={"sg13g2_nand2_2": {"XP0": 0.0953}})
+    job = setup.arc_job("sg13g2_nand2_2", setup.states["sg13g2_nand2_2"][0], SLEW, [LOAD], STEPS)
+    print("offsets of the job:", job.offsets)
+    assert job.offsets == {"v.x1.vshift_xp0": 0.0953, "v.x1.vshift_xp1": 0.0}
+    assert "VSHIFT_XP0 shift_XP0 A dc 0\n" in (tmp_path / "netlist" / "sg13g2_nand2_2.sp").read_text()
+
+
+def test_offset_that_reads_other_than_set_stops_the_run(tmp_path):
+    print("an offset source altered behind the engine's back must fail the next read-back")
+    with Pool(JOBS, root=tmp_path / "run") as pool:
+        with pytest.raises(SpiceError, match=r"offset v.x1.vshift_xp0 reads 0.0954 V, set 0.0953 V"):
+            pool.map(jobs.offset_behind_the_engine, [(str(tmp_path / "a"),)])
+
+
+def test_offset_source_missing_from_the_circuit_stops_the_run(tmp_path):
     setup = Setup(TEN_YEARS, ["sg13g2_inv_1"], root=tmp_path, shifts={"sg13g2_inv_1": {"XP0": 0.0953}})
     job = setup.arc_job("sg13g2_inv_1", setup.states["sg13g2_inv_1"][0], SLEW, [LOAD], STEPS)
-    print(f"netlist offset {job.netlist_offset} V read back from {job.offset_source}, then a job that expects 0.0954 V")
-    assert job.netlist_offset == 0.0953
-    job.netlist_offset = 0.0954
+    job.offsets["v.x1.vshift_xp9"] = 0.01
     with Pool(JOBS, root=tmp_path / "run") as pool:
-        with pytest.raises(SpiceError, match="the netlist has 0.0954 V"):
+        with pytest.raises(SpiceError, match="vshift_xp9"):
             pool.map(measure_row, [(job,)])

@@ -5,11 +5,15 @@ import re
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace as Header
 
 import pytest
 
 import jobs
+
+from ivshift.char import decks
 from ivshift.char.measure import Window, drive_params, energy, is_settled, output_edge, trigger_level
+from ivshift.corners import Corner
 from ivshift.kit import Kit
 from ivshift.spice import Pool
 
@@ -94,15 +98,51 @@ def test_energy_against_second_simulation(product, second):
     assert arc["fall_power"] == pytest.approx(fall / 1e-12, rel=0.03)
 
 
-def test_energy_by_hand():
+@pytest.fixture(scope="module")
+def readings(tmp_path_factory):
+    root = tmp_path_factory.mktemp("readings")
+    with Pool(1, root=root / "run") as pool:
+        return pool.map(jobs.charge_readings, [(str(root / "build"), 4.5, 0.3, 35)])[0]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_charge_readings_agree(readings, edge):
+    print(f"sg13g2_inv_1 at 4.5 ns, 0.3 pF, {edge}_power in pJ:",
+          {f"{run}, {reading}": f"{value:.6g}" for (run, e, reading), value in readings.items() if e == edge})
+    capacitor, integral = readings[("run", edge, "capacitor")], readings[("run", edge, "integral")]
+    reference = readings[("1 ps", edge, "capacitor")]
+    print(f"35 steps: capacitor {100 * (capacitor / reference - 1):+.3f}%, integrals {100 * (integral / reference - 1):+.3f}% "
+          f"of the 1 ps run's capacitor; 1 ps integrals {100 * (readings[('1 ps', edge, 'integral')] / reference - 1):+.3f}%")
+    assert readings[("1 ps", edge, "integral")] == pytest.approx(reference, rel=0.002)
+    assert integral == pytest.approx(capacitor, rel=0.03)
+    assert capacitor == pytest.approx(reference, rel=0.01)
+
+
+def both(supply, load):
+    """The same charges as the deck's integrals and as volts on its 1 pF capacitors."""
+    return {"charge1": supply, "chargeload": load, "qdd1": supply / 1e-12, "qload1": load / 1e-12}
+
+
+@pytest.mark.parametrize("reading", ["capacitor", "integral"])
+def test_energy_by_hand(reading):
     window = Window(ramp=0.2e-9, settle=1.8e-9)
     print("output falls: 1.2 V times 1 fC, less 1.2 V times 50 pA over 2 ns; the load's discharge is not the supply's")
-    falling = {"charge1": -1.0e-15, "chargeload": -39e-15}
-    assert energy(falling, -5e-11, "fall", 1.2, window) == pytest.approx(1.2e-15 - 1.2 * 5e-11 * 2e-9)
+    falling = both(-1.0e-15, -39e-15)
+    assert energy(falling, -5e-11, "fall", 1.2, window, reading) == pytest.approx(1.2e-15 - 1.2 * 5e-11 * 2e-9)
     print("output rises: 1.2 V times 50 fC, less leakage and 1.2 V times the 46.5 fC the load received")
-    rising = {"charge1": -50e-15, "chargeload": 46.5e-15}
+    rising = both(-50e-15, 46.5e-15)
     expected = 60e-15 - 1.2 * 2e-11 * 2e-9 - 1.2 * 46.5e-15
-    assert energy(rising, -2e-11, "rise", 1.2, window) == pytest.approx(expected)
+    assert energy(rising, -2e-11, "rise", 1.2, window, reading) == pytest.approx(expected)
+
+
+def test_charge_reading_unknown_fails():
+    with pytest.raises(ValueError, match="no charge reading 'meter'"):
+        energy(both(-1e-15, 0.0), 0.0, "fall", 1.2, Window(ramp=0.2e-9, settle=1.8e-9), "meter")
+
+
+def test_charge_reading_missing_fails():
+    with pytest.raises(KeyError):
+        energy({"charge1": -1e-15, "chargeload": 0.0}, 0.0, "fall", 1.2, Window(ramp=0.2e-9, settle=1.8e-9), "capacitor")
 
 
 def test_energy_of_an_unsettled_window():
@@ -110,8 +150,8 @@ def test_energy_of_an_unsettled_window():
     and from the load, so the internal energy stays; 39 fF times 1.44 V^2 would take 0.56 fJ too much."""
     window = Window(ramp=0.2e-9, settle=1.8e-9)
     internal = 4.8e-15
-    settled = {"charge1": -(internal / 1.2 + 39e-15 * 1.2), "chargeload": 39e-15 * 1.2}
-    short = {"charge1": -(internal / 1.2 + 0.99 * 39e-15 * 1.2), "chargeload": 0.99 * 39e-15 * 1.2}
+    settled = both(-(internal / 1.2 + 39e-15 * 1.2), 39e-15 * 1.2)
+    short = both(-(internal / 1.2 + 0.99 * 39e-15 * 1.2), 0.99 * 39e-15 * 1.2)
     for values in (settled, short):
         assert energy(values, 0.0, "rise", 1.2, window) == pytest.approx(internal)
     assert 39e-15 * 1.44 * 0.01 / internal > 0.1
@@ -142,3 +182,17 @@ def test_falling_input_mirrors_the_ramp():
     falling = drive_params({"A": 0, "B": 1}, "A", start_high=True)
     assert rising == {"gain_A": 1.0, "level_A": 0.0, "gain_B": 0.0, "level_B": 1.0}
     assert falling == {"gain_A": -1.0, "level_A": 1.0, "gain_B": 0.0, "level_B": 1.0}
+
+
+def test_arc_deck_writes_thresholds_in_volts():
+    header = Header(input_threshold={"rise": 40.0, "fall": 70.0}, output_threshold={"rise": 45.0, "fall": 55.0},
+                    slew_lower={"rise": 20.0}, slew_upper={"rise": 80.0})
+    fields = decks.arc_fields(Corner.parse("tt_1p20V_25C_fresh"), header, 60e-9)
+    print("at 1.2 V: sw meets a rising pin's 40% at 0.48 V and a falling pin's 70% at 0.36 V", fields)
+    assert float(fields["in_rise"]) == pytest.approx(0.48)
+    assert float(fields["in_fall"]) == pytest.approx(0.36)
+    assert float(fields["out_rise"]) == pytest.approx(0.54)
+    assert float(fields["out_fall"]) == pytest.approx(0.66)
+    assert float(fields["slew_low_v"]) == pytest.approx(0.24)
+    assert float(fields["slew_high_v"]) == pytest.approx(0.96)
+    assert float(fields["tend"]) == pytest.approx(60.02e-9)

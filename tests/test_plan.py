@@ -1,10 +1,11 @@
 # Plans, slew index extension and the journal
 
 import json
+from dataclasses import dataclass
 
 import pytest
 
-from ivshift.char.corner import Runner, choose_steps, extension_point
+from ivshift.char.corner import Runner, choose_steps, extension_point, matches_reference
 from ivshift.char.journal import Journal
 from ivshift.char.plan import PlanError, read_plan, write_plan
 
@@ -65,7 +66,7 @@ class Done:
         results = []
         for index, (function, value) in enumerate(argument_lists):
             self.asked.append(value)
-            result = (2 * value, 1, 0.5)
+            result = (2 * value, 1, 0.5, {"tran": 0.25})
             results.append(result)
             each(index, result)
         return results
@@ -84,6 +85,8 @@ def test_journal_resumes_and_drops_a_cut_line(tmp_path):
     assert again.map(jobs, "again") == [0, 2, 4, 6]
     assert pool.asked == [2, 3]
     assert again.runs["sg13g2_inv_1"] == 4
+    print("time by kind of job", again.kinds)
+    assert again.kinds["row"] == {"jobs": 4, "seconds": 2.0, "ngspice": {"tran": 1.0}}
     other = Runner(Done(), Journal(tmp_path, "e" * 64))
     assert other.journal.resumed == 0
 
@@ -110,27 +113,69 @@ class Cells:
     states = {"sg13g2_inv_1": [state("A_none")], "sg13g2_nand2_2": [state("A_B1"), state("B_A1")]}
 
     def arc_job(self, name, state, slew, loads, steps):
-        return None
+        return Job(25.0)
 
 
-def probe_counts(nand_a, nand_b, inverter):
+@dataclass
+class Job:
+    temperature: float
+
+
+def probe_counts(nand_a, nand_b, inverter, where="4.5/0.3/125C"):
+    """Counts of every probe: 35 steps except one point of each state, which takes the count given."""
     counts = {}
     for name, key, count in (("sg13g2_inv_1", "A_none", inverter), ("sg13g2_nand2_2", "A_B1", nand_a),
                              ("sg13g2_nand2_2", "B_A1", nand_b)):
-        counts[f"probe/{name}/{key}/0.0186/0.001"] = 100
-        counts[f"probe/{name}/{key}/4.5/0.001"] = count
+        for point in ("0.0186/0.001", "4.5/0.001", "4.5/0.3"):
+            for temperature in ("-40C", "125C"):
+                counts[f"probe/{name}/{key}/{point}/{temperature}"] = 35
+        counts[f"probe/{name}/{key}/{where}"] = count
     return counts
 
 
-def test_step_count_is_the_largest_of_each_cell_in_both_orders():
-
+@pytest.mark.parametrize("where", ["4.5/0.3/125C", "0.0186/0.001/-40C", "4.5/0.001/-40C"])
+def test_step_count_is_the_largest_of_each_cell_in_both_orders(where):
     for nand_a, nand_b in ((300, 600), (600, 300)):
-        steps, chosen = choose_steps(Cells(), Probed(probe_counts(nand_a, nand_b, 150)), [0.0186, 4.5], [0.001, 0.3])
-        print(steps)
+        steps, chosen = choose_steps(Cells(), Probed(probe_counts(nand_a, nand_b, 150, where)), [0.0186, 4.5], [0.001, 0.3])
+        print(where, steps)
         assert steps == {"sg13g2_inv_1": 150, "sg13g2_nand2_2": 600}
 
 
-def test_step_probe_without_a_count_fails():
+def test_step_probes_at_both_extreme_temperatures_and_energy_when_hot():
+    asked = []
 
-    with pytest.raises(RuntimeError, match="cell sg13g2_nand2_2, arc B_A1, point slew 4.5 ns"):
+    class Asking(Probed):
+        def map(self, jobs, label):
+            asked.extend((key, job.temperature, energy) for key, _, _, job, _, energy in jobs)
+            return super().map(jobs, label)
+
+    choose_steps(Cells(), Asking(probe_counts(35, 35, 35)), [0.0186, 4.5], [0.001, 0.3])
+    temperatures = {temperature for _, temperature, _ in asked}
+    print("probe temperatures", temperatures)
+    assert temperatures == {-40.0, 125.0}
+    assert all(energy == (temperature == 125.0) for _, temperature, energy in asked)
+    assert len(asked) == 3 * 3 * 2
+
+
+def test_step_probe_without_a_count_fails():
+    with pytest.raises(RuntimeError, match=r"cell sg13g2_nand2_2, arc B_A1, point slew 4.5 ns load 0.3 pF at 125 C"):
         choose_steps(Cells(), Probed(probe_counts(300, None, 150)), [0.0186, 4.5], [0.001, 0.3])
+
+
+def result(delay, energy):
+    return {q: delay for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")} | {
+        "rise_power": energy, "fall_power": energy}
+
+
+def test_step_probe_limits_just_past_each():
+    print("timing 0.5% or 0.2 ps; energy 1% or 0.1 aJ (1e-7 pJ), judged only when asked")
+    reference = result(1.0, 0.01)
+    assert matches_reference(result(1.0049, 0.01), reference)
+    assert not matches_reference(result(1.0051, 0.01), reference)
+    assert matches_reference(result(1.0, 0.0102), reference)
+    assert not matches_reference(result(1.0, 0.0102), reference, energy=True)
+    assert matches_reference(result(1.0, 0.01009), reference, energy=True)
+    small = result(0.02, 5e-6)
+    assert matches_reference(result(0.02019, 5.09e-6), small, energy=True)
+    assert not matches_reference(result(0.02021, 5e-6), small, energy=True)
+    assert not matches_reference(result(0.02, 5.11e-6), small, energy=True)

@@ -5,31 +5,44 @@ import multiprocessing
 import pytest
 
 import jobs
+from ivshift.kit import CELLS
 from ivshift.spice import Engine, EngineError, Pool, SpiceError
 
 
-def test_reset_matches_fresh_load(tmp_path):
-    print("design review O1: a point after alterparam and reset against a fresh load at -40 C, 50 mV")
-    with Pool(1, root=tmp_path / "run") as pool:
-        after = pool.map(jobs.point_after_reset, [(str(tmp_path / "a"), -40.0, 0.05)])[0]
-    with Pool(1, root=tmp_path / "run_fresh") as pool:
-        fresh = pool.map(jobs.point_fresh, [(str(tmp_path / "b"), -40.0, 0.05)])[0]
-    print("after reset", after, "fresh", fresh)
-    assert after[0] == pytest.approx(fresh[0], rel=1e-9)
-    assert after[1] == pytest.approx(0.05, abs=1e-12)
-    assert fresh[1] == pytest.approx(0.05, abs=1e-12)
-    assert after[2] == pytest.approx(fresh[2], rel=1e-6)
-    assert after[3] == pytest.approx(fresh[3], rel=1e-6)
+MOVE_STEPS = 35
 
 
-def test_reset_differs_from_nominal(tmp_path):
-    print("the same point at 27 C and no offset must differ, or the comparison above proves nothing")
-    with Pool(1, root=tmp_path / "run") as pool:
-        cold = pool.map(jobs.point_fresh, [(str(tmp_path / "a"), -40.0, 0.05)])[0]
-    with Pool(1, root=tmp_path / "run2") as pool:
-        nominal = pool.map(jobs.point_fresh, [(str(tmp_path / "b"), 27.0, 0.0)])[0]
-    assert abs(cold[0] - nominal[0]) > 0.02
-    assert abs(cold[3] - nominal[3]) / nominal[3] > 0.01
+@pytest.fixture(scope="module")
+def moves(tmp_path_factory):
+    root = tmp_path_factory.mktemp("moves")
+    cells = list(CELLS)
+    with Pool(2, root=root / "run") as pool:
+        found = pool.map(jobs.moved_points, [(str(root / cell), cell, MOVE_STEPS) for cell in cells])
+    return dict(zip(cells, found))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_moved_point_equals_a_fresh_load(moves, cell):
+    print(f"design review T1: {cell}, each move in one circuit by alter, against a circuit loaded for the point")
+    checked = set()
+    for move, point, condition, altered, fresh in moves[cell]:
+        print(f"  {move}, point {point}: " + ", ".join(f"{q} {altered[q]:.7g} against {fresh[q]:.7g}" for q in sorted(fresh)))
+        for quantity, value in fresh.items():
+            assert altered[quantity] == pytest.approx(value, rel=1e-6, abs=1e-18), (move, point, quantity)
+        checked.add((move, point))
+    assert checked == {(move, point) for move in jobs.MOVES for point in "ab"}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_moves_change_the_point(moves, cell):
+    print("each move must change the point by more than 1% somewhere, or the comparison above proves nothing")
+    found = {(move, point): altered for move, point, _, altered, _ in moves[cell]}
+    for point in "ab":
+        for one, other in (("cold to hot", "hot to cold"), ("fresh to aged", "aged to fresh")):
+            first, second = found[(one, point)], found[(other, point)]
+            change = max(abs(first[q] / second[q] - 1) for q in first)
+            print(f"  point {point}, {one.split()[-1]} against {other.split()[-1]}: {100 * change:.2f}%")
+            assert change > 0.01, (point, one)
 
 
 def test_memory_flat(tmp_path):

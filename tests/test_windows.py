@@ -15,29 +15,31 @@ class StandIn:
         self.runs = []
         self.context = ""
 
-    def set_point(self, params, temperature, offsets=None):
-        self.params = params
+    def set_arc(self, values, temperature, offsets):
+        self.values = values
 
-    def check_batch(self, device, source=None):
-        return 0.4, 0.0
+    def check_offsets(self, device):
+        pass
 
     def tran(self, step, stop, measures):
-        window = self.params["tend"] - self.params["t1"]
+        _, _, t1, _, end, _ = self.values["@vsw[pwl]"]
+        window = stop - step - t1
         self.runs.append((step, stop, window))
-        reached = window - self.params["ramp"] >= self.needed
-        if self.params["gain_A"] > 0:
-            return {"delay1": 0.1 * NS, "slew1": -0.08 * NS, "charge1": -1e-15, "chargeload": -1.2e-14, "idle0": -4e-11,
+        reached = window - (end - t1) >= self.needed
+        if self.values["@ein_a[gain]"] > 0:
+            delay = {"delay_rise_fall": 0.1 * NS}
+            return {**delay, "slew1": -0.08 * NS, "qdd1": -1e-3, "qload1": -1.2e-2, "idle0": -4e-11,
                     "level0": 1.2, "level1": 0.0 if reached else 0.5}
-        return {"delay1": 0.12 * NS, "slew1": 0.09 * NS, "charge1": -6e-14, "chargeload": 1.2e-14, "idle0": -5e-11,
+        delay = {"delay_fall_rise": 0.12 * NS}
+        return {**delay, "slew1": 0.09 * NS, "qdd1": -6e-2, "qload1": 1.2e-2, "idle0": -5e-11,
                 "level0": 0.0, "level1": 1.2 if reached else 0.5}
 
 
 def job(slew=0.06):
     return ArcJob(
-        corner="tt_1p20V_25C_fresh", cell="sg13g2_inv_1", deck="", vdd=1.2, temperature=25.0,
-        levels={"A": 0}, pin="A", sense="negative_unate", slew_fraction=0.6,
-        input_threshold={"rise": 50.0, "fall": 50.0}, output_threshold={"rise": 50.0, "fall": 50.0}, slew=slew,
-        loads=[0.01], steps=600, probe="p",
+        corner="tt_1p20V_25C_fresh", cell="sg13g2_inv_1", deck="", circuit="inv", vdd=1.2, temperature=25.0,
+        levels={"A": 0}, pin="A", sense="negative_unate", slew_fraction=0.6, slew=slew,
+        loads=[0.01], steps=600, probe="p", offsets={},
     )
 
 

@@ -17,15 +17,22 @@ from ivshift.char.arcs import DELAY_TABLES, POWER_TABLES, SLEW_TABLES, sensitisi
 from ivshift.char.measure import (
     ArcJob, CapacitanceJob, LeakageJob, NS, measure_capacitance, measure_leakage, measure_row, settle_time,
 )
-from ivshift.corners import Corner
+from ivshift.corners import GRID_TEMPERATURES, Corner
 from ivshift.kit import CELLS, Kit, KitError, read_header
-from ivshift.netlist import offset_path, pmos_devices, read_shifts, write_netlist
+from ivshift.netlist import offset_path, pmos_devices, read_shifts, write_base_netlist, write_netlist
 from ivshift.spice import Pool
 
-STEP_LADDER = (100, 150, 200, 300, 400, 600, 800, 1200, 1600, 2400, 3200)
+STEP_LADDER = (25, 35, 50, 70, 100, 150, 200, 300, 400, 600, 800, 1200, 1600, 2400, 3200)
 REFERENCE_STEP = 1e-12
 STEP_PCT = 0.5
 STEP_NS = 0.0002
+# Energy is judged over the whole window at the hot extreme, where leakage and the stack-node
+# tails are largest (design review T3): within 1% or 0.1 aJ, in the tables' pJ.
+ENERGY_PCT = 1.0
+ENERGY_PJ = 1e-7
+# The step count belongs to the supply: timing is probed at both ends of the grid's temperature
+# range, so that one count serves every temperature and age of the supply.
+PROBE_TEMPERATURES = (min(GRID_TEMPERATURES), max(GRID_TEMPERATURES))
 MAX_ROUNDS = 10
 TIMING = DELAY_TABLES + SLEW_TABLES
 SOURCES = [Path(__file__).with_name(n) for n in ("measure.py", "corner.py", "decks.py", "grid.py")]
@@ -70,8 +77,10 @@ class Setup:
             self.shifts[name] = read_shifts(path)
             self.decks[name] = {
                 kind: decks.fill(kind, self.kit, self.corner, cell, path, self.header)
-                for kind in ("arc", "capacitance", "leakage")
+                for kind in ("capacitance", "leakage")
             }
+            base = write_base_netlist(self.kit, name, root)
+            self.decks[name]["arc"] = decks.fill_arc(self.kit, self.corner, cell, base, self.header)
             self.states[name] = [
                 state for output in cell.outputs for pin in cell.inputs
                 for state in sensitising_states(cell, pin, output)
@@ -81,13 +90,14 @@ class Setup:
         device = pmos_devices(self.kit, name)[0]
         return ArcJob(
             corner=self.corner.name, cell=name, deck=self.decks[name]["arc"],
+            circuit=f"{name}_{self.corner.process}_{self.corner.vdd:.2f}V_arc",
             vdd=self.corner.vdd, temperature=self.corner.temperature,
             levels={**state.levels, state.pin: 0}, pin=state.pin, sense=state.sense,
-            slew_fraction=self.header.slew_fraction, input_threshold=self.header.input_threshold,
-            output_threshold=self.header.output_threshold,
+            slew_fraction=self.header.slew_fraction,
             slew=slew, loads=list(loads), steps=steps,
-            probe=f"n.x1.{device.lower()}.nsg13_lv_pmos", offset_source=offset_path(device),
-            offsets={}, max_step=max_step, netlist_offset=self.shifts[name][device],
+            probe=f"n.x1.{device.lower()}.nsg13_lv_pmos",
+            offsets={offset_path(d): shift for d, shift in self.shifts[name].items()},
+            max_step=max_step,
         )
 
     def input_hash(self, plan=None):
@@ -104,25 +114,32 @@ class Setup:
 
 
 def counted(engine, function, *args):
-    """Run one measurement and return it with its run count and CPU seconds."""
-    runs, start = engine.runs, time.process_time()
+    """Run one measurement and return it with its run count, CPU seconds and their split.
+
+    The split gives the CPU seconds inside ngspice by command verb; the rest of the job's
+    seconds were spent in Python in the worker.
+    """
+    runs, start, before = engine.runs, time.process_time(), dict(engine.seconds)
     result = function(engine, *args)
-    return result, engine.runs - runs, time.process_time() - start
+    split = {verb: round(seconds - before.get(verb, 0.0), 6) for verb, seconds in engine.seconds.items()}
+    return result, engine.runs - runs, time.process_time() - start, {v: s for v, s in split.items() if s}
 
 
-def matches_reference(result, reference):
-    """Every delay and slew within 0.5% or 0.2 ps of the 1 ps run."""
-    return all(
-        abs(result[t] - reference[t]) <= max(STEP_PCT / 100 * abs(reference[t]), STEP_NS) for t in TIMING
-    )
+def matches_reference(result, reference, energy=False):
+    """Every delay and slew within 0.5% or 0.2 ps of the 1 ps run; with energy, each edge's
+    internal energy within 1% or 0.1 aJ of it as well."""
+    limits = [(q, STEP_PCT, STEP_NS) for q in TIMING]
+    if energy:
+        limits += [(q, ENERGY_PCT, ENERGY_PJ) for q in POWER_TABLES]
+    return all(abs(result[q] - reference[q]) <= max(pct / 100 * abs(reference[q]), floor) for q, pct, floor in limits)
 
 
-def probe_steps(engine, job, ladder):
+def probe_steps(engine, job, ladder, energy=False):
     """Smallest step count that matches a 1 ps run at one grid point."""
     reference = measure_row(engine, replace(job, max_step=REFERENCE_STEP))[0]
     for steps in ladder:
         result = measure_row(engine, replace(job, steps=steps, max_step=None))[0]
-        if matches_reference(result, reference):
+        if matches_reference(result, reference, energy):
             return steps
     return None
 
@@ -135,10 +152,16 @@ class Runner:
         self.journal = journal
         self.runs = {}
         self.seconds = {}
+        self.kinds = {}
 
-    def add(self, cell, runs, seconds):
+    def add(self, cell, runs, seconds, key="", split=None):
         self.runs[cell] = self.runs.get(cell, 0) + runs
         self.seconds[cell] = self.seconds.get(cell, 0.0) + seconds
+        kind = self.kinds.setdefault(key.split("/", 1)[0], {"jobs": 0, "seconds": 0.0, "ngspice": {}})
+        kind["jobs"] += 1
+        kind["seconds"] += seconds
+        for verb, value in (split or {}).items():
+            kind["ngspice"][verb] = kind["ngspice"].get(verb, 0.0) + value
 
     def map(self, jobs, label):
         """Results of (key, cell, function, *args) jobs in order, taking finished ones from the journal."""
@@ -149,14 +172,14 @@ class Runner:
                 todo.append(index)
             else:
                 results[index] = entry["value"]
-                self.add(cell, entry["runs"], entry["seconds"])
+                self.add(cell, entry["runs"], entry["seconds"], key, entry.get("split"))
 
         def keep(position, outcome):
             index = todo[position]
             key, cell = jobs[index][:2]
-            value, runs, seconds = outcome
-            self.journal.put(key, cell, value, runs, seconds)
-            self.add(cell, runs, seconds)
+            value, runs, seconds, split = outcome
+            self.journal.put(key, cell, value, runs, seconds, split)
+            self.add(cell, runs, seconds, key, split)
             results[index] = value
 
         if len(todo) < len(jobs):
@@ -167,35 +190,45 @@ class Runner:
 
 
 def step_points(slews, loads):
-    """The fastest grid point, and the largest slew into the smallest load.
+    """The fastest grid point, the largest slew into the smallest load, and the largest into the largest.
 
     The second has the longest window for the shortest output edge, so a step count that holds
-    there holds across the grid.
+    there holds for timing across the grid. The third has the slowest output edge, whose supply
+    charge is the largest against its internal energy.
     """
-    return [(min(slews), min(loads)), (max(slews), min(loads))]
+    return [(min(slews), min(loads)), (max(slews), min(loads)), (max(slews), max(loads))]
 
 
 def choose_steps(setup, runner, slews, loads):
-    """Step count of each cell: the largest that any of its states needs at the step points."""
+    """Step count of each cell: the largest that any of its states needs at the step points.
+
+    Every point is probed at both extreme temperatures of the supply, at the corner's own age;
+    energy is judged at the hot one.
+    """
     jobs, owners = [], []
+    hot = max(PROBE_TEMPERATURES)
     for name in setup.cells:
         for state in setup.states[name]:
             for slew, load in step_points(slews, loads):
-                job = setup.arc_job(name, state, slew, [load], steps=0)
-                jobs.append((f"probe/{name}/{state.key}/{slew}/{load}", name, probe_steps, job, STEP_LADDER))
-                owners.append((name, state.key, slew, load))
+                for temperature in PROBE_TEMPERATURES:
+                    job = replace(setup.arc_job(name, state, slew, [load], steps=0), temperature=temperature)
+                    key = f"probe/{name}/{state.key}/{slew}/{load}/{temperature:g}C"
+                    jobs.append((key, name, probe_steps, job, STEP_LADDER, temperature == hot))
+                    owners.append((name, state.key, slew, load, temperature))
     chosen = {name: {} for name in setup.cells}
     results = runner.map(jobs, f"{setup.corner.name}: step probes")
-    for (name, key, slew, load), steps in zip(owners, results):
+    for (name, key, slew, load, temperature), steps in zip(owners, results):
         if steps is None:
             raise RuntimeError(
-                f"corner {setup.corner.name}, cell {name}, arc {key}, point slew {slew} ns load {load} pF: "
-                f"no step count up to {STEP_LADDER[-1]} matches the 1 ps run within {STEP_PCT}% or "
-                f"{STEP_NS * 1000} ps"
+                f"corner {setup.corner.name}, cell {name}, arc {key}, point slew {slew} ns load {load} pF "
+                f"at {temperature:g} C: no step count up to {STEP_LADDER[-1]} matches the 1 ps run within "
+                f"{STEP_PCT}% or {STEP_NS * 1000} ps" + (f", energy {ENERGY_PCT}% or {ENERGY_PJ * 1e6} aJ"
+                                                         if temperature == hot else "")
             )
-        chosen[name][f"{key}/{slew}/{load}"] = steps
+        chosen[name][f"{key}/{slew}/{load}/{temperature:g}C"] = steps
     steps = {name: max(choice.values()) for name, choice in chosen.items()}
-    log(f"{setup.corner.name}: steps per run {steps} (against 1 ps runs at {step_points(slews, loads)})")
+    log(f"{setup.corner.name}: steps per run {steps} (against 1 ps runs at {step_points(slews, loads)}, "
+        f"{' and '.join(f'{t:g} C' for t in PROBE_TEMPERATURES)})")
     return steps, chosen
 
 
@@ -369,7 +402,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
     journal = Journal(cache, digest)
     try:
         runner = Runner(pool, journal)
-        start = time.time()
+        start, main_start = time.time(), time.process_time()
         if plan is None:
             slews = extend_slews(setup, runner, setup.header.slew_index, setup.header.load_index)
             steps, step_choice = choose_steps(setup, runner, slews, setup.header.load_index)
@@ -382,7 +415,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
             measure_points(setup, runner, steps, table_points(setup, slews, loads), points, label)
         capacitance = measure_pin_capacitance(setup, runner, steps, points, slews, loads)
         leakage = measure_cell_leakage(setup, runner)
-        elapsed = time.time() - start
+        elapsed, main_seconds = time.time() - start, time.process_time() - main_start
     finally:
         if own_pool:
             pool.close()
@@ -418,6 +451,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
             "commit": commit,
             "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
             "worst_midpoint": worst_for(rows, name) if rows else None,
+            "corner_time": time_split(runner, elapsed, main_seconds, pool_size),
         }
         for state in setup.states[name]:
             data["states"][state.key] = {
@@ -435,6 +469,21 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
     journal.remove()
     log(f"{setup.corner.name}: {sum(runner.runs.values())} runs, {elapsed:.0f} s, grid {len(slews)}x{len(loads)}")
     return results
+
+
+def time_split(runner, wall, main_seconds, workers):
+    """Where the corner's time went: each kind of job's CPU seconds, inside ngspice by command and
+    in Python, the main process, and the workers' seconds not spent in a job."""
+    kinds = {}
+    for kind, entry in sorted(runner.kinds.items()):
+        inside = sum(entry["ngspice"].values())
+        kinds[kind] = {"jobs": entry["jobs"], "seconds": round(entry["seconds"], 2),
+                       "ngspice": {verb: round(value, 2) for verb, value in sorted(entry["ngspice"].items())},
+                       "python": round(entry["seconds"] - inside, 2)}
+    busy = sum(entry["seconds"] for entry in runner.kinds.values())
+    return {"wall_seconds": round(wall, 1), "workers": workers, "jobs": kinds,
+            "main_process_seconds": round(main_seconds, 2),
+            "workers_outside_jobs": round(wall * workers - busy, 1)}
 
 
 def worst_for(rows, name):

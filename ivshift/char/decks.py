@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from ivshift.char.measure import SPAN, START
+
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 
 
@@ -22,6 +24,15 @@ def input_sources(cell):
     return "\n".join(lines)
 
 
+def arc_input_sources(cell):
+    """The arc deck's input sources, with placeholder values that every point alters."""
+    lines = []
+    for pin in cell.inputs:
+        lines.append(f"EIN_{pin} mid_{pin} 0 sw 0 0")
+        lines.append(f"VIN_{pin} {pin} mid_{pin} dc 0")
+    return "\n".join(lines)
+
+
 def ports(cell):
     names = {"VDD": "vdd", "VSS": "vss"}
     return " ".join(names.get(p, p) for p in cell.ports)
@@ -33,6 +44,29 @@ def charge_measures(cell):
         lines.append(f".meas tran charge_rise_{pin.lower()} integ i(VIN_{pin}) from='t1' to='t2'")
         lines.append(f".meas tran charge_fall_{pin.lower()} integ i(VIN_{pin}) from='t2' to='tend'")
     return "\n".join(lines)
+
+
+def volts(vdd, share):
+    return f"{vdd * share:.9g}"
+
+
+def arc_fields(corner, header, span):
+    """The arc deck's written values: thresholds in volts at the supply, and the window.
+
+    The switching node sw rises on both input edges; a falling pin is the supply less sw, so its
+    threshold is met where sw reaches the supply less that threshold.
+    """
+    return dict(
+        t1=f"{START:.9g}",
+        t1_ramp=f"{START + 1e-10:.9g}",
+        tend=f"{START + span:.9g}",
+        in_rise=volts(corner.vdd, header.input_threshold["rise"] / 100),
+        in_fall=volts(corner.vdd, 1 - header.input_threshold["fall"] / 100),
+        out_rise=volts(corner.vdd, header.output_threshold["rise"] / 100),
+        out_fall=volts(corner.vdd, header.output_threshold["fall"] / 100),
+        slew_low_v=volts(corner.vdd, header.slew_lower["rise"] / 100),
+        slew_high_v=volts(corner.vdd, header.slew_upper["rise"] / 100),
+    )
 
 
 def fields(kit, corner, cell, netlist, header):
@@ -56,3 +90,12 @@ def fields(kit, corner, cell, netlist, header):
 
 def fill(name, kit, corner, cell, netlist, header):
     return template(name).format(**fields(kit, corner, cell, netlist, header))
+
+
+def fill_arc(kit, corner, cell, netlist, header, span=SPAN):
+    """The arc deck of one cell, process and supply: it names no temperature and no age."""
+    values = fields(kit, corner, cell, netlist, header)
+    values.update(arc_fields(corner, header, span))
+    values["input_sources"] = arc_input_sources(cell)
+    values["slew_low"], values["slew_high"] = values.pop("slew_low_v"), values.pop("slew_high_v")
+    return template("arc").format(**values)

@@ -27,8 +27,8 @@ class Journal:
     def get(self, key):
         return self.entries.get(key)
 
-    def put(self, key, cell, value, runs, seconds):
-        entry = {"key": key, "cell": cell, "value": value, "runs": runs, "seconds": seconds}
+    def put(self, key, cell, value, runs, seconds, split=None):
+        entry = {"key": key, "cell": cell, "value": value, "runs": runs, "seconds": seconds, "split": split or {}}
         self.path.parent.mkdir(parents=True, exist_ok=True)
         with open(self.path, "a") as stream:
             stream.write(json.dumps(entry) + "\n")

@@ -14,32 +14,46 @@ SETTLED = 0.02
 # chgtol). The window is long enough for charge that keeps flowing into stack nodes after the
 # output has settled, which is part of the edge's internal energy.
 SPAN = 60e-9
-ARC_MEASURES = ("delay1", "slew1", "charge1", "chargeload", "idle0", "level0", "level1")
+# Internal energy reads the supply and load charge from the deck's capacitors, which truncation
+# control holds, rather than from its .meas integrals over the accepted time points. On
+# sg13g2_inv_1 at 125 C, nine points from 0.0186 ns into 1 fF to 4.5 ns into 0.3 pF, the
+# capacitors kept every energy within 0.18% of a 1 ps run at 25 to 100 steps per run, and the
+# integrals missed by up to 1.1% at 35 steps (doc/results.md, Cheaper arc runs).
+CHARGE_READING = "capacitor"
+ARC_MEASURES = (
+    "delay_rise_rise", "delay_rise_fall", "delay_fall_rise", "delay_fall_fall", "slew1",
+    "charge1", "chargeload", "qdd1", "qload1", "idle0", "level0", "level1",
+)
+# the capacitors of decks/arc.sp onto which supply and load charge are integrated
+CHARGE_CAPACITOR = 1e-12
 
 
 @dataclass
 class ArcJob:
-    """Points of one sensitising state at one input slew, loads ascending."""
+    """Points of one sensitising state at one input slew, loads ascending.
+
+    offsets holds every gate-offset source of the cell by its ngspice path, zeros included: the
+    circuit serves every age of its supply, so a source missing here would keep the value of the
+    job before.
+    """
 
     corner: str
     cell: str
     deck: str
+    circuit: str
     vdd: float
     temperature: float
     levels: dict
     pin: str
     sense: str
     slew_fraction: float
-    input_threshold: dict
-    output_threshold: dict
     slew: float
     loads: list
     steps: int
     probe: str
-    offsets: dict = field(default_factory=dict)
-    offset_source: str = None
+    offsets: dict
     max_step: float = None
-    netlist_offset: float = None
+    span: float = SPAN
 
     def step_count(self, window):
         if self.max_step:
@@ -86,25 +100,41 @@ def trigger_level(input_threshold, start_high):
     return input_threshold["rise"] / 100
 
 
-def arc_params(job, load, window, start_high):
-    params = {"ramp": window.ramp, "cload": load * PF, "t1": window.t1, "tend": window.tend}
-    params["in1"] = trigger_level(job.input_threshold, start_high)
-    params["out1"] = job.output_threshold[output_edge(job.sense, start_high)] / 100
-    params.update(drive_params(job.levels, job.pin, start_high))
-    return params
+def drive_levels(levels, pin, start_high=False):
+    """(gain on sw, fixed level as a share of the supply) of every input.
+
+    The switching pin follows the ramp, or its mirror when it starts high; other inputs hold.
+    """
+    drive = {}
+    for other, level in levels.items():
+        if other == pin:
+            drive[other] = (-1.0, 1.0) if start_high else (1.0, 0.0)
+        else:
+            drive[other] = (0.0, float(level))
+    return drive
 
 
 def drive_params(levels, pin, start_high=False):
-    """The switching pin follows the ramp, or its mirror when it starts high; other inputs hold."""
+    """drive_levels as the gain_ and level_ parameters of the capacitance and leakage decks."""
     params = {}
-    for other, level in levels.items():
-        if other == pin:
-            params[f"gain_{other}"] = -1.0 if start_high else 1.0
-            params[f"level_{other}"] = 1.0 if start_high else 0.0
-        else:
-            params[f"gain_{other}"] = 0.0
-            params[f"level_{other}"] = float(level)
+    for other, (gain, level) in drive_levels(levels, pin, start_high).items():
+        params[f"gain_{other}"] = gain
+        params[f"level_{other}"] = level
     return params
+
+
+def arc_values(job, load, window, start_high):
+    """Instance values of one edge in decks/arc.sp: the load, the ramp and every input source."""
+    if abs(window.tend - (START + job.span)) > 1e-15:
+        raise ValueError(f"a window ending at {window.tend:.6g} s is not the deck's {START + job.span:.6g} s")
+    values = {
+        "@cload[capacitance]": load * PF,
+        "@vsw[pwl]": (0.0, 0.0, window.t1, 0.0, window.t1 + window.ramp, job.vdd),
+    }
+    for pin, (gain, level) in drive_levels(job.levels, job.pin, start_high).items():
+        values[f"@ein_{pin.lower()}[gain]"] = gain
+        values[f"@vin_{pin.lower()}[dc]"] = level * job.vdd
+    return values
 
 
 def context(job, load, what="arc"):
@@ -115,17 +145,13 @@ def context(job, load, what="arc"):
 def run_edge(engine, job, load, window, steps, start_high):
     """One input edge from the operating point of the state before it."""
     engine.context = context(job, load)
-    engine.set_point(arc_params(job, load, window, start_high), job.temperature, job.offsets)
-    _, offset = engine.check_batch(job.probe, job.offset_source)
-
-    # an offset that the job does not alter must read as the netlist wrote it
-    altered = job.offset_source in job.offsets
-    if job.netlist_offset is not None and not altered and abs(offset - job.netlist_offset) > 1e-9:
-        raise SpiceError(f"{engine.context}: offset {job.offset_source} reads {offset} V, "
-                         f"the netlist has {job.netlist_offset} V")
+    engine.set_arc(arc_values(job, load, window, start_high), job.temperature, job.offsets)
+    engine.check_offsets(job.probe)
     step = window.tend / steps
     values = engine.tran(step, window.tend + step, ARC_MEASURES)
-    start_level = 0.0 if output_edge(job.sense, start_high) == "rise" else job.vdd
+    edge = output_edge(job.sense, start_high)
+    values["delay1"] = values[f"delay_{'fall' if start_high else 'rise'}_{edge}"]
+    start_level = 0.0 if edge == "rise" else job.vdd
     levels = (values["level0"], values["level1"])
     targets = (start_level, job.vdd - start_level)
     return values, is_settled(levels, targets, job.vdd)
@@ -146,7 +172,16 @@ def is_settled(levels, targets, vdd):
     return all(abs(level - target) <= SETTLED * vdd for level, target in zip(levels, targets))
 
 
-def energy(values, static, edge, vdd, window):
+def charges(values, reading):
+    """Supply and load charge of one run in coulombs, from the capacitors or from the integrals."""
+    if reading == "capacitor":
+        return values["qdd1"] * CHARGE_CAPACITOR, values["qload1"] * CHARGE_CAPACITOR
+    if reading == "integral":
+        return values["charge1"], values["chargeload"]
+    raise ValueError(f"no charge reading {reading!r}")
+
+
+def energy(values, static, edge, vdd, window, reading=None):
     """Internal energy of one edge in joules: supply energy less leakage and what the load received.
 
     static is the supply current of the state the edge ends in, read at the start of the other
@@ -161,9 +196,10 @@ def energy(values, static, edge, vdd, window):
     whole into the difference. On a falling output the load discharges to ground and draws
     nothing from the supply.
     """
-    supplied = -vdd * values["charge1"]
+    supply, load = charges(values, reading or CHARGE_READING)
+    supplied = -vdd * supply
     leaked = -vdd * static * (window.tend - window.t1)
-    load_energy = vdd * values["chargeload"] if edge == "rise" else 0.0
+    load_energy = vdd * load if edge == "rise" else 0.0
     return supplied - leaked - load_energy
 
 
@@ -184,16 +220,16 @@ def settle_time(result, ramp):
     return max(worst - ramp / 2, 0.0) + 3.0 * slew
 
 
-def arc_window(ramp):
-    """The window of every arc run: SPAN from the start of the input ramp."""
-    if ramp >= SPAN:
-        raise ValueError(f"an input ramp of {ramp / NS:.4g} ns does not fit the arc window of {SPAN / NS:.4g} ns")
-    return Window(ramp, SPAN - ramp)
+def arc_window(ramp, span=SPAN):
+    """The window of every arc run: span from the start of the input ramp."""
+    if ramp >= span:
+        raise ValueError(f"an input ramp of {ramp / NS:.4g} ns does not fit the arc window of {span / NS:.4g} ns")
+    return Window(ramp, span - ramp)
 
 
 def measure_point(engine, job, load):
     """Both edges of one point, each in one run over the arc window."""
-    window = arc_window(job.slew * NS / job.slew_fraction)
+    window = arc_window(job.slew * NS / job.slew_fraction, job.span)
     values, settled = run_arc_point(engine, job, load, window, job.step_count(window))
     if not settled:
         raise SpiceError(f"{context(job, load)}: output did not settle within {window.tend:.4g} s")
@@ -204,7 +240,8 @@ def measure_point(engine, job, load):
 
 def measure_row(engine, job):
     """Measure each load of one slew row."""
-    engine.load(f"{job.corner}_{job.cell}_arc", job.deck)
+    engine.load(job.circuit, job.deck)
+    engine.due = True
     return [measure_point(engine, job, load) for load in job.loads]
 
 
