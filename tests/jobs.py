@@ -252,11 +252,12 @@ def planned_rows(engine, root, cell, key, slews, loads, steps):
     return points
 
 
-def charge_readings(engine, root, slew, load, steps):
+def charge_readings(engine, root, temperature, slew, load, steps):
     """Internal energy of both edges of sg13g2_inv_1 at one point by both charge readings, at the
     step count given and with a 1 ps step."""
     setup = inverter_setup(root)
     job = setup.arc_job("sg13g2_inv_1", setup.states["sg13g2_inv_1"][0], slew, [load], steps)
+    job = replace(job, temperature=temperature)
     engine.load(job.circuit, job.deck)
     window = arc_window(slew * 1e-9 / 0.6)
     found = {}

@@ -98,22 +98,30 @@ def test_energy_against_second_simulation(product, second):
     assert arc["fall_power"] == pytest.approx(fall / 1e-12, rel=0.03)
 
 
+# the slowest edge at 25 C, and the fastest point at 125 C, where the integrals miss most
+READING_POINTS = [(25.0, 4.5, 0.3), (125.0, 0.0186, 0.001)]
+
+
 @pytest.fixture(scope="module")
 def readings(tmp_path_factory):
     root = tmp_path_factory.mktemp("readings")
-    with Pool(1, root=root / "run") as pool:
-        return pool.map(jobs.charge_readings, [(str(root / "build"), 4.5, 0.3, 35)])[0]
+    with Pool(2, root=root / "run") as pool:
+        found = pool.map(jobs.charge_readings, [(str(root / f"build{i}"), *point, 35) for i, point in enumerate(READING_POINTS)])
+    return dict(zip(READING_POINTS, found))
 
 
+@pytest.mark.parametrize("point", READING_POINTS)
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_charge_readings_agree(readings, edge):
-    print(f"sg13g2_inv_1 at 4.5 ns, 0.3 pF, {edge}_power in pJ:",
-          {f"{run}, {reading}": f"{value:.6g}" for (run, e, reading), value in readings.items() if e == edge})
-    capacitor, integral = readings[("run", edge, "capacitor")], readings[("run", edge, "integral")]
-    reference = readings[("1 ps", edge, "capacitor")]
+def test_charge_readings_agree(readings, point, edge):
+    temperature, slew, load = point
+    found = readings[point]
+    print(f"sg13g2_inv_1 at {temperature:g} C, {slew} ns, {load} pF, {edge}_power in pJ:",
+          {f"{run}, {reading}": f"{value:.6g}" for (run, e, reading), value in found.items() if e == edge})
+    capacitor, integral = found[("run", edge, "capacitor")], found[("run", edge, "integral")]
+    reference = found[("1 ps", edge, "capacitor")]
     print(f"35 steps: capacitor {100 * (capacitor / reference - 1):+.3f}%, integrals {100 * (integral / reference - 1):+.3f}% "
-          f"of the 1 ps run's capacitor; 1 ps integrals {100 * (readings[('1 ps', edge, 'integral')] / reference - 1):+.3f}%")
-    assert readings[("1 ps", edge, "integral")] == pytest.approx(reference, rel=0.002)
+          f"of the 1 ps run's capacitor; 1 ps integrals {100 * (found[('1 ps', edge, 'integral')] / reference - 1):+.3f}%")
+    assert found[("1 ps", edge, "integral")] == pytest.approx(reference, rel=0.002)
     assert integral == pytest.approx(capacitor, rel=0.03)
     assert capacitor == pytest.approx(reference, rel=0.01)
 

@@ -15,10 +15,10 @@ SETTLED = 0.02
 # output has settled, which is part of the edge's internal energy.
 SPAN = 60e-9
 # Internal energy reads the supply and load charge from the deck's capacitors, which truncation
-# control holds, rather than from its .meas integrals over the accepted time points. On
-# sg13g2_inv_1 at 125 C, nine points from 0.0186 ns into 1 fF to 4.5 ns into 0.3 pF, the
-# capacitors kept every energy within 0.18% of a 1 ps run at 25 to 100 steps per run, and the
-# integrals missed by up to 1.1% at 35 steps (doc/results.md, Cheaper arc runs).
+# control holds, rather than from its .meas integrals over the accepted time points. At 35 steps
+# per run, sg13g2_inv_1's falling output at 125 C, 0.0186 ns into 1 fF reads -0.03% off a 1 ps
+# run by the capacitors and -1.04% by the integrals; at 25 C, 4.5 ns into 0.3 pF both are within
+# 0.3% (tests/test_measure.py, test_charge_readings_agree).
 CHARGE_READING = "capacitor"
 ARC_MEASURES = (
     "delay_rise_rise", "delay_rise_fall", "delay_fall_rise", "delay_fall_fall", "slew1",
