@@ -650,3 +650,167 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER, ci_root=None):
 
 def write_aged(root="build", path="doc/results.md"):
     return replace_section(path, AGED_TITLE, aged_section(root, ci_root=Path(root) / "aged-ci"), AGEING_TITLE)
+
+
+# cost of the arc runs, before and after a change of the engine
+
+COST_TITLE = "## Cheaper arc runs"
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGY_TABLES = ("rise_power", "fall_power")
+
+
+def corner_cost(records):
+    """Simulations and core-seconds of one corner's records, and the commit that ran them."""
+    first = next(iter(records.values()))
+    runs = sum(d["runs"] for d in records.values())
+    core = sum(d["core_seconds"] for d in records.values())
+    return {"runs": runs, "core": core, "commit": first["commit"], "date": first["date"],
+            "workers": first["workers"], "wall": first["wall_seconds_corner"]}
+
+
+def table_changes(before, after):
+    """Largest change of any delay, slew and energy entry from before to after, on the grid points both hold.
+
+    Each is (percent, before, after, where); energy also gives its absolute change in aJ.
+    """
+    worst = {"delay": None, "slew": None, "energy": None}
+    points = 0
+    for cell, old in before.items():
+        new = after.get(cell)
+        if new is None:
+            raise ReportError(f"{cell} has no record after")
+        slews = [s for s in old["slews"] if s in new["slews"]]
+        loads = [l for l in old["loads"] if l in new["loads"]]
+        for key, state in old["states"].items():
+            if key not in new["states"]:
+                raise ReportError(f"{cell} {key} has no record after")
+            for table, values in state["tables"].items():
+                kind = "delay" if table.startswith("cell_") else "slew" if table.endswith("transition") else "energy"
+                for slew in slews:
+                    for load in loads:
+                        a = values[old["slews"].index(slew)][old["loads"].index(load)]
+                        b = new["states"][key]["tables"][table][new["slews"].index(slew)][new["loads"].index(load)]
+                        change = 100 * (b / a - 1)
+                        points += 1
+                        if worst[kind] is None or abs(change) > abs(worst[kind][0]):
+                            worst[kind] = (change, a, b, f"{table} of {cell} {key} at {slew:g} ns, {load:g} pF")
+    if points == 0:
+        raise ReportError("the records before and after share no grid point")
+    return worst
+
+
+def time_rows(records):
+    """Core-seconds of a corner by kind of job and, in arc jobs, by ngspice command and Python."""
+    split = next(iter(records.values())).get("corner_time")
+    if not split:
+        raise ReportError(f"{next(iter(records.values()))['corner']}: record has no corner_time")
+    rows = []
+    arcs = [kind for kind in split["jobs"] if kind in ("row", "probe", "extend")]
+    for kind in arcs:
+        entry = split["jobs"][kind]
+        tran = entry["ngspice"].get("tran", 0.0)
+        other = sum(v for verb, v in entry["ngspice"].items() if verb != "tran")
+        rows.append((f"arc jobs ({kind}): transients", tran))
+        rows.append((f"arc jobs ({kind}): other ngspice commands (" + ", ".join(
+            f"{verb} {value:.0f}" for verb, value in sorted(entry["ngspice"].items(), key=lambda i: -i[1])
+            if verb != "tran" and value >= 0.5) + ")", other))
+        rows.append((f"arc jobs ({kind}): Python in the workers", entry["python"]))
+    for kind, entry in split["jobs"].items():
+        if kind not in arcs:
+            rows.append((f"{kind} jobs", entry["seconds"]))
+    rows.append(("main process (job dispatch, journal, records)", split["main_process_seconds"]))
+    rows.append((f"workers outside any job ({split['workers']} workers over {split['wall_seconds']:.0f} s)",
+                 split["workers_outside_jobs"]))
+    return rows
+
+
+def settled_point(root, corner, cell, key, slew, load):
+    settled = load_settled(root, corner)
+    for point in settled["points"]:
+        if (point["cell"], point["key"], point["slew"], point["load"]) == (cell, key, slew, load):
+            return point, settled
+    raise ReportError(f"the settled run of {corner} has no {cell} {key} at {slew} ns, {load} pF")
+
+
+def entry(record, key, table, slew, load):
+    return record["states"][key]["tables"][table][record["slews"].index(slew)][record["loads"].index(load)]
+
+
+def cost_section(before_root, root, corners):
+    lines = [COST_TITLE, ""]
+    costs = {}
+    for corner in corners:
+        costs[corner] = {
+            (mode, side): corner_cost(load_corner(folder, corner, mode))
+            for mode in ("planned", "refined") for side, folder in (("before", before_root), ("after", root))
+        }
+    sample = costs[corners[0]]
+    lines += [
+        f"One arc run's circuit is now loaded once per cell, process and supply and changed by `alter` without "
+        f"`reset`, the supply and load charge are integrated onto capacitors under truncation control, and the "
+        f"step probes run at -40 and 125 C with energy judged at 125 C. Both sides were run in this session on "
+        f"the same machine with {sample[('planned', 'after')]['workers']} workers: before at commit "
+        f"{sample[('planned', 'before')]['commit']}, after at commit {sample[('planned', 'after')]['commit']} "
+        f"(planned) and {sample[('refined', 'after')]['commit']} (refined). The planned runs use the plans "
+        f"committed on each side, so their grids and step counts are the refined runs' of that side.",
+        "",
+        "| corner | planned before: runs, core-s | planned after: runs, core-s | after/before | refined before: runs, core-s | refined after: runs, core-s | after/before |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        c = costs[corner]
+        cells = []
+        for mode in ("planned", "refined"):
+            b, a = c[(mode, "before")], c[(mode, "after")]
+            cells += [f"{b['runs']}, {b['core']:.0f}", f"{a['runs']}, {a['core']:.0f}", f"{a['core'] / b['core']:.2f}"]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines += ["", "Core-seconds per run of the planned corners: " + ", ".join(
+        f"{corner} {costs[corner][('planned', 'before')]['core'] / costs[corner][('planned', 'before')]['runs']:.4f} before "
+        f"and {costs[corner][('planned', 'after')]['core'] / costs[corner][('planned', 'after')]['runs']:.4f} after"
+        for corner in corners) + ".", ""]
+
+    lines += ["Steps per run after, from the refined runs' probes (before, every cell had 100 at every kit corner):", "",
+              "| cell | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    refined = {corner: load_corner(root, corner) for corner in corners}
+    for cell in CELLS:
+        lines.append(f"| {cell} | " + " | ".join(str(refined[c][cell]["steps"]) for c in corners) + " |")
+
+    lines += ["", "Where the time of each planned corner went after the change, in core-seconds from the workers' "
+              "and the main process's CPU clocks; ngspice's share is timed around each command, with the "
+              "callbacks that take its output:", ""]
+    for corner in corners:
+        planned = load_corner(root, corner, "planned")
+        rows = time_rows(planned)
+        lines += [f"| {corner} | core-seconds |", "|---|---|"]
+        lines += [f"| {label} | {value:.0f} |" for label, value in rows]
+        lines.append("")
+
+    lines += ["Largest change of a table entry from the planned library before to the one after, on every grid "
+              "point that both hold:", "",
+              "| corner | delay | slew | internal energy |", "|---|---|---|---|"]
+    for corner in corners:
+        worst = table_changes(load_corner(before_root, corner, "planned"), load_corner(root, corner, "planned"))
+        cells = []
+        for kind in ("delay", "slew", "energy"):
+            change, a, b, where = worst[kind]
+            unit = "pJ" if kind == "energy" else "ns"
+            cells.append(f"{change:+.2f}% ({a:.5g} to {b:.5g} {unit}) in {where}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+
+    corner = corners[0]
+    point, settled = settled_point(root, corner, "sg13g2_inv_1", "A_none", 4.5, 0.3)
+    before = load_corner(before_root, corner, "planned")["sg13g2_inv_1"]
+    after = load_corner(root, corner, "planned")["sg13g2_inv_1"]
+    lines += ["", f"sg13g2_inv_1 at {corner}, 4.5 ns into 0.3 pF, against the settled run at commit "
+              f"{settled['commit']} ({settled['step_ps']} ps step):", "",
+              "| table | settled (pJ) | before (pJ) | error | after (pJ) | error |", "|---|---|---|---|---|---|"]
+    for table in ENERGY_TABLES:
+        reference = point[table]
+        b, a = entry(before, "A_none", table, 4.5, 0.3), entry(after, "A_none", table, 4.5, 0.3)
+        lines.append(f"| {table} | {reference:.6g} | {b:.6g} | {100 * (b / reference - 1):+.2f}% | {a:.6g} | "
+                     f"{100 * (a / reference - 1):+.2f}% |")
+    return lines
+
+
+def write_cost(before_root, corners, root="build", path="doc/results.md"):
+    return replace_section(path, COST_TITLE, cost_section(before_root, root, list(corners)), "## Cost")

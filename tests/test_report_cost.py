@@ -1,0 +1,78 @@
+# The cheaper-arc-runs section: largest table changes and the time split
+
+import pytest
+
+from ivshift.report import ReportError, table_changes, time_rows
+
+
+def record(delay, slew=0.05, energy=0.002, slews=(0.01, 0.1), loads=(0.001, 0.01)):
+    """One cell's planned record with a 2x2 grid whose entries all differ."""
+    def grid(base):
+        return [[base * (1 + i + 10 * j) for i in range(len(loads))] for j in range(len(slews))]
+    tables = {"cell_rise": grid(delay), "cell_fall": grid(delay * 1.1), "rise_transition": grid(slew),
+              "fall_transition": grid(slew * 1.2), "rise_power": grid(energy), "fall_power": grid(energy * 0.5)}
+    return {"slews": list(slews), "loads": list(loads), "states": {"A_none": {"tables": tables}}}
+
+
+def bumped(base, table, row, column, factor):
+    copy = {**base, "states": {"A_none": {"tables": {k: [list(r) for r in v] for k, v in base["states"]["A_none"]["tables"].items()}}}}
+    copy["states"]["A_none"]["tables"][table][row][column] *= factor
+    return copy
+
+
+def test_largest_change_of_each_kind_in_both_orders():
+    base = record(0.1)
+    small = bumped(base, "cell_rise", 0, 1, 1.01)
+    large = bumped(small, "cell_fall", 1, 0, 0.97)
+    for before, after in (({"inv": base}, {"inv": large}),):
+        worst = table_changes(before, after)
+        print(worst)
+        assert worst["delay"][0] == pytest.approx(-3.0)
+        assert "cell_fall of inv A_none at 0.1 ns, 0.001 pF" == worst["delay"][3]
+        assert worst["slew"][0] == pytest.approx(0.0)
+    print("the same two changes met in the other order")
+    other = bumped(bumped(base, "cell_fall", 0, 0, 1.01), "cell_rise", 1, 1, 0.97)
+    assert table_changes({"inv": base}, {"inv": other})["delay"][0] == pytest.approx(-3.0)
+    energy = bumped(base, "fall_power", 1, 1, 1.02)
+    assert table_changes({"inv": base}, {"inv": energy})["energy"][0] == pytest.approx(2.0)
+
+
+def test_changes_only_on_shared_points():
+    before = record(0.1)
+    tables = {k: [v[0], [9.0, 9.0], v[1]] for k, v in before["states"]["A_none"]["tables"].items()}
+    after = {"slews": [0.01, 0.05, 0.1], "loads": before["loads"], "states": {"A_none": {"tables": tables}}}
+    print("the added slew 0.05 ns holds 9 ns and is not a point of the record before")
+    assert table_changes({"inv": before}, {"inv": after})["delay"][0] == pytest.approx(0.0)
+
+
+def test_no_shared_point_fails():
+    with pytest.raises(ReportError, match="share no grid point"):
+        table_changes({"inv": record(0.1)}, {"inv": record(0.1, slews=(0.02, 0.2))})
+
+
+def test_missing_cell_or_state_fails():
+    with pytest.raises(ReportError, match="inv has no record after"):
+        table_changes({"inv": record(0.1)}, {})
+    other = record(0.1)
+    other["states"] = {"A_B1": other["states"]["A_none"]}
+    with pytest.raises(ReportError, match="inv A_none has no record after"):
+        table_changes({"inv": record(0.1)}, {"inv": other})
+
+
+def test_time_rows_add_up():
+    split = {"wall_seconds": 100.0, "workers": 8, "main_process_seconds": 5.0, "workers_outside_jobs": 40.0,
+             "jobs": {"row": {"jobs": 10, "seconds": 700.0, "ngspice": {"tran": 500.0, "alter": 30.0, "op": 20.0}, "python": 150.0},
+                      "capacitance": {"jobs": 2, "seconds": 50.0, "ngspice": {}, "python": 50.0},
+                      "leakage": {"jobs": 1, "seconds": 10.0, "ngspice": {}, "python": 10.0}}}
+    rows = dict(time_rows({"inv": {"corner": "tt", "corner_time": split}}))
+    print(rows)
+    assert rows["arc jobs (row): transients"] == 500.0
+    assert rows["arc jobs (row): other ngspice commands (alter 30, op 20)"] == 50.0
+    assert rows["arc jobs (row): Python in the workers"] == 150.0
+    assert rows["capacitance jobs"] == 50.0
+    assert sum(rows.values()) == pytest.approx(700 + 50 + 10 + 5 + 40)
+
+
+def test_time_rows_without_a_split_fail():
+    with pytest.raises(ReportError, match="no corner_time"):
+        time_rows({"inv": {"corner": "tt_1p20V_25C_fresh"}})
