@@ -158,3 +158,46 @@ Review after the first corner
      - low
      - Grid and step-count reuse per supply, and a cheaper simulation per point.
      - Not built yet. Pending keys ``design:release`` and ``design:budget:release``.
+
+Review of the cost revision
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1 ``alter`` without ``reset`` carried thresholds and offsets across corners
+     - With one circuit per cell and process, a worker that finished tt 1.20 V 10 years and moved to tt 1.15 V fresh would keep thresholds written for 1.20 V (slew read at 20.9 to 83.5% of the swing) and every offset source it did not alter at its 10-year value, and the read-back of one source would pass.
+     - high
+     - One arc circuit per cell, process and supply, with the supply's thresholds and window end written into the deck text; every gate-offset source, zeros included, altered whenever the temperature or the age changes, and all of them read back from the next operating point, and again at the start of every row of loads.
+     - ``tests/test_spice.py::test_moved_point_equals_a_fresh_load``: for each of the six cells, the fastest grid point and the largest slew into the largest load, visited in one circuit after moves hot to cold, cold to hot, fresh to aged and aged to fresh, each in both orders of the two points, equal a circuit loaded with every value written in (delay, slew and supply charge of both edges, to 1e-6). ``test_moves_change_the_point`` shows each move changes the point. ``tests/test_aged.py::test_offset_that_reads_other_than_set_stops_the_run`` and ``test_offset_source_missing_from_the_circuit_stops_the_run`` hold the read-back.
+   * - T2 The 4.5 h release budget did not hold either
+     - At 0.09 core-seconds per run the 165 corners' table points take 4.6 h before refinement, and the 66 ms of one pinned-core run explain about half of the 0.146 core-seconds per run recorded with 8 workers.
+     - medium
+     - The release budget is one night, 8 h at most on 8 cores, set from the cost per run measured with 8 workers.
+     - TBD
+   * - T3 Energy in the step rule could not be judged as budgeted
+     - Probes over the output edge only cannot judge energy over the window, and a 1 aJ floor accepts the 0.74 aJ miss of ``sg13g2_nor3_1`` B_A0_C0.
+     - medium
+     - Step probes at -40 and 125 C at the fastest point, the largest slew into the smallest load and the largest slew into the largest load, each against a 1 ps run over the whole window: timing within 0.5% or 0.2 ps at both temperatures, internal energy within 1% or 0.1 aJ at 125 C. Energy is read from the charge capacitors of ``decks/arc.sp``.
+     - TBD
+   * - T4 The fixed window at 0.55 V was set before the corner's delays were known
+     - At 0.55 V and -40 C the largest ramp is at least 125 ns, and the window must reach 182 to 297 ns, three to five times the 60 ns on which the step counts were measured.
+     - medium
+     - The window is sized per supply from its slowest corner, and a run whose crossing is not reached is rerun once with a doubled window and listed. The arc deck takes its window end as a field (``span``), so a supply's circuit carries its own.
+     - Not built yet: the window is 60 ns at every corner built so far (the three kit corners and tt 1.20 V aged). The release grid will cover it with one 0.55 V corner's cost and step probe. Pending key ``design:corners:grid``.
+   * - T5 CI on 2 cores did not add up
+     - At 0.62 to 0.76 of the cost the three kit corners take 32 to 36 minutes on 2 cores, and an aged corner, ring inversions and the inversion check bring CI past the 45 planned.
+     - medium
+     - Each CI item has a measured line in core-seconds; the aged CI sample is a subset of cells; the 0.01 s period runs outside CI.
+     - TBD
+   * - T6 A common step count does not make the step error common
+     - At 1.20 V a step error that differs by 0.17% between the ends of the temperature range moves a fitted delay minimum by 5 C.
+     - medium
+     - At supplies where the reference-point delay moves by less than 2% over temperature, the reference point's runs are held within 0.02% of a 1 ps run at every temperature, in the libraries and in the sweep.
+     - Not built yet. Temperature inversion will cover it with the dense-sweep comparison and its repeatability. Pending key ``design:inversion``.

@@ -36,8 +36,8 @@ def point_key(slew, load):
 def point_delays(corner, cells, shifts, points, root, jobs=1, steps=STEPS):
     """Delay and transition of every sensitising state of the cells at each (slew, load) point.
 
-    Each call has its own pool, because the engine keys a loaded circuit by corner and cell and
-    would keep a netlist of other shifts under the same corner name.
+    Each call has its own pool. One worker could also serve a fresh and an aged call in turn,
+    since it alters every gate offset of the cell when the age changes.
     """
     setup = Setup(corner, cells, root, shifts)
     work, owners = [], []

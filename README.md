@@ -44,13 +44,13 @@ The project needs the machine's `signoff` command, which simulates the written l
 
 ## How a corner is characterised
 
-Each worker process loads libngspice once, in its own run folder under `build/run/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice thread. It loads a cell's deck when its next job moves to that cell, since `alterparam` works only on the circuit loaded last, and steps slew and load with `alterparam`. Because `reset` returns the temperature and every `alter` to the netlist's values, the engine sets both again after each `reset`, and reads back one PMOS vth and one gate-offset voltage before every run.
+Each worker process loads libngspice once, in its own run folder under `build/run/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice thread. It loads one arc circuit per cell, process and supply (`decks/arc.sp`), with that supply's thresholds and window end written into the deck text and every gate-offset source at 0 V, and keeps it for every point, temperature and age of that supply. A point is set with `alter` on instance values: the load capacitor, the switching source's ramp, and each input's gain and level. There is no `reset`, so the engine alters only values that differ from those the circuit holds. When the temperature or the age changes, it sets the temperature and alters every gate-offset source to the corner's shift, zeros included, and reads all of them back, with one PMOS vth, from the next operating point; it reads them back at the start of every row of loads as well, and a mismatch stops the corner. tests/test_spice.py holds each of the six cells to a freshly loaded circuit after moves hot to cold, cold to hot, fresh to aged and aged to fresh. The capacitance and leakage decks are loaded per corner and set with `alterparam` and `reset`.
 
 An arc point is two runs. In each, one input is driven with a straight ramp lasting index/0.6, so that the index is the 20 to 80% time, from the operating point of the state before the edge, while the other inputs hold a sensitising state. The first run raises the input and the second lowers it. Starting every edge from an operating point matters for sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_a221oi_1, whose stack and internal nodes otherwise carry the previous edge's charge into the next one (up to 8% in delay at the fastest point). Each run lasts 60 ns from the start of the ramp, at every point, and measures the 50% delay, the 20 to 80% output transition and the supply charge; an output that is not within 2% of its rail by then stops the corner. The window is that long for the internal energy: after the output has settled, stack nodes of sg13g2_nor3_1 and sg13g2_a221oi_1 keep drawing charge through devices in weak inversion, with a current that falls about as the inverse of time, and in the planned tt run at commit 95ec3be, whose windows ended soon after the output settled, a falling output's internal energy at the fastest slew was up to 54% lower than over 60 ns (sg13g2_a221oi_1 B1) and on sg13g2_nor3_1 B changed sign. Charge that still flows after 60 ns is not counted. Internal energy is the supply energy less leakage and, for a rising output, the energy the load received: the supply voltage times the load's charge, integrated through a 0 V source in series with the load over the same time points as the supply's charge. At large loads the load's share is a hundred times the internal energy, so the ideal CV² would pass any shortfall of an output just short of the rail, or any error of the integration rule on the load's charge, whole into the difference. The leakage current is that of the state the edge ends in, read at the start of the other edge's run.
 
 `make settled` runs the arc deck again with a 1 ps step at the four corners and the centre of every power table, and doc/results.md gives each cell's worst internal energy error against it. tests/test_energy_settled.py compares sg13g2_inv_1 and sg13g2_nand2_2 (input B) at the same five points of the tt grid, and at 0.0186 ns into 0.18 pF, with plain batch decks (tests/cases/energy_settled_*.sp, written by tests/cases/write_energy_settled.py) that give each edge its own copy of the cell and supply, within 5%, the project's bound for internal energy. Input capacitance is the charge drawn from the input source over one swing, and leakage is the power delivered by every source in each input state.
 
-The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice's default charge tolerance of 1e-14 C, which exceeds a 1 fF node's whole swing, the step on a sharp output edge is set by the step cap alone, and sg13g2_mux2_1 needed more than 3,200 steps per run at a 4.5 ns input slew. Each cell then has a fixed step count per corner, the largest time step being the window over that count; the output edge itself is resolved by truncation control. It is the smallest count that matches 1 ps runs within 0.5% or 0.2 ps at the fastest grid point and at the largest slew into the smallest load, for every sensitising state of the cell.
+The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice's default charge tolerance of 1e-14 C, which exceeds a 1 fF node's whole swing, the step on a sharp output edge is set by the step cap alone, and sg13g2_mux2_1 needed more than 3,200 steps per run at a 4.5 ns input slew. The arc deck integrates the supply current and the load current onto two 1 pF capacitors, each fed by a behavioural source that is zero until the ramp starts, so truncation control holds the charge as it holds the node voltages, and internal energy is read from them. Each cell then has a fixed step count per supply, the largest time step being the window over that count; the output edge itself is resolved by truncation control. It is the smallest count that matches 1 ps runs over the whole window at the fastest grid point, at the largest slew into the smallest load and at the largest slew into the largest load, for every sensitising state of the cell, at -40 and at 125 C: within 0.5% or 0.2 ps for delay and slew at both temperatures, and within 1% or 0.1 aJ for internal energy at 125 C, where leakage and the stack-node tails are largest.
 
 The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added wherever direct simulation there misses bilinear interpolation by more than 3% or 1.2 ps. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
 
