@@ -14,6 +14,10 @@ from ivshift.kit import CELLS, Kit
 from ivshift.rd import RDError
 
 RELEASE_CORNERS = 165
+# the release grid: its supplies, and the corners of each supply (six temperatures, three ages)
+RELEASE_SUPPLIES = 9
+CORNERS_PER_SUPPLY = 18
+KIT_CORNERS_IN_RELEASE = 3
 SIGNOFF = Path("build/signoff")
 # the project's bound for internal energy against a settled run (tests/test_energy_settled.py)
 ENERGY_PCT = 5.0
@@ -308,7 +312,10 @@ def render(corners, root):
         sections += lines + [""]
         costs[corner] = core
     states = all_states()
-    largest = max(costs.values())
+    refined_all = {corner: load_corner(root, corner) for corner in corners}
+    planned_all = {corner: load_corner(root, corner, "planned") for corner in corners}
+    projection = release_projection(refined_all, planned_all)
+
     lines = [
         "# Results",
         "",
@@ -317,7 +324,7 @@ def render(corners, root):
         "build/signoff/. Each corner names the run that made its figures.",
         "",
         "A refined run (`make lib`) extends the shipped slew index until every output transition lies inside "
-        "it, probes each cell's step count against 1 ps runs, and refines the grid until interpolation "
+        "it, probes each cell's step count against 1 ps runs at -40 and 125 C, and refines the grid until interpolation "
         "misses direct simulation at no midpoint by more than 3% or 1.2 ps. It writes each corner's grid and "
         "step counts to a plan, which is committed beside the library sample in lib/. A planned run "
         "(`make sample`, as in CI) simulates the table points of that grid only, and signoff judges its "
@@ -333,18 +340,50 @@ def render(corners, root):
     lines += sections
     lines += aged_section(root, ci_root=Path(root) / "aged-ci") + [""]
     lines += ageing_section(root) + [""]
-    lines += [
+    lines += cost_lines(states, projection) + [""]
+    return "\n".join(lines)
+
+
+def kind_seconds(records, kinds):
+    """Core-seconds of a corner's jobs of the given kinds, from its time split."""
+    split = next(iter(records.values())).get("corner_time")
+    if not split:
+        raise ReportError(f"{next(iter(records.values()))['corner']}: record has no corner_time")
+    return sum(entry["seconds"] for kind, entry in split["jobs"].items() if kind in kinds)
+
+
+def release_projection(refined, planned):
+    """Core-seconds of the release set with grid and step reuse per supply, from the dearest kit corner.
+
+    Each supply runs its step probes once, refines the grid at its two extreme temperatures fresh,
+    and runs its other sixteen corners at table points only; the three kit corners run at table
+    points. Every figure is the dearest of the kit corners measured.
+    """
+    probes = max(kind_seconds(r, ("probe",)) for r in refined.values())
+    refinement = max(kind_seconds(r, ("row", "extend", "capacitance", "leakage")) for r in refined.values())
+    table = max(sum(d["core_seconds"] for d in p.values()) for p in planned.values())
+    per_supply = probes + 2 * refinement + (CORNERS_PER_SUPPLY - 2) * table
+    total = RELEASE_SUPPLIES * per_supply + KIT_CORNERS_IN_RELEASE * table
+    return {"probes": probes, "refinement": refinement, "table": table, "per_supply": per_supply, "total": total}
+
+
+def cost_lines(states, projection):
+    p = projection
+    return [
         "## Cost",
         "",
-        f"The six cells have {states} sensitising states. The dearest refined corner above cost "
-        f"{largest:.0f} core-seconds, so one corner of six cells takes about {largest / 8 / 60:.1f} minutes "
-        f"on 8 cores and {largest / 2 / 60:.1f} on 2. Refining each of the {RELEASE_CORNERS} libraries of the "
-        f"release set that way would take about {largest * RELEASE_CORNERS / 8 / 3600:.1f} hours on 8 cores and "
-        f"{largest * RELEASE_CORNERS / 2 / 3600:.1f} hours on 2. Corners at low supply have longer edges and "
-        "may need a longer slew index, and that is measured when they are built.",
-        "",
+        f"The six cells have {states} sensitising states. With grid and step-count reuse per supply, each of the "
+        f"{RELEASE_SUPPLIES} supplies of the release grid runs its step probes once ({p['probes']:.0f} core-seconds "
+        f"at the dearest kit corner), refines its grid at its two extreme temperatures fresh ({p['refinement']:.0f} "
+        f"core-seconds each, table points and midpoints with capacitance and leakage) and runs its other "
+        f"{CORNERS_PER_SUPPLY - 2} corners at table points only ({p['table']:.0f} core-seconds each, the dearest "
+        f"planned kit corner), {p['per_supply']:.0f} core-seconds a supply. With the {KIT_CORNERS_IN_RELEASE} kit "
+        f"corners at table points, the {RELEASE_CORNERS} corners come to about {p['total'] / 3600:.0f} core-hours, "
+        f"{p['total'] / 8 / 3600:.1f} hours on 8 cores and {p['total'] / 2 / 3600:.1f} on 2, against the one "
+        "night of 8 hours at most on 8 cores. These costs are the kit corners' at 1.08 to 1.32 V; corners at low "
+        "supply have longer edges, a longer slew index and a longer window, and their cost is measured on one "
+        "0.55 V corner when the release grid is built.",
     ]
-    return "\n".join(lines)
 
 
 def write(corners, root="build", path="doc/results.md"):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from ivshift.report import ReportError, table_changes, time_rows
+from ivshift.report import ReportError, release_projection, table_changes, time_rows
 
 
 def record(delay, slew=0.05, energy=0.002, slews=(0.01, 0.1), loads=(0.001, 0.01)):
@@ -76,3 +76,28 @@ def test_time_rows_add_up():
 def test_time_rows_without_a_split_fail():
     with pytest.raises(ReportError, match="no corner_time"):
         time_rows({"inv": {"corner": "tt_1p20V_25C_fresh"}})
+
+
+def corner(probe, rows, planned=None):
+    split = {"jobs": {"probe": {"seconds": probe}, "row": {"seconds": rows}, "extend": {"seconds": 10.0},
+                      "capacitance": {"seconds": 5.0}, "leakage": {"seconds": 5.0}}}
+    if planned is not None:
+        return {"inv": {"core_seconds": planned, "corner": "c"}}
+    return {"inv": {"corner_time": split, "corner": "c"}}
+
+
+def test_release_projection_by_hand():
+    print("9 supplies x (probes 6000 + 2 x refinement (2000 + 20) + 16 x 700) + 3 x 700")
+    for first, second in ((6000.0, 5000.0), (5000.0, 6000.0)):
+        refined = {"a": corner(first, 2000.0), "b": corner(second, 1500.0)}
+        planned = {"a": corner(0, 0, planned=700.0), "b": corner(0, 0, planned=650.0)}
+        found = release_projection(refined, planned)
+        assert found["probes"] == 6000.0
+        assert found["refinement"] == 2020.0
+        assert found["table"] == 700.0
+        assert found["total"] == pytest.approx(9 * (6000 + 2 * 2020 + 16 * 700) + 3 * 700)
+
+
+def test_release_projection_without_a_split_fails():
+    with pytest.raises(ReportError, match="no corner_time"):
+        release_projection({"a": {"inv": {"corner": "c"}}}, {"a": corner(0, 0, planned=700.0)})
