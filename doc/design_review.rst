@@ -180,12 +180,12 @@ Review of the cost revision
      - At 0.09 core-seconds per run the 165 corners' table points take 4.6 h before refinement, and the 66 ms of one pinned-core run explain about half of the 0.146 core-seconds per run recorded with 8 workers.
      - medium
      - The release budget is one night, 8 h at most on 8 cores, set from the cost per run measured with 8 workers.
-     - TBD
+     - doc/results.md, Cheaper arc runs and Cost: planned kit corners at d7c6adb cost 0.093 to 0.096 core-seconds per run with 8 workers, and the release set projects to 7.9 h on 8 cores with the step probes run once per supply. It stands on ``signoff/pending`` as ``design:budget:release`` until one 0.55 V corner is measured and grid reuse is built (the release grid).
    * - T3 Energy in the step rule could not be judged as budgeted
      - Probes over the output edge only cannot judge energy over the window, and a 1 aJ floor accepts the 0.74 aJ miss of ``sg13g2_nor3_1`` B_A0_C0.
      - medium
      - Step probes at -40 and 125 C at the fastest point, the largest slew into the smallest load and the largest slew into the largest load, each against a 1 ps run over the whole window: timing within 0.5% or 0.2 ps at both temperatures, internal energy within 1% or 0.1 aJ at 125 C. Energy is read from the charge capacitors of ``decks/arc.sp``.
-     - TBD
+     - The step probes' records (``step_choice`` in each refined record) and the counts in the committed plans: at ss 1.08 V ``sg13g2_nor3_1`` needs 70 steps and ``sg13g2_a221oi_1`` 50, both set by timing at -40 C, and every other cell and kit corner 25 (``make lib`` at d7c6adb). ``tests/test_plan.py`` holds the probe temperatures, energy judged at 125 C only, each limit just past, and the largest count in both orders; ``tests/test_measure.py::test_charge_readings_agree`` compares the two charge readings with a 1 ps run.
    * - T4 The fixed window at 0.55 V was set before the corner's delays were known
      - At 0.55 V and -40 C the largest ramp is at least 125 ns, and the window must reach 182 to 297 ns, three to five times the 60 ns on which the step counts were measured.
      - medium

@@ -808,11 +808,17 @@ def cost_section(before_root, root, corners):
         f"and {costs[corner][('planned', 'after')]['core'] / costs[corner][('planned', 'after')]['runs']:.4f} after"
         for corner in corners) + ".", ""]
 
-    lines += ["Steps per run after, from the refined runs' probes (before, every cell had 100 at every kit corner):", "",
+    lines += ["Steps per run and planned core-seconds of each cell, before and after. The step counts come "
+              "from each side's refined probes:", "",
               "| cell | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
-    refined = {corner: load_corner(root, corner) for corner in corners}
+    sides = {(corner, side): load_corner(folder, corner, "planned") for corner in corners
+             for side, folder in (("before", before_root), ("after", root))}
     for cell in CELLS:
-        lines.append(f"| {cell} | " + " | ".join(str(refined[c][cell]["steps"]) for c in corners) + " |")
+        cells = []
+        for c in corners:
+            b, a = sides[(c, "before")][cell], sides[(c, "after")][cell]
+            cells.append(f"{b['steps']} to {a['steps']} steps, {b['core_seconds']:.0f} to {a['core_seconds']:.0f} core-s")
+        lines.append(f"| {cell} | " + " | ".join(cells) + " |")
 
     lines += ["", "Where the time of each planned corner went after the change, in core-seconds from the workers' "
               "and the main process's CPU clocks; ngspice's share is timed around each command, with the "
