@@ -15,21 +15,16 @@ def level_params(cell):
     return "\n".join(f".param gain_{p}=0 level_{p}=0" for p in cell.inputs)
 
 
-def input_sources(cell):
-    """Each input is gain times the switching node plus a fixed level."""
+def input_sources(cell, gain=None, level=None):
+    """Each input is gain times the switching node plus a fixed level.
+
+    By default the gain and level are the deck's parameters; the arc deck writes placeholder
+    values in their place, which every point alters.
+    """
     lines = []
     for pin in cell.inputs:
-        lines.append(f"EIN_{pin} mid_{pin} 0 sw 0 {{gain_{pin}}}")
-        lines.append(f"VIN_{pin} {pin} mid_{pin} dc {{level_{pin}*vdd}}")
-    return "\n".join(lines)
-
-
-def arc_input_sources(cell):
-    """The arc deck's input sources, with placeholder values that every point alters."""
-    lines = []
-    for pin in cell.inputs:
-        lines.append(f"EIN_{pin} mid_{pin} 0 sw 0 0")
-        lines.append(f"VIN_{pin} {pin} mid_{pin} dc 0")
+        lines.append(f"EIN_{pin} mid_{pin} 0 sw 0 {gain if gain is not None else f'{{gain_{pin}}}'}")
+        lines.append(f"VIN_{pin} {pin} mid_{pin} dc {level if level is not None else f'{{level_{pin}*vdd}}'}")
     return "\n".join(lines)
 
 
@@ -96,6 +91,6 @@ def fill_arc(kit, corner, cell, netlist, header, span=SPAN):
     """The arc deck of one cell, process and supply: it names no temperature and no age."""
     values = fields(kit, corner, cell, netlist, header)
     values.update(arc_fields(corner, header, span))
-    values["input_sources"] = arc_input_sources(cell)
+    values["input_sources"] = input_sources(cell, gain=0, level=0)
     values["slew_low"], values["slew_high"] = values.pop("slew_low_v"), values.pop("slew_high_v")
     return template("arc").format(**values)
