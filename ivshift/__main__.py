@@ -14,7 +14,7 @@ from ivshift.kit import CELLS, KitError
 from ivshift.liberty import write_library
 from ivshift.mapping import MappingError
 from ivshift.paths import PathError, misses, retime, summary, time_corner
-from ivshift.report import ReportError, write as write_results, write_aged, write_ageing, write_cost
+from ivshift.report import ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost
 from ivshift.spice import EngineError, SpiceError
 from ivshift.stress import pmos_stress, read_workload, stress_table
 
@@ -161,6 +161,8 @@ def write_report(args):
         log(f"wrote {write_aged(args.root)}")
     elif args.before:
         log(f"wrote {write_cost(args.before, args.corner or KIT_CORNERS, args.root)}")
+    elif args.ci:
+        log(f"wrote {write_ci(args.ci, args.run)}")
     else:
         log(f"wrote {write_results(args.corner or KIT_CORNERS, args.root)}")
 
@@ -201,6 +203,10 @@ def main(argv=None):
                         help="rewrite only the stress and ΔVth section of doc/results.md, from the last rd run")
     report.add_argument("--aged", action="store_true",
                         help="rewrite only the aged corners section of doc/results.md, from the last aged runs")
+    report.add_argument("--ci", metavar="LOG",
+                        help="rewrite only the CI section of doc/results.md from a log of .ci/run")
+    report.add_argument("--run", default="the current commit",
+                        help="what the CI log ran, as the CI section names it (with --ci)")
     report.add_argument("--before", metavar="ROOT",
                         help="rewrite only the cheaper arc runs section of doc/results.md, comparing the planned and "
                              "refined records under ROOT (a run of an earlier commit) with those under --root")

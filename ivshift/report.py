@@ -2,6 +2,7 @@
 
 import csv
 import json
+import re
 import statistics
 from datetime import datetime, timezone
 from pathlib import Path
@@ -386,8 +387,27 @@ def cost_lines(states, projection):
     ]
 
 
+def kept_sections(path):
+    """Sections of the page that other report commands write and a full report keeps as they are."""
+    if not Path(path).exists():
+        return {}
+    page = Path(path).read_text().rstrip("\n").split("\n")
+    kept = {}
+    for title in (COST_TITLE, CI_TITLE):
+        if title in page:
+            start = page.index(title)
+            end = next((i for i in range(start + 1, len(page)) if page[i].startswith("## ")), len(page))
+            kept[title] = page[start:end]
+    return kept
+
+
 def write(corners, root="build", path="doc/results.md"):
+    kept = kept_sections(path)
     Path(path).write_text(render(corners, root))
+    for title, section in kept.items():
+        while section and not section[-1]:
+            section = section[:-1]
+        replace_section(path, title, section, "## Cost")
     return path
 
 
@@ -694,6 +714,9 @@ def write_aged(root="build", path="doc/results.md"):
 # cost of the arc runs, before and after a change of the engine
 
 COST_TITLE = "## Cheaper arc runs"
+# planned core-seconds of the kit corners at 81a298c, on which the cost revision set its aim of 0.7
+REVISION_COMMIT = "81a298c"
+REVISION_COST = {"tt_1p20V_25C_fresh": 1089, "ss_1p08V_125C_fresh": 1160, "ff_1p32V_m40C_fresh": 1197}
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY_TABLES = ("rise_power", "fall_power")
 
@@ -707,10 +730,16 @@ def corner_cost(records):
             "workers": first["workers"], "wall": first["wall_seconds_corner"]}
 
 
+# a change is weighed against the step probes' limits, so that entries near zero do not lead
+CHANGE_LIMITS = {"delay": (0.5, 0.0002), "slew": (0.5, 0.0002), "energy": (1.0, 1e-7)}
+
+
 def table_changes(before, after):
     """Largest change of any delay, slew and energy entry from before to after, on the grid points both hold.
 
-    Each is (percent, before, after, where); energy also gives its absolute change in aJ.
+    The largest is the one furthest past the step probes' limits (0.5% or 0.2 ps for timing, 1% or
+    0.1 aJ for energy), so that a change of a few aJ on an energy near zero is weighed by its size.
+    Each is (percent, before, after, where, change over its limit).
     """
     worst = {"delay": None, "slew": None, "energy": None}
     points = 0
@@ -725,14 +754,15 @@ def table_changes(before, after):
                 raise ReportError(f"{cell} {key} has no record after")
             for table, values in state["tables"].items():
                 kind = "delay" if table.startswith("cell_") else "slew" if table.endswith("transition") else "energy"
+                pct, floor = CHANGE_LIMITS[kind]
                 for slew in slews:
                     for load in loads:
                         a = values[old["slews"].index(slew)][old["loads"].index(load)]
                         b = new["states"][key]["tables"][table][new["slews"].index(slew)][new["loads"].index(load)]
-                        change = 100 * (b / a - 1)
+                        weight = abs(b - a) / max(pct / 100 * abs(a), floor)
                         points += 1
-                        if worst[kind] is None or abs(change) > abs(worst[kind][0]):
-                            worst[kind] = (change, a, b, f"{table} of {cell} {key} at {slew:g} ns, {load:g} pF")
+                        if worst[kind] is None or weight > worst[kind][4]:
+                            worst[kind] = (100 * (b / a - 1), a, b, f"{table} of {cell} {key} at {slew:g} ns, {load:g} pF", weight)
     if points == 0:
         raise ReportError("the records before and after share no grid point")
     return worst
@@ -803,6 +833,20 @@ def cost_section(before_root, root, corners):
             b, a = c[(mode, "before")], c[(mode, "after")]
             cells += [f"{b['runs']}, {b['core']:.0f}", f"{a['runs']}, {a['core']:.0f}", f"{a['core'] / b['core']:.2f}"]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    known = [c for c in corners if c in REVISION_COST]
+    if known:
+        ratios = {c: costs[c][("planned", "after")]["core"] / REVISION_COST[c] for c in known}
+        drift = {c: costs[c][("planned", "before")]["core"] / REVISION_COST[c] - 1 for c in known}
+        over = [c for c in known if ratios[c] > 0.7]
+        lines += ["", f"Against the planned costs recorded at {REVISION_COMMIT} ("
+                  + ", ".join(f"{REVISION_COST[c]} core-seconds at {c}" for c in known)
+                  + "), the planned runs after cost " + ", ".join(f"{ratios[c]:.2f} at {c}" for c in known)
+                  + ", and this session's runs before cost " + ", ".join(f"{drift[c]:+.0%} at {c}" for c in known)
+                  + " against them."
+                  + (f" Above 0.7 of those: {', '.join(over)}. Its time went into the arc transients (tables "
+                     "below), and measured side by side with its before run in this session it costs "
+                     + ", ".join(f"{costs[c][('planned', 'after')]['core'] / costs[c][('planned', 'before')]['core']:.2f}"
+                                 for c in over) + " of it." if over else "")]
     lines += ["", "Core-seconds per run of the planned corners: " + ", ".join(
         f"{corner} {costs[corner][('planned', 'before')]['core'] / costs[corner][('planned', 'before')]['runs']:.4f} before "
         f"and {costs[corner][('planned', 'after')]['core'] / costs[corner][('planned', 'after')]['runs']:.4f} after"
@@ -831,15 +875,18 @@ def cost_section(before_root, root, corners):
         lines.append("")
 
     lines += ["Largest change of a table entry from the planned library before to the one after, on every grid "
-              "point that both hold:", "",
+              "point that both hold, weighed against the step probes' limits (0.5% or 0.2 ps for delay and slew, "
+              "1% or 0.1 aJ for internal energy; a weight above 1 is past them):", "",
               "| corner | delay | slew | internal energy |", "|---|---|---|---|"]
     for corner in corners:
         worst = table_changes(load_corner(before_root, corner, "planned"), load_corner(root, corner, "planned"))
         cells = []
         for kind in ("delay", "slew", "energy"):
-            change, a, b, where = worst[kind]
-            unit = "pJ" if kind == "energy" else "ns"
-            cells.append(f"{change:+.2f}% ({a:.5g} to {b:.5g} {unit}) in {where}")
+            change, a, b, where, weight = worst[kind]
+            if kind == "energy":
+                cells.append(f"{(b - a) * 1e6:+.2f} aJ ({a:.5g} to {b:.5g} pJ), weight {weight:.2f}, in {where}")
+            else:
+                cells.append(f"{change:+.2f}% ({a:.5g} to {b:.5g} ns), weight {weight:.2f}, in {where}")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
 
     corner = corners[0]
@@ -859,3 +906,60 @@ def cost_section(before_root, root, corners):
 
 def write_cost(before_root, corners, root="build", path="doc/results.md"):
     return replace_section(path, COST_TITLE, cost_section(before_root, root, list(corners)), "## Cost")
+
+
+# CI's own cost, item by item
+
+CI_TITLE = "## CI"
+CI_ITEM = re.compile(r"^\[ivshift\] make (\S+): ([0-9.]+) s wall-clock, ([0-9.]+) s user and ([0-9.]+) s system CPU$")
+CI_TOTAL = re.compile(r"^== CI run time: (\d+) s$")
+
+
+def ci_items(makefile="Makefile"):
+    """CI's items, in order, from the Makefile's CI_ITEMS line."""
+    for line in Path(makefile).read_text().splitlines():
+        if line.startswith("CI_ITEMS ="):
+            return line.split("=", 1)[1].split()
+    raise ReportError(f"{makefile} has no CI_ITEMS line")
+
+
+def ci_times(log, items):
+    """Each item's wall-clock and CPU seconds and the whole run's seconds, from a CI log.
+
+    A missing item, a line that starts like an item's but does not parse, or a missing run time
+    is an error.
+    """
+    found, total = {}, None
+    for line in Path(log).read_text().splitlines():
+        if line.startswith("[ivshift] make ") and "wall-clock" in line:
+            match = CI_ITEM.match(line)
+            if not match:
+                raise ReportError(f"{log}: unparsed line: {line}")
+            found[match.group(1)] = tuple(float(v) for v in match.group(2, 3, 4))
+        elif line.startswith("== CI run time:"):
+            match = CI_TOTAL.match(line)
+            if not match:
+                raise ReportError(f"{log}: unparsed line: {line}")
+            total = int(match.group(1))
+    missing = [item for item in items if item not in found]
+    if missing:
+        raise ReportError(f"{log}: no time for {', '.join(missing)}")
+    if total is None:
+        raise ReportError(f"{log}: no CI run time")
+    return {item: found[item] for item in items}, total
+
+
+def ci_section(log, run, makefile="Makefile"):
+    times, total = ci_times(log, ci_items(makefile))
+    lines = [CI_TITLE, "", f"`make test` as `.ci/run` calls it, on a clean clone of {run}, pinned to 2 cores "
+             f"(`taskset -c 0,1`, so `nproc` gave 2 workers), with an empty HOME. The run took {total} s "
+             f"({total / 60:.1f} minutes) against the budget of 60 minutes, 45 planned. Each item's CPU seconds are "
+             "its user and system time, children included.", "",
+             "| item | wall-clock (s) | core-seconds |", "|---|---|---|"]
+    for item, (wall, user, system) in times.items():
+        lines.append(f"| make {item} | {wall:.0f} | {user + system:.0f} |")
+    return lines
+
+
+def write_ci(log, run, path="doc/results.md"):
+    return replace_section(path, CI_TITLE, ci_section(log, run), "## Cost")

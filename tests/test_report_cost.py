@@ -2,7 +2,7 @@
 
 import pytest
 
-from ivshift.report import ReportError, release_projection, table_changes, time_rows
+from ivshift.report import ReportError, ci_items, ci_times, kept_sections, release_projection, table_changes, time_rows
 
 
 def record(delay, slew=0.05, energy=0.002, slews=(0.01, 0.1), loads=(0.001, 0.01)):
@@ -35,6 +35,25 @@ def test_largest_change_of_each_kind_in_both_orders():
     assert table_changes({"inv": base}, {"inv": other})["delay"][0] == pytest.approx(-3.0)
     energy = bumped(base, "fall_power", 1, 1, 1.02)
     assert table_changes({"inv": base}, {"inv": energy})["energy"][0] == pytest.approx(2.0)
+
+
+def test_change_near_zero_is_weighed_by_its_size():
+    print("4 aJ on an energy of 1 aJ is +400% but weighs 40 against the 0.1 aJ floor;"
+          " +3% on 2 fJ weighs 3 against 1%: the first leads")
+    base = record(0.1, energy=0.002)
+    base["states"]["A_none"]["tables"]["rise_power"][0][0] = 1e-6
+    near_zero = bumped(base, "rise_power", 0, 0, 5.0)
+    both = bumped(near_zero, "fall_power", 1, 1, 1.03)
+    worst = table_changes({"inv": base}, {"inv": both})["energy"]
+    assert worst[4] == pytest.approx(40.0)
+    assert worst[0] == pytest.approx(400.0)
+    print("a delay of 0.5 ps that moves 1% (5 fs) weighs 0.025; 0.3% of 1.32 ns weighs 0.6 and leads")
+    small = record(0.1)
+    small["states"]["A_none"]["tables"]["cell_rise"][0][0] = 0.0005
+    moved = bumped(bumped(small, "cell_rise", 0, 0, 1.01), "cell_fall", 1, 1, 1.003)
+    worst = table_changes({"inv": small}, {"inv": moved})["delay"]
+    assert worst[3].startswith("cell_fall")
+    assert worst[4] == pytest.approx(0.6)
 
 
 def test_changes_only_on_shared_points():
@@ -101,3 +120,43 @@ def test_release_projection_by_hand():
 def test_release_projection_without_a_split_fails():
     with pytest.raises(ReportError, match="no corner_time"):
         release_projection({"a": {"inv": {"corner": "c"}}}, {"a": corner(0, 0, planned=700.0)})
+
+
+CI_LOG = """== make test
+[ivshift] make pytest: 364.598 s wall-clock, 567.253 s user and 17.545 s system CPU
+[ivshift] make sample: 1021.536 s wall-clock, 1995.342 s user and 27.619 s system CPU
+== CI run time: 1904 s
+"""
+
+
+def test_ci_times_read(tmp_path):
+    log = tmp_path / "ci.log"
+    log.write_text(CI_LOG)
+    times, total = ci_times(log, ["pytest", "sample"])
+    assert times["sample"] == (1021.536, 1995.342, 27.619)
+    assert total == 1904
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("[ivshift] make sample: 1021.536 s wall-clock, 1995.342 s user and 27.619 s system CPU\n", ""), "no time for sample"),
+    (lambda text: text.replace("1995.342 s user", "lots of user"), "unparsed line"),
+    (lambda text: text.replace("== CI run time: 1904 s\n", ""), "no CI run time"),
+    (lambda text: text.replace("1904 s", "about 1904 s"), "unparsed line"),
+])
+def test_ci_log_missing_or_garbled_fails(tmp_path, change, message):
+    log = tmp_path / "ci.log"
+    log.write_text(change(CI_LOG))
+    with pytest.raises(ReportError, match=message):
+        ci_times(log, ["pytest", "sample"])
+
+
+def test_ci_items_from_the_makefile():
+    assert ci_items() == ["pytest", "sample", "aged-ci", "polarity", "paths", "signoff"]
+
+
+def test_full_report_keeps_the_cost_and_ci_sections(tmp_path):
+    page = tmp_path / "results.md"
+    page.write_text("# Results\n\n## tt\n\nold\n\n## Cheaper arc runs\n\nsaved\n\n## CI\n\nlog\n\n## Cost\n\nend\n")
+    kept = kept_sections(page)
+    assert kept == {"## Cheaper arc runs": ["## Cheaper arc runs", "", "saved", ""], "## CI": ["## CI", "", "log", ""]}
+    assert kept_sections(tmp_path / "none.md") == {}

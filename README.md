@@ -22,7 +22,7 @@ You need Python 3.11 and the tools of the machine: ngspice with libngspice, Open
 | `make polarity` | checks that `sg13g2_inv_1` at 10 years is slower to rise than fresh by the stated margin, at two points |
 | `make k1` | runs every sensitising state of tt 1.20 V 25 C 10 years at the reference point with K1 at both ends of its plausible range |
 | `make test` | runs the pytest tests, then `make sample`, `make aged-ci`, `make polarity` and `make paths`, then `signoff run` whole on `signoff/ivshift.toml` and `signoff/ivshift-aged-ci.toml`; after each item it prints that item's wall-clock seconds and its CPU seconds, children included |
-| `make report` | writes `doc/results.md` from the refined records and signoff's reports |
+| `make report` | writes `doc/results.md` from the refined records and signoff's reports; `python3 -m ivshift report --before ROOT` adds the cost of the arc runs against the records of an earlier commit under ROOT, and `--ci LOG` the CI items' times from a log of `.ci/run` |
 
 `make lib JOBS=2` sets the worker count, which defaults to the number of cores. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell. A run prints a progress line at every tenth of each phase. A killed run keeps every finished job in a journal under `build/char/`, and the same command resumes it. A bad corner or cell name, or a missing or garbled plan, stops with one line and exit status 2, and a failed simulation with exit status 1.
 
