@@ -3,7 +3,7 @@
 import pytest
 
 from ivshift.char.corner import worst_for
-from ivshift.char.measure import ArcJob, NS, SPAN, START, arc_window, measure_point
+from ivshift.char.measure import ArcJob, NS, SPAN, START, Window, arc_values, arc_window, measure_point
 from ivshift.spice import SpiceError
 
 
@@ -95,3 +95,11 @@ def test_worst_midpoint_weighs_the_floor():
 def test_worst_midpoint_without_checks_fails():
     with pytest.raises(ValueError):
         worst_for([row("sg13g2_nand2_2", 0.1, 0.1)], "sg13g2_inv_1")
+
+
+def test_window_other_than_the_deck_fails():
+    print("the deck's window end is written in its text, so a run over another window must not start")
+    ramp = 0.06 * NS / 0.6
+    arc_values(job(), 0.01, arc_window(ramp), False)
+    with pytest.raises(ValueError, match="is not the deck's"):
+        arc_values(job(), 0.01, Window(ramp, SPAN - ramp + 1e-12), False)

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from ivshift.char.measure import SPAN, START
+from ivshift.char.measure import SPAN, START, trigger_level
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 
@@ -49,14 +49,14 @@ def arc_fields(corner, header, span):
     """The arc deck's written values: thresholds in volts at the supply, and the window.
 
     The switching node sw rises on both input edges; a falling pin is the supply less sw, so its
-    threshold is met where sw reaches the supply less that threshold.
+    threshold is met where sw reaches the supply less that threshold (trigger_level).
     """
     return dict(
         t1=f"{START:.9g}",
         t1_ramp=f"{START + 1e-10:.9g}",
         tend=f"{START + span:.9g}",
-        in_rise=volts(corner.vdd, header.input_threshold["rise"] / 100),
-        in_fall=volts(corner.vdd, 1 - header.input_threshold["fall"] / 100),
+        in_rise=volts(corner.vdd, trigger_level(header.input_threshold, False)),
+        in_fall=volts(corner.vdd, trigger_level(header.input_threshold, True)),
         out_rise=volts(corner.vdd, header.output_threshold["rise"] / 100),
         out_fall=volts(corner.vdd, header.output_threshold["fall"] / 100),
         slew_low_v=volts(corner.vdd, header.slew_lower["rise"] / 100),
