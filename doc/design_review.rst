@@ -18,8 +18,8 @@ First plan
    * - O1 ``reset`` undoes temperature and offsets
      - With the temperature at -40 C and a 50 mV gate offset applied, ``alterparam`` with ``reset`` returns the PMOS vth to its 27 C value (0.4393 V in place of 0.4792 V) and the offset to 0 V. Every point after a slew or supply step then runs fresh at 27 C, and a 1-year library equal to fresh could pass signoff.
      - high
-     - The engine applies temperature and every gate offset again after each ``reset``. Before each batch it reads back one PMOS vth and one offset voltage, and a mismatch is an error.
-     - ``tests/test_spice.py::test_reset_matches_fresh_load`` (a point after ``alterparam`` and ``reset`` equals a freshly loaded circuit at -40 C with a 50 mV gate offset).
+     - The engine applies temperature and every gate offset again after each ``reset``. Before each batch it reads back one PMOS vth and one offset voltage, and a mismatch is an error. Since the cost revision the arc deck has no ``reset`` at all (T1): every gate offset is altered and read back on each change of temperature or age.
+     - ``tests/test_spice.py::test_moved_point_equals_a_fresh_load`` (each of the six cells, after moves hot to cold, cold to hot, fresh to aged and aged to fresh, equals a circuit loaded with every value written in; row T1), in place of the earlier test of a point after ``alterparam`` and ``reset``.
    * - O2 Polarity check fails on a correct design
      - For ``sg13g2_inv_1`` at 1.20 V, 2.5074 ns and 1 fF, a +30 mV offset shortens ``cell_fall`` from 143.7 to 104.1 ps, because a weaker PMOS lowers the switching threshold. A rule that aged delay exceeds fresh at every entry fails on a clean copy, and a reversed ring falls outside a 0 to 80 mV bracket and raises.
      - medium

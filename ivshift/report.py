@@ -801,7 +801,7 @@ def settled_point(root, corner, cell, key, slew, load):
     raise ReportError(f"the settled run of {corner} has no {cell} {key} at {slew} ns, {load} pF")
 
 
-def entry(record, key, table, slew, load):
+def table_entry(record, key, table, slew, load):
     return record["states"][key]["tables"][table][record["slews"].index(slew)][record["loads"].index(load)]
 
 
@@ -898,7 +898,7 @@ def cost_section(before_root, root, corners):
               "| table | settled (pJ) | before (pJ) | error | after (pJ) | error |", "|---|---|---|---|---|---|"]
     for table in ENERGY_TABLES:
         reference = point[table]
-        b, a = entry(before, "A_none", table, 4.5, 0.3), entry(after, "A_none", table, 4.5, 0.3)
+        b, a = table_entry(before, "A_none", table, 4.5, 0.3), table_entry(after, "A_none", table, 4.5, 0.3)
         lines.append(f"| {table} | {reference:.6g} | {b:.6g} | {100 * (b / reference - 1):+.2f}% | {a:.6g} | "
                      f"{100 * (a / reference - 1):+.2f}% |")
     return lines

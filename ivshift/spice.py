@@ -178,9 +178,12 @@ class Engine:
         self.offsets = {}
         self.due = True
 
-    def set_point(self, params, temperature, offsets=None):
-        """Apply parameters, then temperature and gate offsets again, since reset clears both."""
-        offsets = dict(offsets or {})
+    def set_point(self, params, temperature):
+        """Apply parameters with alterparam and reset, then the temperature again, since reset clears it.
+
+        This serves the decks that carry .param values (capacitance, leakage, stress, paths); the
+        arc deck is set with set_arc.
+        """
         changed = {k: v for k, v in params.items() if self.params.get(k) != v}
         if changed or self.temperature is None:
             for name, value in changed.items():
@@ -191,9 +194,6 @@ class Engine:
             self.params = params
         self.command(f"option temp={temperature:.6g}")
         self.temperature = temperature
-        for source, value in offsets.items():
-            self.command(f"alter {source} dc={value:.12g}")
-        self.offsets = offsets
 
     def set_arc(self, values, temperature, offsets):
         """Alter a point's instance values; on a change of temperature or age, every gate offset.
@@ -223,7 +223,7 @@ class Engine:
     def check_offsets(self, device):
         """When due, read the vth of one PMOS and every offset source from an operating point.
 
-        Due after a load, a change of temperature or age, and at the start of each batch. An
+        Due after a load or a reset, a change of temperature or age, and at the start of each batch. An
         offset that reads other than it was set is an error, and so is a vth that differs from
         the first one read in the same state of the circuit.
         """
@@ -236,21 +236,12 @@ class Engine:
         for source, value in read.items():
             if abs(value - self.offsets[source]) > 1e-9:
                 raise SpiceError(f"{self.context}: offset {source} reads {value} V, set {self.offsets[source]} V")
-        key = (self.text, self.temperature, tuple(sorted(self.offsets.items())), tuple(sorted(self.values.items())))
+        key = (self.text, self.temperature, tuple(sorted(self.offsets.items())), tuple(sorted(self.values.items())),
+               tuple(sorted(self.params.items())))
         expected = self.reference.setdefault(key, vth)
         if abs(vth - expected) > 1e-9 * max(1.0, abs(expected)):
             raise SpiceError(f"{self.context}: vth of {device} reads {vth}, expected {expected}")
         self.due = False
-
-    def readback(self, device, source=None):
-        """Read one PMOS vth and one offset source by an operating point."""
-        self.command("op")
-        vth = self._print(f"@{device}[vth]")
-        offset = None
-        if source:
-            offset = self._print(f"@{source}[dc]")
-        self.command("destroy all")
-        return vth, offset
 
     def _print(self, expression):
         lines = self.command(f"print {expression}")
@@ -260,17 +251,6 @@ class Engine:
             if match:
                 return float(match.group(1))
         raise SpiceError(f"{self.context}: could not read {expression}")
-
-    def check_batch(self, device, source=None):
-        """Compare the readback with the first one taken at this point; a mismatch is an error."""
-        vth, offset = self.readback(device, source)
-        key = (self.text, self.temperature, tuple(sorted(self.params.items())), tuple(sorted(self.offsets.items())))
-        if source is not None and abs(offset - self.offsets.get(source, offset)) > 1e-9:
-            raise SpiceError(f"{self.context}: offset {source} reads {offset}, set {self.offsets[source]}")
-        expected = self.reference.setdefault(key, vth)
-        if abs(vth - expected) > 1e-9 * max(1.0, abs(expected)):
-            raise SpiceError(f"{self.context}: vth of {device} reads {vth}, expected {expected}")
-        return vth, offset
 
     # analyses
 

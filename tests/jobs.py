@@ -50,7 +50,7 @@ def fresh_point(engine, setup, job, load, steps):
     for start_high in (False, True):
         text, window = fresh_deck(setup, job, load, start_high)
         engine.load(f"fresh_{job.cell}_{start_high}", text)
-        engine.check_batch(job.probe)
+        engine.check_offsets(job.probe)
         values = engine.tran(window.tend / steps, window.tend + window.tend / steps, ARC_MEASURES)
         edge = output_edge(job.sense, start_high)
         result[f"cell_{edge}"] = values[f"delay_{'fall' if start_high else 'rise'}_{edge}"]
@@ -234,7 +234,7 @@ def second_edges(engine, root, cell, key, slew, load, steps, between):
                   "out2": setup.header.output_threshold[edge] / 100}
         params.update(drive_params(job.levels, state.pin, start_high))
         engine.set_point(params, setup.corner.temperature)
-        engine.check_batch(job.probe)
+        engine.check_offsets(job.probe)
         values = engine.tran(tend / steps, tend + tend / steps, ("delay2", "slew2", "level2"))
         second[f"cell_{edge}"] = values["delay2"] * 1e9
         second[f"{edge}_transition"] = abs(values["slew2"]) * 1e9

@@ -201,6 +201,6 @@ def test_arc_deck_writes_thresholds_in_volts():
     assert float(fields["in_fall"]) == pytest.approx(0.36)
     assert float(fields["out_rise"]) == pytest.approx(0.54)
     assert float(fields["out_fall"]) == pytest.approx(0.66)
-    assert float(fields["slew_low_v"]) == pytest.approx(0.24)
-    assert float(fields["slew_high_v"]) == pytest.approx(0.96)
+    assert float(fields["slew_low"]) == pytest.approx(0.24)
+    assert float(fields["slew_high"]) == pytest.approx(0.96)
     assert float(fields["tend"]) == pytest.approx(60.02e-9)

@@ -46,7 +46,7 @@ def volts(vdd, share):
 
 
 def arc_fields(corner, header, span):
-    """The arc deck's written values: thresholds in volts at the supply, and the window.
+    """The arc deck's written values: thresholds and slew levels in volts at the supply, and the window.
 
     The switching node sw rises on both input edges; a falling pin is the supply less sw, so its
     threshold is met where sw reaches the supply less that threshold (trigger_level).
@@ -59,8 +59,8 @@ def arc_fields(corner, header, span):
         in_fall=volts(corner.vdd, trigger_level(header.input_threshold, True)),
         out_rise=volts(corner.vdd, header.output_threshold["rise"] / 100),
         out_fall=volts(corner.vdd, header.output_threshold["fall"] / 100),
-        slew_low_v=volts(corner.vdd, header.slew_lower["rise"] / 100),
-        slew_high_v=volts(corner.vdd, header.slew_upper["rise"] / 100),
+        slew_low=volts(corner.vdd, header.slew_lower["rise"] / 100),
+        slew_high=volts(corner.vdd, header.slew_upper["rise"] / 100),
     )
 
 
@@ -92,5 +92,4 @@ def fill_arc(kit, corner, cell, netlist, header, span=SPAN):
     values = fields(kit, corner, cell, netlist, header)
     values.update(arc_fields(corner, header, span))
     values["input_sources"] = input_sources(cell, gain=0, level=0)
-    values["slew_low"], values["slew_high"] = values.pop("slew_low_v"), values.pop("slew_high_v")
     return template("arc").format(**values)

@@ -1,7 +1,7 @@
 """Arc, capacitance and leakage measurements in one worker"""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from ivshift.spice import SpiceError
 
