@@ -1,4 +1,4 @@
-* ivshift input capacitance: {cell} at {corner}, charge drawn from each input source over one swing
+* ivshift input capacitance: {cell} at {corner}, charge drawn from each input source over its own transition and over the whole swing
 .lib {models}/cornerMOSlv.lib {process}
 .include {netlist}
 

@@ -61,9 +61,6 @@ def time_paths(args):
     missed = 0
     for name in args.corner or KIT_CORNERS:
         corner = Corner.parse(name)
-        if corner.age != "fresh":
-            raise ValueError(f"{corner.name}: paths are simulated on the kit's fresh netlists, so aged corners "
-                             f"cannot be compared")
         liberty = Path(args.lib_dir) / f"{corner.library}.lib"
         if args.retime:
             log(f"{corner.name}: timing the stored paths again with {liberty}")

@@ -10,6 +10,11 @@ from ivshift.corners import Corner
 from ivshift.kit import Kit, read_header
 
 TIMING_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# record keys of each pin capacitance measure, rise and fall
+CAPACITANCE_KEYS = {
+    "transition": ("rise_capacitance", "fall_capacitance"),
+    "swing": ("rise_swing", "fall_swing"),
+}
 
 
 def number(value):
@@ -101,7 +106,7 @@ def leakage_when(state):
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
-def write_cell(writer, cell, data, delay, power, left_out=()):
+def write_cell(writer, cell, data, delay, power, left_out=(), capacitance="transition"):
     slews, loads = data["slews"], data["loads"]
     writer.open(f"cell ({cell.name})")
     writer.attribute("area", number(cell.area))
@@ -113,10 +118,10 @@ def write_cell(writer, cell, data, delay, power, left_out=()):
         writer.attribute("when", f'"{leakage_when(entry["state"])}"')
         writer.close()
     for pin in cell.inputs:
-        capacitance = data["capacitance"][pin]
+        entry = data["capacitance"][pin]
         writer.open(f"pin ({pin})")
         writer.attribute("direction", "input")
-        rise, fall = capacitance["rise_capacitance"], capacitance["fall_capacitance"]
+        rise, fall = (entry[key] for key in CAPACITANCE_KEYS[capacitance])
         writer.attribute("capacitance", number((rise + fall) / 2))
         writer.attribute("rise_capacitance", number(rise))
         writer.attribute("fall_capacitance", number(fall))
@@ -172,8 +177,12 @@ def check_transitions(corner, results, slews):
                     )
 
 
-def write_library(corner, results, path, left_out=None, notes=()):
-    """Write one library from the characterisation results of its cells, with notes for its header comment."""
+def write_library(corner, results, path, left_out=None, notes=(), capacitance="transition"):
+    """Write one library from the characterisation results of its cells, with notes for its header comment.
+
+    capacitance names the pin capacitance measure of CAPACITANCE_KEYS; only path comparisons write
+    a library with another one than the input's own transition.
+    """
     corner = corner if isinstance(corner, Corner) else Corner.parse(corner)
     kit = Kit()
     header = read_header(kit.shipped_liberty(corner.process))
@@ -194,7 +203,7 @@ def write_library(corner, results, path, left_out=None, notes=()):
     header_attributes(writer, header, corner)
     delay, power = templates(writer, slews, loads)
     for name, data in results.items():
-        write_cell(writer, kit.cell(name), data, delay, power, (left_out or {}).get(name, ()))
+        write_cell(writer, kit.cell(name), data, delay, power, (left_out or {}).get(name, ()), capacitance)
     writer.close()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -16,6 +16,7 @@ from ivshift.char.journal import Journal
 from ivshift.char.measure import NS, PF, SETTLED
 from ivshift.corners import Corner
 from ivshift.kit import Kit, read_header
+from ivshift.liberty import number, read_back, write_library
 from ivshift.mapping import DESIGNS, ROOT, map_design, read_netlist
 from ivshift.spice import Pool, SpiceError
 
@@ -54,6 +55,7 @@ class Point:
     edge: str
     cell: str
     time: float
+    slew: float = None
 
 
 @dataclass
@@ -87,6 +89,11 @@ class Report:
                 if instance == source_instance:
                     found.append((instance, source_pin, pin, point.edge))
         return found
+
+    def transitions(self):
+        """Output transition of every cell on the path, in ns: the slew that each stage drives."""
+        outputs = {f"{instance}/{pin}" for instance, _, pin, _ in self.stages()}
+        return [p.slew for p in self.points if p.pin in outputs]
 
 
 def parse_reports(text):
@@ -129,7 +136,8 @@ def parse_reports(text):
         numbers = point.group(1).split()
         if len(numbers) < 2:
             raise PathError(f"OpenSTA report: no time in {current.label}: {line}")
-        current.points.append(Point(point.group(3), EDGES[point.group(2)], point.group(4), float(numbers[-1])))
+        slew = float(numbers[-3]) if len(numbers) >= 3 else None
+        current.points.append(Point(point.group(3), EDGES[point.group(2)], point.group(4), float(numbers[-1]), slew))
     for reports in groups.values():
         for report in reports:
             if not report.points or report.end is None:
@@ -458,6 +466,7 @@ def row(item, delay):
         stages=len(report.stages()), cells=[p.cell for p in report.points[1::2] if p.cell not in ("in", "out")],
         graph_ns=item["graph"].arrival, false_paths=item["false_paths"], reported_ns=report.arrival,
         sta_ns=timed.arrival, spice_ns=delay, error_pct=error_pct(timed.arrival, delay),
+        transitions=timed.transitions(),
         vector={k: v for k, v in sorted(item["vector"].items())}, vectors=item["vectors"],
         through=[p.pin for p in report.points], timed_through=[p.pin for p in timed.points],
     )
@@ -496,13 +505,33 @@ def time_corner(corner, liberty, root="build", jobs=None, pool=None):
             if own:
                 pool.close()
     rows = [row(item, journal.get(item["job"].key)["value"]) for item in prepared]
-    result = dict(corner=corner.name, library=str(liberty), commit=git_commit(),
+    copy, swing = swing_arrivals(corner, liberty, rows, root)
+    for r, arrival in zip(rows, swing):
+        r["swing_sta_ns"] = arrival
+        r["swing_error_pct"] = error_pct(arrival, r["spice_ns"])
+    result = dict(corner=corner.name, library=str(liberty), swing_library=str(copy), commit=git_commit(),
                   date=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), workers=jobs or os.cpu_count(),
                   simulated=len(todo), core_seconds=round(sum(journal.get(i["job"].key)["seconds"] for i in prepared), 1),
                   slew_ns=SLEW, load_pf=LOAD, bound_pct=BOUND_PCT, steps=STEPS,
                   wall_seconds=round(time.time() - started, 1), paths=rows)
     (folder / "paths.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
+
+
+def retime_rows(corner, rows, liberty, root="build"):
+    """OpenSTA arrival of each stored path under its stored vector, with another library."""
+    arrivals = {}
+    for design in sorted({r["design"] for r in rows}):
+        netlist_path = Path(root) / "paths" / corner.name / f"{design}.v"
+        netlist = read_netlist(netlist_path)
+        mine = [(n, r) for n, r in enumerate(rows) if r["design"] == design]
+        candidates = [(Report(f"{r['end']} {r['end_edge']}", r["start"], r["end"],
+                              [Point(r["start"], r["start_edge"], "in", 0.0), Point(r["end"], r["end_edge"], "out", 0.0)]),
+                       r["start_edge"], r["vector"]) for _, r in mine]
+        timed = time_vectors(liberty, netlist_path, netlist, candidates)
+        for (n, _), t in zip(mine, timed):
+            arrivals[n] = t.arrival
+    return [arrivals[n] for n in range(len(rows))]
 
 
 def retime(corner, liberty, root="build"):
@@ -516,18 +545,57 @@ def retime(corner, liberty, root="build"):
         rows = previous["paths"]
     except (json.JSONDecodeError, KeyError) as error:
         raise PathError(f"{stored}: unreadable ({error})") from error
-    fresh = []
-    for design in sorted({r["design"] for r in rows}):
-        netlist_path = Path(root) / "paths" / corner.name / f"{design}.v"
-        netlist = read_netlist(netlist_path)
-        mine = [r for r in rows if r["design"] == design]
-        candidates = [(Report(f"{r['end']} {r['end_edge']}", r["start"], r["end"],
-                              [Point(r["start"], r["start_edge"], "in", 0.0), Point(r["end"], r["end_edge"], "out", 0.0)]),
-                       r["start_edge"], r["vector"]) for r in mine]
-        timed = time_vectors(liberty, netlist_path, netlist, candidates)
-        for r, t in zip(mine, timed):
-            fresh.append({**r, "sta_ns": t.arrival, "error_pct": error_pct(t.arrival, r["spice_ns"])})
+    arrivals = retime_rows(corner, rows, liberty, root)
+    fresh = [{**r, "sta_ns": t, "error_pct": error_pct(t, r["spice_ns"])} for r, t in zip(rows, arrivals)]
     return dict(previous, library=str(liberty), paths=fresh)
+
+
+def written_capacitance(liberty):
+    """Rise and fall capacitance of every input pin of a library as written, by (cell, pin)."""
+    found = {}
+    for cell in read_back(liberty).get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if str(pin["direction"]).strip('"') == "input":
+                found[(str(cell.args[0]).strip('"'), str(pin.args[0]).strip('"'))] = (float(pin["rise_capacitance"]),
+                                                                float(pin["fall_capacitance"]))
+    return found
+
+
+def library_records(corner, liberty, root="build"):
+    """The characterisation records under root that wrote a library, matched by its pin capacitances."""
+    written = written_capacitance(liberty)
+    cells = sorted({cell for cell, _ in written})
+    for mode in ("planned", "refined"):
+        folder = Path(root) / "char" / corner.name / mode
+        paths = [folder / f"{cell}.json" for cell in cells]
+        if not all(p.is_file() for p in paths):
+            continue
+        records = {}
+        for cell, path in zip(cells, paths):
+            try:
+                records[cell] = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise PathError(f"{path}: unreadable ({error})") from error
+        try:
+            same = all(
+                (float(number(records[cell]["capacitance"][pin]["rise_capacitance"])),
+                 float(number(records[cell]["capacitance"][pin]["fall_capacitance"]))) == value
+                and "rise_swing" in records[cell]["capacitance"][pin]
+                for (cell, pin), value in written.items()
+            )
+        except KeyError:
+            same = False
+        if same:
+            return records
+    raise PathError(f"no records under {Path(root) / 'char' / corner.name} wrote {liberty}: characterise "
+                    f"{corner.name} again")
+
+
+def swing_arrivals(corner, liberty, rows, root="build"):
+    """Arrival of each path on a copy of the library whose pin capacitances are the whole-swing charge."""
+    copy = Path(root) / "paths" / corner.name / "whole_swing.lib"
+    write_library(corner, library_records(corner, liberty, root), copy, capacitance="swing")
+    return copy, retime_rows(corner, rows, copy, root)
 
 
 def summary(result):

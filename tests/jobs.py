@@ -4,6 +4,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from ivshift.char import decks
+from ivshift.char.capacitance import capacitance_slew
 from ivshift.char.corner import Setup
 from ivshift.char.measure import (
     ARC_MEASURES, START, CapacitanceJob, LeakageJob, arc_values, arc_window, drive_params, energy, measure_capacitance,
@@ -268,3 +269,17 @@ def charge_readings(engine, root, temperature, slew, load, steps):
             for reading in ("capacitor", "integral"):
                 found[(name, edge, reading)] = energy(values[edge], other["idle0"], edge, job.vdd, window, reading) / 1e-12
     return found
+
+
+def inverter_capacitance(engine, root):
+    """Capacitance of sg13g2_inv_1 A at tt as a corner measures it, at the capacitance slew."""
+    setup = inverter_setup(root)
+    slew = capacitance_slew(setup.header)
+    cell = setup.cells["sg13g2_inv_1"]
+    result = measure_capacitance(engine, CapacitanceJob(
+        corner=setup.corner.name, cell=cell.name, deck=setup.decks[cell.name]["capacitance"],
+        vdd=setup.corner.vdd, temperature=setup.corner.temperature, pin="A", levels={"A": 0},
+        slew=slew, load=setup.header.load_index[0], slew_fraction=setup.header.slew_fraction, steps=25,
+        settle=2e-9,
+    ))
+    return {**result, "slew": slew}

@@ -34,7 +34,8 @@ def fake_results():
             }
         results[name] = {
             "slews": SLEWS, "loads": LOADS, "states": states,
-            "capacitance": {p: {"rise_capacitance": 0.003, "fall_capacitance": 0.004} for p in cell.inputs},
+            "capacitance": {p: {"rise_capacitance": 0.003, "fall_capacitance": 0.004, "rise_swing": 0.0036,
+                                "fall_swing": 0.0038} for p in cell.inputs},
             "leakage": [{"state": s, "power": 10.0 + i} for i, s in enumerate(cell.states())],
         }
     return results
@@ -59,6 +60,15 @@ def test_written_library_reads_back(tmp_path):
     assert [str(l["when"]).strip('"') for l in leakage] == ["!A&!B", "!A&B", "A&!B", "A&B"]
     assert float(nand["cell_leakage_power"]) == pytest.approx(11.5)
     assert float([p for p in nand.get_groups("pin") if str(p.args[0]) == "A"][0]["capacitance"]) == pytest.approx(0.0035)
+
+
+def test_whole_swing_copy_writes_the_swing_charge(tmp_path):
+    path = write_library("tt_1p20V_25C_fresh", fake_results(), tmp_path / "swing.lib", capacitance="swing")
+    cells = {str(c.args[0]): c for c in read_back(path).get_groups("cell")}
+    pin = [p for p in cells["sg13g2_inv_1"].get_groups("pin") if str(p.args[0]) == "A"][0]
+    print(f"whole-swing copy: rise {pin['rise_capacitance']}, fall {pin['fall_capacitance']}")
+    assert (float(pin["rise_capacitance"]), float(pin["fall_capacitance"])) == (0.0036, 0.0038)
+    assert float(pin["capacitance"]) == pytest.approx(0.0037)
 
 
 def test_transition_just_past_the_slew_index_fails(tmp_path):

@@ -74,11 +74,15 @@ def test_transition_against_second_simulation(product, second):
 
 def test_capacitance_against_second_simulation(product, second):
     capacitance = product[1]
-    rise = -second["input_rise"] / 1.2 / 1e-12
-    fall = second["input_fall"] / 1.2 / 1e-12
-    print(f"rise_capacitance {capacitance['rise_capacitance']:.6f} pF, batch deck {rise:.6f} pF")
-    assert capacitance["rise_capacitance"] == pytest.approx(rise, rel=0.01)
-    assert capacitance["fall_capacitance"] == pytest.approx(fall, rel=0.01)
+    # over the input's own ramp, then over the whole swing
+    for key, rise_name, fall_name in (("capacitance", "input_rise_ramp", "input_fall_ramp"),
+                                      ("swing", "input_rise", "input_fall")):
+        rise = -second[rise_name] / 1.2 / 1e-12
+        fall = second[fall_name] / 1.2 / 1e-12
+        print(f"rise_{key} {capacitance[f'rise_{key}']:.6f} pF, batch deck {rise:.6f} pF; "
+              f"fall_{key} {capacitance[f'fall_{key}']:.6f} pF, batch deck {fall:.6f} pF")
+        assert capacitance[f"rise_{key}"] == pytest.approx(rise, rel=0.01)
+        assert capacitance[f"fall_{key}"] == pytest.approx(fall, rel=0.01)
 
 
 def test_leakage_against_second_simulation(product, second):

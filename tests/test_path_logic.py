@@ -1,14 +1,19 @@
 # Path logic: reports, bound and sensitising vectors
 
+import json
 from pathlib import Path
 
 import pytest
 
 from ivshift.kit import Kit
 from ivshift.mapping import Netlist
+from ivshift.corners import Corner
+from ivshift.liberty import write_library
 from ivshift.paths import (
-    PathError, Point, Report, error_pct, evaluate, fan_in, misses, parse_reports, retime, sensitising_vectors, worst,
+    PathError, Point, Report, error_pct, evaluate, fan_in, library_records, misses, parse_reports, retime,
+    sensitising_vectors, worst,
 )
+from test_liberty import fake_results
 from ivshift.report import ReportError, load_paths
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -55,6 +60,12 @@ def test_reports_parse():
     assert fall.stages()[-1] == ("_37_", "B", "Y", "fall")
     print(f"adder4 report: {first.start} {first.start_edge} -> {first.end} {first.end_edge} "
           f"at {first.arrival} ns over {len(first.stages())} stages")
+
+
+def test_stage_transitions():
+    first = parse_reports(read("sta_report_adder4.txt"))["sum[3] rise"][0]
+    print(f"stage output transitions: {first.transitions()}")
+    assert first.transitions() == [0.06021, 0.09604, 0.05491, 0.04553, 0.0359, 0.04485, 0.02615, 0.04485, 0.34755]
 
 
 def test_garbled_line_fails():
@@ -291,3 +302,44 @@ def test_results_page_needs_paths(tmp_path, text, message):
     with pytest.raises(ReportError, match=message) as error:
         load_paths(tmp_path, "tt_1p20V_25C_fresh")
     print(f"results page: {error.value}")
+
+
+# the records that wrote a library
+
+TT = Corner.parse("tt_1p20V_25C_fresh")
+
+
+def stored(root, mode, results):
+    folder = root / "char" / TT.name / mode
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, data in results.items():
+        (folder / f"{name}.json").write_text(json.dumps(data))
+
+
+def test_records_of_a_library_are_found(tmp_path):
+    results = fake_results()
+    liberty = write_library(TT, results, tmp_path / "tt.lib")
+    other = fake_results()
+    other["sg13g2_inv_1"]["capacitance"]["A"]["rise_capacitance"] = 0.0031
+    stored(tmp_path, "planned", other)
+    stored(tmp_path, "refined", results)
+    found = library_records(TT, liberty, tmp_path)
+    print(f"records found: {sorted(found)}, inv_1 A {found['sg13g2_inv_1']['capacitance']['A']}")
+    assert found == results
+
+
+@pytest.mark.parametrize("change", ["none stored", "other capacitance", "no whole-swing charge", "garbled"])
+def test_records_that_did_not_write_the_library_fail(tmp_path, change):
+    results = fake_results()
+    liberty = write_library(TT, results, tmp_path / "tt.lib")
+    if change == "other capacitance":
+        results["sg13g2_nand2_2"]["capacitance"]["B"]["fall_capacitance"] = 0.00401
+    if change == "no whole-swing charge":
+        del results["sg13g2_nand2_2"]["capacitance"]["B"]["rise_swing"]
+    if change != "none stored":
+        stored(tmp_path, "planned", results)
+    if change == "garbled":
+        (tmp_path / "char" / TT.name / "planned" / "sg13g2_inv_1.json").write_text("{\"capacitance\": ")
+    with pytest.raises(PathError, match="unreadable" if change == "garbled" else "no records under") as error:
+        library_records(TT, liberty, tmp_path)
+    print(f"{change}: {error.value}")

@@ -14,9 +14,8 @@ import numpy as np
 from ivshift.char import decks, grid
 from ivshift.char.journal import Journal
 from ivshift.char.arcs import DELAY_TABLES, POWER_TABLES, SLEW_TABLES, sensitising_states, slowest
-from ivshift.char.measure import (
-    ArcJob, CapacitanceJob, LeakageJob, NS, measure_capacitance, measure_leakage, measure_row, settle_time,
-)
+from ivshift.char.capacitance import measure_pin_capacitance
+from ivshift.char.measure import ArcJob, LeakageJob, measure_leakage, measure_row
 from ivshift.corners import GRID_TEMPERATURES, Corner
 from ivshift.kit import CELLS, Kit, KitError, read_header
 from ivshift.netlist import offset_path, pmos_devices, read_shifts, write_base_netlist, write_netlist
@@ -35,7 +34,7 @@ ENERGY_PJ = 1e-7
 PROBE_TEMPERATURES = (min(GRID_TEMPERATURES), max(GRID_TEMPERATURES))
 MAX_ROUNDS = 10
 TIMING = DELAY_TABLES + SLEW_TABLES
-SOURCES = [Path(__file__).with_name(n) for n in ("measure.py", "corner.py", "decks.py", "grid.py")]
+SOURCES = [Path(__file__).with_name(n) for n in ("measure.py", "corner.py", "decks.py", "grid.py", "capacitance.py")]
 PROVISIONAL_STEPS = 600
 EXTEND_MARGIN = 1.2
 
@@ -397,7 +396,8 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
 
     commit = git_commit()
     own_pool = pool is None
-    pool = pool or Pool(jobs, root=Path(root) / "run")
+    # a folder of its own per corner, so that corners run side by side never share a deck file
+    pool = pool or Pool(jobs, root=Path(root) / "run" / setup.corner.name)
     pool_size = pool.jobs
     journal = Journal(cache, digest)
     try:
@@ -498,34 +498,6 @@ def worst_for(rows, name):
         "simulated": row[5], "interpolated": row[6],
         "error_ps": round(error * 1000, 4), "error_pct": round(100 * error / abs(row[5]), 3),
     }
-
-
-def measure_pin_capacitance(setup, runner, steps, points, slews, loads):
-    # the shipped grid's third slew, into its smallest load
-    slew, load = setup.header.slew_index[2], setup.header.load_index[0]
-    jobs, owners = [], []
-    for name, cell in setup.cells.items():
-        for pin in cell.inputs:
-            state = next(s for s in setup.states[name] if s.pin == pin)
-            nearest = min(slews, key=lambda s: abs(s - slew))
-            result = points[(name, state.key, nearest, loads[0])]
-            ramp = slew * NS / setup.header.slew_fraction
-            settle = 2.0 * settle_time(result, ramp) + 0.05 * NS
-            jobs.append((f"capacitance/{name}/{pin}", name, measure_capacitance, CapacitanceJob(
-                corner=setup.corner.name, cell=name, deck=setup.decks[name]["capacitance"],
-                vdd=setup.corner.vdd, temperature=setup.corner.temperature, pin=pin,
-                levels={**state.levels, pin: 0}, slew=slew, load=load,
-                slew_fraction=setup.header.slew_fraction, steps=steps[name], settle=settle,
-            )))
-            owners.append((name, pin, state.key))
-    capacitance = {name: {} for name in setup.cells}
-    results = runner.map(jobs, f"{setup.corner.name}: pin capacitance")
-    for (name, pin, key), result in zip(owners, results):
-        result["state"] = key
-        result["slew"] = slew
-        result["load"] = load
-        capacitance[name][pin] = result
-    return capacitance
 
 
 def measure_cell_leakage(setup, runner):

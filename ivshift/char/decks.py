@@ -34,10 +34,14 @@ def ports(cell):
 
 
 def charge_measures(cell):
+    """Charge drawn by each input over its own transition (charge_) and over the whole swing (swing_)."""
     lines = []
     for pin in cell.inputs:
-        lines.append(f".meas tran charge_rise_{pin.lower()} integ i(VIN_{pin}) from='t1' to='t2'")
-        lines.append(f".meas tran charge_fall_{pin.lower()} integ i(VIN_{pin}) from='t2' to='tend'")
+        name = pin.lower()
+        lines.append(f".meas tran charge_rise_{name} integ i(VIN_{pin}) from='t1' to='t1+ramp'")
+        lines.append(f".meas tran charge_fall_{name} integ i(VIN_{pin}) from='t2' to='t2+ramp'")
+        lines.append(f".meas tran swing_rise_{name} integ i(VIN_{pin}) from='t1' to='t2'")
+        lines.append(f".meas tran swing_fall_{name} integ i(VIN_{pin}) from='t2' to='tend'")
     return "\n".join(lines)
 
 

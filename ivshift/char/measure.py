@@ -262,7 +262,9 @@ class CapacitanceJob:
 
 
 def measure_capacitance(engine, job):
-    """Rise and fall capacitance of one pin in pF, as charge over swing."""
+    """Rise and fall capacitance of one pin in pF: the charge over the input's own transition, from
+    the start of its ramp to the time it reaches the rail, over the swing. The charge over the whole
+    swing, until the cell has settled, is kept beside it as rise_swing and fall_swing."""
     engine.load(f"{job.corner}_{job.cell}_capacitance", job.deck)
     ramp = job.slew * NS / job.slew_fraction
     t2 = START + ramp + job.settle
@@ -273,10 +275,18 @@ def measure_capacitance(engine, job):
     engine.set_point(params, job.temperature)
     name = job.pin.lower()
     step = tend / job.steps
-    values = engine.tran(step, tend + step, (f"charge_rise_{name}", f"charge_fall_{name}"))
-    rise = -values[f"charge_rise_{name}"] / job.vdd / PF
-    fall = values[f"charge_fall_{name}"] / job.vdd / PF
-    return {"rise_capacitance": rise, "fall_capacitance": fall}
+    measures = [f"{kind}_{edge}_{name}" for kind in ("charge", "swing") for edge in ("rise", "fall")]
+    values = engine.tran(step, tend + step, measures)
+
+    # the source delivers negative current while the pin rises
+    def capacitance(kind, edge):
+        sign = -1.0 if edge == "rise" else 1.0
+        return sign * values[f"{kind}_{edge}_{name}"] / job.vdd / PF
+
+    return {
+        "rise_capacitance": capacitance("charge", "rise"), "fall_capacitance": capacitance("charge", "fall"),
+        "rise_swing": capacitance("swing", "rise"), "fall_swing": capacitance("swing", "fall"),
+    }
 
 
 @dataclass

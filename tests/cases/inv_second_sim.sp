@@ -20,4 +20,6 @@ cl y 0 39f
 .meas tran idle_after_fall find i(vdd) at=10.9n
 .meas tran input_rise integ i(vin) from=1n to=6n
 .meas tran input_fall integ i(vin) from=6n to=11n
+.meas tran input_rise_ramp integ i(vin) from=1n to=1.29n
+.meas tran input_fall_ramp integ i(vin) from=6n to=6.29n
 .end
