@@ -23,6 +23,7 @@ aged-lib:
 
 aged: aged-lib
 	signoff run signoff/ivshift-aged.toml
+	$(PYTHON) -m ivshift paths -j $(JOBS) $(addprefix --corner ,$(AGED))
 
 aged-ci:
 	$(PYTHON) -m ivshift lib -j $(JOBS) --plan lib --root build/aged-ci $(addprefix --corner ,$(AGED)) \

@@ -14,7 +14,9 @@ from ivshift.kit import CELLS, KitError
 from ivshift.liberty import write_library
 from ivshift.mapping import MappingError
 from ivshift.paths import PathError, misses, retime, summary, time_corner
-from ivshift.report import ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost
+from ivshift.report import (
+    ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost, write_paths,
+)
 from ivshift.spice import EngineError, SpiceError
 from ivshift.stress import pmos_stress, read_workload, stress_table
 
@@ -156,6 +158,8 @@ def write_report(args):
         log(f"wrote {write_ageing(args.root)}")
     elif args.aged:
         log(f"wrote {write_aged(args.root)}")
+    elif args.paths:
+        log(f"wrote {write_paths(args.corner or KIT_CORNERS, args.root)}")
     elif args.before:
         log(f"wrote {write_cost(args.before, args.corner or KIT_CORNERS, args.root)}")
     elif args.ci:
@@ -198,6 +202,8 @@ def main(argv=None):
     report.add_argument("--root", default="build")
     report.add_argument("--ageing", action="store_true",
                         help="rewrite only the stress and ΔVth section of doc/results.md, from the last rd run")
+    report.add_argument("--paths", action="store_true",
+                        help="rewrite only the timed paths section of doc/results.md, from the last path runs")
     report.add_argument("--aged", action="store_true",
                         help="rewrite only the aged corners section of doc/results.md, from the last aged runs")
     report.add_argument("--ci", metavar="LOG",

@@ -5,6 +5,7 @@ import itertools
 import json
 import os
 import re
+import statistics
 import subprocess
 import tempfile
 import time
@@ -605,3 +606,76 @@ def summary(result):
         lines.append(f"{result['corner']} {r['design']} {r['start']} {r['start_edge']} -> {r['end']} {r['end_edge']}: "
                      f"OpenSTA {r['sta_ns']:.4f} ns, ngspice {r['spice_ns']:.4f} ns, {r['error_pct']:+.2f}% {mark}")
     return lines
+
+
+# results page
+
+PATHS_TITLE = "## Timed paths"
+
+
+def load_result(root, corner):
+    path = Path(root) / "paths" / corner / "paths.json"
+    if not path.is_file():
+        raise PathError(f"{path} not found: run python -m ivshift paths --corner {corner}")
+    try:
+        data = json.loads(path.read_text())
+        for r in data["paths"]:
+            r["swing_error_pct"], r["transitions"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise PathError(f"{path}: unreadable ({error})") from error
+    return data
+
+
+def corner_lines(data):
+    """One corner's paths against ngspice, on the library and on its whole-swing copy."""
+    rows = data["paths"]
+    worst = max(rows, key=lambda r: abs(r["error_pct"]))
+    swing = max(rows, key=lambda r: abs(r["swing_error_pct"]))
+    within = sum(1 for r in rows if abs(r["error_pct"]) <= data["bound_pct"])
+    transitions = [t for r in rows for t in r["transitions"]]
+    lines = [
+        f"### {data['corner']}",
+        "",
+        f"`python -m ivshift paths` at commit {data['commit']} on {data['date']}, with {data['workers']} workers "
+        f"and {data['core_seconds']:.0f} core-seconds of ngspice, on {data['library']}. {within} of {len(rows)} "
+        f"paths are within {data['bound_pct']:g}%. The worst is {worst['error_pct']:+.2f}% ({worst['design']}, "
+        f"{worst['start']} to {worst['end']} {worst['end_edge']}), and {swing['swing_error_pct']:+.2f}% with the "
+        f"whole-swing capacitance ({swing['design']}, {swing['start']} to {swing['end']} {swing['end_edge']}). "
+        f"The cells on these paths drive output transitions of {min(transitions):.4f} to {max(transitions):.4f} ns, "
+        f"median {statistics.median(transitions):.4f} ns.",
+        "",
+        "| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | OpenSTA (ns) | ngspice (ns) "
+        "| error | OpenSTA, whole-swing capacitance (ns) | error |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for r in rows:
+        lines.append(
+            f"| {r['design']} | {r['start']} {r['start_edge']} to {r['end']} {r['end_edge']} | {r['stages']} | "
+            f"{r['false_paths']} | {r['graph_ns']:.4f} | {r['sta_ns']:.4f} | {r['spice_ns']:.4f} | "
+            f"{r['error_pct']:+.2f}% | {r['swing_sta_ns']:.4f} | {r['swing_error_pct']:+.2f}% |"
+        )
+    return lines
+
+
+def section(root, corners):
+    """The timed paths section of the results page, and the corners it simulated."""
+    results = [load_result(root, corner) for corner in corners]
+    first = results[0]
+    lines = [
+        PATHS_TITLE,
+        "",
+        f"For each corner, Yosys maps the three designs onto its library and OpenSTA times the longest "
+        f"sensitisable path to each of the worst endpoints, rising and falling, with an input transition of "
+        f"{first['slew_ns']:g} ns and {first['load_pf']:g} pF on every output. OpenSTA times each path under case "
+        "analysis of the side-input vector that it finds slowest among those that sensitise the path, and ngspice "
+        "runs the same cell netlists that the library was characterised from under the same vector. The column "
+        "without case analysis is the longest reported path to that endpoint and edge, false or not, as a plain "
+        "report shows it. The last two columns time the same paths and vectors on a copy of the library whose pin "
+        "capacitances are the charge over the whole swing (build/paths/CORNER/whole_swing.lib), the measure that "
+        "the libraries used before the charge over the input's own transition. The aged corners' netlists carry "
+        "the gate shifts of their age, so their paths compare each aged library with its own ageing.",
+        "",
+    ]
+    for data in results:
+        lines += corner_lines(data) + [""]
+    return lines[:-1], [data["corner"] for data in results]

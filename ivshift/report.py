@@ -7,10 +7,12 @@ import statistics
 from datetime import datetime, timezone
 from pathlib import Path
 
-from ivshift import aged, ageing
+from ivshift import aged, ageing, paths
+from ivshift.char.capacitance import capacitance_section, shipped_capacitance
 from ivshift.char.corner import default_tables
 from ivshift.char.arcs import sensitising_states
 from ivshift.char.grid import miss
+from ivshift.corners import Corner
 from ivshift.kit import CELLS, Kit
 from ivshift.rd import RDError
 
@@ -193,45 +195,10 @@ def energy_section(corner, settled, planned, listed):
     return lines
 
 
-def load_paths(root, corner):
-    path = Path(root) / "paths" / corner / "paths.json"
-    if not path.is_file():
-        raise ReportError(f"{path} not found: run python -m ivshift paths")
-    try:
-        data = json.loads(path.read_text())
-        data["paths"]
-    except (json.JSONDecodeError, KeyError) as error:
-        raise ReportError(f"{path}: unreadable ({error})") from error
-    return data
-
-
-def paths_section(data):
-    rows = data["paths"]
-    worst = max(rows, key=lambda r: abs(r["error_pct"]))
-    lines = [
-        f"Timed paths: `python -m ivshift paths` at commit {data['commit']} on {data['date']}, with "
-        f"{data['workers']} workers and {data['core_seconds']:.0f} core-seconds of ngspice, mapped the three "
-        f"designs onto this library and timed the longest sensitisable path to each of the worst endpoints, "
-        f"rising and falling, with an input transition of {data['slew_ns']:g} ns and {data['load_pf']:g} pF on "
-        "every output. OpenSTA times each path under case analysis of the side-input vector that it finds "
-        "slowest among those that sensitise the path, and ngspice runs the kit's transistor netlists under the "
-        "same vector. The column without case analysis is the longest reported path to that endpoint and edge, "
-        "false or not, as a plain report shows it. "
-        f"The bound is {data['bound_pct']:g}%, and "
-        f"{sum(1 for r in rows if abs(r['error_pct']) <= data['bound_pct'])} of {len(rows)} paths are within it. "
-        f"The worst is {worst['error_pct']:+.2f}% ({worst['design']}, {worst['start']} to {worst['end']} "
-        f"{worst['end_edge']}).",
-        "",
-        "| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | OpenSTA (ns) | ngspice (ns) | error |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    for r in rows:
-        lines.append(
-            f"| {r['design']} | {r['start']} {r['start_edge']} to {r['end']} {r['end_edge']} | {r['stages']} | "
-            f"{r['false_paths']} | {r['graph_ns']:.4f} | {r['sta_ns']:.4f} | {r['spice_ns']:.4f} | "
-            f"{r['error_pct']:+.2f}% |"
-        )
-    return lines
+def kit_capacitance(corner):
+    """The kit's pin capacitances at a kit corner, with the file they were read from."""
+    path = Kit().shipped_liberty(Corner.parse(corner).process)
+    return shipped_capacitance(path, CELLS), path.name
 
 
 def all_states():
@@ -239,7 +206,7 @@ def all_states():
     return sum(len(sensitising_states(c, p, c.outputs[0])) for c in (kit.cell(n) for n in CELLS) for p in c.inputs)
 
 
-def corner_section(corner, records, planned, signed, settled, listed, paths):
+def corner_section(corner, records, planned, signed, settled, listed, shipped):
     report, data, when = signed
     first = next(iter(records.values()))
     sample = next(iter(planned.values()))
@@ -294,7 +261,7 @@ def corner_section(corner, records, planned, signed, settled, listed, paths):
             f"{record['core_seconds']:.0f} | {where} | {inside} |"
         )
     lines += [""] + energy_section(corner, settled, planned, listed)
-    lines += [""] + paths_section(paths)
+    lines += [""] + capacitance_section(planned, *shipped)
     return lines, core, planned_core
 
 
@@ -308,7 +275,7 @@ def render(corners, root):
                 raise ReportError(f"{corner}: {mode} records cover {sorted(found)}, not all six cells")
         lines, core, planned[corner] = corner_section(
             corner, records, sample, signoff_run(corner), load_settled(root, corner), listed_energy(),
-            load_paths(root, corner),
+            kit_capacitance(corner),
         )
         sections += lines + [""]
         costs[corner] = core
@@ -340,6 +307,7 @@ def render(corners, root):
     ]
     lines += sections
     lines += aged_section(root, ci_root=Path(root) / "aged-ci") + [""]
+    lines += paths_lines(root, corners) + [""]
     lines += ageing_section(root) + [""]
     lines += cost_lines(states, projection) + [""]
     return "\n".join(lines)
@@ -538,6 +506,17 @@ def replace_section(path, title, section, before):
         page[place:place] = section + [""]
     Path(path).write_text("\n".join(page) + "\n")
     return path
+
+
+def paths_lines(root, corners):
+    try:
+        return paths.section(root, list(corners) + list(AGED_CORNERS))[0]
+    except paths.PathError as error:
+        raise ReportError(str(error)) from None
+
+
+def write_paths(corners, root="build", path="doc/results.md"):
+    return replace_section(path, paths.PATHS_TITLE, paths_lines(root, corners), AGEING_TITLE)
 
 
 def write_ageing(root="build", path="doc/results.md"):

@@ -1,6 +1,5 @@
 # Pin capacitance: the product's figure as a fixed load, and the tables built on it
 
-import json
 from pathlib import Path
 
 import pytest

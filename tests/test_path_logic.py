@@ -10,11 +10,10 @@ from ivshift.mapping import Netlist
 from ivshift.corners import Corner
 from ivshift.liberty import write_library
 from ivshift.paths import (
-    PathError, Point, Report, error_pct, evaluate, fan_in, library_records, misses, parse_reports, retime,
-    sensitising_vectors, worst,
+    PathError, Point, Report, corner_lines, error_pct, evaluate, fan_in, library_records, load_result, misses,
+    parse_reports, retime, sensitising_vectors, worst,
 )
 from test_liberty import fake_results
-from ivshift.report import ReportError, load_paths
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -293,14 +292,17 @@ def test_retime_of_garbled_paths_fails(tmp_path):
     print(f"garbled stored paths: {error.value}")
 
 
-@pytest.mark.parametrize("text, message", [(None, "not found"), ('{"corner": "tt_1p20V_25C_fresh"}', "unreadable")])
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"), ('{"corner": "tt_1p20V_25C_fresh"}', "unreadable"),
+    ('{"corner": "tt_1p20V_25C_fresh", "paths": [{"error_pct": 1.0, "transitions": []}]}', "unreadable"),
+])
 def test_results_page_needs_paths(tmp_path, text, message):
     folder = tmp_path / "paths" / "tt_1p20V_25C_fresh"
     folder.mkdir(parents=True)
     if text is not None:
         (folder / "paths.json").write_text(text)
-    with pytest.raises(ReportError, match=message) as error:
-        load_paths(tmp_path, "tt_1p20V_25C_fresh")
+    with pytest.raises(PathError, match=message) as error:
+        load_result(tmp_path, "tt_1p20V_25C_fresh")
     print(f"results page: {error.value}")
 
 
@@ -343,3 +345,26 @@ def test_records_that_did_not_write_the_library_fail(tmp_path, change):
     with pytest.raises(PathError, match="unreadable" if change == "garbled" else "no records under") as error:
         library_records(TT, liberty, tmp_path)
     print(f"{change}: {error.value}")
+
+
+# results page
+
+def stored_row(design, error, swing_error, transitions):
+    return {"design": design, "start": "a", "start_edge": "rise", "end": "y", "end_edge": "fall", "stages": 2,
+            "false_paths": 0, "graph_ns": 1.0, "sta_ns": 1.0 + error / 100, "spice_ns": 1.0, "error_pct": error,
+            "swing_sta_ns": 1.0 + swing_error / 100, "swing_error_pct": swing_error, "transitions": transitions}
+
+
+@pytest.mark.parametrize("order", ["as listed", "reversed"])
+def test_corner_lines_pick_each_worst(order):
+    rows = [stored_row("first", -4.5, 8.0, [0.03, 0.05]), stored_row("second", 4.0, -9.0, [0.07])]
+    if order == "reversed":
+        rows.reverse()
+    data = {"corner": "tt_1p20V_25C_fresh", "commit": "abc1234", "date": "today", "workers": 2, "core_seconds": 10,
+            "library": "tt.lib", "bound_pct": 10.0, "paths": rows}
+    summary = corner_lines(data)[2]
+    print(summary)
+    assert "The worst is -4.50% (first, a to y fall)" in summary
+    assert "-9.00% with the whole-swing capacitance (second, a to y fall)" in summary
+    assert "2 of 2 paths are within 10%" in summary
+    assert "0.0300 to 0.0700 ns, median 0.0500 ns" in summary
