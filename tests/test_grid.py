@@ -1,8 +1,13 @@
 # Bilinear interpolation and the refinement rule
 
+import bisect
+from types import SimpleNamespace
+
 import pytest
 
 from ivshift.char import grid
+from ivshift.char.corner import TIMING, checks_centres, midpoint_checks
+from ivshift.corners import Corner
 
 SLEWS = [0.1, 0.3, 0.7]
 LOADS = [0.01, 0.05, 0.2]
@@ -67,3 +72,53 @@ def test_refine_adds_only_missed_intervals():
     assert grid.refine_axis(index, checks) == [0.1353]
     assert grid.refine_axis(index, [(0, 0.100, 0.10299)]) == []
     assert grid.merge(index, [0.1353]) == [0.0186, 0.0966, 0.1353, 0.174]
+
+
+# cell centres
+
+def bump_points(slews, loads, height):
+    """Points of a table that is bilinear on every grid line but rises by height at each cell centre."""
+    cell = SimpleNamespace(key="A_none")
+    setup = SimpleNamespace(cells=["inv"], states={"inv": [cell]})
+    every_slew = sorted(set(slews) | {grid.round_index(m) for m in grid.midpoints(slews)})
+    every_load = sorted(set(loads) | {grid.round_index(m) for m in grid.midpoints(loads)})
+    points = {}
+    for slew in every_slew:
+        i = min(max(bisect.bisect_right(slews, slew) - 1, 0), len(slews) - 2)
+        u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+        for load in every_load:
+            j = min(max(bisect.bisect_right(loads, load) - 1, 0), len(loads) - 2)
+            v = (load - loads[j]) / (loads[j + 1] - loads[j])
+            value = grid.bilinear(SLEWS, LOADS, TABLE, slew, load) + 16 * height * u * (1 - u) * v * (1 - v)
+            points[("inv", "A_none", slew, load)] = {q: value for q in TIMING}
+    return setup, points
+
+
+@pytest.mark.parametrize("centres", [False, True])
+def test_centre_miss_adds_both_midpoints(centres):
+    setup, points = bump_points(SLEWS, LOADS, 0.2)
+    slew_checks, load_checks, rows = midpoint_checks(setup, points, SLEWS, LOADS, centres)
+    added = grid.refine_axis(SLEWS, slew_checks), grid.refine_axis(LOADS, load_checks)
+    print(f"centres checked: {centres}, {len(rows)} checks, adds {added}")
+    if centres:
+        assert added == ([0.2, 0.5], [0.03, 0.125])
+    else:
+        assert added == ([], [])
+
+
+@pytest.mark.parametrize("height, added", [(0.0618, False), (0.0619, True)])
+def test_centre_just_past_the_bound(height, added):
+    # The first cell's centre interpolates to 2.0, so the bound of 3% of the simulated value is
+    # met at a rise of 0.06 / 0.97 = 0.06186; every other centre lies higher and stays inside.
+    setup, points = bump_points(SLEWS, LOADS, height)
+    slew_checks, load_checks, _ = midpoint_checks(setup, points, SLEWS, LOADS, centres=True)
+    found = grid.refine_axis(SLEWS, slew_checks), grid.refine_axis(LOADS, load_checks)
+    print(f"centre {height} above the plane: adds {found}")
+    assert found == (([0.2], [0.03]) if added else ([], []))
+
+
+def test_centres_at_the_extreme_temperatures_only():
+    for name, expected in (("ss_1p08V_125C_fresh", True), ("ff_1p32V_m40C_fresh", True),
+                           ("tt_1p20V_25C_fresh", False), ("tt_1p20V_85C_10y", False)):
+        print(f"{name}: centres {checks_centres(Corner.parse(name))}")
+        assert checks_centres(Corner.parse(name)) == expected

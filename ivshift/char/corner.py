@@ -293,21 +293,29 @@ def table(points, name, key, slews, loads, quantity):
     return np.array([[points[(name, key, s, l)][quantity] for l in loads] for s in slews])
 
 
-def midpoint_checks(setup, points, slews, loads):
-    """Every midpoint check on both axes, for every state and timing table."""
+def midpoint_checks(setup, points, slews, loads, centres=False):
+    """Every midpoint check on both axes, for every state and timing table.
+
+    With centres, the centre of every cell of the table is checked too, and a miss there counts
+    against both its slew interval and its load interval.
+    """
     slew_checks, load_checks, rows = [], [], []
+    mid_slews = [grid.round_index(m) for m in grid.midpoints(slews)]
+    mid_loads = [grid.round_index(m) for m in grid.midpoints(loads)]
     for name in setup.cells:
         for state in setup.states[name]:
             for quantity in TIMING:
                 values = table(points, name, state.key, slews, loads, quantity)
-                checks = [(i, grid.round_index(mid), load, slew_checks)
-                          for i, mid in enumerate(grid.midpoints(slews)) for load in loads]
-                checks += [(j, slew, grid.round_index(mid), load_checks)
-                           for j, mid in enumerate(grid.midpoints(loads)) for slew in slews]
-                for interval, slew, load, target in checks:
+                checks = [(slew, load, [(i, slew_checks)]) for i, slew in enumerate(mid_slews) for load in loads]
+                checks += [(slew, load, [(j, load_checks)]) for j, load in enumerate(mid_loads) for slew in slews]
+                if centres:
+                    checks += [(slew, load, [(i, slew_checks), (j, load_checks)])
+                               for i, slew in enumerate(mid_slews) for j, load in enumerate(mid_loads)]
+                for slew, load, targets in checks:
                     simulated = points[(name, state.key, slew, load)][quantity]
                     interpolated = grid.bilinear(slews, loads, values, slew, load)
-                    target.append((interval, simulated, interpolated))
+                    for interval, target in targets:
+                        target.append((interval, simulated, interpolated))
                     rows.append((name, state.key, quantity, slew, load, simulated, interpolated))
     return slew_checks, load_checks, rows
 
@@ -317,7 +325,7 @@ def table_points(setup, slews, loads):
             for slew in slews for load in loads]
 
 
-def wanted_points(setup, slews, loads):
+def wanted_points(setup, slews, loads, centres=False):
     mid_slews = [grid.round_index(m) for m in grid.midpoints(slews)]
     mid_loads = [grid.round_index(m) for m in grid.midpoints(loads)]
     wanted = table_points(setup, slews, loads)
@@ -325,7 +333,14 @@ def wanted_points(setup, slews, loads):
         for state in setup.states[name]:
             wanted += [(name, state.key, slew, load) for slew in slews for load in mid_loads]
             wanted += [(name, state.key, slew, load) for slew in mid_slews for load in loads]
+            if centres:
+                wanted += [(name, state.key, slew, load) for slew in mid_slews for load in mid_loads]
     return wanted
+
+
+def checks_centres(corner):
+    """Cell centres are checked where the release refines its grids, at the grid's extreme temperatures."""
+    return corner.temperature in PROBE_TEMPERATURES
 
 
 def largest_transition(setup, points, slews, loads):
@@ -339,17 +354,18 @@ def largest_transition(setup, points, slews, loads):
 def refine(setup, runner, steps, slews, loads):
     slews = [grid.round_index(s) for s in slews]
     loads = [grid.round_index(l) for l in loads]
+    centres = checks_centres(setup.corner)
     points = {}
     for round_number in range(1, MAX_ROUNDS + 1):
         label = f"{setup.corner.name}: round {round_number}, points of grid {len(slews)}x{len(loads)}"
-        measure_points(setup, runner, steps, wanted_points(setup, slews, loads), points, label)
+        measure_points(setup, runner, steps, wanted_points(setup, slews, loads, centres), points, label)
         transition = largest_transition(setup, points, slews, loads)
         if transition > max(slews):
             raise RuntimeError(
                 f"corner {setup.corner.name}: output transition {transition:.4g} ns lies past the slew index "
                 f"end {max(slews)} ns after its extension"
             )
-        slew_checks, load_checks, rows = midpoint_checks(setup, points, slews, loads)
+        slew_checks, load_checks, rows = midpoint_checks(setup, points, slews, loads, centres)
         added_slews = grid.refine_axis(slews, slew_checks)
         added_loads = grid.refine_axis(loads, load_checks)
         log(f"{setup.corner.name}: round {round_number}, grid {len(slews)}x{len(loads)}, "
@@ -360,8 +376,8 @@ def refine(setup, runner, steps, slews, loads):
         loads = grid.merge(loads, added_loads)
     else:
         label = f"{setup.corner.name}: last check, grid {len(slews)}x{len(loads)}"
-        measure_points(setup, runner, steps, wanted_points(setup, slews, loads), points, label)
-        rows = midpoint_checks(setup, points, slews, loads)[2]
+        measure_points(setup, runner, steps, wanted_points(setup, slews, loads, centres), points, label)
+        rows = midpoint_checks(setup, points, slews, loads, centres)[2]
     return slews, loads, points, rows, round_number
 
 
@@ -451,6 +467,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
             "commit": commit,
             "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
             "worst_midpoint": worst_for(rows, name) if rows else None,
+            "centres_checked": checks_centres(setup.corner) if plan is None else None,
             "corner_time": time_split(runner, elapsed, main_seconds, pool_size),
         }
         for state in setup.states[name]:
