@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from ivshift import aged as aged_points, ageing
-from ivshift.char.corner import characterise, log
+from ivshift.char.corner import cached_cells, characterise, kept_records, log
 from ivshift.char.plan import PlanError, read_plan, write_plan
 from ivshift.char.settled import settle
 from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner, CornerError
@@ -33,7 +33,9 @@ def characterise_corners(args):
         log(f"{corner.name}: {len(cells)} cells, {'planned grid' if plan else 'refined grid'}, {args.jobs} workers")
         shifts, record, notes = None, None, ()
         if corner.age != "fresh":
-            shifts, record = ageing.corner_shifts(corner, cells, condition, root=args.root, jobs=args.jobs)
+            # the shifts of cells characterised earlier too, so that their records can be judged for the library
+            aged_cells = [n for n in CELLS if n in cells or n in cached_cells(corner, args.root, plan)]
+            shifts, record = ageing.corner_shifts(corner, aged_cells, condition, root=args.root, jobs=args.jobs)
             notes = ageing.header_note(record)
             log(f"{corner.name}: stressed at {condition.describe()}")
             for cell, devices in record["cells"].items():
@@ -43,10 +45,15 @@ def characterise_corners(args):
         results = characterise(corner, cells, jobs=args.jobs, root=args.root, plan=plan, shifts=shifts)
         if record:
             log(f"wrote {ageing.write_shifts(args.root, record)}")
-        path = write_library(corner, results, Path(args.root) / "lib" / f"{corner.library}.lib", notes=notes)
-        log(f"wrote {path}")
+        kept, left_out = kept_records(corner, results, args.root, shifts, plan)
+        library = {name: results.get(name) or kept[name] for name in CELLS if name in results or name in kept}
+        path = write_library(corner, library, Path(args.root) / "lib" / f"{corner.library}.lib", notes=notes)
+        log(f"wrote {path}: characterised {', '.join(results)}"
+            + (f"; kept from earlier runs {', '.join(kept)}" if kept else ""))
+        for name, reason in left_out:
+            log(f"{corner.library} leaves out {name}: {reason}")
         if not plan:
-            log(f"wrote {write_plan(results, Path(args.root) / 'plan')}")
+            log(f"wrote {write_plan(library, Path(args.root) / 'plan')}")
 
 
 def settle_corners(args):
@@ -259,6 +266,10 @@ def main(argv=None):
     except (SpiceError, EngineError, RuntimeError) as error:
         print(f"ivshift: failed: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("ivshift: interrupted; every finished job is kept in its journal, and the same command resumes",
+              file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

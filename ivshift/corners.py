@@ -8,6 +8,11 @@ AGES = {"fresh": 0.0, "1y": 3.156e7, "10y": 3.156e8}
 GRID_SUPPLIES = (1.20, 1.15, 1.10, 1.05, 1.00, 0.90, 0.75, 0.65, 0.55)
 GRID_TEMPERATURES = (-40, 0, 25, 55, 85, 125)
 NAME = re.compile(r"^(tt|ss|ff)_(\d)p(\d{2})V_(m?)(\d+)C_(fresh|1y|10y)$")
+FORM = "PROCESS_VpVVV_TC_AGE, such as tt_1p20V_25C_fresh or tt_0p55V_m40C_10y (tt, ss or ff; fresh, 1y or 10y)"
+# The supported range runs from the grid's lowest supply to the highest supply of the kit's own
+# standard-cell libraries (its fast 1.65 V, -40 C library), over the temperatures they span.
+SUPPLY_RANGE = (0.55, 1.65)
+TEMPERATURE_RANGE = (-40.0, 125.0)
 
 
 class CornerError(ValueError):
@@ -43,10 +48,19 @@ class Corner:
     def parse(cls, name):
         match = NAME.match(name)
         if not match:
-            raise CornerError(f"not a corner name: {name}")
+            raise CornerError(f"not a corner name: {name!r} (the form is {FORM})")
         process, whole, fraction, sign, degrees, age = match.groups()
+        vdd = float(f"{whole}.{fraction}")
         temperature = -float(degrees) if sign else float(degrees)
-        return cls(process, float(f"{whole}.{fraction}"), temperature, age)
+        low, high = SUPPLY_RANGE
+        if not low <= vdd <= high:
+            raise CornerError(f"{name}: supply {vdd:.2f} V lies outside {low:.2f} to {high:.2f} V, the range "
+                              f"ivshift supports; the form is {FORM}")
+        low, high = TEMPERATURE_RANGE
+        if not low <= temperature <= high:
+            raise CornerError(f"{name}: temperature {temperature:g} C lies outside {low:g} to {high:g} C, the range "
+                              f"ivshift supports; the form is {FORM}")
+        return cls(process, vdd, temperature, age)
 
     def __str__(self):
         return self.name

@@ -502,9 +502,12 @@ def time_corner(corner, liberty, root="build", jobs=None, pool=None):
             def keep(index, outcome):
                 journal.put(todo[index].key, todo[index].label, *outcome)
             pool.map(counted, [(run_path, job) for job in todo], label=f"{corner.name} paths", each=keep)
-        finally:
+        except BaseException:
             if own:
-                pool.close()
+                pool.terminate()
+            raise
+        if own:
+            pool.close()
     rows = [row(item, journal.get(item["job"].key)["value"]) for item in prepared]
     copy, swing = swing_arrivals(corner, liberty, rows, root)
     for r, arrival in zip(rows, swing):

@@ -6,6 +6,7 @@ import multiprocessing
 import os
 import re
 import shutil
+import signal
 import time
 from pathlib import Path
 
@@ -303,6 +304,10 @@ _worker = None
 
 def _init_worker(root, slots, pdk):
     global _worker
+    # Ctrl-C reaches every process of the group. Only the main process acts on it, by ending
+    # the pool: a KeyboardInterrupt raised inside ngspice's output callback is ignored by ctypes
+    # and leaves the worker running.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
     index = slots.get()
     run_dir = Path(root) / f"w{index:02d}"
     _worker = Engine(run_dir, pdk=pdk)
@@ -346,12 +351,16 @@ class Pool:
         self.pool.close()
         self.pool.join()
 
+    def terminate(self):
+        """Stop every worker now, with the jobs it holds."""
+        self.pool.terminate()
+        self.pool.join()
+
     def __enter__(self):
         return self
 
     def __exit__(self, *exc):
         if exc[0] is not None:
-            self.pool.terminate()
-            self.pool.join()
+            self.terminate()
         else:
             self.close()

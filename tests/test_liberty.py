@@ -96,8 +96,24 @@ def test_corner_names():
     assert Corner("ss", 1.08, 125).name == "ss_1p08V_125C_fresh"
     assert Corner.parse("ff_1p32V_m40C_fresh").model_section == "mos_ff"
     for bad in ("nokit_1p20V_25C_fresh", "tt_1p2V_25C_fresh", "tt_1p20V_25C_5y", ""):
-        with pytest.raises(CornerError):
+        with pytest.raises(CornerError, match="the form is PROCESS_VpVVV_TC_AGE"):
             Corner.parse(bad)
+
+
+@pytest.mark.parametrize("name, inside", [
+    ("tt_0p55V_25C_fresh", True), ("tt_0p54V_25C_fresh", False),
+    ("ff_1p65V_25C_fresh", True), ("ff_1p66V_25C_fresh", False),
+    ("tt_1p20V_m40C_fresh", True), ("tt_1p20V_m41C_fresh", False),
+    ("ss_1p20V_125C_1y", True), ("ss_1p20V_126C_1y", False),
+    ("tt_9p99V_25C_fresh", False),
+])
+def test_corner_range_at_each_end(name, inside):
+    if inside:
+        print(f"{name}: {Corner.parse(name)}")
+        return
+    with pytest.raises(CornerError, match="outside (0.55 to 1.65 V|-40 to 125 C), the range ivshift supports") as error:
+        Corner.parse(name)
+    print(f"{name}: {error.value}")
 
 
 def test_netlist_sources_read_back(tmp_path):

@@ -99,10 +99,11 @@ class Setup:
             max_step=max_step,
         )
 
-    def input_hash(self, plan=None):
+    def input_hash(self, plan=None, cells=None):
+        """Hash of everything a run of the cells reads; cells defaults to all of the setup's."""
         digest = hashlib.sha256()
         digest.update(json.dumps(plan, sort_keys=True).encode())
-        for name in sorted(self.cells):
+        for name in sorted(cells or self.cells):
             digest.update(Path(self.netlists[name]).read_bytes())
             for kind in sorted(self.decks[name]):
                 digest.update(self.decks[name][kind].encode())
@@ -404,7 +405,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
         if missing:
             raise KitError(f"the plan of {setup.corner.name} has no step count for {', '.join(missing)}")
     digest = setup.input_hash(plan)
-    cache = Path(root) / "char" / setup.corner.name / ("refined" if plan is None else "planned")
+    cache = cache_folder(root, setup.corner, plan)
     cached = read_cache(cache, cells, digest)
     if len(cached) == len(cells):
         log(f"{setup.corner.name}: cached in {cache}")
@@ -432,15 +433,19 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
         capacitance = measure_pin_capacitance(setup, runner, steps, points, slews, loads)
         leakage = measure_cell_leakage(setup, runner)
         elapsed, main_seconds = time.time() - start, time.process_time() - main_start
-    finally:
+    except BaseException:
         if own_pool:
-            pool.close()
+            pool.terminate()
+        raise
+    if own_pool:
+        pool.close()
 
     cache.mkdir(parents=True, exist_ok=True)
     results = {}
     for name, cell in setup.cells.items():
         data = {
             "input_hash": digest,
+            "cell_hash": setup.input_hash(plan, [name]),
             "corner": setup.corner.name,
             "cell": name,
             "vdd": setup.corner.vdd,
@@ -486,6 +491,45 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
     journal.remove()
     log(f"{setup.corner.name}: {sum(runner.runs.values())} runs, {elapsed:.0f} s, grid {len(slews)}x{len(loads)}")
     return results
+
+
+def cache_folder(root, corner, plan=None):
+    return Path(root) / "char" / corner.name / ("refined" if plan is None else "planned")
+
+
+def cached_cells(corner, root="build", plan=None):
+    """Cells with a record of the corner in the cache of its kind of run."""
+    folder = cache_folder(root, corner, plan)
+    return [name for name in CELLS if (folder / f"{name}.json").is_file()]
+
+
+def kept_records(corner, written, root="build", shifts=None, plan=None):
+    """Records of the corner's other cells that a library can hold beside the cells just written.
+
+    A record is kept when its cell's own inputs are unchanged and it lies on the same grid. Returns
+    the kept records by cell and the (cell, reason) of every record left out.
+    """
+    first = next(iter(written.values()))
+    cache = cache_folder(root, corner, plan)
+    kept, left_out = {}, []
+    for name in CELLS:
+        path = cache / f"{name}.json"
+        if name in written or not path.is_file():
+            continue
+        try:
+            data = json.loads(path.read_text())
+            own = data["cell_hash"]
+            grid = (data["slews"], data["loads"])
+        except (json.JSONDecodeError, KeyError, TypeError):
+            left_out.append((name, "its record is unreadable or older than per-cell hashes"))
+            continue
+        if own != Setup(corner, [name], root, shifts).input_hash(plan, [name]):
+            left_out.append((name, "its inputs changed since it was characterised"))
+        elif grid != (first["slews"], first["loads"]):
+            left_out.append((name, "it was characterised on another grid"))
+        else:
+            kept[name] = data
+    return kept, left_out
 
 
 def time_split(runner, wall, main_seconds, workers):

@@ -15,8 +15,12 @@ class Journal:
     def __init__(self, folder, digest):
         self.path = Path(folder) / f"journal-{digest[:16]}.jsonl"
         self.entries = {}
+        # a line cut off by a kill gets its newline, so the next entry starts a line of its own
+        self.cut = False
         if self.path.exists():
-            for line in self.path.read_text().splitlines():
+            text = self.path.read_text()
+            self.cut = bool(text) and not text.endswith("\n")
+            for line in text.splitlines():
                 try:
                     entry = json.loads(line)
                 except json.JSONDecodeError:
@@ -31,7 +35,8 @@ class Journal:
         entry = {"key": key, "cell": cell, "value": value, "runs": runs, "seconds": seconds, "split": split or {}}
         self.path.parent.mkdir(parents=True, exist_ok=True)
         with open(self.path, "a") as stream:
-            stream.write(json.dumps(entry) + "\n")
+            stream.write(("\n" if self.cut else "") + json.dumps(entry) + "\n")
+            self.cut = False
             stream.flush()
             os.fsync(stream.fileno())
         self.entries[key] = entry

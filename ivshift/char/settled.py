@@ -73,8 +73,10 @@ def settle(corner, cells, plan, jobs=None, root="build"):
     try:
         runner = Runner(pool, journal)
         results = runner.map(work, f"{setup.corner.name}: settled runs at {len(points)} points of each power table")
-    finally:
-        pool.close()
+    except BaseException:
+        pool.terminate()
+        raise
+    pool.close()
     record = {
         "corner": setup.corner.name,
         "input_hash": digest,
