@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-This page is the project's table of design-review findings. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A finding whose part is not built yet names the part that will cover it, and it stands on ``signoff/pending`` under the key given until that part passes. The findings come from the design review of the first plan, and the fixes are described in the architecture. Severity is high where a wrong library could pass signoff, medium where a check, a figure or a budget fails in a way you can see, and low where only cost is at stake.
+This page is the project's table of design-review findings. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A finding whose part is not built yet names the part that will cover it, and it stands on ``signoff/pending`` under the key given until that part passes. The findings are grouped by the review that raised them: the first review of the design, a second review by reading, a review after the first corner was characterised, and a review of the cost revision. Severity is high where a wrong library could pass signoff, medium where a check, a figure or a budget fails in a way you can see, and low where only cost is at stake.
 
-First plan
-----------
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ First plan
      - The engine applies temperature and every gate offset again after each ``reset``. Before each batch it reads back one PMOS vth and one offset voltage, and a mismatch is an error. Since the cost revision the arc deck has no ``reset`` at all (T1): every gate offset is altered and read back on each change of temperature or age.
      - ``tests/test_spice.py::test_moved_point_equals_a_fresh_load`` (each of the six cells, after moves hot to cold, cold to hot, fresh to aged and aged to fresh, equals a circuit loaded with every value written in; row T1), in place of the earlier test of a point after ``alterparam`` and ``reset``.
    * - O2 Polarity check fails on a correct design
-     - For ``sg13g2_inv_1`` at 1.20 V, 2.5074 ns and 1 fF, a +30 mV offset shortens ``cell_fall`` from 143.7 to 104.1 ps, because a weaker PMOS lowers the switching threshold. A rule that aged delay exceeds fresh at every entry fails on a clean copy, and a reversed ring falls outside a 0 to 80 mV bracket and raises.
+     - For ``sg13g2_inv_1`` at tt 1.20 V 25 C, 2.5074 ns and 1 fF, a +30 mV offset shortens ``cell_fall`` from 144.48 to 104.83 ps (``tests/test_polarity.py::test_weaker_pmos_shortens_cell_fall``, 25 steps per run), because a weaker PMOS lowers the switching threshold. A rule that aged delay exceeds fresh at every entry fails on a clean copy, and a reversed ring falls outside a 0 to 80 mV bracket and raises.
      - medium
      - The check uses output-rising delay of single-stage inverting arcs, and the ring inversion searches a signed range of -40 to 80 mV.
      - ``python -m ivshift polarity`` (``make polarity``, in CI): ``sg13g2_inv_1`` ``cell_rise`` at 10 years must exceed fresh by 5% at 0.174 ns and at 2.5074 ns, both into 0.039 pF. The ``offset_polarity`` ``[[fault]]`` entry of ``signoff/ivshift.toml`` reverses the gate-offset source (``tests/faults/offset_polarity.patch``), and the check then fails on its values (-14.6% and -38.8% against +19.0% and +43.0% on a clean copy). ``tests/test_polarity.py`` holds the margin just past its limit, both orders, and missing or garbled points.
@@ -41,10 +41,10 @@ First plan
      - A ring's age is the RD model's per-PMOS pattern for its stress mode, scaled by one factor. The recovered figure is the ΔVth of the arc PMOS.
      - Not built yet. The ring oscillators will cover it with planted cases built from that pattern. Pending key ``design:rings``.
    * - L1 Polarity check fails on a correct design
-     - The O2 case seen across offsets. At 2.5074 ns and 1 fF, ``cell_fall`` is 144.6, 131.3 and 105.0 ps for 0, 10 and 30 mV.
+     - The O2 case seen across offsets. At 2.5074 ns and 1 fF, ``cell_fall`` is 144.48, 131.27 and 104.83 ps for 0, 10 and 30 mV, while ``cell_rise`` grows from 103.07 to 123.12 and 163.39 ps (``tests/test_polarity.py::test_weaker_pmos_shortens_cell_fall``).
      - medium
      - As O2.
-     - As O2.
+     - As O2, and ``tests/test_polarity.py::test_weaker_pmos_shortens_cell_fall`` holds the fall shortening and the rise lengthening at 0, 10 and 30 mV.
    * - L2 Static stress through the integrator grows as t^(1/3)
      - Each 1 s stress phase adds Kv·√1 s to u, so at α = 1 u grows with the cycle count and the log-log slope from 10^5 to 10^6 s is 0.333. At α = 0.999 the result at 10^5 s depends on the period (71, 44 and 21 at 0.01, 1 and 100 s), and equation 2.13 of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits divides by zero at α = 1.
      - high
@@ -94,7 +94,7 @@ First plan
 Second review
 -------------
 
-These cases were found by reading the plan, and nothing was simulated. Each holds for the plan by the reasoning given. None of the parts involved is built yet, so the fix states the rule the part must follow when it is built.
+These cases were found by reading the design, and nothing was simulated for them. Each holds by the reasoning given. The fix states the rule that the part must follow, and a part built since then names the test that covers it.
 
 .. list-table::
    :header-rows: 1

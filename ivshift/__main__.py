@@ -21,6 +21,10 @@ from ivshift.spice import EngineError, SpiceError
 from ivshift.stress import pmos_stress, read_workload, stress_table
 
 KIT_CORNERS = ["tt_1p20V_25C_fresh", "ss_1p08V_125C_fresh", "ff_1p32V_m40C_fresh"]
+JOBS_HELP = ("worker processes, each running one ngspice thread in its own run folder (default: the number of "
+             "cores, %(default)s here)")
+ROOT_HELP = ("build folder for netlists, records, journals, libraries and plans (default: %(default)s); a run "
+             "resumes from the journal under the same folder")
 
 
 def characterise_corners(args):
@@ -195,18 +199,18 @@ def main(argv=None):
     lib.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
     lib.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
     lib.add_argument("--plan", help="folder of plan files: use their grids and step counts, simulate table points only")
-    lib.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
-    lib.add_argument("--root", default="build")
+    lib.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    lib.add_argument("--root", default="build", help=ROOT_HELP)
     stress_options(lib)
     settled = commands.add_parser("settled", help="internal energy at the corners and centre of each power table from settled runs")
     settled.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
     settled.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
     settled.add_argument("--plan", default="lib", help="folder of plan files whose grids and step counts are used (default: lib)")
-    settled.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
-    settled.add_argument("--root", default="build")
+    settled.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    settled.add_argument("--root", default="build", help=ROOT_HELP)
     report = commands.add_parser("report", help="write doc/results.md from the last runs")
     report.add_argument("--corner", action="append", help="corner name, repeatable (default: the kit corners)")
-    report.add_argument("--root", default="build")
+    report.add_argument("--root", default="build", help=ROOT_HELP)
     report.add_argument("--ageing", action="store_true",
                         help="rewrite only the stress and ΔVth section of doc/results.md, from the last rd run")
     report.add_argument("--paths", action="store_true",
@@ -225,8 +229,8 @@ def main(argv=None):
     paths.add_argument("--lib-dir", default="build/lib", help="folder of the libraries (default: build/lib)")
     paths.add_argument("--retime", action="store_true",
                        help="time the stored netlists and vectors again with the library, against the stored ngspice delays")
-    paths.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
-    paths.add_argument("--root", default="build")
+    paths.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    paths.add_argument("--root", default="build", help=ROOT_HELP)
     stressed = commands.add_parser("stress", help="PMOS stress per input state over supplies and temperatures, and duties")
     stressed.add_argument("--vdd", type=float, action="extend", nargs="+",
                           help="supply in volts, repeatable (default: the grid supplies)")
@@ -235,15 +239,15 @@ def main(argv=None):
     stressed.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
     stressed.add_argument("--process", default="tt", help="process corner: tt, ss or ff (default: tt)")
     stressed.add_argument("--workload", help="TOML file of the probability that each input is high (default: 0.5)")
-    stressed.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
-    stressed.add_argument("--root", default="build")
+    stressed.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    stressed.add_argument("--root", default="build", help=ROOT_HELP)
     aged = commands.add_parser("rd", help="per-PMOS ΔVth from the stress table by the RD model, with its own figures")
     aged.add_argument("--period", type=float, action="extend", nargs="+",
                       help="stress periods in seconds for the period table (default: 1 100); 0.01 takes about 100 times longer")
     aged.add_argument("--k1-mantissa", type=float, help="K1 mantissa, 1 to 9.99 (default: the working value)")
     aged.add_argument("--workload", help="TOML file of the probability that each input is high (default: 0.5)")
-    aged.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
-    aged.add_argument("--root", default="build")
+    aged.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    aged.add_argument("--root", default="build", help=ROOT_HELP)
     polarity = commands.add_parser("polarity", help="sg13g2_inv_1 cell_rise at 10 years above fresh by the margin, "
                                                     "at the reference point and the largest slew")
     k1 = commands.add_parser("k1", help="reference-point delays of aged corners at both ends of K1's plausible range")
@@ -251,8 +255,8 @@ def main(argv=None):
     k1.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
     for command in (polarity, k1):
         stress_options(command)
-        command.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
-        command.add_argument("--root", default="build")
+        command.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+        command.add_argument("--root", default="build", help=ROOT_HELP)
     args = parser.parse_args(argv)
 
     try:

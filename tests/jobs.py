@@ -10,7 +10,7 @@ from ivshift.char.measure import (
     ARC_MEASURES, START, CapacitanceJob, LeakageJob, arc_values, arc_window, drive_params, energy, measure_capacitance,
     measure_leakage, measure_row, output_edge, run_arc_point, run_edge, trigger_level,
 )
-from ivshift.netlist import pmos_devices
+from ivshift.netlist import offset_path, pmos_devices
 
 CASES = Path(__file__).parent / "cases"
 
@@ -283,3 +283,15 @@ def inverter_capacitance(engine, root):
         settle=2e-9,
     ))
     return {**result, "slew": slew}
+
+
+def inverter_under_offsets(engine, root, slew, load, offsets, steps):
+    """cell_rise and cell_fall of sg13g2_inv_1 at one point with each gate offset in volts, by the product's run."""
+    setup = inverter_setup(root)
+    job = setup.arc_job("sg13g2_inv_1", setup.states["sg13g2_inv_1"][0], slew, [load], steps)
+    path = offset_path(pmos_devices(setup.kit, "sg13g2_inv_1")[0])
+    delays = {}
+    for offset in offsets:
+        point = measure_row(engine, replace(job, offsets={path: offset}))[0]
+        delays[offset] = (point["cell_rise"], point["cell_fall"])
+    return delays

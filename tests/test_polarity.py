@@ -110,3 +110,20 @@ def test_missing_and_garbled_records_fail(tmp_path):
 def test_fresh_corner_has_no_k1_run(tmp_path):
     with pytest.raises(ValueError, match="is fresh"):
         k1_ends("tt_1p20V_25C_fresh", root=tmp_path)
+
+
+def test_weaker_pmos_shortens_cell_fall(tmp_path):
+    # design review O2 and L1: sg13g2_inv_1 at tt, 2.5074 ns into 1 fF, gate offsets of 0, 10 and 30 mV
+    from ivshift.spice import Pool
+    import jobs
+
+    offsets = (0.0, 0.010, 0.030)
+    with Pool(1, root=tmp_path / "run") as pool:
+        delays = pool.map(jobs.inverter_under_offsets, [(str(tmp_path / "build"), 2.5074, 0.001, offsets, 25)])[0]
+    for offset in offsets:
+        rise, fall = delays[offset]
+        print(f"offset {offset * 1000:.0f} mV: cell_rise {rise * 1000:.2f} ps, cell_fall {fall * 1000:.2f} ps")
+    falls = [delays[o][1] for o in offsets]
+    rises = [delays[o][0] for o in offsets]
+    assert falls[0] > falls[1] > falls[2]
+    assert rises[0] < rises[1] < rises[2]

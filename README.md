@@ -1,8 +1,8 @@
 # ivshift
 
-ivshift characterises IHP SG13G2 standard cells with ngspice, fresh and after NBTI ageing, over supply and temperature, and writes NLDM Liberty that OpenSTA and Yosys read. Ageing enters the kit's transistor netlist as a DC source in series with every PMOS gate, so a fresh corner carries sources of 0 V and an aged corner carries the ΔVth of each device. Every number in a written library comes from the project's own ngspice runs on the kit's models. The kit's shipped libraries give the header facts and the starting index grid, and are compared with, but no table is copied from them.
+ivshift characterises IHP SG13G2 standard cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Ageing by NBTI enters the kit's transistor netlist as a DC source in series with every PMOS gate, so a fresh corner carries sources of 0 V and an aged corner carries the ΔVth of each device. Every number in a written library comes from the project's own ngspice runs on the kit's models. The kit's shipped libraries give the header facts and the starting index grid, and are compared with, but no table is copied from them.
 
-This revision characterises all six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for: tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C. It also gives each PMOS of the six cells its stress duty and its ΔVth after 1 and 10 years by the reaction-diffusion model, and writes the first aged libraries from them: tt 1.20 V 25 C after 1 and 10 years at one stated stress condition. The parts that are not built yet stand on `signoff/pending`, one row each with its reason.
+This revision characterises six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for (tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C) and aged at one corner, tt 1.20 V 25 C after 1 and 10 years at one stated stress condition. Each PMOS of the six cells has its stress duty and its ΔVth after 1 and 10 years by the reaction-diffusion model. The supply and temperature grid, the method study, the ring oscillators and the temperature inversion are not built yet. Those parts, and every figure not met, stand on `signoff/pending`, one row each with its reason.
 
 ## Set-up
 
@@ -24,7 +24,59 @@ You need Python 3.11 and the tools of the machine: ngspice with libngspice, Open
 | `make test` | runs the pytest tests, then `make sample`, `make aged-ci`, `make polarity` and `make paths`, then `signoff run` whole on `signoff/ivshift.toml` and `signoff/ivshift-aged-ci.toml`; after each item it prints that item's wall-clock seconds and its CPU seconds, children included |
 | `make report` | writes `doc/results.md` from the refined records and signoff's reports; `python3 -m ivshift report --before ROOT` adds the cost of the arc runs against the records of an earlier commit under ROOT, and `--ci LOG` the CI items' times from a log of `.ci/run` |
 
-`make lib JOBS=2` sets the worker count, which defaults to the number of cores. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell. A run prints a progress line at every tenth of each phase. A killed run keeps every finished job in a journal under `build/char/`, and the same command resumes it. A bad corner or cell name, or a missing or garbled plan, stops with one line and exit status 2, and a failed simulation with exit status 1.
+`make lib JOBS=2` sets the worker count, which defaults to the number of cores. Each worker runs one ngspice thread in its own run folder, `build/run/<corner>/wNN/`. `--root DIR` puts every netlist, record, journal, library and plan under DIR in place of `build/`. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell, and the corner's library then holds that cell and every other cell whose earlier record in the same folder still matches its inputs and lies on the same grid; the run names the cells it kept and those it left out, with the reason. A run prints a progress line at every tenth of each phase. A killed or interrupted run keeps every finished job in a journal under `build/char/`, and the same command resumes it. Ctrl-C stops the workers and exits with one line and status 130. A bad corner or cell name, or a missing or garbled plan, stops with one line and exit status 2, and a failed simulation with exit status 1.
+
+### Corner names
+
+A corner is one process, supply, temperature and age, named as the shipped libraries are: `PROCESS_VpVVV_TC_AGE`, such as `tt_1p20V_25C_fresh` or `tt_0p55V_m40C_10y`. The process is `tt`, `ss` or `ff` (the `mos_tt`, `mos_ss` and `mos_ff` sections of the kit's `cornerMOSlv.lib`), the supply has two decimals, a temperature below zero starts with `m`, and the age is `fresh`, `1y` or `10y`. The supported range is 0.55 to 1.65 V and -40 to 125 C. It runs from the lowest supply of the project's grid to the highest supply of the kit's own standard-cell libraries (its fast 1.65 V, -40 C library), over the temperatures that those libraries span. A name outside the range stops with one line that gives it.
+
+### Quick tests
+
+`make test` is the whole of CI. While you work, the tests that simulate nothing but a few OpenSTA and Yosys runs take about ten seconds (161 tests in 10.5 s wall-clock at commit 5bef723, on 8 cores that were running four characterisations):
+
+```sh
+python3 -m pytest -q tests/test_grid.py tests/test_liberty.py tests/test_path_logic.py tests/test_arcs.py \
+    tests/test_kit.py tests/test_report.py tests/test_report_cost.py tests/test_energy_report.py \
+    tests/test_plan.py tests/test_windows.py tests/test_mapping.py
+```
+
+The whole pytest suite, 327 tests, took 19.5 minutes on the same loaded machine; most of it is the settled-energy decks, the sg13g2_a221oi_1 second simulation and the path decks.
+
+## Using a library
+
+A written library is an ordinary NLDM Liberty file. OpenSTA reads it as it is:
+
+```tcl
+read_liberty lib/ivshift_tt_1p20V_25C_fresh.lib
+read_verilog adder4_mapped.v
+link_design adder4
+set_input_transition 0.174 [all_inputs]
+set_load 0.039 [all_outputs]
+report_checks -unconstrained -path_delay max
+```
+
+Yosys maps a design onto it with `tcl/map.tcl`, which takes the design, top module, library and output netlist from the environment:
+
+```sh
+DESIGN=tests/cases/adder4.v TOP=adder4 LIBERTY=lib/ivshift_tt_1p20V_25C_fresh.lib NETLIST=adder4_mapped.v \
+    yosys -q -c tcl/map.tcl
+yosys -p "read_liberty -lib lib/ivshift_tt_1p20V_25C_fresh.lib; read_verilog adder4_mapped.v; \
+    hierarchy -top adder4; stat -liberty lib/ivshift_tt_1p20V_25C_fresh.lib"
+```
+
+Yosys' own `abc -liberty` script ends in ABC's `&nf` mapper, which crashes on a library with no buffer cell, as every ivshift library is, so `tcl/map.tcl` runs ABC's classic `map`. The libraries hold only the six cells, with no tie, buffer or sequential cell, so a design must map onto those six.
+
+### What is not characterised yet
+
+`signoff/pending` lists everything that is not met or not built, and CI prints it. Each row is a key and its reason:
+
+| key | meaning |
+|---|---|
+| `design:...` | a part of the design that is not built yet, such as the supply and temperature grid or the ring oscillators |
+| `test:...` | a case of the project's own tests that misses its bound; the test stays in and passes only while its row is listed |
+| `energy:CORNER:CELL/STATE/TABLE/SLEW/LOAD` | a point of an internal energy table past the project's 5% against a settled run |
+
+A row whose key starts with `tool:` would name a fault of the `signoff` command itself, and none stands today. A cell, arc or corner whose delay or slew misses signoff's bound is left out of the written library and listed under its own key, and no accuracy check (signoff's arcs and reference checks, or the timed paths) may stand on the list: CI fails if one does.
 
 ## Sign-off
 
@@ -46,13 +98,13 @@ The project needs the machine's `signoff` command, which simulates the written l
 
 Each worker process loads libngspice once, in its own run folder under `build/run/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice thread. It loads one arc circuit per cell, process and supply (`decks/arc.sp`), with that supply's thresholds and window end written into the deck text and every gate-offset source at 0 V, and keeps it for every point, temperature and age of that supply. A point is set with `alter` on instance values: the load capacitor, the switching source's ramp, and each input's gain and level. There is no `reset`, so the engine alters only values that differ from those the circuit holds. When the temperature or the age changes, it sets the temperature and alters every gate-offset source to the corner's shift, zeros included, and reads all of them back, with one PMOS vth, from the next operating point; it reads them back at the start of every row of loads as well, and a mismatch stops the corner. tests/test_spice.py holds each of the six cells to a freshly loaded circuit after moves hot to cold, cold to hot, fresh to aged and aged to fresh. The capacitance and leakage decks are loaded per corner and set with `alterparam` and `reset`.
 
-An arc point is two runs. In each, one input is driven with a straight ramp lasting index/0.6, so that the index is the 20 to 80% time, from the operating point of the state before the edge, while the other inputs hold a sensitising state. The first run raises the input and the second lowers it. Starting every edge from an operating point matters for sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_a221oi_1, whose stack and internal nodes otherwise carry the previous edge's charge into the next one (up to 8% in delay at the fastest point). Each run lasts 60 ns from the start of the ramp, at every point, and measures the 50% delay, the 20 to 80% output transition and the supply charge; an output that is not within 2% of its rail by then stops the corner. The window is that long for the internal energy: after the output has settled, stack nodes of sg13g2_nor3_1 and sg13g2_a221oi_1 keep drawing charge through devices in weak inversion, with a current that falls about as the inverse of time, and in the planned tt run at commit 95ec3be, whose windows ended soon after the output settled, a falling output's internal energy at the fastest slew was up to 54% lower than over 60 ns (sg13g2_a221oi_1 B1) and on sg13g2_nor3_1 B changed sign. Charge that still flows after 60 ns is not counted. Internal energy is the supply energy less leakage and, for a rising output, the energy the load received: the supply voltage times the load's charge, integrated through a 0 V source in series with the load over the same time points as the supply's charge. At large loads the load's share is a hundred times the internal energy, so the ideal CV² would pass any shortfall of an output just short of the rail, or any error of the integration rule on the load's charge, whole into the difference. The leakage current is that of the state the edge ends in, read at the start of the other edge's run.
+An arc point is two runs. In each, one input is driven with a straight ramp lasting index/0.6, so that the index is the 20 to 80% time, from the operating point of the state before the edge, while the other inputs hold a sensitising state. The first run raises the input and the second lowers it. Starting every edge from an operating point matters for sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_a221oi_1, whose stack and internal nodes otherwise carry the previous edge's charge into the next one. tests/test_settled.py runs every state of sg13g2_mux2_1 and sg13g2_xnor2_1 as the second edge of a toggle 20 us after the first, and even then an xnor2_1 stack node has not reached its leakage level (the `test:settled` rows of `signoff/pending`). Each run lasts 60 ns from the start of the ramp, at every point, and measures the 50% delay, the 20 to 80% output transition and the supply charge; an output that is not within 2% of its rail by then stops the corner. The window is that long for the internal energy: after the output has settled, stack nodes of sg13g2_nor3_1 and sg13g2_a221oi_1 keep drawing charge through devices in weak inversion, with a current that falls about as the inverse of time, and in the planned tt run at commit 95ec3be, whose windows ended soon after the output settled, a falling output's internal energy at the fastest slew was up to 54% lower than over 60 ns (sg13g2_a221oi_1 B1) and on sg13g2_nor3_1 B changed sign. Charge that still flows after 60 ns is not counted. Internal energy is the supply energy less leakage and, for a rising output, the energy the load received: the supply voltage times the load's charge, integrated through a 0 V source in series with the load over the same time points as the supply's charge. At large loads the load's share is over a hundred times the internal energy (at 0.3 pF and 1.20 V it is 0.432 pJ, while sg13g2_inv_1's `fall_power` at 4.5 ns into 0.3 pF is 0.0035 pJ in lib/ivshift_tt_1p20V_25C_fresh.lib), so the ideal CV² would pass any shortfall of an output just short of the rail, or any error of the integration rule on the load's charge, whole into the difference. The leakage current is that of the state the edge ends in, read at the start of the other edge's run.
 
 `make settled` runs the arc deck again with a 1 ps step at the four corners and the centre of every power table, and doc/results.md gives each cell's worst internal energy error against it. tests/test_energy_settled.py compares sg13g2_inv_1 and sg13g2_nand2_2 (input B) at the same five points of the tt grid, and at 0.0186 ns into 0.18 pF, with plain batch decks (tests/cases/energy_settled_*.sp, written by tests/cases/write_energy_settled.py) that give each edge its own copy of the cell and supply, within 5%, the project's bound for internal energy. Input capacitance is the charge drawn from the input source over one swing, and leakage is the power delivered by every source in each input state.
 
-The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice's default charge tolerance of 1e-14 C, which exceeds a 1 fF node's whole swing, the step on a sharp output edge is set by the step cap alone, and sg13g2_mux2_1 needed more than 3,200 steps per run at a 4.5 ns input slew. The arc deck integrates the supply current and the load current onto two 1 pF capacitors, each fed by a behavioural source that is zero until the ramp starts, so truncation control holds the charge as it holds the node voltages, and internal energy is read from them. Each cell then has a fixed step count per supply, the largest time step being the window over that count; the output edge itself is resolved by truncation control. It is the smallest count that matches 1 ps runs over the whole window at the fastest grid point, at the largest slew into the smallest load and at the largest slew into the largest load, for every sensitising state of the cell, at -40 and at 125 C: within 0.5% or 0.2 ps for delay and slew at both temperatures, and within 1% or 0.1 aJ for internal energy at 125 C, where leakage and the stack-node tails are largest.
+The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice's default charge tolerance of 1e-14 C, which exceeds a 1 fF node's whole swing, the step on a sharp output edge is set by the step cap alone, so a run needs a far shorter step cap and many more steps than truncation control would take. The arc deck integrates the supply current and the load current onto two 1 pF capacitors, each fed by a behavioural source that is zero until the ramp starts, so truncation control holds the charge as it holds the node voltages, and internal energy is read from them. Each cell then has a fixed step count per supply, the largest time step being the window over that count; the output edge itself is resolved by truncation control. It is the smallest count that matches 1 ps runs over the whole window at the fastest grid point, at the largest slew into the smallest load and at the largest slew into the largest load, for every sensitising state of the cell, at -40 and at 125 C: within 0.5% or 0.2 ps for delay and slew at both temperatures, and within 1% or 0.1 aJ for internal energy at 125 C, where leakage and the stack-node tails are largest.
 
-The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added wherever direct simulation there misses bilinear interpolation by more than 3% or 1.2 ps. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
+The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added to an interval wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps; a miss must be past both limits, so an error of 2% that is 3 ps is inside. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoints of both its intervals. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
 
 Arcs follow the function read from the kit's Verilog. Every pin gets a default arc that holds, entry by entry, the slowest of its sensitising side states, and a `when` arc for each condition that the kit's Verilog lists for that pin.
 
@@ -78,7 +130,7 @@ Two of the constants are uncertain, and you must read every aged figure with bot
 
 An aged corner describes a part that spent its age at one stress condition and is read at the corner's own supply and temperature. The stress condition is 1.20 V and 125 C unless you give `--stress-vdd` and `--stress-temp` to `python3 -m ivshift lib`, and one condition holds for every aged corner of a run. The RD model reads each PMOS's Vgs and Vth from an operating point at the stress condition only, so the gate shifts depend on the age and not on the corner, and every aged corner of one age has the same netlists. A monitor that aged ten years at 1.20 V and 125 C and is read at -40 C therefore keeps the ΔVth of ten years at 125 C, not that of ten years at -40 C, which is about five times smaller.
 
-`build/<corner>/<cell>.sp` is the kit subcircuit with one DC source in series with every PMOS gate, its ΔVth written as a literal, so that the gate sees its input plus the shift and the PMOS is weaker. `build/<corner>/ageing.json` keeps each PMOS's duty, bias and shift with the stress condition, and the header comment of each aged library states the condition, the age and the stress period. signoff simulates the same netlists, and the aged corners set `unlike_kit` in `signoff/ivshift.toml`, because the kit's tables describe fresh parts.
+`build/<corner>/<cell>.sp` is the kit subcircuit with one DC source in series with every PMOS gate, its ΔVth written as a literal, so that the gate sees its input plus the shift and the PMOS is weaker. `build/<corner>/ageing.json` keeps each PMOS's duty, bias and shift with the stress condition, and the header comment of each aged library states the condition, the age and the stress period. signoff simulates the same netlists, and the aged corners set `unlike_kit` in `signoff/ivshift-aged.toml` and `signoff/ivshift-aged-ci.toml`, because the kit's tables describe fresh parts.
 
 A weaker PMOS slows the output's rising edge. It also lowers the switching threshold of an inverting stage, so an aged `cell_fall` can be shorter than fresh. `make polarity` therefore judges output-rising delay only: `sg13g2_inv_1` at 10 years must rise at least 5% slower than fresh at 0.174 ns and at 2.5074 ns, both into 0.039 pF. It runs those two points, not a corner, and exits 1 when either misses. With the gate-offset source reversed (`tests/faults/offset_polarity.patch`) both points miss.
 
