@@ -16,3 +16,12 @@ def listed_misses(prefix, path=PENDING):
             raise ValueError(f"{path}:{number}: row {key} has no reason")
         rows[key] = reason.strip()
     return rows
+
+
+def assert_listed(key, missed, path=PENDING):
+    """A case misses its bound exactly when its key is a row of signoff/pending."""
+    listed = key in listed_misses(key.split(":")[0] + ":", path)
+    if listed:
+        print(f"{key} is a listed miss in signoff/pending")
+    assert missed == listed, f"{key} {'misses its bound' if missed else 'is within its bound'} but is " \
+                             f"{'not ' if not listed else ''}a row of signoff/pending"

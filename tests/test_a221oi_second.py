@@ -4,7 +4,7 @@ import pytest
 
 import jobs
 from ivshift.spice import Pool
-from listed import listed_misses
+from listed import assert_listed
 from test_measure import batches
 
 KEY = "C1_A11_A20_B10_B21"
@@ -55,10 +55,7 @@ def test_energy_against_second_simulation(product, second, edge):
     print(f"{edge}_power {arc[f'{edge}_power']:.6g} pJ (window {arc['window'] * 1e9:.3g} ns), "
           f"batch deck {energy:.6g} pJ (span {SPAN * 1e9:.3g} ns), {100 * error:+.2f}%")
     key = f"test:energy:sg13g2_a221oi_1/{KEY}/{edge}_power/0.174/0.039"
-    listed = key in listed_misses("test:energy:")
-    if listed:
-        print(f"{key} is a listed miss in signoff/pending")
-    assert (abs(error) > ENERGY_BOUND) == listed
+    assert_listed(key, abs(error) > ENERGY_BOUND)
 
 
 @pytest.mark.parametrize("bits", STATES)

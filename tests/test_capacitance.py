@@ -8,7 +8,7 @@ import jobs
 from ivshift.char.capacitance import capacitance_section, capacitance_slew, shipped_capacitance
 from ivshift.kit import Kit, KitError, read_header
 from ivshift.spice import Pool
-from listed import listed_misses
+from listed import assert_listed
 from test_measure import batch
 
 CASES = Path(__file__).parent / "cases"
@@ -59,10 +59,7 @@ def test_fixed_capacitor_gives_the_driver_delay(chain, edge):
           f"{fixed * 1e12:.3f} ps ({100 * error:+.2f}%); output slew {chain[f'real_{edge}_slew'] * 1e12:.3f} ps "
           f"against {chain[f'fixed_{edge}_slew'] * 1e12:.3f} ps")
     key = f"test:capacitance:sg13g2_inv_1/A/driver_cell_{edge}"
-    listed = key in listed_misses("test:capacitance:")
-    if listed:
-        print(f"{key} is a listed miss in signoff/pending")
-    assert (abs(error) > DRIVER_BOUND) == listed
+    assert_listed(key, abs(error) > DRIVER_BOUND)
 
 
 # tables of the results page
