@@ -246,7 +246,10 @@ def corner_section(corner, records, planned, signed, settled, listed, shipped):
         f"| delay and slew items judged by signoff | {len(errors)}, {len(failed)} failed |",
         f"| worst arc error signoff found | {worst[3]:+.2f}% ({worst[2]:+.2f} ps) in {worst[0]} |",
         "",
-        "| cell | sensitising states | steps per run | simulations | core-seconds | worst midpoint miss after refinement | inside 3% or 1.2 ps |",
+        f"Refinement checked the midpoints{' and the cell centres' if first.get('centres_checked') else ''} "
+        "of every delay and slew table.",
+        "",
+        "| cell | sensitising states | steps per run | simulations | core-seconds | worst check after refinement | within 3% or 1.2 ps |",
         "|---|---|---|---|---|---|---|",
     ]
     for name, record in records.items():
@@ -293,7 +296,9 @@ def render(corners, root):
         "",
         "A refined run (`make lib`) extends the shipped slew index until every output transition lies inside "
         "it, probes each cell's step count against 1 ps runs at -40 and 125 C, and refines the grid until interpolation "
-        "misses direct simulation at no midpoint by more than 3% or 1.2 ps. It writes each corner's grid and "
+        "misses direct simulation at no midpoint by more than both 3% of the simulated value and 1.2 ps; at the "
+        "grid's extreme temperatures (-40 and 125 C) it checks the centre of every cell of the tables too. "
+        "It writes each corner's grid and "
         "step counts to a plan, which is committed beside the library sample in lib/. A planned run "
         "(`make sample`, as in CI) simulates the table points of that grid only, and signoff judges its "
         "library. Every edge is simulated from the operating point of the state before it.",
