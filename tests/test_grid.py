@@ -76,8 +76,11 @@ def test_refine_adds_only_missed_intervals():
 
 # cell centres
 
-def bump_points(slews, loads, height):
-    """Points of a table that is bilinear on every grid line but rises by height at each cell centre."""
+def bump_points(slews, loads, height, slew_bow=0.0, load_bow=0.0):
+    """Points of a table that is bilinear on every grid line but rises by height at each cell centre.
+
+    slew_bow and load_bow add a bow of that height along one axis, the same on every line of the other.
+    """
     cell = SimpleNamespace(key="A_none")
     setup = SimpleNamespace(cells=["inv"], states={"inv": [cell]})
     every_slew = sorted(set(slews) | {grid.round_index(m) for m in grid.midpoints(slews)})
@@ -90,6 +93,7 @@ def bump_points(slews, loads, height):
             j = min(max(bisect.bisect_right(loads, load) - 1, 0), len(loads) - 2)
             v = (load - loads[j]) / (loads[j + 1] - loads[j])
             value = grid.bilinear(SLEWS, LOADS, TABLE, slew, load) + 16 * height * u * (1 - u) * v * (1 - v)
+            value += 4 * slew_bow * u * (1 - u) + 4 * load_bow * v * (1 - v)
             points[("inv", "A_none", slew, load)] = {q: value for q in TIMING}
     return setup, points
 
@@ -104,6 +108,34 @@ def test_centre_miss_adds_both_midpoints(centres):
         assert added == ([0.2, 0.5], [0.03, 0.125])
     else:
         assert added == ([], [])
+
+
+@pytest.mark.parametrize("axis", ["slew", "load"])
+def test_centre_miss_goes_to_the_axis_that_bows_more(axis):
+    # a bow of 0.02 keeps every edge midpoint inside the bound, and the centre misses by far
+    bows = {"slew_bow": 0.02} if axis == "slew" else {"load_bow": 0.02}
+    setup, points = bump_points(SLEWS, LOADS, 0.2, **bows)
+    slew_checks, load_checks, _ = midpoint_checks(setup, points, SLEWS, LOADS, centres=True)
+    edges_only = midpoint_checks(setup, points, SLEWS, LOADS, centres=False)
+    added = grid.refine_axis(SLEWS, slew_checks), grid.refine_axis(LOADS, load_checks)
+    print(f"{axis} bows: adds {added}")
+    assert grid.refine_axis(SLEWS, edges_only[0]) == [] and grid.refine_axis(LOADS, edges_only[1]) == []
+    assert added == (([0.2, 0.5], []) if axis == "slew" else ([], [0.03, 0.125]))
+
+
+def test_centre_of_an_axis_that_already_misses_adds_nothing_more():
+    # the loads bow past the bound on every edge, so the centres add no slew
+    setup, points = bump_points(SLEWS, LOADS, 0.0, load_bow=0.5)
+    slew_checks, load_checks, _ = midpoint_checks(setup, points, SLEWS, LOADS, centres=True)
+    added = grid.refine_axis(SLEWS, slew_checks), grid.refine_axis(LOADS, load_checks)
+    print(f"loads bow past the bound: adds {added}")
+    assert added == ([], [0.03, 0.125])
+
+
+def test_bound_share():
+    assert grid.bound_share(0.100, 0.103) == pytest.approx(1.0)
+    assert grid.bound_share(0.020, 0.0212) == pytest.approx(1.0)
+    assert grid.bound_share(0.020, 0.0206) == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("height, added", [(0.0618, False), (0.0619, True)])

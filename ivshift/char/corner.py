@@ -297,8 +297,9 @@ def table(points, name, key, slews, loads, quantity):
 def midpoint_checks(setup, points, slews, loads, centres=False):
     """Every midpoint check on both axes, for every state and timing table.
 
-    With centres, the centre of every cell of the table is checked too, and a miss there counts
-    against both its slew interval and its load interval.
+    With centres, the centre of every cell of the table is checked too. A centre that misses counts
+    against the axis whose midpoints on the cell's edges miss more (relative to the bound), because a
+    point added on that axis turns the centre into a midpoint check on it; with no such axis, against both.
     """
     slew_checks, load_checks, rows = [], [], []
     mid_slews = [grid.round_index(m) for m in grid.midpoints(slews)]
@@ -307,17 +308,33 @@ def midpoint_checks(setup, points, slews, loads, centres=False):
         for state in setup.states[name]:
             for quantity in TIMING:
                 values = table(points, name, state.key, slews, loads, quantity)
-                checks = [(slew, load, [(i, slew_checks)]) for i, slew in enumerate(mid_slews) for load in loads]
-                checks += [(slew, load, [(j, load_checks)]) for j, load in enumerate(mid_loads) for slew in slews]
-                if centres:
-                    checks += [(slew, load, [(i, slew_checks), (j, load_checks)])
-                               for i, slew in enumerate(mid_slews) for j, load in enumerate(mid_loads)]
-                for slew, load, targets in checks:
+
+                def check(slew, load):
                     simulated = points[(name, state.key, slew, load)][quantity]
                     interpolated = grid.bilinear(slews, loads, values, slew, load)
-                    for interval, target in targets:
-                        target.append((interval, simulated, interpolated))
                     rows.append((name, state.key, quantity, slew, load, simulated, interpolated))
+                    return simulated, interpolated
+
+                edges = {}
+                for i, slew in enumerate(mid_slews):
+                    for load in loads:
+                        edges[(slew, load)] = check(slew, load)
+                        slew_checks.append((i, *edges[(slew, load)]))
+                for j, load in enumerate(mid_loads):
+                    for slew in slews:
+                        edges[(slew, load)] = check(slew, load)
+                        load_checks.append((j, *edges[(slew, load)]))
+                if not centres:
+                    continue
+                for i, slew in enumerate(mid_slews):
+                    for j, load in enumerate(mid_loads):
+                        centre = check(slew, load)
+                        along_slew = sum(grid.bound_share(*edges[(slew, l)]) for l in loads[j:j + 2])
+                        along_load = sum(grid.bound_share(*edges[(s, load)]) for s in slews[i:i + 2])
+                        if along_slew >= along_load:
+                            slew_checks.append((i, *centre))
+                        if along_load >= along_slew:
+                            load_checks.append((j, *centre))
     return slew_checks, load_checks, rows
 
 

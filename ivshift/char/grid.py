@@ -35,6 +35,11 @@ def miss(simulated, interpolated, pct=REFINE_PCT, floor=REFINE_NS):
     return error, error > max(pct / 100.0 * abs(simulated), floor)
 
 
+def bound_share(simulated, interpolated, pct=REFINE_PCT, floor=REFINE_NS):
+    """Error of an interpolated value as a share of the refinement bound; past 1 is a miss."""
+    return abs(interpolated - simulated) / max(pct / 100.0 * abs(simulated), floor)
+
+
 def midpoints(index):
     return [0.5 * (a + b) for a, b in zip(index[:-1], index[1:])]
 
