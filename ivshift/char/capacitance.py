@@ -10,8 +10,8 @@ def capacitance_slew(header):
     """Input slew of the capacitance runs, in ns: the middle of the shipped index's first interval.
 
     The pin capacitance is the load that a driving cell sees, so it is taken at the transition a
-    typical driver gives. Inside the timed paths of the three kit corners the drivers' output
-    transitions have medians of 0.047 to 0.071 ns, all in that first interval (0.0186 to 0.0966 ns).
+    typical driver gives. The cells on the timed paths of the three kit corners drive output
+    transitions whose medians lie in that first interval (doc/results.md, Timed paths).
     """
     return round((header.slew_index[0] + header.slew_index[1]) / 2, 6)
 
