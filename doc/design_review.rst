@@ -201,3 +201,28 @@ Review of the cost revision
      - medium
      - At supplies where the reference-point delay moves by less than 2% over temperature, the reference point's runs are held within 0.02% of a 1 ps run at every temperature, in the libraries and in the sweep.
      - Not built yet. Temperature inversion will cover it with the dense-sweep comparison and its repeatability. Pending key ``design:inversion``.
+
+Review of the committed samples
+-------------------------------
+
+These cases were found by running the committed kit-corner samples at 81a298c as a user would, and by a probe of their tables at points that refinement had not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1 Pin capacitance counted the receiver's charge after the edge
+     - Every input capacitance of the tt sample lay 13 to 32% above the kit's (``sg13g2_inv_1`` A 3.749 against 2.867 fF), because it was the charge over a whole swing, and all 48 timed paths read high, the worst +8.61% (compare4, a[3] to gt rising) against the bound of 10%.
+     - medium
+     - The capacitance is the charge that the input source delivers from the start of its ramp until the input reaches its rail, at 0.0576 ns, the middle of the shipped index's first interval, into 1 fF. Every path is also timed on a copy of its library with the whole-swing charge, so that the choice stays visible.
+     - doc/results.md, Timed paths, from the path run at fc9054b: the worst errors are +4.95% (tt), -3.32% (ss), +5.95% (ff), +4.75% and +4.87% (tt at 1 and 10 years), against +8.56%, +8.02%, +7.99%, +8.51% and +8.86% with the whole-swing charge. ``tests/test_measure.py::test_capacitance_against_second_simulation`` holds both measures to a batch deck within 1%. ``tests/test_capacitance.py::test_fixed_capacitor_gives_the_driver_delay`` shows the limit of one capacitance (the driver 11.5% and 10.6% slow into it, its slew within 1.3%), listed on ``signoff/pending`` as ``test:capacitance:sg13g2_inv_1/A/driver_cell_rise`` and ``driver_cell_fall``.
+   * - C1 Refinement checked axis midpoints only
+     - At cell centres (midway in slew and load) of the 17 ``when`` arcs of ``sg13g2_a221oi_1`` at tt, three C1 ``cell_fall`` centres missed the refinement bound, the worst -3.24% (-5.72 ps) at 1.8852 ns and 0.0024 pF, and signoff's between point on ss ``sg13g2_a221oi_1`` C1 rise (0.9519 ns, 9.4 fF) read +4.98% against 5%.
+     - medium
+     - At the grid's extreme temperatures (-40 and 125 C), where the release refines its grids, refinement checks the centre of every cell of every delay and slew table. A centre that misses adds the midpoint of the axis whose edge midpoints in that cell miss more, which turns the centre into a midpoint check, and of both axes when neither does.
+     - ``tests/test_grid.py`` (a table that is bilinear on every grid line gains both midpoints only with centre checks; a bow along one axis sends the centre's miss to that axis alone, in both orders; a centre just inside and just past the bound). The refined ss and ff corners at 3c6f1d0 grew from 12x10 to 16x10 and from 10x10 to 12x11 (lib/*.plan.toml, doc/results.md).

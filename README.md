@@ -14,15 +14,15 @@ You need Python 3.11 and the tools of the machine: ngspice with libngspice, Open
 | `python3 -m ivshift lib --corner tt_1p20V_25C_10y` | refines an aged corner the same way, with the gate shifts of its age at the stress condition |
 | `make samples` | copies the plans of the kit corners and the two aged corners into `lib/`, characterises the corners again at them and copies the libraries into `lib/`, where both are committed |
 | `make sample` | characterises the kit corners afresh at the committed plans in `lib/`, simulating table points only |
-| `make aged` | characterises the two aged corners, all six cells, at their committed plans and runs `signoff run signoff/ivshift-aged.toml` |
+| `make aged` | characterises the two aged corners, all six cells, at their committed plans, runs `signoff run signoff/ivshift-aged.toml` and times their paths as `make paths` does |
 | `make aged-ci` | characterises the two aged corners for three cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1) under `build/aged-ci/` |
-| `make paths` | maps three small designs onto the library of each kit corner in `build/lib/`, times their longest paths with OpenSTA and compares them with ngspice runs of the same paths |
+| `make paths` | maps three small designs onto the library of each kit corner in `build/lib/`, times their longest paths with OpenSTA, on the library and on a copy with whole-swing pin capacitances, and compares them with ngspice runs of the same paths |
 | `make stress` | simulates the operating point of every input state of the six cells over the nine supplies and six temperatures of the grid, and writes the stress table `build/stress/tt.json` |
 | `make rd` | gives every PMOS its ΔVth after 1 and 10 years from the stress table, with the RD model's own figures, in `build/rd/rd.json` |
 | `make polarity` | checks that `sg13g2_inv_1` at 10 years is slower to rise than fresh by the stated margin, at two points |
 | `make k1` | runs every sensitising state of tt 1.20 V 25 C 10 years at the reference point with K1 at both ends of its plausible range |
 | `make test` | runs the pytest tests, then `make sample`, `make aged-ci`, `make polarity` and `make paths`, then `signoff run` whole on `signoff/ivshift.toml` and `signoff/ivshift-aged-ci.toml`; after each item it prints that item's wall-clock seconds and its CPU seconds, children included |
-| `make report` | writes `doc/results.md` from the refined records and signoff's reports; `python3 -m ivshift report --before ROOT` adds the cost of the arc runs against the records of an earlier commit under ROOT, and `--ci LOG` the CI items' times from a log of `.ci/run` |
+| `make report` | writes `doc/results.md` from the refined records and signoff's reports; `python3 -m ivshift report --paths` rewrites only the timed paths section; `python3 -m ivshift report --before ROOT` adds the cost of the arc runs against the records of an earlier commit under ROOT, and `--ci LOG` the CI items' times from a log of `.ci/run` |
 
 `make lib JOBS=2` sets the worker count, which defaults to the number of cores. Each worker runs one ngspice thread in its own run folder, `build/run/<corner>/wNN/`. `--root DIR` puts every netlist, record, journal, library and plan under DIR in place of `build/`. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell, and the corner's library then holds that cell and every other cell whose earlier record in the same folder still matches its inputs and lies on the same grid; the run names the cells it kept and those it left out, with the reason. A run prints a progress line at every tenth of each phase. A killed or interrupted run keeps every finished job in a journal under `build/char/`, and the same command resumes it. Ctrl-C stops the workers and exits with one line and status 130. A bad corner or cell name, or a missing or garbled plan, stops with one line and exit status 2, and a failed simulation with exit status 1.
 
@@ -100,13 +100,21 @@ Each worker process loads libngspice once, in its own run folder under `build/ru
 
 An arc point is two runs. In each, one input is driven with a straight ramp lasting index/0.6, so that the index is the 20 to 80% time, from the operating point of the state before the edge, while the other inputs hold a sensitising state. The first run raises the input and the second lowers it. Starting every edge from an operating point matters for sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_a221oi_1, whose stack and internal nodes otherwise carry the previous edge's charge into the next one. tests/test_settled.py runs every state of sg13g2_mux2_1 and sg13g2_xnor2_1 as the second edge of a toggle 20 us after the first, and even then an xnor2_1 stack node has not reached its leakage level (the `test:settled` rows of `signoff/pending`). Each run lasts 60 ns from the start of the ramp, at every point, and measures the 50% delay, the 20 to 80% output transition and the supply charge; an output that is not within 2% of its rail by then stops the corner. The window is that long for the internal energy: after the output has settled, stack nodes of sg13g2_nor3_1 and sg13g2_a221oi_1 keep drawing charge through devices in weak inversion, with a current that falls about as the inverse of time, and in the planned tt run at commit 95ec3be, whose windows ended soon after the output settled, a falling output's internal energy at the fastest slew was up to 54% lower than over 60 ns (sg13g2_a221oi_1 B1) and on sg13g2_nor3_1 B changed sign. Charge that still flows after 60 ns is not counted. Internal energy is the supply energy less leakage and, for a rising output, the energy the load received: the supply voltage times the load's charge, integrated through a 0 V source in series with the load over the same time points as the supply's charge. At large loads the load's share is over a hundred times the internal energy (at 0.3 pF and 1.20 V it is 0.432 pJ, while sg13g2_inv_1's `fall_power` at 4.5 ns into 0.3 pF is 0.0035 pJ in lib/ivshift_tt_1p20V_25C_fresh.lib), so the ideal CV² would pass any shortfall of an output just short of the rail, or any error of the integration rule on the load's charge, whole into the difference. The leakage current is that of the state the edge ends in, read at the start of the other edge's run.
 
-`make settled` runs the arc deck again with a 1 ps step at the four corners and the centre of every power table, and doc/results.md gives each cell's worst internal energy error against it. tests/test_energy_settled.py compares sg13g2_inv_1 and sg13g2_nand2_2 (input B) at the same five points of the tt grid, and at 0.0186 ns into 0.18 pF, with plain batch decks (tests/cases/energy_settled_*.sp, written by tests/cases/write_energy_settled.py) that give each edge its own copy of the cell and supply, within 5%, the project's bound for internal energy. Input capacitance is the charge drawn from the input source over one swing, and leakage is the power delivered by every source in each input state.
+`make settled` runs the arc deck again with a 1 ps step at the four corners and the centre of every power table, and doc/results.md gives each cell's worst internal energy error against it. tests/test_energy_settled.py compares sg13g2_inv_1 and sg13g2_nand2_2 (input B) at the same five points of the tt grid, and at 0.0186 ns into 0.18 pF, with plain batch decks (tests/cases/energy_settled_*.sp, written by tests/cases/write_energy_settled.py) that give each edge its own copy of the cell and supply, within 5%, the project's bound for internal energy. Leakage is the power delivered by every source in each input state.
 
 The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice's default charge tolerance of 1e-14 C, which exceeds a 1 fF node's whole swing, the step on a sharp output edge is set by the step cap alone, so a run needs a far shorter step cap and many more steps than truncation control would take. The arc deck integrates the supply current and the load current onto two 1 pF capacitors, each fed by a behavioural source that is zero until the ramp starts, so truncation control holds the charge as it holds the node voltages, and internal energy is read from them. Each cell then has a fixed step count per supply, the largest time step being the window over that count; the output edge itself is resolved by truncation control. It is the smallest count that matches 1 ps runs over the whole window at the fastest grid point, at the largest slew into the smallest load and at the largest slew into the largest load, for every sensitising state of the cell, at -40 and at 125 C: within 0.5% or 0.2 ps for delay and slew at both temperatures, and within 1% or 0.1 aJ for internal energy at 125 C, where leakage and the stack-node tails are largest.
 
 The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added to an interval wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps; a miss must be past both limits, so an error of 2% that is 3 ps is inside. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoints of both its intervals. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
 
 Arcs follow the function read from the kit's Verilog. Every pin gets a default arc that holds, entry by entry, the slowest of its sensitising side states, and a `when` arc for each condition that the kit's Verilog lists for that pin.
+
+## Pin capacitance
+
+A pin's capacitance is the load that its driver sees, so it counts the charge that the pin draws while the driver's edge is still moving. `decks/capacitance.sp` drives the pin with the straight ramp of the arc runs, from the operating point of the pin's first sensitising state, with the cell driving 1 fF (the index's smallest load), and integrates the current of the input source from the start of the ramp until the input reaches its rail. That charge over the supply is `rise_capacitance` or `fall_capacitance`, and `capacitance` is their mean. The ramp's slew is 0.0576 ns, the middle of the shipped index's first interval (0.0186 to 0.0966 ns), because a typical driver gives about that: the cells on the timed paths drive output transitions with medians of 0.033 ns at ff, 0.042 ns at tt and 0.064 ns at ss (doc/results.md, Timed paths, the path run at fc9054b).
+
+The charge over the whole swing, until the cell has settled, was the measure before, and each record keeps it beside the other as `rise_swing` and `fall_swing`. It also counts the Miller charge that the receiving cell draws after its input has reached the rail, which no longer slows the driver, and it made every timed path read high. Each path is timed on both (doc/results.md, Timed paths): with the charge over the input's own transition the worst errors of the five written corners are +4.95% at tt, -3.32% at ss, +5.95% at ff and +4.75% and +4.87% at tt after 1 and 10 years, and with the whole-swing charge +8.56%, +8.02%, +7.99%, +8.51% and +8.86%. That is why the libraries carry the charge over the transition. Against the kit's shipped values, rise and fall separately, it lies at 0.90 to 1.29 times the kit's at tt, where the whole-swing charge lies at 1.01 to 1.35 times (doc/results.md, the corner sections).
+
+One capacitance cannot give both a driver's delay and its output slew. tests/test_capacitance.py runs sg13g2_inv_1 driving sg13g2_inv_1 at tt with a 0.174 ns input (tests/cases/capacitance_inv_chain.sp), and the same driver into a capacitor of the receiver's rise or fall capacitance. Into the capacitor the driver is 11.5% (rise) and 10.6% (fall) slower than into the receiver, while its output slew agrees within 1.3%, because the receiver draws much of its charge after the driver's output has passed 50%. A capacitance small enough to match that delay would make the driver's edge too sharp and every next stage too fast, so the libraries keep the measure that the timed paths favour, and the two delay cases stand on `signoff/pending` against the 2% they miss. signoff compares each pin's mean capacitance with its own charge over the swing within a factor of 1.35.
 
 ## Stress and the RD model
 
@@ -144,6 +152,6 @@ A weaker PMOS slows the output's rising edge. It also lowers the switching thres
 
 `decks/path.sp` then runs the kit's transistor netlists of the mapped design, the same `build/<corner>/<cell>.sp` files that the library was characterised from, with the start point driven by the same straight ramp and the other inputs held at the vector. It measures the delay from the input's 50% crossing to the endpoint's last 50% crossing in the reported direction, and checks that every net of the path starts and ends within 2% of the rail that the vector gives; a path that does not switch is an error. Each run lasts 5 ns, or ten times the path's graph-based arrival if longer, at 200 steps with the arc deck's tolerances. The OpenSTA arrival under the vector must be within 10% of the ngspice delay on every path. The comparison is an accuracy gate: a miss prints a `path miss:` line and fails `make paths` and CI, and never stands on `signoff/pending`. `python3 -m ivshift paths --retime` times the stored netlists and vectors again with the current libraries against the stored ngspice delays, which the `slow_arc` fault uses.
 
-The path errors are all positive: at most +8.6% over the three kit corners on the 5- to 10-stage paths of adder4 and compare4, and under 2% on the single-cell and two-stage mux4 paths (the run at e8fca10 that doc/results.md reports). Timing the same tt paths again with `paths --retime` on a copy of the tt library whose pin capacitances were all scaled by 0.8 gave -5.9% to +0.5%, so most of the bias comes from the pin capacitance. It is the charge that the input draws over a whole swing, and so includes the Miller charge that the receiving cell draws after the driving edge has passed its 50% point.
+Every path is timed on a second copy of its library too, `build/paths/<corner>/whole_swing.lib`, whose pin capacitances are the charge over the whole swing (section Pin capacitance), and doc/results.md gives both errors. `make aged` times the two aged corners the same way. Their netlists carry the gate shifts of their age, so each aged library is compared with the very ageing it was characterised from. In the path run at fc9054b every path of the five written corners is within the bound, the worst being +5.95% at ff (adder4, b[0] falling to cout falling, 10 stages). The single-cell paths to busy of mux4 equal their table entries, because their transition and load are grid points and no pin capacitance enters them.
 
 tests/test_paths_spice.py checks mux4 at tt: the single-cell path to busy equals the `when` arc's table entry exactly, because the transition and load are grid points; the two-stage path to y agrees with a plain batch deck (tests/cases/path_second_mux4.sp) within 0.5%; and a 15% error in the arc that busy runs through (tests/faults/slow_arc.py on a copy of the library) fails the comparison. The `slow_arc` fault of `signoff/ivshift.toml` plants the same error in the built tt library and times the stored paths again.
