@@ -66,10 +66,10 @@ First review
      - The engine sets ``PDK=ihp-sg13g2`` and ``num_threads=1`` in every worker. Rings start from alternating initial conditions and must give a first full period, and the ring table has its own budget line with a measured CI subset.
      - ``tests/test_spice.py::test_wrong_pdk_fails`` (``PDK=nokit`` fails with a clear error). The ring part is not built yet, and the ring oscillators will cover it with a ring test at 0.55 V and -40 C. Pending key ``design:rings``.
    * - B1 Release set over budget
-     - The 7x7 grid and 84 midpoints make 133 evaluations per corner. At 1 ps steps a 1.20 V corner costs at least 5,450 core-s and a 0.55 V, -40 C corner about 1.6·10^5 core-s. Even at 600 steps per run the set needed about 3.7 h on 8 cores against 3 h, and 15 h on 2 cores.
+     - Refining every one of the 165 release corners as the kit corners are refined costs 8,149 to 10,108 core-seconds a corner (doc/results.md, the kit corners refined at be08c0b and 3c6f1d0), 47 to 58 hours on 8 cores against one night of 8 hours.
      - medium
      - A fixed step count per run, checked against a 1 ps run. The grid is refined at each supply's extreme temperatures and reused at the others, and ``make release`` takes a corner count so that it resumes across sessions.
-     - The per-corner cost in ``doc/results.md`` (runs and core-seconds per cell for each kit corner, with projections for the release set). The projection misses the 3 h budget and stands on the pending list as ``design:budget:release``. The release run is not built yet. Pending key ``design:release``.
+     - The Cost section of ``doc/results.md`` projects the release with grid and step-count reuse from the same kit corners: 10.5 hours on 8 cores, over the night, so it stands on ``signoff/pending`` as ``design:budget:release``. The release run is not built yet. Pending key ``design:release``.
    * - B2 CI over 60 minutes on 2 cores
      - The three-corner sample, a polarity fault that recharacterised the aged corners, five more temperatures for the inversion check and the ring cases came to about 64,000 core-s, against 7,200 core-s available.
      - medium
@@ -86,7 +86,7 @@ First review
      - One normalised trajectory per duty and temperature, scaled for each PMOS and supply, integrated in chunks of 10^7 cycles and budgeted at 20 s.
      - The benchmark line of doc/results.md (``python -m ivshift rd``, one 10-year trajectory at a 1 s period in a fresh process), and ``tests/test_rd.py::test_integrator_against_a_plain_loop_across_chunks``.
    * - B5 Worker memory grows with every run
-     - ngspice keeps every transient as a plot, about 1.5 MB per 4,000-step ``sg13g2_a221oi_1`` run, so a corner of about 9,800 runs grows a worker past 2 GB.
+     - ngspice keeps every transient as a plot, about 1.5 MB per 4,000-step ``sg13g2_a221oi_1`` run, so a worker passes 2 GB after about 1,400 runs, while a refined kit corner runs 21,830 to 44,714 simulations on 8 workers or fewer (doc/results.md).
      - medium
      - The engine runs ``destroy all`` once a run's measures are read.
      - ``tests/test_spice.py::test_memory_flat`` (1,000 runs in one worker with resident memory flat).
@@ -180,7 +180,7 @@ Review of the cost revision
      - At 0.09 core-seconds per run the 165 corners' table points take 4.6 h before refinement, and the 66 ms of one pinned-core run explain about half of the 0.146 core-seconds per run recorded with 8 workers.
      - medium
      - The release budget is one night, 8 h at most on 8 cores, set from the cost per run measured with 8 workers.
-     - doc/results.md, Cheaper arc runs and Cost: planned kit corners at d7c6adb cost 0.093 to 0.096 core-seconds per run with 8 workers, and the release set projects to 7.9 h on 8 cores with the step probes run once per supply. It stands on ``signoff/pending`` as ``design:budget:release`` until one 0.55 V corner is measured and grid reuse is built (the release grid).
+     - doc/results.md, Cheaper arc runs and Cost: planned kit corners at d7c6adb cost 0.093 to 0.096 core-seconds per run with 8 workers, and the release set projected to 7.9 h on 8 cores with the step probes run once per supply; with cell-centre checks at the extreme temperatures (C1) the Cost section now projects 10.5 h from the kit corners planned at fc9054b. It stands on ``signoff/pending`` as ``design:budget:release`` until one 0.55 V corner is measured and grid reuse is built (the release grid).
    * - T3 Energy in the step rule could not be judged as budgeted
      - Probes over the output edge only cannot judge energy over the window, and a 1 aJ floor accepts the 0.74 aJ miss of ``sg13g2_nor3_1`` B_A0_C0.
      - medium
@@ -225,4 +225,4 @@ These cases were found by running the committed kit-corner samples at 81a298c as
      - At cell centres (midway in slew and load) of the 17 ``when`` arcs of ``sg13g2_a221oi_1`` at tt, three C1 ``cell_fall`` centres missed the refinement bound, the worst -3.24% (-5.72 ps) at 1.8852 ns and 0.0024 pF, and signoff's between point on ss ``sg13g2_a221oi_1`` C1 rise (0.9519 ns, 9.4 fF) read +4.98% against 5%.
      - medium
      - At the grid's extreme temperatures (-40 and 125 C), where the release refines its grids, refinement checks the centre of every cell of every delay and slew table. A centre that misses adds the midpoint of the axis whose edge midpoints in that cell miss more, which turns the centre into a midpoint check, and of both axes when neither does.
-     - ``tests/test_grid.py`` (a table that is bilinear on every grid line gains both midpoints only with centre checks; a bow along one axis sends the centre's miss to that axis alone, in both orders; a centre just inside and just past the bound). The refined ss and ff corners at 3c6f1d0 grew from 12x10 to 16x10 and from 10x10 to 12x11 (lib/*.plan.toml, doc/results.md).
+     - ``tests/test_grid.py`` (a table that is bilinear on every grid line gains both midpoints only with centre checks; a bow along one axis sends the centre's miss to that axis alone, in both orders; a centre just inside and just past the bound). The refined ss and ff corners at 3c6f1d0 grew from 12x10 to 16x10 and from 10x10 to 12x11 (lib/*.plan.toml), and the worst delay or slew error that signoff found at ss is now -1.88% (doc/results.md). The larger grids raise the release projection from 7.9 to 10.5 hours on 8 cores (B1).

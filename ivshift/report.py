@@ -349,7 +349,7 @@ def cost_lines(states, projection):
         f"The six cells have {states} sensitising states. With grid and step-count reuse per supply, each of the "
         f"{RELEASE_SUPPLIES} supplies of the release grid runs its step probes once ({p['probes']:.0f} core-seconds "
         f"at the dearest kit corner), refines its grid at its two extreme temperatures fresh ({p['refinement']:.0f} "
-        f"core-seconds each, table points and midpoints with capacitance and leakage) and runs its other "
+        f"core-seconds each, table points, midpoints and cell centres with capacitance and leakage) and runs its other "
         f"{CORNERS_PER_SUPPLY - 2} corners at table points only ({p['table']:.0f} core-seconds each, the dearest "
         f"planned kit corner), {p['per_supply']:.0f} core-seconds a supply. With the {KIT_CORNERS_IN_RELEASE} kit "
         f"corners at table points, the {RELEASE_CORNERS} corners come to about {p['total'] / 3600:.0f} core-hours, "
