@@ -153,4 +153,4 @@ def test_centres_at_the_extreme_temperatures_only():
     for name, expected in (("ss_1p08V_125C_fresh", True), ("ff_1p32V_m40C_fresh", True),
                            ("tt_1p20V_25C_fresh", False), ("tt_1p20V_85C_10y", False)):
         print(f"{name}: centres {checks_centres(Corner.parse(name))}")
-        assert checks_centres(Corner.parse(name)) == expected
+        assert checks_centres(Corner.parse(name)) == expected, f"test:grid:centres:{name}"

@@ -81,8 +81,9 @@ def test_capacitance_against_second_simulation(product, second):
         fall = second[fall_name] / 1.2 / 1e-12
         print(f"rise_{key} {capacitance[f'rise_{key}']:.6f} pF, batch deck {rise:.6f} pF; "
               f"fall_{key} {capacitance[f'fall_{key}']:.6f} pF, batch deck {fall:.6f} pF")
-        assert capacitance[f"rise_{key}"] == pytest.approx(rise, rel=0.01)
-        assert capacitance[f"fall_{key}"] == pytest.approx(fall, rel=0.01)
+        for edge, batch_value in (("rise", rise), ("fall", fall)):
+            assert capacitance[f"{edge}_{key}"] == pytest.approx(batch_value, rel=0.01), \
+                f"test:capacitance:{edge}_{key}"
 
 
 def test_leakage_against_second_simulation(product, second):
