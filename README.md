@@ -132,7 +132,7 @@ Pass it with `--workload FILE` to `python3 -m ivshift stress` and `python3 -m iv
 
 Two of the constants are uncertain, and you must read every aged figure with both in mind. K1 has lost its mantissa. Its value 2.6 is calibrated to the 6.7 mV between duties 0.5 and 0.1 after 10 years at 1.2 V and 75 C that the same thesis gives in its Section 5.1, with the kit's own PMOS threshold in place of the lost one. A threshold within 0.1 V of that one moves the mantissa between 2.0 and 3.5, its plausible range, and doc/results.md gives the aged delays at both ends. The recovery constants ξ1 and ξ2, used as printed, make periodic stress age a PMOS more than static stress at every duty, and stand on `signoff/pending`.
 
-`make rd` includes a 0.01 s stress period, whose 3·10^10 cycles over 10 years take about a quarter of an hour on one core, so it is left out of CI. `python3 -m ivshift report --ageing` rewrites the stress and ΔVth section of doc/results.md from the last `rd` run.
+`make rd` includes a 0.01 s stress period, whose 3·10^10 cycles over 10 years take about 12 minutes on one core (a hundred times the 7.2 CPU seconds of one 10-year trajectory at 1 s in the rd run at fa76632, whose whole run took 19 minutes on 2 workers), so it is left out of CI. `python3 -m ivshift report --ageing` rewrites the stress and ΔVth section of doc/results.md from the last `rd` run.
 
 ## Aged corners
 
