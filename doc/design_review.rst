@@ -195,7 +195,7 @@ Review of the cost revision
      - At 0.62 to 0.76 of the cost the three kit corners take 32 to 36 minutes on 2 cores, and an aged corner, ring inversions and the inversion check bring CI past the 45 planned.
      - medium
      - Each CI item has a measured line in core-seconds; the aged CI sample is a subset of cells; the 0.01 s period runs outside CI.
-     - ``make test`` prints each item's wall-clock and CPU seconds, and doc/results.md (CI, from ``python -m ivshift report --ci``) gives them for a clean clone of 742edd9 on 2 cores: 1904 s in all, ``make sample`` 2023 core-seconds of it. Ring cases and the inversion check are not built yet, so their lines come with them (pending keys ``design:rings`` and ``design:inversion``).
+     - ``make test`` prints each item's wall-clock and CPU seconds, and doc/results.md (CI, from ``python -m ivshift report --ci``) gives them for a clean clone of aa29ff8 on 2 cores: 2452 s in all, ``make sample`` 2945 core-seconds of it, up from 1904 s and 2023 core-seconds at 742edd9 because the ss and ff grids grew with the cell-centre checks (C1). Ring cases and the inversion check are not built yet, so their lines come with them (pending keys ``design:rings`` and ``design:inversion``).
    * - T6 A common step count does not make the step error common
      - At 1.20 V a step error that differs by 0.17% between the ends of the temperature range moves a fitted delay minimum by 5 C.
      - medium

@@ -645,16 +645,16 @@ sg13g2_inv_1 at tt_1p20V_25C_fresh, 4.5 ns into 0.3 pF, against the settled run 
 
 ## CI
 
-`make test` as `.ci/run` calls it, on a clean clone of 742edd9, pinned to 2 cores (`taskset -c 0,1`, so `nproc` gave 2 workers), with an empty HOME. The run took 1904 s (31.7 minutes) against the budget of 60 minutes, 45 planned. Each item's CPU seconds are its user and system time, children included.
+`make test` as `.ci/run` calls it, on a clean clone of aa29ff8 (five faults, without capacitance_whole_swing and centres_off, which came after it), pinned to 2 cores (`taskset -c 0,1`, so `nproc` gave 2 workers), with an empty HOME. The run took 2452 s (40.9 minutes) against the budget of 60 minutes, 45 planned. Each item's CPU seconds are its user and system time, children included.
 
 | item | wall-clock (s) | core-seconds |
 |---|---|---|
-| make pytest | 365 | 585 |
-| make sample | 1022 | 2023 |
-| make aged-ci | 135 | 255 |
-| make polarity | 15 | 19 |
-| make paths | 125 | 232 |
-| make signoff | 230 | 440 |
+| make pytest | 397 | 643 |
+| make sample | 1479 | 2945 |
+| make aged-ci | 147 | 280 |
+| make polarity | 16 | 21 |
+| make paths | 118 | 215 |
+| make signoff | 286 | 552 |
 
 ## Cost
 
