@@ -12,12 +12,13 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ivshift.char.capacitance import pin_capacitance
 from ivshift.char.corner import counted, git_commit, log
 from ivshift.char.journal import Journal
 from ivshift.char.measure import NS, PF, SETTLED
 from ivshift.corners import Corner
-from ivshift.kit import Kit, read_header
-from ivshift.liberty import number, read_back, write_library
+from ivshift.kit import Kit, KitError, read_header
+from ivshift.liberty import number, write_library
 from ivshift.mapping import DESIGNS, ROOT, map_design, read_netlist
 from ivshift.spice import Pool, SpiceError
 
@@ -554,20 +555,12 @@ def retime(corner, liberty, root="build"):
     return dict(previous, library=str(liberty), paths=fresh)
 
 
-def written_capacitance(liberty):
-    """Rise and fall capacitance of every input pin of a library as written, by (cell, pin)."""
-    found = {}
-    for cell in read_back(liberty).get_groups("cell"):
-        for pin in cell.get_groups("pin"):
-            if str(pin["direction"]).strip('"') == "input":
-                found[(str(cell.args[0]).strip('"'), str(pin.args[0]).strip('"'))] = (float(pin["rise_capacitance"]),
-                                                                float(pin["fall_capacitance"]))
-    return found
-
-
 def library_records(corner, liberty, root="build"):
     """The characterisation records under root that wrote a library, matched by its pin capacitances."""
-    written = written_capacitance(liberty)
+    try:
+        written = pin_capacitance(liberty)
+    except KitError as error:
+        raise PathError(str(error)) from None
     cells = sorted({cell for cell, _ in written})
     for mode in ("planned", "refined"):
         folder = Path(root) / "char" / corner.name / mode

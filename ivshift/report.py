@@ -8,7 +8,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from ivshift import aged, ageing, paths
-from ivshift.char.capacitance import capacitance_section, shipped_capacitance
+from ivshift.char.capacitance import capacitance_section, pin_capacitance
 from ivshift.char.corner import default_tables
 from ivshift.char.arcs import sensitising_states
 from ivshift.char.grid import miss
@@ -198,7 +198,7 @@ def energy_section(corner, settled, planned, listed):
 def kit_capacitance(corner):
     """The kit's pin capacitances at a kit corner, with the file they were read from."""
     path = Kit().shipped_liberty(Corner.parse(corner).process)
-    return shipped_capacitance(path, CELLS), path.name
+    return pin_capacitance(path, CELLS), path.name
 
 
 def all_states():

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 import jobs
-from ivshift.char.capacitance import capacitance_section, capacitance_slew, shipped_capacitance
+from ivshift.char.capacitance import capacitance_section, capacitance_slew, pin_capacitance
 from ivshift.kit import Kit, KitError, read_header
 from ivshift.spice import Pool
 from listed import assert_listed
@@ -85,25 +85,25 @@ def test_section_without_the_kit_pin_fails():
     print(f"missing kit pin: {error.value}")
 
 
-def test_shipped_capacitance_reads_the_kit():
-    shipped = shipped_capacitance(Kit().shipped_liberty("tt"), ["sg13g2_inv_1", "sg13g2_nand2_2"])
+def test_pin_capacitance_reads_the_kit():
+    shipped = pin_capacitance(Kit().shipped_liberty("tt"), ["sg13g2_inv_1", "sg13g2_nand2_2"])
     print(f"kit inv_1 A {shipped[('sg13g2_inv_1', 'A')]}, nand2_2 B {shipped[('sg13g2_nand2_2', 'B')]}")
     assert sorted(shipped) == [("sg13g2_inv_1", "A"), ("sg13g2_nand2_2", "A"), ("sg13g2_nand2_2", "B")]
     assert all(0.001 < value < 0.01 for pair in shipped.values() for value in pair)
 
 
-def test_shipped_capacitance_missing_cell_fails(tmp_path):
+def test_pin_capacitance_missing_cell_fails(tmp_path):
     path = tmp_path / "other.lib"
     path.write_text("library (other) {\n  cell (x) {\n    pin (A) {\n      direction : input;\n"
                     "      rise_capacitance : 0.001;\n      fall_capacitance : 0.001;\n    }\n  }\n}\n")
     with pytest.raises(KitError, match="no input pins of sg13g2_inv_1") as error:
-        shipped_capacitance(path, ["sg13g2_inv_1"])
+        pin_capacitance(path, ["sg13g2_inv_1"])
     print(f"missing cell: {error.value}")
 
 
-def test_shipped_capacitance_garbled_fails(tmp_path):
+def test_pin_capacitance_garbled_fails(tmp_path):
     path = tmp_path / "garbled.lib"
     path.write_text("library (garbled) {\n  cell (sg13g2_inv_1 {\n")
     with pytest.raises(KitError, match="does not parse") as error:
-        shipped_capacitance(path, ["sg13g2_inv_1"])
+        pin_capacitance(path, ["sg13g2_inv_1"])
     print(f"garbled library: {error.value}")

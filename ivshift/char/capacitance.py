@@ -1,5 +1,7 @@
 """Input pin capacitance"""
 
+from pathlib import Path
+
 from liberty.parser import parse_liberty
 
 from ivshift.char.measure import NS, CapacitanceJob, measure_capacitance, settle_time
@@ -44,16 +46,16 @@ def measure_pin_capacitance(setup, runner, steps, points, slews, loads):
     return capacitance
 
 
-def shipped_capacitance(path, cells):
-    """Rise and fall capacitance in pF of each input of the cells in a shipped library, by (cell, pin)."""
+def pin_capacitance(path, cells=None):
+    """Rise and fall capacitance in pF of each input of a library's cells (all, or those named), by (cell, pin)."""
     try:
-        library = parse_liberty(path.read_text())
+        library = parse_liberty(Path(path).read_text())
     except Exception as error:
         raise KitError(f"{path}: does not parse: {error}") from error
     found = {}
     for group in library.get_groups("cell"):
         name = str(group.args[0]).strip('"')
-        if name not in cells:
+        if cells is not None and name not in cells:
             continue
         for pin in group.get_groups("pin"):
             if str(pin["direction"]).strip('"') != "input":
@@ -63,9 +65,9 @@ def shipped_capacitance(path, cells):
                                                                float(pin["fall_capacitance"]))
             except (TypeError, ValueError) as error:
                 raise KitError(f"{path}: {name} pin {pin.args[0]} has no readable capacitance") from error
-    missing = [c for c in cells if not any(key[0] == c for key in found)]
-    if missing:
-        raise KitError(f"{path}: no input pins of {', '.join(missing)}")
+    missing = [c for c in cells or [] if not any(key[0] == c for key in found)]
+    if missing or not found:
+        raise KitError(f"{path}: no input pins of {', '.join(missing) or 'any cell'}")
     return found
 
 
