@@ -6,12 +6,14 @@ import sys
 from pathlib import Path
 
 from ivshift import aged as aged_points, ageing
-from ivshift.char.corner import cached_cells, characterise, kept_records, log
+from ivshift.char.corner import log
 from ivshift.char.plan import PlanError, read_plan, write_plan
+from ivshift.char.release import (
+    ReleaseError, build_corner, configuration, read_corner_list, release, release_corners,
+)
 from ivshift.char.settled import settle
 from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner, CornerError
 from ivshift.kit import CELLS, KitError
-from ivshift.liberty import write_library
 from ivshift.mapping import MappingError
 from ivshift.paths import PathError, misses, retime, summary, time_corner
 from ivshift.report import (
@@ -35,29 +37,41 @@ def characterise_corners(args):
     for corner in corners:
         plan = plans.get(corner.name)
         log(f"{corner.name}: {len(cells)} cells, {'planned grid' if plan else 'refined grid'}, {args.jobs} workers")
-        shifts, record, notes = None, None, ()
-        if corner.age != "fresh":
-            # the shifts of cells characterised earlier too, so that their records can be judged for the library
-            aged_cells = [n for n in CELLS if n in cells or n in cached_cells(corner, args.root, plan)]
-            shifts, record = ageing.corner_shifts(corner, aged_cells, condition, root=args.root, jobs=args.jobs)
-            notes = ageing.header_note(record)
-            log(f"{corner.name}: stressed at {condition.describe()}")
-            for cell, devices in record["cells"].items():
-                log(f"{corner.name} {cell}: ΔVth " + ", ".join(
-                    f"{device} {entry['shift'] * 1000:.2f} mV (duty {entry['alpha']:.4g})"
-                    for device, entry in devices.items()))
-        results = characterise(corner, cells, jobs=args.jobs, root=args.root, plan=plan, shifts=shifts)
-        if record:
-            log(f"wrote {ageing.write_shifts(args.root, record)}")
-        kept, left_out = kept_records(corner, results, args.root, shifts, plan)
-        library = {name: results.get(name) or kept[name] for name in CELLS if name in results or name in kept}
-        path = write_library(corner, library, Path(args.root) / "lib" / f"{corner.library}.lib", notes=notes)
-        log(f"wrote {path}: characterised {', '.join(results)}"
-            + (f"; kept from earlier runs {', '.join(kept)}" if kept else ""))
-        for name, reason in left_out:
-            log(f"{corner.library} leaves out {name}: {reason}")
+        library = build_corner(corner, cells, args.root, args.jobs, condition, plan=plan)
         if not plan:
             log(f"wrote {write_plan(library, Path(args.root) / 'plan')}")
+
+
+RELEASE_CONFIG = "signoff/ivshift-release.toml"
+SUPPLIES_CONFIG = "signoff/ivshift-supplies.toml"
+SUPPLIES = (1.20, 0.90, 0.55)
+
+
+def write_configurations(root):
+    """The release set's signoff configuration, and the one of the fresh corners of three supplies."""
+    corners = release_corners()
+    written = [(RELEASE_CONFIG, corners, "The release set: the 162 corners of the supply, temperature and age grid "
+                                         "and the kit corners, judged by signoff run " + RELEASE_CONFIG)]
+    fresh = [c for c in corners if c.age == "fresh" and c.process == "tt" and round(c.vdd, 2) in SUPPLIES]
+    written.append((SUPPLIES_CONFIG, fresh, "The fresh corners of 1.20, 0.90 and 0.55 V at the six grid "
+                                           "temperatures, judged by signoff run " + SUPPLIES_CONFIG))
+    for path, chosen, title in written:
+        Path(path).write_text(configuration(chosen, root, title))
+        log(f"wrote {path}: {len(chosen)} corners")
+
+
+def run_release(args):
+    if args.config_out:
+        write_configurations(args.root)
+        return 0
+    if args.count is not None and args.count < 1:
+        raise ValueError(f"--count must be at least 1, not {args.count}")
+    corners = read_corner_list(args.config)
+    condition = ageing.StressCondition(args.stress_vdd, args.stress_temp)
+    log(f"release: {len(corners)} corners of {args.config}, {len(args.cell or CELLS)} cells, {args.jobs} workers, "
+        f"under {args.root}" + (f", at most {args.count} corners this run" if args.count else ""))
+    release(corners, args.cell, args.root, args.jobs, condition, args.count, args.plan)
+    return 0
 
 
 def settle_corners(args):
@@ -181,7 +195,7 @@ def write_report(args):
 
 COMMANDS = {
     "lib": characterise_corners, "settled": settle_corners, "paths": time_paths, "report": write_report,
-    "stress": stress, "rd": age, "polarity": check_polarity, "k1": k1_sensitivity,
+    "stress": stress, "rd": age, "release": run_release, "polarity": check_polarity, "k1": k1_sensitivity,
 }
 
 
@@ -202,6 +216,19 @@ def main(argv=None):
     lib.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     lib.add_argument("--root", default="build", help=ROOT_HELP)
     stress_options(lib)
+    rel = commands.add_parser("release", help="run the release set corner by corner: each supply sized and refined "
+                                               "at its extreme temperatures, its other corners on their union grid")
+    rel.add_argument("--config", default=RELEASE_CONFIG,
+                     help="signoff configuration whose corners run, in its order (default: %(default)s)")
+    rel.add_argument("--count", type=int, help="stop after this many corners have run; cached corners do not count")
+    rel.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
+    rel.add_argument("--plan", default="lib", help="folder of the plans of the corners outside the grid's supplies "
+                                                   "(default: %(default)s)")
+    rel.add_argument("--config-out", action="store_true",
+                     help=f"write {RELEASE_CONFIG} and {SUPPLIES_CONFIG} for --root, and run nothing")
+    rel.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    rel.add_argument("--root", default="build/release", help=ROOT_HELP)
+    stress_options(rel)
     settled = commands.add_parser("settled", help="internal energy at the corners and centre of each power table from settled runs")
     settled.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
     settled.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
@@ -263,7 +290,7 @@ def main(argv=None):
         if getattr(args, "jobs", 1) < 1:
             raise ValueError(f"-j must be at least 1, not {args.jobs}")
         return COMMANDS[args.command](args) or 0
-    except (CornerError, KitError, PlanError, ReportError, MappingError, PathError, ValueError, FileNotFoundError,
+    except (CornerError, KitError, PlanError, ReleaseError, ReportError, MappingError, PathError, ValueError, FileNotFoundError,
             KeyError) as error:
         print(f"ivshift: error: {error}", file=sys.stderr)
         return 2

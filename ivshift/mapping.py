@@ -6,8 +6,11 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ivshift.files import shipped
+
 ROOT = Path(__file__).resolve().parents[1]
-MAP_SCRIPT = ROOT / "tcl" / "map.tcl"
+MAP_SCRIPT = shipped("tcl") / "map.tcl"
+# the designs that the timed paths map are the project's test inputs: paths runs from a checkout
 DESIGNS = {name: ROOT / "tests" / "cases" / f"{name}.v" for name in ("adder4", "compare4", "mux4")}
 
 PORT = re.compile(r"^(input|output)\s+(?:\[(\d+):(\d+)\]\s+)?([A-Za-z_]\w*)$")

@@ -19,11 +19,12 @@ from ivshift.char.measure import NS, PF, SETTLED
 from ivshift.corners import Corner
 from ivshift.kit import Kit, KitError, read_header
 from ivshift.liberty import number, write_library
-from ivshift.mapping import DESIGNS, ROOT, map_design, read_netlist
+from ivshift.files import shipped
+from ivshift.mapping import DESIGNS, MAP_SCRIPT, map_design, read_netlist
 from ivshift.spice import Pool, SpiceError
 
-PATHS_SCRIPT = ROOT / "tcl" / "paths.tcl"
-DECK = ROOT / "decks" / "path.sp"
+PATHS_SCRIPT = shipped("tcl") / "paths.tcl"
+DECK = shipped("decks") / "path.sp"
 BOUND_PCT = 10.0
 SLEW = 0.174
 LOAD = 0.039
@@ -33,7 +34,7 @@ START = 0.1 * NS
 SPAN_PER_ARRIVAL = 10
 MIN_SPAN = 5 * NS
 STEPS = 200
-SOURCES = [Path(__file__), Path(__file__).with_name("mapping.py"), DECK, PATHS_SCRIPT, ROOT / "tcl" / "map.tcl"]
+SOURCES = [Path(__file__), Path(__file__).with_name("mapping.py"), DECK, PATHS_SCRIPT, MAP_SCRIPT]
 
 POINT = re.compile(r"^((?:-?[\d.]+\s+)*)([\^v])\s+(\S+)\s+\((\S+)\)$")
 QUIET = (

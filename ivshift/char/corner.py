@@ -15,13 +15,16 @@ from ivshift.char import decks, grid
 from ivshift.char.journal import Journal
 from ivshift.char.arcs import DELAY_TABLES, POWER_TABLES, SLEW_TABLES, sensitising_states, slowest
 from ivshift.char.capacitance import measure_pin_capacitance
-from ivshift.char.measure import ArcJob, LeakageJob, measure_leakage, measure_row
+from ivshift.char.measure import NS, SPAN, ArcJob, LeakageJob, measure_leakage, measure_row
 from ivshift.corners import GRID_TEMPERATURES, Corner
 from ivshift.kit import CELLS, Kit, KitError, read_header
 from ivshift.netlist import offset_path, pmos_devices, read_shifts, write_base_netlist, write_netlist
 from ivshift.spice import Pool
 
 STEP_LADDER = (25, 35, 50, 70, 100, 150, 200, 300, 400, 600, 800, 1200, 1600, 2400, 3200)
+# The step probes' reference: a 1 ps step cap over the 60 ns window of the nominal supply. A supply
+# whose window is longer has slower edges in proportion, so its reference cap grows with its window
+# and every reference run keeps the same 60,000 steps (reference_step).
 REFERENCE_STEP = 1e-12
 STEP_PCT = 0.5
 STEP_NS = 0.0002
@@ -57,8 +60,9 @@ def log(message):
 class Setup:
     """Netlists, filled decks and jobs of one corner."""
 
-    def __init__(self, corner, cells, root="build", shifts=None):
+    def __init__(self, corner, cells, root="build", shifts=None, span=SPAN):
         self.kit = Kit()
+        self.span = span
         self.corner = corner if isinstance(corner, Corner) else Corner.parse(corner)
         self.header = read_header(self.kit.shipped_liberty(self.corner.process))
         unknown = [name for name in cells if name not in CELLS]
@@ -79,7 +83,7 @@ class Setup:
                 for kind in ("capacitance", "leakage")
             }
             base = write_base_netlist(self.kit, name, root)
-            self.decks[name]["arc"] = decks.fill_arc(self.kit, self.corner, cell, base, self.header)
+            self.decks[name]["arc"] = decks.fill_arc(self.kit, self.corner, cell, base, self.header, span)
             self.states[name] = [
                 state for output in cell.outputs for pin in cell.inputs
                 for state in sensitising_states(cell, pin, output)
@@ -96,7 +100,7 @@ class Setup:
             slew=slew, loads=list(loads), steps=steps,
             probe=f"n.x1.{device.lower()}.nsg13_lv_pmos",
             offsets={offset_path(d): shift for d, shift in self.shifts[name].items()},
-            max_step=max_step,
+            max_step=max_step, span=self.span,
         )
 
     def input_hash(self, plan=None, cells=None):
@@ -134,9 +138,14 @@ def matches_reference(result, reference, energy=False):
     return all(abs(result[q] - reference[q]) <= max(pct / 100 * abs(reference[q]), floor) for q, pct, floor in limits)
 
 
+def reference_step(span):
+    """Step cap of the probes' reference run over a window of span seconds: 1 ps over 60 ns."""
+    return REFERENCE_STEP * span / SPAN
+
+
 def probe_steps(engine, job, ladder, energy=False):
-    """Smallest step count that matches a 1 ps run at one grid point."""
-    reference = measure_row(engine, replace(job, max_step=REFERENCE_STEP))[0]
+    """Smallest step count that matches a reference run (1 ps at the nominal window) at one grid point."""
+    reference = measure_row(engine, replace(job, max_step=reference_step(job.span)))[0]
     for steps in ladder:
         result = measure_row(engine, replace(job, steps=steps, max_step=None))[0]
         if matches_reference(result, reference, energy):
@@ -410,18 +419,29 @@ def read_cache(cache, cells, digest):
     return cached
 
 
-def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None, plan=None):
+def window_of(plan):
+    """The arc window of a plan or a supply's sizing in seconds; plans without one keep the nominal 60 ns."""
+    if plan is None or plan.get("span_ns") is None:
+        return SPAN
+    return plan["span_ns"] * NS
+
+
+def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None, plan=None, supply=None):
     """Measure every arc, capacitance and leakage of the cells at one corner, with caching.
 
-    Without a plan the step counts are probed and the grid is refined. With one, its grid and
-    step counts are used and only the table points are simulated.
+    Without a plan the grid is refined: from the supply's slew index, step counts and window when
+    supply (a sizing of ivshift/char/release.py) is given, else after extending the slew index and
+    probing the step counts at this corner. With a plan, its grid, step counts and window are used
+    and only the table points are simulated.
     """
-    setup = Setup(corner, cells, root, shifts)
-    if plan is not None:
-        missing = [name for name in cells if name not in plan["steps"]]
+    if plan is not None and supply is not None:
+        raise ValueError("a corner runs either on a plan or refines from its supply's sizing, not both")
+    setup = Setup(corner, cells, root, shifts, window_of(plan or supply))
+    for given in (plan, supply):
+        missing = [name for name in cells if given is not None and name not in given["steps"]]
         if missing:
             raise KitError(f"the plan of {setup.corner.name} has no step count for {', '.join(missing)}")
-    digest = setup.input_hash(plan)
+    digest = setup.input_hash(run_key(plan, supply))
     cache = cache_folder(root, setup.corner, plan)
     cached = read_cache(cache, cells, digest)
     if len(cached) == len(cells):
@@ -437,7 +457,10 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
     try:
         runner = Runner(pool, journal)
         start, main_start = time.time(), time.process_time()
-        if plan is None:
+        if plan is None and supply is not None:
+            steps, step_choice = {name: supply["steps"][name] for name in cells}, None
+            slews, loads, points, rows, rounds = refine(setup, runner, steps, supply["slews"], supply["loads"])
+        elif plan is None:
             slews = extend_slews(setup, runner, setup.header.slew_index, setup.header.load_index)
             steps, step_choice = choose_steps(setup, runner, slews, setup.header.load_index)
             slews, loads, points, rows, rounds = refine(setup, runner, steps, slews, setup.header.load_index)
@@ -462,12 +485,13 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
     for name, cell in setup.cells.items():
         data = {
             "input_hash": digest,
-            "cell_hash": setup.input_hash(plan, [name]),
+            "cell_hash": setup.input_hash(run_key(plan, supply), [name]),
             "corner": setup.corner.name,
             "cell": name,
             "vdd": setup.corner.vdd,
             "temperature": setup.corner.temperature,
             "mode": "refined" if plan is None else "planned",
+            "span_ns": round(setup.span / NS, 6),
             "steps": steps[name],
             "step_choice": step_choice[name] if step_choice else None,
             "slews": slews,
@@ -520,7 +544,12 @@ def cached_cells(corner, root="build", plan=None):
     return [name for name in CELLS if (folder / f"{name}.json").is_file()]
 
 
-def kept_records(corner, written, root="build", shifts=None, plan=None):
+def run_key(plan, supply):
+    """What a run's hash takes from its plan, or from the supply sizing that a refined run starts from."""
+    return plan if supply is None else {"supply": supply}
+
+
+def kept_records(corner, written, root="build", shifts=None, plan=None, supply=None):
     """Records of the corner's other cells that a library can hold beside the cells just written.
 
     A record is kept when its cell's own inputs are unchanged and it lies on the same grid. Returns
@@ -540,7 +569,8 @@ def kept_records(corner, written, root="build", shifts=None, plan=None):
         except (json.JSONDecodeError, KeyError, TypeError):
             left_out.append((name, "its record is unreadable or older than per-cell hashes"))
             continue
-        if own != Setup(corner, [name], root, shifts).input_hash(plan, [name]):
+        setup = Setup(corner, [name], root, shifts, window_of(plan or supply))
+        if own != setup.input_hash(run_key(plan, supply), [name]):
             left_out.append((name, "its inputs changed since it was characterised"))
         elif grid != (first["slews"], first["loads"]):
             left_out.append((name, "it was characterised on another grid"))

@@ -3,8 +3,9 @@
 from pathlib import Path
 
 from ivshift.char.measure import SPAN, START, trigger_level
+from ivshift.files import shipped
 
-DECKS = Path(__file__).resolve().parents[2] / "decks"
+DECKS = shipped("decks")
 
 
 def template(name):

@@ -3,6 +3,7 @@
 import tomllib
 from pathlib import Path
 
+from ivshift.char.measure import NS, SPAN
 from ivshift.corners import Corner
 
 
@@ -17,12 +18,17 @@ def plan_path(folder, corner):
 def plan_of(results):
     """The grid and each cell's step count from the records of one refined corner."""
     first = next(iter(results.values()))
-    return {
+    plan = {
         "corner": first["corner"],
         "slews": list(first["slews"]),
         "loads": list(first["loads"]),
         "steps": {name: data["steps"] for name, data in results.items()},
     }
+    # a window other than the nominal one is written down; plans of the nominal window do not name it
+    span = first.get("span_ns")
+    if span is not None and abs(span * NS - SPAN) > 1e-15:
+        plan["span_ns"] = span
+    return plan
 
 
 def numbers(values):
@@ -38,6 +44,10 @@ def write_plan(results, folder):
         f'corner = "{plan["corner"]}"',
         f"slews = {numbers(plan['slews'])}",
         f"loads = {numbers(plan['loads'])}",
+    ]
+    if "span_ns" in plan:
+        lines.append(f"span_ns = {plan['span_ns']:.6g}")
+    lines += [
         "",
         "[steps]",
     ]
@@ -76,5 +86,11 @@ def read_plan(folder, corner):
         if not isinstance(count, int) or isinstance(count, bool) or count <= 0:
             raise PlanError(f"{path}: step count of {name} must be a positive whole number")
     Corner.parse(data["corner"])
-    return {"corner": data["corner"], "slews": [float(v) for v in data["slews"]],
+    plan = {"corner": data["corner"], "slews": [float(v) for v in data["slews"]],
             "loads": [float(v) for v in data["loads"]], "steps": dict(steps)}
+    if "span_ns" in data:
+        span = data["span_ns"]
+        if not isinstance(span, (int, float)) or isinstance(span, bool) or not span > 0:
+            raise PlanError(f"{path}: span_ns must be a positive number of nanoseconds")
+        plan["span_ns"] = float(span)
+    return plan
