@@ -60,7 +60,7 @@ def round_up(value, digits=2):
 
 def window_rule(settled_ns):
     """The supply's window in ns from the latest settling time of its slowest corner, in ns."""
-    return max(SPAN / NS, round_up(WINDOW_FACTOR * settled_ns))
+    return max(round(SPAN / NS, 6), round_up(WINDOW_FACTOR * settled_ns))
 
 
 def release_corners(process="tt"):

@@ -1,0 +1,73 @@
+# The command line: bad input and failed runs end in one line and a non-zero status
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+FAILED_PLAN = """corner = "tt_1p20V_25C_fresh"
+slews = [0.0186, 0.0576]
+loads = [0.001, 0.3]
+span_ns = 0.5
+
+[steps]
+sg13g2_inv_1 = 25
+"""
+
+
+def ivshift(*args, env=None, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "ivshift", *args], cwd=cwd, capture_output=True, text=True,
+                          env=env)
+
+
+def one_line(result, status, start, words):
+    print(result.stderr)
+    assert result.returncode == status
+    assert "Traceback" not in result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(start) and all(w in lines[0] for w in words)
+
+
+def test_bad_cell(tmp_path):
+    one_line(ivshift("lib", "--corner", "tt_1p20V_25C_fresh", "--cell", "nocell", "--root", str(tmp_path)),
+             2, "ivshift: error:", ["not a cell of ivshift: nocell"])
+
+
+@pytest.mark.parametrize("command", ["lib", "release"])
+def test_bad_corner(tmp_path, command):
+    if command == "lib":
+        result = ivshift("lib", "--corner", "nokit_1p20V_25C_fresh", "--root", str(tmp_path))
+    else:
+        listed = tmp_path / "set.toml"
+        listed.write_text('[[corner]]\nname = "tt_1p20V_25C_old"\n')
+        result = ivshift("release", "--config", str(listed), "--root", str(tmp_path))
+    one_line(result, 2, "ivshift: error:", ["not a corner name"])
+
+
+def test_missing_kit(tmp_path):
+    env = {"PATH": "/usr/bin:/bin", "PDK_ROOT": str(tmp_path / "nokit"), "HOME": str(tmp_path)}
+    one_line(ivshift("lib", "--corner", "tt_1p20V_25C_fresh", "--cell", "sg13g2_inv_1", "--root", str(tmp_path),
+                     env=env), 2, "ivshift: error:", ["kit ihp-sg13g2 not found", str(tmp_path / "nokit")])
+
+
+def test_missing_release_configuration(tmp_path):
+    one_line(ivshift("release", "--config", str(tmp_path / "none.toml"), "--root", str(tmp_path)),
+             2, "ivshift: error:", ["none.toml: no such configuration"])
+
+
+def test_release_count_below_one(tmp_path):
+    one_line(ivshift("release", "--count", "0", "--root", str(tmp_path)), 2, "ivshift: error:",
+             ["--count must be at least 1"])
+
+
+def test_failed_run(tmp_path):
+    """A window of 0.5 ns is far too short for sg13g2_inv_1 into 0.3 pF: the run fails and is not defaulted."""
+    plans = tmp_path / "plans"
+    plans.mkdir()
+    (plans / "ivshift_tt_1p20V_25C_fresh.plan.toml").write_text(FAILED_PLAN)
+    one_line(ivshift("lib", "--corner", "tt_1p20V_25C_fresh", "--cell", "sg13g2_inv_1", "--plan", str(plans),
+                     "-j", "1", "--root", str(tmp_path / "build")),
+             1, "ivshift: failed:", ["tt_1p20V_25C_fresh", "sg13g2_inv_1", "0.3 pF"])

@@ -1,0 +1,249 @@
+# The release: supply sizing, grid reuse, its configurations and its progress line
+
+import json
+from pathlib import Path
+
+import pytest
+
+from ivshift.char import release
+from ivshift.char.corner import characterise, reference_step
+from ivshift.char.plan import PlanError, read_plan, write_plan
+from ivshift.corners import CornerError, Corner
+
+ROOT = Path(__file__).resolve().parents[1]
+NS = 1e-9
+
+
+# grid reuse
+
+def refined(corner, slews, loads):
+    return {"sg13g2_inv_1": {"corner": corner, "slews": slews, "loads": loads, "steps": 35}}
+
+
+SIZING = {"supply": "tt_0p90V", "span_ns": 120.0, "steps": {"sg13g2_inv_1": 35, "sg13g2_nand2_2": 50},
+          "index_corner": "tt_0p90V_m40C_10y", "window_corner": "tt_0p90V_m40C_10y"}
+
+
+def test_union_of_the_two_extreme_grids():
+    cold = refined("tt_0p90V_m40C_fresh", [0.0186, 0.174, 2.5074, 6.1], [0.001, 0.039, 0.3])
+    hot = refined("tt_0p90V_125C_fresh", [0.0186, 0.0966, 0.174, 6.1], [0.001, 0.0066, 0.3])
+    plan = release.union_plan(SIZING, {"tt_0p90V_m40C_fresh": cold, "tt_0p90V_125C_fresh": hot})
+    print(plan)
+    assert plan["slews"] == [0.0186, 0.0966, 0.174, 2.5074, 6.1]
+    assert plan["loads"] == [0.001, 0.0066, 0.039, 0.3]
+    assert plan["steps"] == SIZING["steps"] and plan["span_ns"] == 120.0
+    assert plan["refined"] == ["tt_0p90V_125C_fresh", "tt_0p90V_m40C_fresh"]
+    corner = release.corner_plan(plan, Corner.parse("tt_0p90V_55C_10y"))
+    assert corner["corner"] == "tt_0p90V_55C_10y" and corner["slews"] == plan["slews"]
+
+
+class FakePool:
+    """Answers every job at once, and keeps the job keys and step counts asked for."""
+
+    jobs = 1
+
+    def __init__(self):
+        self.asked = []
+
+    def map(self, function, argument_lists, label=None, each=None):
+        results = []
+        for index, (measure, job) in enumerate(argument_lists):
+            name = measure.__name__
+            self.asked.append((name, job))
+            if name == "measure_row":
+                value = [{"cell_rise": 0.1 + job.slew + load, "cell_fall": 0.1 + job.slew + 2 * load,
+                          "rise_transition": 0.05 + load, "fall_transition": 0.05 + load,
+                          "rise_power": 1e-3, "fall_power": 1e-3, "window": 1e-7} for load in job.loads]
+            elif name == "measure_capacitance":
+                value = {"rise_capacitance": 0.004, "fall_capacitance": 0.004,
+                         "rise_swing": 0.004, "fall_swing": 0.004}
+            elif name == "measure_leakage":
+                value = [1.0 for _ in job.states]
+            else:
+                raise AssertionError(f"a reused corner ran {name}")
+            outcome = (value, 1, 0.01, {})
+            results.append(outcome)
+            if each:
+                each(index, outcome)
+        return results
+
+
+def test_reused_corner_runs_its_union_grid_and_no_midpoint(tmp_path):
+    plan = release.union_plan(SIZING, {
+        "tt_0p90V_m40C_fresh": refined("tt_0p90V_m40C_fresh", [0.0186, 0.174, 6.1], [0.001, 0.3]),
+        "tt_0p90V_125C_fresh": refined("tt_0p90V_125C_fresh", [0.0186, 0.0966, 6.1], [0.001, 0.039, 0.3]),
+    })
+    corner = Corner.parse("tt_0p90V_25C_fresh")
+    pool = FakePool()
+    records = characterise(corner, ["sg13g2_nand2_2"], root=tmp_path, pool=pool,
+                           plan=release.corner_plan(plan, corner))
+    rows = [job for name, job in pool.asked if name == "measure_row"]
+    slews = sorted({job.slew for job in rows})
+    loads = sorted({load for job in rows for load in job.loads})
+    print(f"{len(rows)} rows at slews {slews} and loads {loads}")
+    assert slews == [0.0186, 0.0966, 0.174, 6.1]
+    assert loads == [0.001, 0.039, 0.3]
+    # two sensitising states of sg13g2_nand2_2, a row per slew, every load in it
+    assert len(rows) == 2 * 4 and all(job.loads == loads for job in rows)
+    assert all(job.steps == 50 and job.max_step is None and job.span == 120.0 * NS for job in rows)
+    data = records["sg13g2_nand2_2"]
+    assert data["mode"] == "planned" and data["worst_midpoint"] is None and data["rounds"] == 0
+    assert data["slews"] == slews and data["loads"] == loads and data["span_ns"] == 120.0
+
+
+# sizing
+
+def run(transition, settled_ns):
+    return {"rise_transition": transition, "fall_transition": transition / 2, "settled_ns": settled_ns}
+
+
+OWNERS = [("tt_0p55V_m40C_10y", "sg13g2_inv_1", "A_none"), ("tt_0p55V_125C_fresh", "sg13g2_nor3_1", "A_B0_C0")]
+SLEWS = [0.0186, 2.5074]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_unsettled_run_doubles_the_window_in_either_place(order):
+    results = [run(1.0, 10.0), {"unsettled": "output did not settle within 6e-08 s"}]
+    owners = OWNERS
+    if order:
+        results, owners = results[::-1], owners[::-1]
+    step = release.sizing_step("tt_0p55V", owners, results, SLEWS, 60e-9, 0)
+    print(step)
+    assert step["doubled"] and step["span"] == pytest.approx(120e-9) and not step["done"]
+    assert step["first"] == f"{owners[1 - order][0]} {owners[1 - order][1]} {owners[1 - order][2]}"
+
+
+def test_window_still_unsettled_after_the_last_doubling_fails():
+    results = [run(1.0, 10.0), {"unsettled": "output did not settle within 3.84e-06 s"}]
+    assert not release.sizing_step("tt_0p55V", OWNERS, results, SLEWS, 60e-9, release.MAX_DOUBLINGS - 1)["done"]
+    with pytest.raises(RuntimeError, match="tt_0p55V_125C_fresh sg13g2_nor3_1 A_B0_C0 .* after 6 doublings"):
+        release.sizing_step("tt_0p55V", OWNERS, results, SLEWS, 60e-9, release.MAX_DOUBLINGS)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_transition_extends_the_index_in_both_orders(order):
+    results = [run(2.0, 12.0), run(6.5, 30.0)]
+    owners = OWNERS
+    if order:
+        results, owners = results[::-1], owners[::-1]
+    step = release.sizing_step("tt_0p55V", owners, results, SLEWS, 60e-9, 0)
+    print(step)
+    # 6.5 ns times the margin 1.2 is 7.8 ns
+    assert step["added"] == 7.8 and step["transition"][1] == OWNERS[1] and not step["done"]
+    # three times 30 ns is 90 ns, longer than the 60 ns window
+    assert step["span"] == pytest.approx(90e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_latest_settling_sets_the_window_in_both_orders(order):
+    results = [run(1.0, 20.01), run(2.0, 11.0)]
+    owners = OWNERS
+    if order:
+        results, owners = results[::-1], owners[::-1]
+    step = release.sizing_step("tt_0p55V", owners, results, SLEWS, 240e-9, 2)
+    print(step)
+    assert step["done"] and step["added"] is None and step["settled"][1] == OWNERS[0]
+    # three times 20.01 ns is 60.03 ns, rounded up to two digits; a doubled window shrinks back to it
+    assert step["span"] == pytest.approx(61e-9)
+
+
+def test_window_rule_just_past_the_nominal_window():
+    assert release.window_rule(20.0) == 60.0
+    assert release.window_rule(20.01) == 61.0
+    assert release.window_rule(5.0) == 60.0
+    assert release.window_rule(1007.0) == 3100.0
+
+
+def test_reference_step_follows_the_window():
+    assert reference_step(60e-9) == pytest.approx(1e-12)
+    assert reference_step(3100e-9) == pytest.approx(3100 / 60 * 1e-12)
+
+
+# plans with a window
+
+PLANNED = {"sg13g2_inv_1": {"corner": "tt_0p55V_25C_fresh", "slews": [0.0186, 220.0], "loads": [0.001, 0.3],
+                            "steps": 800, "span_ns": 3100.0, "commit": "abc1234", "date": "2026-12-21 20:00 UTC"}}
+
+
+def test_plan_keeps_its_window(tmp_path):
+    path = write_plan(PLANNED, tmp_path)
+    print(path.read_text())
+    assert read_plan(tmp_path, "tt_0p55V_25C_fresh")["span_ns"] == 3100.0
+    nominal = {"sg13g2_inv_1": dict(PLANNED["sg13g2_inv_1"], span_ns=60.0)}
+    assert "span_ns" not in read_plan(Path(write_plan(nominal, tmp_path / "nominal")).parent, "tt_0p55V_25C_fresh")
+
+
+@pytest.mark.parametrize("value", ["0", "-60", '"3100"'])
+def test_garbled_window_fails(tmp_path, value):
+    path = write_plan(PLANNED, tmp_path)
+    path.write_text(path.read_text().replace("span_ns = 3100", f"span_ns = {value}"))
+    with pytest.raises(PlanError, match="span_ns must be a positive number"):
+        read_plan(tmp_path, "tt_0p55V_25C_fresh")
+
+
+# the release set and its configurations
+
+def test_release_set_and_order():
+    corners = release.release_corners()
+    names = [c.name for c in corners]
+    print(names[:8], names[-2:])
+    assert len(names) == len(set(names)) == 164
+    assert names[:2] == ["tt_1p20V_m40C_fresh", "tt_1p20V_125C_fresh"]
+    assert names[-2:] == ["ss_1p08V_125C_fresh", "ff_1p32V_m40C_fresh"]
+    # each supply's chain is whole before the next supply starts
+    supplies = [c.vdd for c in corners if c.process == "tt"]
+    assert supplies == sorted(supplies, reverse=True)
+
+
+def test_committed_configurations_are_the_generated_ones(tmp_path):
+    for path, corners in (("signoff/ivshift-release.toml", 164), ("signoff/ivshift-supplies.toml", 18)):
+        text = (ROOT / path).read_text()
+        assert text.startswith("# Generated by python3 -m ivshift release --config-out")
+        assert 'include = "signoff/ivshift.limits.toml"' in text
+        listed = release.read_corner_list(ROOT / path)
+        assert len(listed) == corners
+        assert text == release.configuration(listed, "build/release", text.splitlines()[1][2:])
+        aged = [c for c in listed if c.age != "fresh"]
+        assert text.count("unlike_kit = ") == len(aged)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such configuration"),
+    ("[[corner]\nname = 1", "does not parse"),
+    ('include = "signoff/ivshift.limits.toml"\n', "no \\[\\[corner\\]\\] entries"),
+    ("[[corner]]\nvdd = 1.2\n", "without a name"),
+])
+def test_missing_or_garbled_corner_list_fails(tmp_path, text, message):
+    path = tmp_path / "set.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(release.ReleaseError, match=message):
+        release.read_corner_list(path)
+
+
+def test_corner_list_with_a_bad_name_fails(tmp_path):
+    path = tmp_path / "set.toml"
+    path.write_text('[[corner]]\nname = "nokit_1p20V_25C_fresh"\n')
+    with pytest.raises(CornerError, match="not a corner name"):
+        release.read_corner_list(path)
+
+
+def test_progress_line_by_hand():
+    corners = [Corner.parse(n) for n in ("tt_0p90V_m40C_fresh", "tt_0p90V_25C_fresh", "tt_0p90V_55C_1y",
+                                         "tt_0p55V_m40C_fresh", "ss_1p08V_125C_fresh")]
+    kinds = {"sizing": [3600.0], "refined": [4000.0, 5000.0], "planned": [1000.0, 1400.0]}
+    line = release.progress_line(corners[0], "refined", 600.0, 3, corners[1:], 12345.6, kinds, 8,
+                                 {"tt_0p90V": {}}, lambda c: c.process == "tt")
+    print(line)
+    # left: two planned 0.90 V corners, a refined 0.55 V corner, the planned ss corner, and the 0.55 V sizing
+    expected = (3 * 1200.0 + 4500.0 + 3600.0) / 8 / 3600
+    assert f"about {expected:.1f} h left on 8 workers" in line
+    assert "3 done, 4 left, 12346 core-s so far" in line
+
+
+def test_progress_line_names_kinds_not_measured_yet():
+    corners = [Corner.parse(n) for n in ("tt_0p90V_m40C_fresh", "tt_0p90V_25C_fresh")]
+    line = release.progress_line(corners[0], "refined", 60.0, 1, corners[1:], 100.0, {"refined": [100.0]}, 2,
+                                 {"tt_0p90V": {}}, lambda c: True)
+    print(line)
+    assert "beside planned runs not measured yet" in line
