@@ -74,6 +74,19 @@ def run_release(args):
     return 0
 
 
+def run_bench(args):
+    """Core-seconds per table point of the engine and of batch ngspice, written to ROOT/bench.json."""
+    import json
+    from ivshift.char.bench import benchmark
+    record = benchmark(args.corner, args.cell, args.slew or [0.0186, 0.174, 2.5074], args.plan, args.root)
+    path = Path(args.root) / "bench.json"
+    path.write_text(json.dumps(record, indent=1))
+    log(f"bench: {record['points']} points of {record['cell']} {record['state']} at {record['corner']}, "
+        f"{record['steps']} steps: engine {record['engine']['per_point']:.4f}, batch ngspice "
+        f"{record['batch']['per_point']:.4f} core-seconds per point (delays within "
+        f"{record['worst_delay_difference_pct']:.3f}%); wrote {path}")
+
+
 def settle_corners(args):
     corners = [Corner.parse(name) for name in args.corner or KIT_CORNERS]
     cells = args.cell or CELLS
@@ -195,7 +208,7 @@ def write_report(args):
 
 COMMANDS = {
     "lib": characterise_corners, "settled": settle_corners, "paths": time_paths, "report": write_report,
-    "stress": stress, "rd": age, "release": run_release, "polarity": check_polarity, "k1": k1_sensitivity,
+    "stress": stress, "rd": age, "release": run_release, "bench": run_bench, "polarity": check_polarity, "k1": k1_sensitivity,
 }
 
 
@@ -229,6 +242,14 @@ def main(argv=None):
     rel.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     rel.add_argument("--root", default="build/release", help=ROOT_HELP)
     stress_options(rel)
+    bench = commands.add_parser("bench", help="core-seconds per table point of the engine against one batch ngspice "
+                                              "process per point, side by side on one core")
+    bench.add_argument("--corner", default="tt_1p20V_25C_fresh", help="corner with a plan (default: %(default)s)")
+    bench.add_argument("--cell", default="sg13g2_inv_1", help="cell (default: %(default)s); its first sensitising state runs")
+    bench.add_argument("--slew", type=float, action="append",
+                       help="slew of the plan's grid, repeatable (default: 0.0186, 0.174 and 2.5074 ns)")
+    bench.add_argument("--plan", default="lib", help="folder of plan files (default: %(default)s)")
+    bench.add_argument("--root", default="build/bench", help="run folder (default: %(default)s)")
     settled = commands.add_parser("settled", help="internal energy at the corners and centre of each power table from settled runs")
     settled.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
     settled.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")

@@ -4,10 +4,11 @@ from dataclasses import replace
 from pathlib import Path
 
 from ivshift.char import decks
+from ivshift.char.bench import written_deck
 from ivshift.char.capacitance import capacitance_slew
 from ivshift.char.corner import Setup
 from ivshift.char.measure import (
-    ARC_MEASURES, START, CapacitanceJob, LeakageJob, arc_values, arc_window, drive_params, energy, measure_capacitance,
+    ARC_MEASURES, START, CapacitanceJob, LeakageJob, arc_window, drive_params, energy, measure_capacitance,
     measure_leakage, measure_row, output_edge, run_arc_point, run_edge, trigger_level,
 )
 from ivshift.netlist import offset_path, pmos_devices
@@ -20,29 +21,10 @@ def inverter_setup(root):
 
 
 def fresh_deck(setup, job, load, start_high):
-    """The arc deck of one edge with every value written in: the corner netlist's offsets, the
-    point's instance values and the temperature, for a circuit loaded for that edge alone."""
-    window = arc_window(job.slew * 1e-9 / job.slew_fraction, job.span)
-    values = arc_values(job, load, window, start_high)
-    lines = []
-    for line in job.deck.splitlines():
-        fields = line.split()
-        name = fields[0].lower() if fields else ""
-        if name == ".include":
-            line = f".include {setup.netlists[job.cell].resolve()}"
-        elif name == "cload":
-            line = f"CLOAD load 0 {values['@cload[capacitance]']:.12g}"
-        elif name == "vsw":
-            line = "VSW sw 0 pwl(" + " ".join(f"{v:.12g}" for v in values["@vsw[pwl]"]) + ")"
-        elif name.startswith("ein_"):
-            fields[-1] = f"{values[f'@{name}[gain]']:.12g}"
-            line = " ".join(fields)
-        elif name.startswith("vin_"):
-            fields[-1] = f"{values[f'@{name}[dc]']:.12g}"
-            line = " ".join(fields)
-        lines.append(line)
-    lines.insert(1, f".options temp={job.temperature:.6g}")
-    return "\n".join(lines) + "\n", window
+    """The arc deck of one edge with every value written in (the benchmark's batch deck, without its
+    transient), for a circuit loaded for that edge alone."""
+    return written_deck(setup, job, load, start_high, transient=False), arc_window(job.slew * 1e-9 / job.slew_fraction,
+                                                                                   job.span)
 
 
 def fresh_point(engine, setup, job, load, steps):

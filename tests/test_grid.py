@@ -154,3 +154,45 @@ def test_centres_at_the_extreme_temperatures_only():
                            ("tt_1p20V_25C_fresh", False), ("tt_1p20V_85C_10y", False)):
         print(f"{name}: centres {checks_centres(Corner.parse(name))}")
         assert checks_centres(Corner.parse(name)) == expected, f"test:grid:centres:{name}"
+
+
+# the reach of a corner's own cells
+
+class Reaching:
+    """One cell and state whose output transition at each slew is given, equal at every load."""
+
+    cells = {"sg13g2_inv_1": None}
+
+    class state:
+        key = "A_none"
+
+    states = {"sg13g2_inv_1": [state]}
+
+
+def reach_points(transitions, loads=(0.001, 0.3)):
+    return {("sg13g2_inv_1", "A_none", slew, load): {"rise_transition": value, "fall_transition": value / 2}
+            for slew, value in transitions.items() for load in loads}
+
+
+def test_reach_is_the_slew_a_chain_of_cells_sustains():
+    from ivshift.char.corner import corner_reach
+    slews = [0.02, 1.0, 5.0, 50.0, 220.0]
+    # 1.2 x 2 = 2.4 ns takes in the 1 ns slew, whose 3 ns gives 3.6 ns; the 5 ns slew stays outside
+    transitions = {0.02: 2.0, 1.0: 3.0, 5.0: 6.0, 50.0: 40.0, 220.0: 56.0}
+    reach = corner_reach(Reaching(), reach_points(transitions), slews, [0.001, 0.3])
+    print("reach", reach)
+    assert reach == pytest.approx(3.6)
+    # just past 5 ns the chain takes in the 5 ns slew, and then 1.2 x 6 = 7.2 ns
+    transitions[1.0] = 4.17
+    assert corner_reach(Reaching(), reach_points(transitions), slews, [0.001, 0.3]) == pytest.approx(7.2)
+    transitions[1.0] = 4.16
+    assert corner_reach(Reaching(), reach_points(transitions), slews, [0.001, 0.3]) == pytest.approx(4.992)
+
+
+def test_checks_stop_at_the_reach():
+    from ivshift.char.corner import reached
+    slews = [0.02, 1.0, 5.0, 50.0, 220.0]
+    assert reached(slews) == 4
+    assert reached(slews, 4.99) == 2
+    assert reached(slews, 5.01) == 3
+    assert reached(slews, 500.0) == 4

@@ -303,16 +303,48 @@ def table(points, name, key, slews, loads, quantity):
     return np.array([[points[(name, key, s, l)][quantity] for l in loads] for s in slews])
 
 
-def midpoint_checks(setup, points, slews, loads, centres=False):
-    """Every midpoint check on both axes, for every state and timing table.
+def reached(slews, reach=None):
+    """How many slew intervals, from the first, start below reach: those that refinement checks."""
+    if reach is None:
+        return len(slews) - 1
+    return sum(1 for slew in slews[:-1] if slew < reach)
+
+
+def corner_reach(setup, points, slews, loads):
+    """The largest slew that a chain of the corner's own cells carries, with the index extension's margin (ns).
+
+    A cell driven at slew s gives some output transition, which is the next cell's input slew. Starting
+    from the smallest slew, the reach grows to the margin times the largest transition at any grid slew
+    inside it, until no grid slew is added: the slew that the cells sustain into the largest loads.
+    """
+    def transition(slew):
+        return max(points[(name, state.key, slew, load)][quantity]
+                   for name in setup.cells for state in setup.states[name]
+                   for load in loads for quantity in SLEW_TABLES)
+
+    reach = EXTEND_MARGIN * transition(slews[0])
+    for _ in slews:
+        inside = [slew for slew in slews if slew <= reach]
+        grown = max(reach, EXTEND_MARGIN * max(transition(slew) for slew in inside))
+        if grown == reach:
+            break
+        reach = grown
+    return reach
+
+
+def midpoint_checks(setup, points, slews, loads, centres=False, reach=None):
+    """Every midpoint check on both axes, for every state and timing table, on the slew intervals
+    that start below reach (all without one).
 
     With centres, the centre of every cell of the table is checked too. A centre that misses counts
     against the axis whose midpoints on the cell's edges miss more (relative to the bound), because a
     point added on that axis turns the centre into a midpoint check on it; with no such axis, against both.
     """
     slew_checks, load_checks, rows = [], [], []
-    mid_slews = [grid.round_index(m) for m in grid.midpoints(slews)]
+    count = reached(slews, reach)
+    mid_slews = [grid.round_index(m) for m in grid.midpoints(slews)][:count]
     mid_loads = [grid.round_index(m) for m in grid.midpoints(loads)]
+    row_slews = slews[:count + 1]
     for name in setup.cells:
         for state in setup.states[name]:
             for quantity in TIMING:
@@ -330,7 +362,7 @@ def midpoint_checks(setup, points, slews, loads, centres=False):
                         edges[(slew, load)] = check(slew, load)
                         slew_checks.append((i, *edges[(slew, load)]))
                 for j, load in enumerate(mid_loads):
-                    for slew in slews:
+                    for slew in row_slews:
                         edges[(slew, load)] = check(slew, load)
                         load_checks.append((j, *edges[(slew, load)]))
                 if not centres:
@@ -352,13 +384,14 @@ def table_points(setup, slews, loads):
             for slew in slews for load in loads]
 
 
-def wanted_points(setup, slews, loads, centres=False):
-    mid_slews = [grid.round_index(m) for m in grid.midpoints(slews)]
+def wanted_points(setup, slews, loads, centres=False, reach=None):
+    count = reached(slews, reach)
+    mid_slews = [grid.round_index(m) for m in grid.midpoints(slews)][:count]
     mid_loads = [grid.round_index(m) for m in grid.midpoints(loads)]
     wanted = table_points(setup, slews, loads)
     for name in setup.cells:
         for state in setup.states[name]:
-            wanted += [(name, state.key, slew, load) for slew in slews for load in mid_loads]
+            wanted += [(name, state.key, slew, load) for slew in slews[:count + 1] for load in mid_loads]
             wanted += [(name, state.key, slew, load) for slew in mid_slews for load in loads]
             if centres:
                 wanted += [(name, state.key, slew, load) for slew in mid_slews for load in mid_loads]
@@ -379,33 +412,45 @@ def largest_transition(setup, points, slews, loads):
 
 
 def refine(setup, runner, steps, slews, loads):
+    """Add midpoints until every check on the slew intervals that the corner's own cells reach passes.
+
+    A supply's slew index is sized at its slowest corner, so a faster corner of the supply holds slews
+    that none of its cells drives; there, with slow ramps into small loads, delays cross zero, where no
+    relative bound can be met. Refinement therefore checks the slew intervals that start below the
+    corner's reach (corner_reach), and the table points beyond it are simulated as every other.
+    """
     slews = [grid.round_index(s) for s in slews]
     loads = [grid.round_index(l) for l in loads]
     centres = checks_centres(setup.corner)
     points = {}
     for round_number in range(1, MAX_ROUNDS + 1):
         label = f"{setup.corner.name}: round {round_number}, points of grid {len(slews)}x{len(loads)}"
-        measure_points(setup, runner, steps, wanted_points(setup, slews, loads, centres), points, label)
+        measure_points(setup, runner, steps, table_points(setup, slews, loads), points, label)
         transition = largest_transition(setup, points, slews, loads)
         if transition > max(slews):
             raise RuntimeError(
                 f"corner {setup.corner.name}: output transition {transition:.4g} ns lies past the slew index "
                 f"end {max(slews)} ns after its extension"
             )
-        slew_checks, load_checks, rows = midpoint_checks(setup, points, slews, loads, centres)
+        reach = corner_reach(setup, points, slews, loads)
+        measure_points(setup, runner, steps, wanted_points(setup, slews, loads, centres, reach), points,
+                       f"{label}, midpoints below {reach:.4g} ns")
+        slew_checks, load_checks, rows = midpoint_checks(setup, points, slews, loads, centres, reach)
         added_slews = grid.refine_axis(slews, slew_checks)
         added_loads = grid.refine_axis(loads, load_checks)
-        log(f"{setup.corner.name}: round {round_number}, grid {len(slews)}x{len(loads)}, "
-            f"adds {len(added_slews)} slews and {len(added_loads)} loads")
+        log(f"{setup.corner.name}: round {round_number}, grid {len(slews)}x{len(loads)}, checked below "
+            f"{reach:.4g} ns, adds {len(added_slews)} slews and {len(added_loads)} loads")
         if not added_slews and not added_loads:
             break
         slews = grid.merge(slews, added_slews)
         loads = grid.merge(loads, added_loads)
     else:
         label = f"{setup.corner.name}: last check, grid {len(slews)}x{len(loads)}"
-        measure_points(setup, runner, steps, wanted_points(setup, slews, loads, centres), points, label)
-        rows = midpoint_checks(setup, points, slews, loads, centres)[2]
-    return slews, loads, points, rows, round_number
+        measure_points(setup, runner, steps, table_points(setup, slews, loads), points, label)
+        reach = corner_reach(setup, points, slews, loads)
+        measure_points(setup, runner, steps, wanted_points(setup, slews, loads, centres, reach), points, label)
+        rows = midpoint_checks(setup, points, slews, loads, centres, reach)[2]
+    return slews, loads, points, rows, round_number, reach
 
 
 def read_cache(cache, cells, digest):
@@ -459,15 +504,17 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
         start, main_start = time.time(), time.process_time()
         if plan is None and supply is not None:
             steps, step_choice = {name: supply["steps"][name] for name in cells}, None
-            slews, loads, points, rows, rounds = refine(setup, runner, steps, supply["slews"], supply["loads"])
+            slews, loads, points, rows, rounds, reach = refine(setup, runner, steps, supply["slews"],
+                                                               supply["loads"])
         elif plan is None:
             slews = extend_slews(setup, runner, setup.header.slew_index, setup.header.load_index)
             steps, step_choice = choose_steps(setup, runner, slews, setup.header.load_index)
-            slews, loads, points, rows, rounds = refine(setup, runner, steps, slews, setup.header.load_index)
+            slews, loads, points, rows, rounds, reach = refine(setup, runner, steps, slews,
+                                                               setup.header.load_index)
         else:
             slews, loads = plan["slews"], plan["loads"]
             steps = {name: plan["steps"][name] for name in cells}
-            step_choice, points, rows, rounds = None, {}, None, 0
+            step_choice, points, rows, rounds, reach = None, {}, None, 0, None
             label = f"{setup.corner.name}: table points of the planned grid {len(slews)}x{len(loads)}"
             measure_points(setup, runner, steps, table_points(setup, slews, loads), points, label)
         capacitance = measure_pin_capacitance(setup, runner, steps, points, slews, loads)
@@ -497,6 +544,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
             "slews": slews,
             "loads": loads,
             "rounds": rounds,
+            "reach_ns": round(reach, 6) if reach is not None else None,
             "area": cell.area,
             "inputs": cell.inputs,
             "outputs": cell.outputs,
