@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import signal
 import sys
 from pathlib import Path
 
@@ -17,7 +18,7 @@ from ivshift.kit import CELLS, KitError
 from ivshift.mapping import MappingError
 from ivshift.paths import PathError, misses, retime, summary, time_corner
 from ivshift.report import (
-    ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost, write_paths,
+    ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost, write_paths, write_release,
 )
 from ivshift.spice import EngineError, SpiceError
 from ivshift.stress import pmos_stress, read_workload, stress_table
@@ -198,6 +199,8 @@ def write_report(args):
         log(f"wrote {write_aged(args.root)}")
     elif args.paths:
         log(f"wrote {write_paths(args.corner or KIT_CORNERS, args.root)}")
+    elif args.release:
+        log(f"wrote {write_release(args.release, args.root)}")
     elif args.before:
         log(f"wrote {write_cost(args.before, args.corner or KIT_CORNERS, args.root)}")
     elif args.ci:
@@ -217,6 +220,14 @@ def stress_options(command):
                          help="supply in volts at which aged corners were stressed (default: 1.20)")
     command.add_argument("--stress-temp", type=float, default=ageing.DEFAULT_STRESS[1],
                          help="temperature in C at which aged corners were stressed (default: 125)")
+
+
+class Terminated(KeyboardInterrupt):
+    """SIGTERM, taken as Ctrl-C is: the worker pools stop and the journals keep every finished job."""
+
+
+def terminated(number, frame):
+    raise Terminated()
 
 
 def main(argv=None):
@@ -263,6 +274,9 @@ def main(argv=None):
                         help="rewrite only the stress and ΔVth section of doc/results.md, from the last rd run")
     report.add_argument("--paths", action="store_true",
                         help="rewrite only the timed paths section of doc/results.md, from the last path runs")
+    report.add_argument("--release", metavar="ROOT",
+                        help="rewrite only the release grid section of doc/results.md from the release under ROOT "
+                             "(build/release), build/signoff/ivshift-supplies and build/bench/bench.json")
     report.add_argument("--aged", action="store_true",
                         help="rewrite only the aged corners section of doc/results.md, from the last aged runs")
     report.add_argument("--ci", metavar="LOG",
@@ -306,6 +320,7 @@ def main(argv=None):
         command.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
         command.add_argument("--root", default="build", help=ROOT_HELP)
     args = parser.parse_args(argv)
+    signal.signal(signal.SIGTERM, terminated)
 
     try:
         if getattr(args, "jobs", 1) < 1:
@@ -318,6 +333,10 @@ def main(argv=None):
     except (SpiceError, EngineError, RuntimeError) as error:
         print(f"ivshift: failed: {error}", file=sys.stderr)
         return 1
+    except Terminated:
+        print("ivshift: terminated; every finished job is kept in its journal, and the same command resumes",
+              file=sys.stderr)
+        return 143
     except KeyboardInterrupt:
         print("ivshift: interrupted; every finished job is kept in its journal, and the same command resumes",
               file=sys.stderr)

@@ -520,6 +520,20 @@ def paths_lines(root, corners):
         raise ReportError(str(error)) from None
 
 
+def write_release(release_root, root="build", path="doc/results.md",
+                  signoff_report=SIGNOFF / "ivshift-supplies" / "report.json", bench=Path("build/bench/bench.json")):
+    """The release grid's section, from the release's records, its signoff report and the benchmark."""
+    from ivshift.char import release
+    for needed in (signoff_report, bench):
+        if not Path(needed).is_file():
+            raise ReportError(f"{needed} is missing: the release section needs it")
+    try:
+        lines = release.section(release_root, signoff_report, bench, kit_root=root)[0]
+    except release.ReleaseError as error:
+        raise ReportError(str(error)) from None
+    return replace_section(path, release.RELEASE_TITLE, lines, CI_TITLE)
+
+
 def write_paths(corners, root="build", path="doc/results.md"):
     return replace_section(path, paths.PATHS_TITLE, paths_lines(root, corners), AGEING_TITLE)
 

@@ -64,3 +64,29 @@ def test_cut_journal_line_keeps_the_next_entry(tmp_path):
     again = Journal(tmp_path, "0" * 16)
     print(f"journal after a cut line: {sorted(again.entries)}")
     assert sorted(again.entries) == ["first", "second"]
+
+
+def test_sigterm_stops_the_workers_and_keeps_the_journal(tmp_path):
+    root = tmp_path / "build"
+    folder = root / "char" / "tt_1p20V_25C_fresh" / "planned"
+    process = subprocess.Popen(command(root), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    for _ in range(POLLS):
+        if len(journal_lines(folder)) >= 3 or process.poll() is not None:
+            break
+        time.sleep(0.1)
+    assert process.poll() is None, f"the run ended before it could be stopped: {process.communicate()[1]}"
+    children = subprocess.run(["pgrep", "-P", str(process.pid)], capture_output=True, text=True).stdout.split()
+    # the pool's workers, not the resource tracker that multiprocessing starts beside them
+    workers = [pid for pid in children if "spawn_main" in Path(f"/proc/{pid}/cmdline").read_text()]
+    # SIGTERM to the main process alone, as a scheduler or kill sends it
+    os.kill(process.pid, signal.SIGTERM)
+    _, error = process.communicate()
+    print(f"stopped with {len(journal_lines(folder))} journal entries and {len(workers)} workers: {error!r}")
+    assert process.returncode == 143
+    assert error.splitlines() == [
+        "ivshift: terminated; every finished job is kept in its journal, and the same command resumes"]
+    assert workers
+    left = [pid for pid in workers if Path(f"/proc/{pid}").exists()]
+    assert not left, f"workers {left} outlived the run"
+    assert len(journal_lines(folder)) >= 3

@@ -247,3 +247,49 @@ def test_progress_line_names_kinds_not_measured_yet():
                                  {"tt_0p90V": {}}, lambda c: True)
     print(line)
     assert "beside planned runs not measured yet" in line
+
+
+# the release's section of the results page
+
+def records(cost):
+    return {"sg13g2_inv_1": {"core_seconds": cost * 0.25}, "sg13g2_nand2_2": {"core_seconds": cost * 0.75}}
+
+
+def test_supply_projection_by_hand():
+    costs = {"sizing": {"core_seconds": 6000.0},
+             "refined": {"tt_0p90V_m40C_fresh": records(4000.0), "tt_0p90V_125C_fresh": records(5000.0)},
+             "reused": {"tt_0p90V_0C_fresh": records(1000.0), "tt_0p90V_25C_fresh": records(1200.0)}}
+    assert release.supply_projection(costs) == pytest.approx(6000 + 4000 + 5000 + 16 * 1100)
+    assert release.supply_projection(dict(costs, reused={})) is None
+    assert release.supply_projection(dict(costs, refined={"tt_0p90V_m40C_fresh": records(4000.0)})) is None
+
+
+def test_release_projection_takes_the_nearest_supply_below():
+    total, sources = release.release_projection({1.20: 30000.0, 0.90: 40000.0, 0.55: 90000.0}, [1000.0, 1200.0])
+    print(sources)
+    assert sources[1.15] == 0.90 and sources[1.00] == 0.90 and sources[0.75] == 0.55 and sources[1.20] == 1.20
+    assert total == pytest.approx(30000 + 5 * 40000 + 3 * 90000 + 2200)
+    assert release.release_projection({1.20: 30000.0, 0.90: 40000.0}, [1000.0, 1200.0])[0] is None
+
+
+def test_between_misses_by_corner():
+    report = {"checks": {"arcs": {"items": [
+        {"name": "sg13g2_inv_1/tt_0p55V_25C_fresh/delay/A-Y/rise/between", "status": "fail"},
+        {"name": "sg13g2_inv_1/tt_0p55V_25C_fresh/delay/A-Y/fall/between", "status": "pass"},
+        {"name": "sg13g2_inv_1/tt_0p55V_0C_fresh/delay/A-Y/fall/grid", "status": "fail"},
+        {"name": "sg13g2_nand2_2/tt_0p90V_55C_fresh/slew/A-Y/fall/between", "status": "pending"},
+    ]}}}
+    assert release.between_misses(report) == {
+        "tt_0p55V_25C_fresh": ["sg13g2_inv_1/tt_0p55V_25C_fresh/delay/A-Y/rise/between"],
+        "tt_0p90V_55C_fresh": ["sg13g2_nand2_2/tt_0p90V_55C_fresh/slew/A-Y/fall/between"]}
+
+
+def test_release_section_needs_its_signoff_report_and_benchmark(tmp_path):
+    from ivshift.report import ReportError, write_release
+    page = tmp_path / "results.md"
+    page.write_text("# Results\n\n## CI\n")
+    with pytest.raises(ReportError, match="nosignoff.json is missing"):
+        write_release(tmp_path, tmp_path, page, tmp_path / "nosignoff.json", tmp_path / "bench.json")
+    (tmp_path / "signoff.json").write_text("{}")
+    with pytest.raises(ReportError, match="nobench.json is missing"):
+        write_release(tmp_path, tmp_path, page, tmp_path / "signoff.json", tmp_path / "nobench.json")

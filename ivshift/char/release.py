@@ -467,3 +467,172 @@ def progress_line(corner, mode, wall, done, left, spent, kinds, jobs, sizings, c
         projection += f" beside {' and '.join(sorted(unknown))} runs not measured yet"
     return (f"[ivshift] release: {corner.name} {mode} in {wall:.0f} s; {done} done, {len(left)} left, "
             f"{spent:.0f} core-s so far, {projection}")
+
+
+# the release's section of doc/results.md
+
+RELEASE_TITLE = "## Release grid"
+BUDGET_HOURS = 3.0
+NIGHT_HOURS = 8.0
+
+
+def corner_records(root, corner, mode):
+    folder = Path(root) / "char" / corner.name / mode
+    records = {}
+    for path in sorted(folder.glob("*.json")):
+        try:
+            records[path.stem] = json.loads(path.read_text())
+        except json.JSONDecodeError:
+            raise ReleaseError(f"{path}: unreadable record") from None
+    return records
+
+
+def supply_costs(root, process, vdd):
+    """Measured core-seconds of one supply's sizing, refined and reused corners, or None when it has not run.
+
+    The sizing record's core-seconds hold its window and index rounds and its step probes.
+    """
+    path = sizing_path(root, process, vdd)
+    if not path.is_file():
+        return None
+    sizing = json.loads(path.read_text())
+    refined, reused = {}, {}
+    for corner in release_corners(process):
+        if corner.process != process or abs(corner.vdd - vdd) > 1e-9:
+            continue
+        extreme = corner.age == "fresh" and corner.temperature in PROBE_TEMPERATURES
+        records = corner_records(root, corner, "refined" if extreme else "planned")
+        if records:
+            (refined if extreme else reused)[corner.name] = records
+    return {"sizing": sizing, "refined": refined, "reused": reused}
+
+
+def cost_of(records):
+    return sum(data["core_seconds"] for data in records.values())
+
+
+def grid_of(records):
+    first = next(iter(records.values()))
+    return f"{len(first['slews'])}x{len(first['loads'])}"
+
+
+def supply_projection(costs, per_supply=18):
+    """Core-seconds of a whole supply: its sizing, two refined corners and sixteen reused ones.
+
+    The reused corners not run yet, aged ones included, are taken at the mean of those run (they
+    run the same grid at the same step counts). None when a refined corner or every reused one is missing.
+    """
+    if len(costs["refined"]) < 2 or not costs["reused"]:
+        return None
+    reused = [cost_of(r) for r in costs["reused"].values()]
+    mean = sum(reused) / len(reused)
+    return costs["sizing"]["core_seconds"] + sum(cost_of(r) for r in costs["refined"].values()) + \
+        (per_supply - 2) * mean
+
+
+def release_projection(measured, kit_corners):
+    """Core-seconds of the release set from the supplies measured: a supply not run takes the projection of the
+    nearest measured supply at or below it, whose edges are as slow or slower; kit_corners holds the
+    core-seconds of the two kit corners off the grid. None when a supply has no such measured one."""
+    total, sources = sum(kit_corners), {}
+    for vdd in GRID_SUPPLIES:
+        below = sorted((v for v in measured if v <= vdd + 1e-9), reverse=True)
+        if not below:
+            return None, sources
+        sources[vdd] = below[0]
+        total += measured[below[0]]
+    return total, sources
+
+
+def between_misses(report):
+    """Corners with a between-point delay or slew item that failed in a signoff report, with its items."""
+    misses = {}
+    for item in report["checks"]["arcs"]["items"]:
+        if item["name"].endswith("/between") and item["status"] != "pass":
+            corner = item["name"].split("/")[1]
+            misses.setdefault(corner, []).append(item["name"])
+    return misses
+
+
+def section(root, signoff_report=None, bench=None, kit_root="build"):
+    """The release's section: each supply run, its costs, the projection and the benchmark."""
+    lines = [RELEASE_TITLE, ""]
+    measured, simulated = {}, []
+    rows = []
+    for vdd in GRID_SUPPLIES:
+        costs = supply_costs(root, "tt", vdd)
+        if costs is None:
+            continue
+        sizing = costs["sizing"]
+        lines += [
+            f"### {sizing['supply']}",
+            "",
+            f"Sized at {sizing['commit']} on {sizing['date']} with {sizing['workers']} workers: window "
+            f"{sizing['span_ns']:g} ns, set by {sizing['window_corner']} settling at {sizing['settled_ns']:.4g} ns; "
+            f"slew index to {max(sizing['slews']):g} ns, set by {sizing['index_corner']} (output transition "
+            f"{sizing['index_transition_ns']:.4g} ns); steps " + ", ".join(
+                f"{name} {count}" for name, count in sizing["steps"].items()) +
+            f". Sizing and step probes: {sizing['runs']} runs, {sizing['core_seconds']:.0f} core-seconds.",
+            "",
+            "| corner | run | grid | checked below (ns) | runs | core-seconds | commit |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for kind, group in (("refined", costs["refined"]), ("reused", costs["reused"])):
+            for name, records in group.items():
+                first = next(iter(records.values()))
+                reach = first.get("reach_ns")
+                lines.append(f"| {name} | {kind} | {grid_of(records)} | "
+                             f"{f'{reach:.4g}' if reach is not None else '-'} | "
+                             f"{sum(d['runs'] for d in records.values())} | {cost_of(records):.0f} | "
+                             f"{first['commit']} |")
+                simulated.append(name)
+        projection = supply_projection(costs)
+        if projection is not None:
+            measured[vdd] = projection
+            rows.append((sizing["supply"], projection))
+        lines.append("")
+    kit = []
+    for name in KIT_CORNERS[1:]:
+        records = corner_records(kit_root, Corner.parse(name), "planned")
+        if records:
+            kit.append(cost_of(records))
+    lines += ["### Projection", ""]
+    total, sources = release_projection(measured, kit) if len(kit) == 2 else (None, {})
+    for supply, projection in rows:
+        lines.append(f"- {supply}: {projection:.0f} core-seconds for its 18 corners (sizing, two refined, sixteen "
+                     f"reused at the mean of those run).")
+    if total is None:
+        lines.append("- The release set is not projected yet: no supply at or below 0.55 V has run, or a kit "
+                     "corner has no planned record.")
+    else:
+        borrowed = ", ".join(f"{v:.2f} V from {s:.2f} V" for v, s in sources.items() if abs(v - s) > 1e-9)
+        lines.append(
+            f"- The release set, {len(release_corners())} corners: {total:.0f} core-seconds, "
+            f"{total / 8 / 3600:.1f} h on 8 cores and {total / 2 / 3600:.1f} h on 2, against the issue's budget of "
+            f"{BUDGET_HOURS:g} h on 8 cores and the architecture's night of {NIGHT_HOURS:g} h. Supplies not run take "
+            f"the projection of the nearest measured supply at or below them ({borrowed or 'none'}); the kit corners "
+            f"ss and ff are their planned runs under {kit_root}.")
+    lines.append("")
+    if signoff_report is not None:
+        report = json.loads(Path(signoff_report).read_text())
+        misses = between_misses(report)
+        lines += [f"### Signoff of {report['name']}", "",
+                  f"`signoff run` at {signoff_report}: {report['verdict']}. Reused corners that signoff found "
+                  f"missing between points: " + (", ".join(
+                      f"{corner} ({len(items)} items)" for corner, items in sorted(misses.items())) or "none") + ".",
+                  ""]
+    if bench is not None:
+        record = json.loads(Path(bench).read_text())
+        lines += [
+            "### Engine against batch ngspice",
+            "",
+            f"`python3 -m ivshift bench` at {record['commit']} on {record['date']}: {record['points']} table points of "
+            f"{record['cell']} ({record['state']}) at {record['corner']}, {record['steps']} steps over "
+            f"{record['span_ns']:g} ns, both edges each, one core each side, one after the other (load average "
+            f"{record['load_average_at_end'][0]:g} at the end). The engine: {record['engine']['per_point']:.4f} "
+            f"core-seconds per point; one batch ngspice process per edge: {record['batch']['per_point']:.4f}, "
+            f"{record['batch']['per_point'] / record['engine']['per_point']:.0f} times as much. Delays agree within "
+            f"{record['worst_delay_difference_pct']:.4f}%.",
+            "",
+        ]
+    return lines, simulated
