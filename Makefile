@@ -5,7 +5,7 @@ SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
 AGED ?= tt_1p20V_25C_1y tt_1p20V_25C_10y
 AGED_CI_CELLS ?= sg13g2_inv_1 sg13g2_nand2_2 sg13g2_nor3_1
 
-.PHONY: lib sample samples aged aged-lib aged-ci settled paths polarity k1 stress rd test pytest signoff report release
+.PHONY: lib sample samples aged aged-lib aged-ci settled paths polarity k1 stress rd test pytest signoff report release supplies bench
 
 lib:
 	$(PYTHON) -m ivshift lib -j $(JOBS)
@@ -66,6 +66,15 @@ test:
 report:
 	$(PYTHON) -m ivshift report
 
+# the release set of signoff/ivshift-release.toml under build/release; COUNT=N stops after N corners have run
+COUNT ?=
 release:
-	@echo "make release is not built yet: see design:release in signoff/pending" >&2
-	@exit 1
+	$(PYTHON) -m ivshift release -j $(JOBS) $(if $(COUNT),--count $(COUNT))
+
+# the fresh corners of 1.20, 0.90 and 0.55 V, then their signoff
+supplies:
+	$(PYTHON) -m ivshift release -j $(JOBS) --config signoff/ivshift-supplies.toml
+	signoff run signoff/ivshift-supplies.toml
+
+bench:
+	$(PYTHON) -m ivshift bench

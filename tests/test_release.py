@@ -101,6 +101,16 @@ OWNERS = [("tt_0p55V_m40C_10y", "sg13g2_inv_1", "A_none"), ("tt_0p55V_125C_fresh
 SLEWS = [0.0186, 2.5074]
 
 
+def sized(results, order, span, doublings=0):
+    """One sizing round on the runs in the order given, or reversed."""
+    owners = OWNERS
+    if order:
+        results, owners = results[::-1], owners[::-1]
+    step = release.sizing_step("tt_0p55V", owners, results, SLEWS, span, doublings)
+    print(step)
+    return step
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_unsettled_run_doubles_the_window_in_either_place(order):
     results = [run(1.0, 10.0), {"unsettled": "output did not settle within 6e-08 s"}]
@@ -122,12 +132,7 @@ def test_window_still_unsettled_after_the_last_doubling_fails():
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_largest_transition_extends_the_index_in_both_orders(order):
-    results = [run(2.0, 12.0), run(6.5, 30.0)]
-    owners = OWNERS
-    if order:
-        results, owners = results[::-1], owners[::-1]
-    step = release.sizing_step("tt_0p55V", owners, results, SLEWS, 60e-9, 0)
-    print(step)
+    step = sized([run(2.0, 12.0), run(6.5, 30.0)], order, 60e-9)
     # 6.5 ns times the margin 1.2 is 7.8 ns
     assert step["added"] == 7.8 and step["transition"][1] == OWNERS[1] and not step["done"]
     # three times 30 ns is 90 ns, longer than the 60 ns window
@@ -136,12 +141,7 @@ def test_largest_transition_extends_the_index_in_both_orders(order):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_latest_settling_sets_the_window_in_both_orders(order):
-    results = [run(1.0, 20.01), run(2.0, 11.0)]
-    owners = OWNERS
-    if order:
-        results, owners = results[::-1], owners[::-1]
-    step = release.sizing_step("tt_0p55V", owners, results, SLEWS, 240e-9, 2)
-    print(step)
+    step = sized([run(1.0, 20.01), run(2.0, 11.0)], order, 240e-9, 2)
     assert step["done"] and step["added"] is None and step["settled"][1] == OWNERS[0]
     # three times 20.01 ns is 60.03 ns, rounded up to two digits; a doubled window shrinks back to it
     assert step["span"] == pytest.approx(61e-9)

@@ -386,7 +386,8 @@ def release(corners, cells=None, root="build/release", jobs=None, condition=None
     run, spent, done = 0, 0.0, 0
     left = list(corners)
     sizings, plans = {}, {}
-    pool = Pool(jobs, root=Path(root) / "run")
+    # run folders of this process's own, so that two releases over one root never share a deck file
+    pool = Pool(jobs, root=Path(root) / "run" / f"release-{os.getpid()}")
     try:
         for position, corner in enumerate(corners):
             if count is not None and run >= count:

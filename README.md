@@ -2,11 +2,11 @@
 
 ivshift characterises IHP SG13G2 standard cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Ageing by NBTI enters the kit's transistor netlist as a DC source in series with every PMOS gate, so a fresh corner carries sources of 0 V and an aged corner carries the ΔVth of each device. Every number in a written library comes from the project's own ngspice runs on the kit's models. The kit's shipped libraries give the header facts and the starting index grid, and are compared with, but no table is copied from them.
 
-This revision characterises six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for (tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C) and aged at one corner, tt 1.20 V 25 C after 1 and 10 years at one stated stress condition. Each PMOS of the six cells has its stress duty and its ΔVth after 1 and 10 years by the reaction-diffusion model. The supply and temperature grid, the method study, the ring oscillators and the temperature inversion are not built yet. Those parts, and every figure not met, stand on `signoff/pending`, one row each with its reason.
+This revision characterises six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for (tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C) and aged at one corner, tt 1.20 V 25 C after 1 and 10 years at one stated stress condition. Each PMOS of the six cells has its stress duty and its ΔVth after 1 and 10 years by the reaction-diffusion model. The release grid of supplies, temperatures and ages runs corner by corner with `make release` (section The release grid); the method study, the ring oscillators and the temperature inversion are not built yet. Those parts, and every figure not met, stand on `signoff/pending`, one row each with its reason.
 
 ## Set-up
 
-You need Python 3.11 and the tools of the machine: ngspice with libngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit in `$PDK_ROOT` and the `signoff` command. Install the Python packages with `python3 -m pip install .`, which pins numpy, scipy, lmfit, liberty-parser and pytest.
+You need Python 3.11 and the tools of the machine: ngspice with libngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit in `$PDK_ROOT` and the `signoff` command. Install the Python packages with `python3 -m pip install .`, which pins numpy, scipy, lmfit, liberty-parser and pytest and installs the deck templates and Tcl scripts with the package, so that `python3 -m ivshift lib` runs from any folder (tests/test_install.py). `paths` maps the designs of `tests/cases/` and runs from a checkout.
 
 | command | what it does |
 |---|---|
@@ -24,7 +24,7 @@ You need Python 3.11 and the tools of the machine: ngspice with libngspice, Open
 | `make test` | runs the pytest tests, then `make sample`, `make aged-ci`, `make polarity` and `make paths`, then `signoff run` whole on `signoff/ivshift.toml` and `signoff/ivshift-aged-ci.toml`; after each item it prints that item's wall-clock seconds and its CPU seconds, children included |
 | `make report` | writes `doc/results.md` from the refined records and signoff's reports; `python3 -m ivshift report --paths` rewrites only the timed paths section; `python3 -m ivshift report --before ROOT` adds the cost of the arc runs against the records of an earlier commit under ROOT, and `--ci LOG` the CI items' times from a log of `.ci/run` |
 
-`make lib JOBS=2` sets the worker count, which defaults to the number of cores. Each worker runs one ngspice thread in its own run folder, `build/run/<corner>/wNN/`. `--root DIR` puts every netlist, record, journal, library and plan under DIR in place of `build/`. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell, and the corner's library then holds that cell and every other cell whose earlier record in the same folder still matches its inputs and lies on the same grid; the run names the cells it kept and those it left out, with the reason. A run prints a progress line at every tenth of each phase. A killed or interrupted run keeps every finished job in a journal under `build/char/`, and the same command resumes it. Ctrl-C stops the workers and exits with one line and status 130. A bad corner or cell name, or a missing or garbled plan, stops with one line and exit status 2, and a failed simulation with exit status 1.
+`make lib JOBS=2` sets the worker count, which defaults to the number of cores. Each worker runs one ngspice thread in its own run folder, `build/run/<corner>/wNN/`. `--root DIR` puts every netlist, record, journal, library and plan under DIR in place of `build/`. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell, and the corner's library then holds that cell and every other cell whose earlier record in the same folder still matches its inputs and lies on the same grid; the run names the cells it kept and those it left out, with the reason. A run prints a progress line at every tenth of each phase. A killed or interrupted run keeps every finished job in a journal under `build/char/`, and the same command resumes it. Ctrl-C stops the workers and exits with one line and status 130. A bad corner or cell name, a missing kit, or a missing or garbled plan or configuration, stops with one line and exit status 2, and a failed simulation with exit status 1 (tests/test_cli.py).
 
 ### Corner names
 
@@ -98,13 +98,13 @@ The project needs the machine's `signoff` command, which simulates the written l
 
 Each worker process loads libngspice once, in its own run folder under `build/run/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice thread. It loads one arc circuit per cell, process and supply (`decks/arc.sp`), with that supply's thresholds and window end written into the deck text and every gate-offset source at 0 V, and keeps it for every point, temperature and age of that supply. A point is set with `alter` on instance values: the load capacitor, the switching source's ramp, and each input's gain and level. There is no `reset`, so the engine alters only values that differ from those the circuit holds. When the temperature or the age changes, it sets the temperature and alters every gate-offset source to the corner's shift, zeros included, and reads all of them back, with one PMOS vth, from the next operating point; it reads them back at the start of every row of loads as well, and a mismatch stops the corner. tests/test_spice.py holds each of the six cells to a freshly loaded circuit after moves hot to cold, cold to hot, fresh to aged and aged to fresh. The capacitance and leakage decks are loaded per corner and set with `alterparam` and `reset`.
 
-An arc point is two runs. In each, one input is driven with a straight ramp lasting index/0.6, so that the index is the 20 to 80% time, from the operating point of the state before the edge, while the other inputs hold a sensitising state. The first run raises the input and the second lowers it. Starting every edge from an operating point matters for sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_a221oi_1, whose stack and internal nodes otherwise carry the previous edge's charge into the next one. tests/test_settled.py runs every state of sg13g2_mux2_1 and sg13g2_xnor2_1 as the second edge of a toggle 20 us after the first, and even then an xnor2_1 stack node has not reached its leakage level (the `test:settled` rows of `signoff/pending`). Each run lasts 60 ns from the start of the ramp, at every point, and measures the 50% delay, the 20 to 80% output transition and the supply charge; an output that is not within 2% of its rail by then stops the corner. The window is that long for the internal energy: after the output has settled, stack nodes of sg13g2_nor3_1 and sg13g2_a221oi_1 keep drawing charge through devices in weak inversion, with a current that falls about as the inverse of time, and in the planned tt run at commit 95ec3be, whose windows ended soon after the output settled, a falling output's internal energy at the fastest slew was up to 54% lower than over 60 ns (sg13g2_a221oi_1 B1) and on sg13g2_nor3_1 B changed sign. Charge that still flows after 60 ns is not counted. Internal energy is the supply energy less leakage and, for a rising output, the energy the load received: the supply voltage times the load's charge, integrated through a 0 V source in series with the load over the same time points as the supply's charge. At large loads the load's share is over a hundred times the internal energy (at 0.3 pF and 1.20 V it is 0.432 pJ, while sg13g2_inv_1's `fall_power` at 4.5 ns into 0.3 pF is 0.0035 pJ in lib/ivshift_tt_1p20V_25C_fresh.lib), so the ideal CV² would pass any shortfall of an output just short of the rail, or any error of the integration rule on the load's charge, whole into the difference. The leakage current is that of the state the edge ends in, read at the start of the other edge's run.
+An arc point is two runs. In each, one input is driven with a straight ramp lasting index/0.6, so that the index is the 20 to 80% time, from the operating point of the state before the edge, while the other inputs hold a sensitising state. The first run raises the input and the second lowers it. Starting every edge from an operating point matters for sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_a221oi_1, whose stack and internal nodes otherwise carry the previous edge's charge into the next one. tests/test_settled.py runs every state of sg13g2_mux2_1 and sg13g2_xnor2_1 as the second edge of a toggle 20 us after the first, and even then an xnor2_1 stack node has not reached its leakage level (the `test:settled` rows of `signoff/pending`). Each run lasts 60 ns from the start of the ramp, at every point of the kit corners (a release supply sizes its own window, section The release grid), and measures the 50% delay, the 20 to 80% output transition and the supply charge; an output that is not within 2% of its rail by then stops the corner. The window is that long for the internal energy: after the output has settled, stack nodes of sg13g2_nor3_1 and sg13g2_a221oi_1 keep drawing charge through devices in weak inversion, with a current that falls about as the inverse of time, and in the planned tt run at commit 95ec3be, whose windows ended soon after the output settled, a falling output's internal energy at the fastest slew was up to 54% lower than over 60 ns (sg13g2_a221oi_1 B1) and on sg13g2_nor3_1 B changed sign. Charge that still flows after 60 ns is not counted. Internal energy is the supply energy less leakage and, for a rising output, the energy the load received: the supply voltage times the load's charge, integrated through a 0 V source in series with the load over the same time points as the supply's charge. At large loads the load's share is over a hundred times the internal energy (at 0.3 pF and 1.20 V it is 0.432 pJ, while sg13g2_inv_1's `fall_power` at 4.5 ns into 0.3 pF is 0.0035 pJ in lib/ivshift_tt_1p20V_25C_fresh.lib), so the ideal CV² would pass any shortfall of an output just short of the rail, or any error of the integration rule on the load's charge, whole into the difference. The leakage current is that of the state the edge ends in, read at the start of the other edge's run.
 
 `make settled` runs the arc deck again with a 1 ps step at the four corners and the centre of every power table, and doc/results.md gives each cell's worst internal energy error against it. tests/test_energy_settled.py compares sg13g2_inv_1 and sg13g2_nand2_2 (input B) at the same five points of the tt grid, and at 0.0186 ns into 0.18 pF, with plain batch decks (tests/cases/energy_settled_*.sp, written by tests/cases/write_energy_settled.py) that give each edge its own copy of the cell and supply, within 5%, the project's bound for internal energy. Leakage is the power delivered by every source in each input state.
 
 The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice's default charge tolerance of 1e-14 C, which exceeds a 1 fF node's whole swing, the step on a sharp output edge is set by the step cap alone, so a run needs a far shorter step cap and many more steps than truncation control would take. The arc deck integrates the supply current and the load current onto two 1 pF capacitors, each fed by a behavioural source that is zero until the ramp starts, so truncation control holds the charge as it holds the node voltages, and internal energy is read from them. Each cell then has a fixed step count per supply, the largest time step being the window over that count; the output edge itself is resolved by truncation control. It is the smallest count that matches 1 ps runs over the whole window at the fastest grid point, at the largest slew into the smallest load and at the largest slew into the largest load, for every sensitising state of the cell, at -40 and at 125 C: within 0.5% or 0.2 ps for delay and slew at both temperatures, and within 1% or 0.1 aJ for internal energy at 125 C, where leakage and the stack-node tails are largest.
 
-The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added to an interval wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps; a miss must be past both limits, so an error of 2% that is 3 ps is inside. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoints of both its intervals. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
+The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added to an interval wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps; a miss must be past both limits, so an error of 2% that is 3 ps is inside. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoint on the axis whose edge midpoints miss more (both where they miss alike). Checks run on the slew intervals that the corner's own cells reach (section The release grid); computed from the kit corners' refined records (be08c0b and 3c6f1d0) and the aged ones', that is every interval of their grids. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
 
 Arcs follow the function read from the kit's Verilog. Every pin gets a default arc that holds, entry by entry, the slowest of its sensitising side states, and a `when` arc for each condition that the kit's Verilog lists for that pin.
 
@@ -143,6 +143,23 @@ An aged corner describes a part that spent its age at one stress condition and i
 A weaker PMOS slows the output's rising edge. It also lowers the switching threshold of an inverting stage, so an aged `cell_fall` can be shorter than fresh. `make polarity` therefore judges output-rising delay only: `sg13g2_inv_1` at 10 years must rise at least 5% slower than fresh at 0.174 ns and at 2.5074 ns, both into 0.039 pF. It runs those two points, not a corner, and exits 1 when either misses. With the gate-offset source reversed (`tests/faults/offset_polarity.patch`) both points miss.
 
 `python3 -m ivshift report --aged` rewrites the aged-corner section of doc/results.md from the last aged runs, `make k1` and `make polarity`.
+
+## The release grid
+
+The release set is the supply, temperature and age grid of the architecture, supplies 1.20, 1.15, 1.10, 1.05, 1.00, 0.90, 0.75, 0.65 and 0.55 V, temperatures -40, 0, 25, 55, 85 and 125 C, fresh, 1 year and 10 years, with the kit corners ss 1.08 V 125 C and ff 1.32 V -40 C: 164 corners, since tt 1.20 V 25 C fresh is a kit corner and a grid corner at once. `signoff/ivshift-release.toml` lists them in the order they run, and `signoff/ivshift-supplies.toml` the fresh corners of 1.20, 0.90 and 0.55 V; `python3 -m ivshift release --config-out` writes both, as their first line says.
+
+| command | what it does |
+|---|---|
+| `make release` | runs the release set under `build/release/`, corner by corner, and writes `build/release/lib/ivshift_<corner>.lib` |
+| `make release COUNT=N`, `python3 -m ivshift release --count N` | stops after N corners have run, so that a 2-core machine finishes the set over several runs; cached corners are skipped and not counted |
+| `make supplies` | runs the 18 fresh corners of `signoff/ivshift-supplies.toml` and then `signoff run` on them |
+| `python3 -m ivshift release --config FILE` | runs the corners of any signoff configuration, in its order |
+| `make bench` | runs the same table points of sg13g2_inv_1 at tt 1.20 V 25 C on the engine and as one batch ngspice process per edge, one core each, and writes their core-seconds per point to `build/bench/bench.json` |
+| `python3 -m ivshift report --release build/release` | rewrites the release grid section of doc/results.md from the release's records, `build/signoff/ivshift-supplies/` and `build/bench/bench.json` |
+
+Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count of each cell is probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sizing is kept in `build/release/plan/ivshift_tt_<supply>.sizing.json`. The grid is then refined at -40 and 125 C fresh from the sized index, and every other corner of the supply, of every age, runs the table points of the union of those two grids (`build/release/plan/ivshift_tt_<supply>.plan.toml`) and nothing else. Refinement checks the slew intervals that a chain of the corner's own cells reaches: the margin of 1.2 times the largest output transition at any slew inside that reach, grown until it takes in no further grid slew. Beyond it the table points are simulated, but no midpoint, because at 0.55 V and 125 C the index sized at -40 C and 10 years reaches 220 ns, where slow ramps into small loads give delays that cross zero and no relative bound can be met.
+
+A release prints a line per corner with the corners done and left, the core-seconds so far and the hours left at the mean cost of each kind of run so far. A killed run resumes from its journals: the same command takes every finished job and runs no corner twice (tests/test_release_resume.py). SIGTERM, as a scheduler sends it, stops the workers as Ctrl-C does and exits with status 143.
 
 ## Mapping and timed paths
 
