@@ -293,3 +293,22 @@ def test_release_section_needs_its_signoff_report_and_benchmark(tmp_path):
     (tmp_path / "signoff.json").write_text("{}")
     with pytest.raises(ReportError, match="nobench.json is missing"):
         write_release(tmp_path, tmp_path, page, tmp_path / "signoff.json", tmp_path / "nobench.json")
+
+
+def test_corners_refined_on_their_own(tmp_path):
+    path = tmp_path / "release-refined"
+    assert release.refined_alone(path) == {}
+    path.write_text("# comment\n\ntt_0p55V_25C_fresh signoff at abc1234: delay/A-Y/rise/between  # note\n")
+    assert release.refined_alone(path) == {"tt_0p55V_25C_fresh": "signoff at abc1234: delay/A-Y/rise/between"}
+
+
+@pytest.mark.parametrize("text, error, message", [
+    ("tt_0p55V_25C_fresh\n", release.ReleaseError, "has no reason"),
+    ("tt_0p55V_125C_fresh missed\n", release.ReleaseError, "refined already"),
+    ("tt_0p55V_25C_old missed\n", CornerError, "not a corner name"),
+])
+def test_garbled_list_of_corners_refined_alone_fails(tmp_path, text, error, message):
+    path = tmp_path / "release-refined"
+    path.write_text(text)
+    with pytest.raises(error, match=message):
+        release.refined_alone(path)

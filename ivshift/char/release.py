@@ -126,6 +126,30 @@ def read_corner_list(path):
     return corners
 
 
+REFINED_ALONE = Path("signoff/release-refined")
+
+
+def refined_alone(path=REFINED_ALONE):
+    """Reused corners that signoff found missing between points, each refined on its own from its supply's
+    sizing: one corner name a line, then its reason; # starts a comment. A missing file lists none."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, _, reason = line.partition(" ")
+        corner = Corner.parse(name)
+        if corner.age == "fresh" and corner.temperature in PROBE_TEMPERATURES:
+            raise ReleaseError(f"{path}:{number}: {name} is refined already, at its supply's extreme temperature")
+        if not reason.strip():
+            raise ReleaseError(f"{path}:{number}: {name} has no reason")
+        listed[corner.name] = reason.strip()
+    return listed
+
+
 # sizing
 
 def sizing_point(engine, job):
@@ -367,7 +391,7 @@ def corner_cost(root, corner, plan):
 
 
 def release(corners, cells=None, root="build/release", jobs=None, condition=None, count=None,
-            plan_folder="lib", out=print):
+            plan_folder="lib", out=print, alone_path=REFINED_ALONE):
     """Run the corners in their order, each supply's chain as its corners come; stop after count corners run.
 
     A corner whose library and records are cached is skipped and not counted. Returns the number of
@@ -383,6 +407,7 @@ def release(corners, cells=None, root="build/release", jobs=None, condition=None
     def chained(corner):
         return corner.process == "tt" and f"{corner.vdd:.2f}" in grid_supplies
 
+    alone = refined_alone(alone_path)
     run, spent, done = 0, 0.0, 0
     left = list(corners)
     sizings, plans = {}, {}
@@ -405,7 +430,7 @@ def release(corners, cells=None, root="build/release", jobs=None, condition=None
                     spent += sizings[supply]["core_seconds"]
                 sizing = sizings[supply]
                 extreme = corner.age == "fresh" and corner.temperature in PROBE_TEMPERATURES
-                if extreme:
+                if extreme or corner.name in alone:
                     refine_from = sizing
                 else:
                     if supply not in plans:
@@ -497,7 +522,7 @@ def supply_costs(root, process, vdd):
     if not path.is_file():
         return None
     sizing = json.loads(path.read_text())
-    refined, reused = {}, {}
+    refined, reused, alone = {}, {}, {}
     for corner in release_corners(process):
         if corner.process != process or abs(corner.vdd - vdd) > 1e-9:
             continue
@@ -505,7 +530,11 @@ def supply_costs(root, process, vdd):
         records = corner_records(root, corner, "refined" if extreme else "planned")
         if records:
             (refined if extreme else reused)[corner.name] = records
-    return {"sizing": sizing, "refined": refined, "reused": reused}
+        elif not extreme:
+            records = corner_records(root, corner, "refined")
+            if records:
+                alone[corner.name] = records
+    return {"sizing": sizing, "refined": refined, "reused": reused, "alone": alone}
 
 
 def cost_of(records):
@@ -578,7 +607,8 @@ def section(root, signoff_report=None, bench=None, kit_root="build"):
             "| corner | run | grid | checked below (ns) | runs | core-seconds | commit |",
             "|---|---|---|---|---|---|---|",
         ]
-        for kind, group in (("refined", costs["refined"]), ("reused", costs["reused"])):
+        for kind, group in (("refined", costs["refined"]), ("reused", costs["reused"]),
+                            ("refined on its own", costs["alone"])):
             for name, records in group.items():
                 first = next(iter(records.values()))
                 reach = first.get("reach_ns")
