@@ -142,7 +142,7 @@ Review after the first corner
      - ``sg13g2_nor3_1`` A to Y at 0.55 V and -40 C into 0.5 pF has a fresh rise slew of 144 ns and 330 ns with PMOS offsets near 50 mV. Linear extrapolation past an index that ends at 144 ns misses ``rise_transition`` by -20.6%, and no check runs a point beyond the index.
      - high
      - The slew extension is taken at the supply's slowest corner (oldest age, slower extreme temperature), and every written output transition must lie inside its library's slew index.
-     - The Liberty writer refuses a library with an output transition past its slew index (``tests/test_liberty.py``). The aged corners at 1.20 V extend their own index. Extension at the supply's slowest corner comes with the release grid, pending key ``design:corners:grid``.
+     - The Liberty writer refuses a library with an output transition past its slew index (``tests/test_liberty.py::test_transition_just_past_the_slew_index_fails``), on every library the release writes too. A release supply takes its slew index and window from every state at the largest slew into the largest load at -40 and 125 C, fresh and at 10 years (``ivshift/char/release.py``, ``size_supply``; ``tests/test_release.py`` for each decision of a sizing round in both orders). The release run of this revision (doc/results.md, Release grid) sized 0.55 V at ``tt_0p55V_m40C_10y``: slew index to 690 ns, window 9.7 us.
    * - R2 Vgs and Vth read at the read corner
      - Stressed at 1.20 V and 125 C, the ``sg13g2_inv_1`` PMOS has Vgs - Vth of 0.830 V, against 0.183 V at 0.55 V and 125 C and 0.074 V at 0.55 V and -40 C. A build that read them at the corner would under-age the low-supply corners by half or more and still pass a test that varies temperature only.
      - high
@@ -157,7 +157,7 @@ Review after the first corner
      - 20 refined corners and 145 reused ones come to about 3.1 to 3.2 h on 8 cores before union grids and low-supply extensions.
      - low
      - Grid and step-count reuse per supply, and a cheaper simulation per point.
-     - Not built yet. Pending keys ``design:release`` and ``design:budget:release``.
+     - Built: ``make release`` sizes each supply once, refines at its two extreme temperatures fresh and runs every other corner on the union grid (``tests/test_release.py::test_reused_corner_runs_its_union_grid_and_no_midpoint``). The measured cost of the supplies run and the projection are in doc/results.md, Release grid; the budget is not met and stands under ``design:budget:release``.
 
 Review of the cost revision
 ---------------------------
