@@ -10,7 +10,7 @@ from ivshift import aged as aged_points, ageing
 from ivshift.char.corner import log
 from ivshift.char.plan import PlanError, read_plan, write_plan
 from ivshift.char.release import (
-    ReleaseError, build_corner, configuration, read_corner_list, release, release_corners,
+    ReleaseError, build_corner, configuration, read_corner_list, release, release_corners, supply_name,
 )
 from ivshift.char.settled import settle
 from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner, CornerError
@@ -56,6 +56,11 @@ def write_configurations(root):
     fresh = [c for c in corners if c.age == "fresh" and c.process == "tt" and round(c.vdd, 2) in SUPPLIES]
     written.append((SUPPLIES_CONFIG, fresh, "The fresh corners of 1.20, 0.90 and 0.55 V at the six grid "
                                            "temperatures, judged by signoff run " + SUPPLIES_CONFIG))
+    for vdd in SUPPLIES:
+        supply = [c for c in fresh if abs(c.vdd - vdd) < 1e-9]
+        name = f"signoff/ivshift-supply-{supply_name('tt', vdd)}.toml"
+        written.append((name, supply, f"The fresh corners of {vdd:.2f} V at the six grid temperatures, judged by "
+                                      f"signoff run {name} once the supply's chain has run"))
     for path, chosen, title in written:
         Path(path).write_text(configuration(chosen, root, title))
         log(f"wrote {path}: {len(chosen)} corners")

@@ -520,15 +520,18 @@ def paths_lines(root, corners):
         raise ReportError(str(error)) from None
 
 
-def write_release(release_root, root="build", path="doc/results.md",
-                  signoff_report=SIGNOFF / "ivshift-supplies" / "report.json", bench=Path("build/bench/bench.json")):
-    """The release grid's section, from the release's records, its signoff report and the benchmark."""
+def write_release(release_root, root="build", path="doc/results.md", signoff=SIGNOFF,
+                  bench=Path("build/bench/bench.json")):
+    """The release grid's section, from the release's records, the signoff reports of its supplies and the
+    benchmark; a supply config that ran carries its report."""
     from ivshift.char import release
-    for needed in (signoff_report, bench):
-        if not Path(needed).is_file():
-            raise ReportError(f"{needed} is missing: the release section needs it")
+    reports = sorted(Path(signoff).glob("ivshift-supply*/report.json"))
+    if not reports:
+        raise ReportError(f"no signoff report of a release supply under {signoff}: the release section needs one")
+    if not Path(bench).is_file():
+        raise ReportError(f"{bench} is missing: the release section needs it")
     try:
-        lines = release.section(release_root, signoff_report, bench, kit_root=root)[0]
+        lines = release.section(release_root, reports, bench, kit_root=root)[0]
     except release.ReleaseError as error:
         raise ReportError(str(error)) from None
     return replace_section(path, release.RELEASE_TITLE, lines, CI_TITLE)

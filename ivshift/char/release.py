@@ -584,14 +584,50 @@ def between_misses(report):
     return misses
 
 
-def section(root, signoff_report=None, bench=None, kit_root="build"):
-    """The release's section: each supply run, its costs, the projection and the benchmark."""
+def failed_sizing(root, process, vdd):
+    """What the journal of a sizing that stopped holds: its last window and slew, and the step probes that
+    found no count; None without a journal."""
+    journals = sorted((Path(root) / "char" / supply_name(process, vdd) / "sizing").glob("journal-*.jsonl"))
+    if not journals:
+        return None
+    rounds, probes = {}, []
+    for line in journals[-1].read_text().splitlines():
+        try:
+            entry = json.loads(line)
+        except json.JSONDecodeError:
+            continue
+        key = entry["key"].split("/")
+        if key[0] == "size" and "unsettled" not in entry["value"]:
+            span = float(key[1][:-2])
+            rounds.setdefault((span, float(key[6])), []).append(entry["value"])
+        elif key[0] == "probe":
+            probes.append((entry["value"], "/".join(key[1:])))
+    last = max(rounds) if rounds else None
+    return {"journal": str(journals[-1]), "span_ns": last[0] if last else None, "slew": last[1] if last else None,
+            "probes": len(probes), "without": [where for value, where in probes if value is None],
+            "largest": max((v for v, _ in probes if v is not None), default=None)}
+
+
+def section(root, signoff_reports=(), bench=None, kit_root="build"):
+    """The release's section: each supply run, its costs, the projection, signoff and the benchmark."""
     lines = [RELEASE_TITLE, ""]
     measured, simulated = {}, []
     rows = []
     for vdd in GRID_SUPPLIES:
         costs = supply_costs(root, "tt", vdd)
         if costs is None:
+            stopped = failed_sizing(root, "tt", vdd)
+            if stopped is not None:
+                lines += [
+                    f"### {supply_name('tt', vdd)}, sizing stopped",
+                    "",
+                    f"The sizing did not finish ({stopped['journal']}). Its last round ran the largest slew, "
+                    f"{stopped['slew']:g} ns, into the largest load over a window of {stopped['span_ns']:g} ns. "
+                    f"{len(stopped['without'])} of {stopped['probes']} step probes found no step count on the ladder "
+                    f"({', '.join(stopped['without'][:4])}{' and more' if len(stopped['without']) > 4 else ''}), and "
+                    f"the largest count that a probe found was {stopped['largest']}. No corner of this supply ran.",
+                    "",
+                ]
             continue
         sizing = costs["sizing"]
         lines += [
@@ -644,12 +680,12 @@ def section(root, signoff_report=None, bench=None, kit_root="build"):
             f"the projection of the nearest measured supply at or below them ({borrowed or 'none'}); the kit corners "
             f"ss and ff are their planned runs under {kit_root}.")
     lines.append("")
-    if signoff_report is not None:
+    for signoff_report in signoff_reports:
         report = json.loads(Path(signoff_report).read_text())
         misses = between_misses(report)
         lines += [f"### Signoff of {report['name']}", "",
-                  f"`signoff run` at {signoff_report}: {report['verdict']}. Reused corners that signoff found "
-                  f"missing between points: " + (", ".join(
+                  f"`signoff run signoff/{report['name']}.toml` ({signoff_report}): {report['verdict']}. Corners that "
+                  f"signoff found missing between points: " + (", ".join(
                       f"{corner} ({len(items)} items)" for corner, items in sorted(misses.items())) or "none") + ".",
                   ""]
     if bench is not None:
