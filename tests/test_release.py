@@ -303,7 +303,8 @@ def test_stopped_sizing_is_read_from_its_journal(tmp_path):
     folder.mkdir(parents=True)
     entries = [
         {"key": "size/60ns/-40C/10y/sg13g2_inv_1/A_none/2.5074/0.3", "value": {"unsettled": "output did not settle"}},
-        {"key": "size/9700ns/-40C/10y/sg13g2_inv_1/A_none/690.0/0.3", "value": {"rise_transition": 300.0}},
+        {"key": "size/9700ns/-40C/10y/sg13g2_inv_1/A_none/690.0/0.3", "value": {"rise_transition": 300.0,
+                                                                                "settled_ns": 3231.0}},
         {"key": "size/480ns/-40C/10y/sg13g2_inv_1/A_none/2.5074/0.3", "value": {"rise_transition": 3.0}},
         {"key": "probe/sg13g2_mux2_1/A0_A11_S0/690.0/0.001/-40C", "value": None},
         {"key": "probe/sg13g2_inv_1/A_none/690.0/0.001/125C", "value": 2400},
@@ -313,6 +314,8 @@ def test_stopped_sizing_is_read_from_its_journal(tmp_path):
     stopped = release.failed_sizing(tmp_path, "tt", 0.55)
     print(stopped)
     assert stopped["span_ns"] == 9700.0 and stopped["slew"] == 690.0
+    # three times 3231 ns, rounded up to two digits
+    assert stopped["window_ns"] == 9700.0
     assert stopped["without"] == ["sg13g2_mux2_1/A0_A11_S0/690.0/0.001/-40C"]
     assert stopped["probes"] == 3 and stopped["largest"] == 2400
     assert release.failed_sizing(tmp_path, "tt", 0.90) is None

@@ -603,7 +603,9 @@ def failed_sizing(root, process, vdd):
         elif key[0] == "probe":
             probes.append((entry["value"], "/".join(key[1:])))
     last = max(rounds) if rounds else None
+    settled = max((r.get("settled_ns", 0.0) for r in rounds[last]), default=0.0) if last else 0.0
     return {"journal": str(journals[-1]), "span_ns": last[0] if last else None, "slew": last[1] if last else None,
+            "window_ns": window_rule(settled) if settled else None,
             "probes": len(probes), "without": [where for value, where in probes if value is None],
             "largest": max((v for v, _ in probes if v is not None), default=None)}
 
@@ -622,7 +624,8 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
                     f"### {supply_name('tt', vdd)}, sizing stopped",
                     "",
                     f"The sizing did not finish ({stopped['journal']}). Its last round ran the largest slew, "
-                    f"{stopped['slew']:g} ns, into the largest load over a window of {stopped['span_ns']:g} ns. "
+                    f"{stopped['slew']:g} ns, into the largest load over a window of {stopped['span_ns']:g} ns, "
+                    f"and set the supply's window at {stopped['window_ns']:g} ns. "
                     f"{len(stopped['without'])} of {stopped['probes']} step probes found no step count on the ladder "
                     f"({', '.join(stopped['without'][:4])}{' and more' if len(stopped['without']) > 4 else ''}), and "
                     f"the largest count that a probe found was {stopped['largest']}. No corner of this supply ran.",
@@ -639,6 +642,10 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
             f"{sizing['index_transition_ns']:.4g} ns); steps " + ", ".join(
                 f"{name} {count}" for name, count in sizing["steps"].items()) +
             f". Sizing and step probes: {sizing['runs']} runs, {sizing['core_seconds']:.0f} core-seconds.",
+            "",
+            "The commit column is the checkout's HEAD when each corner began. A release process runs the code it "
+            "was started with, so a commit made while it runs shows in later rows without changing what ran; every "
+            "record's input hash covers the characterisation sources.",
             "",
             "| corner | run | grid | checked below (ns) | runs | core-seconds | commit |",
             "|---|---|---|---|---|---|---|",
@@ -668,9 +675,19 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
     for supply, projection in rows:
         lines.append(f"- {supply}: {projection:.0f} core-seconds for its 18 corners (sizing, two refined, sixteen "
                      f"reused at the mean of those run).")
-    if total is None:
-        lines.append("- The release set is not projected yet: no supply at or below 0.55 V has run, or a kit "
-                     "corner has no planned record.")
+    if total is None and measured and len(kit) == 2:
+        least = min(measured.values())
+        bound = len(GRID_SUPPLIES) * least + sum(kit)
+        lines.append(
+            f"- The release set is not projected from measured supplies alone, because no supply at or below 0.55 V has "
+            f"run. Taking every one of the {len(GRID_SUPPLIES)} supplies at the cheapest supply measured "
+            f"({least:.0f} core-seconds) gives a lower bound of {bound:.0f} core-seconds, {bound / 8 / 3600:.1f} h on "
+            f"8 cores and {bound / 2 / 3600:.1f} h on 2, against the issue's budget of {BUDGET_HOURS:g} h on 8 cores "
+            f"and the architecture's night of {NIGHT_HOURS:g} h. It is a lower bound as far as the sizings go: a lower "
+            f"supply has a longer window and slew index and asked as many or more steps (the sizings above).")
+    elif total is None:
+        lines.append("- The release set is not projected yet: no supply has run whole, or a kit corner has no "
+                     "planned record.")
     else:
         borrowed = ", ".join(f"{v:.2f} V from {s:.2f} V" for v, s in sources.items() if abs(v - s) > 1e-9)
         lines.append(

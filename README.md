@@ -32,12 +32,12 @@ A corner is one process, supply, temperature and age, named as the shipped libra
 
 ### Quick tests
 
-`make test` is the whole of CI. While you work, the tests that simulate nothing but a few OpenSTA and Yosys runs take about ten seconds (161 tests in 10.5 s wall-clock at commit 5bef723, on 8 cores that were running four characterisations):
+`make test` is the whole of CI. While you work, the tests that simulate nothing but a few OpenSTA and Yosys runs, and the command line's errors, take about twenty seconds (207 tests in 19.3 s wall-clock at commit 0cf2036 with the release section's changes, on 8 cores that were running a release):
 
 ```sh
 python3 -m pytest -q tests/test_grid.py tests/test_liberty.py tests/test_path_logic.py tests/test_arcs.py \
     tests/test_kit.py tests/test_report.py tests/test_report_cost.py tests/test_energy_report.py \
-    tests/test_plan.py tests/test_windows.py tests/test_mapping.py
+    tests/test_plan.py tests/test_windows.py tests/test_mapping.py tests/test_release.py tests/test_cli.py
 ```
 
 The whole pytest suite, 327 tests, took 19.5 minutes on the same loaded machine; most of it is the settled-energy decks, the sg13g2_a221oi_1 second simulation and the path decks.
@@ -158,6 +158,8 @@ The release set is the supply, temperature and age grid of the architecture, sup
 | `python3 -m ivshift report --release build/release` | rewrites the release grid section of doc/results.md from the release's records, `build/signoff/ivshift-supplies/` and `build/bench/bench.json` |
 
 Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count of each cell is probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sizing is kept in `build/release/plan/ivshift_tt_<supply>.sizing.json`. The grid is then refined at -40 and 125 C fresh from the sized index, and every other corner of the supply, of every age, runs the table points of the union of those two grids (`build/release/plan/ivshift_tt_<supply>.plan.toml`) and nothing else. Refinement checks the slew intervals that a chain of the corner's own cells reaches: the margin of 1.2 times the largest output transition at any slew inside that reach, grown until it takes in no further grid slew. Beyond it the table points are simulated, but no midpoint, because at 0.55 V and 125 C the index sized at -40 C and 10 years reaches 220 ns, where slow ramps into small loads give delays that cross zero and no relative bound can be met.
+
+The release run of this revision (`make supplies`, doc/results.md, Release grid) ran the six fresh corners of 1.20 V, which `signoff run signoff/ivshift-supply-tt_1p20V.toml` passed, and sized 0.90 V; 0.55 V stopped in its sizing, whose step probes at 690 ns into 1 fF found no step count up to 3200 for sg13g2_mux2_1 at -40 C. The 1.20 V supply cost 79,064 core-seconds, so the release set takes at least 24.8 h on 8 cores, against the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`).
 
 A release prints a line per corner with the corners done and left, the core-seconds so far and the hours left at the mean cost of each kind of run so far. A killed run resumes from its journals: the same command takes every finished job and runs no corner twice (tests/test_release_resume.py). SIGTERM, as a scheduler sends it, stops the workers as Ctrl-C does and exits with status 143.
 

@@ -643,6 +643,50 @@ sg13g2_inv_1 at tt_1p20V_25C_fresh, 4.5 ns into 0.3 pF, against the settled run 
 | rise_power | 0.00930812 | 0.00932036 | +0.13% | 0.00931952 | +0.12% |
 | fall_power | 0.00348233 | 0.00355337 | +2.04% | 0.00349065 | +0.24% |
 
+## Release grid
+
+### tt_1p20V
+
+Sized at 351bfeb on 2026-12-21 20:57 UTC with 6 workers: window 72 ns, set by tt_1p20V_125C_10y settling at 23.81 ns; slew index to 5.4 ns, set by tt_1p20V_125C_10y (output transition 4.711 ns); steps sg13g2_inv_1 25, sg13g2_nand2_2 25, sg13g2_nor3_1 400, sg13g2_a221oi_1 1200, sg13g2_mux2_1 25, sg13g2_xnor2_1 25. Sizing and step probes: 1518 runs, 6022 core-seconds.
+
+The commit column is the checkout's HEAD when each corner began. A release process runs the code it was started with, so a commit made while it runs shows in later rows without changing what ran; every record's input hash covers the characterisation sources.
+
+| corner | run | grid | checked below (ns) | runs | core-seconds | commit |
+|---|---|---|---|---|---|---|
+| tt_1p20V_m40C_fresh | refined | 14x11 | 4.348 | 42032 | 9640 | 351bfeb |
+| tt_1p20V_125C_fresh | refined | 15x11 | 4.885 | 45140 | 10806 | 606da9c |
+| tt_1p20V_0C_fresh | reused | 16x11 | - | 13098 | 3731 | 0cf2036 |
+| tt_1p20V_25C_fresh | reused | 16x11 | - | 13098 | 2930 | 0cf2036 |
+| tt_1p20V_55C_fresh | reused | 16x11 | - | 13098 | 3252 | 0cf2036 |
+| tt_1p20V_85C_fresh | reused | 16x11 | - | 13098 | 3237 | 0cf2036 |
+
+### tt_0p90V
+
+Sized at 0cf2036 with uncommitted changes on 2026-12-21 22:35 UTC with 8 workers: window 190 ns, set by tt_0p90V_m40C_10y settling at 60.26 ns; slew index to 14 ns, set by tt_0p90V_m40C_10y (output transition 10.97 ns); steps sg13g2_inv_1 1600, sg13g2_nand2_2 70, sg13g2_nor3_1 150, sg13g2_a221oi_1 400, sg13g2_mux2_1 25, sg13g2_xnor2_1 300. Sizing and step probes: 1692 runs, 6017 core-seconds.
+
+The commit column is the checkout's HEAD when each corner began. A release process runs the code it was started with, so a commit made while it runs shows in later rows without changing what ran; every record's input hash covers the characterisation sources.
+
+| corner | run | grid | checked below (ns) | runs | core-seconds | commit |
+|---|---|---|---|---|---|---|
+
+### tt_0p55V, sizing stopped
+
+The sizing did not finish (build/release/char/tt_0p55V/sizing/journal-f49ddda9ce8bd719.jsonl). Its last round ran the largest slew, 690 ns, into the largest load over a window of 6600 ns, and set the supply's window at 9700 ns. 4 of 222 step probes found no step count on the ladder (sg13g2_mux2_1/A0_A11_S0/690.0/0.001/-40C, sg13g2_mux2_1/A1_A00_S1/690.0/0.001/-40C, sg13g2_mux2_1/A1_A01_S1/690.0/0.001/-40C, sg13g2_mux2_1/S_A00_A11/690.0/0.001/-40C), and the largest count that a probe found was 3200. No corner of this supply ran.
+
+### Projection
+
+- tt_1p20V: 79064 core-seconds for its 18 corners (sizing, two refined, sixteen reused at the mean of those run).
+- The release set is not projected from measured supplies alone, because no supply at or below 0.55 V has run. Taking every one of the 9 supplies at the cheapest supply measured (79064 core-seconds) gives a lower bound of 713619 core-seconds, 24.8 h on 8 cores and 99.1 h on 2, against the issue's budget of 3 h on 8 cores and the architecture's night of 8 h. It is a lower bound as far as the sizings go: a lower supply has a longer window and slew index and asked as many or more steps (the sizings above).
+
+### Signoff of ivshift-supply-tt_1p20V
+
+`signoff run signoff/ivshift-supply-tt_1p20V.toml` (build/signoff/ivshift-supply-tt_1p20V/report.json): PASS. Corners that signoff found missing between points: none.
+
+### Engine against batch ngspice
+
+`python3 -m ivshift bench` at 7df9711 on 2026-12-21 20:52 UTC: 30 table points of sg13g2_inv_1 (A_none) at tt_1p20V_25C_fresh, 25 steps over 60 ns, both edges each, one core each side, one after the other (load average 8.49 at the end). The engine: 0.0388 core-seconds per point; one batch ngspice process per edge: 0.4670, 12 times as much. Delays agree within 0.0000%.
+
+
 ## CI
 
 `make test` as `.ci/run` calls it, on a clean clone of aa29ff8 (five faults, without capacitance_whole_swing and centres_off, which came after it), pinned to 2 cores (`taskset -c 0,1`, so `nproc` gave 2 workers), with an empty HOME. The run took 2452 s (40.9 minutes) against the budget of 60 minutes, 45 planned. Each item's CPU seconds are its user and system time, children included.
