@@ -110,6 +110,7 @@ class Cells:
             self.key = key
 
     cells = {"sg13g2_inv_1": None, "sg13g2_nand2_2": None}
+    span = 60e-9
     states = {"sg13g2_inv_1": [state("A_none")], "sg13g2_nand2_2": [state("A_B1"), state("B_A1")]}
 
     def arc_job(self, name, state, slew, loads, steps):
@@ -158,7 +159,8 @@ def test_step_probes_at_both_extreme_temperatures_and_energy_when_hot():
 
 
 def test_step_probe_without_a_count_fails():
-    with pytest.raises(RuntimeError, match=r"cell sg13g2_nand2_2, arc B_A1, point slew 4.5 ns load 0.3 pF at 125 C"):
+    with pytest.raises(RuntimeError, match=r"cell sg13g2_nand2_2, arc B_A1, point slew 4.5 ns load 0.3 pF at 125 C: "
+                                           r"no step count up to 3200 matches the reference run \(1 ps step cap\)"):
         choose_steps(Cells(), Probed(probe_counts(300, None, 150)), [0.0186, 4.5], [0.001, 0.3])
 
 

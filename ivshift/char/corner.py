@@ -1,5 +1,6 @@
 """Characterise one corner"""
 
+import functools
 import hashlib
 import json
 import math
@@ -42,8 +43,10 @@ PROVISIONAL_STEPS = 600
 EXTEND_MARGIN = 1.2
 
 
+@functools.cache
 def git_commit():
-    """Commit of the working tree, marked when tracked files differ from it."""
+    """Commit of the working tree, marked when tracked files differ from it, taken once a process: a long run
+    names the code it started with, not a commit made while it ran."""
     here = Path(__file__).resolve().parent
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=here, capture_output=True, text=True)
     if head.returncode != 0:
@@ -230,8 +233,8 @@ def choose_steps(setup, runner, slews, loads):
         if steps is None:
             raise RuntimeError(
                 f"corner {setup.corner.name}, cell {name}, arc {key}, point slew {slew} ns load {load} pF "
-                f"at {temperature:g} C: no step count up to {STEP_LADDER[-1]} matches the 1 ps run within "
-                f"{STEP_PCT}% or {STEP_NS * 1000} ps" + (f", energy {ENERGY_PCT}% or {ENERGY_PJ * 1e6} aJ"
+                f"at {temperature:g} C: no step count up to {STEP_LADDER[-1]} matches the reference run "
+                f"({reference_step(setup.span) * 1e12:.3g} ps step cap) within {STEP_PCT}% or {STEP_NS * 1000} ps" + (f", energy {ENERGY_PCT}% or {ENERGY_PJ * 1e6} aJ"
                                                          if temperature == hot else "")
             )
         chosen[name][f"{key}/{slew}/{load}/{temperature:g}C"] = steps

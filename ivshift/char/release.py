@@ -408,6 +408,7 @@ def release(corners, cells=None, root="build/release", jobs=None, condition=None
         return corner.process == "tt" and f"{corner.vdd:.2f}" in grid_supplies
 
     alone = refined_alone(alone_path)
+    log(f"release: code of {git_commit()}")
     run, spent, done = 0, 0.0, 0
     left = list(corners)
     sizings, plans = {}, {}
@@ -643,9 +644,10 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
                 f"{name} {count}" for name, count in sizing["steps"].items()) +
             f". Sizing and step probes: {sizing['runs']} runs, {sizing['core_seconds']:.0f} core-seconds.",
             "",
-            "The commit column is the checkout's HEAD when each corner began. A release process runs the code it "
-            "was started with, so a commit made while it runs shows in later rows without changing what ran; every "
-            "record's input hash covers the characterisation sources.",
+            "The commit column is the checkout's HEAD when the corner began, or, from this revision on, when its process "
+            "began. A release process runs the code it was started with, so in the older records a commit made while "
+            "it ran shows in later rows without changing what ran; every record's input hash covers the "
+            "characterisation sources.",
             "",
             "| corner | run | grid | checked below (ns) | runs | core-seconds | commit |",
             "|---|---|---|---|---|---|---|",
