@@ -13,7 +13,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from ivshift.char.corner import Setup, git_commit, log
+from ivshift.char.corner import Setup, counted, git_commit, log
 from ivshift.char.measure import NS, arc_values, arc_window, measure_row, output_edge
 from ivshift.char.plan import read_plan
 from ivshift.kit import KIT
@@ -87,7 +87,6 @@ def benchmark(corner, cell, slews, plan_folder="lib", root="build/bench"):
     log(f"bench: engine, {len(jobs)} rows of {len(loads)} points, {steps} steps, one worker")
     start = time.time()
     with Pool(1, root=Path(root) / "run" / "engine") as pool:
-        from ivshift.char.corner import counted
         outcomes = pool.map(counted, [(measure_row, job) for job in jobs])
     engine_wall = time.time() - start
     engine_seconds = sum(o[2] for o in outcomes)

@@ -18,13 +18,13 @@ from ivshift import ageing
 from ivshift.char import grid
 from ivshift.char.corner import (
     EXTEND_MARGIN, MAX_ROUNDS, PROBE_TEMPERATURES, PROVISIONAL_STEPS, SOURCES, Runner, Setup, cache_folder,
-    characterise, choose_steps, extension_point, git_commit, kept_records, log,
+    cached_cells, characterise, choose_steps, extension_point, git_commit, kept_records, log,
 )
 from ivshift.char.journal import Journal
 from ivshift.char.measure import NS, SPAN, arc_window, point_result, run_arc_point, settle_time
-from ivshift.char.plan import PlanError, numbers, read_plan
-from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner, CornerError
-from ivshift.kit import CELLS, KitError
+from ivshift.char.plan import numbers, read_plan
+from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner
+from ivshift.kit import CELLS
 from ivshift.liberty import write_library
 from ivshift.spice import Pool, SpiceError
 from ivshift.stress import write_atomic
@@ -355,7 +355,6 @@ def build_corner(corner, cells, root, jobs, condition, plan=None, supply=None, p
     shifts, record, notes = None, None, ()
     if corner.age != "fresh":
         # the shifts of cells characterised earlier too, so that their records can be judged for the library
-        from ivshift.char.corner import cached_cells
         aged_cells = [n for n in CELLS if n in cells or n in cached_cells(corner, root, plan)]
         shifts, record = ageing.corner_shifts(corner, aged_cells, condition, root=root, jobs=jobs)
         notes = ageing.header_note(record)
