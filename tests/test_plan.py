@@ -181,3 +181,14 @@ def test_step_probe_limits_just_past_each():
     assert matches_reference(result(0.02019, 5.09e-6), small, energy=True)
     assert not matches_reference(result(0.02021, 5e-6), small, energy=True)
     assert not matches_reference(result(0.02, 5.11e-6), small, energy=True)
+
+
+def test_input_hash_takes_the_sources_read_at_start(tmp_path, monkeypatch):
+    """A source edited on disk while a run goes on does not change the run's own hashes."""
+    from ivshift.char import corner
+    setup = corner.Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1"], root=tmp_path)
+    before = setup.input_hash()
+    edited = tmp_path / "corner.py"
+    edited.write_text("# an edit made while the run goes on\n")
+    monkeypatch.setattr(corner, "SOURCES", [edited])
+    assert setup.input_hash() == before

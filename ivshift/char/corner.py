@@ -39,6 +39,10 @@ PROBE_TEMPERATURES = (min(GRID_TEMPERATURES), max(GRID_TEMPERATURES))
 MAX_ROUNDS = 10
 TIMING = DELAY_TABLES + SLEW_TABLES
 SOURCES = [Path(__file__).with_name(n) for n in ("measure.py", "corner.py", "decks.py", "grid.py", "capacitance.py")]
+# The characterisation sources as this process read them when it started: a record's hash names the code that
+# ran, and a source edited while a long run goes on neither marks that run's own records stale nor passes
+# for the code that ran.
+SOURCE_DIGEST = hashlib.sha256(b"".join(path.read_bytes() for path in SOURCES)).hexdigest()
 PROVISIONAL_STEPS = 600
 EXTEND_MARGIN = 1.2
 
@@ -114,8 +118,9 @@ class Setup:
             digest.update(Path(self.netlists[name]).read_bytes())
             for kind in sorted(self.decks[name]):
                 digest.update(self.decks[name][kind].encode())
-        for path in sorted(self.kit.models.glob("*moslv*")) + [self.kit.models / "cornerMOSlv.lib"] + SOURCES:
+        for path in sorted(self.kit.models.glob("*moslv*")) + [self.kit.models / "cornerMOSlv.lib"]:
             digest.update(path.read_bytes())
+        digest.update(SOURCE_DIGEST.encode())
         digest.update(json.dumps([self.header.slew_index, self.header.load_index, STEP_LADDER, MAX_ROUNDS]).encode())
         return digest.hexdigest()
 

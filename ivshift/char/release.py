@@ -17,7 +17,7 @@ from pathlib import Path
 from ivshift import ageing
 from ivshift.char import grid
 from ivshift.char.corner import (
-    EXTEND_MARGIN, MAX_ROUNDS, PROBE_TEMPERATURES, PROVISIONAL_STEPS, SOURCES, Runner, Setup, cache_folder,
+    EXTEND_MARGIN, MAX_ROUNDS, PROBE_TEMPERATURES, PROVISIONAL_STEPS, SOURCE_DIGEST, Runner, Setup, cache_folder,
     cached_cells, characterise, choose_steps, extension_point, git_commit, kept_records, log,
 )
 from ivshift.char.journal import Journal
@@ -201,8 +201,7 @@ def sizing_hash(process, vdd, cells, shifts, condition):
     digest = hashlib.sha256(json.dumps([process, vdd, sorted(cells), shifts, condition.vdd, condition.temperature,
                                         condition.period, WINDOW_FACTOR, SIZING_AGES, MAX_DOUBLINGS,
                                         EXTEND_MARGIN, PROVISIONAL_STEPS], sort_keys=True).encode())
-    for path in SOURCES:
-        digest.update(path.read_bytes())
+    digest.update(SOURCE_DIGEST.encode())
     return digest.hexdigest()
 
 
@@ -587,7 +586,9 @@ def between_misses(report):
 def failed_sizing(root, process, vdd):
     """What the journal of a sizing that stopped holds: its last window and slew, and the step probes that
     found no count; None without a journal."""
-    journals = sorted((Path(root) / "char" / supply_name(process, vdd) / "sizing").glob("journal-*.jsonl"))
+    # the newest journal is the last sizing's
+    journals = sorted((Path(root) / "char" / supply_name(process, vdd) / "sizing").glob("journal-*.jsonl"),
+                      key=lambda path: path.stat().st_mtime_ns)
     if not journals:
         return None
     rounds, probes = {}, []
