@@ -157,7 +157,7 @@ Review after the first corner
      - 20 refined corners and 145 reused ones come to about 3.1 to 3.2 h on 8 cores before union grids and low-supply extensions.
      - low
      - Grid and step-count reuse per supply, and a cheaper simulation per point.
-     - Built: ``make release`` sizes each supply once, refines at its two extreme temperatures fresh and runs every other corner on the union grid (``tests/test_release.py::test_reused_corner_runs_its_union_grid_and_no_midpoint``). The 1.20 V supply, run whole in this revision's release run, cost 79,064 core-seconds, so the release takes at least 24.8 h on 8 cores (doc/results.md, Release grid); the budget is not met and stands under ``design:budget:release``.
+     - Built: ``make release`` sizes each supply once, refines at its two extreme temperatures fresh and runs every other corner on the union grid (``tests/test_release.py::test_reused_corner_runs_its_union_grid_and_no_midpoint``). In this revision's release run the 1.20 V supply cost 79,064 core-seconds and 0.90 V 55,309, which projects the release at 21.5 h on 8 cores (doc/results.md, Release grid); the budget is not met and stands under ``design:budget:release``.
 
 Review of the cost revision
 ---------------------------

@@ -266,12 +266,16 @@ def test_supply_projection_by_hand():
     assert release.supply_projection(dict(costs, refined={"tt_0p90V_m40C_fresh": records(4000.0)})) is None
 
 
-def test_release_projection_takes_the_nearest_supply_below():
-    total, sources = release.release_projection({1.20: 30000.0, 0.90: 40000.0, 0.55: 90000.0}, [1000.0, 1200.0])
-    print(sources)
-    assert sources[1.15] == 0.90 and sources[1.00] == 0.90 and sources[0.75] == 0.55 and sources[1.20] == 1.20
-    assert total == pytest.approx(30000 + 5 * 40000 + 3 * 90000 + 2200)
-    assert release.release_projection({1.20: 30000.0, 0.90: 40000.0}, [1000.0, 1200.0])[0] is None
+def test_release_projection_takes_the_dearer_neighbour():
+    for cheap, dear in ((30000.0, 40000.0), (40000.0, 30000.0)):
+        total, sources = release.release_projection({1.20: cheap, 0.90: dear}, [1000.0, 1200.0])
+        print(sources)
+        dearer = 1.20 if cheap > dear else 0.90
+        assert all(sources[v] == dearer for v in (1.15, 1.10, 1.05, 1.00))
+        assert sources[1.20] == 1.20 and sources[0.90] == 0.90
+        assert all(sources[v] == 0.90 for v in (0.75, 0.65, 0.55))
+        assert total == pytest.approx(cheap + dear + 4 * max(cheap, dear) + 3 * dear + 2200)
+    assert release.release_projection({}, [1000.0, 1200.0])[0] is None
 
 
 def test_between_misses_by_corner():

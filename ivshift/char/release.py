@@ -560,16 +560,22 @@ def supply_projection(costs, per_supply=18):
 
 
 def release_projection(measured, kit_corners):
-    """Core-seconds of the release set from the supplies measured: a supply not run takes the projection of the
-    nearest measured supply at or below it, whose edges are as slow or slower; kit_corners holds the
-    core-seconds of the two kit corners off the grid. None when a supply has no such measured one."""
+    """Core-seconds of the release set from the supplies measured, and the supply each grid supply is taken from.
+
+    A supply between two measured ones takes the dearer of the two; one below the lowest measured takes
+    the lowest, and one above the highest the highest. kit_corners holds the core-seconds of the two kit
+    corners off the grid. None without a measured supply.
+    """
+    if not measured:
+        return None, {}
     total, sources = sum(kit_corners), {}
     for vdd in GRID_SUPPLIES:
-        below = sorted((v for v in measured if v <= vdd + 1e-9), reverse=True)
-        if not below:
-            return None, sources
-        sources[vdd] = below[0]
-        total += measured[below[0]]
+        above = [v for v in measured if v >= vdd - 1e-9]
+        below = [v for v in measured if v <= vdd + 1e-9]
+        near = [min(above)] if above else []
+        near += [max(below)] if below else []
+        sources[vdd] = max(near, key=lambda v: measured[v])
+        total += measured[sources[vdd]]
     return total, sources
 
 
@@ -677,27 +683,19 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
     for supply, projection in rows:
         lines.append(f"- {supply}: {projection:.0f} core-seconds for its 18 corners (sizing, two refined, sixteen "
                      f"reused at the mean of those run).")
-    if total is None and measured and len(kit) == 2:
-        least = min(measured.values())
-        bound = len(GRID_SUPPLIES) * least + sum(kit)
-        lines.append(
-            f"- The release set is not projected from measured supplies alone, because no supply at or below 0.55 V has "
-            f"run. Taking every one of the {len(GRID_SUPPLIES)} supplies at the cheapest supply measured "
-            f"({least:.0f} core-seconds) gives a lower bound of {bound:.0f} core-seconds, {bound / 8 / 3600:.1f} h on "
-            f"8 cores and {bound / 2 / 3600:.1f} h on 2, against the issue's budget of {BUDGET_HOURS:g} h on 8 cores "
-            f"and the architecture's night of {NIGHT_HOURS:g} h. It is a lower bound as far as the sizings go: a lower "
-            f"supply has a longer window and slew index and asked as many or more steps (the sizings above).")
-    elif total is None:
+    if total is None:
         lines.append("- The release set is not projected yet: no supply has run whole, or a kit corner has no "
                      "planned record.")
     else:
-        borrowed = ", ".join(f"{v:.2f} V from {s:.2f} V" for v, s in sources.items() if abs(v - s) > 1e-9)
+        lowest = min(measured)
+        taken = "; ".join(f"{v:.2f} V from {s:.2f} V" for v, s in sources.items() if abs(v - s) > 1e-9)
         lines.append(
-            f"- The release set, {len(release_corners())} corners: {total:.0f} core-seconds, "
-            f"{total / 8 / 3600:.1f} h on 8 cores and {total / 2 / 3600:.1f} h on 2, against the issue's budget of "
-            f"{BUDGET_HOURS:g} h on 8 cores and the architecture's night of {NIGHT_HOURS:g} h. Supplies not run take "
-            f"the projection of the nearest measured supply at or below them ({borrowed or 'none'}); the kit corners "
-            f"ss and ff are their planned runs under {kit_root}.")
+            f"- The release set, {len(release_corners())} corners: {total:.0f} core-seconds, {total / 8 / 3600:.1f} h "
+            f"on 8 cores and {total / 2 / 3600:.1f} h on 2, against the issue's budget of {BUDGET_HOURS:g} h on 8 "
+            f"cores and the architecture's night of {NIGHT_HOURS:g} h. A supply not run takes the dearer of the "
+            f"measured supplies next to it, or the nearest one past the ends ({taken or 'none'}); the kit corners ss "
+            f"and ff are their planned runs under {kit_root}. The supplies below {lowest:.2f} V are taken at its cost, "
+            f"which understates any whose sizing above shows a longer window or larger step counts.")
     lines.append("")
     for signoff_report in signoff_reports:
         report = json.loads(Path(signoff_report).read_text())

@@ -159,7 +159,7 @@ The release set is the supply, temperature and age grid of the architecture, sup
 
 Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count of each cell is probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sizing is kept in `build/release/plan/ivshift_tt_<supply>.sizing.json`. The grid is then refined at -40 and 125 C fresh from the sized index, and every other corner of the supply, of every age, runs the table points of the union of those two grids (`build/release/plan/ivshift_tt_<supply>.plan.toml`) and nothing else. Refinement checks the slew intervals that a chain of the corner's own cells reaches: the margin of 1.2 times the largest output transition at any slew inside that reach, grown until it takes in no further grid slew. Beyond it the table points are simulated, but no midpoint, because at 0.55 V and 125 C the index sized at -40 C and 10 years reaches 220 ns, where slow ramps into small loads give delays that cross zero and no relative bound can be met.
 
-The release run of this revision (`make supplies`, doc/results.md, Release grid) ran the six fresh corners of 1.20 V, which `signoff run signoff/ivshift-supply-tt_1p20V.toml` passed, and sized 0.90 V; 0.55 V stopped in its sizing, whose step probes at 690 ns into 1 fF found no step count up to 3200 for sg13g2_mux2_1 at -40 C. The 1.20 V supply cost 79,064 core-seconds, so the release set takes at least 24.8 h on 8 cores, against the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`).
+The release run of this revision (`python3 -m ivshift release --config signoff/ivshift-supplies.toml`, doc/results.md, Release grid) ran the six fresh corners of 1.20 V and of 0.90 V, which `signoff run signoff/ivshift-supply-tt_1p20V.toml` and `signoff/ivshift-supply-tt_0p90V.toml` passed; 0.55 V stopped in its sizing, whose step probes at 690 ns into 1 fF found no step count up to 3200 for sg13g2_mux2_1 at -40 C. 1.20 V cost 79,064 core-seconds for its 18 corners and 0.90 V 55,309, which projects the release set at 21.5 h on 8 cores, against the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`).
 
 A release prints a line per corner with the corners done and left, the core-seconds so far and the hours left at the mean cost of each kind of run so far. A killed run resumes from its journals: the same command takes every finished job and runs no corner twice (tests/test_release_resume.py). SIGTERM, as a scheduler sends it, stops the workers as Ctrl-C does and exits with status 143.
 

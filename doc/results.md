@@ -649,7 +649,7 @@ sg13g2_inv_1 at tt_1p20V_25C_fresh, 4.5 ns into 0.3 pF, against the settled run 
 
 Sized at 351bfeb on 2026-12-21 20:57 UTC with 6 workers: window 72 ns, set by tt_1p20V_125C_10y settling at 23.81 ns; slew index to 5.4 ns, set by tt_1p20V_125C_10y (output transition 4.711 ns); steps sg13g2_inv_1 25, sg13g2_nand2_2 25, sg13g2_nor3_1 400, sg13g2_a221oi_1 1200, sg13g2_mux2_1 25, sg13g2_xnor2_1 25. Sizing and step probes: 1518 runs, 6022 core-seconds.
 
-The commit column is the checkout's HEAD when each corner began. A release process runs the code it was started with, so a commit made while it runs shows in later rows without changing what ran; every record's input hash covers the characterisation sources.
+The commit column is the checkout's HEAD when the corner began, or, from this revision on, when its process began. A release process runs the code it was started with, so in the older records a commit made while it ran shows in later rows without changing what ran; every record's input hash covers the characterisation sources.
 
 | corner | run | grid | checked below (ns) | runs | core-seconds | commit |
 |---|---|---|---|---|---|---|
@@ -664,10 +664,16 @@ The commit column is the checkout's HEAD when each corner began. A release proce
 
 Sized at 0cf2036 with uncommitted changes on 2026-12-21 22:35 UTC with 8 workers: window 190 ns, set by tt_0p90V_m40C_10y settling at 60.26 ns; slew index to 14 ns, set by tt_0p90V_m40C_10y (output transition 10.97 ns); steps sg13g2_inv_1 1600, sg13g2_nand2_2 70, sg13g2_nor3_1 150, sg13g2_a221oi_1 400, sg13g2_mux2_1 25, sg13g2_xnor2_1 300. Sizing and step probes: 1692 runs, 6017 core-seconds.
 
-The commit column is the checkout's HEAD when each corner began. A release process runs the code it was started with, so a commit made while it runs shows in later rows without changing what ran; every record's input hash covers the characterisation sources.
+The commit column is the checkout's HEAD when the corner began, or, from this revision on, when its process began. A release process runs the code it was started with, so in the older records a commit made while it ran shows in later rows without changing what ran; every record's input hash covers the characterisation sources.
 
 | corner | run | grid | checked below (ns) | runs | core-seconds | commit |
 |---|---|---|---|---|---|---|
+| tt_0p90V_m40C_fresh | refined | 17x11 | 8.625 | 51356 | 6731 | 3933ea6 |
+| tt_0p90V_125C_fresh | refined | 19x11 | 7.911 | 55648 | 8018 | 3933ea6 |
+| tt_0p90V_0C_fresh | reused | 19x11 | - | 15540 | 2171 | 3933ea6 |
+| tt_0p90V_25C_fresh | reused | 19x11 | - | 15540 | 1840 | 3933ea6 |
+| tt_0p90V_55C_fresh | reused | 19x11 | - | 15540 | 2225 | 3933ea6 |
+| tt_0p90V_85C_fresh | reused | 19x11 | - | 15540 | 2400 | 3933ea6 |
 
 ### tt_0p55V, sizing stopped
 
@@ -676,7 +682,12 @@ The sizing did not finish (build/release/char/tt_0p55V/sizing/journal-f49ddda9ce
 ### Projection
 
 - tt_1p20V: 79064 core-seconds for its 18 corners (sizing, two refined, sixteen reused at the mean of those run).
-- The release set is not projected from measured supplies alone, because no supply at or below 0.55 V has run. Taking every one of the 9 supplies at the cheapest supply measured (79064 core-seconds) gives a lower bound of 713619 core-seconds, 24.8 h on 8 cores and 99.1 h on 2, against the issue's budget of 3 h on 8 cores and the architecture's night of 8 h. It is a lower bound as far as the sizings go: a lower supply has a longer window and slew index and asked as many or more steps (the sizings above).
+- tt_0p90V: 55309 core-seconds for its 18 corners (sizing, two refined, sixteen reused at the mean of those run).
+- The release set, 164 corners: 618597 core-seconds, 21.5 h on 8 cores and 85.9 h on 2, against the issue's budget of 3 h on 8 cores and the architecture's night of 8 h. A supply not run takes the dearer of the measured supplies next to it, or the nearest one past the ends (1.15 V from 1.20 V; 1.10 V from 1.20 V; 1.05 V from 1.20 V; 1.00 V from 1.20 V; 0.75 V from 0.90 V; 0.65 V from 0.90 V; 0.55 V from 0.90 V); the kit corners ss and ff are their planned runs under build. The supplies below 0.90 V are taken at its cost, which understates any whose sizing above shows a longer window or larger step counts.
+
+### Signoff of ivshift-supply-tt_0p90V
+
+`signoff run signoff/ivshift-supply-tt_0p90V.toml` (build/signoff/ivshift-supply-tt_0p90V/report.json): PASS. Corners that signoff found missing between points: none.
 
 ### Signoff of ivshift-supply-tt_1p20V
 
