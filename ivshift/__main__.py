@@ -1,16 +1,18 @@
 """ivshift command line"""
 
 import argparse
+import json
 import os
 import signal
 import sys
 from pathlib import Path
 
 from ivshift import aged as aged_points, ageing
+from ivshift.char.bench import benchmark
 from ivshift.char.corner import log
 from ivshift.char.plan import PlanError, read_plan, write_plan
 from ivshift.char.release import (
-    ReleaseError, build_corner, configuration, read_corner_list, release, release_corners, supply_name,
+    RELEASE_CONFIG, ReleaseError, build_corner, read_corner_list, release, write_configurations,
 )
 from ivshift.char.settled import settle
 from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner, CornerError
@@ -43,32 +45,10 @@ def characterise_corners(args):
             log(f"wrote {write_plan(library, Path(args.root) / 'plan')}")
 
 
-RELEASE_CONFIG = "signoff/ivshift-release.toml"
-SUPPLIES_CONFIG = "signoff/ivshift-supplies.toml"
-SUPPLIES = (1.20, 0.90, 0.55)
-
-
-def write_configurations(root):
-    """The release set's signoff configuration, and the one of the fresh corners of three supplies."""
-    corners = release_corners()
-    written = [(RELEASE_CONFIG, corners, "The release set: the 162 corners of the supply, temperature and age grid "
-                                         "and the kit corners, judged by signoff run " + RELEASE_CONFIG)]
-    fresh = [c for c in corners if c.age == "fresh" and c.process == "tt" and round(c.vdd, 2) in SUPPLIES]
-    written.append((SUPPLIES_CONFIG, fresh, "The fresh corners of 1.20, 0.90 and 0.55 V at the six grid "
-                                           "temperatures, judged by signoff run " + SUPPLIES_CONFIG))
-    for vdd in SUPPLIES:
-        supply = [c for c in fresh if abs(c.vdd - vdd) < 1e-9]
-        name = f"signoff/ivshift-supply-{supply_name('tt', vdd)}.toml"
-        written.append((name, supply, f"The fresh corners of {vdd:.2f} V at the six grid temperatures, judged by "
-                                      f"signoff run {name} once the supply's chain has run"))
-    for path, chosen, title in written:
-        Path(path).write_text(configuration(chosen, root, title))
-        log(f"wrote {path}: {len(chosen)} corners")
-
-
 def run_release(args):
     if args.config_out:
-        write_configurations(args.root)
+        for path, count in write_configurations(args.root):
+            log(f"wrote {path}: {count} corners")
         return 0
     if args.count is not None and args.count < 1:
         raise ValueError(f"--count must be at least 1, not {args.count}")
@@ -82,8 +62,6 @@ def run_release(args):
 
 def run_bench(args):
     """Core-seconds per table point of the engine and of batch ngspice, written to ROOT/bench.json."""
-    import json
-    from ivshift.char.bench import benchmark
     record = benchmark(args.corner, args.cell, args.slew or [0.0186, 0.174, 2.5074], args.plan, args.root)
     path = Path(args.root) / "bench.json"
     path.write_text(json.dumps(record, indent=1))
@@ -254,7 +232,8 @@ def main(argv=None):
     rel.add_argument("--plan", default="lib", help="folder of the plans of the corners outside the grid's supplies "
                                                    "(default: %(default)s)")
     rel.add_argument("--config-out", action="store_true",
-                     help=f"write {RELEASE_CONFIG} and {SUPPLIES_CONFIG} for --root, and run nothing")
+                     help=f"write {RELEASE_CONFIG}, signoff/ivshift-supplies.toml and one configuration per supply "
+                          "of it for --root, and run nothing")
     rel.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     rel.add_argument("--root", default="build/release", help=ROOT_HELP)
     stress_options(rel)
@@ -281,7 +260,8 @@ def main(argv=None):
                         help="rewrite only the timed paths section of doc/results.md, from the last path runs")
     report.add_argument("--release", metavar="ROOT",
                         help="rewrite only the release grid section of doc/results.md from the release under ROOT "
-                             "(build/release), build/signoff/ivshift-supplies and build/bench/bench.json")
+                             "(build/release), the signoff reports build/signoff/ivshift-supply*/ and "
+                             "build/bench/bench.json")
     report.add_argument("--aged", action="store_true",
                         help="rewrite only the aged corners section of doc/results.md, from the last aged runs")
     report.add_argument("--ci", metavar="LOG",

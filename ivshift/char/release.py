@@ -52,6 +52,11 @@ def supply_name(process, vdd):
     return f"{process}_{whole}p{fraction}V"
 
 
+def refined_at_extreme(corner):
+    """Whether the corner is one of its supply's two refined corners: fresh at an extreme temperature."""
+    return corner.age == "fresh" and corner.temperature in PROBE_TEMPERATURES
+
+
 def round_up(value, digits=2):
     """value rounded up to two significant digits."""
     scale = 10 ** (math.floor(math.log10(value)) - digits + 1)
@@ -106,6 +111,31 @@ def configuration(corners, root, title):
     return "\n".join(lines)
 
 
+RELEASE_CONFIG = "signoff/ivshift-release.toml"
+SUPPLIES_CONFIG = "signoff/ivshift-supplies.toml"
+# the supplies of the first release run: the nominal supply, one below the inversion region and the lowest
+SUPPLIES = (1.20, 0.90, 0.55)
+
+
+def write_configurations(root):
+    """The release set's signoff configuration, the one of the fresh corners of three supplies, and one per
+    supply of those; returns each path written with its corner count."""
+    corners = release_corners()
+    written = [(RELEASE_CONFIG, corners, "The release set: the 162 corners of the supply, temperature and age grid "
+                                         "and the kit corners, judged by signoff run " + RELEASE_CONFIG)]
+    fresh = [c for c in corners if c.age == "fresh" and c.process == "tt" and round(c.vdd, 2) in SUPPLIES]
+    written.append((SUPPLIES_CONFIG, fresh, "The fresh corners of 1.20, 0.90 and 0.55 V at the six grid "
+                                           "temperatures, judged by signoff run " + SUPPLIES_CONFIG))
+    for vdd in SUPPLIES:
+        supply = [c for c in fresh if abs(c.vdd - vdd) < 1e-9]
+        name = f"signoff/ivshift-supply-{supply_name('tt', vdd)}.toml"
+        written.append((name, supply, f"The fresh corners of {vdd:.2f} V at the six grid temperatures, judged by "
+                                      f"signoff run {name} once the supply's chain has run"))
+    for path, chosen, title in written:
+        Path(path).write_text(configuration(chosen, root, title))
+    return [(path, len(chosen)) for path, chosen, _ in written]
+
+
 def read_corner_list(path):
     """Corner names of a signoff configuration, in its order; a missing or garbled file is an error naming it."""
     path = Path(path)
@@ -142,7 +172,7 @@ def refined_alone(path=REFINED_ALONE):
             continue
         name, _, reason = line.partition(" ")
         corner = Corner.parse(name)
-        if corner.age == "fresh" and corner.temperature in PROBE_TEMPERATURES:
+        if refined_at_extreme(corner):
             raise ReleaseError(f"{path}:{number}: {name} is refined already, at its supply's extreme temperature")
         if not reason.strip():
             raise ReleaseError(f"{path}:{number}: {name} has no reason")
@@ -375,17 +405,8 @@ def build_corner(corner, cells, root, jobs, condition, plan=None, supply=None, p
 
 
 def corner_cost(root, corner, plan):
-    """Core-seconds and mode of a corner's records, or None when it has none."""
-    folder = cache_folder(root, corner, plan)
-    total, mode = 0.0, None
-    for path in folder.glob("*.json"):
-        try:
-            data = json.loads(path.read_text())
-        except json.JSONDecodeError:
-            continue
-        total += data.get("core_seconds", 0.0)
-        mode = data.get("mode")
-    return (total, mode) if mode else None
+    """Core-seconds of a corner's records of its kind of run; an unreadable record is an error naming it."""
+    return cost_of(corner_records(root, corner, "refined" if plan is None else "planned"))
 
 
 def release(corners, cells=None, root="build/release", jobs=None, condition=None, count=None,
@@ -428,8 +449,7 @@ def release(corners, cells=None, root="build/release", jobs=None, condition=None
                     log(f"{supply}: sized at {sizings[supply]['span_ns']:g} ns, steps {sizings[supply]['steps']}")
                     spent += sizings[supply]["core_seconds"]
                 sizing = sizings[supply]
-                extreme = corner.age == "fresh" and corner.temperature in PROBE_TEMPERATURES
-                if extreme or corner.name in alone:
+                if refined_at_extreme(corner) or corner.name in alone:
                     refine_from = sizing
                 else:
                     if supply not in plans:
@@ -450,9 +470,9 @@ def release(corners, cells=None, root="build/release", jobs=None, condition=None
             left.remove(corner)
             done += 1
             mode = "refined" if plan is None else "planned"
-            spent += cost[0] if cost else 0.0
+            spent += cost
             run += ran
-            kinds.setdefault(mode, []).append(cost[0] if cost else 0.0)
+            kinds.setdefault(mode, []).append(cost)
             out(progress_line(corner, mode if ran else f"{mode}, cached", time.time() - start, done, left, spent,
                               kinds, jobs, sizings, chained))
     except BaseException:
@@ -474,8 +494,7 @@ def progress_line(corner, mode, wall, done, left, spent, kinds, jobs, sizings, c
     remaining, unknown = 0.0, set()
     supplies_left = set()
     for corner_left in left:
-        extreme = corner_left.age == "fresh" and corner_left.temperature in PROBE_TEMPERATURES
-        kind = "refined" if chained(corner_left) and extreme else "planned"
+        kind = "refined" if chained(corner_left) and refined_at_extreme(corner_left) else "planned"
         if chained(corner_left):
             supplies_left.add(supply_name(corner_left.process, corner_left.vdd))
         if kind in mean:
@@ -525,7 +544,7 @@ def supply_costs(root, process, vdd):
     for corner in release_corners(process):
         if corner.process != process or abs(corner.vdd - vdd) > 1e-9:
             continue
-        extreme = corner.age == "fresh" and corner.temperature in PROBE_TEMPERATURES
+        extreme = refined_at_extreme(corner)
         records = corner_records(root, corner, "refined" if extreme else "planned")
         if records:
             (refined if extreme else reused)[corner.name] = records
