@@ -4,7 +4,10 @@
 
 * The default charge tolerance (1e-14 C) exceeds a femtofarad node's whole swing, so the
 * step on a sharp output edge is left to the step cap; these keep truncation error in control.
-.options reltol=1e-5 chgtol=1e-18
+* trtol is ngspice's own 7 unless the step probes found 1 cheaper for the cell at this supply:
+* there truncation control, not the step cap, places the points on an edge that is short
+* against the window (ivshift/char/corner.py, choose_steps).
+.options reltol=1e-5 chgtol=1e-18 trtol={trtol}
 
 * One circuit serves every point, temperature and age of this cell, process and supply. A point
 * is set by alter on the load, the ramp and the input sources, the age by alter on every gate

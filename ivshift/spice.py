@@ -94,6 +94,8 @@ class Engine:
             )
         self.command("set num_threads=1")
         self.runs = 0
+        # time points that the transients accepted, a measure of their cost that does not depend on the machine
+        self.points = 0
         self.loads = 0
         self.circuit = None
         self.text = None
@@ -260,6 +262,10 @@ class Engine:
         self.runs += 1
         try:
             lines = self.command(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
+            info = self.lib.ngGet_Vec_Info(b"time")
+            if not info:
+                raise SpiceError(f"{self.context}: the transient left no time vector")
+            self.points += info.contents.v_length
             return self._measures(lines, measures)
         finally:
             self.command("destroy all")

@@ -209,3 +209,23 @@ def test_arc_deck_writes_thresholds_in_volts():
     assert float(fields["slew_low"]) == pytest.approx(0.24)
     assert float(fields["slew_high"]) == pytest.approx(0.96)
     assert float(fields["tend"]) == pytest.approx(60.02e-9)
+
+
+def test_arc_job_takes_the_cells_truncation_tolerance(tmp_path):
+    from ivshift.char.corner import Setup
+    from ivshift.kit import KitError
+    setup = Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1", "sg13g2_nand2_2"], tmp_path)
+    state = setup.states["sg13g2_inv_1"][0]
+    plain = setup.arc_job("sg13g2_inv_1", state, 0.174, [0.039], 25)
+    print("ngspice's own trtol unless the cell is set to another; each tolerance is a circuit of its own")
+    assert ".options reltol=1e-5 chgtol=1e-18 trtol=7\n" in plain.deck
+    assert plain.circuit.endswith("_arc_trtol7")
+    asked = setup.arc_job("sg13g2_inv_1", state, 0.174, [0.039], 25, trtol=1)
+    assert ".options reltol=1e-5 chgtol=1e-18 trtol=1\n" in asked.deck
+    assert asked.circuit.endswith("_arc_trtol1")
+    assert asked.deck.replace("trtol=1", "trtol=7") == plain.deck
+    setup.use_tolerances({"sg13g2_inv_1": 1, "sg13g2_mux2_1": 1})
+    assert setup.arc_job("sg13g2_inv_1", state, 0.174, [0.039], 25).deck == asked.deck
+    assert setup.trtol == {"sg13g2_inv_1": 1, "sg13g2_nand2_2": 7}
+    with pytest.raises(KitError, match="truncation tolerance 3 is none of"):
+        setup.use_tolerances({"sg13g2_nand2_2": 3})

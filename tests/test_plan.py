@@ -26,6 +26,33 @@ def test_plan_round_trip(tmp_path):
     assert plan["steps"] == {"sg13g2_inv_1": 150, "sg13g2_mux2_1": 400}
 
 
+def test_plan_names_a_tolerance_other_than_ngspices_own(tmp_path):
+    results = {name: dict(data) for name, data in RESULTS.items()}
+    results["sg13g2_mux2_1"]["trtol"] = 1
+    results["sg13g2_inv_1"]["trtol"] = 7
+    path = write_plan(results, tmp_path)
+    print(path.read_text())
+    assert "[trtol]\nsg13g2_mux2_1 = 1\n" in path.read_text()
+    assert read_plan(tmp_path, "tt_1p20V_25C_fresh")["trtol"] == {"sg13g2_mux2_1": 1}
+    # a plan whose cells all run at ngspice's own tolerance has no table
+    assert "trtol" not in write_plan(RESULTS, tmp_path).read_text()
+    assert "trtol" not in read_plan(tmp_path, "tt_1p20V_25C_fresh")
+
+
+@pytest.mark.parametrize("table, message", [
+    ("[trtol]\nsg13g2_mux2_1 = 3\n", "trtol of sg13g2_mux2_1 must be one of 7, 1"),
+    ("[trtol]\nsg13g2_mux2_1 = true\n", "trtol of sg13g2_mux2_1 must be one of 7, 1"),
+    ("[trtol]\nsg13g2_nor3_1 = 1\n", "trtol names sg13g2_nor3_1, which has no step count"),
+    ("trtol = 1\n", "trtol must be a table of cells"),
+])
+def test_garbled_tolerance_fails(tmp_path, table, message):
+    path = write_plan(RESULTS, tmp_path)
+    text = path.read_text()
+    path.write_text(table + text if not table.startswith("[") else text + "\n" + table)
+    with pytest.raises(PlanError, match=message):
+        read_plan(tmp_path, "tt_1p20V_25C_fresh")
+
+
 def test_missing_plan_fails(tmp_path):
     with pytest.raises(PlanError, match="no plan for corner ss_1p08V_125C_fresh"):
         read_plan(tmp_path, "ss_1p08V_125C_fresh")
@@ -92,13 +119,23 @@ def test_journal_resumes_and_drops_a_cut_line(tmp_path):
 
 
 class Probed:
-    """A runner that answers step probes from a table of counts."""
+    """A runner that answers step probes from a table of counts, [trtol 7, trtol 1] per probe, and the
+    runs of both settings from a table of time points per run by cell and tolerance."""
 
-    def __init__(self, counts):
+    def __init__(self, counts, points=None):
         self.counts = counts
+        self.points = points or {}
+        self.timed = []
 
     def map(self, jobs, label):
-        return [self.counts[key] for key, *_ in jobs]
+        answers = []
+        for key, name, function, job, *_ in jobs:
+            if key.startswith("points/"):
+                self.timed.append(key)
+                answers.append(self.points[(name, job.trtol)])
+            else:
+                answers.append(self.counts[key])
+        return answers
 
 
 class Cells:
@@ -113,33 +150,74 @@ class Cells:
     span = 60e-9
     states = {"sg13g2_inv_1": [state("A_none")], "sg13g2_nand2_2": [state("A_B1"), state("B_A1")]}
 
-    def arc_job(self, name, state, slew, loads, steps):
-        return Job(25.0)
+    def arc_job(self, name, state, slew, loads, steps, trtol=7):
+        return Job(25.0, trtol)
 
 
 @dataclass
 class Job:
     temperature: float
+    trtol: int = 7
 
 
-def probe_counts(nand_a, nand_b, inverter, where="4.5/0.3/125C"):
-    """Counts of every probe: 35 steps except one point of each state, which takes the count given."""
+def probe_counts(nand_a, nand_b, inverter, where="4.5/0.3/125C", fine=None):
+    """Counts of every probe at trtol 7: 35 steps except one point of each state, which takes the count
+    given. At trtol 1 every probe finds fine (None: no count)."""
     counts = {}
     for name, key, count in (("sg13g2_inv_1", "A_none", inverter), ("sg13g2_nand2_2", "A_B1", nand_a),
                              ("sg13g2_nand2_2", "B_A1", nand_b)):
         for point in ("0.0186/0.001", "4.5/0.001", "4.5/0.3"):
             for temperature in ("-40C", "125C"):
-                counts[f"probe/{name}/{key}/{point}/{temperature}"] = 35
-        counts[f"probe/{name}/{key}/{where}"] = count
+                counts[f"probe/{name}/{key}/{point}/{temperature}"] = [35, fine]
+        counts[f"probe/{name}/{key}/{where}"] = [count, fine]
     return counts
 
 
 @pytest.mark.parametrize("where", ["4.5/0.3/125C", "0.0186/0.001/-40C", "4.5/0.001/-40C"])
 def test_step_count_is_the_largest_of_each_cell_in_both_orders(where):
     for nand_a, nand_b in ((300, 600), (600, 300)):
-        steps, chosen = choose_steps(Cells(), Probed(probe_counts(nand_a, nand_b, 150, where)), [0.0186, 4.5], [0.001, 0.3])
+        steps, tolerances, chosen = choose_steps(Cells(), Probed(probe_counts(nand_a, nand_b, 150, where)),
+                                                 [0.0186, 4.5], [0.001, 0.3])
         print(where, steps)
         assert steps == {"sg13g2_inv_1": 150, "sg13g2_nand2_2": 600}
+        assert tolerances == {"sg13g2_inv_1": 7, "sg13g2_nand2_2": 7}
+
+
+@pytest.mark.parametrize("coarse, fine, chosen", [(300, 200, 1), (200, 300, 7), (250, 250, 7)])
+def test_the_tolerance_whose_runs_take_fewer_points_is_chosen(coarse, fine, chosen):
+    print(f"time points per run at trtol 7 {coarse}, at trtol 1 {fine}: trtol {chosen} chosen (7 on a tie)")
+    runner = Probed(probe_counts(600, 300, 150, fine=25),
+                    {(name, t): n for name in ("sg13g2_inv_1", "sg13g2_nand2_2") for t, n in ((7, coarse), (1, fine))})
+    steps, tolerances, record = choose_steps(Cells(), runner, [0.0186, 4.5], [0.001, 0.3])
+    assert tolerances == {"sg13g2_inv_1": chosen, "sg13g2_nand2_2": chosen}
+    assert steps == ({"sg13g2_inv_1": 150, "sg13g2_nand2_2": 600} if chosen == 7 else
+                     {"sg13g2_inv_1": 25, "sg13g2_nand2_2": 25})
+    # both settings run once at each of the 6 probe points of each state, at the count each would use
+    assert len(runner.timed) == 2 * 6 * 3
+    assert "points/sg13g2_nand2_2/A_B1/4.5/0.3/125C/trtol7/600" in runner.timed
+    assert "points/sg13g2_nand2_2/A_B1/4.5/0.3/125C/trtol1/25" in runner.timed
+    assert record["sg13g2_nand2_2"]["points"] == {"trtol7": 12 * coarse, "trtol1": 12 * fine}
+
+
+def test_a_tolerance_without_a_count_at_one_probe_is_not_a_candidate():
+    counts = probe_counts(600, 300, 150, fine=25)
+    counts["probe/sg13g2_nand2_2/B_A1/4.5/0.001/-40C"] = [None, 25]
+    counts["probe/sg13g2_inv_1/A_none/0.0186/0.001/125C"] = [35, None]
+    runner = Probed(counts)
+    steps, tolerances, _ = choose_steps(Cells(), runner, [0.0186, 4.5], [0.001, 0.3])
+    assert tolerances == {"sg13g2_inv_1": 7, "sg13g2_nand2_2": 1}
+    assert steps == {"sg13g2_inv_1": 150, "sg13g2_nand2_2": 25}
+    assert runner.timed == []
+
+
+def test_tolerances_that_miss_at_different_probes_fail_naming_both():
+    counts = probe_counts(600, 300, 150, fine=25)
+    counts["probe/sg13g2_nand2_2/B_A1/4.5/0.001/-40C"] = [None, 25]
+    counts["probe/sg13g2_nand2_2/A_B1/0.0186/0.001/125C"] = [35, None]
+    with pytest.raises(RuntimeError, match=r"cell sg13g2_nand2_2: no truncation tolerance has a step count at every "
+                                           r"probe point: trtol 7 has none for B_A1 at 4.5 ns into 0.001 pF, -40 C; "
+                                           r"trtol 1 has none for A_B1 at 0.0186 ns into 0.001 pF, 125 C"):
+        choose_steps(Cells(), Probed(counts), [0.0186, 4.5], [0.001, 0.3])
 
 
 def test_step_probes_at_both_extreme_temperatures_and_energy_when_hot():
@@ -147,7 +225,7 @@ def test_step_probes_at_both_extreme_temperatures_and_energy_when_hot():
 
     class Asking(Probed):
         def map(self, jobs, label):
-            asked.extend((key, job.temperature, energy) for key, _, _, job, _, energy in jobs)
+            asked.extend((key, job.temperature, energy) for key, _, _, (job, _), _, energy in jobs)
             return super().map(jobs, label)
 
     choose_steps(Cells(), Asking(probe_counts(35, 35, 35)), [0.0186, 4.5], [0.001, 0.3])
@@ -160,7 +238,8 @@ def test_step_probes_at_both_extreme_temperatures_and_energy_when_hot():
 
 def test_step_probe_without_a_count_fails():
     with pytest.raises(RuntimeError, match=r"cell sg13g2_nand2_2, arc B_A1, point slew 4.5 ns load 0.3 pF at 125 C: "
-                                           r"no step count up to 3200 matches the reference run \(1 ps step cap\)"):
+                                           r"no step count up to 3200 matches the reference run \(1 ps step cap\)"
+                                           r".* at trtol 7 or 1"):
         choose_steps(Cells(), Probed(probe_counts(300, None, 150)), [0.0186, 4.5], [0.001, 0.3])
 
 

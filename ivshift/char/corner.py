@@ -81,6 +81,9 @@ class Setup:
         self.root = Path(root)
         self.cells = {name: self.kit.cell(name) for name in cells}
         self.netlists, self.decks, self.states, self.shifts = {}, {}, {}, {}
+        # each cell's truncation tolerance at this corner: ngspice's own unless a plan or the probes chose another
+        self.trtol = {name: decks.TRTOL_DEFAULT for name in cells}
+        self.bases, self.arc_decks = {}, {}
         for name, cell in self.cells.items():
             path = write_netlist(self.kit, self.corner, name, (shifts or {}).get(name, {}), root)
             self.netlists[name] = path
@@ -89,18 +92,33 @@ class Setup:
                 kind: decks.fill(kind, self.kit, self.corner, cell, path, self.header)
                 for kind in ("capacitance", "leakage")
             }
-            base = write_base_netlist(self.kit, name, root)
-            self.decks[name]["arc"] = decks.fill_arc(self.kit, self.corner, cell, base, self.header, span)
+            self.bases[name] = write_base_netlist(self.kit, name, root)
+            self.decks[name]["arc"] = self.arc_deck(name, decks.TRTOL_DEFAULT)
             self.states[name] = [
                 state for output in cell.outputs for pin in cell.inputs
                 for state in sensitising_states(cell, pin, output)
             ]
 
-    def arc_job(self, name, state, slew, loads, steps, max_step=None):
+    def arc_deck(self, name, trtol):
+        """The arc deck of a cell at a truncation tolerance, filled once."""
+        if (name, trtol) not in self.arc_decks:
+            self.arc_decks[(name, trtol)] = decks.fill_arc(self.kit, self.corner, self.cells[name], self.bases[name],
+                                                           self.header, self.span, trtol)
+        return self.arc_decks[(name, trtol)]
+
+    def use_tolerances(self, tolerances):
+        """Set the cells' truncation tolerances from a plan or a sizing; a cell it does not name keeps ngspice's."""
+        unknown = [t for t in tolerances.values() if t not in decks.TOLERANCES]
+        if unknown:
+            raise KitError(f"{self.corner.name}: truncation tolerance {unknown[0]} is none of {decks.TOLERANCES}")
+        self.trtol.update({name: t for name, t in tolerances.items() if name in self.trtol})
+
+    def arc_job(self, name, state, slew, loads, steps, max_step=None, trtol=None):
         device = pmos_devices(self.kit, name)[0]
+        trtol = trtol or self.trtol[name]
         return ArcJob(
-            corner=self.corner.name, cell=name, deck=self.decks[name]["arc"],
-            circuit=f"{name}_{self.corner.process}_{self.corner.vdd:.2f}V_arc",
+            corner=self.corner.name, cell=name, deck=self.arc_deck(name, trtol),
+            circuit=f"{name}_{self.corner.process}_{self.corner.vdd:.2f}V_arc_trtol{trtol:g}",
             vdd=self.corner.vdd, temperature=self.corner.temperature,
             levels={**state.levels, state.pin: 0}, pin=state.pin, sense=state.sense,
             slew_fraction=self.header.slew_fraction,
@@ -151,14 +169,27 @@ def reference_step(span):
     return REFERENCE_STEP * span / SPAN
 
 
-def probe_steps(engine, job, ladder, energy=False):
-    """Smallest step count that matches a reference run (1 ps at the nominal window) at one grid point."""
-    reference = measure_row(engine, replace(job, max_step=reference_step(job.span)))[0]
-    for steps in ladder:
-        result = measure_row(engine, replace(job, steps=steps, max_step=None))[0]
-        if matches_reference(result, reference, energy):
-            return steps
-    return None
+def probe_steps(engine, jobs, ladder, energy=False):
+    """Smallest step count at each truncation tolerance that matches a reference run at one grid point.
+
+    jobs holds the point's job at each tolerance of decks.TOLERANCES, in that order. The reference is
+    run at the finer tolerance with a 1 ps step cap at the nominal window. The answer lists the count
+    of each tolerance in the same order, None where no count on the ladder matches.
+    """
+    fine = jobs[decks.TOLERANCES.index(decks.TRTOL_FINE)]
+    reference = measure_row(engine, replace(fine, max_step=reference_step(fine.span)))[0]
+    found = []
+    for job in jobs:
+        found.append(next((steps for steps in ladder if matches_reference(
+            measure_row(engine, replace(job, steps=steps, max_step=None))[0], reference, energy)), None))
+    return found
+
+
+def transient_points(engine, job):
+    """Time points that one row's transients accepted: their cost, the same on every machine and load."""
+    before = engine.points
+    measure_row(engine, job)
+    return engine.points - before
 
 
 class Runner:
@@ -217,10 +248,14 @@ def step_points(slews, loads):
 
 
 def choose_steps(setup, runner, slews, loads):
-    """Step count of each cell: the largest that any of its states needs at the step points.
+    """Step count and truncation tolerance of each cell, and what the probes found.
 
-    Every point is probed at both extreme temperatures of the supply, at the corner's own age;
-    energy is judged at the hot one.
+    Every state is probed at the step points, at both extreme temperatures of the supply and at the
+    corner's own age, at each tolerance of decks.TOLERANCES; energy is judged at the hot one. A
+    tolerance's count is the largest that any of the cell's probes needs, and a tolerance without a
+    count at every probe is not a candidate. When both are, each runs its count once at every probe
+    point and the one whose transients accepted fewer time points in all is chosen, ngspice's own on a
+    tie: a run's cost follows its time points, and their count does not vary with the machine.
     """
     jobs, owners = [], []
     hot = max(PROBE_TEMPERATURES)
@@ -228,25 +263,67 @@ def choose_steps(setup, runner, slews, loads):
         for state in setup.states[name]:
             for slew, load in step_points(slews, loads):
                 for temperature in PROBE_TEMPERATURES:
-                    job = replace(setup.arc_job(name, state, slew, [load], steps=0), temperature=temperature)
+                    variants = [replace(setup.arc_job(name, state, slew, [load], steps=0, trtol=t),
+                                        temperature=temperature) for t in decks.TOLERANCES]
                     key = f"probe/{name}/{state.key}/{slew}/{load}/{temperature:g}C"
-                    jobs.append((key, name, probe_steps, job, STEP_LADDER, temperature == hot))
-                    owners.append((name, state.key, slew, load, temperature))
-    chosen = {name: {} for name in setup.cells}
+                    jobs.append((key, name, probe_steps, variants, STEP_LADDER, temperature == hot))
+                    owners.append((name, state, slew, load, temperature))
+    found = {name: {} for name in setup.cells}
     results = runner.map(jobs, f"{setup.corner.name}: step probes")
-    for (name, key, slew, load, temperature), steps in zip(owners, results):
-        if steps is None:
+    for (name, state, slew, load, temperature), counts in zip(owners, results):
+        if all(count is None for count in counts):
             raise RuntimeError(
-                f"corner {setup.corner.name}, cell {name}, arc {key}, point slew {slew} ns load {load} pF "
+                f"corner {setup.corner.name}, cell {name}, arc {state.key}, point slew {slew} ns load {load} pF "
                 f"at {temperature:g} C: no step count up to {STEP_LADDER[-1]} matches the reference run "
-                f"({reference_step(setup.span) * 1e12:.3g} ps step cap) within {STEP_PCT}% or {STEP_NS * 1000} ps" + (f", energy {ENERGY_PCT}% or {ENERGY_PJ * 1e6} aJ"
-                                                         if temperature == hot else "")
+                f"({reference_step(setup.span) * 1e12:.3g} ps step cap) within {STEP_PCT}% or {STEP_NS * 1000} ps"
+                + (f", energy {ENERGY_PCT}% or {ENERGY_PJ * 1e6} aJ" if temperature == hot else "")
+                + f", at trtol {' or '.join(f'{t:g}' for t in decks.TOLERANCES)}"
             )
-        chosen[name][f"{key}/{slew}/{load}/{temperature:g}C"] = steps
-    steps = {name: max(choice.values()) for name, choice in chosen.items()}
-    log(f"{setup.corner.name}: steps per run {steps} (against 1 ps runs at {step_points(slews, loads)}, "
-        f"{' and '.join(f'{t:g} C' for t in PROBE_TEMPERATURES)})")
-    return steps, chosen
+        found[name][(state.key, slew, load, temperature)] = dict(zip(decks.TOLERANCES, counts))
+    candidates = {}
+    for name, probes in found.items():
+        candidates[name] = {t: max(counts[t] for counts in probes.values()) for t in decks.TOLERANCES
+                            if all(counts[t] is not None for counts in probes.values())}
+        if not candidates[name]:
+            misses = [next(f"{key} at {slew} ns into {load} pF, {temperature:g} C"
+                           for (key, slew, load, temperature), counts in probes.items() if counts[t] is None)
+                      for t in decks.TOLERANCES]
+            raise RuntimeError(f"corner {setup.corner.name}, cell {name}: no truncation tolerance has a step count "
+                               f"at every probe point: " + "; ".join(
+                                   f"trtol {t:g} has none for {miss}" for t, miss in zip(decks.TOLERANCES, misses)))
+    timed, owners = [], []
+    for name, counts in candidates.items():
+        if len(counts) < 2:
+            continue
+        states = {state.key: state for state in setup.states[name]}
+        for (key, slew, load, temperature) in found[name]:
+            for t, steps in counts.items():
+                job = replace(setup.arc_job(name, states[key], slew, [load], steps, trtol=t), temperature=temperature)
+                timed.append((f"points/{name}/{key}/{slew}/{load}/{temperature:g}C/trtol{t:g}/{steps}", name,
+                              transient_points, job))
+                owners.append((name, t))
+    points = {name: {t: 0 for t in counts} for name, counts in candidates.items() if len(counts) > 1}
+    for (name, t), spent in zip(owners, runner.map(timed, f"{setup.corner.name}: both settings at the probe points")
+                                if timed else []):
+        points[name][t] += spent
+    steps, tolerances, chosen = {}, {}, {}
+    for name, counts in candidates.items():
+        if name in points:
+            trtol = min(counts, key=lambda t: (points[name][t], t != decks.TRTOL_DEFAULT))
+        else:
+            trtol = next(iter(counts))
+        steps[name], tolerances[name] = counts[trtol], trtol
+        chosen[name] = {
+            "trtol": trtol,
+            "counts": {f"trtol{t:g}": n for t, n in counts.items()},
+            "points": {f"trtol{t:g}": v for t, v in points[name].items()} if name in points else None,
+            "probes": {f"{key}/{slew}/{load}/{temperature:g}C": {f"trtol{t:g}": n for t, n in c.items()}
+                       for (key, slew, load, temperature), c in found[name].items()},
+        }
+    log(f"{setup.corner.name}: steps per run " + ", ".join(f"{name} {steps[name]} at trtol {tolerances[name]:g}"
+                                                          for name in steps) +
+        f" (against 1 ps runs at {step_points(slews, loads)}, {' and '.join(f'{t:g} C' for t in PROBE_TEMPERATURES)})")
+    return steps, tolerances, chosen
 
 
 def extension_point(slews, transition, margin=EXTEND_MARGIN):
@@ -512,16 +589,19 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
         start, main_start = time.time(), time.process_time()
         if plan is None and supply is not None:
             steps, step_choice = {name: supply["steps"][name] for name in cells}, None
+            setup.use_tolerances(supply.get("trtol", {}))
             slews, loads, points, rows, rounds, reach = refine(setup, runner, steps, supply["slews"],
                                                                supply["loads"])
         elif plan is None:
             slews = extend_slews(setup, runner, setup.header.slew_index, setup.header.load_index)
-            steps, step_choice = choose_steps(setup, runner, slews, setup.header.load_index)
+            steps, tolerances, step_choice = choose_steps(setup, runner, slews, setup.header.load_index)
+            setup.use_tolerances(tolerances)
             slews, loads, points, rows, rounds, reach = refine(setup, runner, steps, slews,
                                                                setup.header.load_index)
         else:
             slews, loads = plan["slews"], plan["loads"]
             steps = {name: plan["steps"][name] for name in cells}
+            setup.use_tolerances(plan.get("trtol", {}))
             step_choice, points, rows, rounds, reach = None, {}, None, 0, None
             label = f"{setup.corner.name}: table points of the planned grid {len(slews)}x{len(loads)}"
             measure_points(setup, runner, steps, table_points(setup, slews, loads), points, label)
@@ -548,6 +628,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
             "mode": "refined" if plan is None else "planned",
             "span_ns": round(setup.span / NS, 6),
             "steps": steps[name],
+            "trtol": setup.trtol[name],
             "step_choice": step_choice[name] if step_choice else None,
             "slews": slews,
             "loads": loads,

@@ -6,6 +6,10 @@ from ivshift.char.measure import SPAN, START, trigger_level
 from ivshift.files import shipped
 
 DECKS = shipped("decks")
+# ngspice's own truncation tolerance, and the tighter one that the step probes may choose instead
+TRTOL_DEFAULT = 7
+TRTOL_FINE = 1
+TOLERANCES = (TRTOL_DEFAULT, TRTOL_FINE)
 
 
 def template(name):
@@ -92,9 +96,10 @@ def fill(name, kit, corner, cell, netlist, header):
     return template(name).format(**fields(kit, corner, cell, netlist, header))
 
 
-def fill_arc(kit, corner, cell, netlist, header, span=SPAN):
+def fill_arc(kit, corner, cell, netlist, header, span=SPAN, trtol=TRTOL_DEFAULT):
     """The arc deck of one cell, process and supply: it names no temperature and no age."""
     values = fields(kit, corner, cell, netlist, header)
     values.update(arc_fields(corner, header, span))
+    values["trtol"] = f"{trtol:g}"
     values["input_sources"] = input_sources(cell, gain=0, level=0)
     return template("arc").format(**values)

@@ -3,6 +3,7 @@
 import tomllib
 from pathlib import Path
 
+from ivshift.char.decks import TOLERANCES, TRTOL_DEFAULT
 from ivshift.char.measure import NS, SPAN
 from ivshift.corners import Corner
 
@@ -24,6 +25,10 @@ def plan_of(results):
         "loads": list(first["loads"]),
         "steps": {name: data["steps"] for name, data in results.items()},
     }
+    # a cell at a truncation tolerance other than ngspice's own is written down; the others are not named
+    tolerances = {name: data["trtol"] for name, data in results.items() if data.get("trtol", TRTOL_DEFAULT) != TRTOL_DEFAULT}
+    if tolerances:
+        plan["trtol"] = tolerances
     # a window other than the nominal one is written down; plans of the nominal window do not name it
     span = first.get("span_ns")
     if span is not None and abs(span * NS - SPAN) > 1e-15:
@@ -52,10 +57,31 @@ def write_plan(results, folder):
         "[steps]",
     ]
     lines += [f"{name} = {steps}" for name, steps in plan["steps"].items()]
+    lines += tolerance_lines(plan)
     path = plan_path(folder, plan["corner"])
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def tolerance_lines(plan):
+    """The [trtol] table of a plan whose cells are not all at ngspice's own truncation tolerance."""
+    if not plan.get("trtol"):
+        return []
+    return ["", "[trtol]"] + [f"{name} = {value:g}" for name, value in plan["trtol"].items()]
+
+
+def read_tolerances(data, steps, path):
+    """A plan's [trtol] table, checked: a cell of the plan, and a tolerance that decks.py knows."""
+    tolerances = data.get("trtol", {})
+    if not isinstance(tolerances, dict):
+        raise PlanError(f"{path}: trtol must be a table of cells")
+    for name, value in tolerances.items():
+        if name not in steps:
+            raise PlanError(f"{path}: trtol names {name}, which has no step count")
+        if isinstance(value, bool) or value not in TOLERANCES:
+            raise PlanError(f"{path}: trtol of {name} must be one of {', '.join(f'{t:g}' for t in TOLERANCES)}")
+    return {name: int(value) for name, value in tolerances.items()}
 
 
 def ascending(values):
@@ -88,6 +114,9 @@ def read_plan(folder, corner):
     Corner.parse(data["corner"])
     plan = {"corner": data["corner"], "slews": [float(v) for v in data["slews"]],
             "loads": [float(v) for v in data["loads"]], "steps": dict(steps)}
+    tolerances = read_tolerances(data, steps, path)
+    if tolerances:
+        plan["trtol"] = tolerances
     if "span_ns" in data:
         span = data["span_ns"]
         if not isinstance(span, (int, float)) or isinstance(span, bool) or not span > 0:

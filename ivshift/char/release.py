@@ -22,7 +22,8 @@ from ivshift.char.corner import (
 )
 from ivshift.char.journal import Journal
 from ivshift.char.measure import NS, SPAN, arc_window, point_result, run_arc_point, settle_time
-from ivshift.char.plan import numbers, read_plan
+from ivshift.char.decks import TRTOL_DEFAULT
+from ivshift.char.plan import numbers, read_plan, tolerance_lines
 from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner
 from ivshift.kit import CELLS
 from ivshift.liberty import write_library
@@ -298,7 +299,7 @@ def size_supply(process, vdd, cells, root, pool, condition):
     log(f"{supply}: window {span / NS:g} ns from {settled[1][0]} {settled[1][1]} {settled[1][2]} settling at "
         f"{settled[0]:.4g} ns; slew index ends at {max(slews)} ns, set by {transition[1][0]}")
     probe_setup = Setup(Corner(process, vdd, float(PROBE_TEMPERATURES[0]), "fresh"), cells, root, None, span)
-    steps, choice = choose_steps(probe_setup, runner, slews, loads)
+    steps, tolerances, choice = choose_steps(probe_setup, runner, slews, loads)
     record = {
         "input_hash": digest,
         "supply": supply,
@@ -308,6 +309,7 @@ def size_supply(process, vdd, cells, root, pool, condition):
         "slews": slews,
         "loads": loads,
         "steps": steps,
+        "trtol": tolerances,
         "step_choice": choice,
         "index_corner": transition[1][0],
         "index_transition_ns": transition[0],
@@ -342,6 +344,7 @@ def union_plan(sizing, refined):
         "slews": sorted(slews),
         "loads": sorted(loads),
         "steps": dict(sizing["steps"]),
+        "trtol": {name: t for name, t in sizing.get("trtol", {}).items() if t != TRTOL_DEFAULT},
         "index_corner": sizing["index_corner"],
         "window_corner": sizing["window_corner"],
         "refined": sorted(refined),
@@ -365,7 +368,7 @@ def write_supply_plan(plan, root, commit):
         "refined = [" + ", ".join(f'"{name}"' for name in plan["refined"]) + "]",
         "",
         "[steps]",
-    ] + [f"{name} = {count}" for name, count in plan["steps"].items()]
+    ] + [f"{name} = {count}" for name, count in plan["steps"].items()] + tolerance_lines(plan)
     path = supply_plan_path(root, plan["supply"])
     write_atomic(path, "\n".join(lines) + "\n")
     return path
@@ -374,7 +377,7 @@ def write_supply_plan(plan, root, commit):
 def corner_plan(plan, corner):
     """The plan of one reused corner of the supply: its grid, window and step counts."""
     return {"corner": corner.name, "slews": list(plan["slews"]), "loads": list(plan["loads"]),
-            "steps": dict(plan["steps"]), "span_ns": plan["span_ns"]}
+            "steps": dict(plan["steps"]), "span_ns": plan["span_ns"], "trtol": dict(plan.get("trtol", {}))}
 
 
 # corners
@@ -627,13 +630,15 @@ def failed_sizing(root, process, vdd):
             span = float(key[1][:-2])
             rounds.setdefault((span, float(key[6])), []).append(entry["value"])
         elif key[0] == "probe":
-            probes.append((entry["value"], "/".join(key[1:])))
+            # a count per truncation tolerance; a journal of the sizing before the tolerances holds one count
+            value = entry["value"] if isinstance(entry["value"], list) else [entry["value"]]
+            probes.append(([v for v in value if v is not None], "/".join(key[1:])))
     last = max(rounds) if rounds else None
     settled = max((r.get("settled_ns", 0.0) for r in rounds[last]), default=0.0) if last else 0.0
     return {"journal": str(journals[-1]), "span_ns": last[0] if last else None, "slew": last[1] if last else None,
             "window_ns": window_rule(settled) if settled else None,
-            "probes": len(probes), "without": [where for value, where in probes if value is None],
-            "largest": max((v for v, _ in probes if v is not None), default=None)}
+            "probes": len(probes), "without": [where for found, where in probes if not found],
+            "largest": max((min(found) for found, _ in probes if found), default=None)}
 
 
 def section(root, signoff_reports=(), bench=None, kit_root="build"):
@@ -666,7 +671,8 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
             f"{sizing['span_ns']:g} ns, set by {sizing['window_corner']} settling at {sizing['settled_ns']:.4g} ns; "
             f"slew index to {max(sizing['slews']):g} ns, set by {sizing['index_corner']} (output transition "
             f"{sizing['index_transition_ns']:.4g} ns); steps " + ", ".join(
-                f"{name} {count}" for name, count in sizing["steps"].items()) +
+                f"{name} {count}" + (f" at trtol {sizing['trtol'][name]:g}" if "trtol" in sizing else "")
+                for name, count in sizing["steps"].items()) +
             f". Sizing and step probes: {sizing['runs']} runs, {sizing['core_seconds']:.0f} core-seconds.",
             "",
             "The commit column is the checkout's HEAD when the corner began, or, from this revision on, when its process "
