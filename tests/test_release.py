@@ -342,3 +342,21 @@ def test_garbled_list_of_corners_refined_alone_fails(tmp_path, text, error, mess
     path.write_text(text)
     with pytest.raises(error, match=message):
         release.refined_alone(path)
+
+
+def test_stopped_sizing_reads_a_count_per_tolerance(tmp_path):
+    folder = tmp_path / "char" / "tt_0p55V" / "sizing"
+    folder.mkdir(parents=True)
+    entries = [
+        {"key": "size/9700ns/-40C/10y/sg13g2_inv_1/A_none/690.0/0.3", "value": {"rise_transition": 300.0,
+                                                                                "settled_ns": 3231.0}},
+        {"key": "probe/sg13g2_mux2_1/A0_A11_S0/690.0/0.001/-40C", "value": [None, None]},
+        {"key": "probe/sg13g2_mux2_1/S_A00_A11/690.0/0.001/-40C", "value": [None, 25]},
+        {"key": "probe/sg13g2_inv_1/A_none/690.0/0.001/125C", "value": [2400, 800]},
+        {"key": "probe/sg13g2_inv_1/A_none/0.0186/0.001/125C", "value": [25, 1600]},
+    ]
+    (folder / "journal-0123456789abcdef.jsonl").write_text("\n".join(json.dumps(e) for e in entries) + "\n")
+    stopped = release.failed_sizing(tmp_path, "tt", 0.55)
+    print("a probe without a count at either tolerance is listed; a probe's count is its smaller one", stopped)
+    assert stopped["without"] == ["sg13g2_mux2_1/A0_A11_S0/690.0/0.001/-40C"]
+    assert stopped["probes"] == 4 and stopped["largest"] == 800

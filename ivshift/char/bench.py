@@ -76,6 +76,7 @@ def benchmark(corner, cell, slews, plan_folder="lib", root="build/bench"):
     """Core-seconds per table point of both sides at the given slews and every load of the plan."""
     plan = read_plan(plan_folder, corner)
     setup = Setup(corner, [cell], root)
+    setup.use_tolerances(plan.get("trtol", {}))
     steps = plan["steps"][cell]
     state = setup.states[cell][0]
     loads = plan["loads"]
@@ -113,7 +114,7 @@ def benchmark(corner, cell, slews, plan_folder="lib", root="build/bench"):
                            f"past {AGREE_PCT}%: they did not run the same work")
     points = len(jobs) * len(loads)
     return {
-        "corner": str(setup.corner), "cell": cell, "state": state.key, "steps": steps, "span_ns": setup.span / NS,
+        "corner": str(setup.corner), "cell": cell, "state": state.key, "steps": steps, "trtol": setup.trtol[cell], "span_ns": setup.span / NS,
         "slews": slews, "loads": loads, "points": points,
         "engine": {"core_seconds": round(engine_seconds, 3), "per_point": round(engine_seconds / points, 4),
                    "wall_seconds": round(engine_wall, 1)},

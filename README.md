@@ -104,6 +104,8 @@ An arc point is two runs. In each, one input is driven with a straight ramp last
 
 The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice's default charge tolerance of 1e-14 C, which exceeds a 1 fF node's whole swing, the step on a sharp output edge is set by the step cap alone, so a run needs a far shorter step cap and many more steps than truncation control would take. The arc deck integrates the supply current and the load current onto two 1 pF capacitors, each fed by a behavioural source that is zero until the ramp starts, so truncation control holds the charge as it holds the node voltages, and internal energy is read from them. Each cell then has a fixed step count per supply, the largest time step being the window over that count; the output edge itself is resolved by truncation control. It is the smallest count that matches 1 ps runs over the whole window at the fastest grid point, at the largest slew into the smallest load and at the largest slew into the largest load, for every sensitising state of the cell, at -40 and at 125 C: within 0.5% or 0.2 ps for delay and slew at both temperatures, and within 1% or 0.1 aJ for internal energy at 125 C, where leakage and the stack-node tails are largest.
 
+The probes look for that count at two truncation tolerances, ngspice's own `trtol=7` and `trtol=1`, against one reference run at `trtol=1`. Where an output edge is short against the window, as at a slow ramp into a small load, `trtol=7` leaves only a few time points on the edge unless the step cap is cut for the whole window: at tt 0.55 V and -40 C, sg13g2_mux2_1 (S, A0=0, A1=1) at 690 ns into 1 fF over a 9.7 us window has a 10.4 ns output rise that 3200 steps still measure 0.99% long, while `trtol=1` at 25 steps measures it 0.21% long with 229 time points (`/tmp` runs of the engine at 4e30d89, outside the project's commands, before the choice was built). A tolerance with a count at every probe is a candidate; where both are, each runs its count once at every probe point and the cell takes the one whose transients accepted fewer time points in all, ngspice's own on a tie. A plan names a cell's tolerance in a `[trtol]` table where it is not 7; the kit corners' committed plans have none.
+
 The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added to an interval wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps; a miss must be past both limits, so an error of 2% that is 3 ps is inside. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoint on the axis whose edge midpoints miss more (both where they miss alike). Checks run on the slew intervals that the corner's own cells reach (section The release grid); computed from the kit corners' refined records (be08c0b and 3c6f1d0) and the aged ones', that is every interval of their grids. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
 
 Arcs follow the function read from the kit's Verilog. Every pin gets a default arc that holds, entry by entry, the slowest of its sensitising side states, and a `when` arc for each condition that the kit's Verilog lists for that pin.
