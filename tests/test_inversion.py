@@ -1,0 +1,158 @@
+# Temperature inversion: turning points from the libraries and from a dense sweep
+
+import numpy as np
+import pytest
+
+from ivshift import inversion
+from ivshift.inversion import BOUND_C, InversionError, compare, default_delays, fitted_turns, swept_turns
+
+LIBRARY_TEMPERATURES = [-40.0, 0.0, 25.0, 55.0, 85.0, 125.0]
+SWEEP = list(np.arange(-40.0, 125.0 + 1e-9, 2.5))
+
+
+def curve(minimum, temperatures, depth=0.002):
+    """A delay in ns with one minimum, not a polynomial, so that the fit's spline does not hold it exactly."""
+    t = np.asarray(temperatures, dtype=float)
+    return 0.1 * (1 + depth * np.cosh((t - minimum) / 60.0))
+
+
+def test_fitted_minimum_within_half_a_degree():
+    for minimum in (12.0, 37.5, 71.0):
+        found = fitted_turns(LIBRARY_TEMPERATURES, curve(minimum, LIBRARY_TEMPERATURES))
+        swept = swept_turns(SWEEP, curve(minimum, SWEEP))
+        print(f"minimum at {minimum} C: fit {found}, sweep {swept}")
+        assert found["minima"] == [pytest.approx(minimum, abs=0.5)]
+        assert swept["minima"] == [pytest.approx(minimum, abs=0.5)]
+        assert found["maxima"] == [] and swept["maxima"] == []
+
+
+def test_no_sign_change_reports_none_and_the_slope():
+    rising = 0.1 + 2e-5 * np.asarray(LIBRARY_TEMPERATURES)
+    found = fitted_turns(LIBRARY_TEMPERATURES, rising)
+    print("monotonic rising delay:", found)
+    assert found == {"minima": [], "maxima": [], "slope": "+"}
+    falling = fitted_turns(LIBRARY_TEMPERATURES, rising[::-1].copy())
+    assert falling["slope"] == "-"
+    assert swept_turns(SWEEP, 0.1 - 2e-5 * np.asarray(SWEEP)) == {"minima": [], "maxima": [], "slope": "-"}
+
+
+def test_a_maximum_is_not_an_inversion_point():
+    hump = [-d for d in curve(40.0, LIBRARY_TEMPERATURES)]
+    found = fitted_turns(LIBRARY_TEMPERATURES, hump)
+    print("a delay maximum:", found)
+    assert found["minima"] == []
+    assert len(found["maxima"]) == 1
+    assert swept_turns(SWEEP, [-d for d in curve(40.0, SWEEP)])["minima"] == []
+
+
+def test_swapped_rise_and_fall_edges_fail():
+    # sg13g2_inv_1 at 1.20 V turns 17 C apart on its two edges
+    rise = fitted_turns(LIBRARY_TEMPERATURES, curve(25.0, LIBRARY_TEMPERATURES))
+    fall = fitted_turns(LIBRARY_TEMPERATURES, curve(42.0, LIBRARY_TEMPERATURES))
+    rise_swept = swept_turns(SWEEP, curve(25.0, SWEEP))
+    fall_swept = swept_turns(SWEEP, curve(42.0, SWEEP))
+    assert compare(rise, rise_swept)[0] and compare(fall, fall_swept)[0]
+    print("rise against the fall sweep:", compare(rise, fall_swept))
+    assert not compare(rise, fall_swept)[0]
+    assert not compare(fall, rise_swept)[0]
+
+
+@pytest.mark.parametrize("offset, passes", [(5.1, False), (4.9, True), (-5.1, False), (-4.9, True)])
+def test_bound_just_past_and_inside(offset, passes):
+    swept = {"minima": [30.0], "maxima": [], "slope": None}
+    fitted = {"minima": [30.0 + offset], "maxima": [], "slope": None}
+    result = compare(fitted, swept)
+    print(f"{offset:+} C against a {BOUND_C} C bound:", result)
+    assert result[0] is passes
+    assert result[1] == pytest.approx(offset)
+
+
+def test_worst_of_two_turning_points_in_both_orders():
+    swept = {"minima": [10.0], "maxima": [80.0], "slope": None}
+    for minimum, maximum in ((12.0, 86.0), (16.0, 82.0)):
+        result = compare({"minima": [minimum], "maxima": [maximum], "slope": None}, swept)
+        print(minimum, maximum, result)
+        assert result[1] == pytest.approx(6.0)
+        assert not result[0]
+
+
+def test_a_turning_point_the_sweep_lacks_fails():
+    result = compare({"minima": [30.0], "maxima": [], "slope": None}, {"minima": [], "maxima": [], "slope": "+"})
+    print(result)
+    assert not result[0] and "1 minima" in result[2]
+    assert not compare({"minima": [], "maxima": [], "slope": "+"}, {"minima": [], "maxima": [], "slope": "-"})[0]
+
+
+LIBRARY = """library (demo) {
+  cell (sg13g2_inv_1) {
+    pin (A) { direction : input; }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        cell_rise (t) {
+          index_1 ("0.0186, 0.174, 0.4851");
+          index_2 ("0.001, 0.039, 0.3");
+          values ("0.01, 0.02, 0.03", "0.04, 0.05, 0.06", "0.07, 0.08, 0.095");
+        }
+        cell_fall (t) {
+          index_1 ("0.0186, 0.174, 0.4851");
+          index_2 ("0.001, 0.039, 0.3");
+          values ("0.011, 0.021, 0.031", "0.041, 0.051, 0.061", "0.071, 0.081, 0.099");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        when : "!B";
+        cell_rise (t) {
+          index_1 ("0.0186, 0.174");
+          index_2 ("0.001, 0.039");
+          values ("1, 1", "1, 1");
+        }
+        cell_fall (t) {
+          index_1 ("0.0186, 0.174");
+          index_2 ("0.001, 0.039");
+          values ("1, 1", "1, 1");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_default_arcs_read_at_the_point_and_off_the_grid(tmp_path):
+    path = tmp_path / "demo.lib"
+    path.write_text(LIBRARY)
+    delays = default_delays(path)
+    print("at the reference point:", delays)
+    assert delays == {("sg13g2_inv_1", "A", "Y", "cell_rise"): pytest.approx(0.05),
+                      ("sg13g2_inv_1", "A", "Y", "cell_fall"): pytest.approx(0.051)}
+    # off the grid on both axes, in the last interval of each, on a table whose corners all differ
+    slew, load = 0.4, 0.2
+    u, v = (slew - 0.174) / (0.4851 - 0.174), (load - 0.039) / (0.3 - 0.039)
+    by_hand = 0.05 * (1 - u) * (1 - v) + 0.08 * u * (1 - v) + 0.06 * (1 - u) * v + 0.095 * u * v
+    assert default_delays(path, (slew, load))[("sg13g2_inv_1", "A", "Y", "cell_rise")] == pytest.approx(by_hand)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.replace('"0.04, 0.05, 0.06"', '"0.04, 0.05"'), r"demo.lib: sg13g2_inv_1 A to Y cell_rise"),
+    (lambda t: t.replace("library (demo) {", "library (demo) {{"), r"demo.lib: does not parse"),
+    (lambda t: t.replace("cell_fall (t) {\n          index_1 (\"0.0186, 0.174, 0.4851\");", "cell_fall (t) {"),
+     r"demo.lib: sg13g2_inv_1 A to Y cell_fall has no readable table"),
+    (lambda t: t.replace('index_2 ("0.001, 0.039, 0.3");', 'index_2 ("0.05, 0.1, 0.3");', 1),
+     r"does not reach 0.174 ns, 0.039 pF"),
+])
+def test_garbled_table_fails_naming_it(tmp_path, change, message):
+    path = tmp_path / "demo.lib"
+    path.write_text(change(LIBRARY))
+    with pytest.raises(InversionError, match=message):
+        default_delays(path)
+
+
+def test_missing_temperature_library_fails_naming_it(tmp_path):
+    (tmp_path / "lib").mkdir()
+    for temperature in (-40, 0, 25, 55, 85):
+        (inversion.library_path(tmp_path, "tt", 1.2, temperature)).write_text(LIBRARY)
+    with pytest.raises(InversionError, match=r"ivshift_tt_1p20V_125C_fresh.lib: no such library"):
+        inversion.library_curves(tmp_path, "tt", 1.2)
