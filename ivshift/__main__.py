@@ -7,7 +7,7 @@ import signal
 import sys
 from pathlib import Path
 
-from ivshift import aged as aged_points, ageing
+from ivshift import aged as aged_points, ageing, inversion
 from ivshift.char.bench import benchmark
 from ivshift.char.corner import log
 from ivshift.char.plan import PlanError, read_plan, write_plan
@@ -20,9 +20,10 @@ from ivshift.kit import CELLS, KitError
 from ivshift.mapping import MappingError
 from ivshift.paths import PathError, misses, retime, summary, time_corner
 from ivshift.report import (
-    ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost, write_paths, write_release,
+    ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost, write_inversion, write_paths,
+    write_release,
 )
-from ivshift.spice import EngineError, SpiceError
+from ivshift.spice import EngineError, Pool, SpiceError
 from ivshift.stress import pmos_stress, read_workload, stress_table
 
 KIT_CORNERS = ["tt_1p20V_25C_fresh", "ss_1p08V_125C_fresh", "ff_1p32V_m40C_fresh"]
@@ -175,8 +176,26 @@ def k1_sensitivity(args):
                     for pin, values in pins.items()))
 
 
+def temperature_inversion(args):
+    supplies = args.vdd or [1.20, 0.90, 0.55]
+    cells = args.cell or CELLS
+    unknown = [name for name in cells if name not in CELLS]
+    if unknown:
+        raise KitError(f"not a cell of ivshift: {', '.join(unknown)} (cells: {', '.join(CELLS)})")
+    rows = []
+    with Pool(args.jobs, root=Path(args.root) / "run" / f"inversion-{os.getpid()}") as pool:
+        for vdd in supplies:
+            outcome = inversion.supply_inversion(args.root, "tt", vdd, cells, pool)
+            rows += inversion.pending_rows(outcome)
+    for key, reason in rows:
+        log(f"misses: {key}  {reason}")
+    return 0
+
+
 def write_report(args):
-    if args.ageing:
+    if args.inversion:
+        log(f"wrote {write_inversion(args.inversion, args.supply or ['tt_1p20V', 'tt_0p90V', 'tt_0p55V'])}")
+    elif args.ageing:
         log(f"wrote {write_ageing(args.root)}")
     elif args.aged:
         log(f"wrote {write_aged(args.root)}")
@@ -194,7 +213,7 @@ def write_report(args):
 
 COMMANDS = {
     "lib": characterise_corners, "settled": settle_corners, "paths": time_paths, "report": write_report,
-    "stress": stress, "rd": age, "release": run_release, "bench": run_bench, "polarity": check_polarity, "k1": k1_sensitivity,
+    "stress": stress, "rd": age, "release": run_release, "inversion": temperature_inversion, "bench": run_bench, "polarity": check_polarity, "k1": k1_sensitivity,
 }
 
 
@@ -271,6 +290,20 @@ def main(argv=None):
     report.add_argument("--before", metavar="ROOT",
                         help="rewrite only the cheaper arc runs section of doc/results.md, comparing the planned and "
                              "refined records under ROOT (a run of an earlier commit) with those under --root")
+    report.add_argument("--inversion", metavar="ROOT",
+                        help="rewrite only the temperature inversion section of doc/results.md from the inversion "
+                             "runs under ROOT (build/release)")
+    report.add_argument("--supply", action="append",
+                        help="supply of the inversion section, repeatable (default: tt_1p20V tt_0p90V tt_0p55V)")
+    inverted = commands.add_parser("inversion", help="turning points of delay over temperature from a supply's fresh "
+                                                     "release libraries, against a dense ngspice sweep")
+    inverted.add_argument("--vdd", type=float, action="append",
+                          help="supply in volts, repeatable (default: 1.20, 0.90 and 0.55)")
+    inverted.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
+    inverted.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    inverted.add_argument("--root", default="build/release",
+                          help="the release's build folder, whose libraries and sizings are read and under whose "
+                               "inversion/ the sweeps are kept (default: %(default)s)")
     paths = commands.add_parser("paths", help="map the designs onto each library and compare OpenSTA path delays with ngspice")
     paths.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
     paths.add_argument("--lib-dir", default="build/lib", help="folder of the libraries (default: build/lib)")

@@ -1,13 +1,22 @@
 """Temperature inversion"""
 
+import hashlib
+import json
+import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
 from scipy.interpolate import CubicSpline
 
+from ivshift.char.corner import SOURCE_DIGEST, Runner, Setup, git_commit, log
+from ivshift.char.decks import TRTOL_DEFAULT, TRTOL_FINE
 from ivshift.char.grid import bilinear
+from ivshift.char.journal import Journal
+from ivshift.char.measure import NS, measure_row
 from ivshift.corners import GRID_TEMPERATURES, Corner
+from ivshift.stress import write_atomic
 
 # input slew in ns and load in pF: the shipped grid's third points
 REFERENCE = (0.174, 0.039)
@@ -19,6 +28,10 @@ SWEEP_STEP = 2.5
 BOUND_C = 5.0
 # a sweep at tighter settings may move no turning point by more than this
 REPEAT_C = 1.0
+# The sweep runs first at the supply's own step counts and tolerances, as its libraries did, and is
+# repeated at each tighter setting in turn (a step-count factor, and trtol 1 for every cell) until a
+# repeat moves no turning point by more than REPEAT_C.
+TIGHTER = (4, 16)
 
 
 class InversionError(ValueError):
@@ -70,6 +83,8 @@ def default_delays(path, point=REFERENCE):
                 related = str(timing["related_pin"]).strip('"')
                 for edge in EDGES:
                     where = f"{name} {related} to {output} {edge}"
+                    if (name, related, output, edge) in delays:
+                        raise InversionError(f"{path}: {where}: two default arcs")
                     tables = timing.get_groups(edge)
                     if len(tables) != 1:
                         raise InversionError(f"{path}: {where}: {len(tables)} tables, not one")
@@ -170,3 +185,213 @@ def compare(fitted, swept, bound=BOUND_C):
     if abs(worst) > bound:
         return False, worst, f"{worst:+.2f} C, past {bound:g} C"
     return True, worst, f"{worst:+.2f} C"
+
+
+# dense sweep
+
+def sweep_temperatures(step=SWEEP_STEP, span=RANGE):
+    count = int(round((span[1] - span[0]) / step))
+    return [span[0] + index * step for index in range(count + 1)]
+
+
+def sizing_record(root, process, vdd):
+    """The supply's sizing: its window, and each cell's step count and tolerance, as its libraries ran."""
+    supply = Corner(process, vdd, 25.0, "fresh").name.rsplit("_", 2)[0]
+    path = Path(root) / "plan" / f"ivshift_{supply}.sizing.json"
+    if not path.is_file():
+        raise InversionError(f"{path}: no sizing of supply {supply}; run its release corners first")
+    try:
+        record = json.loads(path.read_text())
+        return supply, float(record["span_ns"]), dict(record["steps"]), dict(record.get("trtol", {}))
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise InversionError(f"{path}: unreadable sizing: {error}") from None
+
+
+def setting_name(factor, fine):
+    return "libraries" if factor == 1 and not fine else f"{factor}x steps, trtol {TRTOL_FINE}"
+
+
+def sweep_point(engine, job):
+    """Both delays of one state at one temperature."""
+    result = measure_row(engine, job)[0]
+    return {edge: result[edge] for edge in EDGES}
+
+
+def run_sweep(root, process, vdd, cells, pool, factor=1, fine=False, point=REFERENCE, temperatures=None):
+    """Delay at the point at each sweep temperature, the slowest side state of each default arc and edge.
+
+    The steps are the supply's own times factor; fine sets trtol 1 for every cell. Finished runs are kept
+    in a journal under root/inversion, so a killed sweep resumes.
+    """
+    supply, span_ns, steps, tolerances = sizing_record(root, process, vdd)
+    temperatures = temperatures or sweep_temperatures()
+    setup = Setup(Corner(process, vdd, 25.0, "fresh"), cells, root, None, span_ns * NS)
+    setup.use_tolerances({name: TRTOL_FINE for name in cells} if fine else tolerances)
+    counts = {name: steps[name] * factor for name in cells}
+    digest = hashlib.sha256(json.dumps([supply, span_ns, counts, setup.trtol, point, temperatures], sort_keys=True)
+                            .encode())
+    digest.update(SOURCE_DIGEST.encode())
+    for name in cells:
+        digest.update(setup.decks[name]["arc"].encode())
+    runner = Runner(pool, Journal(Path(root) / "inversion" / supply, digest.hexdigest()))
+    jobs, owners = [], []
+    for name in cells:
+        for state in setup.states[name]:
+            for temperature in temperatures:
+                job = replace(setup.arc_job(name, state, point[0], [point[1]], counts[name]), temperature=temperature)
+                jobs.append((f"sweep/{name}/{state.key}/{temperature:g}C/{counts[name]}/trtol{setup.trtol[name]:g}",
+                             name, sweep_point, job))
+                owners.append((name, state, temperature))
+    start = time.time()
+    results = runner.map(jobs, f"{supply}: sweep at {setting_name(factor, fine)}, {len(temperatures)} temperatures")
+    curves = {}
+    for (name, state, temperature), result in zip(owners, results):
+        for edge in EDGES:
+            key = (name, state.pin, state.output, edge)
+            row = curves.setdefault(key, {})
+            row[temperature] = max(row.get(temperature, -np.inf), result[edge])
+    return {
+        "setting": setting_name(factor, fine),
+        "steps": counts,
+        "trtol": dict(setup.trtol),
+        "curves": {key: [row[t] for t in temperatures] for key, row in curves.items()},
+        "temperatures": temperatures,
+        "core_seconds": round(sum(runner.seconds.values()), 1),
+        "runs": sum(runner.runs.values()),
+        "wall_seconds": round(time.time() - start, 1),
+    }
+
+
+def largest_move(first, second):
+    """Largest move of a turning point between two sweeps, or None when their turning points differ in kind."""
+    worst = 0.0
+    for key in first["curves"]:
+        a = swept_turns(first["temperatures"], first["curves"][key])
+        b = swept_turns(second["temperatures"], second["curves"][key])
+        for kind in ("minima", "maxima"):
+            if len(a[kind]) != len(b[kind]):
+                return None, key
+            for x, y in zip(a[kind], b[kind]):
+                worst = max(worst, abs(x - y))
+    return worst, None
+
+
+def turning_text(turns):
+    parts = [f"minimum {t:.1f} C" for t in turns["minima"]] + [f"maximum {t:.1f} C" for t in turns["maxima"]]
+    return ", ".join(parts) or f"none in range, slope {turns['slope']}"
+
+
+def result_path(root, supply):
+    return Path(root) / "inversion" / f"{supply}.json"
+
+
+def supply_inversion(root, process, vdd, cells, pool):
+    """Turning points of one supply from its fresh libraries and from the dense sweep, compared per edge.
+
+    The sweep is repeated at tighter settings until a repeat moves no turning point by more than
+    REPEAT_C; the comparison takes the last sweep run. The outcome is written to root/inversion.
+    """
+    supply = sizing_record(root, process, vdd)[0]
+    curves = library_curves(root, process, vdd)
+    sweeps = [run_sweep(root, process, vdd, cells, pool)]
+    repeats = []
+    for factor in TIGHTER:
+        sweeps.append(run_sweep(root, process, vdd, cells, pool, factor, fine=True))
+        move, changed = largest_move(sweeps[-2], sweeps[-1])
+        repeats.append({"from": sweeps[-2]["setting"], "to": sweeps[-1]["setting"], "move": move,
+                        "changed": list(changed) if changed else None})
+        log(f"{supply}: {sweeps[-2]['setting']} to {sweeps[-1]['setting']}: " +
+            (f"turning points move at most {move:.2f} C" if move is not None else
+             f"{' '.join(changed)} changes its turning points"))
+        if move is not None and move <= REPEAT_C:
+            break
+    final = sweeps[-1]
+    rows = []
+    for key, values in curves.items():
+        if key[0] not in cells:
+            continue
+        if key not in final["curves"]:
+            raise InversionError(f"{supply}: the sweep has no {' '.join(key)}")
+        fitted = fitted_turns(GRID_TEMPERATURES, values)
+        swept = swept_turns(final["temperatures"], final["curves"][key])
+        passes, error, reason = compare(fitted, swept)
+        rows.append({"cell": key[0], "pin": key[1], "output": key[2], "edge": key[3], "fitted": fitted,
+                     "swept": swept, "passes": passes, "error": error, "reason": reason,
+                     "spread_pct": round(100 * (max(values) - min(values)) / min(values), 3)})
+    outcome = {
+        "supply": supply, "vdd": vdd, "point": REFERENCE, "bound_c": BOUND_C, "repeat_c": REPEAT_C,
+        "library_temperatures": list(GRID_TEMPERATURES),
+        "sweeps": [{k: v for k, v in s.items() if k != "curves"} | {"curves": {"/".join(k): v for k, v in s["curves"].items()}}
+                   for s in sweeps],
+        "repeats": repeats, "repeatable": bool(repeats) and repeats[-1]["move"] is not None and
+                                                repeats[-1]["move"] <= REPEAT_C,
+        "rows": rows, "commit": git_commit(), "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
+        "workers": pool.jobs,
+    }
+    path = result_path(root, supply)
+    write_atomic(path, json.dumps(outcome, indent=1))
+    log(f"wrote {path}: {sum(r['passes'] for r in rows)} of {len(rows)} edges within {BOUND_C:g} C")
+    return outcome
+
+
+def pending_rows(outcome):
+    """The pending rows of one supply: every edge whose turning points miss, and a sweep that did not repeat."""
+    rows = []
+    supply = outcome["supply"]
+    if not outcome["repeatable"]:
+        last = outcome["repeats"][-1] if outcome["repeats"] else None
+        rows.append((f"inversion:{supply}:sweep", f"the sweep at {last['to'] if last else 'its last setting'} still "
+                     f"moves a turning point by more than {REPEAT_C:g} C from the one before"))
+    for row in outcome["rows"]:
+        if not row["passes"]:
+            rows.append((f"inversion:{supply}:{row['cell']}/{row['pin']}/{row['edge']}",
+                         f"{row['reason']}: libraries {turning_text(row['fitted'])}, sweep {turning_text(row['swept'])}"))
+    return rows
+
+
+SECTION_TITLE = "## Temperature inversion"
+
+
+def section(root, supplies):
+    """The results section: each supply's turning points per default arc and edge against the sweep."""
+    lines = [
+        SECTION_TITLE,
+        "",
+        f"Each default arc's `cell_rise` and `cell_fall` at {REFERENCE[0]} ns and {REFERENCE[1]} pF is read from the "
+        f"fresh libraries at {', '.join(f'{t:g}' for t in GRID_TEMPERATURES)} C, and a not-a-knot cubic spline "
+        f"through those six values gives the temperatures in {RANGE[0]:g} to {RANGE[1]:g} C where its slope changes "
+        f"sign. A minimum is an inversion point and a maximum is listed beside it. The sweep runs the same point in "
+        f"ngspice every {SWEEP_STEP:g} C, takes the slowest side state of each arc, and places each turning point at "
+        f"the vertex of the parabola through the three samples around it. It runs first at the supply's own step "
+        f"counts and tolerances and again at tighter settings until a repeat moves no turning point by more than "
+        f"{REPEAT_C:g} C; the last sweep is the reference. The bound of {BOUND_C:g} C was fixed before any comparison. "
+        f"It lies well below the 17 C between the two edges' turning points of sg13g2_inv_1 at 1.20 V, so that a "
+        f"swapped edge fails, and it is twice the sweep's step. An edge that misses stands on `signoff/pending`.",
+        "",
+    ]
+    for supply in supplies:
+        path = result_path(root, supply)
+        if not path.is_file():
+            raise InversionError(f"{path}: no inversion run of supply {supply}")
+        outcome = json.loads(path.read_text())
+        lines += [f"### {supply}", ""]
+        sweeps = ", ".join(f"{s['setting']} ({s['runs']} runs, {s['core_seconds']:.0f} core-seconds)"
+                           for s in outcome["sweeps"])
+        moves = "; ".join(f"{r['from']} to {r['to']}: " + (f"at most {r['move']:.2f} C" if r["move"] is not None
+                                                             else "turning points differ in kind")
+                          for r in outcome["repeats"])
+        passed = sum(r["passes"] for r in outcome["rows"])
+        lines += [
+            f"Run at {outcome['commit']} on {outcome['date']} with {outcome['workers']} workers. Sweeps: {sweeps}. "
+            f"Repeats: {moves}. {passed} of {len(outcome['rows'])} edges lie within {BOUND_C:g} C.",
+            "",
+            "| cell | arc | edge | delay spread over temperature | libraries | sweep | error |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for row in outcome["rows"]:
+            error = f"{row['error']:+.1f} C" if row["error"] is not None else ("none" if row["passes"] else "differ")
+            lines.append(f"| {row['cell']} | {row['pin']} to {row['output']} | {row['edge']} | {row['spread_pct']:.2f}% | "
+                         f"{turning_text(row['fitted'])} | {turning_text(row['swept'])} | "
+                         f"{error}{'' if row['passes'] else ', misses'} |")
+        lines.append("")
+    return lines

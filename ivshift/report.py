@@ -537,6 +537,16 @@ def write_release(release_root, root="build", path="doc/results.md", signoff=SIG
     return replace_section(path, release.RELEASE_TITLE, lines, CI_TITLE)
 
 
+def write_inversion(release_root, supplies, path="doc/results.md"):
+    """The temperature inversion section, from the inversion runs under the release's folder."""
+    from ivshift import inversion
+    try:
+        lines = inversion.section(release_root, supplies)
+    except inversion.InversionError as error:
+        raise ReportError(str(error)) from None
+    return replace_section(path, inversion.SECTION_TITLE, lines, CI_TITLE)
+
+
 def write_paths(corners, root="build", path="doc/results.md"):
     return replace_section(path, paths.PATHS_TITLE, paths_lines(root, corners), AGEING_TITLE)
 

@@ -156,3 +156,68 @@ def test_missing_temperature_library_fails_naming_it(tmp_path):
         (inversion.library_path(tmp_path, "tt", 1.2, temperature)).write_text(LIBRARY)
     with pytest.raises(InversionError, match=r"ivshift_tt_1p20V_125C_fresh.lib: no such library"):
         inversion.library_curves(tmp_path, "tt", 1.2)
+
+
+def outcome(rows, repeatable=True):
+    return {
+        "supply": "tt_1p20V", "vdd": 1.2, "commit": "abc1234", "date": "2026-12-22 02:00 UTC", "workers": 8,
+        "sweeps": [{"setting": "libraries", "runs": 4958, "core_seconds": 251.0},
+                   {"setting": "4x steps, trtol 1", "runs": 4958, "core_seconds": 990.0}],
+        "repeats": [{"from": "libraries", "to": "4x steps, trtol 1", "move": 0.4 if repeatable else 2.5,
+                     "changed": None}],
+        "repeatable": repeatable, "rows": rows,
+    }
+
+
+def row(cell, pin, edge, fitted, swept):
+    passes, error, reason = compare(fitted, swept)
+    return {"cell": cell, "pin": pin, "output": "Y", "edge": edge, "fitted": fitted, "swept": swept,
+            "passes": passes, "error": error, "reason": reason, "spread_pct": 1.45}
+
+
+def test_misses_stand_on_pending_by_cell_arc_edge_and_supply(tmp_path):
+    rows = [row("sg13g2_inv_1", "A", "cell_fall", {"minima": [22.9], "maxima": [], "slope": None},
+                {"minima": [25.0], "maxima": [], "slope": None}),
+            row("sg13g2_inv_1", "A", "cell_rise", {"minima": [], "maxima": [50.4], "slope": None},
+                {"minima": [], "maxima": [42.5], "slope": None})]
+    pending = inversion.pending_rows(outcome(rows))
+    print(pending)
+    assert pending == [("inversion:tt_1p20V:sg13g2_inv_1/A/cell_rise",
+                        "+7.90 C, past 5 C: libraries maximum 50.4 C, sweep maximum 42.5 C")]
+    assert inversion.pending_rows(outcome(rows[:1], repeatable=False))[0][0] == "inversion:tt_1p20V:sweep"
+    (tmp_path / "inversion").mkdir()
+    inversion.result_path(tmp_path, "tt_1p20V").write_text(__import__("json").dumps(outcome(rows)))
+    text = "\n".join(inversion.section(tmp_path, ["tt_1p20V"]))
+    print(text)
+    assert "| sg13g2_inv_1 | A to Y | cell_rise | 1.45% | maximum 50.4 C | maximum 42.5 C | +7.9 C, misses |" in text
+    assert "1 of 2 edges lie within 5 C" in text
+    with pytest.raises(InversionError, match="no inversion run of supply tt_0p55V"):
+        inversion.section(tmp_path, ["tt_0p55V"])
+
+
+def test_sweep_temperatures_every_two_and_a_half_degrees():
+    temperatures = inversion.sweep_temperatures()
+    assert temperatures[0] == -40.0 and temperatures[-1] == 125.0 and len(temperatures) == 67
+    assert all(b - a == pytest.approx(2.5) for a, b in zip(temperatures[:-1], temperatures[1:]))
+
+
+def test_missing_sizing_fails_naming_it(tmp_path):
+    with pytest.raises(InversionError, match=r"ivshift_tt_0p55V.sizing.json: no sizing of supply tt_0p55V"):
+        inversion.sizing_record(tmp_path, "tt", 0.55)
+    (tmp_path / "plan").mkdir()
+    (tmp_path / "plan" / "ivshift_tt_0p55V.sizing.json").write_text('{"span_ns": 9700}')
+    with pytest.raises(InversionError, match="unreadable sizing"):
+        inversion.sizing_record(tmp_path, "tt", 0.55)
+
+
+def test_largest_move_between_sweeps_in_both_orders():
+    key = ("sg13g2_inv_1", "A", "Y", "cell_fall")
+    other = ("sg13g2_inv_1", "A", "Y", "cell_rise")
+    first = {"temperatures": SWEEP, "curves": {key: list(curve(25.0, SWEEP)), other: list(curve(60.0, SWEEP))}}
+    second = {"temperatures": SWEEP, "curves": {key: list(curve(25.8, SWEEP)), other: list(curve(61.5, SWEEP))}}
+    for a, b in ((first, second), (second, first)):
+        move, changed = inversion.largest_move(a, b)
+        print("largest move", move)
+        assert move == pytest.approx(1.5, abs=0.05) and changed is None
+    flat = {"temperatures": SWEEP, "curves": {key: list(0.1 + 1e-5 * np.asarray(SWEEP)), other: second["curves"][other]}}
+    assert inversion.largest_move(first, flat) == (None, key)
