@@ -10,7 +10,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 from scipy.interpolate import CubicSpline
 
-from ivshift.char.corner import SOURCE_DIGEST, Runner, Setup, git_commit, log
+from ivshift.char.corner import SOURCE_DIGEST, Runner, Setup, git_commit, log, reference_step
 from ivshift.char.decks import TRTOL_DEFAULT, TRTOL_FINE
 from ivshift.char.grid import bilinear
 from ivshift.char.journal import Journal
@@ -28,6 +28,11 @@ SWEEP_STEP = 2.5
 BOUND_C = 5.0
 # a sweep at tighter settings may move no turning point by more than this
 REPEAT_C = 1.0
+# Where the reference point's delay moves by less than SPREAD_PCT over the range, a step error that differs
+# between the ends of the range moves a turning point by degrees, so there every library and the reference
+# sweep must lie within HELD_PCT of a run with the step probes' 1 ps reference cap at each library temperature.
+SPREAD_PCT = 2.0
+HELD_PCT = 0.02
 # The sweep runs first at the supply's own step counts and tolerances, as its libraries did, and is
 # repeated at each tighter setting in turn (a step-count factor, and trtol 1 for every cell) until a
 # repeat moves no turning point by more than REPEAT_C.
@@ -207,7 +212,9 @@ def sizing_record(root, process, vdd):
         raise InversionError(f"{path}: unreadable sizing: {error}") from None
 
 
-def setting_name(factor, fine):
+def setting_name(factor, fine, reference=False):
+    if reference:
+        return "1 ps reference"
     return "libraries" if factor == 1 and not fine else f"{factor}x steps, trtol {TRTOL_FINE}"
 
 
@@ -217,19 +224,22 @@ def sweep_point(engine, job):
     return {edge: result[edge] for edge in EDGES}
 
 
-def run_sweep(root, process, vdd, cells, pool, factor=1, fine=False, point=REFERENCE, temperatures=None):
+def run_sweep(root, process, vdd, cells, pool, factor=1, fine=False, point=REFERENCE, temperatures=None,
+              reference=False):
     """Delay at the point at each sweep temperature, the slowest side state of each default arc and edge.
 
-    The steps are the supply's own times factor; fine sets trtol 1 for every cell. Finished runs are kept
-    in a journal under root/inversion, so a killed sweep resumes.
+    The steps are the supply's own times factor; fine sets trtol 1 for every cell, and reference runs at
+    trtol 1 with the step probes' reference cap instead of a step count. Finished runs are kept in a
+    journal under root/inversion, so a killed sweep resumes.
     """
+    fine = fine or reference
     supply, span_ns, steps, tolerances = sizing_record(root, process, vdd)
     temperatures = temperatures or sweep_temperatures()
     setup = Setup(Corner(process, vdd, 25.0, "fresh"), cells, root, None, span_ns * NS)
     setup.use_tolerances({name: TRTOL_FINE for name in cells} if fine else tolerances)
     counts = {name: steps[name] * factor for name in cells}
-    digest = hashlib.sha256(json.dumps([supply, span_ns, counts, setup.trtol, point, temperatures], sort_keys=True)
-                            .encode())
+    digest = hashlib.sha256(json.dumps([supply, span_ns, counts, setup.trtol, point, temperatures, reference],
+                                       sort_keys=True).encode())
     digest.update(SOURCE_DIGEST.encode())
     for name in cells:
         digest.update(setup.decks[name]["arc"].encode())
@@ -239,11 +249,15 @@ def run_sweep(root, process, vdd, cells, pool, factor=1, fine=False, point=REFER
         for state in setup.states[name]:
             for temperature in temperatures:
                 job = replace(setup.arc_job(name, state, point[0], [point[1]], counts[name]), temperature=temperature)
-                jobs.append((f"sweep/{name}/{state.key}/{temperature:g}C/{counts[name]}/trtol{setup.trtol[name]:g}",
+                if reference:
+                    job = replace(job, max_step=reference_step(job.span))
+                steps = "reference" if reference else counts[name]
+                jobs.append((f"sweep/{name}/{state.key}/{temperature:g}C/{steps}/trtol{setup.trtol[name]:g}",
                              name, sweep_point, job))
                 owners.append((name, state, temperature))
     start = time.time()
-    results = runner.map(jobs, f"{supply}: sweep at {setting_name(factor, fine)}, {len(temperatures)} temperatures")
+    results = runner.map(jobs, f"{supply}: sweep at {setting_name(factor, fine, reference)}, "
+                               f"{len(temperatures)} temperatures")
     curves = {}
     for (name, state, temperature), result in zip(owners, results):
         for edge in EDGES:
@@ -251,7 +265,7 @@ def run_sweep(root, process, vdd, cells, pool, factor=1, fine=False, point=REFER
             row = curves.setdefault(key, {})
             row[temperature] = max(row.get(temperature, -np.inf), result[edge])
     return {
-        "setting": setting_name(factor, fine),
+        "setting": setting_name(factor, fine, reference),
         "steps": counts,
         "trtol": dict(setup.trtol),
         "curves": {key: [row[t] for t in temperatures] for key, row in curves.items()},
@@ -306,6 +320,9 @@ def supply_inversion(root, process, vdd, cells, pool):
         if move is not None and move <= REPEAT_C:
             break
     final = sweeps[-1]
+    held = run_sweep(root, process, vdd, cells, pool, temperatures=list(map(float, GRID_TEMPERATURES)),
+                     reference=True)
+    at_grid = [final["temperatures"].index(float(t)) for t in GRID_TEMPERATURES]
     rows = []
     for key, values in curves.items():
         if key[0] not in cells:
@@ -315,14 +332,18 @@ def supply_inversion(root, process, vdd, cells, pool):
         fitted = fitted_turns(GRID_TEMPERATURES, values)
         swept = swept_turns(final["temperatures"], final["curves"][key])
         passes, error, reason = compare(fitted, swept)
+        exact = held["curves"][key]
         rows.append({"cell": key[0], "pin": key[1], "output": key[2], "edge": key[3], "fitted": fitted,
                      "swept": swept, "passes": passes, "error": error, "reason": reason,
-                     "spread_pct": round(100 * (max(values) - min(values)) / min(values), 3)})
+                     "spread_pct": round(100 * (max(values) - min(values)) / min(values), 3),
+                     "held_library_pct": worst_pct(values, exact),
+                     "held_sweep_pct": worst_pct([final["curves"][key][i] for i in at_grid], exact)})
     outcome = {
         "supply": supply, "vdd": vdd, "point": REFERENCE, "bound_c": BOUND_C, "repeat_c": REPEAT_C,
         "library_temperatures": list(GRID_TEMPERATURES),
         "sweeps": [{k: v for k, v in s.items() if k != "curves"} | {"curves": {"/".join(k): v for k, v in s["curves"].items()}}
                    for s in sweeps],
+        "held": {k: v for k, v in held.items() if k != "curves"},
         "repeats": repeats, "repeatable": bool(repeats) and repeats[-1]["move"] is not None and
                                                 repeats[-1]["move"] <= REPEAT_C,
         "rows": rows, "commit": git_commit(), "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
@@ -334,6 +355,20 @@ def supply_inversion(root, process, vdd, cells, pool):
     return outcome
 
 
+def worst_pct(values, exact):
+    """Largest error of values against the 1 ps runs, in percent of those, with its sign."""
+    errors = [100 * (v - e) / e for v, e in zip(values, exact)]
+    return round(max(errors, key=abs), 5)
+
+
+def held_misses(row):
+    """The reference point's runs a flat edge needs held to HELD_PCT and that are not, as (which, error)."""
+    if row["spread_pct"] >= SPREAD_PCT:
+        return []
+    return [(which, row[f"held_{which}_pct"]) for which in ("library", "sweep")
+            if abs(row[f"held_{which}_pct"]) > HELD_PCT]
+
+
 def pending_rows(outcome):
     """The pending rows of one supply: every edge whose turning points miss, and a sweep that did not repeat."""
     rows = []
@@ -343,9 +378,14 @@ def pending_rows(outcome):
         rows.append((f"inversion:{supply}:sweep", f"the sweep at {last['to'] if last else 'its last setting'} still "
                      f"moves a turning point by more than {REPEAT_C:g} C from the one before"))
     for row in outcome["rows"]:
+        where = f"{row['cell']}/{row['pin']}/{row['edge']}"
         if not row["passes"]:
-            rows.append((f"inversion:{supply}:{row['cell']}/{row['pin']}/{row['edge']}",
+            rows.append((f"inversion:{supply}:{where}",
                          f"{row['reason']}: libraries {turning_text(row['fitted'])}, sweep {turning_text(row['swept'])}"))
+        for which, error in held_misses(row):
+            rows.append((f"inversion:{supply}:held:{which}:{where}",
+                         f"{error:+.4f}% against the 1 ps run at the reference point, past {HELD_PCT}%, where the "
+                         f"delay moves {row['spread_pct']:.2f}% over {RANGE[0]:g} to {RANGE[1]:g} C"))
     return rows
 
 
@@ -366,7 +406,11 @@ def section(root, supplies):
         f"counts and tolerances and again at tighter settings until a repeat moves no turning point by more than "
         f"{REPEAT_C:g} C; the last sweep is the reference. The bound of {BOUND_C:g} C was fixed before any comparison. "
         f"It lies well below the 17 C between the two edges' turning points of sg13g2_inv_1 at 1.20 V, so that a "
-        f"swapped edge fails, and it is twice the sweep's step. An edge that misses stands on `signoff/pending`.",
+        f"swapped edge fails, and it is twice the sweep's step. An edge that misses stands on `signoff/pending`. "
+        f"The last column gives the largest error of the libraries and of the reference sweep at the six library "
+        f"temperatures against runs with the step probes' 1 ps reference cap; where an edge's delay moves by less "
+        f"than {SPREAD_PCT:g}% over the range both must lie within {HELD_PCT}%, and one that does not stands on "
+        f"`signoff/pending` too.",
         "",
     ]
     for supply in supplies:
@@ -385,13 +429,16 @@ def section(root, supplies):
             f"Run at {outcome['commit']} on {outcome['date']} with {outcome['workers']} workers. Sweeps: {sweeps}. "
             f"Repeats: {moves}. {passed} of {len(outcome['rows'])} edges lie within {BOUND_C:g} C.",
             "",
-            "| cell | arc | edge | delay spread over temperature | libraries | sweep | error |",
-            "|---|---|---|---|---|---|---|",
+            "| cell | arc | edge | delay spread over temperature | libraries | sweep | error | libraries and "
+            "sweep against 1 ps |",
+            "|---|---|---|---|---|---|---|---|",
         ]
         for row in outcome["rows"]:
             error = f"{row['error']:+.1f} C" if row["error"] is not None else ("none" if row["passes"] else "differ")
+            held = f"{row['held_library_pct']:+.3f}%, {row['held_sweep_pct']:+.3f}%"
             lines.append(f"| {row['cell']} | {row['pin']} to {row['output']} | {row['edge']} | {row['spread_pct']:.2f}% | "
                          f"{turning_text(row['fitted'])} | {turning_text(row['swept'])} | "
-                         f"{error}{'' if row['passes'] else ', misses'} |")
+                         f"{error}{'' if row['passes'] else ', misses'} | "
+                         f"{held}{', not held' if held_misses(row) else ''} |")
         lines.append("")
     return lines

@@ -172,7 +172,8 @@ def outcome(rows, repeatable=True):
 def row(cell, pin, edge, fitted, swept):
     passes, error, reason = compare(fitted, swept)
     return {"cell": cell, "pin": pin, "output": "Y", "edge": edge, "fitted": fitted, "swept": swept,
-            "passes": passes, "error": error, "reason": reason, "spread_pct": 1.45}
+            "passes": passes, "error": error, "reason": reason, "spread_pct": 1.45, "held_library_pct": 0.0199,
+            "held_sweep_pct": -0.0199}
 
 
 def test_misses_stand_on_pending_by_cell_arc_edge_and_supply(tmp_path):
@@ -189,7 +190,8 @@ def test_misses_stand_on_pending_by_cell_arc_edge_and_supply(tmp_path):
     inversion.result_path(tmp_path, "tt_1p20V").write_text(__import__("json").dumps(outcome(rows)))
     text = "\n".join(inversion.section(tmp_path, ["tt_1p20V"]))
     print(text)
-    assert "| sg13g2_inv_1 | A to Y | cell_rise | 1.45% | maximum 50.4 C | maximum 42.5 C | +7.9 C, misses |" in text
+    assert ("| sg13g2_inv_1 | A to Y | cell_rise | 1.45% | maximum 50.4 C | maximum 42.5 C | +7.9 C, misses | "
+            "+0.020%, -0.020% |") in text
     assert "1 of 2 edges lie within 5 C" in text
     with pytest.raises(InversionError, match="no inversion run of supply tt_0p55V"):
         inversion.section(tmp_path, ["tt_0p55V"])
@@ -221,3 +223,24 @@ def test_largest_move_between_sweeps_in_both_orders():
         assert move == pytest.approx(1.5, abs=0.05) and changed is None
     flat = {"temperatures": SWEEP, "curves": {key: list(0.1 + 1e-5 * np.asarray(SWEEP)), other: second["curves"][other]}}
     assert inversion.largest_move(first, flat) == (None, key)
+
+
+@pytest.mark.parametrize("library, sweep, spread, missed", [
+    (0.0201, 0.0, 1.99, ["library"]), (0.0199, -0.0201, 1.99, ["sweep"]), (-0.0201, 0.0201, 1.99, ["library", "sweep"]),
+    (0.0201, 0.0201, 2.0, []), (0.0199, -0.0199, 1.0, []),
+])
+def test_flat_edges_held_to_the_1ps_run(library, sweep, spread, missed):
+    entry = row("sg13g2_inv_1", "A", "cell_rise", {"minima": [], "maxima": [42.5], "slope": None},
+                {"minima": [], "maxima": [42.5], "slope": None})
+    entry.update(held_library_pct=library, held_sweep_pct=sweep, spread_pct=spread)
+    found = inversion.held_misses(entry)
+    print(f"library {library}%, sweep {sweep}%, spread {spread}%:", found)
+    assert [which for which, _ in found] == missed
+    keys = [key for key, _ in inversion.pending_rows(outcome([entry]))]
+    assert keys == [f"inversion:tt_1p20V:held:{which}:sg13g2_inv_1/A/cell_rise" for which in missed]
+
+
+def test_worst_error_against_the_1ps_run_in_both_orders():
+    assert inversion.worst_pct([1.0002, 0.9997], [1.0, 1.0]) == pytest.approx(-0.03)
+    assert inversion.worst_pct([0.9997, 1.0002], [1.0, 1.0]) == pytest.approx(-0.03)
+    assert inversion.worst_pct([1.0004, 0.9997], [1.0, 1.0]) == pytest.approx(0.04)
