@@ -5,7 +5,7 @@ SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
 AGED ?= tt_1p20V_25C_1y tt_1p20V_25C_10y
 AGED_CI_CELLS ?= sg13g2_inv_1 sg13g2_nand2_2 sg13g2_nor3_1
 
-.PHONY: lib sample samples aged aged-lib aged-ci settled paths polarity k1 stress rd test pytest signoff report release supplies bench
+.PHONY: lib sample samples aged aged-lib aged-ci settled paths polarity k1 stress rd test pytest signoff report release supplies bench inversion
 
 lib:
 	$(PYTHON) -m ivshift lib -j $(JOBS)
@@ -75,6 +75,11 @@ release:
 supplies:
 	$(PYTHON) -m ivshift release -j $(JOBS) --config signoff/ivshift-supplies.toml
 	signoff run signoff/ivshift-supplies.toml
+
+# turning points of 1.20, 0.90 and 0.55 V from the fresh libraries of make supplies, against the dense sweep
+inversion:
+	$(PYTHON) -m ivshift inversion -j $(JOBS)
+	$(PYTHON) -m ivshift report --inversion build/release
 
 bench:
 	$(PYTHON) -m ivshift bench

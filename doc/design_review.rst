@@ -190,7 +190,7 @@ Review of the cost revision
      - At 0.55 V and -40 C the largest ramp is at least 125 ns, and the window must reach 182 to 297 ns, three to five times the 60 ns on which the step counts were measured.
      - medium
      - The window is sized per supply from its slowest corner, and a run whose crossing is not reached is rerun once with a doubled window and listed. The arc deck takes its window end as a field (``span``), so a supply's circuit carries its own.
-     - Not built yet: the window is 60 ns at every corner built so far (the three kit corners and tt 1.20 V aged). The release grid will cover it with one 0.55 V corner's cost and step probe. Pending key ``design:corners:grid``.
+     - The window is built: each release supply is sized at its slowest corner (``ivshift/char/release.py``, ``size_supply``; ``tests/test_release.py`` for each decision of a sizing round in both orders), and the release run sized 1.20 V at 72 ns, 0.90 V at 190 ns and 0.55 V at 9.7 us (doc/results.md, Release grid). The rerun with a doubled window is not built: a run that does not settle inside its supply's window still stops its corner. Pending key ``design:corners:grid``.
    * - T5 CI on 2 cores did not add up
      - At 0.62 to 0.76 of the cost the three kit corners take 32 to 36 minutes on 2 cores, and an aged corner, ring inversions and the inversion check bring CI past the 45 planned.
      - medium

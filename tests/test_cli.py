@@ -71,3 +71,10 @@ def test_failed_run(tmp_path):
     one_line(ivshift("lib", "--corner", "tt_1p20V_25C_fresh", "--cell", "sg13g2_inv_1", "--plan", str(plans),
                      "-j", "1", "--root", str(tmp_path / "build")),
              1, "ivshift: failed:", ["tt_1p20V_25C_fresh", "sg13g2_inv_1", "0.3 pF"])
+
+
+def test_inversion_bad_cell_and_missing_sizing(tmp_path):
+    one_line(ivshift("inversion", "--cell", "nocell", "--root", str(tmp_path)), 2, "ivshift: error:",
+             ["not a cell of ivshift: nocell"])
+    one_line(ivshift("inversion", "--vdd", "0.55", "--root", str(tmp_path), "-j", "1"), 2, "ivshift: error:",
+             ["ivshift_tt_0p55V.sizing.json: no sizing of supply tt_0p55V"])
