@@ -35,11 +35,15 @@ RQLOAD qload 0 1e12
 
 * delay_<input edge>_<output edge>: the switching node sw rises on both input edges; a falling
 * pin is the supply less sw, so its threshold is met where sw reaches the supply less it.
-.meas tran delay_rise_rise trig v(sw) val={in_rise} rise=1 targ v({output}) val={out_rise} cross=1 td={t1}
-.meas tran delay_rise_fall trig v(sw) val={in_rise} rise=1 targ v({output}) val={out_fall} cross=1 td={t1}
-.meas tran delay_fall_rise trig v(sw) val={in_fall} rise=1 targ v({output}) val={out_rise} cross=1 td={t1}
-.meas tran delay_fall_fall trig v(sw) val={in_fall} rise=1 targ v({output}) val={out_fall} cross=1 td={t1}
-.meas tran slew1 trig v({output}) val={slew_low} cross=1 td={t1} targ v({output}) val={slew_high} cross=1 td={t1}
+* The output is taken at its last crossing of each level. A fast input couples into a small load
+* ahead of the edge: at tt 0.55 V -40 C, sg13g2_xnor2_1 B (A=1) at 53 ps into 1 fF lifts its output
+* to 20% of the supply and back before it rises, and a first crossing there would start the slew
+* at that bump, 3.07 ns against 0.62 ns, turning on whether the bump just reaches the level.
+.meas tran delay_rise_rise trig v(sw) val={in_rise} rise=1 targ v({output}) val={out_rise} cross=last
+.meas tran delay_rise_fall trig v(sw) val={in_rise} rise=1 targ v({output}) val={out_fall} cross=last
+.meas tran delay_fall_rise trig v(sw) val={in_fall} rise=1 targ v({output}) val={out_rise} cross=last
+.meas tran delay_fall_fall trig v(sw) val={in_fall} rise=1 targ v({output}) val={out_fall} cross=last
+.meas tran slew1 trig v({output}) val={slew_low} cross=last targ v({output}) val={slew_high} cross=last
 .meas tran charge1 integ i(VDD) from={t1} to={tend}
 .meas tran chargeload integ i(VLOAD) from={t1} to={tend}
 .meas tran qdd1 find v(qdd) at={tend}

@@ -277,3 +277,13 @@ def inverter_under_offsets(engine, root, slew, load, offsets, steps):
         point = measure_row(engine, replace(job, offsets={path: offset}))[0]
         delays[offset] = (point["cell_rise"], point["cell_fall"])
     return delays
+
+
+def bumped_output(engine, root, slews):
+    """sg13g2_xnor2_1 B (A=1) at tt 0.55 V -40 C into 1 fF, whose rising output first bumps to about 20%
+    of the supply, at trtol 1 over the supply's 9.7 us window: each slew's output transitions."""
+    from ivshift.corners import Corner
+    setup = Setup(Corner("tt", 0.55, -40.0, "fresh"), ["sg13g2_xnor2_1"], root=root, span=9.7e-6)
+    setup.use_tolerances({"sg13g2_xnor2_1": 1})
+    state = next(s for s in setup.states["sg13g2_xnor2_1"] if s.key == "B_A1")
+    return [measure_row(engine, setup.arc_job("sg13g2_xnor2_1", state, slew, [0.001], 200))[0] for slew in slews]

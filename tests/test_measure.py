@@ -229,3 +229,13 @@ def test_arc_job_takes_the_cells_truncation_tolerance(tmp_path):
     assert setup.trtol == {"sg13g2_inv_1": 1, "sg13g2_nand2_2": 7}
     with pytest.raises(KitError, match="truncation tolerance 3 is none of"):
         setup.use_tolerances({"sg13g2_nand2_2": 3})
+
+
+def test_output_bump_does_not_start_the_slew(tmp_path):
+    print("xnor2 B at 0.55 V -40 C: 20% is crossed by a bump ahead of the edge at 52.7 ps and not at 53.4 ps")
+    with Pool(1, root=tmp_path / "run") as pool:
+        below, above = pool.map(jobs.bumped_output, [(str(tmp_path / "build"), [0.0527, 0.0534])])[0]
+    print("rise_transition", below["rise_transition"], above["rise_transition"])
+    assert above["rise_transition"] == pytest.approx(0.622, rel=0.01)
+    assert below["rise_transition"] == pytest.approx(above["rise_transition"], rel=0.001)
+    assert below["cell_rise"] == pytest.approx(above["cell_rise"], rel=0.01)
