@@ -271,3 +271,10 @@ def test_input_hash_takes_the_sources_read_at_start(tmp_path, monkeypatch):
     edited.write_text("# an edit made while the run goes on\n")
     monkeypatch.setattr(corner, "SOURCES", [edited])
     assert setup.input_hash() == before
+
+
+def test_sources_take_in_the_deck_templates():
+    from ivshift.char import corner, decks
+    print("a sizing or corner record covers the deck templates as it covers the code")
+    for name in ("arc", "capacitance", "leakage"):
+        assert decks.DECKS / f"{name}.sp" in corner.SOURCES

@@ -38,7 +38,8 @@ ENERGY_PJ = 1e-7
 PROBE_TEMPERATURES = (min(GRID_TEMPERATURES), max(GRID_TEMPERATURES))
 MAX_ROUNDS = 10
 TIMING = DELAY_TABLES + SLEW_TABLES
-SOURCES = [Path(__file__).with_name(n) for n in ("measure.py", "corner.py", "decks.py", "grid.py", "capacitance.py")]
+SOURCES = [Path(__file__).with_name(n) for n in ("measure.py", "corner.py", "decks.py", "grid.py", "capacitance.py")] + [
+    decks.DECKS / f"{name}.sp" for name in ("arc", "capacitance", "leakage")]
 # The characterisation sources as this process read them when it started: a record's hash names the code that
 # ran, and a source edited while a long run goes on neither marks that run's own records stale nor passes
 # for the code that ran.

@@ -2,7 +2,7 @@
 
 ivshift characterises IHP SG13G2 standard cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Ageing by NBTI enters the kit's transistor netlist as a DC source in series with every PMOS gate, so a fresh corner carries sources of 0 V and an aged corner carries the ΔVth of each device. Every number in a written library comes from the project's own ngspice runs on the kit's models. The kit's shipped libraries give the header facts and the starting index grid, and are compared with, but no table is copied from them.
 
-This revision characterises six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for (tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C) and aged at one corner, tt 1.20 V 25 C after 1 and 10 years at one stated stress condition. Each PMOS of the six cells has its stress duty and its ΔVth after 1 and 10 years by the reaction-diffusion model. The release grid of supplies, temperatures and ages runs corner by corner with `make release` (section The release grid); the method study, the ring oscillators and the temperature inversion are not built yet. Those parts, and every figure not met, stand on `signoff/pending`, one row each with its reason.
+This revision characterises six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for (tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C) and aged at one corner, tt 1.20 V 25 C after 1 and 10 years at one stated stress condition. Each PMOS of the six cells has its stress duty and its ΔVth after 1 and 10 years by the reaction-diffusion model. The release grid of supplies, temperatures and ages runs corner by corner with `make release` (section The release grid); the temperature inversion is read from its fresh libraries and checked against a dense sweep (section Temperature inversion); the method study and the ring oscillators are not built yet. Those parts, and every figure not met, stand on `signoff/pending`, one row each with its reason.
 
 ## Set-up
 
@@ -164,6 +164,12 @@ Each supply is a chain. Its first step sizes it at its slowest corner: every sen
 The release run of this revision (`python3 -m ivshift release --config signoff/ivshift-supplies.toml`, doc/results.md, Release grid) ran the six fresh corners of 1.20 V and of 0.90 V, which `signoff run signoff/ivshift-supply-tt_1p20V.toml` and `signoff/ivshift-supply-tt_0p90V.toml` passed; 0.55 V stopped in its sizing, whose step probes at 690 ns into 1 fF found no step count up to 3200 for sg13g2_mux2_1 at -40 C. 1.20 V cost 79,064 core-seconds for its 18 corners and 0.90 V 55,309, which projects the release set at 21.5 h on 8 cores, against the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`).
 
 A release prints a line per corner with the corners done and left, the core-seconds so far and the hours left at the mean cost of each kind of run so far. A killed run resumes from its journals: the same command takes every finished job and runs no corner twice (tests/test_release_resume.py). SIGTERM, as a scheduler sends it, stops the workers as Ctrl-C does and exits with status 143.
+
+## Temperature inversion
+
+`make inversion` (`python3 -m ivshift inversion`, then `python3 -m ivshift report --inversion build/release`) reads each default arc's `cell_rise` and `cell_fall` at 0.174 ns and 0.039 pF from the fresh release libraries of 1.20, 0.90 and 0.55 V at their six temperatures, and fits a not-a-knot cubic spline through the six values of each edge. Where the spline's slope changes sign inside -40 to 125 C there is a turning point: a minimum is the edge's inversion point, and a maximum is listed beside it. An edge whose slope keeps its sign has none in range, and the report gives the sign. No figure averages edges or arcs, because the two edges of one arc can turn in opposite senses (at 1.20 V the fall edge of sg13g2_inv_1 has a minimum and its rise edge a maximum).
+
+The reference is a direct sweep in ngspice at the same point every 2.5 C, taking at each temperature the slowest side state of each arc, as the library's default arc does. Each turning point of the sweep lies at the vertex of the parabola through the three samples around it. The sweep runs first at the supply's own step counts and truncation tolerances, the ones its libraries ran with, and then at four and, if needed, sixteen times the steps with `trtol=1`, until a repeat moves no turning point by more than 1 C; the last sweep is the reference. A library edge passes when it has the same turning points as the sweep, each within 5 C. That bound was fixed before any comparison: it lies well below the 17 C between the two edges' turning points of sg13g2_inv_1 at 1.20 V, so that a swapped edge fails, and it is twice the sweep's step. Because the delay moves by only a few percent over the range at 1.20 V, a step error that differs between the ends of the range moves a turning point by degrees. Where an edge moves by less than 2% over the range, the libraries and the reference sweep must therefore lie within 0.02% of runs with the step probes' 1 ps reference cap at each library temperature. Each edge that misses either stands on `signoff/pending` by supply, cell, arc and edge with its error. The sweeps keep every finished run in a journal under `build/release/inversion/`, and the outcome of each supply goes to `build/release/inversion/tt_<supply>.json`.
 
 ## Mapping and timed paths
 
