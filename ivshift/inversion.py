@@ -10,8 +10,8 @@ import numpy as np
 from liberty.parser import parse_liberty
 from scipy.interpolate import CubicSpline
 
-from ivshift.char.corner import SOURCE_DIGEST, Runner, Setup, git_commit, log, reference_step
-from ivshift.char.decks import TRTOL_DEFAULT, TRTOL_FINE
+from ivshift.char.corner import SOURCE_DIGEST, Runner, Setup, git_commit, log
+from ivshift.char.decks import TRTOL_FINE
 from ivshift.char.grid import bilinear
 from ivshift.char.journal import Journal
 from ivshift.char.measure import NS, measure_row
@@ -34,9 +34,12 @@ REPEAT_C = 1.0
 SPREAD_PCT = 2.0
 HELD_PCT = 0.02
 # The sweep runs first at the supply's own step counts and tolerances, as its libraries did, and is
-# repeated at each tighter setting in turn (a step-count factor, and trtol 1 for every cell) until a
-# repeat moves no turning point by more than REPEAT_C.
-TIGHTER = (4, 16)
+# repeated at each count of TIGHTER over the window, at trtol 1, until a repeat moves no turning point by
+# more than REPEAT_C. At those counts the step cap, not truncation control, places the time points, so
+# they do not move with temperature: sg13g2_inv_1 at 1.20 V, with the points left to truncation control,
+# gives five minima and six maxima of cell_rise between 10 and 60 C. The last count is the step probes'
+# reference, a 1 ps cap over 60 ns.
+TIGHTER = (24_000, 60_000)
 
 
 class InversionError(ValueError):
@@ -212,10 +215,8 @@ def sizing_record(root, process, vdd):
         raise InversionError(f"{path}: unreadable sizing: {error}") from None
 
 
-def setting_name(factor, fine, reference=False):
-    if reference:
-        return "1 ps reference"
-    return "libraries" if factor == 1 and not fine else f"{factor}x steps, trtol {TRTOL_FINE}"
+def setting_name(count):
+    return "libraries" if count is None else f"{count} steps, trtol {TRTOL_FINE}"
 
 
 def sweep_point(engine, job):
@@ -224,21 +225,19 @@ def sweep_point(engine, job):
     return {edge: result[edge] for edge in EDGES}
 
 
-def run_sweep(root, process, vdd, cells, pool, factor=1, fine=False, point=REFERENCE, temperatures=None,
-              reference=False):
+def run_sweep(root, process, vdd, cells, pool, count=None, point=REFERENCE, temperatures=None):
     """Delay at the point at each sweep temperature, the slowest side state of each default arc and edge.
 
-    The steps are the supply's own times factor; fine sets trtol 1 for every cell, and reference runs at
-    trtol 1 with the step probes' reference cap instead of a step count. Finished runs are kept in a
-    journal under root/inversion, so a killed sweep resumes.
+    Without a count every cell runs at the supply's own step count and tolerance; with one, every cell
+    runs that many steps over the window at trtol 1. Finished runs are kept in a journal under
+    root/inversion, so a killed sweep resumes.
     """
-    fine = fine or reference
     supply, span_ns, steps, tolerances = sizing_record(root, process, vdd)
     temperatures = temperatures or sweep_temperatures()
     setup = Setup(Corner(process, vdd, 25.0, "fresh"), cells, root, None, span_ns * NS)
-    setup.use_tolerances({name: TRTOL_FINE for name in cells} if fine else tolerances)
-    counts = {name: steps[name] * factor for name in cells}
-    digest = hashlib.sha256(json.dumps([supply, span_ns, counts, setup.trtol, point, temperatures, reference],
+    setup.use_tolerances(tolerances if count is None else {name: TRTOL_FINE for name in cells})
+    counts = {name: steps[name] if count is None else count for name in cells}
+    digest = hashlib.sha256(json.dumps([supply, span_ns, counts, setup.trtol, point, temperatures],
                                        sort_keys=True).encode())
     digest.update(SOURCE_DIGEST.encode())
     for name in cells:
@@ -249,15 +248,11 @@ def run_sweep(root, process, vdd, cells, pool, factor=1, fine=False, point=REFER
         for state in setup.states[name]:
             for temperature in temperatures:
                 job = replace(setup.arc_job(name, state, point[0], [point[1]], counts[name]), temperature=temperature)
-                if reference:
-                    job = replace(job, max_step=reference_step(job.span))
-                steps = "reference" if reference else counts[name]
-                jobs.append((f"sweep/{name}/{state.key}/{temperature:g}C/{steps}/trtol{setup.trtol[name]:g}",
+                jobs.append((f"sweep/{name}/{state.key}/{temperature:g}C/{counts[name]}/trtol{setup.trtol[name]:g}",
                              name, sweep_point, job))
                 owners.append((name, state, temperature))
     start = time.time()
-    results = runner.map(jobs, f"{supply}: sweep at {setting_name(factor, fine, reference)}, "
-                               f"{len(temperatures)} temperatures")
+    results = runner.map(jobs, f"{supply}: sweep at {setting_name(count)}, {len(temperatures)} temperatures")
     curves = {}
     for (name, state, temperature), result in zip(owners, results):
         for edge in EDGES:
@@ -265,7 +260,7 @@ def run_sweep(root, process, vdd, cells, pool, factor=1, fine=False, point=REFER
             row = curves.setdefault(key, {})
             row[temperature] = max(row.get(temperature, -np.inf), result[edge])
     return {
-        "setting": setting_name(factor, fine, reference),
+        "setting": setting_name(count),
         "steps": counts,
         "trtol": dict(setup.trtol),
         "curves": {key: [row[t] for t in temperatures] for key, row in curves.items()},
@@ -309,8 +304,8 @@ def supply_inversion(root, process, vdd, cells, pool):
     curves = library_curves(root, process, vdd)
     sweeps = [run_sweep(root, process, vdd, cells, pool)]
     repeats = []
-    for factor in TIGHTER:
-        sweeps.append(run_sweep(root, process, vdd, cells, pool, factor, fine=True))
+    for count in TIGHTER:
+        sweeps.append(run_sweep(root, process, vdd, cells, pool, count))
         move, changed = largest_move(sweeps[-2], sweeps[-1])
         repeats.append({"from": sweeps[-2]["setting"], "to": sweeps[-1]["setting"], "move": move,
                         "changed": list(changed) if changed else None})
@@ -320,9 +315,11 @@ def supply_inversion(root, process, vdd, cells, pool):
         if move is not None and move <= REPEAT_C:
             break
     final = sweeps[-1]
-    held = run_sweep(root, process, vdd, cells, pool, temperatures=list(map(float, GRID_TEMPERATURES)),
-                     reference=True)
     at_grid = [final["temperatures"].index(float(t)) for t in GRID_TEMPERATURES]
+    if final["setting"] == setting_name(TIGHTER[-1]):
+        held = {**final, "curves": {k: [v[i] for i in at_grid] for k, v in final["curves"].items()}}
+    else:
+        held = run_sweep(root, process, vdd, cells, pool, TIGHTER[-1], temperatures=list(map(float, GRID_TEMPERATURES)))
     rows = []
     for key, values in curves.items():
         if key[0] not in cells:
@@ -403,8 +400,9 @@ def section(root, supplies):
         f"sign. A minimum is an inversion point and a maximum is listed beside it. The sweep runs the same point in "
         f"ngspice every {SWEEP_STEP:g} C, takes the slowest side state of each arc, and places each turning point at "
         f"the vertex of the parabola through the three samples around it. It runs first at the supply's own step "
-        f"counts and tolerances and again at tighter settings until a repeat moves no turning point by more than "
-        f"{REPEAT_C:g} C; the last sweep is the reference. The bound of {BOUND_C:g} C was fixed before any comparison. "
+        f"counts and tolerances, then at {' and '.join(f'{c:,}' for c in TIGHTER)} steps over the window at trtol "
+        f"{TRTOL_FINE} (the last is the step probes' 1 ps reference), until a repeat moves no turning point by more "
+        f"than {REPEAT_C:g} C; the last sweep is the reference. The bound of {BOUND_C:g} C was fixed before any comparison. "
         f"It lies well below the 17 C between the two edges' turning points of sg13g2_inv_1 at 1.20 V, so that a "
         f"swapped edge fails, and it is twice the sweep's step. An edge that misses stands on `signoff/pending`. "
         f"The last column gives the largest error of the libraries and of the reference sweep at the six library "

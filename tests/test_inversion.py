@@ -1,5 +1,7 @@
 # Temperature inversion: turning points from the libraries and from a dense sweep
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -244,3 +246,44 @@ def test_worst_error_against_the_1ps_run_in_both_orders():
     assert inversion.worst_pct([1.0002, 0.9997], [1.0, 1.0]) == pytest.approx(-0.03)
     assert inversion.worst_pct([0.9997, 1.0002], [1.0, 1.0]) == pytest.approx(-0.03)
     assert inversion.worst_pct([1.0004, 0.9997], [1.0, 1.0]) == pytest.approx(0.04)
+
+
+def test_turning_points_of_the_sweep_against_batch_ngspice(tmp_path):
+    """A second simulation of the sweep's turning points: sg13g2_inv_1 at tt 1.20 V, 0.174 ns into 0.039 pF,
+    one batch ngspice process per edge and temperature with every value written in."""
+    import json
+    from dataclasses import replace
+    from ivshift.char.bench import batch_edge, written_deck
+    from ivshift.char.corner import Setup
+    from ivshift.char.measure import output_edge
+    from ivshift.spice import Pool
+
+    temperatures = [20.0 + 2.5 * i for i in range(12)]
+    (tmp_path / "plan").mkdir()
+    (tmp_path / "plan" / "ivshift_tt_1p20V.sizing.json").write_text(
+        json.dumps({"span_ns": 60.0, "steps": {"sg13g2_inv_1": 25}}))
+    with Pool(2, root=tmp_path / "run") as pool:
+        engine = inversion.run_sweep(tmp_path, "tt", 1.2, ["sg13g2_inv_1"], pool, 24_000, temperatures=temperatures)
+    setup = Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1"], root=tmp_path / "batch")
+    state = setup.states["sg13g2_inv_1"][0]
+    folder = tmp_path / "batch" / "run"
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(Path(setup.kit.spiceinit).read_text() + "\nset num_threads=1\n")
+    batch = {"cell_rise": [], "cell_fall": []}
+    for temperature in temperatures:
+        job = replace(setup.arc_job("sg13g2_inv_1", state, 0.174, [0.039], 24_000, trtol=1), temperature=temperature)
+        for start_high in (False, True):
+            edge = output_edge(job.sense, start_high)
+            figures, _ = batch_edge(written_deck(setup, job, 0.039, start_high), folder, setup.kit)
+            batch[f"cell_{edge}"].append(figures[f"delay_{'fall' if start_high else 'rise'}_{edge}"] * 1e9)
+    for edge in ("cell_rise", "cell_fall"):
+        ours = swept_turns(temperatures, engine["curves"][("sg13g2_inv_1", "A", "Y", edge)])
+        theirs = swept_turns(temperatures, batch[edge])
+        print(edge, "engine", ours, "batch", theirs)
+        assert ours["minima"] == pytest.approx(theirs["minima"], abs=0.5)
+        assert ours["maxima"] == pytest.approx(theirs["maxima"], abs=0.5)
+    fall = swept_turns(temperatures, batch["cell_fall"])
+    rise = swept_turns(temperatures, batch["cell_rise"])
+    # the fall edge has its minimum and the rise edge its maximum, about 17 C apart (design review L4)
+    assert len(fall["minima"]) == 1 and len(rise["maxima"]) == 1
+    assert 10.0 < rise["maxima"][0] - fall["minima"][0] < 25.0

@@ -169,7 +169,7 @@ A release prints a line per corner with the corners done and left, the core-seco
 
 `make inversion` (`python3 -m ivshift inversion`, then `python3 -m ivshift report --inversion build/release`) reads each default arc's `cell_rise` and `cell_fall` at 0.174 ns and 0.039 pF from the fresh release libraries of 1.20, 0.90 and 0.55 V at their six temperatures, and fits a not-a-knot cubic spline through the six values of each edge. Where the spline's slope changes sign inside -40 to 125 C there is a turning point: a minimum is the edge's inversion point, and a maximum is listed beside it. An edge whose slope keeps its sign has none in range, and the report gives the sign. No figure averages edges or arcs, because the two edges of one arc can turn in opposite senses (at 1.20 V the fall edge of sg13g2_inv_1 has a minimum and its rise edge a maximum).
 
-The reference is a direct sweep in ngspice at the same point every 2.5 C, taking at each temperature the slowest side state of each arc, as the library's default arc does. Each turning point of the sweep lies at the vertex of the parabola through the three samples around it. The sweep runs first at the supply's own step counts and truncation tolerances, the ones its libraries ran with, and then at four and, if needed, sixteen times the steps with `trtol=1`, until a repeat moves no turning point by more than 1 C; the last sweep is the reference. A library edge passes when it has the same turning points as the sweep, each within 5 C. That bound was fixed before any comparison: it lies well below the 17 C between the two edges' turning points of sg13g2_inv_1 at 1.20 V, so that a swapped edge fails, and it is twice the sweep's step. Because the delay moves by only a few percent over the range at 1.20 V, a step error that differs between the ends of the range moves a turning point by degrees. Where an edge moves by less than 2% over the range, the libraries and the reference sweep must therefore lie within 0.02% of runs with the step probes' 1 ps reference cap at each library temperature. Each edge that misses either stands on `signoff/pending` by supply, cell, arc and edge with its error. The sweeps keep every finished run in a journal under `build/release/inversion/`, and the outcome of each supply goes to `build/release/inversion/tt_<supply>.json`.
+The reference is a direct sweep in ngspice at the same point every 2.5 C, taking at each temperature the slowest side state of each arc, as the library's default arc does. Each turning point of the sweep lies at the vertex of the parabola through the three samples around it. The sweep runs first at the supply's own step counts and truncation tolerances, the ones its libraries ran with, and then at 24,000 and, if needed, 60,000 steps over the window with `trtol=1`, until a repeat moves no turning point by more than 1 C; the last sweep is the reference, and 60,000 steps are the step probes' 1 ps cap over 60 ns. A sweep whose time points are left to truncation control is not smooth in temperature: sg13g2_inv_1 at 1.20 V, with `trtol=1` and anything from 25 to 1,600 steps over 60 ns, gives `cell_rise` five minima and six maxima between 10 and 60 C, and 6,000 steps still three turning points, while 24,000 steps give one maximum at 42.9 C and the 1 ps cap one at 42.7 C (runs of `run_sweep` outside the project's commands at 4e30d89's sources, before the sweep's counts were set). A library edge passes when it has the same turning points as the sweep, each within 5 C. That bound was fixed before any comparison: it lies well below the 17 C between the two edges' turning points of sg13g2_inv_1 at 1.20 V, so that a swapped edge fails, and it is twice the sweep's step. Because the delay moves by only a few percent over the range at 1.20 V, a step error that differs between the ends of the range moves a turning point by degrees. Where an edge moves by less than 2% over the range, the libraries and the reference sweep must therefore lie within 0.02% of runs with the step probes' 1 ps reference cap at each library temperature. Each edge that misses either stands on `signoff/pending` by supply, cell, arc and edge with its error. The sweeps keep every finished run in a journal under `build/release/inversion/`, and the outcome of each supply goes to `build/release/inversion/tt_<supply>.json`.
 
 ## Mapping and timed paths
 
