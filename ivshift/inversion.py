@@ -389,8 +389,20 @@ def pending_rows(outcome):
 SECTION_TITLE = "## Temperature inversion"
 
 
-def section(root, supplies):
-    """The results section: each supply's turning points per default arc and edge against the sweep."""
+def listed(path):
+    """Keys of the rows of a pending list."""
+    path = Path(path)
+    if not path.is_file():
+        raise InversionError(f"{path}: no pending list")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}
+
+
+def section(root, supplies, pending="signoff/pending"):
+    """The results section: each supply's turning points per default arc and edge against the sweep.
+
+    Every miss must stand on the pending list, or the section is not written.
+    """
+    rows_on_list = listed(pending)
     lines = [
         SECTION_TITLE,
         "",
@@ -416,6 +428,9 @@ def section(root, supplies):
         if not path.is_file():
             raise InversionError(f"{path}: no inversion run of supply {supply}")
         outcome = json.loads(path.read_text())
+        unlisted = [key for key, _ in pending_rows(outcome) if key not in rows_on_list]
+        if unlisted:
+            raise InversionError(f"{path}: {unlisted[0]} misses but is not a row of {pending}")
         lines += [f"### {supply}", ""]
         sweeps = ", ".join(f"{s['setting']} ({s['runs']} runs, {s['core_seconds']:.0f} core-seconds)"
                            for s in outcome["sweeps"])

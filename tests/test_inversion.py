@@ -190,13 +190,20 @@ def test_misses_stand_on_pending_by_cell_arc_edge_and_supply(tmp_path):
     assert inversion.pending_rows(outcome(rows[:1], repeatable=False))[0][0] == "inversion:tt_1p20V:sweep"
     (tmp_path / "inversion").mkdir()
     inversion.result_path(tmp_path, "tt_1p20V").write_text(__import__("json").dumps(outcome(rows)))
-    text = "\n".join(inversion.section(tmp_path, ["tt_1p20V"]))
+    listing = tmp_path / "pending"
+    listing.write_text("design:inversion  not built whole\n")
+    with pytest.raises(InversionError, match="inversion:tt_1p20V:sg13g2_inv_1/A/cell_rise misses but is not a row"):
+        inversion.section(tmp_path, ["tt_1p20V"], listing)
+    listing.write_text("inversion:tt_1p20V:sg13g2_inv_1/A/cell_rise  +7.90 C\n")
+    text = "\n".join(inversion.section(tmp_path, ["tt_1p20V"], listing))
     print(text)
     assert ("| sg13g2_inv_1 | A to Y | cell_rise | 1.45% | maximum 50.4 C | maximum 42.5 C | +7.9 C, misses | "
             "+0.020%, -0.020% |") in text
     assert "1 of 2 edges lie within 5 C" in text
     with pytest.raises(InversionError, match="no inversion run of supply tt_0p55V"):
-        inversion.section(tmp_path, ["tt_0p55V"])
+        inversion.section(tmp_path, ["tt_0p55V"], listing)
+    with pytest.raises(InversionError, match="no pending list"):
+        inversion.section(tmp_path, ["tt_1p20V"], tmp_path / "nopending")
 
 
 def test_sweep_temperatures_every_two_and_a_half_degrees():
