@@ -333,6 +333,7 @@ def supply_inversion(root, process, vdd, cells, pool):
         rows.append({"cell": key[0], "pin": key[1], "output": key[2], "edge": key[3], "fitted": fitted,
                      "swept": swept, "passes": passes, "error": error, "reason": reason,
                      "spread_pct": round(100 * (max(values) - min(values)) / min(values), 3),
+                     "fitted_exact": fitted_turns(GRID_TEMPERATURES, exact),
                      "held_library_pct": worst_pct(values, exact),
                      "held_sweep_pct": worst_pct([final["curves"][key][i] for i in at_grid], exact)})
     outcome = {
@@ -417,6 +418,9 @@ def section(root, supplies, pending="signoff/pending"):
         f"than {REPEAT_C:g} C; the last sweep is the reference. The bound of {BOUND_C:g} C was fixed before any comparison. "
         f"It lies well below the 17 C between the two edges' turning points of sg13g2_inv_1 at 1.20 V, so that a "
         f"swapped edge fails, and it is twice the sweep's step. An edge that misses stands on `signoff/pending`. "
+        f"The spline through the 1 ps runs at the six library temperatures shows what those temperatures can "
+        f"place when their values are exact: where it meets the sweep and the libraries do not, the libraries' "
+        f"step error is the cause, and where it misses too, the grid needs temperatures near the turning point. "
         f"The last column gives the largest error of the libraries and of the reference sweep at the six library "
         f"temperatures against runs with the step probes' 1 ps reference cap; where an edge's delay moves by less "
         f"than {SPREAD_PCT:g}% over the range both must lie within {HELD_PCT}%, and one that does not stands on "
@@ -442,16 +446,16 @@ def section(root, supplies, pending="signoff/pending"):
             f"Run at {outcome['commit']} on {outcome['date']} with {outcome['workers']} workers. Sweeps: {sweeps}. "
             f"Repeats: {moves}. {passed} of {len(outcome['rows'])} edges lie within {BOUND_C:g} C.",
             "",
-            "| cell | arc | edge | delay spread over temperature | libraries | sweep | error | libraries and "
-            "sweep against 1 ps |",
-            "|---|---|---|---|---|---|---|---|",
+            "| cell | arc | edge | delay spread over temperature | libraries | sweep | error | spline through the "
+            "1 ps runs at the library temperatures | libraries and sweep against 1 ps |",
+            "|---|---|---|---|---|---|---|---|---|",
         ]
         for row in outcome["rows"]:
             error = f"{row['error']:+.1f} C" if row["error"] is not None else ("none" if row["passes"] else "differ")
             held = f"{row['held_library_pct']:+.3f}%, {row['held_sweep_pct']:+.3f}%"
             lines.append(f"| {row['cell']} | {row['pin']} to {row['output']} | {row['edge']} | {row['spread_pct']:.2f}% | "
                          f"{turning_text(row['fitted'])} | {turning_text(row['swept'])} | "
-                         f"{error}{'' if row['passes'] else ', misses'} | "
+                         f"{error}{'' if row['passes'] else ', misses'} | {turning_text(row['fitted_exact'])} | "
                          f"{held}{', not held' if held_misses(row) else ''} |")
         lines.append("")
     return lines

@@ -175,7 +175,7 @@ def row(cell, pin, edge, fitted, swept):
     passes, error, reason = compare(fitted, swept)
     return {"cell": cell, "pin": pin, "output": "Y", "edge": edge, "fitted": fitted, "swept": swept,
             "passes": passes, "error": error, "reason": reason, "spread_pct": 1.45, "held_library_pct": 0.0199,
-            "held_sweep_pct": -0.0199}
+            "held_sweep_pct": -0.0199, "fitted_exact": swept}
 
 
 def test_misses_stand_on_pending_by_cell_arc_edge_and_supply(tmp_path):
@@ -198,7 +198,7 @@ def test_misses_stand_on_pending_by_cell_arc_edge_and_supply(tmp_path):
     text = "\n".join(inversion.section(tmp_path, ["tt_1p20V"], listing))
     print(text)
     assert ("| sg13g2_inv_1 | A to Y | cell_rise | 1.45% | maximum 50.4 C | maximum 42.5 C | +7.9 C, misses | "
-            "+0.020%, -0.020% |") in text
+            "maximum 42.5 C | +0.020%, -0.020% |") in text
     assert "1 of 2 edges lie within 5 C" in text
     with pytest.raises(InversionError, match="no inversion run of supply tt_0p55V"):
         inversion.section(tmp_path, ["tt_0p55V"], listing)
