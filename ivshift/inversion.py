@@ -442,9 +442,14 @@ def section(root, supplies, pending="signoff/pending"):
                                                              else "turning points differ in kind")
                           for r in outcome["repeats"])
         passed = sum(r["passes"] for r in outcome["rows"])
+        held = outcome["held"]
+        separate = "" if held["setting"] == outcome["sweeps"][-1]["setting"] and len(held["temperatures"]) == len(
+            outcome["sweeps"][-1]["temperatures"]) else (f" The 1 ps runs at the library temperatures: {held['runs']} runs, "
+                                                         f"{held['core_seconds']:.0f} core-seconds.")
+        workers = f"{outcome['workers']} worker{'s' if outcome['workers'] != 1 else ''}"
         lines += [
-            f"Run at {outcome['commit']} on {outcome['date']} with {outcome['workers']} workers. Sweeps: {sweeps}. "
-            f"Repeats: {moves}. {passed} of {len(outcome['rows'])} edges lie within {BOUND_C:g} C.",
+            f"Run at {outcome['commit']} on {outcome['date']} with {workers}. Sweeps: {sweeps}. "
+            f"Repeats: {moves}.{separate} {passed} of {len(outcome['rows'])} edges lie within {BOUND_C:g} C.",
             "",
             "| cell | arc | edge | delay spread over temperature | libraries | sweep | error | spline through the "
             "1 ps runs at the library temperatures | libraries and sweep against 1 ps |",

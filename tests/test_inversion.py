@@ -168,6 +168,8 @@ def outcome(rows, repeatable=True):
         "repeats": [{"from": "libraries", "to": "4x steps, trtol 1", "move": 0.4 if repeatable else 2.5,
                      "changed": None}],
         "repeatable": repeatable, "rows": rows,
+        "held": {"setting": "60000 steps, trtol 1", "runs": 12, "core_seconds": 38.0,
+                 "temperatures": [-40.0, 0.0, 25.0, 55.0, 85.0, 125.0]},
     }
 
 
@@ -200,6 +202,7 @@ def test_misses_stand_on_pending_by_cell_arc_edge_and_supply(tmp_path):
     assert ("| sg13g2_inv_1 | A to Y | cell_rise | 1.45% | maximum 50.4 C | maximum 42.5 C | +7.9 C, misses | "
             "maximum 42.5 C | +0.020%, -0.020% |") in text
     assert "1 of 2 edges lie within 5 C" in text
+    assert "The 1 ps runs at the library temperatures: 12 runs, 38 core-seconds." in text
     with pytest.raises(InversionError, match="no inversion run of supply tt_0p55V"):
         inversion.section(tmp_path, ["tt_0p55V"], listing)
     with pytest.raises(InversionError, match="no pending list"):

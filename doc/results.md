@@ -698,6 +698,29 @@ The sizing did not finish (build/release/char/tt_0p55V/sizing/journal-f49ddda9ce
 `python3 -m ivshift bench` at 7df9711 on 2026-12-21 20:52 UTC: 30 table points of sg13g2_inv_1 (A_none) at tt_1p20V_25C_fresh, 25 steps over 60 ns, both edges each, one core each side, one after the other (load average 8.49 at the end). The engine: 0.0388 core-seconds per point; one batch ngspice process per edge: 0.4670, 12 times as much. Delays agree within 0.0000%.
 
 
+## Temperature inversion
+
+Each default arc's `cell_rise` and `cell_fall` at 0.174 ns and 0.039 pF is read from the fresh libraries at -40, 0, 25, 55, 85, 125 C, and a not-a-knot cubic spline through those six values gives the temperatures in -40 to 125 C where its slope changes sign. A minimum is an inversion point and a maximum is listed beside it. The sweep runs the same point in ngspice every 2.5 C, takes the slowest side state of each arc, and places each turning point at the vertex of the parabola through the three samples around it. It runs first at the supply's own step counts and tolerances, then at 24,000 and 60,000 steps over the window at trtol 1 (the last is the step probes' 1 ps reference), until a repeat moves no turning point by more than 1 C; the last sweep is the reference. The bound of 5 C was fixed before any comparison. It lies well below the 17 C between the two edges' turning points of sg13g2_inv_1 at 1.20 V, so that a swapped edge fails, and it is twice the sweep's step. An edge that misses stands on `signoff/pending`. The spline through the 1 ps runs at the six library temperatures shows what those temperatures can place when their values are exact: where it meets the sweep and the libraries do not, the libraries' step error is the cause, and where it misses too, the grid needs temperatures near the turning point. The last column gives the largest error of the libraries and of the reference sweep at the six library temperatures against runs with the step probes' 1 ps reference cap; where an edge's delay moves by less than 2% over the range both must lie within 0.02%, and one that does not stands on `signoff/pending` too.
+
+### tt_1p20V
+
+Run at fb37d49 on 2026-12-22 02:45 UTC with 1 worker. Sweeps: libraries (134 runs, 3 core-seconds), 24000 steps, trtol 1 (134 runs, 199 core-seconds), 60000 steps, trtol 1 (134 runs, 429 core-seconds). Repeats: libraries to 24000 steps, trtol 1: turning points differ in kind; 24000 steps, trtol 1 to 60000 steps, trtol 1: at most 0.35 C. 1 of 2 edges lie within 5 C.
+
+| cell | arc | edge | delay spread over temperature | libraries | sweep | error | spline through the 1 ps runs at the library temperatures | libraries and sweep against 1 ps |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A to Y | cell_fall | 1.45% | minimum 22.9 C | minimum 25.3 C | -2.4 C | minimum 25.2 C | +0.081%, +0.000%, not held |
+| sg13g2_inv_1 | A to Y | cell_rise | 1.51% | maximum 50.4 C | maximum 42.8 C | +7.5 C, misses | maximum 42.8 C | +0.126%, +0.000%, not held |
+
+### tt_0p90V
+
+Run at fb37d49 on 2026-12-22 02:46 UTC with 1 worker. Sweeps: libraries (134 runs, 15 core-seconds), 24000 steps, trtol 1 (134 runs, 176 core-seconds). Repeats: libraries to 24000 steps, trtol 1: at most 0.00 C. The 1 ps runs at the library temperatures: 12 runs, 41 core-seconds. 2 of 2 edges lie within 5 C.
+
+| cell | arc | edge | delay spread over temperature | libraries | sweep | error | spline through the 1 ps runs at the library temperatures | libraries and sweep against 1 ps |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A to Y | cell_fall | 13.16% | none in range, slope - | none in range, slope - | none | none in range, slope - | +0.175%, -0.001% |
+| sg13g2_inv_1 | A to Y | cell_rise | 11.32% | none in range, slope - | none in range, slope - | none | none in range, slope - | +0.159%, -0.002% |
+
+
 ## CI
 
 `make test` as `.ci/run` calls it, on a clean clone of aa29ff8 (five faults, without capacitance_whole_swing and centres_off, which came after it), pinned to 2 cores (`taskset -c 0,1`, so `nproc` gave 2 workers), with an empty HOME. The run took 2452 s (40.9 minutes) against the budget of 60 minutes, 45 planned. Each item's CPU seconds are its user and system time, children included.
