@@ -59,7 +59,7 @@ First review
      - At 1.20 V, 0.174 ns and 39 fF, ``sg13g2_inv_1`` ``cell_fall`` has a minimum at 25 C and ``cell_rise`` a maximum at 42.5 C, while their mean peaks at 82.5 C where neither edge turns. At 1.10 V the mean is monotonic although ``cell_fall`` has a minimum at 65 C.
      - medium
      - The figure is reported for each edge of each default arc, with minima as inversion points and maxima listed apart. The dense sweep runs on the same edges.
-     - Not built yet. Temperature inversion will cover it with the dense-sweep comparison per edge. Pending key ``design:inversion``.
+     - ``ivshift/inversion.py`` reports each edge of each default arc, minima as inversion points and maxima apart, against a dense sweep of the same edges (``tests/test_inversion.py``: a maximum is not an inversion point, swapped edges fail, and ``test_turning_points_of_the_sweep_against_batch_ngspice`` finds the fall minimum and the rise maximum of ``sg13g2_inv_1`` at 1.20 V in batch ngspice as the engine does). Run for ``sg13g2_inv_1`` at 1.20 and 0.90 V (doc/results.md, Temperature inversion): at 1.20 V the sweep puts the fall minimum at 25.3 C and the rise maximum at 42.8 C. The other cells and 0.55 V stand under ``design:inversion``.
    * - L5 Rings at 0.55 V do not start, and the wrong kit loads
      - A 41-stage ``sg13g2_nand2_2`` ring at 0.55 V and -40 C held every node at 0.2865 V for 600 ns from its operating point, and from alternating initial conditions it runs at a 110.8 ns period. ngspice ran two threads with OMP_NUM_THREADS=1, and with this machine's PDK set to sky130A the kit's ``.spiceinit`` loads the wrong OSDI files.
      - medium
@@ -114,7 +114,7 @@ These cases were found by reading the design, and nothing was simulated for them
      - Per-corner step counts allow up to 0.5% error at each temperature. An error running from -0.5% at -40 C to +0.5% at 125 C can move a fitted minimum by about 30 C, while the rise and fall turning points are only about 17 C apart.
      - medium
      - The bound is fixed in advance below the rise-to-fall gap, without using the fit's error. Every temperature of the reference point is simulated with one common, tightened step and tolerance setting.
-     - Not built yet. Temperature inversion will cover it. Pending key ``design:inversion``.
+     - The bound of 5 C and its reason stand in ``ivshift/inversion.py`` (``BOUND_C``), set before the first comparison ran; ``tests/test_inversion.py`` has a case 5.1 C off that fails and 4.9 C off that passes, in both senses, and swapped edges that fail. The sweep runs every temperature of a supply at one setting, and its repeat from 24,000 to 60,000 steps moved ``sg13g2_inv_1``'s turning points at 1.20 V by 0.35 C at most.
    * - S3 Study verdict rests on ξ1 and ξ2
      - Time slicing (Online NBTI Wear-out Estimation, Section 5.1) with K = 1000 at 50% duty, scored at 1 day, is about 48% off with ξ2 = 0.5e-4 and about 1% off with ξ2 = 0.5.
      - high
@@ -200,7 +200,7 @@ Review of the cost revision
      - At 1.20 V a step error that differs by 0.17% between the ends of the temperature range moves a fitted delay minimum by 5 C.
      - medium
      - At supplies where the reference-point delay moves by less than 2% over temperature, the reference point's runs are held within 0.02% of a 1 ps run at every temperature, in the libraries and in the sweep.
-     - Not built yet. Temperature inversion will cover it with the dense-sweep comparison and its repeatability. Pending key ``design:inversion``.
+     - The check is built: each inversion run compares the libraries and the sweep with 1 ps runs at the six library temperatures, and holds edges that move by less than 2% to 0.02% (``tests/test_inversion.py::test_flat_edges_held_to_the_1ps_run``). The 1.20 V libraries miss it (``sg13g2_inv_1`` 0.126% on ``cell_rise`` and 0.081% on ``cell_fall``), and that step error, not the six temperatures, moves the rise maximum by 7.5 C: a spline through the 1 ps runs at the same six temperatures puts it at 42.8 C, as the sweep does. Running each library's reference point at 60,000 steps is not built; the rows stand under ``inversion:tt_1p20V``.
 
 Review of the committed samples
 -------------------------------
