@@ -104,7 +104,9 @@ An arc point is two runs. In each, one input is driven with a straight ramp last
 
 The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice's default charge tolerance of 1e-14 C, which exceeds a 1 fF node's whole swing, the step on a sharp output edge is set by the step cap alone, so a run needs a far shorter step cap and many more steps than truncation control would take. The arc deck integrates the supply current and the load current onto two 1 pF capacitors, each fed by a behavioural source that is zero until the ramp starts, so truncation control holds the charge as it holds the node voltages, and internal energy is read from them. Each cell then has a fixed step count per supply, the largest time step being the window over that count; the output edge itself is resolved by truncation control. It is the smallest count that matches 1 ps runs over the whole window at the fastest grid point, at the largest slew into the smallest load and at the largest slew into the largest load, for every sensitising state of the cell, at -40 and at 125 C: within 0.5% or 0.2 ps for delay and slew at both temperatures, and within 1% or 0.1 aJ for internal energy at 125 C, where leakage and the stack-node tails are largest.
 
-The probes look for that count at two truncation tolerances, ngspice's own `trtol=7` and `trtol=1`, against one reference run at `trtol=1`. Where an output edge is short against the window, as at a slow ramp into a small load, `trtol=7` leaves only a few time points on the edge unless the step cap is cut for the whole window: at tt 0.55 V and -40 C, sg13g2_mux2_1 (S, A0=0, A1=1) at 690 ns into 1 fF over a 9.7 us window has a 10.4 ns output rise that 3200 steps still measure 0.99% long, while `trtol=1` at 25 steps measures it 0.21% long with 229 time points (`/tmp` runs of the engine at 4e30d89, outside the project's commands, before the choice was built). A tolerance with a count at every probe is a candidate; where both are, each runs its count once at every probe point and the cell takes the one whose transients accepted fewer time points in all, ngspice's own on a tie. A plan names a cell's tolerance in a `[trtol]` table where it is not 7; the kit corners' committed plans have none.
+The probes look for that count at two truncation tolerances, ngspice's own `trtol=7` and `trtol=1`, against one reference run at `trtol=1`. Where an output edge is short against the window, as at a slow ramp into a small load, `trtol=7` leaves only a few time points on the edge unless the step cap is cut for the whole window: at tt 0.55 V and -40 C, sg13g2_mux2_1 (S, A0=0, A1=1) at 690 ns into 1 fF over a 9.7 us window has a 10.4 ns output rise that 3200 steps still measure 0.99% long, while `trtol=1` at 25 steps measures it 0.21% long with 229 time points (runs of the engine outside the project's commands, at 38bdbcb's sources with `trtol=1` written into the deck, before the choice was built). A tolerance with a count at every probe is a candidate; where both are, each runs its count once at every probe point and the cell takes the one whose transients accepted fewer time points in all, ngspice's own on a tie. A plan names a cell's tolerance in a `[trtol]` table where it is not 7; the kit corners' committed plans have none.
+
+Delay and slew take the output at its last crossing of each level. A fast input couples into a small load ahead of the edge: at tt 0.55 V -40 C, sg13g2_xnor2_1 B (A=1) lifts its output to 20% of the supply and back before it rises, and with the first crossing the 20 to 80% rise time at 1 fF jumped from 3.07 ns at 52.7 ps to 0.62 ns at 53.4 ps, whichever side of the level the bump peaked, so that refinement at that corner split the interval again in every round (the 0.55 V release run at 4e30d89, stopped in its tenth round at 29x15). `tests/test_measure.py::test_output_bump_does_not_start_the_slew` runs both points. The kit corners' sample libraries are the same to the last digit with either crossing (a planned run of the three corners at 4959618, compared with `lib/`).
 
 The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added to an interval wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps; a miss must be past both limits, so an error of 2% that is 3 ps is inside. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoint on the axis whose edge midpoints miss more (both where they miss alike). Checks run on the slew intervals that the corner's own cells reach (section The release grid); computed from the kit corners' refined records (be08c0b and 3c6f1d0) and the aged ones', that is every interval of their grids. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
 
@@ -159,9 +161,9 @@ The release set is the supply, temperature and age grid of the architecture, sup
 | `make bench` | runs the same table points of sg13g2_inv_1 at tt 1.20 V 25 C on the engine and as one batch ngspice process per edge, one core each, and writes their core-seconds per point to `build/bench/bench.json` |
 | `python3 -m ivshift report --release build/release` | rewrites the release grid section of doc/results.md from the release's records, `build/signoff/ivshift-supplies/` and `build/bench/bench.json` |
 
-Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count of each cell is probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sizing is kept in `build/release/plan/ivshift_tt_<supply>.sizing.json`. The grid is then refined at -40 and 125 C fresh from the sized index, and every other corner of the supply, of every age, runs the table points of the union of those two grids (`build/release/plan/ivshift_tt_<supply>.plan.toml`) and nothing else. Refinement checks the slew intervals that a chain of the corner's own cells reaches: the margin of 1.2 times the largest output transition at any slew inside that reach, grown until it takes in no further grid slew. Beyond it the table points are simulated, but no midpoint, because at 0.55 V and 125 C the index sized at -40 C and 10 years reaches 220 ns, where slow ramps into small loads give delays that cross zero and no relative bound can be met.
+Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count and truncation tolerance of each cell are probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sizing is kept in `build/release/plan/ivshift_tt_<supply>.sizing.json`. The grid is then refined at -40 and 125 C fresh from the sized index, and every other corner of the supply, of every age, runs the table points of the union of those two grids (`build/release/plan/ivshift_tt_<supply>.plan.toml`) and nothing else. Refinement checks the slew intervals that a chain of the corner's own cells reaches: the margin of 1.2 times the largest output transition at any slew inside that reach, grown until it takes in no further grid slew. Beyond it the table points are simulated, but no midpoint, because at 0.55 V and 125 C the index sized at -40 C and 10 years reaches 220 ns, where slow ramps into small loads give delays that cross zero and no relative bound can be met.
 
-The release run of this revision (`python3 -m ivshift release --config signoff/ivshift-supplies.toml`, doc/results.md, Release grid) ran the six fresh corners of 1.20 V and of 0.90 V, which `signoff run signoff/ivshift-supply-tt_1p20V.toml` and `signoff/ivshift-supply-tt_0p90V.toml` passed; 0.55 V stopped in its sizing, whose step probes at 690 ns into 1 fF found no step count up to 3200 for sg13g2_mux2_1 at -40 C. 1.20 V cost 79,064 core-seconds for its 18 corners and 0.90 V 55,309, which projects the release set at 21.5 h on 8 cores, against the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`).
+The release runs of this revision are in doc/results.md (Release grid). The six fresh corners of 1.20 V and of 0.90 V ran at the sources of 6e0b594 and earlier, before the choice of truncation tolerance, and `signoff run signoff/ivshift-supply-tt_1p20V.toml` and `signoff/ivshift-supply-tt_0p90V.toml` passed them. 0.55 V ran at c00253c with the tolerance chosen by the probes, `trtol=1` for every cell, and with the output taken at its last crossing of each level: its sizing put the window at 9.7 us and the slew index at 690 ns, and the refined corners at -40 and 125 C are its first libraries (section Release grid, with their signoff); its four other temperatures have not run. 1.20 V cost 79,064 core-seconds for its 18 corners and 0.90 V 55,309, and the release set stays projected far past the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`).
 
 A release prints a line per corner with the corners done and left, the core-seconds so far and the hours left at the mean cost of each kind of run so far. A killed run resumes from its journals: the same command takes every finished job and runs no corner twice (tests/test_release_resume.py). SIGTERM, as a scheduler sends it, stops the workers as Ctrl-C does and exits with status 143.
 
@@ -169,7 +171,7 @@ A release prints a line per corner with the corners done and left, the core-seco
 
 `make inversion` (`python3 -m ivshift inversion`, then `python3 -m ivshift report --inversion build/release`) reads each default arc's `cell_rise` and `cell_fall` at 0.174 ns and 0.039 pF from the fresh release libraries of 1.20, 0.90 and 0.55 V at their six temperatures, and fits a not-a-knot cubic spline through the six values of each edge. Where the spline's slope changes sign inside -40 to 125 C there is a turning point: a minimum is the edge's inversion point, and a maximum is listed beside it. An edge whose slope keeps its sign has none in range, and the report gives the sign. No figure averages edges or arcs, because the two edges of one arc can turn in opposite senses (at 1.20 V the fall edge of sg13g2_inv_1 has a minimum and its rise edge a maximum).
 
-The reference is a direct sweep in ngspice at the same point every 2.5 C, taking at each temperature the slowest side state of each arc, as the library's default arc does. Each turning point of the sweep lies at the vertex of the parabola through the three samples around it. The sweep runs first at the supply's own step counts and truncation tolerances, the ones its libraries ran with, and then at 24,000 and, if needed, 60,000 steps over the window with `trtol=1`, until a repeat moves no turning point by more than 1 C; the last sweep is the reference, and 60,000 steps are the step probes' 1 ps cap over 60 ns. A sweep whose time points are left to truncation control is not smooth in temperature: sg13g2_inv_1 at 1.20 V, with `trtol=1` and anything from 25 to 1,600 steps over 60 ns, gives `cell_rise` five minima and six maxima between 10 and 60 C, and 6,000 steps still three turning points, while 24,000 steps give one maximum at 42.9 C and the 1 ps cap one at 42.7 C (runs of `run_sweep` outside the project's commands at 4e30d89's sources, before the sweep's counts were set). A library edge passes when it has the same turning points as the sweep, each within 5 C. That bound was fixed before any comparison: it lies well below the 17 C between the two edges' turning points of sg13g2_inv_1 at 1.20 V, so that a swapped edge fails, and it is twice the sweep's step. Because the delay moves by only a few percent over the range at 1.20 V, a step error that differs between the ends of the range moves a turning point by degrees. Where an edge moves by less than 2% over the range, the libraries and the reference sweep must therefore lie within 0.02% of runs with the step probes' 1 ps reference cap at each library temperature. Each edge that misses either stands on `signoff/pending` by supply, cell, arc and edge with its error. The sweeps keep every finished run in a journal under `build/release/inversion/`, and the outcome of each supply goes to `build/release/inversion/tt_<supply>.json`.
+The reference is a direct sweep in ngspice at the same point every 2.5 C, taking at each temperature the slowest side state of each arc, as the library's default arc does. Each turning point of the sweep lies at the vertex of the parabola through the three samples around it. The sweep runs first at the supply's own step counts and truncation tolerances, the ones its libraries ran with, and then at 24,000 and, if needed, 60,000 steps over the window with `trtol=1`, until a repeat moves no turning point by more than 1 C; the last sweep is the reference, and 60,000 steps are the step probes' 1 ps cap over 60 ns. A sweep whose time points are left to truncation control is not smooth in temperature: sg13g2_inv_1 at 1.20 V, with `trtol=1` and anything from 25 to 1,600 steps over 60 ns, gives `cell_rise` five minima and six maxima between 10 and 60 C, and 6,000 steps still three turning points, while 24,000 steps give one maximum at 42.9 C and the 1 ps cap one at 42.7 C (runs of `run_sweep` outside the project's commands at c00253c's sources, before the sweep's counts were set). A library edge passes when it has the same turning points as the sweep, each within 5 C. That bound was fixed before any comparison: it lies well below the 17 C between the two edges' turning points of sg13g2_inv_1 at 1.20 V, so that a swapped edge fails, and it is twice the sweep's step. Because the delay moves by only a few percent over the range at 1.20 V, a step error that differs between the ends of the range moves a turning point by degrees. Where an edge moves by less than 2% over the range, the libraries and the reference sweep must therefore lie within 0.02% of runs with the step probes' 1 ps reference cap at each library temperature. Each edge that misses either stands on `signoff/pending` by supply, cell, arc and edge with its error. The sweeps keep every finished run in a journal under `build/release/inversion/`, and the outcome of each supply goes to `build/release/inversion/tt_<supply>.json`.
 
 ## Mapping and timed paths
 
