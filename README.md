@@ -106,7 +106,7 @@ The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice
 
 The probes look for that count at two truncation tolerances, ngspice's own `trtol=7` and `trtol=1`, against one reference run at `trtol=1`. Where an output edge is short against the window, as at a slow ramp into a small load, `trtol=7` leaves only a few time points on the edge unless the step cap is cut for the whole window: at tt 0.55 V and -40 C, sg13g2_mux2_1 (S, A0=0, A1=1) at 690 ns into 1 fF over a 9.7 us window has a 10.4 ns output rise that 3200 steps still measure 0.99% long, while `trtol=1` at 25 steps measures it 0.21% long with 229 time points (runs of the engine outside the project's commands, at 38bdbcb's sources with `trtol=1` written into the deck, before the choice was built). A tolerance with a count at every probe is a candidate; where both are, each runs its count once at every probe point and the cell takes the one whose transients accepted fewer time points in all, ngspice's own on a tie. A plan names a cell's tolerance in a `[trtol]` table where it is not 7; the kit corners' committed plans have none.
 
-Delay and slew take the output at its last crossing of each level. A fast input couples into a small load ahead of the edge: at tt 0.55 V -40 C, sg13g2_xnor2_1 B (A=1) lifts its output to 20% of the supply and back before it rises, and with the first crossing the 20 to 80% rise time at 1 fF jumped from 3.07 ns at 52.7 ps to 0.62 ns at 53.4 ps, whichever side of the level the bump peaked, so that refinement at that corner split the interval again in every round (the 0.55 V release run at 4e30d89, stopped in its tenth round at 29x15). `tests/test_measure.py::test_output_bump_does_not_start_the_slew` runs both points. The kit corners' sample libraries are the same to the last digit with either crossing (a planned run of the three corners at 4959618, compared with `lib/`).
+Delay and slew take the output at its last crossing of each level. A fast input couples into a small load ahead of the edge: at tt 0.55 V -40 C, sg13g2_xnor2_1 B (A=1) lifts its output to 20% of the supply and back before it rises, and with the first crossing the 20 to 80% rise time at 1 fF jumped from 3.07 ns at 52.7 ps to 0.62 ns at 53.4 ps, whichever side of the level the bump peaked, so that refinement at that corner split the interval again in every round (the 0.55 V release run at 4e30d89, stopped by hand in its eighth round at 29x15). `tests/test_measure.py::test_output_bump_does_not_start_the_slew` runs both points. The kit corners' sample libraries are the same to the last digit with either crossing (a planned run of the three corners at 4959618, compared with `lib/`).
 
 The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added to an interval wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps; a miss must be past both limits, so an error of 2% that is 3 ps is inside. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoint on the axis whose edge midpoints miss more (both where they miss alike). Checks run on the slew intervals that the corner's own cells reach (section The release grid); computed from the kit corners' refined records (be08c0b and 3c6f1d0) and the aged ones', that is every interval of their grids. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
 
