@@ -675,15 +675,26 @@ The commit column is the checkout's HEAD when the corner began, or, from this re
 | tt_0p90V_55C_fresh | reused | 19x11 | - | 15540 | 2225 | 3933ea6 |
 | tt_0p90V_85C_fresh | reused | 19x11 | - | 15540 | 2400 | 3933ea6 |
 
-### tt_0p55V, sizing stopped
+### tt_0p55V
 
-The sizing did not finish (build/release/char/tt_0p55V/sizing/journal-f49ddda9ce8bd719.jsonl). Its last round ran the largest slew, 690 ns, into the largest load over a window of 6600 ns, and set the supply's window at 9700 ns. 4 of 222 step probes found no step count on the ladder (sg13g2_mux2_1/A0_A11_S0/690.0/0.001/-40C, sg13g2_mux2_1/A1_A00_S1/690.0/0.001/-40C, sg13g2_mux2_1/A1_A01_S1/690.0/0.001/-40C, sg13g2_mux2_1/S_A00_A11/690.0/0.001/-40C), and the largest count that a probe found was 3200. No corner of this supply ran.
+Sized at c00253c on 2026-12-22 02:43 UTC with 7 workers: window 9700 ns, set by tt_0p55V_m40C_10y settling at 3231 ns; slew index to 690 ns, set by tt_0p55V_m40C_10y (output transition 571.5 ns); steps sg13g2_inv_1 800 at trtol 1, sg13g2_nand2_2 600 at trtol 1, sg13g2_nor3_1 800 at trtol 1, sg13g2_a221oi_1 600 at trtol 1, sg13g2_mux2_1 25 at trtol 1, sg13g2_xnor2_1 200 at trtol 1. Sizing and step probes: 6409 runs, 8077 core-seconds.
+
+The commit column is the checkout's HEAD when the corner began, or, from this revision on, when its process began. A release process runs the code it was started with, so in the older records a commit made while it ran shows in later rows without changing what ran; every record's input hash covers the characterisation sources.
+
+| corner | run | grid | checked below (ns) | runs | core-seconds | commit |
+|---|---|---|---|---|---|---|
+| tt_0p55V_m40C_fresh | refined | 24x11 | 104.9 | 67636 | 13934 | c00253c |
+| tt_0p55V_125C_fresh | refined | 23x23 | 31.76 | 129352 | 26430 | c00253c |
 
 ### Projection
 
 - tt_1p20V: 79064 core-seconds for its 18 corners (sizing, two refined, sixteen reused at the mean of those run).
 - tt_0p90V: 55309 core-seconds for its 18 corners (sizing, two refined, sixteen reused at the mean of those run).
 - The release set, 164 corners: 618597 core-seconds, 21.5 h on 8 cores and 85.9 h on 2, against the issue's budget of 3 h on 8 cores and the architecture's night of 8 h. A supply not run takes the dearer of the measured supplies next to it, or the nearest one past the ends (1.15 V from 1.20 V; 1.10 V from 1.20 V; 1.05 V from 1.20 V; 1.00 V from 1.20 V; 0.75 V from 0.90 V; 0.65 V from 0.90 V; 0.55 V from 0.90 V); the kit corners ss and ff are their planned runs under build. The supplies below 0.90 V are taken at its cost, which understates any whose sizing above shows a longer window or larger step counts.
+
+### Signoff of ivshift-supply-tt_0p55V
+
+`signoff run signoff/ivshift-supply-tt_0p55V.toml` (build/signoff/ivshift-supply-tt_0p55V/report.json): FAIL. Corners that signoff found missing between points: tt_0p55V_125C_fresh (1 items).
 
 ### Signoff of ivshift-supply-tt_0p90V
 
