@@ -163,7 +163,7 @@ The release set is the supply, temperature and age grid of the architecture, sup
 
 Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count and truncation tolerance of each cell are probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sizing is kept in `build/release/plan/ivshift_tt_<supply>.sizing.json`. The grid is then refined at -40 and 125 C fresh from the sized index, and every other corner of the supply, of every age, runs the table points of the union of those two grids (`build/release/plan/ivshift_tt_<supply>.plan.toml`) and nothing else. Refinement checks the slew intervals that a chain of the corner's own cells reaches: the margin of 1.2 times the largest output transition at any slew inside that reach, grown until it takes in no further grid slew. Beyond it the table points are simulated, but no midpoint, because at 0.55 V and 125 C the index sized at -40 C and 10 years reaches 220 ns, where slow ramps into small loads give delays that cross zero and no relative bound can be met.
 
-The release runs of this revision are in doc/results.md (Release grid). The six fresh corners of 1.20 V and of 0.90 V ran at the sources of 6e0b594 and earlier, before the choice of truncation tolerance, and `signoff run signoff/ivshift-supply-tt_1p20V.toml` and `signoff/ivshift-supply-tt_0p90V.toml` passed them. 0.55 V ran at c00253c with the tolerance chosen by the probes, `trtol=1` for every cell, and with the output taken at its last crossing of each level: its sizing put the window at 9.7 us and the slew index at 690 ns, and the refined corners at -40 and 125 C are its first libraries (section Release grid, with their signoff); its four other temperatures have not run. 1.20 V cost 79,064 core-seconds for its 18 corners and 0.90 V 55,309, and the release set stays projected far past the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`).
+The release runs of this revision are in doc/results.md (Release grid). The six fresh corners of 1.20 V and of 0.90 V ran at the sources of 6e0b594 and earlier, before the choice of truncation tolerance, and `signoff run signoff/ivshift-supply-tt_1p20V.toml` and `signoff/ivshift-supply-tt_0p90V.toml` passed them. 0.55 V ran at c00253c with the tolerance chosen by the probes, `trtol=1` for every cell, and with the output taken at its last crossing of each level: its sizing put the window at 9.7 us and the slew index at 690 ns, and the refined corners at -40 and 125 C are its first libraries. `signoff run signoff/ivshift-supply-tt_0p55V.toml` passes 720 of their 723 arcs items and fails on one sg13g2_a221oi_1 `when` arc between points at 131 ns and 125 C, past the slews that refinement checks there, and on sg13g2_inv_1's pin capacitance, which at 0.55 V leaves out the Miller charge that flows after the input has reached the rail (`design:corners:grid` on `signoff/pending`); its four other temperatures have not run. 1.20 V cost 79,064 core-seconds for its 18 corners and 0.90 V 55,309, and the release set stays projected far past the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`).
 
 A release prints a line per corner with the corners done and left, the core-seconds so far and the hours left at the mean cost of each kind of run so far. A killed run resumes from its journals: the same command takes every finished job and runs no corner twice (tests/test_release_resume.py). SIGTERM, as a scheduler sends it, stops the workers as Ctrl-C does and exits with status 143.
 
