@@ -15,6 +15,7 @@ from ivshift.char.decks import TRTOL_FINE
 from ivshift.char.grid import bilinear
 from ivshift.char.journal import Journal
 from ivshift.char.measure import NS, measure_row
+from ivshift.char.release import sizing_path, supply_name
 from ivshift.corners import GRID_TEMPERATURES, Corner
 from ivshift.stress import write_atomic
 
@@ -204,8 +205,7 @@ def sweep_temperatures(step=SWEEP_STEP, span=RANGE):
 
 def sizing_record(root, process, vdd):
     """The supply's sizing: its window, and each cell's step count and tolerance, as its libraries ran."""
-    supply = Corner(process, vdd, 25.0, "fresh").name.rsplit("_", 2)[0]
-    path = Path(root) / "plan" / f"ivshift_{supply}.sizing.json"
+    supply, path = supply_name(process, vdd), sizing_path(root, process, vdd)
     if not path.is_file():
         raise InversionError(f"{path}: no sizing of supply {supply}; run its release corners first")
     try:
@@ -316,10 +316,13 @@ def supply_inversion(root, process, vdd, cells, pool):
             break
     final = sweeps[-1]
     at_grid = [final["temperatures"].index(float(t)) for t in GRID_TEMPERATURES]
+    # the last sweep holds the 1 ps runs unless the repeats stopped before it
+    held = None
     if final["setting"] == setting_name(TIGHTER[-1]):
-        held = {**final, "curves": {k: [v[i] for i in at_grid] for k, v in final["curves"].items()}}
+        exact_curves = {k: [v[i] for i in at_grid] for k, v in final["curves"].items()}
     else:
         held = run_sweep(root, process, vdd, cells, pool, TIGHTER[-1], temperatures=list(map(float, GRID_TEMPERATURES)))
+        exact_curves = held["curves"]
     rows = []
     for key, values in curves.items():
         if key[0] not in cells:
@@ -329,7 +332,7 @@ def supply_inversion(root, process, vdd, cells, pool):
         fitted = fitted_turns(GRID_TEMPERATURES, values)
         swept = swept_turns(final["temperatures"], final["curves"][key])
         passes, error, reason = compare(fitted, swept)
-        exact = held["curves"][key]
+        exact = exact_curves[key]
         rows.append({"cell": key[0], "pin": key[1], "output": key[2], "edge": key[3], "fitted": fitted,
                      "swept": swept, "passes": passes, "error": error, "reason": reason,
                      "spread_pct": round(100 * (max(values) - min(values)) / min(values), 3),
@@ -341,7 +344,7 @@ def supply_inversion(root, process, vdd, cells, pool):
         "library_temperatures": list(GRID_TEMPERATURES),
         "sweeps": [{k: v for k, v in s.items() if k != "curves"} | {"curves": {"/".join(k): v for k, v in s["curves"].items()}}
                    for s in sweeps],
-        "held": {k: v for k, v in held.items() if k != "curves"},
+        "held": {k: v for k, v in held.items() if k != "curves"} if held else None,
         "repeats": repeats, "repeatable": bool(repeats) and repeats[-1]["move"] is not None and
                                                 repeats[-1]["move"] <= REPEAT_C,
         "rows": rows, "commit": git_commit(), "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
@@ -443,9 +446,8 @@ def section(root, supplies, pending="signoff/pending"):
                           for r in outcome["repeats"])
         passed = sum(r["passes"] for r in outcome["rows"])
         held = outcome["held"]
-        separate = "" if held["setting"] == outcome["sweeps"][-1]["setting"] and len(held["temperatures"]) == len(
-            outcome["sweeps"][-1]["temperatures"]) else (f" The 1 ps runs at the library temperatures: {held['runs']} runs, "
-                                                         f"{held['core_seconds']:.0f} core-seconds.")
+        separate = (f" The 1 ps runs at the library temperatures: {held['runs']} runs, "
+                    f"{held['core_seconds']:.0f} core-seconds." if held else "")
         workers = f"{outcome['workers']} worker{'s' if outcome['workers'] != 1 else ''}"
         lines += [
             f"Run at {outcome['commit']} on {outcome['date']} with {workers}. Sweeps: {sweeps}. "

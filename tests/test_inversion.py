@@ -203,6 +203,9 @@ def test_misses_stand_on_pending_by_cell_arc_edge_and_supply(tmp_path):
             "maximum 42.5 C | +0.020%, -0.020% |") in text
     assert "1 of 2 edges lie within 5 C" in text
     assert "The 1 ps runs at the library temperatures: 12 runs, 38 core-seconds." in text
+    # a last sweep at 60,000 steps holds the 1 ps runs itself, and no separate runs are named
+    inversion.result_path(tmp_path, "tt_1p20V").write_text(__import__("json").dumps({**outcome(rows), "held": None}))
+    assert "The 1 ps runs at the library temperatures" not in "\n".join(inversion.section(tmp_path, ["tt_1p20V"], listing))
     with pytest.raises(InversionError, match="no inversion run of supply tt_0p55V"):
         inversion.section(tmp_path, ["tt_0p55V"], listing)
     with pytest.raises(InversionError, match="no pending list"):

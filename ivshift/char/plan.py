@@ -25,8 +25,7 @@ def plan_of(results):
         "loads": list(first["loads"]),
         "steps": {name: data["steps"] for name, data in results.items()},
     }
-    # a cell at a truncation tolerance other than ngspice's own is written down; the others are not named
-    tolerances = {name: data["trtol"] for name, data in results.items() if data.get("trtol", TRTOL_DEFAULT) != TRTOL_DEFAULT}
+    tolerances = named_tolerances({name: data.get("trtol", TRTOL_DEFAULT) for name, data in results.items()})
     if tolerances:
         plan["trtol"] = tolerances
     # a window other than the nominal one is written down; plans of the nominal window do not name it
@@ -62,6 +61,11 @@ def write_plan(results, folder):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def named_tolerances(tolerances):
+    """The cells at a truncation tolerance other than ngspice's own: a plan names only those."""
+    return {name: value for name, value in tolerances.items() if value != TRTOL_DEFAULT}
 
 
 def tolerance_lines(plan):

@@ -22,8 +22,7 @@ from ivshift.char.corner import (
 )
 from ivshift.char.journal import Journal
 from ivshift.char.measure import NS, SPAN, arc_window, point_result, run_arc_point, settle_time
-from ivshift.char.decks import TRTOL_DEFAULT
-from ivshift.char.plan import numbers, read_plan, tolerance_lines
+from ivshift.char.plan import named_tolerances, numbers, read_plan, tolerance_lines
 from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner
 from ivshift.kit import CELLS
 from ivshift.liberty import write_library
@@ -344,7 +343,7 @@ def union_plan(sizing, refined):
         "slews": sorted(slews),
         "loads": sorted(loads),
         "steps": dict(sizing["steps"]),
-        "trtol": {name: t for name, t in sizing.get("trtol", {}).items() if t != TRTOL_DEFAULT},
+        "trtol": named_tolerances(sizing.get("trtol", {})),
         "index_corner": sizing["index_corner"],
         "window_corner": sizing["window_corner"],
         "refined": sorted(refined),
