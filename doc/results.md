@@ -715,7 +715,7 @@ Each default arc's `cell_rise` and `cell_fall` at 0.174 ns and 0.039 pF is read 
 
 ### tt_1p20V
 
-Run at 34c4e5e with uncommitted changes on 2026-12-22 04:53 UTC with 2 workers. Sweeps: libraries (134 runs, 3 core-seconds), 24000 steps, trtol 1 (134 runs, 199 core-seconds), 60000 steps, trtol 1 (134 runs, 429 core-seconds). Repeats: libraries to 24000 steps, trtol 1: turning points differ in kind; 24000 steps, trtol 1 to 60000 steps, trtol 1: at most 0.35 C. 1 of 2 edges lie within 5 C.
+Run at 7d2b2aa on 2026-12-22 04:54 UTC with 2 workers. Sweeps: libraries (134 runs, 3 core-seconds), 24000 steps, trtol 1 (134 runs, 199 core-seconds), 60000 steps, trtol 1 (134 runs, 429 core-seconds). Repeats: libraries to 24000 steps, trtol 1: turning points differ in kind; 24000 steps, trtol 1 to 60000 steps, trtol 1: at most 0.35 C. 1 of 2 edges lie within 5 C.
 
 | cell | arc | edge | delay spread over temperature | libraries | sweep | error | spline through the 1 ps runs at the library temperatures | libraries and sweep against 1 ps |
 |---|---|---|---|---|---|---|---|---|
@@ -724,7 +724,7 @@ Run at 34c4e5e with uncommitted changes on 2026-12-22 04:53 UTC with 2 workers. 
 
 ### tt_0p90V
 
-Run at 34c4e5e with uncommitted changes on 2026-12-22 04:53 UTC with 2 workers. Sweeps: libraries (134 runs, 15 core-seconds), 24000 steps, trtol 1 (134 runs, 176 core-seconds). Repeats: libraries to 24000 steps, trtol 1: at most 0.00 C. The 1 ps runs at the library temperatures: 12 runs, 41 core-seconds. 2 of 2 edges lie within 5 C.
+Run at 7d2b2aa on 2026-12-22 04:54 UTC with 2 workers. Sweeps: libraries (134 runs, 15 core-seconds), 24000 steps, trtol 1 (134 runs, 176 core-seconds). Repeats: libraries to 24000 steps, trtol 1: at most 0.00 C. The 1 ps runs at the library temperatures: 12 runs, 41 core-seconds. 2 of 2 edges lie within 5 C.
 
 | cell | arc | edge | delay spread over temperature | libraries | sweep | error | spline through the 1 ps runs at the library temperatures | libraries and sweep against 1 ps |
 |---|---|---|---|---|---|---|---|---|
