@@ -142,7 +142,7 @@ Review after the first corner
      - ``sg13g2_nor3_1`` A to Y at 0.55 V and -40 C into 0.5 pF has a fresh rise slew of 144 ns and 330 ns with PMOS offsets near 50 mV. Linear extrapolation past an index that ends at 144 ns misses ``rise_transition`` by -20.6%, and no check runs a point beyond the index.
      - high
      - The slew extension is taken at the supply's slowest corner (oldest age, slower extreme temperature), and every written output transition must lie inside its library's slew index.
-     - The Liberty writer refuses a library with an output transition past its slew index (``tests/test_liberty.py::test_transition_just_past_the_slew_index_fails``), on every library the release writes too. A release supply takes its slew index and window from every state at the largest slew into the largest load at -40 and 125 C, fresh and at 10 years (``ivshift/char/release.py``, ``size_supply``; ``tests/test_release.py`` for each decision of a sizing round in both orders). The release run of this revision (doc/results.md, Release grid) sized 0.55 V at ``tt_0p55V_m40C_10y``: slew index to 690 ns, window 9.7 us.
+     - The Liberty writer refuses a library with an output transition past its slew index (``tests/test_liberty.py::test_transition_just_past_the_slew_index_fails``), on every library the release writes too. A release supply takes its slew index and window from every state at the largest slew into the largest load at -40 and 125 C, fresh and at 10 years (``ivshift/release.py``, ``size_supply``; ``tests/test_release.py`` for each decision of a sizing round in both orders). The release run of this revision (doc/results.md, Release grid) sized 0.55 V at ``tt_0p55V_m40C_10y``: slew index to 690 ns, window 9.7 us.
    * - R2 Vgs and Vth read at the read corner
      - Stressed at 1.20 V and 125 C, the ``sg13g2_inv_1`` PMOS has Vgs - Vth of 0.830 V, against 0.183 V at 0.55 V and 125 C and 0.074 V at 0.55 V and -40 C. A build that read them at the corner would under-age the low-supply corners by half or more and still pass a test that varies temperature only.
      - high
@@ -190,7 +190,7 @@ Review of the cost revision
      - At 0.55 V and -40 C the largest ramp is at least 125 ns, and the window must reach 182 to 297 ns, three to five times the 60 ns on which the step counts were measured.
      - medium
      - The window is sized per supply from its slowest corner, and a run whose crossing is not reached is rerun once with a doubled window and listed. The arc deck takes its window end as a field (``span``), so a supply's circuit carries its own.
-     - The window is built: each release supply is sized at its slowest corner (``ivshift/char/release.py``, ``size_supply``; ``tests/test_release.py`` for each decision of a sizing round in both orders), and the release run sized 1.20 V at 72 ns, 0.90 V at 190 ns and 0.55 V at 9.7 us (doc/results.md, Release grid). The rerun with a doubled window is not built: a run that does not settle inside its supply's window still stops its corner. Pending key ``design:corners:grid``.
+     - The window is built: each release supply is sized at its slowest corner (``ivshift/release.py``, ``size_supply``; ``tests/test_release.py`` for each decision of a sizing round in both orders), and the release run sized 1.20 V at 72 ns, 0.90 V at 190 ns and 0.55 V at 9.7 us (doc/results.md, Release grid). The rerun with a doubled window is not built: a run that does not settle inside its supply's window still stops its corner. Pending key ``design:corners:grid``.
    * - T5 CI on 2 cores did not add up
      - At 0.62 to 0.76 of the cost the three kit corners take 32 to 36 minutes on 2 cores, and an aged corner, ring inversions and the inversion check bring CI past the 45 planned.
      - medium

@@ -9,21 +9,19 @@ from pathlib import Path
 
 from ivshift import aged as aged_points, ageing, inversion
 from ivshift.char.bench import benchmark
-from ivshift.char.corner import log
 from ivshift.char.plan import PlanError, read_plan, write_plan
-from ivshift.char.release import (
-    RELEASE_CONFIG, ReleaseError, build_corner, read_corner_list, release, write_configurations,
-)
 from ivshift.char.settled import settle
 from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner, CornerError
-from ivshift.kit import CELLS, KitError
+from ivshift.kit import CELLS, DEFAULT_PDK_ROOT, KIT, Kit, KitError
 from ivshift.mapping import MappingError
 from ivshift.paths import PathError, misses, retime, summary, time_corner
+from ivshift.release import RELEASE_CONFIG, ReleaseError, build_corner, read_corner_list, release, write_configurations
 from ivshift.report import (
     ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost, write_inversion, write_paths,
     write_release,
 )
-from ivshift.spice import EngineError, Pool, SpiceError
+from ivshift.runs import Pool, log
+from ivshift.spice import EngineError, SpiceError
 from ivshift.stress import pmos_stress, read_workload, stress_table
 
 KIT_CORNERS = ["tt_1p20V_25C_fresh", "ss_1p08V_125C_fresh", "ff_1p32V_m40C_fresh"]
@@ -179,9 +177,6 @@ def k1_sensitivity(args):
 def temperature_inversion(args):
     supplies = args.vdd or [1.20, 0.90, 0.55]
     cells = args.cell or CELLS
-    unknown = [name for name in cells if name not in CELLS]
-    if unknown:
-        raise KitError(f"not a cell of ivshift: {', '.join(unknown)} (cells: {', '.join(CELLS)})")
     rows = []
     with Pool(args.jobs, root=Path(args.root) / "run" / f"inversion-{os.getpid()}") as pool:
         for vdd in supplies:
@@ -230,6 +225,25 @@ class Terminated(KeyboardInterrupt):
 
 def terminated(number, frame):
     raise Terminated()
+
+
+def check_input(args):
+    """Cell and corner names, then the kit, before any run starts or any line is printed."""
+    cells = getattr(args, "cell", None)
+    cells = [cells] if isinstance(cells, str) else cells or []
+    unknown = [name for name in cells if name not in CELLS]
+    if unknown:
+        raise KitError(f"not a cell of ivshift: {', '.join(unknown)} (cells: {', '.join(CELLS)})")
+    corners = getattr(args, "corner", None)
+    for name in [corners] if isinstance(corners, str) else corners or []:
+        Corner.parse(name)
+    if args.command == "report" or getattr(args, "config_out", False):
+        return
+    kit = Kit()
+    # workers and tools started later inherit the root, so the default is named once
+    if "PDK_ROOT" not in os.environ:
+        log(f"PDK_ROOT is not set: the kit {KIT} is read from {kit.root} under the default root {DEFAULT_PDK_ROOT}")
+        os.environ["PDK_ROOT"] = str(DEFAULT_PDK_ROOT)
 
 
 def main(argv=None):
@@ -343,6 +357,7 @@ def main(argv=None):
     try:
         if getattr(args, "jobs", 1) < 1:
             raise ValueError(f"-j must be at least 1, not {args.jobs}")
+        check_input(args)
         return COMMANDS[args.command](args) or 0
     except (CornerError, KitError, PlanError, ReleaseError, ReportError, MappingError, PathError, ValueError, FileNotFoundError,
             KeyError) as error:

@@ -6,12 +6,11 @@ import time
 from pathlib import Path
 
 from ivshift import ageing, rd
-from ivshift.char.corner import Setup, git_commit, log
+from ivshift.char.corner import Setup
 from ivshift.char.measure import measure_row
 from ivshift.corners import Corner
 from ivshift.kit import CELLS, Kit, read_header
-from ivshift.spice import Pool
-from ivshift.stress import write_atomic
+from ivshift.runs import Pool, git_commit, log, write_atomic
 
 # the shipped grid's third slew and load
 REFERENCE = (0.174, 0.039)

@@ -8,10 +8,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ivshift import rd
-from ivshift.char.corner import git_commit, log
 from ivshift.corners import Corner
 from ivshift.kit import CELLS
-from ivshift.stress import pmos_stress, read_table, read_workload, stress_table, table_path, write_atomic
+from ivshift.runs import git_commit, log, write_atomic
+from ivshift.stress import pmos_stress, read_table, read_workload, stress_table, table_path
 
 DEFAULT_STRESS = (1.20, 125.0)
 CONDITIONS = (DEFAULT_STRESS, (1.20, 25.0), (0.55, 125.0))

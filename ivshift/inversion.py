@@ -10,14 +10,13 @@ import numpy as np
 from liberty.parser import parse_liberty
 from scipy.interpolate import CubicSpline
 
-from ivshift.char.corner import SOURCE_DIGEST, Runner, Setup, git_commit, log
-from ivshift.char.decks import TRTOL_FINE
+from ivshift.char.corner import SOURCE_DIGEST, Setup
 from ivshift.char.grid import bilinear
-from ivshift.char.journal import Journal
 from ivshift.char.measure import NS, measure_row
-from ivshift.char.release import sizing_path, supply_name
 from ivshift.corners import GRID_TEMPERATURES, Corner
-from ivshift.stress import write_atomic
+from ivshift.decks import TRTOL_FINE
+from ivshift.release import sizing_path, supply_name
+from ivshift.runs import Journal, Runner, git_commit, log, write_atomic
 
 # input slew in ns and load in pF: the shipped grid's third points
 REFERENCE = (0.174, 0.039)

@@ -29,8 +29,11 @@ class KitError(RuntimeError):
     pass
 
 
+DEFAULT_PDK_ROOT = Path("/opt/pdk")
+
+
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return Path(os.environ.get("PDK_ROOT", DEFAULT_PDK_ROOT))
 
 
 @dataclass

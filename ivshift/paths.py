@@ -13,15 +13,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ivshift.char.capacitance import pin_capacitance
-from ivshift.char.corner import counted, git_commit, log
-from ivshift.char.journal import Journal
 from ivshift.char.measure import NS, PF, SETTLED
 from ivshift.corners import Corner
+from ivshift.files import shipped
 from ivshift.kit import Kit, KitError, read_header
 from ivshift.liberty import number, write_library
-from ivshift.files import shipped
 from ivshift.mapping import DESIGNS, MAP_SCRIPT, map_design, read_netlist
-from ivshift.spice import Pool, SpiceError
+from ivshift.runs import Journal, Pool, counted, git_commit, log
+from ivshift.spice import SpiceError
 
 PATHS_SCRIPT = shipped("tcl") / "paths.tcl"
 DECK = shipped("decks") / "path.sp"

@@ -8,9 +8,9 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from ivshift import aged, ageing, paths
+from ivshift.char.arcs import sensitising_states
 from ivshift.char.capacitance import capacitance_section, pin_capacitance
 from ivshift.char.corner import default_tables
-from ivshift.char.arcs import sensitising_states
 from ivshift.char.grid import miss
 from ivshift.corners import Corner
 from ivshift.kit import CELLS, Kit
@@ -524,7 +524,7 @@ def write_release(release_root, root="build", path="doc/results.md", signoff=SIG
                   bench=Path("build/bench/bench.json")):
     """The release grid's section, from the release's records, the signoff reports of its supplies and the
     benchmark; a supply config that ran carries its report."""
-    from ivshift.char import release
+    from ivshift import release
     reports = sorted(Path(signoff).glob("ivshift-supply*/report.json"))
     if not reports:
         raise ReportError(f"no signoff report of a release supply under {signoff}: the release section needs one")

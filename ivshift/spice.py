@@ -2,11 +2,9 @@
 
 import ctypes
 import ctypes.util
-import multiprocessing
 import os
 import re
 import shutil
-import signal
 import time
 from pathlib import Path
 
@@ -301,72 +299,3 @@ class Engine:
         if failed or missing:
             raise SpiceError(f"{self.context}: measure failed: {', '.join(sorted(set(failed + missing)))}")
         return found
-
-
-# worker pool
-
-_worker = None
-
-
-def _init_worker(root, slots, pdk):
-    global _worker
-    # Ctrl-C reaches every process of the group. Only the main process acts on it, by ending
-    # the pool: a KeyboardInterrupt raised inside ngspice's output callback is ignored by ctypes
-    # and leaves the worker running.
-    signal.signal(signal.SIGINT, signal.SIG_IGN)
-    index = slots.get()
-    run_dir = Path(root) / f"w{index:02d}"
-    _worker = Engine(run_dir, pdk=pdk)
-
-
-def _call(job):
-    function, args = job
-    return function(_worker, *args)
-
-
-class Pool:
-    """Worker processes, each with one ngspice instance and its own run folder."""
-
-    def __init__(self, jobs=None, root="build/run", pdk=KIT):
-        self.jobs = jobs or os.cpu_count()
-        context = multiprocessing.get_context("spawn")
-        manager_queue = context.Queue()
-        for index in range(self.jobs):
-            manager_queue.put(index)
-        root = Path(root).resolve()
-        root.mkdir(parents=True, exist_ok=True)
-        self.pool = context.Pool(self.jobs, initializer=_init_worker, initargs=(str(root), manager_queue, pdk))
-
-    def map(self, function, argument_lists, label=None, each=None):
-        """Run function(engine, *args) for each argument list, in order.
-
-        each(index, result) is called as every result arrives. With a label, a progress line
-        is printed at every tenth of the jobs.
-        """
-        jobs = [(function, tuple(a)) for a in argument_lists]
-        results, every = [], max(1, len(jobs) // 10)
-        for done, result in enumerate(self.pool.imap(_call, jobs, chunksize=1), 1):
-            results.append(result)
-            if each:
-                each(done - 1, result)
-            if label and (done % every == 0 or done == len(jobs)):
-                print(f"[ivshift] {label}: {done}/{len(jobs)}", flush=True)
-        return results
-
-    def close(self):
-        self.pool.close()
-        self.pool.join()
-
-    def terminate(self):
-        """Stop every worker now, with the jobs it holds."""
-        self.pool.terminate()
-        self.pool.join()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        if exc[0] is not None:
-            self.terminate()
-        else:
-            self.close()

@@ -4,19 +4,17 @@ import contextlib
 import hashlib
 import json
 import math
-import os
 import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ivshift.char import decks
-from ivshift.char.corner import Runner, git_commit, log
-from ivshift.char.journal import Journal
+from ivshift import decks
 from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, PROCESSES, Corner
 from ivshift.kit import CELLS, Kit, KitError
 from ivshift.netlist import aged_subckt, pmos_devices
-from ivshift.spice import Pool, SpiceError
+from ivshift.runs import Journal, Pool, Runner, git_commit, log, write_atomic
+from ivshift.spice import SpiceError
 
 # An output further than this share of the supply from its logic level means the state was not applied.
 OUTPUT_MARGIN = 0.1
@@ -128,13 +126,6 @@ def check_grid(process, supplies, temperatures, cells):
     for temperature in temperatures:
         if round(temperature) != temperature:
             raise ValueError(f"temperature {temperature} C must be in whole degrees")
-
-
-def write_atomic(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    partial.write_text(text)
-    os.replace(partial, path)
 
 
 def prepare(kit, process, supplies, temperatures, cells, folder):

@@ -3,13 +3,13 @@
 from dataclasses import replace
 from pathlib import Path
 
-from ivshift.char import decks
+from ivshift import decks
 from ivshift.char.bench import written_deck
 from ivshift.char.capacitance import capacitance_slew
 from ivshift.char.corner import Setup
 from ivshift.char.measure import (
     ARC_MEASURES, START, CapacitanceJob, LeakageJob, arc_window, drive_params, energy, measure_capacitance,
-    measure_leakage, measure_row, output_edge, run_arc_point, run_edge, trigger_level,
+    measure_leakage, measure_row, output_edge, run_arc_point, run_edge,
 )
 from ivshift.netlist import offset_path, pmos_devices
 
@@ -213,7 +213,7 @@ def second_edges(engine, root, cell, key, slew, load, steps, between):
     for start_high in (False, True):
         edge = output_edge(state.sense, not start_high)
         params = {"ramp": ramp, "cload": load * 1e-12, "t1": START, "t2": t2, "tend": tend,
-                  "in2": 1 - trigger_level(setup.header.input_threshold, not start_high),
+                  "in2": 1 - decks.trigger_level(setup.header.input_threshold, not start_high),
                   "out2": setup.header.output_threshold[edge] / 100}
         params.update(drive_params(job.levels, state.pin, start_high))
         engine.set_point(params, setup.corner.temperature)

@@ -3,7 +3,7 @@
 import pytest
 
 import jobs
-from ivshift.spice import Pool
+from ivshift.runs import Pool
 from listed import assert_listed
 from test_measure import batches
 

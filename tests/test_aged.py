@@ -15,7 +15,8 @@ from ivshift.char.measure import measure_row
 from ivshift.corners import Corner
 from ivshift.kit import Kit
 from ivshift.netlist import read_shifts, write_netlist
-from ivshift.spice import Pool, SpiceError
+from ivshift.runs import Pool
+from ivshift.spice import SpiceError
 from test_measure import batch
 
 import jobs

@@ -7,7 +7,7 @@ import pytest
 import jobs
 from ivshift.char.capacitance import capacitance_section, capacitance_slew, pin_capacitance
 from ivshift.kit import Kit, KitError, read_header
-from ivshift.spice import Pool
+from ivshift.runs import Pool
 from listed import assert_listed
 from test_measure import batch
 

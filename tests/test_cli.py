@@ -1,5 +1,6 @@
 # The command line: bad input and failed runs end in one line and a non-zero status
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -23,12 +24,15 @@ def ivshift(*args, env=None, cwd=ROOT):
                           env=env)
 
 
-def one_line(result, status, start, words):
-    print(result.stderr)
+def one_line(result, status, start, words, quiet=True):
+    """The error is the only line; with quiet, bad input stops before any progress line too."""
+    print(result.stdout[-400:], result.stderr)
     assert result.returncode == status
     assert "Traceback" not in result.stderr
     lines = result.stderr.splitlines()
     assert len(lines) == 1 and lines[0].startswith(start) and all(w in lines[0] for w in words)
+    if quiet:
+        assert result.stdout == ""
 
 
 def test_bad_cell(tmp_path):
@@ -70,7 +74,32 @@ def test_failed_run(tmp_path):
     (plans / "ivshift_tt_1p20V_25C_fresh.plan.toml").write_text(FAILED_PLAN)
     one_line(ivshift("lib", "--corner", "tt_1p20V_25C_fresh", "--cell", "sg13g2_inv_1", "--plan", str(plans),
                      "-j", "1", "--root", str(tmp_path / "build")),
-             1, "ivshift: failed:", ["tt_1p20V_25C_fresh", "sg13g2_inv_1", "0.3 pF"])
+             1, "ivshift: failed:", ["tt_1p20V_25C_fresh", "sg13g2_inv_1", "0.3 pF"], quiet=False)
+
+
+def test_default_kit_root_is_named_once(tmp_path):
+    """Without PDK_ROOT the run names the kit root it takes, once, ahead of its work; the run itself fails
+    fast on a window that is too short."""
+    plans = tmp_path / "plans"
+    plans.mkdir()
+    (plans / "ivshift_tt_1p20V_25C_fresh.plan.toml").write_text(FAILED_PLAN)
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = ivshift("lib", "--corner", "tt_1p20V_25C_fresh", "--cell", "sg13g2_inv_1", "--plan", str(plans),
+                     "-j", "2", "--root", str(tmp_path / "build"), env=env)
+    lines = result.stdout.splitlines()
+    print(lines[:2])
+    named = [line for line in lines if "PDK_ROOT is not set" in line]
+    assert len(named) == 1 and named[0] == lines[0] and "/opt/pdk/ihp-sg13g2" in named[0]
+    assert result.returncode == 1
+
+
+def test_plan_without_its_keys_names_them(tmp_path):
+    plans = tmp_path / "plans"
+    plans.mkdir()
+    (plans / "ivshift_tt_1p20V_25C_fresh.plan.toml").write_text("[steps]\nsg13g2_inv_1 = 25\n")
+    one_line(ivshift("lib", "--corner", "tt_1p20V_25C_fresh", "--cell", "sg13g2_inv_1", "--plan", str(plans),
+                     "--root", str(tmp_path / "build")),
+             2, "ivshift: error:", ["no corner, slews, loads", "ivshift_tt_1p20V_25C_fresh.plan.toml"])
 
 
 def test_inversion_bad_cell_and_missing_sizing(tmp_path):

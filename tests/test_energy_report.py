@@ -5,8 +5,10 @@ import json
 import pytest
 
 from ivshift.char.measure import SPAN
-from ivshift.char.settled import RAIL, check_rails, settled_point, power_points
-from ivshift.report import ReportError, check_listed, energy_errors, energy_key, listed_energy, load_settled, worst_energy
+from ivshift.char.settled import RAIL, check_rails, power_points, settled_point
+from ivshift.report import (
+    ReportError, check_listed, energy_errors, energy_key, listed_energy, load_settled, worst_energy,
+)
 from ivshift.spice import SpiceError
 from test_windows import StandIn, job
 

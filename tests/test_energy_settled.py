@@ -7,7 +7,7 @@ import pytest
 
 import jobs
 from ivshift.char.plan import read_plan
-from ivshift.spice import Pool
+from ivshift.runs import Pool
 from listed import listed_misses
 from test_measure import batches
 

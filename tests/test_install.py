@@ -20,7 +20,7 @@ def test_installed_package_characterises_from_another_folder(tmp_path):
     env = dict(os.environ, PYTHONPATH=str(target))
     away = tmp_path / "elsewhere"
     away.mkdir()
-    where = subprocess.run([str(python), "-c", "import ivshift, ivshift.char.decks as d, ivshift.paths as p; "
+    where = subprocess.run([str(python), "-c", "import ivshift, ivshift.decks as d, ivshift.paths as p; "
                             "print(ivshift.__file__); print(d.DECKS); print(p.PATHS_SCRIPT)"],
                            cwd=away, capture_output=True, text=True, env=env)
     print(where.stdout)

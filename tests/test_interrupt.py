@@ -53,7 +53,7 @@ def test_ctrl_c_stops_the_run_and_the_rerun_repeats_nothing(tmp_path):
 
 
 def test_cut_journal_line_keeps_the_next_entry(tmp_path):
-    from ivshift.char.journal import Journal
+    from ivshift.runs import Journal
 
     journal = Journal(tmp_path, "0" * 16)
     journal.put("first", "inv", 1.0, 1, 0.1)

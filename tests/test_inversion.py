@@ -269,7 +269,7 @@ def test_turning_points_of_the_sweep_against_batch_ngspice(tmp_path):
     from ivshift.char.bench import batch_edge, written_deck
     from ivshift.char.corner import Setup
     from ivshift.char.measure import output_edge
-    from ivshift.spice import Pool
+    from ivshift.runs import Pool
 
     temperatures = [20.0 + 2.5 * i for i in range(12)]
     (tmp_path / "plan").mkdir()

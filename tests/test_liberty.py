@@ -3,10 +3,10 @@
 import numpy as np
 import pytest
 
+from ivshift.ageing import header_note
 from ivshift.char.corner import matches_reference
 from ivshift.corners import Corner, CornerError
 from ivshift.kit import Kit
-from ivshift.ageing import header_note
 from ivshift.liberty import read_back, write_library
 from ivshift.netlist import pmos_devices, read_shifts, write_netlist
 

@@ -11,11 +11,12 @@ import pytest
 
 import jobs
 
-from ivshift.char import decks
-from ivshift.char.measure import Window, drive_params, energy, is_settled, output_edge, trigger_level
+from ivshift import decks
+from ivshift.char.measure import Window, drive_params, energy, is_settled, output_edge
 from ivshift.corners import Corner
+from ivshift.decks import trigger_level
 from ivshift.kit import Kit
-from ivshift.spice import Pool
+from ivshift.runs import Pool
 
 CASES = Path(__file__).parent / "cases"
 

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from ivshift.kit import Kit
-from ivshift.mapping import Netlist
 from ivshift.corners import Corner
+from ivshift.kit import Kit
 from ivshift.liberty import write_library
+from ivshift.mapping import Netlist
 from ivshift.paths import (
     PathError, Point, Report, corner_lines, error_pct, evaluate, fan_in, library_records, load_result, misses,
     parse_reports, retime, sensitising_vectors, worst,

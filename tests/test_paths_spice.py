@@ -11,7 +11,7 @@ from ivshift.kit import Kit
 from ivshift.mapping import read_netlist
 from ivshift.netlist import write_netlist
 from ivshift.paths import BOUND_PCT, LOAD, SLEW, error_pct, misses, prepare, run_path, time_vectors
-from ivshift.spice import Pool
+from ivshift.runs import Pool
 from test_measure import batch
 
 ROOT = Path(__file__).resolve().parents[1]

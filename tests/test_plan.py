@@ -5,9 +5,9 @@ from dataclasses import dataclass
 
 import pytest
 
-from ivshift.char.corner import Runner, choose_steps, extension_point, matches_reference
-from ivshift.char.journal import Journal
+from ivshift.char.corner import choose_steps, extension_point, matches_reference
 from ivshift.char.plan import PlanError, read_plan, write_plan
+from ivshift.runs import Journal, Runner
 
 RESULTS = {
     "sg13g2_inv_1": {"corner": "tt_1p20V_25C_fresh", "slews": [0.0186, 0.174, 4.5], "loads": [0.001, 0.3],
@@ -65,6 +65,10 @@ def test_missing_plan_fails(tmp_path):
     (lambda t: t.replace("loads = [0.001, 0.3]", "loads = [0.001]"), "at least two"),
     (lambda t: t.replace("sg13g2_mux2_1 = 400", "sg13g2_mux2_1 = 0"), "positive whole number"),
     (lambda t: t.replace("sg13g2_mux2_1 = 400", 'sg13g2_mux2_1 = "400"'), "positive whole number"),
+    (lambda t: t.replace('corner = "tt_1p20V_25C_fresh"\n', ""), r"no corner \("),
+    (lambda t: t.replace("[steps]", "[counts]"), r"no steps \("),
+    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith(("slews", "loads"))), r"no slews, loads \("),
+    (lambda t: "# a plan whose keys were lost\n", r"no corner, slews, loads, steps \("),
 ])
 def test_garbled_plan_fails(tmp_path, change, message):
     path = write_plan(RESULTS, tmp_path)
@@ -274,7 +278,8 @@ def test_input_hash_takes_the_sources_read_at_start(tmp_path, monkeypatch):
 
 
 def test_sources_take_in_the_deck_templates():
-    from ivshift.char import corner, decks
+    from ivshift.char import corner
+    from ivshift import decks
     print("a sizing or corner record covers the deck templates as it covers the code")
     for name in ("arc", "capacitance", "leakage"):
         assert decks.DECKS / f"{name}.sp" in corner.SOURCES

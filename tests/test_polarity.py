@@ -114,7 +114,7 @@ def test_fresh_corner_has_no_k1_run(tmp_path):
 
 def test_weaker_pmos_shortens_cell_fall(tmp_path):
     # design review O2 and L1: sg13g2_inv_1 at tt, 2.5074 ns into 1 fF, gate offsets of 0, 10 and 30 mV
-    from ivshift.spice import Pool
+    from ivshift.runs import Pool
     import jobs
 
     offsets = (0.0, 0.010, 0.030)

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from ivshift.char import release
+from ivshift import release
 from ivshift.char.corner import characterise, reference_step
 from ivshift.char.plan import PlanError, read_plan, write_plan
-from ivshift.corners import CornerError, Corner
+from ivshift.corners import Corner, CornerError
 
 ROOT = Path(__file__).resolve().parents[1]
 NS = 1e-9

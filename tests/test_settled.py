@@ -6,7 +6,7 @@ import jobs
 from listed import listed_misses
 from ivshift.char.arcs import DELAY_TABLES, SLEW_TABLES, sensitising_states
 from ivshift.kit import Kit
-from ivshift.spice import Pool
+from ivshift.runs import Pool
 
 # The wait lets floating stack nodes reach their leakage level; 1 us still left mux2_1 near 0.6%.
 STEPS = 3000

@@ -6,7 +6,8 @@ import pytest
 
 import jobs
 from ivshift.kit import CELLS
-from ivshift.spice import Engine, EngineError, Pool, SpiceError
+from ivshift.runs import Pool
+from ivshift.spice import Engine, EngineError, SpiceError
 
 
 MOVE_STEPS = 35

@@ -9,7 +9,8 @@ import pytest
 
 from ivshift import rd
 from ivshift.kit import Kit
-from ivshift.spice import Pool, SpiceError
+from ivshift.runs import Pool
+from ivshift.spice import SpiceError
 from ivshift.stress import (
     StressError, WorkloadError, measure_stress, pmos_stress, prepare, read_table, read_workload, stress_table,
     table_path,

@@ -13,11 +13,12 @@ import subprocess
 import time
 from pathlib import Path
 
-from ivshift.char.corner import Setup, counted, git_commit, log
+from ivshift.char.corner import Setup
 from ivshift.char.measure import NS, arc_values, arc_window, measure_row, output_edge
 from ivshift.char.plan import read_plan
 from ivshift.kit import KIT
-from ivshift.spice import Pool, SpiceError
+from ivshift.runs import Pool, counted, git_commit, log
+from ivshift.spice import SpiceError
 
 # the figures of both sides must agree this closely, or the comparison is of different work
 AGREE_PCT = 0.5

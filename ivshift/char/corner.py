@@ -1,26 +1,24 @@
 """Characterise one corner"""
 
-import functools
 import hashlib
 import json
 import math
 import os
-import subprocess
 import time
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from ivshift.char import decks, grid
-from ivshift.char.journal import Journal
+from ivshift import decks
+from ivshift.char import grid
 from ivshift.char.arcs import DELAY_TABLES, POWER_TABLES, SLEW_TABLES, sensitising_states, slowest
 from ivshift.char.capacitance import measure_pin_capacitance
 from ivshift.char.measure import NS, SPAN, ArcJob, LeakageJob, measure_leakage, measure_row
 from ivshift.corners import GRID_TEMPERATURES, Corner
 from ivshift.kit import CELLS, Kit, KitError, read_header
 from ivshift.netlist import offset_path, pmos_devices, read_shifts, write_base_netlist, write_netlist
-from ivshift.spice import Pool
+from ivshift.runs import Journal, Pool, Runner, git_commit, log, source_digest
 
 STEP_LADDER = (25, 35, 50, 70, 100, 150, 200, 300, 400, 600, 800, 1200, 1600, 2400, 3200)
 # The step probes' reference: a 1 ps step cap over the 60 ns window of the nominal supply. A supply
@@ -38,31 +36,14 @@ ENERGY_PJ = 1e-7
 PROBE_TEMPERATURES = (min(GRID_TEMPERATURES), max(GRID_TEMPERATURES))
 MAX_ROUNDS = 10
 TIMING = DELAY_TABLES + SLEW_TABLES
-SOURCES = [Path(__file__).with_name(n) for n in ("measure.py", "corner.py", "decks.py", "grid.py", "capacitance.py")] + [
-    decks.DECKS / f"{name}.sp" for name in ("arc", "capacitance", "leakage")]
+SOURCES = [Path(__file__).with_name(n) for n in ("measure.py", "corner.py", "grid.py", "capacitance.py")] + [
+    Path(decks.__file__)] + [decks.DECKS / f"{name}.sp" for name in ("arc", "capacitance", "leakage")]
 # The characterisation sources as this process read them when it started: a record's hash names the code that
 # ran, and a source edited while a long run goes on neither marks that run's own records stale nor passes
 # for the code that ran.
-SOURCE_DIGEST = hashlib.sha256(b"".join(path.read_bytes() for path in SOURCES)).hexdigest()
+SOURCE_DIGEST = source_digest(SOURCES)
 PROVISIONAL_STEPS = 600
 EXTEND_MARGIN = 1.2
-
-
-@functools.cache
-def git_commit():
-    """Commit of the working tree, marked when tracked files differ from it, taken once a process: a long run
-    names the code it started with, not a commit made while it ran."""
-    here = Path(__file__).resolve().parent
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=here, capture_output=True, text=True)
-    if head.returncode != 0:
-        return "unknown (not a git checkout)"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=here,
-                           capture_output=True, text=True)
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
-
-def log(message):
-    print(f"[ivshift] {message}", flush=True)
 
 
 class Setup:
@@ -144,18 +125,6 @@ class Setup:
         return digest.hexdigest()
 
 
-def counted(engine, function, *args):
-    """Run one measurement and return it with its run count, CPU seconds and their split.
-
-    The split gives the CPU seconds inside ngspice by command verb; the rest of the job's
-    seconds were spent in Python in the worker.
-    """
-    runs, start, before = engine.runs, time.process_time(), dict(engine.seconds)
-    result = function(engine, *args)
-    split = {verb: round(seconds - before.get(verb, 0.0), 6) for verb, seconds in engine.seconds.items()}
-    return result, engine.runs - runs, time.process_time() - start, {v: s for v, s in split.items() if s}
-
-
 def matches_reference(result, reference, energy=False):
     """Every delay and slew within 0.5% or 0.2 ps of the 1 ps run; with energy, each edge's
     internal energy within 1% or 0.1 aJ of it as well."""
@@ -191,51 +160,6 @@ def transient_points(engine, job):
     before = engine.points
     measure_row(engine, job)
     return engine.points - before
-
-
-class Runner:
-    """Worker pool, per-cell run counts and the journal of one corner's run."""
-
-    def __init__(self, pool, journal):
-        self.pool = pool
-        self.journal = journal
-        self.runs = {}
-        self.seconds = {}
-        self.kinds = {}
-
-    def add(self, cell, runs, seconds, key="", split=None):
-        self.runs[cell] = self.runs.get(cell, 0) + runs
-        self.seconds[cell] = self.seconds.get(cell, 0.0) + seconds
-        kind = self.kinds.setdefault(key.split("/", 1)[0], {"jobs": 0, "seconds": 0.0, "ngspice": {}})
-        kind["jobs"] += 1
-        kind["seconds"] += seconds
-        for verb, value in (split or {}).items():
-            kind["ngspice"][verb] = kind["ngspice"].get(verb, 0.0) + value
-
-    def map(self, jobs, label):
-        """Results of (key, cell, function, *args) jobs in order, taking finished ones from the journal."""
-        results, todo = [None] * len(jobs), []
-        for index, (key, cell, *_) in enumerate(jobs):
-            entry = self.journal.get(key)
-            if entry is None:
-                todo.append(index)
-            else:
-                results[index] = entry["value"]
-                self.add(cell, entry["runs"], entry["seconds"], key, entry.get("split"))
-
-        def keep(position, outcome):
-            index = todo[position]
-            key, cell = jobs[index][:2]
-            value, runs, seconds, split = outcome
-            self.journal.put(key, cell, value, runs, seconds, split)
-            self.add(cell, runs, seconds, key, split)
-            results[index] = value
-
-        if len(todo) < len(jobs):
-            log(f"{label}: {len(jobs) - len(todo)} of {len(jobs)} jobs taken from {self.journal.path}")
-        if todo:
-            self.pool.map(counted, [jobs[i][2:] for i in todo], label=label, each=keep)
-        return results
 
 
 def step_points(slews, loads):
@@ -561,7 +485,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
     """Measure every arc, capacitance and leakage of the cells at one corner, with caching.
 
     Without a plan the grid is refined: from the supply's slew index, step counts and window when
-    supply (a sizing of ivshift/char/release.py) is given, else after extending the slew index and
+    supply (a sizing of ivshift/release.py) is given, else after extending the slew index and
     probing the step counts at this corner. With a plan, its grid, step counts and window are used
     and only the table points are simulated.
     """

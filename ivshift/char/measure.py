@@ -3,17 +3,11 @@
 import math
 from dataclasses import dataclass
 
+from ivshift.decks import NS, SPAN, START
 from ivshift.spice import SpiceError
 
-NS = 1e-9
 PF = 1e-12
-START = 0.02 * NS
 SETTLED = 0.02
-# Every arc run lasts this long from the start of the input ramp. Its step cap is this over the
-# cell's step count; the edge itself is resolved by truncation control (the deck's reltol and
-# chgtol). The window is long enough for charge that keeps flowing into stack nodes after the
-# output has settled, which is part of the edge's internal energy.
-SPAN = 60e-9
 # Internal energy reads the supply and load charge from the deck's capacitors, which truncation
 # control holds, rather than from its .meas integrals over the accepted time points. At 35 steps
 # per run, sg13g2_inv_1's falling output at 125 C, 0.0186 ns into 1 fF reads -0.03% off a 1 ps
@@ -88,16 +82,6 @@ def output_edge(sense, start_high=False):
     if start_high:
         return "fall" if edge == "rise" else "rise"
     return edge
-
-
-def trigger_level(input_threshold, start_high):
-    """Level of the ramp node sw, as a share of the supply, where the pin crosses its threshold.
-
-    When the pin starts high it is the supply less sw, so its falling threshold is met.
-    """
-    if start_high:
-        return 1 - input_threshold["fall"] / 100
-    return input_threshold["rise"] / 100
 
 
 def drive_levels(levels, pin, start_high=False):

@@ -3,9 +3,9 @@
 import tomllib
 from pathlib import Path
 
-from ivshift.char.decks import TOLERANCES, TRTOL_DEFAULT
 from ivshift.char.measure import NS, SPAN
 from ivshift.corners import Corner
+from ivshift.decks import TOLERANCES, TRTOL_DEFAULT
 
 
 class PlanError(ValueError):
@@ -101,6 +101,9 @@ def read_plan(folder, corner):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise PlanError(f"{path}: does not parse: {error}") from None
+    missing = [key for key in ("corner", "slews", "loads", "steps") if key not in data]
+    if missing:
+        raise PlanError(f"{path}: no {', '.join(missing)} (a plan holds corner, slews, loads and [steps])")
     if data.get("corner") != str(corner):
         raise PlanError(f"{path}: holds corner {data.get('corner')!r}, not {corner}")
     for axis in ("slews", "loads"):

@@ -10,10 +10,10 @@ import math
 import time
 from pathlib import Path
 
-from ivshift.char.corner import Runner, Setup, git_commit, log
-from ivshift.char.journal import Journal
+from ivshift.char.corner import Setup
 from ivshift.char.measure import NS, SPAN, arc_window, point_result, run_arc_point
-from ivshift.spice import Pool, SpiceError
+from ivshift.runs import Journal, Pool, Runner, git_commit, log
+from ivshift.spice import SpiceError
 
 STEP = 1e-12
 RAIL = 1e-3

@@ -2,10 +2,16 @@
 
 from pathlib import Path
 
-from ivshift.char.measure import SPAN, START, trigger_level
 from ivshift.files import shipped
 
 DECKS = shipped("decks")
+NS = 1e-9
+START = 0.02 * NS
+# Every arc run lasts this long from the start of the input ramp. Its step cap is this over the
+# cell's step count; the edge itself is resolved by truncation control (the deck's reltol and
+# chgtol). The window is long enough for charge that keeps flowing into stack nodes after the
+# output has settled, which is part of the edge's internal energy.
+SPAN = 60e-9
 # ngspice's own truncation tolerance, and the tighter one that the step probes may choose instead
 TRTOL_DEFAULT = 7
 TRTOL_FINE = 1
@@ -48,6 +54,16 @@ def charge_measures(cell):
         lines.append(f".meas tran swing_rise_{name} integ i(VIN_{pin}) from='t1' to='t2'")
         lines.append(f".meas tran swing_fall_{name} integ i(VIN_{pin}) from='t2' to='tend'")
     return "\n".join(lines)
+
+
+def trigger_level(input_threshold, start_high):
+    """Level of the ramp node sw, as a share of the supply, where the pin crosses its threshold.
+
+    When the pin starts high it is the supply less sw, so its falling threshold is met.
+    """
+    if start_high:
+        return 1 - input_threshold["fall"] / 100
+    return input_threshold["rise"] / 100
 
 
 def volts(vdd, share):
