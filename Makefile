@@ -8,7 +8,7 @@ AGED_CI_CELLS ?= sg13g2_inv_1 sg13g2_nand2_2 sg13g2_nor3_1
 .PHONY: lib sample samples aged aged-lib aged-ci settled paths polarity k1 stress rd test pytest signoff report release supplies bench inversion
 
 lib:
-	$(PYTHON) -m ivshift lib -j $(JOBS)
+	$(PYTHON) -m ivshift lib --refine -j $(JOBS) $(addprefix --corner ,$(SAMPLE))
 
 sample:
 	$(PYTHON) -m ivshift lib -j $(JOBS) --plan lib $(addprefix --corner ,$(SAMPLE))

@@ -12,10 +12,13 @@ from ivshift.char.bench import benchmark
 from ivshift.char.plan import PlanError, read_plan, write_plan
 from ivshift.char.settled import settle
 from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner, CornerError
+from ivshift.files import PLANS
 from ivshift.kit import CELLS, DEFAULT_PDK_ROOT, KIT, Kit, KitError
 from ivshift.mapping import MappingError
 from ivshift.paths import PathError, misses, retime, summary, time_corner
-from ivshift.release import RELEASE_CONFIG, ReleaseError, build_corner, read_corner_list, release, write_configurations
+from ivshift.release import (
+    RELEASE_CONFIG, ReleaseError, build_corner, read_corner_list, release, release_corners, write_configurations,
+)
 from ivshift.report import (
     ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost, write_inversion, write_paths,
     write_release,
@@ -25,6 +28,8 @@ from ivshift.spice import EngineError, SpiceError
 from ivshift.stress import pmos_stress, read_workload, stress_table
 
 KIT_CORNERS = ["tt_1p20V_25C_fresh", "ss_1p08V_125C_fresh", "ff_1p32V_m40C_fresh"]
+# the main job: the kit corners and the aged corners, at the committed plans
+MAIN_CORNERS = KIT_CORNERS + ["tt_1p20V_25C_1y", "tt_1p20V_25C_10y"]
 JOBS_HELP = ("worker processes, each running one ngspice thread in its own run folder (default: the number of "
              "cores, %(default)s here)")
 ROOT_HELP = ("build folder for netlists, records, journals, libraries and plans (default: %(default)s); a run "
@@ -32,16 +37,20 @@ ROOT_HELP = ("build folder for netlists, records, journals, libraries and plans 
 
 
 def characterise_corners(args):
-    corners = [Corner.parse(name) for name in args.corner or KIT_CORNERS]
+    corners = [Corner.parse(name) for name in args.corner or MAIN_CORNERS]
     cells = args.cell or CELLS
-    plans = {c.name: read_plan(args.plan, c.name) for c in corners} if args.plan else {}
+    plans = {} if args.refine else {c.name: read_plan(args.plan, c.name) for c in corners}
     condition = ageing.StressCondition(args.stress_vdd, args.stress_temp)
-    for corner in corners:
+    written = []
+    for number, corner in enumerate(corners, 1):
         plan = plans.get(corner.name)
-        log(f"{corner.name}: {len(cells)} cells, {'planned grid' if plan else 'refined grid'}, {args.jobs} workers")
+        log(f"{corner.name} ({number} of {len(corners)}): {len(cells)} cells, "
+            f"{f'planned grid of {args.plan}' if plan else 'refined grid'}, {args.jobs} workers")
         library = build_corner(corner, cells, args.root, args.jobs, condition, plan=plan)
+        written.append(Path(args.root) / "lib" / f"{corner.library}.lib")
         if not plan:
             log(f"wrote {write_plan(library, Path(args.root) / 'plan')}")
+    log(f"libraries: {', '.join(str(path) for path in written)}")
 
 
 def run_release(args):
@@ -51,9 +60,9 @@ def run_release(args):
         return 0
     if args.count is not None and args.count < 1:
         raise ValueError(f"--count must be at least 1, not {args.count}")
-    corners = read_corner_list(args.config)
+    corners = read_corner_list(args.config) if args.config else release_corners()
     condition = ageing.StressCondition(args.stress_vdd, args.stress_temp)
-    log(f"release: {len(corners)} corners of {args.config}, {len(args.cell or CELLS)} cells, {args.jobs} workers, "
+    log(f"release: {len(corners)} corners of {args.config or 'the release set'}, {len(args.cell or CELLS)} cells, {args.jobs} workers, "
         f"under {args.root}" + (f", at most {args.count} corners this run" if args.count else ""))
     release(corners, args.cell, args.root, args.jobs, condition, args.count, args.plan)
     return 0
@@ -81,6 +90,9 @@ def settle_corners(args):
 
 def time_paths(args):
     """Exit status 1 when a path misses the bound: the comparison is an accuracy gate."""
+    if (args.design is None) != (args.top is None):
+        raise ValueError("--design and --top go together: a Verilog file and its top module")
+    designs = {args.top: Path(args.design)} if args.design else None
     missed = 0
     for name in args.corner or KIT_CORNERS:
         corner = Corner.parse(name)
@@ -89,7 +101,7 @@ def time_paths(args):
             log(f"{corner.name}: timing the stored paths again with {liberty}")
             result = retime(corner, liberty, args.root)
         else:
-            result = time_corner(corner, liberty, args.root, jobs=args.jobs)
+            result = time_corner(corner, liberty, args.root, jobs=args.jobs, designs=designs)
         for line in summary(result):
             log(line)
         wrong = misses(result["paths"], result["bound_pct"])
@@ -246,47 +258,79 @@ def check_input(args):
         os.environ["PDK_ROOT"] = str(DEFAULT_PDK_ROOT)
 
 
+def command(commands, name, summary, description):
+    return commands.add_parser(name, help=summary, description=description)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ivshift")
+    parser = argparse.ArgumentParser(prog="ivshift", description="NBTI-aware characterisation of IHP SG13G2 "
+                                     "standard cells into NLDM Liberty. Each command's --help says what it writes.")
     commands = parser.add_subparsers(dest="command", required=True)
-    lib = commands.add_parser("lib", help="characterise corners and write their Liberty")
-    lib.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
+    lib = command(commands, "lib", "characterise corners and write their Liberty",
+                  "Characterises corners and writes ROOT/lib/ivshift_<corner>.lib for each, with the cell netlists "
+                  "under ROOT/<corner>/ and the records and journals under ROOT/char/<corner>/. By default it runs "
+                  f"the kit corners and the aged corners ({' '.join(MAIN_CORNERS)}) at the committed plans that "
+                  "come with the package. With --refine it refines each corner's grid and step counts from the "
+                  "shipped grid instead and also writes ROOT/plan/ivshift_<corner>.plan.toml.")
+    lib.add_argument("--corner", action="append",
+                     help=f"corner name, repeatable (default: {' '.join(MAIN_CORNERS)})")
     lib.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
-    lib.add_argument("--plan", help="folder of plan files: use their grids and step counts, simulate table points only")
+    grid = lib.add_mutually_exclusive_group()
+    grid.add_argument("--plan", default=str(PLANS),
+                      help="folder of plan files whose grids and step counts are used; only table points are "
+                           "simulated (default: the committed plans, %(default)s)")
+    grid.add_argument("--refine", action="store_true",
+                      help="refine each corner from the shipped grid and write its plan under ROOT/plan")
     lib.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     lib.add_argument("--root", default="build", help=ROOT_HELP)
     stress_options(lib)
-    rel = commands.add_parser("release", help="run the release set corner by corner: each supply sized and refined "
-                                               "at its extreme temperatures, its other corners on their union grid")
-    rel.add_argument("--config", default=RELEASE_CONFIG,
-                     help="signoff configuration whose corners run, in its order (default: %(default)s)")
+    rel = command(commands, "release", "run the release set corner by corner",
+                  "Runs the release set corner by corner: each supply sized and refined at its extreme "
+                  "temperatures, its other corners on their union grid. It writes each corner's library to "
+                  "ROOT/lib/ivshift_<corner>.lib, each supply's sizing and plan to ROOT/plan/, and records and "
+                  "journals to ROOT/char/, and resumes from them. The release set comes with the package; "
+                  "--config runs the corners of a signoff configuration instead. With --config-out it writes "
+                  f"the release's signoff configurations ({RELEASE_CONFIG} and the supplies') into the current "
+                  "folder for ROOT, and runs nothing.")
+    rel.add_argument("--config",
+                     help="signoff configuration whose corners run, in its order (default: the package's release "
+                          "set, as --config-out writes it)")
     rel.add_argument("--count", type=int, help="stop after this many corners have run; cached corners do not count")
     rel.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
-    rel.add_argument("--plan", default="lib", help="folder of the plans of the corners outside the grid's supplies "
-                                                   "(default: %(default)s)")
+    rel.add_argument("--plan", default=str(PLANS), help="folder of the plans of the corners outside the grid's "
+                                                        "supplies (default: the committed plans, %(default)s)")
     rel.add_argument("--config-out", action="store_true",
                      help=f"write {RELEASE_CONFIG}, signoff/ivshift-supplies.toml and one configuration per supply "
-                          "of it for --root, and run nothing")
+                          "of it for ROOT, and run nothing")
     rel.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     rel.add_argument("--root", default="build/release", help=ROOT_HELP)
     stress_options(rel)
-    bench = commands.add_parser("bench", help="core-seconds per table point of the engine against one batch ngspice "
-                                              "process per point, side by side on one core")
+    bench = command(commands, "bench", "engine against batch ngspice, core-seconds per table point",
+                    "Runs the same table points of one cell on the engine and as one batch ngspice process per "
+                    "point, side by side on one core, and writes their core-seconds per point and delays to "
+                    "ROOT/bench.json.")
     bench.add_argument("--corner", default="tt_1p20V_25C_fresh", help="corner with a plan (default: %(default)s)")
     bench.add_argument("--cell", default="sg13g2_inv_1", help="cell (default: %(default)s); its first sensitising state runs")
     bench.add_argument("--slew", type=float, action="append",
                        help="slew of the plan's grid, repeatable (default: 0.0186, 0.174 and 2.5074 ns)")
-    bench.add_argument("--plan", default="lib", help="folder of plan files (default: %(default)s)")
-    bench.add_argument("--root", default="build/bench", help="run folder (default: %(default)s)")
-    settled = commands.add_parser("settled", help="internal energy at the corners and centre of each power table from settled runs")
+    bench.add_argument("--plan", default=str(PLANS), help="folder of plan files (default: %(default)s)")
+    bench.add_argument("--root", default="build/bench", help="run folder and output folder (default: %(default)s)")
+    settled = command(commands, "settled", "internal energy from settled runs",
+                      "Runs the corners and centre of each power table with the input settled for 20 us first, "
+                      "and writes ROOT/char/<corner>/settled/settled.json, which the report compares with the "
+                      "library's internal energy.")
     settled.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
     settled.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
-    settled.add_argument("--plan", default="lib", help="folder of plan files whose grids and step counts are used (default: lib)")
+    settled.add_argument("--plan", default=str(PLANS),
+                         help="folder of plan files whose grids and step counts are used (default: %(default)s)")
     settled.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     settled.add_argument("--root", default="build", help=ROOT_HELP)
-    report = commands.add_parser("report", help="write doc/results.md from the last runs")
+    report = command(commands, "report", "write doc/results.md",
+                     "Writes doc/results.md from the records, libraries and signoff reports of the last runs, or "
+                     "rewrites one section of it. It simulates nothing.")
     report.add_argument("--corner", action="append", help="corner name, repeatable (default: the kit corners)")
-    report.add_argument("--root", default="build", help=ROOT_HELP)
+    report.add_argument("--root", default="build",
+                        help="build folder whose records and libraries are read (default: %(default)s)")
     report.add_argument("--ageing", action="store_true",
                         help="rewrite only the stress and ΔVth section of doc/results.md, from the last rd run")
     report.add_argument("--paths", action="store_true",
@@ -309,8 +353,11 @@ def main(argv=None):
                              "runs under ROOT (build/release)")
     report.add_argument("--supply", action="append",
                         help="supply of the inversion section, repeatable (default: tt_1p20V tt_0p90V tt_0p55V)")
-    inverted = commands.add_parser("inversion", help="turning points of delay over temperature from a supply's fresh "
-                                                     "release libraries, against a dense ngspice sweep")
+    inverted = command(commands, "inversion", "turning points of delay over temperature",
+                       "Reads each default arc's delays at 0.174 ns and 0.039 pF from a supply's fresh release "
+                       "libraries at the six grid temperatures, finds their turning points, sweeps the same arcs "
+                       "in ngspice every 2.5 C, and writes the comparison to ROOT/inversion/tt_<supply>.json, "
+                       "with the sweeps' journals under ROOT/inversion/. A miss is printed as a pending row.")
     inverted.add_argument("--vdd", type=float, action="append",
                           help="supply in volts, repeatable (default: 1.20, 0.90 and 0.55)")
     inverted.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
@@ -318,14 +365,25 @@ def main(argv=None):
     inverted.add_argument("--root", default="build/release",
                           help="the release's build folder, whose libraries and sizings are read and under whose "
                                "inversion/ the sweeps are kept (default: %(default)s)")
-    paths = commands.add_parser("paths", help="map the designs onto each library and compare OpenSTA path delays with ngspice")
+    paths = command(commands, "paths", "time mapped designs with OpenSTA against ngspice",
+                    "Maps designs onto each corner's library with Yosys, times their longest sensitised paths "
+                    "with OpenSTA and simulates the same paths in ngspice. It writes the mapped netlists, "
+                    "ROOT/paths/<corner>/paths.json and the whole-swing copy of the library "
+                    "ROOT/paths/<corner>/whole_swing.lib. The default designs (adder4, compare4, mux4) are "
+                    "tests/cases/ of the checkout; --design and --top time a design of your own, which must map "
+                    "onto the six cells. Exit status 1 when a path misses the 10% bound.")
     paths.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")
     paths.add_argument("--lib-dir", default="build/lib", help="folder of the libraries (default: build/lib)")
+    paths.add_argument("--design", help="Verilog file of a design to time in place of the default designs")
+    paths.add_argument("--top", help="top module of --design")
     paths.add_argument("--retime", action="store_true",
                        help="time the stored netlists and vectors again with the library, against the stored ngspice delays")
     paths.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     paths.add_argument("--root", default="build", help=ROOT_HELP)
-    stressed = commands.add_parser("stress", help="PMOS stress per input state over supplies and temperatures, and duties")
+    stressed = command(commands, "stress", "PMOS stress per input state",
+                       "Simulates the operating point of every input state of the cells over supplies and "
+                       "temperatures, writes the stress table ROOT/stress/<process>.json and prints each PMOS's "
+                       "duty at the first supply and temperature.")
     stressed.add_argument("--vdd", type=float, action="extend", nargs="+",
                           help="supply in volts, repeatable (default: the grid supplies)")
     stressed.add_argument("--temp", type=float, action="extend", nargs="+",
@@ -335,22 +393,30 @@ def main(argv=None):
     stressed.add_argument("--workload", help="TOML file of the probability that each input is high (default: 0.5)")
     stressed.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     stressed.add_argument("--root", default="build", help=ROOT_HELP)
-    aged = commands.add_parser("rd", help="per-PMOS ΔVth from the stress table by the RD model, with its own figures")
+    aged = command(commands, "rd", "per-PMOS ΔVth by the RD model",
+                   "Gives every PMOS its ΔVth after 1 and 10 years from the stress table ROOT/stress/tt.json by "
+                   "the RD model, with the model's own figures (dynamic over static, periods, benchmark), and "
+                   "writes ROOT/rd/rd.json.")
     aged.add_argument("--period", type=float, action="extend", nargs="+",
                       help="stress periods in seconds for the period table (default: 1 100); 0.01 takes about 100 times longer")
     aged.add_argument("--k1-mantissa", type=float, help="K1 mantissa, 1 to 9.99 (default: the working value)")
     aged.add_argument("--workload", help="TOML file of the probability that each input is high (default: 0.5)")
     aged.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     aged.add_argument("--root", default="build", help=ROOT_HELP)
-    polarity = commands.add_parser("polarity", help="sg13g2_inv_1 cell_rise at 10 years above fresh by the margin, "
-                                                    "at the reference point and the largest slew")
-    k1 = commands.add_parser("k1", help="reference-point delays of aged corners at both ends of K1's plausible range")
+    polarity = command(commands, "polarity", "aged sg13g2_inv_1 slower to rise than fresh",
+                       "Checks that sg13g2_inv_1's cell_rise at 10 years lies above fresh by the stated margin at "
+                       "the reference point and at the fresh library's last slew, and writes "
+                       "ROOT/polarity/polarity.json. Exit status 1 when a point lies below the margin, with a "
+                       "'polarity miss:' line for each.")
+    k1 = command(commands, "k1", "aged delays at both ends of K1's range",
+                 "Runs every sensitising state of an aged corner at the reference point fresh, at the working K1 "
+                 "and at both ends of its plausible range, and writes ROOT/k1/<corner>.json.")
     k1.add_argument("--corner", action="append", required=True, help="aged corner name, repeatable")
     k1.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
-    for command in (polarity, k1):
-        stress_options(command)
-        command.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
-        command.add_argument("--root", default="build", help=ROOT_HELP)
+    for each in (polarity, k1):
+        stress_options(each)
+        each.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+        each.add_argument("--root", default="build", help=ROOT_HELP)
     args = parser.parse_args(argv)
     signal.signal(signal.SIGTERM, terminated)
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from ivshift.files import shipped
 
-DECKS = shipped("decks")
+DECKS = shipped("templates", checkout="decks")
 NS = 1e-9
 START = 0.02 * NS
 # Every arc run lasts this long from the start of the input ramp. Its step cap is this over the

@@ -139,15 +139,21 @@ def check_mapped(netlist, cells):
         raise MappingError(f"{netlist.name}: outputs driven by nothing: {', '.join(floating)}")
 
 
-def map_design(design, liberty, folder):
-    """Run tcl/map.tcl on one design and return its checked netlist."""
-    if design not in DESIGNS:
-        raise MappingError(f"not a design of ivshift: {design} (designs: {', '.join(DESIGNS)})")
+def map_design(design, liberty, folder, source=None):
+    """Run tcl/map.tcl on one design, its top module and Verilog file, and return its checked netlist; without a
+    file the design is one of DESIGNS."""
+    if source is None:
+        if design not in DESIGNS:
+            raise MappingError(f"not a design of ivshift: {design} (designs: {', '.join(DESIGNS)})")
+        source = DESIGNS[design]
+    if not Path(source).is_file():
+        raise MappingError(f"design {source} not found (the default designs are tests/cases/ of a checkout; "
+                           f"name a design of your own with --design FILE --top NAME)")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / f"{design}.v"
     output.unlink(missing_ok=True)
-    environment = dict(os.environ, DESIGN=str(DESIGNS[design]), TOP=design,
+    environment = dict(os.environ, DESIGN=str(Path(source).resolve()), TOP=design,
                        LIBERTY=str(Path(liberty).resolve()), NETLIST=str(output.resolve()))
     result = subprocess.run(["yosys", "-q", "-c", str(MAP_SCRIPT)], env=environment, capture_output=True, text=True)
     (folder / f"{design}.yosys.log").write_text(result.stdout + result.stderr)

@@ -15,6 +15,7 @@ from pathlib import Path
 from ivshift.char.capacitance import pin_capacitance
 from ivshift.char.measure import NS, PF, SETTLED
 from ivshift.corners import Corner
+from ivshift.decks import DECKS
 from ivshift.files import shipped
 from ivshift.kit import Kit, KitError, read_header
 from ivshift.liberty import number, write_library
@@ -23,7 +24,7 @@ from ivshift.runs import Journal, Pool, counted, git_commit, log
 from ivshift.spice import SpiceError
 
 PATHS_SCRIPT = shipped("tcl") / "paths.tcl"
-DECK = shipped("decks") / "path.sp"
+DECK = DECKS / "path.sp"
 BOUND_PCT = 10.0
 SLEW = 0.174
 LOAD = 0.039
@@ -419,14 +420,14 @@ def corner_files(root, corner, cells):
 
 
 def prepare(corner, liberty, root="build", designs=None):
-    """Map each design, and for each reported endpoint and edge take the longest path that a vector
-    sensitises, with the vector that OpenSTA times slowest on it."""
+    """Map each design (top module and Verilog file; default DESIGNS), and for each reported endpoint and edge
+    take the longest path that a vector sensitises, with the vector that OpenSTA times slowest on it."""
     kit = Kit()
     header = read_header(kit.shipped_liberty(corner.process))
     folder = Path(root) / "paths" / corner.name
     prepared = []
-    for design in designs or DESIGNS:
-        netlist, netlist_path = map_design(design, liberty, folder)
+    for design, source in (designs or DESIGNS).items():
+        netlist, netlist_path = map_design(design, liberty, folder, source)
         cells = kit_cells(kit, netlist)
         files = corner_files(root, corner, netlist.cells())
         groups = parse_reports(run_sta(liberty, netlist_path, design))
@@ -474,25 +475,27 @@ def row(item, delay):
     )
 
 
-def input_hash(corner, liberty, root):
+def input_hash(corner, liberty, root, designs=None):
     digest = hashlib.sha256()
-    for path in SOURCES + [Path(liberty)] + sorted((Path(root) / corner.name).glob("*.sp")):
+    sources = SOURCES + [Path(liberty)] + [Path(p) for p in (designs or DESIGNS).values()]
+    for path in sources + sorted((Path(root) / corner.name).glob("*.sp")):
         digest.update(Path(path).read_bytes())
     digest.update(json.dumps([SLEW, LOAD, ENDPOINTS, STEPS, MIN_SPAN, SPAN_PER_ARRIVAL]).encode())
     return digest.hexdigest()
 
 
-def time_corner(corner, liberty, root="build", jobs=None, pool=None):
+def time_corner(corner, liberty, root="build", jobs=None, pool=None, designs=None):
     """Paths of every design at one corner, with OpenSTA and ngspice delays, written to paths.json."""
     corner = corner if isinstance(corner, Corner) else Corner.parse(corner)
     liberty = Path(liberty)
     if not liberty.is_file():
         raise PathError(f"library {liberty} not found")
     started = time.time()
-    prepared = prepare(corner, liberty, root)
-    log(f"{corner.name}: {len(prepared)} paths over {len(DESIGNS)} designs, ngspice on {jobs or os.cpu_count()} workers")
+    prepared = prepare(corner, liberty, root, designs)
+    log(f"{corner.name}: {len(prepared)} paths over {len(designs or DESIGNS)} designs, ngspice on "
+        f"{jobs or os.cpu_count()} workers")
     folder = Path(root) / "paths" / corner.name
-    journal = Journal(folder, input_hash(corner, liberty, root))
+    journal = Journal(folder, input_hash(corner, liberty, root, designs))
     if journal.resumed:
         log(f"{corner.name}: resuming, {journal.resumed} paths already simulated")
     todo = [item["job"] for item in prepared if journal.get(item["job"].key) is None]

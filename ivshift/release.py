@@ -131,6 +131,7 @@ def write_configurations(root):
         written.append((name, supply, f"The fresh corners of {vdd:.2f} V at the six grid temperatures, judged by "
                                       f"signoff run {name} once the supply's chain has run"))
     for path, chosen, title in written:
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(configuration(chosen, root, title))
     return [(path, len(chosen)) for path, chosen, _ in written]
 

@@ -107,3 +107,26 @@ def test_inversion_bad_cell_and_missing_sizing(tmp_path):
              ["not a cell of ivshift: nocell"])
     one_line(ivshift("inversion", "--vdd", "0.55", "--root", str(tmp_path), "-j", "1"), 2, "ivshift: error:",
              ["ivshift_tt_0p55V.sizing.json: no sizing of supply tt_0p55V"])
+
+
+COMMANDS = ["lib", "release", "bench", "settled", "paths", "stress", "rd", "polarity", "k1", "inversion", "report"]
+
+
+def help_text(capsys, name):
+    from ivshift.__main__ import main
+    with pytest.raises(SystemExit) as stop:
+        main([name, "--help"])
+    assert stop.value.code == 0
+    return " ".join(capsys.readouterr().out.split())
+
+
+@pytest.mark.parametrize("name", COMMANDS)
+def test_help_says_what_each_command_writes(capsys, name):
+    text = help_text(capsys, name)
+    print(f"{name}: {text[:160]}")
+    assert "writes" in text.lower() or "Writes" in text
+
+
+def test_help_of_polarity_and_report(capsys):
+    assert "Exit status 1 when a point lies below the margin" in help_text(capsys, "polarity")
+    assert "resum" not in help_text(capsys, "report").lower()
