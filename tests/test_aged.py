@@ -17,7 +17,7 @@ from ivshift.kit import Kit
 from ivshift.netlist import read_shifts, write_netlist
 from ivshift.runs import Pool
 from ivshift.spice import SpiceError
-from test_measure import batch
+from test_measure import side_by_side
 
 import jobs
 
@@ -126,12 +126,14 @@ def test_aged_inverter_delay_against_batch_deck(ten_years, tmp_path):
 
     # run the batch deck on the aged and on the fresh netlist
     fresh_path = write_netlist(kit, Corner.parse("tt_1p20V_25C_fresh"), "sg13g2_inv_1", {}, tmp_path / "fresh")
-    second = {}
+    runs = {}
     for label, netlist in (("aged", paths["sg13g2_inv_1"]), ("fresh", fresh_path)):
         folder = tmp_path / f"batch_{label}"
         folder.mkdir()
         shutil.copyfile(netlist, folder / "inv_under_test.sp")
-        second[label] = batch(CASES / "aged_inv_batch.sp", folder)
+        runs[label] = (CASES / "aged_inv_batch.sp", folder)
+    second = dict(zip(runs, side_by_side(runs.values())))
+    for label in second:
         print(f"batch deck, {label} netlist: gate shift {second[label]['shift_read'] * 1000:.3f} mV, "
               f"rise {second[label]['rise_delay'] * 1e12:.2f} ps, fall {second[label]['fall_delay'] * 1e12:.2f} ps")
     assert second["aged"]["shift_read"] == pytest.approx(shift, abs=1e-9)

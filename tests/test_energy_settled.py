@@ -9,7 +9,7 @@ import jobs
 from ivshift.char.plan import read_plan
 from ivshift.runs import Pool
 from listed import listed_misses
-from test_measure import batches
+from test_measure import CASES, side_by_side
 
 # the project's bound for internal energy against a settled run, set once in the internal energy issue
 ENERGY_PCT = 5.0
@@ -34,7 +34,8 @@ def product(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
-    return {cell: batches(tmp_path_factory.mktemp(cell), deck) for cell, _, deck in ARCS}
+    runs = [(CASES / deck, tmp_path_factory.mktemp(cell)) for cell, _, deck in ARCS]
+    return dict(zip([cell for cell, _, _ in ARCS], side_by_side(runs)))
 
 
 def settled_energy(figures, edge, index, load):

@@ -2,8 +2,8 @@
 
 import os
 import re
-import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace as Header
 
@@ -25,8 +25,10 @@ def batch(deck, folder):
     """Run a plain batch ngspice deck beside the kit's .spiceinit and return its printed figures."""
     kit = Kit()
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root.parent))
+    # one ngspice thread, as in every worker: a second thread spins on a loaded machine and takes many times
+    # the CPU
+    (folder / ".spiceinit").write_text(Path(kit.spiceinit).read_text() + "\nset num_threads=1\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root.parent), OMP_NUM_THREADS="1")
     run = subprocess.run(
         ["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True,
     )
@@ -46,11 +48,17 @@ def product(tmp_path_factory):
         return pool.map(jobs.inverter_figures, [(str(root / "build"), 0.174, 0.039, 600)])[0]
 
 
+def side_by_side(runs):
+    """Results of (deck, folder) batch runs, on the machine's cores at once."""
+    with ThreadPoolExecutor(max_workers=os.cpu_count()) as executor:
+        return list(executor.map(lambda run: batch(*run), runs))
+
+
 def batches(folder, *names):
-    """Printed figures of several batch decks of tests/cases, run in one folder."""
+    """Printed figures of several batch decks of tests/cases, each run in its own folder under one, side by side."""
     figures = {}
-    for name in names:
-        figures.update(batch(CASES / name, folder))
+    for found in side_by_side([(CASES / name, folder / Path(name).stem) for name in names]):
+        figures.update(found)
     return figures
 
 
