@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from ivshift.char.corner import read_cache
+
 ROOT = Path(__file__).resolve().parents[1]
 # polls of the journal, a tenth of a second apart, before the run is interrupted
 POLLS = 600
@@ -90,3 +92,14 @@ def test_sigterm_stops_the_workers_and_keeps_the_journal(tmp_path):
     left = [pid for pid in workers if Path(f"/proc/{pid}").exists()]
     assert not left, f"workers {left} outlived the run"
     assert len(journal_lines(folder)) >= 3
+
+
+def test_cut_record_counts_as_absent(tmp_path, capsys):
+    """A record cut off by a kill half way through its write is taken as absent, and the others stay."""
+    digest = "d" * 64
+    (tmp_path / "sg13g2_inv_1.json").write_text(json.dumps({"input_hash": digest, "cell": "sg13g2_inv_1"}))
+    whole = json.dumps({"input_hash": digest, "cell": "sg13g2_nand2_2"}, indent=1)
+    (tmp_path / "sg13g2_nand2_2.json").write_text(whole[:len(whole) // 2])
+    cached = read_cache(tmp_path, ["sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_nor3_1"], digest)
+    assert list(cached) == ["sg13g2_inv_1"]
+    assert "sg13g2_nand2_2.json: unreadable record, taken as absent" in capsys.readouterr().out

@@ -18,7 +18,7 @@ from ivshift.char.measure import NS, SPAN, ArcJob, LeakageJob, measure_leakage, 
 from ivshift.corners import GRID_TEMPERATURES, Corner
 from ivshift.kit import CELLS, Kit, KitError, read_header
 from ivshift.netlist import offset_path, pmos_devices, read_shifts, write_base_netlist, write_netlist
-from ivshift.runs import Journal, Pool, Runner, git_commit, log, source_digest
+from ivshift.runs import Journal, Pool, Runner, git_commit, log, source_digest, write_atomic
 
 STEP_LADDER = (25, 35, 50, 70, 100, 150, 200, 300, 400, 600, 800, 1200, 1600, 2400, 3200)
 # The step probes' reference: a 1 ps step cap over the 60 ns window of the nominal supply. A supply
@@ -464,12 +464,18 @@ def refine(setup, runner, steps, slews, loads):
 
 
 def read_cache(cache, cells, digest):
+    """Records of the cells that match the digest; a record cut off by a kill counts as absent, and its cell
+    runs again from the journal."""
     cached = {}
     for name in cells:
         path = cache / f"{name}.json"
         if path.exists():
-            data = json.loads(path.read_text())
-            if data.get("input_hash") == digest:
+            try:
+                data = json.loads(path.read_text())
+            except json.JSONDecodeError:
+                log(f"{path}: unreadable record, taken as absent")
+                continue
+            if isinstance(data, dict) and data.get("input_hash") == digest:
                 cached[name] = data
     return cached
 
@@ -589,7 +595,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
                     for q in TIMING + POWER_TABLES
                 },
             }
-        (cache / f"{name}.json").write_text(json.dumps(data, indent=1))
+        write_atomic(cache / f"{name}.json", json.dumps(data, indent=1))
         results[name] = data
     journal.remove()
     log(f"{setup.corner.name}: {sum(runner.runs.values())} runs, {elapsed:.0f} s, grid {len(slews)}x{len(loads)}")
