@@ -1,5 +1,7 @@
 # Liberty writer, corner names and netlists
 
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -82,11 +84,68 @@ def test_transition_just_past_the_slew_index_fails(tmp_path):
         write_library("tt_1p20V_25C_fresh", results, tmp_path / "past.lib")
 
 
-def test_grids_must_agree(tmp_path):
+def regrid(record, slews, loads):
+    """A record moved onto another grid, its tables made up afresh with entries that all differ."""
+    for number, state in enumerate(record["states"].values()):
+        base = np.add.outer(np.array(slews), 10 * np.array(loads)) + 0.01 * number
+        for quantity, share in (("cell_rise", 1), ("cell_fall", 0.9), ("rise_transition", 0.2),
+                                ("fall_transition", 0.18)):
+            state["tables"][quantity] = (share * base).tolist()
+        for quantity in ("rise_power", "fall_power"):
+            state["tables"][quantity] = (0.001 + 0 * base).tolist()
+    record.update(slews=slews, loads=loads)
+
+
+def own_grids(tmp_path):
+    """sg13g2_inv_1 on 3x3, sg13g2_nand2_2 on 4x3 with other loads: each cell on its own grid."""
     results = fake_results()
-    results["sg13g2_inv_1"]["loads"] = [0.001, 0.02, 0.1]
-    with pytest.raises(ValueError, match="different grids"):
-        write_library("tt_1p20V_25C_fresh", results, tmp_path / "fake.lib")
+    regrid(results["sg13g2_nand2_2"], [0.02, 0.06, 0.2, 0.5], [0.002, 0.02, 0.1])
+    return write_library("tt_1p20V_25C_fresh", results, tmp_path / "own.lib")
+
+
+def test_each_cell_carries_its_own_grid(tmp_path):
+    library = read_back(own_grids(tmp_path))
+    templates = sorted(str(t.args[0]) for t in library.get_groups("lu_table_template"))
+    assert templates == ["delay_template_3x3", "delay_template_4x3"]
+    cells = {str(c.args[0]): c for c in library.get_groups("cell")}
+    for name, template, slews in (("sg13g2_inv_1", "delay_template_3x3", SLEWS),
+                                  ("sg13g2_nand2_2", "delay_template_4x3", [0.02, 0.06, 0.2, 0.5])):
+        output = [p for p in cells[name].get_groups("pin") if str(p.args[0]) == "Y"][0]
+        table = output.get_groups("timing")[0].get_group("cell_rise")
+        print(f"{name}: {table.args[0]}, index_1 {table.get_array('index_1')[0]}")
+        assert str(table.args[0]) == template
+        assert list(table.get_array("index_1")[0]) == pytest.approx(slews)
+
+
+def test_own_grids_read_by_opensta_and_yosys(tmp_path):
+    path = own_grids(tmp_path)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n")
+    sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    print(sta.stdout.strip(), sta.stderr.strip())
+    assert sta.returncode == 0 and "cells 2" in sta.stdout
+    assert "warning" not in (sta.stdout + sta.stderr).lower()
+    yosys = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}; select -list =*"], capture_output=True, text=True)
+    assert yosys.returncode == 0, yosys.stderr
+    assert "warning" not in (yosys.stdout + yosys.stderr).lower()
+    assert "sg13g2_inv_1/A" in yosys.stdout and "sg13g2_nand2_2/B" in yosys.stdout
+
+
+@pytest.mark.parametrize("order", ["short index first", "short index last"])
+def test_transition_past_another_cells_index_fails(tmp_path, order):
+    """Any cell can drive any other: a transition inside its own index but past another cell's last slew fails,
+    whichever cell comes first."""
+    results = fake_results()
+    regrid(results["sg13g2_nand2_2"], [0.02, 0.1, 0.5, 0.8], LOADS)
+    table = results["sg13g2_nand2_2"]["states"]["B_side"]["tables"]["fall_transition"]
+    table[3][2] = 0.5
+    if order == "short index last":
+        results = dict(reversed(list(results.items())))
+    write_library("tt_1p20V_25C_fresh", results, tmp_path / "inside.lib")
+    table[3][2] = 0.50001
+    with pytest.raises(ValueError, match=r"sg13g2_nand2_2, arc B_side: fall_transition reaches 0.50001 ns, past "
+                                         r"the slew index end 0.5 ns of sg13g2_inv_1"):
+        write_library("tt_1p20V_25C_fresh", results, tmp_path / "past.lib")
 
 
 def test_corner_names():
