@@ -2,45 +2,90 @@
 
 ivshift characterises IHP SG13G2 standard cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Ageing by NBTI enters the kit's transistor netlist as a DC source in series with every PMOS gate, so a fresh corner carries sources of 0 V and an aged corner carries the ΔVth of each device. Every number in a written library comes from the project's own ngspice runs on the kit's models. The kit's shipped libraries give the header facts and the starting index grid, and are compared with, but no table is copied from them.
 
-This revision characterises six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for (tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C) and aged at one corner, tt 1.20 V 25 C after 1 and 10 years at one stated stress condition. Each PMOS of the six cells has its stress duty and its ΔVth after 1 and 10 years by the reaction-diffusion model. The release grid of supplies, temperatures and ages runs corner by corner with `make release` (section The release grid); the temperature inversion is read from its fresh libraries and checked against a dense sweep (section Temperature inversion); the method study and the ring oscillators are not built yet. Those parts, and every figure not met, stand on `signoff/pending`, one row each with its reason.
-
-## Set-up
-
-You need Python 3.11 and the tools of the machine: ngspice with libngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit in `$PDK_ROOT` and the `signoff` command. Install the Python packages with `python3 -m pip install .`, which pins numpy, scipy, lmfit, liberty-parser and pytest and installs the deck templates and Tcl scripts with the package, so that `python3 -m ivshift lib` runs from any folder (tests/test_install.py). `paths` maps the designs of `tests/cases/` and runs from a checkout.
+## Quick start
 
 | command | what it does |
 |---|---|
-| `make lib` | refines the three kit corners from the shipped grid and writes `build/lib/ivshift_<corner>.lib` and the grid and step counts of each in `build/plan/` |
-| `python3 -m ivshift lib --corner tt_1p20V_25C_10y` | refines an aged corner the same way, with the gate shifts of its age at the stress condition |
-| `make samples` | copies the plans of the kit corners and the two aged corners into `lib/`, characterises the corners again at them and copies the libraries into `lib/`, where both are committed |
+| `python3 -m pip install . && python3 -m ivshift lib` | installs ivshift with its Python packages, then runs the main job |
+| `bash .ci/run` | runs the tests as CI does |
+
+The main job needs the tools and kit of section Set-up. It characterises six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for (tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C) and at tt 1.20 V 25 C after 1 and 10 years at one stated stress condition. It simulates only the table points of the committed plans, which install with the package, and writes one library per corner to `build/lib/ivshift_<corner>.lib` under the current folder. Its last line, `[ivshift] libraries: ...`, names the five files. The main job run from /tmp at 518925a on 8 cores took 7.7 minutes (461 s wall-clock, 3,501 core-seconds).
+
+CI runs `bash .ci/run` with an empty HOME, and the script installs what it uses before it calls `make test`.
+
+The method study and the ring oscillators are not built yet. Those parts, and every figure not met, stand on `signoff/pending`, one row each with its reason.
+
+## The release grid
+
+The release set is the architecture's grid: supplies of 1.20, 1.15, 1.10, 1.05, 1.00, 0.90, 0.75, 0.65 and 0.55 V, temperatures of -40, 0, 25, 55, 85 and 125 C, and the ages fresh, 1 year and 10 years, with the kit corners ss 1.08 V 125 C and ff 1.32 V -40 C. That makes 164 corners, since tt 1.20 V 25 C fresh is a kit corner and a grid corner at once. The set installs with the package.
+
+| command | what it does |
+|---|---|
+| `python3 -m ivshift release`, `make release` | runs the release set under `build/release/`, corner by corner, and writes `build/release/lib/ivshift_<corner>.lib` |
+| `python3 -m ivshift release --count N`, `make release COUNT=N` | stops after N corners have run, so that a 2-core machine can finish the set over several runs (cached corners do not count) |
+| `python3 -m ivshift release --config FILE` | runs the corners of a signoff configuration, in its order |
+| `python3 -m ivshift release --config-out` | writes the release's signoff configurations (`signoff/ivshift-release.toml`, `signoff/ivshift-supplies.toml` and one per supply) into the current folder, and runs nothing |
+| `make supplies` | runs the 18 fresh corners of `signoff/ivshift-supplies.toml` and then `signoff run` on them |
+| `make bench` | times the same table points on the engine and as batch ngspice runs (`build/bench/bench.json`) |
+
+The release runs of doc/results.md (Release grid) cost per supply:
+
+| supply | what it covers | core-seconds |
+|---|---|---|
+| 1.20 V | its 18 corners, the twelve not run taken at the mean of the reused corners that ran | 79,064 |
+| 0.90 V | its 18 corners, counted the same way | 55,309 |
+| 0.55 V | sizing and step probes | 8,077 |
+| 0.55 V | refined corner at -40 C (24x11) | 13,934 |
+| 0.55 V | refined corner at 125 C (23x23) | 26,430 |
+| 0.55 V | its 18 corners, projected on the union grid of 26x23 (`design:budget:release`) | about 197,000 |
+
+1.20 V and 0.90 V ran before the step probes chose a truncation tolerance, and 0.55 V with `trtol=1` for every cell, as the probes chose. doc/results.md projects the 164 corners at 618,597 core-seconds, 21.5 h on 8 cores, and takes the supplies below 0.90 V at the cost of 0.90 V, which 0.55 V far exceeds. The release stays far past the 3 h of the issue and the night of 8 h on 8 cores (`design:budget:release` on `signoff/pending`), and a release over several machines is not built (`design:release:machines`).
+
+Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count and truncation tolerance of each cell are probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The grid is then refined at -40 and 125 C fresh from the sized index, and every other corner of the supply, of every age, runs the table points of the union of those two grids and nothing else. The sizing and the union grid are kept in `build/release/plan/ivshift_tt_<supply>.sizing.json` and `.plan.toml`. Refinement checks the slew intervals that a chain of the corner's own cells reaches: the margin of 1.2 times the largest output transition at any slew inside that reach, grown until it takes in no further grid slew. Beyond it the table points are simulated, but no midpoint, because at 0.55 V and 125 C the index sized at -40 C and 10 years reaches 220 ns, where slow ramps into small loads give delays that cross zero and no relative bound can be met.
+
+The six fresh corners of 1.20 V and of 0.90 V pass `signoff run` on `signoff/ivshift-supply-tt_1p20V.toml` and `signoff/ivshift-supply-tt_0p90V.toml`. At 0.55 V the sizing put the window at 9.7 us and the slew index at 690 ns, and only its refined corners at -40 and 125 C have libraries. `signoff run signoff/ivshift-supply-tt_0p55V.toml` passes 720 of their 723 arcs items. It fails on one sg13g2_a221oi_1 `when` arc between points at 131 ns and 125 C, past the slews that refinement checks there, and on sg13g2_inv_1's pin capacitance, which at 0.55 V leaves out the Miller charge that flows after the input has reached the rail (`design:corners:grid` on `signoff/pending`).
+
+A release prints a line per corner with the corners done and left, the core-seconds so far and the hours left at the mean cost of each kind of run. A killed run resumes from its journals: the same command takes every finished job and runs no corner twice (tests/test_release_resume.py). SIGTERM, as a scheduler sends it, stops the workers as Ctrl-C does and exits with status 143.
+
+## Set-up
+
+You need Python 3.11 and the tools of the machine: ngspice with libngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit and the `signoff` command. The kit is read from `$PDK_ROOT/ihp-sg13g2`. With PDK_ROOT unset, a run reads `/opt/pdk/ihp-sg13g2` and says so once. `python3 -m pip install .` pins numpy, scipy, lmfit, liberty-parser and pytest, and installs the deck templates, the Tcl scripts and the committed plans with the package, so `lib`, `release` and `paths --design` run from any folder (tests/test_install.py). In a checkout the plans are read from `lib/`. `paths` without `--design` and the `make` targets need a checkout, because the default designs are in `tests/cases/`.
+
+| command | what it does |
+|---|---|
+| `make lib` | refines the three kit corners from the shipped grid (`python3 -m ivshift lib --refine`) and writes `build/lib/ivshift_<corner>.lib` and the grid and step counts of each in `build/plan/` |
+| `python3 -m ivshift lib --refine --corner tt_1p20V_25C_10y` | refines an aged corner the same way, with the gate shifts of its age at the stress condition |
+| `make samples` | copies the five corners' plans from `build/plan/` into `lib/`, characterises them again at those plans and copies the libraries into `lib/`, where both are committed |
 | `make sample` | characterises the kit corners afresh at the committed plans in `lib/`, simulating table points only |
 | `make aged` | characterises the two aged corners, all six cells, at their committed plans, runs `signoff run signoff/ivshift-aged.toml` and times their paths as `make paths` does |
 | `make aged-ci` | characterises the two aged corners for three cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1) under `build/aged-ci/` |
-| `make paths` | maps three small designs onto the library of each kit corner in `build/lib/`, times their longest paths with OpenSTA, on the library and on a copy with whole-swing pin capacitances, and compares them with ngspice runs of the same paths |
+| `make paths` | maps three small designs onto each kit corner's library in `build/lib/`, times their longest paths with OpenSTA, on the library and on a copy with whole-swing pin capacitances, and compares them with ngspice runs of the same paths |
+| `python3 -m ivshift paths --design FILE --top NAME` | does the same for a design of your own |
 | `make stress` | simulates the operating point of every input state of the six cells over the nine supplies and six temperatures of the grid, and writes the stress table `build/stress/tt.json` |
 | `make rd` | gives every PMOS its ΔVth after 1 and 10 years from the stress table, with the RD model's own figures, in `build/rd/rd.json` |
 | `make polarity` | checks that `sg13g2_inv_1` at 10 years is slower to rise than fresh by the stated margin, at two points |
 | `make k1` | runs every sensitising state of tt 1.20 V 25 C 10 years at the reference point with K1 at both ends of its plausible range |
-| `make test` | runs the pytest tests, then `make sample`, `make aged-ci`, `make polarity` and `make paths`, then `signoff run` whole on `signoff/ivshift.toml` and `signoff/ivshift-aged-ci.toml`; after each item it prints that item's wall-clock seconds and its CPU seconds, children included |
-| `make report` | writes `doc/results.md` from the refined records and signoff's reports; `python3 -m ivshift report --paths` rewrites only the timed paths section; `python3 -m ivshift report --before ROOT` adds the cost of the arc runs against the records of an earlier commit under ROOT, and `--ci LOG` the CI items' times from a log of `.ci/run` |
+| `make test` | runs the pytest tests, then `make sample`, `make aged-ci`, `make polarity` and `make paths`, then `signoff run` whole on `signoff/ivshift.toml` and `signoff/ivshift-aged-ci.toml`, and after each item prints its wall-clock seconds and its CPU seconds, children included |
+| `make report` | writes `doc/results.md` from the last runs, and the options of `python3 -m ivshift report` rewrite one section each |
 
-`make lib JOBS=2` sets the worker count, which defaults to the number of cores. Each worker runs one ngspice thread in its own run folder, `build/run/<corner>/wNN/`. `--root DIR` puts every netlist, record, journal, library and plan under DIR in place of `build/`. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell, and the corner's library then holds that cell and every other cell whose earlier record in the same folder still matches its inputs and lies on the same grid; the run names the cells it kept and those it left out, with the reason. A run prints a progress line at every tenth of each phase. A killed or interrupted run keeps every finished job in a journal under `build/char/`, and the same command resumes it. Ctrl-C stops the workers and exits with one line and status 130. A bad corner or cell name, a missing kit, or a missing or garbled plan or configuration, stops with one line and exit status 2, and a failed simulation with exit status 1 (tests/test_cli.py).
+Every command's `--help` says what it writes and where. A command writes under `--root DIR`, which is `build/` unless its help gives another default (`build/release/` for `release` and `inversion`, `build/bench/` for `bench`). `-j N`, or `JOBS=N` for `make`, sets the worker count, which defaults to the number of cores. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell. The corner's library then holds that cell and every other cell whose earlier record in the same folder still matches its inputs and lies on the same grid, and the run names the cells it kept and those it left out, with the reason. A run prints a progress line at every tenth of each phase. A killed or interrupted run keeps every finished job in a journal under `ROOT/char/`, and the same command resumes it. Ctrl-C stops the workers and exits with one line and status 130. A bad cell, corner or kit name stops with one line on stderr and exit status 2 before any progress line. A missing or garbled plan or configuration also exits with status 2, and a plan that lacks keys names them. A failed simulation exits with status 1 (tests/test_cli.py).
 
 ### Corner names
 
-A corner is one process, supply, temperature and age, named as the shipped libraries are: `PROCESS_VpVVV_TC_AGE`, such as `tt_1p20V_25C_fresh` or `tt_0p55V_m40C_10y`. The process is `tt`, `ss` or `ff` (the `mos_tt`, `mos_ss` and `mos_ff` sections of the kit's `cornerMOSlv.lib`), the supply has two decimals, a temperature below zero starts with `m`, and the age is `fresh`, `1y` or `10y`. The supported range is 0.55 to 1.65 V and -40 to 125 C. It runs from the lowest supply of the project's grid to the highest supply of the kit's own standard-cell libraries (its fast 1.65 V, -40 C library), over the temperatures that those libraries span. A name outside the range stops with one line that gives it.
+A corner is one process, supply, temperature and age, named as the shipped libraries are: `PROCESS_VpVVV_TC_AGE`, such as `tt_1p20V_25C_fresh` or `tt_0p55V_m40C_10y`. The process is `tt`, `ss` or `ff` (the `mos_tt`, `mos_ss` and `mos_ff` sections of the kit's `cornerMOSlv.lib`), the supply has two decimals, a temperature below zero starts with `m`, and the age is `fresh`, `1y` or `10y`. The supported range is 0.55 to 1.65 V and -40 to 125 C, from the lowest supply of the project's grid to the kit's fast 1.65 V, -40 C library, over the temperatures that the kit's libraries span. A name outside the range stops with one line that gives it.
 
 ### Quick tests
 
-`make test` is the whole of CI. While you work, the tests that simulate nothing but a few OpenSTA and Yosys runs, and the command line's errors, take about twenty seconds (207 tests in 19.3 s wall-clock at commit 0cf2036 with the release section's changes, on 8 cores that were running a release):
+While you work, the tests that simulate nothing but a few OpenSTA and Yosys runs are quick. This list ran 237 tests in about 20 seconds wall-clock on 8 cores:
 
 ```sh
 python3 -m pytest -q tests/test_grid.py tests/test_liberty.py tests/test_path_logic.py tests/test_arcs.py \
     tests/test_kit.py tests/test_report.py tests/test_report_cost.py tests/test_energy_report.py \
-    tests/test_plan.py tests/test_windows.py tests/test_mapping.py tests/test_release.py tests/test_cli.py
+    tests/test_plan.py tests/test_windows.py tests/test_mapping.py tests/test_release.py tests/test_cli.py \
+    tests/test_layers.py
 ```
 
-The whole pytest suite, 327 tests, took 19.5 minutes on the same loaded machine; most of it is the settled-energy decks, the sg13g2_a221oi_1 second simulation and the path decks.
+The whole pytest suite took 19.5 minutes at 327 tests on 8 cores running a release, most of it the settled-energy decks, the sg13g2_a221oi_1 second simulation and the path decks.
 
 ## Using a library
 
@@ -64,7 +109,7 @@ yosys -p "read_liberty -lib lib/ivshift_tt_1p20V_25C_fresh.lib; read_verilog add
     hierarchy -top adder4; stat -liberty lib/ivshift_tt_1p20V_25C_fresh.lib"
 ```
 
-Yosys' own `abc -liberty` script ends in ABC's `&nf` mapper, which crashes on a library with no buffer cell, as every ivshift library is, so `tcl/map.tcl` runs ABC's classic `map`. The libraries hold only the six cells, with no tie, buffer or sequential cell, so a design must map onto those six.
+The libraries hold only the six cells, with no tie, buffer or sequential cell, so a design must map onto those six. Yosys' own `abc -liberty` script ends in ABC's `&nf` mapper, which crashes on a library with no buffer cell, so `tcl/map.tcl` runs ABC's classic `map`.
 
 ### What is not characterised yet
 
@@ -76,7 +121,7 @@ Yosys' own `abc -liberty` script ends in ABC's `&nf` mapper, which crashes on a 
 | `test:...` | a case of the project's own tests that misses its bound; the test stays in and passes only while its row is listed |
 | `energy:CORNER:CELL/STATE/TABLE/SLEW/LOAD` | a point of an internal energy table past the project's 5% against a settled run |
 
-A row whose key starts with `tool:` would name a fault of the `signoff` command itself, and none stands today. A cell, arc or corner whose delay or slew misses signoff's bound is left out of the written library and listed under its own key, and no accuracy check (signoff's arcs and reference checks, or the timed paths) may stand on the list: CI fails if one does.
+A row whose key starts with `tool:` would name a fault of the `signoff` command itself, and none stands today. Leaving a cell or arc that misses signoff's bound out of a written library is not built yet (`design:corners:grid`). No accuracy check (signoff's arcs and reference checks, or the timed paths) may stand on the list, and CI fails if one does.
 
 ## Sign-off
 
@@ -86,7 +131,11 @@ The project needs the machine's `signoff` command, which simulates the written l
 
 | path | holds |
 |---|---|
-| `ivshift/` | the package: kit check, ngspice engine, characterisation, Liberty writer, results page |
+| `ivshift/` | the package: kit check, ngspice engine, Liberty writer, ageing, timed paths, results page |
+| `ivshift/runs.py` | the run machinery: worker pool, run folders, journals, atomic writes, each record's commit and source hash |
+| `ivshift/decks.py` | fills the templates of `decks/` for a cell and corner |
+| `ivshift/char/` | characterises one corner, and imports neither the release nor the ageing |
+| `ivshift/release.py` | the release set, supply by supply, above `char/` |
 | `decks/` | SPICE deck templates for one arc edge, input capacitance, leakage and a whole path |
 | `tcl/` | the Yosys mapping script and the OpenSTA path script |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
@@ -94,13 +143,15 @@ The project needs the machine's `signoff` command, which simulates the written l
 | `tests/` | pytest tests, with `tests/cases/` for inputs the project writes, including the three designs |
 | `doc/` | the design-review table and the results page |
 
+tests/test_layers.py reads the package's import graph and fails on an import from a layer above.
+
 ## How a corner is characterised
 
-Each worker process loads libngspice once, in its own run folder under `build/run/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice thread. It loads one arc circuit per cell, process and supply (`decks/arc.sp`), with that supply's thresholds and window end written into the deck text and every gate-offset source at 0 V, and keeps it for every point, temperature and age of that supply. A point is set with `alter` on instance values: the load capacitor, the switching source's ramp, and each input's gain and level. There is no `reset`, so the engine alters only values that differ from those the circuit holds. When the temperature or the age changes, it sets the temperature and alters every gate-offset source to the corner's shift, zeros included, and reads all of them back, with one PMOS vth, from the next operating point; it reads them back at the start of every row of loads as well, and a mismatch stops the corner. tests/test_spice.py holds each of the six cells to a freshly loaded circuit after moves hot to cold, cold to hot, fresh to aged and aged to fresh. The capacitance and leakage decks are loaded per corner and set with `alterparam` and `reset`.
+Each worker process loads libngspice once, in its own run folder under `build/run/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice thread. It loads one arc circuit per cell, process and supply (`decks/arc.sp`), with that supply's thresholds and window end written into the deck text and every gate-offset source at 0 V, and keeps it for every point, temperature and age of that supply. A point is set with `alter` on instance values: the load capacitor, the switching source's ramp, and each input's gain and level. There is no `reset`, so the engine alters only values that differ from those the circuit holds. When the temperature or the age changes, it sets the temperature and alters every gate-offset source to the corner's shift, zeros included, and reads all of them back, with one PMOS vth, from the next operating point; it reads them back at the start of every row of loads as well, and a mismatch stops the corner. tests/test_spice.py holds each of the six cells to a freshly loaded circuit after every such move. The capacitance and leakage decks are loaded per corner and set with `alterparam` and `reset`.
 
-An arc point is two runs. In each, one input is driven with a straight ramp lasting index/0.6, so that the index is the 20 to 80% time, from the operating point of the state before the edge, while the other inputs hold a sensitising state. The first run raises the input and the second lowers it. Starting every edge from an operating point matters for sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_a221oi_1, whose stack and internal nodes otherwise carry the previous edge's charge into the next one. tests/test_settled.py runs every state of sg13g2_mux2_1 and sg13g2_xnor2_1 as the second edge of a toggle 20 us after the first, and even then an xnor2_1 stack node has not reached its leakage level (the `test:settled` rows of `signoff/pending`). Each run lasts 60 ns from the start of the ramp, at every point of the kit corners (a release supply sizes its own window, section The release grid), and measures the 50% delay, the 20 to 80% output transition and the supply charge; an output that is not within 2% of its rail by then stops the corner. The window is that long for the internal energy: after the output has settled, stack nodes of sg13g2_nor3_1 and sg13g2_a221oi_1 keep drawing charge through devices in weak inversion, with a current that falls about as the inverse of time, and in the planned tt run at commit 95ec3be, whose windows ended soon after the output settled, a falling output's internal energy at the fastest slew was up to 54% lower than over 60 ns (sg13g2_a221oi_1 B1) and on sg13g2_nor3_1 B changed sign. Charge that still flows after 60 ns is not counted. Internal energy is the supply energy less leakage and, for a rising output, the energy the load received: the supply voltage times the load's charge, integrated through a 0 V source in series with the load over the same time points as the supply's charge. At large loads the load's share is over a hundred times the internal energy (at 0.3 pF and 1.20 V it is 0.432 pJ, while sg13g2_inv_1's `fall_power` at 4.5 ns into 0.3 pF is 0.0035 pJ in lib/ivshift_tt_1p20V_25C_fresh.lib), so the ideal CV² would pass any shortfall of an output just short of the rail, or any error of the integration rule on the load's charge, whole into the difference. The leakage current is that of the state the edge ends in, read at the start of the other edge's run.
+An arc point is two runs, the first raising one input and the second lowering it, each with a straight ramp lasting index/0.6 (so that the index is the 20 to 80% time) from the operating point of the state before the edge, while the other inputs hold a sensitising state. Starting every edge from an operating point matters for sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_a221oi_1, whose stack and internal nodes otherwise carry the previous edge's charge into the next one. tests/test_settled.py runs every state of sg13g2_mux2_1 and sg13g2_xnor2_1 as the second edge of a toggle 20 us after the first, and even then an xnor2_1 stack node has not reached its leakage level (the `test:settled` rows of `signoff/pending`). Each run lasts 60 ns from the start of the ramp at the kit corners (a release supply sizes its own window) and measures the 50% delay, the 20 to 80% output transition and the supply charge. An output that is not within 2% of its rail by then stops the corner. The window is that long for the internal energy. After the output has settled, stack nodes of sg13g2_nor3_1 and sg13g2_a221oi_1 keep drawing charge through devices in weak inversion, with a current that falls about as the inverse of time. In the planned tt run at commit 95ec3be, whose windows ended soon after the output settled, a falling output's internal energy at the fastest slew was up to 54% lower than over 60 ns (sg13g2_a221oi_1 B1) and on sg13g2_nor3_1 B changed sign. Charge that still flows after 60 ns is not counted. Internal energy is the supply energy less leakage and, for a rising output, the energy the load received: the supply voltage times the load's charge, integrated through a 0 V source in series with the load over the same time points as the supply's charge. At large loads the load's share is over a hundred times the internal energy (at 0.3 pF and 1.20 V it is 0.432 pJ, while sg13g2_inv_1's `fall_power` at 4.5 ns into 0.3 pF is 0.0035 pJ in lib/ivshift_tt_1p20V_25C_fresh.lib), so the ideal CV² would pass any shortfall of an output just short of the rail, or any error of the integration rule on the load's charge, whole into the difference. The leakage current is that of the state the edge ends in, read at the start of the other edge's run.
 
-`make settled` runs the arc deck again with a 1 ps step at the four corners and the centre of every power table, and doc/results.md gives each cell's worst internal energy error against it. tests/test_energy_settled.py compares sg13g2_inv_1 and sg13g2_nand2_2 (input B) at the same five points of the tt grid, and at 0.0186 ns into 0.18 pF, with plain batch decks (tests/cases/energy_settled_*.sp, written by tests/cases/write_energy_settled.py) that give each edge its own copy of the cell and supply, within 5%, the project's bound for internal energy. Leakage is the power delivered by every source in each input state.
+`make settled` runs the arc deck again with a 1 ps step at the four corners and the centre of every power table, and doc/results.md gives each cell's worst internal energy error against it. tests/test_energy_settled.py compares sg13g2_inv_1 and sg13g2_nand2_2 (input B) at the same five points of the tt grid, and at 0.0186 ns into 0.18 pF, with plain batch decks (tests/cases/energy_settled_*.sp) that give each edge its own copy of the cell and supply, within 5%, the project's bound for internal energy. Leakage is the power delivered by every source in each input state.
 
 The arc and capacitance decks set `reltol=1e-5` and `chgtol=1e-18`. With ngspice's default charge tolerance of 1e-14 C, which exceeds a 1 fF node's whole swing, the step on a sharp output edge is set by the step cap alone, so a run needs a far shorter step cap and many more steps than truncation control would take. The arc deck integrates the supply current and the load current onto two 1 pF capacitors, each fed by a behavioural source that is zero until the ramp starts, so truncation control holds the charge as it holds the node voltages, and internal energy is read from them. Each cell then has a fixed step count per supply, the largest time step being the window over that count; the output edge itself is resolved by truncation control. It is the smallest count that matches 1 ps runs over the whole window at the fastest grid point, at the largest slew into the smallest load and at the largest slew into the largest load, for every sensitising state of the cell, at -40 and at 125 C: within 0.5% or 0.2 ps for delay and slew at both temperatures, and within 1% or 0.1 aJ for internal energy at 125 C, where leakage and the stack-node tails are largest.
 
@@ -108,15 +159,15 @@ The probes look for that count at two truncation tolerances, ngspice's own `trto
 
 Delay and slew take the output at its last crossing of each level. A fast input couples into a small load ahead of the edge: at tt 0.55 V -40 C, sg13g2_xnor2_1 B (A=1) lifts its output to 20% of the supply and back before it rises, and with the first crossing the 20 to 80% rise time at 1 fF jumped from 3.07 ns at 52.7 ps to 0.62 ns at 53.4 ps, whichever side of the level the bump peaked, so that refinement at that corner split the interval again in every round (the 0.55 V release run at 4e30d89, stopped by hand in its eighth round at 29x15). `tests/test_measure.py::test_output_bump_does_not_start_the_slew` runs both points. The kit corners' sample libraries are the same to the last digit with either crossing (a planned run of the three corners at 4959618, compared with `lib/`).
 
-The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added to an interval wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps; a miss must be past both limits, so an error of 2% that is 3 ps is inside. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoint on the axis whose edge midpoints miss more (both where they miss alike). Checks run on the slew intervals that the corner's own cells reach (section The release grid); computed from the kit corners' refined records (be08c0b and 3c6f1d0) and the aged ones', that is every interval of their grids. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
+The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added to an interval wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoint on the axis whose edge midpoints miss more (both where they miss alike). Checks run on the slew intervals that the corner's own cells reach (section The release grid), which for the kit and aged corners is every interval of their grids. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
 
 Arcs follow the function read from the kit's Verilog. Every pin gets a default arc that holds, entry by entry, the slowest of its sensitising side states, and a `when` arc for each condition that the kit's Verilog lists for that pin.
 
 ## Pin capacitance
 
-A pin's capacitance is the load that its driver sees, so it counts the charge that the pin draws while the driver's edge is still moving. `decks/capacitance.sp` drives the pin with the straight ramp of the arc runs, from the operating point of the pin's first sensitising state, with the cell driving 1 fF (the index's smallest load), and integrates the current of the input source from the start of the ramp until the input reaches its rail. That charge over the supply is `rise_capacitance` or `fall_capacitance`, and `capacitance` is their mean. The ramp's slew is 0.0576 ns, the middle of the shipped index's first interval (0.0186 to 0.0966 ns), because a typical driver gives about that: the cells on the timed paths drive output transitions with medians of 0.033 ns at ff, 0.042 ns at tt and 0.064 ns at ss (doc/results.md, Timed paths, the path run at fc9054b).
+A pin's capacitance is the load that its driver sees, so it counts the charge that the pin draws while the driver's edge is still moving. `decks/capacitance.sp` drives the pin with the straight ramp of the arc runs, from the operating point of the pin's first sensitising state, with the cell driving 1 fF (the index's smallest load), and integrates the current of the input source from the start of the ramp until the input reaches its rail. That charge over the supply is `rise_capacitance` or `fall_capacitance`, and `capacitance` is their mean. The ramp's slew is 0.0576 ns, the middle of the shipped index's first interval (0.0186 to 0.0966 ns), because a typical driver gives about that: the cells on the timed paths drive output transitions with medians of 0.033 ns at ff, 0.042 ns at tt and 0.064 ns at ss (doc/results.md, Timed paths).
 
-The charge over the whole swing, until the cell has settled, was the measure before, and each record keeps it beside the other as `rise_swing` and `fall_swing`. It also counts the Miller charge that the receiving cell draws after its input has reached the rail, which no longer slows the driver, and it made every timed path read high. Each path is timed on both (doc/results.md, Timed paths): with the charge over the input's own transition the worst errors of the five written corners are +4.95% at tt, -3.32% at ss, +5.95% at ff and +4.75% and +4.87% at tt after 1 and 10 years, and with the whole-swing charge +8.56%, +8.02%, +7.99%, +8.51% and +8.86%. That is why the libraries carry the charge over the transition. Against the kit's shipped values, rise and fall separately, it lies at 0.90 to 1.29 times the kit's at tt, where the whole-swing charge lies at 1.01 to 1.35 times (doc/results.md, the corner sections).
+Each record also keeps the charge over the whole swing, until the cell has settled, as `rise_swing` and `fall_swing`, which counts the Miller charge that the receiving cell draws after its input has reached the rail and that no longer slows the driver. Each path is timed on both (doc/results.md, Timed paths), and at every written corner the charge over the input's own transition gives the smaller worst error, so the libraries carry it. Against the kit's shipped values, rise and fall separately, the charge over the transition lies at 0.90 to 1.29 times the kit's at tt, where the whole-swing charge lies at 1.01 to 1.35 times (doc/results.md, the corner sections).
 
 One capacitance cannot give both a driver's delay and its output slew. tests/test_capacitance.py runs sg13g2_inv_1 driving sg13g2_inv_1 at tt with a 0.174 ns input (tests/cases/capacitance_inv_chain.sp), and the same driver into a capacitor of the receiver's rise or fall capacitance. Into the capacitor the driver is 11.5% (rise) and 10.6% (fall) slower than into the receiver, while its output slew agrees within 1.3%, because the receiver draws much of its charge after the driver's output has passed 50%. A capacitance small enough to match that delay would make the driver's edge too sharp and every next stage too fast, so the libraries keep the measure that the timed paths favour, and the two delay cases stand on `signoff/pending` against the 2% they miss. signoff compares each pin's mean capacitance with its own charge over the swing within a factor of 1.35.
 
@@ -132,55 +183,36 @@ A = 0.1
 
 Pass it with `--workload FILE` to `python3 -m ivshift stress` and `python3 -m ivshift rd`. A stack PMOS whose source sits on a node between two off devices is judged by the leakage level of that node in the operating point, so in sg13g2_nor3_1 the middle PMOS (XP1) is stressed in three of eight states, not two, and that count changes at -40 C for some supplies.
 
-`ivshift/rd.py` is the reaction-diffusion model of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits: stress by its equation 2.7, recovery by equation 2.8, and the long-term bounds of equations 2.12 and 2.13. Its constants are those of the thesis's Table 5.1, kept with their transcribed text and reading in `ivshift/data/rd_constants.toml`. They come from a 90 nm study and are not fitted to SG13G2. Vgs and Vth are each stressed PMOS's own, read at the stress condition (1.20 V and 125 C by default), never at the corner a library is read at. A stressed PMOS sees a square wave of its duty at a 1 s period, integrated cycle by cycle in chunks of 10^7 cycles. A PMOS stressed in every state is under static stress, one unbroken phase, and one never stressed does not age.
+`ivshift/rd.py` is the reaction-diffusion model of Simulation-Based Analysis For NBTI Degradation In Combinational CMOS VLSI Circuits: stress by its equation 2.7, recovery by equation 2.8, and the long-term bounds of equations 2.12 and 2.13. Its constants are those of the thesis's Table 5.1, kept with their transcribed text and reading in `ivshift/data/rd_constants.toml`. They come from a 90 nm study and are not fitted to SG13G2. A stressed PMOS sees a square wave of its duty at a 1 s period, integrated cycle by cycle in chunks of 10^7 cycles. A PMOS stressed in every state is under static stress, one unbroken phase, and one never stressed does not age.
 
 Two of the constants are uncertain, and you must read every aged figure with both in mind. K1 has lost its mantissa. Its value 2.6 is calibrated to the 6.7 mV between duties 0.5 and 0.1 after 10 years at 1.2 V and 75 C that the same thesis gives in its Section 5.1, with the kit's own PMOS threshold in place of the lost one. A threshold within 0.1 V of that one moves the mantissa between 2.0 and 3.5, its plausible range, and doc/results.md gives the aged delays at both ends. The recovery constants ξ1 and ξ2, used as printed, make periodic stress age a PMOS more than static stress at every duty, and stand on `signoff/pending`.
 
-`make rd` includes a 0.01 s stress period, whose 3·10^10 cycles over 10 years take about 12 minutes on one core (a hundred times the 7.2 CPU seconds of one 10-year trajectory at 1 s in the rd run at fa76632, whose whole run took 19 minutes on 2 workers), so it is left out of CI. `python3 -m ivshift report --ageing` rewrites the stress and ΔVth section of doc/results.md from the last `rd` run.
+`make rd` includes a 0.01 s stress period, whose 3·10^10 cycles over 10 years take about 12 minutes on one core, a hundred times the 7.2 CPU seconds of one 10-year trajectory at 1 s (doc/results.md, Stress and ΔVth), so it is left out of CI. `python3 -m ivshift report --ageing` rewrites the stress and ΔVth section of doc/results.md from the last `rd` run.
 
 ## Aged corners
 
 An aged corner describes a part that spent its age at one stress condition and is read at the corner's own supply and temperature. The stress condition is 1.20 V and 125 C unless you give `--stress-vdd` and `--stress-temp` to `python3 -m ivshift lib`, and one condition holds for every aged corner of a run. The RD model reads each PMOS's Vgs and Vth from an operating point at the stress condition only, so the gate shifts depend on the age and not on the corner, and every aged corner of one age has the same netlists. A monitor that aged ten years at 1.20 V and 125 C and is read at -40 C therefore keeps the ΔVth of ten years at 125 C, not that of ten years at -40 C, which is about five times smaller.
 
-`build/<corner>/<cell>.sp` is the kit subcircuit with one DC source in series with every PMOS gate, its ΔVth written as a literal, so that the gate sees its input plus the shift and the PMOS is weaker. `build/<corner>/ageing.json` keeps each PMOS's duty, bias and shift with the stress condition, and the header comment of each aged library states the condition, the age and the stress period. signoff simulates the same netlists, and the aged corners set `unlike_kit` in `signoff/ivshift-aged.toml` and `signoff/ivshift-aged-ci.toml`, because the kit's tables describe fresh parts.
+In `build/<corner>/<cell>.sp` each PMOS gate source holds its ΔVth as a literal, so that the gate sees its input plus the shift and the PMOS is weaker. `build/<corner>/ageing.json` keeps each PMOS's duty, bias and shift with the stress condition, and the header comment of each aged library states the condition, the age and the stress period. signoff simulates the same netlists, and the aged corners set `unlike_kit` in `signoff/ivshift-aged.toml` and `signoff/ivshift-aged-ci.toml`, because the kit's tables describe fresh parts.
 
 A weaker PMOS slows the output's rising edge. It also lowers the switching threshold of an inverting stage, so an aged `cell_fall` can be shorter than fresh. `make polarity` therefore judges output-rising delay only: `sg13g2_inv_1` at 10 years must rise at least 5% slower than fresh at 0.174 ns and at 2.5074 ns, both into 0.039 pF. It runs those two points, not a corner, and exits 1 when either misses. With the gate-offset source reversed (`tests/faults/offset_polarity.patch`) both points miss.
 
 `python3 -m ivshift report --aged` rewrites the aged-corner section of doc/results.md from the last aged runs, `make k1` and `make polarity`.
 
-## The release grid
-
-The release set is the supply, temperature and age grid of the architecture, supplies 1.20, 1.15, 1.10, 1.05, 1.00, 0.90, 0.75, 0.65 and 0.55 V, temperatures -40, 0, 25, 55, 85 and 125 C, fresh, 1 year and 10 years, with the kit corners ss 1.08 V 125 C and ff 1.32 V -40 C: 164 corners, since tt 1.20 V 25 C fresh is a kit corner and a grid corner at once. `signoff/ivshift-release.toml` lists them in the order they run, and `signoff/ivshift-supplies.toml` the fresh corners of 1.20, 0.90 and 0.55 V; `python3 -m ivshift release --config-out` writes both, as their first line says.
-
-| command | what it does |
-|---|---|
-| `make release` | runs the release set under `build/release/`, corner by corner, and writes `build/release/lib/ivshift_<corner>.lib` |
-| `make release COUNT=N`, `python3 -m ivshift release --count N` | stops after N corners have run, so that a 2-core machine finishes the set over several runs; cached corners are skipped and not counted |
-| `make supplies` | runs the 18 fresh corners of `signoff/ivshift-supplies.toml` and then `signoff run` on them |
-| `python3 -m ivshift release --config FILE` | runs the corners of any signoff configuration, in its order |
-| `make bench` | runs the same table points of sg13g2_inv_1 at tt 1.20 V 25 C on the engine and as one batch ngspice process per edge, one core each, and writes their core-seconds per point to `build/bench/bench.json` |
-| `python3 -m ivshift report --release build/release` | rewrites the release grid section of doc/results.md from the release's records, `build/signoff/ivshift-supplies/` and `build/bench/bench.json` |
-
-Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count and truncation tolerance of each cell are probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sizing is kept in `build/release/plan/ivshift_tt_<supply>.sizing.json`. The grid is then refined at -40 and 125 C fresh from the sized index, and every other corner of the supply, of every age, runs the table points of the union of those two grids (`build/release/plan/ivshift_tt_<supply>.plan.toml`) and nothing else. Refinement checks the slew intervals that a chain of the corner's own cells reaches: the margin of 1.2 times the largest output transition at any slew inside that reach, grown until it takes in no further grid slew. Beyond it the table points are simulated, but no midpoint, because at 0.55 V and 125 C the index sized at -40 C and 10 years reaches 220 ns, where slow ramps into small loads give delays that cross zero and no relative bound can be met.
-
-The release runs of this revision are in doc/results.md (Release grid). The six fresh corners of 1.20 V and of 0.90 V ran at the sources of 6e0b594 and earlier, before the choice of truncation tolerance, and `signoff run signoff/ivshift-supply-tt_1p20V.toml` and `signoff/ivshift-supply-tt_0p90V.toml` passed them. 0.55 V ran at c00253c with the tolerance chosen by the probes, `trtol=1` for every cell, and with the output taken at its last crossing of each level: its sizing put the window at 9.7 us and the slew index at 690 ns, and the refined corners at -40 and 125 C are its first libraries. `signoff run signoff/ivshift-supply-tt_0p55V.toml` passes 720 of their 723 arcs items and fails on one sg13g2_a221oi_1 `when` arc between points at 131 ns and 125 C, past the slews that refinement checks there, and on sg13g2_inv_1's pin capacitance, which at 0.55 V leaves out the Miller charge that flows after the input has reached the rail (`design:corners:grid` on `signoff/pending`); its four other temperatures have not run. 1.20 V cost 79,064 core-seconds for its 18 corners and 0.90 V 55,309, and the release set stays projected far past the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`).
-
-A release prints a line per corner with the corners done and left, the core-seconds so far and the hours left at the mean cost of each kind of run so far. A killed run resumes from its journals: the same command takes every finished job and runs no corner twice (tests/test_release_resume.py). SIGTERM, as a scheduler sends it, stops the workers as Ctrl-C does and exits with status 143.
-
 ## Temperature inversion
 
 `make inversion` (`python3 -m ivshift inversion`, then `python3 -m ivshift report --inversion build/release`) reads each default arc's `cell_rise` and `cell_fall` at 0.174 ns and 0.039 pF from the fresh release libraries of 1.20, 0.90 and 0.55 V at their six temperatures, and fits a not-a-knot cubic spline through the six values of each edge. Where the spline's slope changes sign inside -40 to 125 C there is a turning point: a minimum is the edge's inversion point, and a maximum is listed beside it. An edge whose slope keeps its sign has none in range, and the report gives the sign. No figure averages edges or arcs, because the two edges of one arc can turn in opposite senses (at 1.20 V the fall edge of sg13g2_inv_1 has a minimum and its rise edge a maximum).
 
-The reference is a direct sweep in ngspice at the same point every 2.5 C, taking at each temperature the slowest side state of each arc, as the library's default arc does. Each turning point of the sweep lies at the vertex of the parabola through the three samples around it. The sweep runs first at the supply's own step counts and truncation tolerances, the ones its libraries ran with, and then at 24,000 and, if needed, 60,000 steps over the window with `trtol=1`, until a repeat moves no turning point by more than 1 C; the last sweep is the reference, and 60,000 steps are the step probes' 1 ps cap over 60 ns. A sweep whose time points are left to truncation control is not smooth in temperature: sg13g2_inv_1 at 1.20 V, with `trtol=1` and anything from 25 to 1,600 steps over 60 ns, gives `cell_rise` five minima and six maxima between 10 and 60 C, and 6,000 steps still three turning points, while 24,000 steps give one maximum at 42.9 C and the 1 ps cap one at 42.7 C (runs of `run_sweep` outside the project's commands at c00253c's sources, before the sweep's counts were set). A library edge passes when it has the same turning points as the sweep, each within 5 C. That bound was fixed before any comparison: it lies well below the 17 C between the two edges' turning points of sg13g2_inv_1 at 1.20 V, so that a swapped edge fails, and it is twice the sweep's step. Because the delay moves by only a few percent over the range at 1.20 V, a step error that differs between the ends of the range moves a turning point by degrees. Where an edge moves by less than 2% over the range, the libraries and the reference sweep must therefore lie within 0.02% of runs with the step probes' 1 ps reference cap at each library temperature. Each edge that misses either stands on `signoff/pending` by supply, cell, arc and edge with its error. The sweeps keep every finished run in a journal under `build/release/inversion/`, and the outcome of each supply goes to `build/release/inversion/tt_<supply>.json`.
+The reference is a direct sweep in ngspice at the same point every 2.5 C, taking at each temperature the slowest side state of each arc, as the library's default arc does. Each turning point of the sweep lies at the vertex of the parabola through the three samples around it. The sweep runs first at the supply's own step counts and truncation tolerances, the ones its libraries ran with, and then at 24,000 and, if needed, 60,000 steps over the window with `trtol=1`, until a repeat moves no turning point by more than 1 C. The last sweep is the reference, and 60,000 steps are the step probes' 1 ps cap over 60 ns. A sweep whose time points are left to truncation control is not smooth in temperature: sg13g2_inv_1 at 1.20 V, with `trtol=1` and anything from 25 to 1,600 steps over 60 ns, gives `cell_rise` five minima and six maxima between 10 and 60 C, and 6,000 steps still three turning points, while 24,000 steps give one maximum at 42.9 C and the 1 ps cap one at 42.7 C (runs of `run_sweep` outside the project's commands at c00253c's sources, before the sweep's counts were set). A library edge passes when it has the same turning points as the sweep, each within 5 C. doc/results.md (Temperature inversion) gives the reasons for that bound, which was fixed before any comparison. Because the delay moves by only a few percent over the range at 1.20 V, a step error that differs between the ends of the range moves a turning point by degrees. Where an edge moves by less than 2% over the range, the libraries and the reference sweep must therefore lie within 0.02% of runs with the step probes' 1 ps reference cap at each library temperature. Each edge that misses either stands on `signoff/pending` by supply, cell, arc and edge with its error.
 
 ## Mapping and timed paths
 
-`make paths` proves that a written library works in a flow. For each library, Yosys maps three designs of `tests/cases/` onto it with `tcl/map.tcl`: a 4-bit ripple-carry adder (adder4), a 4-bit magnitude comparator (compare4), and a 4-to-1 multiplexer with an and-or-invert flag (mux4). Between them they use all six cells. Yosys' default Liberty script ends in ABC's `&nf` mapper, which crashes on a library with no buffer cell, so the script runs ABC's classic `map` instead. A mapped netlist that uses no cell of the library, keeps an unmapped gate, ties a net to a constant (the library has no tie cell) or leaves an output undriven stops the run.
+`make paths` proves that a written library works in a flow. For each library, Yosys maps three designs of `tests/cases/` onto it with `tcl/map.tcl`: a 4-bit ripple-carry adder (adder4), a 4-bit magnitude comparator (compare4), and a 4-to-1 multiplexer with an and-or-invert flag (mux4). Between them they use all six cells. `python3 -m ivshift paths --design FILE --top NAME` maps and times a design of your own in their place, from any folder, on the libraries in `--lib-dir` (`build/lib/`). It must map onto the library's cells, and ABC needs at least three cell kinds in the library. A mapped netlist that uses no cell of the library, keeps an unmapped gate, ties a net to a constant (the library has no tie cell) or leaves an output undriven stops the run.
 
 `tcl/paths.tcl` drives every input with a 0.174 ns transition, loads every output with 0.039 pF (the shipped grid's third points), and reports for each of the three worst endpoints of a design the 20 longest paths by pins, rising and falling. A graph-based report can name a path that no input vector makes switch, because it takes the worst sense of each non-unate arc and ignores reconvergent fanout (in adder4, b[0] falling to cout rising). For each endpoint and edge the run therefore takes the longest reported path under which some vector of the other inputs makes every net of the path switch and the endpoint take its edge, and counts the longer false paths it passed over. Inputs outside the endpoint's fan-in are held low. OpenSTA times the path again under case analysis of each such vector, which selects the `when` arcs of that state, and the vector it finds slowest is kept. A held input gets a transition of zero, because OpenSTA merges the slews of arcs from constant inputs into the nets they drive.
 
 `decks/path.sp` then runs the kit's transistor netlists of the mapped design, the same `build/<corner>/<cell>.sp` files that the library was characterised from, with the start point driven by the same straight ramp and the other inputs held at the vector. It measures the delay from the input's 50% crossing to the endpoint's last 50% crossing in the reported direction, and checks that every net of the path starts and ends within 2% of the rail that the vector gives; a path that does not switch is an error. Each run lasts 5 ns, or ten times the path's graph-based arrival if longer, at 200 steps with the arc deck's tolerances. The OpenSTA arrival under the vector must be within 10% of the ngspice delay on every path. The comparison is an accuracy gate: a miss prints a `path miss:` line and fails `make paths` and CI, and never stands on `signoff/pending`. `python3 -m ivshift paths --retime` times the stored netlists and vectors again with the current libraries against the stored ngspice delays, which the `slow_arc` fault uses.
 
-Every path is timed on a second copy of its library too, `build/paths/<corner>/whole_swing.lib`, whose pin capacitances are the charge over the whole swing (section Pin capacitance), and doc/results.md gives both errors. `make aged` times the two aged corners the same way. Their netlists carry the gate shifts of their age, so each aged library is compared with the very ageing it was characterised from. In the path run at fc9054b every path of the five written corners is within the bound, the worst being +5.95% at ff (adder4, b[0] falling to cout falling, 10 stages). The single-cell paths to busy of mux4 equal their table entries, because their transition and load are grid points and no pin capacitance enters them.
+Every path is timed on a second copy of its library too, `build/paths/<corner>/whole_swing.lib`, whose pin capacitances are the charge over the whole swing (section Pin capacitance), and doc/results.md gives both errors. `make aged` times the two aged corners the same way. Their netlists carry the gate shifts of their age, so each aged library is compared with the very ageing it was characterised from. In the path runs of doc/results.md (Timed paths) every path of the five written corners is within the bound, the worst being +5.95% at ff (adder4, b[0] falling to cout falling, 10 stages).
 
-tests/test_paths_spice.py checks mux4 at tt: the single-cell path to busy equals the `when` arc's table entry exactly, because the transition and load are grid points; the two-stage path to y agrees with a plain batch deck (tests/cases/path_second_mux4.sp) within 0.5%; and a 15% error in the arc that busy runs through (tests/faults/slow_arc.py on a copy of the library) fails the comparison. The `slow_arc` fault of `signoff/ivshift.toml` plants the same error in the built tt library and times the stored paths again.
+tests/test_paths_spice.py checks mux4 at tt. The single-cell path to busy equals the `when` arc's table entry exactly, because the transition and load are grid points. The two-stage path to y agrees with a plain batch deck (tests/cases/path_second_mux4.sp) within 0.5%, and a 15% error in the arc that busy runs through (tests/faults/slow_arc.py on a copy of the library) fails the comparison. The `slow_arc` fault of `signoff/ivshift.toml` plants the same error in the built tt library and times the stored paths again.
