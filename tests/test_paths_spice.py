@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 from faults.slow_arc import slow_arc
 from ivshift.corners import Corner
 from ivshift.kit import Kit
-from ivshift.mapping import read_netlist
+from ivshift.mapping import DESIGNS, read_netlist
 from ivshift.netlist import write_netlist
 from ivshift.paths import BOUND_PCT, LOAD, SLEW, error_pct, misses, prepare, run_path, time_vectors
 from ivshift.runs import Pool
@@ -27,7 +27,7 @@ def mux(tmp_path_factory):
     kit, corner = Kit(), Corner.parse(CORNER)
     for cell in ("sg13g2_mux2_1", "sg13g2_a221oi_1"):
         write_netlist(kit, corner, cell, {}, root)
-    prepared = prepare(corner, LIBRARY, root, designs=["mux4"])
+    prepared = prepare(corner, LIBRARY, root, designs={"mux4": DESIGNS["mux4"]})
     print(f"mux4 at {CORNER}: {len(prepared)} paths, one ngspice run each")
     with Pool(1, root=root / "run") as pool:
         delays = pool.map(run_path, [(item["job"],) for item in prepared])
