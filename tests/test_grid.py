@@ -196,3 +196,53 @@ def test_checks_stop_at_the_reach():
     assert reached(slews, 4.99) == 2
     assert reached(slews, 5.01) == 3
     assert reached(slews, 500.0) == 4
+
+
+class EndPool:
+    """Answers every row at once. Delays and transitions are planes, so no midpoint misses, and the output
+    transition at the index's last slew into the largest load is the given value."""
+
+    jobs = 1
+
+    def __init__(self, last_transition, end=2.5074, load=0.3):
+        self.gain = (last_transition - load) / end
+
+    def map(self, function, argument_lists, label=None, each=None):
+        results = []
+        for index, (measure, job) in enumerate(argument_lists):
+            rows = []
+            for load in job.loads:
+                rows.append({"cell_rise": 0.1 + job.slew + load, "cell_fall": 0.1 + job.slew + 2 * load,
+                             "rise_transition": self.gain * job.slew + load, "fall_transition": 0.05 + load,
+                             "rise_power": 1e-3, "fall_power": 1e-3})
+            outcome = (rows, 1, 0.01, {})
+            results.append(outcome)
+            each(index, outcome)
+        return results
+
+
+@pytest.mark.parametrize("transition, extend, slews", [
+    (2.5074, True, [0.0186, 0.174, 2.5074]),
+    (2.508, True, [0.0186, 0.174, 2.5074, 3.1]),
+])
+def test_transition_at_the_index_end_extends_it(tmp_path, transition, extend, slews):
+    """A transition equal to the last slew lies inside; one 0.02% past it (sg13g2_xnor2_1 alone at tt, 2.508
+    against 2.5074 ns) adds 1.2 times it, rounded up, as the extension does."""
+    from ivshift.char.corner import Setup, refine
+    from ivshift.runs import Journal, Runner
+    setup = Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1"], root=tmp_path)
+    pool = EndPool(transition)
+    found = refine(setup, Runner(pool, Journal(tmp_path, "e" * 64)), {"sg13g2_inv_1": 25},
+                   [0.0186, 0.174, 2.5074], [0.001, 0.039, 0.3], extend=extend)
+    print(f"transition {transition} ns at 2.5074 ns: slews {found[0]}")
+    assert found[0] == slews
+
+
+def test_transition_past_a_sized_index_fails(tmp_path):
+    from ivshift.char.corner import Setup, refine
+    from ivshift.runs import Journal, Runner
+    setup = Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1"], root=tmp_path)
+    with pytest.raises(RuntimeError, match="output transition 2.508 ns lies past the slew index end 2.5074 ns of "
+                                           "its supply's sizing"):
+        refine(setup, Runner(EndPool(2.508), Journal(tmp_path, "e" * 64)), {"sg13g2_inv_1": 25},
+               [0.0186, 0.174, 2.5074], [0.001, 0.039, 0.3], extend=False)

@@ -421,13 +421,17 @@ def largest_transition(setup, points, slews, loads):
     )
 
 
-def refine(setup, runner, steps, slews, loads):
+def refine(setup, runner, steps, slews, loads, extend=True):
     """Add midpoints until every check on the slew intervals that the corner's own cells reach passes.
 
     A supply's slew index is sized at its slowest corner, so a faster corner of the supply holds slews
     that none of its cells drives; there, with slow ramps into small loads, delays cross zero, where no
     relative bound can be met. Refinement therefore checks the slew intervals that start below the
     corner's reach (corner_reach), and the table points beyond it are simulated as every other.
+
+    The index was extended at the provisional step count, so an output transition at the chosen count can
+    still end just past it; with extend the index then grows as extend_slews grows it, and without (a
+    supply's sized index, which every corner of the supply shares) that is an error.
     """
     slews = [grid.round_index(s) for s in slews]
     loads = [grid.round_index(l) for l in loads]
@@ -437,10 +441,16 @@ def refine(setup, runner, steps, slews, loads):
         label = f"{setup.corner.name}: round {round_number}, points of grid {len(slews)}x{len(loads)}"
         measure_points(setup, runner, steps, table_points(setup, slews, loads), points, label)
         transition = largest_transition(setup, points, slews, loads)
-        if transition > max(slews):
+        point = extension_point(slews, transition)
+        if point is not None and extend:
+            log(f"{setup.corner.name}: output transition {transition:.4g} ns at the chosen step counts past the "
+                f"slew index, adds {point} ns")
+            slews = grid.merge(slews, [point])
+            continue
+        if point is not None:
             raise RuntimeError(
                 f"corner {setup.corner.name}: output transition {transition:.4g} ns lies past the slew index "
-                f"end {max(slews)} ns after its extension"
+                f"end {max(slews)} ns of its supply's sizing"
             )
         reach = corner_reach(setup, points, slews, loads)
         measure_points(setup, runner, steps, wanted_points(setup, slews, loads, centres, reach), points,
@@ -522,7 +532,7 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
             steps, step_choice = {name: supply["steps"][name] for name in cells}, None
             setup.use_tolerances(supply.get("trtol", {}))
             slews, loads, points, rows, rounds, reach = refine(setup, runner, steps, supply["slews"],
-                                                               supply["loads"])
+                                                               supply["loads"], extend=False)
         elif plan is None:
             slews = extend_slews(setup, runner, setup.header.slew_index, setup.header.load_index)
             steps, tolerances, step_choice = choose_steps(setup, runner, slews, setup.header.load_index)
