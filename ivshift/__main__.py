@@ -62,8 +62,8 @@ def run_release(args):
         raise ValueError(f"--count must be at least 1, not {args.count}")
     corners = read_corner_list(args.config) if args.config else release_corners()
     condition = ageing.StressCondition(args.stress_vdd, args.stress_temp)
-    log(f"release: {len(corners)} corners of {args.config or 'the release set'}, {len(args.cell or CELLS)} cells, {args.jobs} workers, "
-        f"under {args.root}" + (f", at most {args.count} corners this run" if args.count else ""))
+    log(f"release: {len(corners)} corners of {args.config or 'the release set'}, {len(args.cell or CELLS)} cells, "
+        f"{args.jobs} workers, under {args.root}" + (f", at most {args.count} corners this run" if args.count else ""))
     release(corners, args.cell, args.root, args.jobs, condition, args.count, args.plan)
     return 0
 
