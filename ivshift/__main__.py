@@ -213,7 +213,7 @@ def write_report(args):
     elif args.before:
         log(f"wrote {write_cost(args.before, args.corner or KIT_CORNERS, args.root)}")
     elif args.ci:
-        log(f"wrote {write_ci(args.ci, args.run)}")
+        log(f"wrote {write_ci(args.ci, args.run or [])}")
     else:
         log(f"wrote {write_results(args.corner or KIT_CORNERS, args.root)}")
 
@@ -341,10 +341,11 @@ def main(argv=None):
                              "build/bench/bench.json")
     report.add_argument("--aged", action="store_true",
                         help="rewrite only the aged corners section of doc/results.md, from the last aged runs")
-    report.add_argument("--ci", metavar="LOG",
-                        help="rewrite only the CI section of doc/results.md from a log of .ci/run")
-    report.add_argument("--run", default="the current commit",
-                        help="what the CI log ran, as the CI section names it (with --ci)")
+    report.add_argument("--ci", metavar="LOG", action="append",
+                        help="rewrite only the CI section of doc/results.md from a log of .ci/run; repeatable, "
+                             "a column pair per log")
+    report.add_argument("--run", action="append",
+                        help="what each CI log ran, as the CI section names it, one per --ci in their order")
     report.add_argument("--before", metavar="ROOT",
                         help="rewrite only the cheaper arc runs section of doc/results.md, comparing the planned and "
                              "refined records under ROOT (a run of an earlier commit) with those under --root")

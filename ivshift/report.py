@@ -960,17 +960,27 @@ def ci_times(log, items):
     return {item: found[item] for item in items}, total
 
 
-def ci_section(log, run, makefile="Makefile"):
-    times, total = ci_times(log, ci_items(makefile))
-    lines = [CI_TITLE, "", f"`make test` as `.ci/run` calls it, on a clean clone of {run}, pinned to 2 cores "
-             f"(`taskset -c 0,1`, so `nproc` gave 2 workers), with an empty HOME. The run took {total} s "
-             f"({total / 60:.1f} minutes) against the budget of 60 minutes, 45 planned. Each item's CPU seconds are "
-             "its user and system time, children included.", "",
-             "| item | wall-clock (s) | core-seconds |", "|---|---|---|"]
-    for item, (wall, user, system) in times.items():
-        lines.append(f"| make {item} | {wall:.0f} | {user + system:.0f} |")
+def ci_section(logs, runs, makefile="Makefile"):
+    """The CI items of one or more logs of .ci/run, a column pair per run, in the order given."""
+    if len(logs) != len(runs):
+        raise ReportError(f"{len(logs)} CI logs and {len(runs)} run names: give one --run per --ci")
+    items = ci_items(makefile)
+    measured = [ci_times(log, items) for log in logs]
+    totals = ", ".join(f"{total} s ({total / 60:.1f} minutes) at {run}" for run, (_, total) in zip(runs, measured))
+    lines = [CI_TITLE, "", f"`make test` as `.ci/run` calls it, on a clean clone, pinned to 2 cores "
+             f"(`taskset -c 0,1`, so `nproc` gave 2 workers), with an empty HOME. The whole run took {totals}, "
+             "against the budget of 60 minutes, 45 planned. Each item's CPU seconds are its user and system time, "
+             "children included.", "",
+             "| item | " + " | ".join(f"wall-clock at {run} (s) | core-seconds at {run}" for run in runs) + " |",
+             "|---|" + "---|---|" * len(runs)]
+    for item in items:
+        cells = []
+        for times, _ in measured:
+            wall, user, system = times[item]
+            cells += [f"{wall:.0f}", f"{user + system:.0f}"]
+        lines.append(f"| make {item} | " + " | ".join(cells) + " |")
     return lines
 
 
-def write_ci(log, run, path="doc/results.md"):
-    return replace_section(path, CI_TITLE, ci_section(log, run), "## Cost")
+def write_ci(logs, runs, path="doc/results.md"):
+    return replace_section(path, CI_TITLE, ci_section(logs, runs), "## Cost")

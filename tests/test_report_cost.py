@@ -2,7 +2,7 @@
 
 import pytest
 
-from ivshift.report import ReportError, ci_items, ci_times, kept_sections, release_projection, table_changes, time_rows
+from ivshift.report import ReportError, ci_items, ci_section, ci_times, kept_sections, release_projection, table_changes, time_rows
 
 
 def record(delay, slew=0.05, energy=0.002, slews=(0.01, 0.1), loads=(0.001, 0.01)):
@@ -148,6 +148,21 @@ def test_ci_log_missing_or_garbled_fails(tmp_path, change, message):
     log.write_text(change(CI_LOG))
     with pytest.raises(ReportError, match=message):
         ci_times(log, ["pytest", "sample"])
+
+
+def test_ci_section_puts_runs_side_by_side(tmp_path):
+    before, after = tmp_path / "before.log", tmp_path / "after.log"
+    before.write_text(CI_LOG)
+    after.write_text(CI_LOG.replace("1021.536 s wall-clock", "600.2 s wall-clock").replace("1904 s", "1500 s"))
+    makefile = tmp_path / "Makefile"
+    makefile.write_text("CI_ITEMS = pytest sample\n")
+    lines = ci_section([before, after], ["aaa1111", "bbb2222"], makefile)
+    print("\n".join(lines))
+    assert "1904 s (31.7 minutes) at aaa1111, 1500 s (25.0 minutes) at bbb2222" in lines[2]
+    assert lines[4].startswith("| item | wall-clock at aaa1111 (s) | core-seconds at aaa1111 | wall-clock at bbb2222")
+    assert lines[7] == "| make sample | 1022 | 2023 | 600 | 2023 |"
+    with pytest.raises(ReportError, match="2 CI logs and 1 run names"):
+        ci_section([before, after], ["aaa1111"], makefile)
 
 
 def test_ci_items_from_the_makefile():
