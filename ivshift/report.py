@@ -967,8 +967,8 @@ def ci_section(logs, runs, makefile="Makefile"):
     items = ci_items(makefile)
     measured = [ci_times(log, items) for log in logs]
     totals = ", ".join(f"{total} s ({total / 60:.1f} minutes) at {run}" for run, (_, total) in zip(runs, measured))
-    lines = [CI_TITLE, "", f"`make test` as `.ci/run` calls it, on a clean clone, pinned to 2 cores "
-             f"(`taskset -c 0,1`, so `nproc` gave 2 workers), with an empty HOME. The whole run took {totals}, "
+    lines = [CI_TITLE, "", f"`make test` as `.ci/run` calls it, on a clean clone pinned to 2 cores of the machine "
+             f"with `taskset` (so `nproc` gave 2 workers) and an empty HOME. The whole run took {totals}, "
              "against the budget of 60 minutes, 45 planned. Each item's CPU seconds are its user and system time, "
              "children included.", "",
              "| item | " + " | ".join(f"wall-clock at {run} (s) | core-seconds at {run}" for run in runs) + " |",

@@ -11,7 +11,7 @@ ivshift characterises IHP SG13G2 standard cells with ngspice and writes NLDM Lib
 
 The main job needs the tools and kit of section Set-up. It characterises six cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1) fresh at the three corners that the kit ships tables for (tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C) and at tt 1.20 V 25 C after 1 and 10 years at one stated stress condition. It simulates only the table points of the committed plans, which install with the package, and writes one library per corner to `build/lib/ivshift_<corner>.lib` under the current folder. Its last line, `[ivshift] libraries: ...`, names the five files. The main job run from /tmp at 518925a on 8 cores took 7.7 minutes (461 s wall-clock, 3,501 core-seconds).
 
-CI runs `bash .ci/run` with an empty HOME, and the script installs what it uses before it calls `make test`.
+CI runs `bash .ci/run` with an empty HOME, and the script installs what it uses before it calls `make test`. On 2 cores it takes about 26 minutes (doc/results.md, CI).
 
 The method study and the ring oscillators are not built yet. Those parts, and every figure not met, stand on `signoff/pending`, one row each with its reason.
 
@@ -76,7 +76,7 @@ A corner is one process, supply, temperature and age, named as the shipped libra
 
 ### Quick tests
 
-While you work, the tests that simulate nothing but a few OpenSTA and Yosys runs are quick. This list ran 237 tests in about 20 seconds wall-clock on 8 cores:
+While you work, the tests that simulate nothing but a few OpenSTA and Yosys runs are quick. This list ran 245 tests in 19 seconds wall-clock on 8 cores at e64dcfd:
 
 ```sh
 python3 -m pytest -q tests/test_grid.py tests/test_liberty.py tests/test_path_logic.py tests/test_arcs.py \
@@ -85,7 +85,7 @@ python3 -m pytest -q tests/test_grid.py tests/test_liberty.py tests/test_path_lo
     tests/test_layers.py
 ```
 
-The whole pytest suite took 19.5 minutes at 327 tests on 8 cores running a release, most of it the settled-energy decks, the sg13g2_a221oi_1 second simulation and the path decks.
+The whole pytest suite, 449 tests, took 420 s on 2 cores in CI (doc/results.md, CI), most of it the settled-energy decks, the sg13g2_a221oi_1 second simulation, the path decks and the installed package's runs. `bash .ci/run` took 25.6 minutes there in all, against 60 minutes allowed and 45 planned. Batch ngspice in the tests runs one thread, as the workers do: with ngspice's second thread, the signoff fault `capacitance_whole_swing` spent 536 s in one test's set-up while another fault ran beside it, and signoff took 697 s where it now takes 135.
 
 ## Using a library
 

@@ -734,16 +734,16 @@ Run at 7d2b2aa on 2026-12-22 04:54 UTC with 2 workers. Sweeps: libraries (134 ru
 
 ## CI
 
-`make test` as `.ci/run` calls it, on a clean clone of aa29ff8 (five faults, without capacitance_whole_swing and centres_off, which came after it), pinned to 2 cores (`taskset -c 0,1`, so `nproc` gave 2 workers), with an empty HOME. The run took 2452 s (40.9 minutes) against the budget of 60 minutes, 45 planned. Each item's CPU seconds are its user and system time, children included.
+`make test` as `.ci/run` calls it, on a clean clone pinned to 2 cores of the machine with `taskset` (so `nproc` gave 2 workers) and an empty HOME. The whole run took 2029 s (33.8 minutes) at de26520, 1536 s (25.6 minutes) at e15eaea, against the budget of 60 minutes, 45 planned. Each item's CPU seconds are its user and system time, children included.
 
-| item | wall-clock (s) | core-seconds |
-|---|---|---|
-| make pytest | 397 | 643 |
-| make sample | 1479 | 2945 |
-| make aged-ci | 147 | 280 |
-| make polarity | 16 | 21 |
-| make paths | 118 | 215 |
-| make signoff | 286 | 552 |
+| item | wall-clock at de26520 (s) | core-seconds at de26520 | wall-clock at e15eaea (s) | core-seconds at e15eaea |
+|---|---|---|---|---|
+| make pytest | 345 | 525 | 420 | 577 |
+| make sample | 797 | 1588 | 807 | 1608 |
+| make aged-ci | 82 | 155 | 83 | 155 |
+| make polarity | 11 | 14 | 11 | 14 |
+| make paths | 76 | 139 | 76 | 139 |
+| make signoff | 697 | 1383 | 135 | 244 |
 
 ## Cost
 
