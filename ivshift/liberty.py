@@ -8,6 +8,7 @@ from ivshift.char.arcs import POWER_TABLES, SLEW_TABLES, cell_arcs
 from ivshift.char.corner import default_tables
 from ivshift.corners import Corner
 from ivshift.kit import Kit, read_header
+from ivshift.runs import write_atomic
 
 TIMING_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 # record keys of each pin capacitance measure, rise and fall
@@ -209,8 +210,7 @@ def write_library(corner, results, path, left_out=None, notes=(), capacitance="t
         write_cell(writer, kit.cell(name), data, delay, power, (left_out or {}).get(name, ()), capacitance)
     writer.close()
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(writer.text())
+    write_atomic(path, writer.text())
     read_back(path)
     return path
 

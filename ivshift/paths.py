@@ -20,7 +20,7 @@ from ivshift.files import shipped
 from ivshift.kit import Kit, KitError, read_header
 from ivshift.liberty import number, write_library
 from ivshift.mapping import DESIGNS, MAP_SCRIPT, map_design, read_netlist
-from ivshift.runs import Journal, Pool, counted, git_commit, log
+from ivshift.runs import Journal, Pool, counted, git_commit, log, write_atomic
 from ivshift.spice import SpiceError
 
 PATHS_SCRIPT = shipped("tcl") / "paths.tcl"
@@ -522,7 +522,7 @@ def time_corner(corner, liberty, root="build", jobs=None, pool=None, designs=Non
                   simulated=len(todo), core_seconds=round(sum(journal.get(i["job"].key)["seconds"] for i in prepared), 1),
                   slew_ns=SLEW, load_pf=LOAD, bound_pct=BOUND_PCT, steps=STEPS,
                   wall_seconds=round(time.time() - started, 1), paths=rows)
-    (folder / "paths.json").write_text(json.dumps(result, indent=1) + "\n")
+    write_atomic(folder / "paths.json", json.dumps(result, indent=1) + "\n")
     return result
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 from ivshift.char.measure import NS, SPAN
 from ivshift.corners import Corner
 from ivshift.decks import TOLERANCES, TRTOL_DEFAULT
+from ivshift.runs import write_atomic
 
 
 class PlanError(ValueError):
@@ -58,8 +59,7 @@ def write_plan(results, folder):
     lines += [f"{name} = {steps}" for name, steps in plan["steps"].items()]
     lines += tolerance_lines(plan)
     path = plan_path(folder, plan["corner"])
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    write_atomic(path, "\n".join(lines) + "\n")
     return path
 
 
