@@ -21,7 +21,7 @@ from ivshift.char.corner import (
     characterise, choose_steps, extension_point, kept_records,
 )
 from ivshift.char.measure import NS, SPAN, arc_window, point_result, run_arc_point, settle_time
-from ivshift.char.plan import named_tolerances, numbers, read_plan, tolerance_lines
+from ivshift.char.plan import grid_lines, named_tolerances, read_plan, tolerance_lines
 from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner
 from ivshift.kit import CELLS
 from ivshift.liberty import write_library
@@ -52,8 +52,26 @@ def supply_name(process, vdd):
 
 
 def refined_at_extreme(corner):
-    """Whether the corner is one of its supply's two refined corners: fresh at an extreme temperature."""
+    """Whether the corner is fresh at an extreme temperature, where its supply refines."""
     return corner.age == "fresh" and corner.temperature in PROBE_TEMPERATURES
+
+
+def sizing_corner(sizing):
+    """The supply's slowest corner by rule: the oldest age at the extreme temperature whose output transition
+    set the sized index."""
+    index = Corner.parse(sizing["index_corner"])
+    return Corner(index.process, index.vdd, index.temperature, SIZING_AGES[-1])
+
+
+def refined_corners(sizing):
+    """The corners where a supply refines its grids: both extreme temperatures fresh, and its sizing corner."""
+    process, vdd = sizing["process"], sizing["vdd"]
+    return [Corner(process, vdd, float(t), "fresh") for t in PROBE_TEMPERATURES] + [sizing_corner(sizing)]
+
+
+def side(temperature):
+    """The extreme temperature nearer to a corner's: the side of the range whose refinement it shares."""
+    return min(PROBE_TEMPERATURES, key=lambda t: (abs(t - temperature), t))
 
 
 def round_up(value, digits=2):
@@ -130,6 +148,14 @@ def write_configurations(root):
         name = f"signoff/ivshift-supply-{supply_name('tt', vdd)}.toml"
         written.append((name, supply, f"The fresh corners of {vdd:.2f} V at the six grid temperatures, judged by "
                                       f"signoff run {name} once the supply's chain has run"))
+    lowest = min(SUPPLIES)
+    first_run = [Corner("tt", lowest, float(t), age) for t, age in
+                 ((min(GRID_TEMPERATURES), "fresh"), (max(GRID_TEMPERATURES), "fresh"),
+                  (min(GRID_TEMPERATURES), "10y"), (25.0, "fresh"), (25.0, "10y"))]
+    name = f"signoff/ivshift-run-{supply_name('tt', lowest)}.toml"
+    written.append((name, first_run, f"The corners of {lowest:.2f} V of the first run of its per-cell grids: both "
+                                     f"extreme temperatures fresh, -40 C at 10 years, 25 C fresh and at 10 years, "
+                                     f"judged by signoff run {name}"))
     for path, chosen, title in written:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(configuration(chosen, root, title))
@@ -227,10 +253,20 @@ def sizing_step(supply, owners, results, slews, span, doublings):
             "span": max(span, needed) if added is not None else needed, "done": added is None}
 
 
+def past_reach_end(slews, transition):
+    """The sized index: extended until it holds the sizing corner's reach, then by one step of its last
+    interval's width, so that a corner of the supply a little slower than the sizing corner stays inside."""
+    slews = list(slews)
+    while max(slews) < EXTEND_MARGIN * transition:
+        slews.append(extension_point(slews, transition))
+    slews.append(round_up(2 * slews[-1] - slews[-2]))
+    return slews
+
+
 def sizing_hash(process, vdd, cells, shifts, condition):
     digest = hashlib.sha256(json.dumps([process, vdd, sorted(cells), shifts, condition.vdd, condition.temperature,
                                         condition.period, WINDOW_FACTOR, SIZING_AGES, MAX_DOUBLINGS,
-                                        EXTEND_MARGIN, PROVISIONAL_STEPS], sort_keys=True).encode())
+                                        EXTEND_MARGIN, PROVISIONAL_STEPS, "one step past"], sort_keys=True).encode())
     digest.update(SOURCE_DIGEST.encode())
     return digest.hexdigest()
 
@@ -295,8 +331,10 @@ def size_supply(process, vdd, cells, root, pool, condition):
             break
     else:
         raise RuntimeError(f"supply {supply}: slew index and window still moving after {round_number} rounds")
+    slews = past_reach_end(slews, transition[0])
     log(f"{supply}: window {span / NS:g} ns from {settled[1][0]} {settled[1][1]} {settled[1][2]} settling at "
-        f"{settled[0]:.4g} ns; slew index ends at {max(slews)} ns, set by {transition[1][0]}")
+        f"{settled[0]:.4g} ns; slew index ends at {max(slews)} ns, one step past the reach "
+        f"{EXTEND_MARGIN * transition[0]:.4g} ns of {transition[1][0]}")
     probe_setup = Setup(Corner(process, vdd, float(PROBE_TEMPERATURES[0]), "fresh"), cells, root, None, span)
     steps, tolerances, choice = choose_steps(probe_setup, runner, slews, loads)
     record = {
@@ -330,22 +368,29 @@ def size_supply(process, vdd, cells, root, pool, condition):
 # supply plans
 
 def union_plan(sizing, refined):
-    """The supply plan: the union of the grids refined at both extreme temperatures, with the sizing's
-    window and step counts. refined holds each extreme corner's records by cell."""
-    slews, loads = set(), set()
+    """The supply plan: each cell's union of its grids refined at the supply's refined corners, with the
+    sizing's window and step counts, and the reach refined on each side of the temperature range.
+    refined holds each refined corner's records by cell."""
+    grids = {}
     for records in refined.values():
-        first = next(iter(records.values()))
-        slews |= set(first["slews"])
-        loads |= set(first["loads"])
+        for name, data in records.items():
+            slews, loads = grids.setdefault(name, (set(), set()))
+            slews |= set(data["slews"])
+            loads |= set(data["loads"])
+    checked = {}
+    for corner_name, records in refined.items():
+        temperature = side(Corner.parse(corner_name).temperature)
+        reach = next(iter(records.values()))["reach_ns"]
+        checked[temperature] = max(checked.get(temperature, 0.0), reach)
     return {
         "supply": sizing["supply"],
         "span_ns": sizing["span_ns"],
-        "slews": sorted(slews),
-        "loads": sorted(loads),
+        "grids": {name: {"slews": sorted(s), "loads": sorted(l)} for name, (s, l) in grids.items()},
         "steps": dict(sizing["steps"]),
         "trtol": named_tolerances(sizing.get("trtol", {})),
         "index_corner": sizing["index_corner"],
         "window_corner": sizing["window_corner"],
+        "checked_below": {f"{t:g}": checked[t] for t in sorted(checked)},
         "refined": sorted(refined),
     }
 
@@ -356,27 +401,33 @@ def supply_plan_path(root, supply):
 
 def write_supply_plan(plan, root, commit):
     lines = [
-        f"# Generated by python3 -m ivshift release (ivshift/release.py) at {commit}: the union of the",
-        "# grids refined at the supply's two extreme temperatures, fresh. Do not edit.",
+        f"# Generated by python3 -m ivshift release (ivshift/release.py) at {commit}: each cell's union of its",
+        "# grids refined at the supply's refined corners. Do not edit.",
         f'supply = "{plan["supply"]}"',
         f"span_ns = {plan['span_ns']:.6g}",
-        f"slews = {numbers(plan['slews'])}",
-        f"loads = {numbers(plan['loads'])}",
         f'index_corner = "{plan["index_corner"]}"',
         f'window_corner = "{plan["window_corner"]}"',
         "refined = [" + ", ".join(f'"{name}"' for name in plan["refined"]) + "]",
         "",
+        "# the reach (ns) refined on each side of the temperature range, by its extreme temperature",
+        "[checked_below]",
+    ] + [f'"{t}" = {reach:.6g}' for t, reach in plan["checked_below"].items()] + [
+        "",
         "[steps]",
-    ] + [f"{name} = {count}" for name, count in plan["steps"].items()] + tolerance_lines(plan)
+    ] + [f"{name} = {count}" for name, count in plan["steps"].items()] + tolerance_lines(plan) + \
+        grid_lines(plan["grids"])
     path = supply_plan_path(root, plan["supply"])
     write_atomic(path, "\n".join(lines) + "\n")
     return path
 
 
 def corner_plan(plan, corner):
-    """The plan of one reused corner of the supply: its grid, window and step counts."""
-    return {"corner": corner.name, "slews": list(plan["slews"]), "loads": list(plan["loads"]),
-            "steps": dict(plan["steps"]), "span_ns": plan["span_ns"], "trtol": dict(plan.get("trtol", {}))}
+    """The plan of one reused corner of the supply: each cell's grid, the window, the step counts, and the
+    reach refined on its side, past which it runs the midpoint checks of the slew intervals it keeps."""
+    return {"corner": corner.name, "grids": {name: {axis: list(values) for axis, values in g.items()}
+                                             for name, g in plan["grids"].items()},
+            "steps": dict(plan["steps"]), "span_ns": plan["span_ns"], "trtol": dict(plan.get("trtol", {})),
+            "checked_below": plan["checked_below"][f"{side(corner.temperature):g}"]}
 
 
 # corners
@@ -451,13 +502,13 @@ def release(corners, cells=None, root="build/release", jobs=None, condition=None
                     log(f"{supply}: sized at {sizings[supply]['span_ns']:g} ns, steps {sizings[supply]['steps']}")
                     spent += sizings[supply]["core_seconds"]
                 sizing = sizings[supply]
-                if refined_at_extreme(corner) or corner.name in alone:
+                refining = [c.name for c in refined_corners(sizing)]
+                if corner.name in refining or corner.name in alone:
                     refine_from = sizing
                 else:
                     if supply not in plans:
                         refined = {}
-                        for t in PROBE_TEMPERATURES:
-                            other = Corner(corner.process, corner.vdd, float(t), "fresh")
+                        for other in refined_corners(sizing):
                             refined[other.name] = build_corner(other, cells, root, jobs, condition, supply=sizing,
                                                                pool=pool)
                         plans[supply] = union_plan(sizing, refined)
@@ -495,8 +546,10 @@ def progress_line(corner, mode, wall, done, left, spent, kinds, jobs, sizings, c
     mean = {kind: sum(values) / len(values) for kind, values in kinds.items() if values}
     remaining, unknown = 0.0, set()
     supplies_left = set()
+    refining = {c.name for sizing in sizings.values() for c in refined_corners(sizing)}
     for corner_left in left:
-        kind = "refined" if chained(corner_left) and refined_at_extreme(corner_left) else "planned"
+        kind = "refined" if chained(corner_left) and (refined_at_extreme(corner_left) or
+                                                      corner_left.name in refining) else "planned"
         if chained(corner_left):
             supplies_left.add(supply_name(corner_left.process, corner_left.vdd))
         if kind in mean:
@@ -546,9 +599,11 @@ def supply_costs(root, process, vdd):
     for corner in release_corners(process):
         if corner.process != process or abs(corner.vdd - vdd) > 1e-9:
             continue
-        extreme = refined_at_extreme(corner)
+        extreme = corner.name in {c.name for c in refined_corners(sizing)}
         records = corner_records(root, corner, "refined" if extreme else "planned")
-        if records:
+        if records and any(data.get("mode") == "refined on its own" for data in records.values()):
+            alone[corner.name] = records
+        elif records:
             (refined if extreme else reused)[corner.name] = records
         elif not extreme:
             records = corner_records(root, corner, "refined")

@@ -3,6 +3,7 @@
 import bisect
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from ivshift.char import grid
@@ -101,7 +102,8 @@ def bump_points(slews, loads, height, slew_bow=0.0, load_bow=0.0):
 @pytest.mark.parametrize("centres", [False, True])
 def test_centre_miss_adds_both_midpoints(centres):
     setup, points = bump_points(SLEWS, LOADS, 0.2)
-    slew_checks, load_checks, rows = midpoint_checks(setup, points, SLEWS, LOADS, centres)
+    checks, rows = midpoint_checks(setup, points, {"inv": (SLEWS, LOADS)}, centres)
+    slew_checks, load_checks = checks["inv"]
     added = grid.refine_axis(SLEWS, slew_checks), grid.refine_axis(LOADS, load_checks)
     print(f"centres checked: {centres}, {len(rows)} checks, adds {added}")
     if centres:
@@ -115,8 +117,8 @@ def test_centre_miss_goes_to_the_axis_that_bows_more(axis):
     # a bow of 0.02 keeps every edge midpoint inside the bound, and the centre misses by far
     bows = {"slew_bow": 0.02} if axis == "slew" else {"load_bow": 0.02}
     setup, points = bump_points(SLEWS, LOADS, 0.2, **bows)
-    slew_checks, load_checks, _ = midpoint_checks(setup, points, SLEWS, LOADS, centres=True)
-    edges_only = midpoint_checks(setup, points, SLEWS, LOADS, centres=False)
+    slew_checks, load_checks = midpoint_checks(setup, points, {"inv": (SLEWS, LOADS)}, centres=True)[0]["inv"]
+    edges_only = midpoint_checks(setup, points, {"inv": (SLEWS, LOADS)}, centres=False)[0]["inv"]
     added = grid.refine_axis(SLEWS, slew_checks), grid.refine_axis(LOADS, load_checks)
     print(f"{axis} bows: adds {added}")
     assert grid.refine_axis(SLEWS, edges_only[0]) == [] and grid.refine_axis(LOADS, edges_only[1]) == []
@@ -126,7 +128,7 @@ def test_centre_miss_goes_to_the_axis_that_bows_more(axis):
 def test_centre_of_an_axis_that_already_misses_adds_nothing_more():
     # the loads bow past the bound on every edge, so the centres add no slew
     setup, points = bump_points(SLEWS, LOADS, 0.0, load_bow=0.5)
-    slew_checks, load_checks, _ = midpoint_checks(setup, points, SLEWS, LOADS, centres=True)
+    slew_checks, load_checks = midpoint_checks(setup, points, {"inv": (SLEWS, LOADS)}, centres=True)[0]["inv"]
     added = grid.refine_axis(SLEWS, slew_checks), grid.refine_axis(LOADS, load_checks)
     print(f"loads bow past the bound: adds {added}")
     assert added == ([], [0.03, 0.125])
@@ -143,7 +145,7 @@ def test_centre_just_past_the_bound(height, added):
     # The first cell's centre interpolates to 2.0, so the bound of 3% of the simulated value is
     # met at a rise of 0.06 / 0.97 = 0.06186; every other centre lies higher and stays inside.
     setup, points = bump_points(SLEWS, LOADS, height)
-    slew_checks, load_checks, _ = midpoint_checks(setup, points, SLEWS, LOADS, centres=True)
+    slew_checks, load_checks = midpoint_checks(setup, points, {"inv": (SLEWS, LOADS)}, centres=True)[0]["inv"]
     found = grid.refine_axis(SLEWS, slew_checks), grid.refine_axis(LOADS, load_checks)
     print(f"centre {height} above the plane: adds {found}")
     assert found == (([0.2], [0.03]) if added else ([], []))
@@ -179,14 +181,14 @@ def test_reach_is_the_slew_a_chain_of_cells_sustains():
     slews = [0.02, 1.0, 5.0, 50.0, 220.0]
     # 1.2 x 2 = 2.4 ns takes in the 1 ns slew, whose 3 ns gives 3.6 ns; the 5 ns slew stays outside
     transitions = {0.02: 2.0, 1.0: 3.0, 5.0: 6.0, 50.0: 40.0, 220.0: 56.0}
-    reach = corner_reach(Reaching(), reach_points(transitions), slews, [0.001, 0.3])
+    reach = corner_reach(Reaching(), reach_points(transitions), {"sg13g2_inv_1": (slews, [0.001, 0.3])})
     print("reach", reach)
     assert reach == pytest.approx(3.6)
     # just past 5 ns the chain takes in the 5 ns slew, and then 1.2 x 6 = 7.2 ns
     transitions[1.0] = 4.17
-    assert corner_reach(Reaching(), reach_points(transitions), slews, [0.001, 0.3]) == pytest.approx(7.2)
+    assert corner_reach(Reaching(), reach_points(transitions), {"sg13g2_inv_1": (slews, [0.001, 0.3])}) == pytest.approx(7.2)
     transitions[1.0] = 4.16
-    assert corner_reach(Reaching(), reach_points(transitions), slews, [0.001, 0.3]) == pytest.approx(4.992)
+    assert corner_reach(Reaching(), reach_points(transitions), {"sg13g2_inv_1": (slews, [0.001, 0.3])}) == pytest.approx(4.992)
 
 
 def test_checks_stop_at_the_reach():
@@ -233,9 +235,9 @@ def test_transition_at_the_index_end_extends_it(tmp_path, transition, extend, sl
     setup = Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1"], root=tmp_path)
     pool = EndPool(transition)
     found = refine(setup, Runner(pool, Journal(tmp_path, "e" * 64)), {"sg13g2_inv_1": 25},
-                   [0.0186, 0.174, 2.5074], [0.001, 0.039, 0.3], extend=extend)
-    print(f"transition {transition} ns at 2.5074 ns: slews {found[0]}")
-    assert found[0] == slews
+                   {"sg13g2_inv_1": ([0.0186, 0.174, 2.5074], [0.001, 0.039, 0.3])}, extend=extend)
+    print(f"transition {transition} ns at 2.5074 ns: slews {found[0]['sg13g2_inv_1'][0]}")
+    assert found[0]["sg13g2_inv_1"][0] == slews
 
 
 def test_transition_past_a_sized_index_fails(tmp_path):
@@ -245,4 +247,133 @@ def test_transition_past_a_sized_index_fails(tmp_path):
     with pytest.raises(RuntimeError, match="output transition 2.508 ns lies past the slew index end 2.5074 ns of "
                                            "its supply's sizing"):
         refine(setup, Runner(EndPool(2.508), Journal(tmp_path, "e" * 64)), {"sg13g2_inv_1": 25},
-               [0.0186, 0.174, 2.5074], [0.001, 0.039, 0.3], extend=False)
+               {"sg13g2_inv_1": ([0.0186, 0.174, 2.5074], [0.001, 0.039, 0.3])}, extend=False)
+
+
+# each corner's slew index to its reach, on each cell's own grid
+
+class Rows:
+    """Answers every row at once and records the points asked. Delays are planes in slew and load, so no
+    midpoint misses unless bump names a (cell, slew) whose delays rise by it; each cell's output transition
+    at a slew is given by transition(cell, slew)."""
+
+    jobs = 1
+
+    def __init__(self, transition, bump=None):
+        self.transition = transition
+        self.bump = bump or {}
+        self.asked = []
+
+    def map(self, function, argument_lists, label=None, each=None):
+        results = []
+        for index, (measure, job) in enumerate(argument_lists):
+            rows = []
+            for load in job.loads:
+                self.asked.append((job.cell, job.slew, load))
+                rise = 0.1 + job.slew + load + self.bump.get((job.cell, job.slew), 0.0)
+                value = self.transition(job.cell, job.slew)
+                rows.append({"cell_rise": rise, "cell_fall": 0.1 + job.slew + 2 * load,
+                             "rise_transition": value, "fall_transition": value / 2,
+                             "rise_power": 1e-3, "fall_power": 1e-3})
+            outcome = (rows, 1, 0.01, {})
+            results.append(outcome)
+            each(index, outcome)
+        return results
+
+
+def covered(tmp_path, cells, pool, grids, extend=False, corner="tt_0p55V_25C_fresh"):
+    from ivshift.char.corner import Setup, cover
+    from ivshift.runs import Journal, Runner
+    setup = Setup(corner, cells, root=tmp_path)
+    points = {}
+    result = cover(setup, Runner(pool, Journal(tmp_path, "c" * 64)), {name: 25 for name in cells}, grids, points,
+                   "test", extend)
+    return setup, points, result
+
+
+@pytest.mark.parametrize("reach, end", [(2.0, 2.0), (2.0001, 4.0), (1.9999, 2.0)])
+def test_reach_just_past_a_grid_value_keeps_the_next(reach, end):
+    from ivshift.char.corner import index_end
+    slews = [0.02, 0.5, 2.0, 4.0, 8.0]
+    kept = slews[:index_end(slews, reach)]
+    print(f"reach {reach} ns keeps {kept}")
+    assert kept[-1] == end
+
+
+def test_a_warm_corner_runs_no_slew_past_its_reach(tmp_path):
+    slews, loads = [0.02, 0.1, 0.5, 2.0, 10.0, 50.0, 250.0], [0.001, 0.3]
+    pool = Rows(lambda cell, slew: 0.3)
+    _, _, (kept, reach, largest, _) = covered(tmp_path, ["sg13g2_inv_1"], pool,
+                                              {"sg13g2_inv_1": (slews, loads)})
+    asked = sorted({slew for _, slew, _ in pool.asked})
+    print(f"reach {reach:.4g} ns: kept {kept['sg13g2_inv_1'][0]}, ran slews {asked}")
+    assert reach == pytest.approx(0.36)
+    assert kept["sg13g2_inv_1"][0] == [0.02, 0.1, 0.5]
+    assert asked == [0.02, 0.1, 0.5]
+
+
+def test_a_reach_past_the_sized_index_fails_naming_the_corner(tmp_path):
+    slews, loads = [0.02, 0.5, 2.0], [0.001, 0.3]
+    with pytest.raises(RuntimeError, match=r"corner tt_0p55V_25C_fresh: reach 2\.04 ns lies past the slew index end "
+                                           r"2\.0 ns of its supply's sizing \(sg13g2_inv_1\); size the supply again"):
+        covered(tmp_path, ["sg13g2_inv_1"], Rows(lambda cell, slew: 1.7),
+                {"sg13g2_inv_1": (slews, loads)})
+
+
+def test_every_cell_holds_the_largest_transition_of_any(tmp_path):
+    """sg13g2_nand2_2 drives 2.508 ns at every slew, 0.02% past sg13g2_inv_1's index end of 2.5074 ns: the
+    inverter's index is extended to 1.2 times it, rounded up, and the nand's own index already holds it."""
+    loads = [0.001, 0.3]
+    grids = {"sg13g2_inv_1": ([0.0186, 0.174, 2.5074], loads), "sg13g2_nand2_2": ([0.0186, 0.174, 4.5], loads)}
+    pool = Rows(lambda cell, slew: 2.508 if cell == "sg13g2_nand2_2" else 0.1)
+    _, _, (kept, reach, largest, extended) = covered(tmp_path, list(grids), pool, grids, extend=True)
+    print(f"largest {largest}, reach {reach:.4g}: {kept}")
+    assert kept["sg13g2_inv_1"][0] == [0.0186, 0.174, 2.5074, 3.1]
+    assert kept["sg13g2_nand2_2"][0] == [0.0186, 0.174, 4.5]
+    with pytest.raises(RuntimeError, match=r"reach 3\.01 ns lies past the slew index end 2\.5074 ns of its supply's "
+                                           r"sizing \(sg13g2_inv_1\)"):
+        covered(tmp_path, list(grids), Rows(pool.transition), grids, extend=False)
+
+
+def test_each_cell_runs_its_own_grid_only(tmp_path):
+    grids = {"sg13g2_inv_1": ([0.02, 0.5, 2.0], [0.001, 0.3]),
+             "sg13g2_nand2_2": ([0.02, 0.1, 0.5, 2.0], [0.001, 0.039, 0.3])}
+    pool = Rows(lambda cell, slew: 1.0)
+    covered(tmp_path, list(grids), pool, grids)
+    for name, (slews, loads) in grids.items():
+        asked = {(slew, load) for cell, slew, load in pool.asked if cell == name}
+        print(name, sorted(asked))
+        assert asked == {(slew, load) for slew in slews for load in loads}
+
+
+def past_reach_checks(tmp_path, bump=None):
+    from ivshift.char.corner import past_reach
+    from ivshift.runs import Journal, Runner
+    slews, loads = [0.02, 0.1, 0.5, 2.0, 10.0, 50.0], [0.001, 0.3]
+    # 1.2 ns of reach from the smallest slews takes in 0.5 ns, whose 2 ns takes in 2 ns, whose 6 ns gives 7.2
+    # (straight between grid slews, so that no midpoint misses)
+    pool = Rows(lambda cell, slew: float(np.interp(slew, [0.1, 0.5, 2.0], [1.0, 2.0, 6.0])), bump)
+    setup, points, (kept, reach, _, _) = covered(tmp_path, ["sg13g2_inv_1"], pool, {"sg13g2_inv_1": (slews, loads)})
+    table = set(pool.asked)
+    runner = Runner(pool, Journal(tmp_path, "d" * 64))
+    misses, rows = past_reach(setup, runner, {"sg13g2_inv_1": 25}, kept, points, reach, 0.5)
+    return kept, reach, set(pool.asked) - table, misses
+
+
+def test_a_reused_corner_checks_the_intervals_past_the_reach_refined_on_its_side(tmp_path):
+    """Refined on its side up to 0.5 ns, a corner that reaches 7.2 ns keeps the index to 10 ns and checks the
+    intervals from 0.5 to 2 and from 2 to 10 ns, and no other."""
+    kept, reach, asked, misses = past_reach_checks(tmp_path)
+    slews = sorted({slew for _, slew, _ in asked})
+    print(f"reach {reach:.4g} ns, kept {kept['sg13g2_inv_1'][0]}, checks at slews {slews}")
+    assert reach == pytest.approx(7.2)
+    assert kept["sg13g2_inv_1"][0] == [0.02, 0.1, 0.5, 2.0, 10.0]
+    assert {slew for _, slew, load in asked if load in (0.001, 0.3)} == {1.25, 6.0}
+    assert {slew for _, slew, load in asked if load == 0.1505} == {0.5, 2.0, 10.0}
+    assert misses == {}
+
+
+def test_a_past_reach_miss_names_its_cell_and_interval(tmp_path):
+    kept, reach, asked, misses = past_reach_checks(tmp_path, bump={("sg13g2_inv_1", 6.0): 1.0})
+    print("misses", misses)
+    assert misses == {"sg13g2_inv_1": ([6.0], [])}

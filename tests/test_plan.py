@@ -9,11 +9,12 @@ from ivshift.char.corner import choose_steps, extension_point, matches_reference
 from ivshift.char.plan import PlanError, read_plan, write_plan
 from ivshift.runs import Journal, Runner
 
+# each cell on a grid of its own
 RESULTS = {
     "sg13g2_inv_1": {"corner": "tt_1p20V_25C_fresh", "slews": [0.0186, 0.174, 4.5], "loads": [0.001, 0.3],
                      "steps": 150, "commit": "abc1234", "date": "2026-12-20 19:00 UTC"},
-    "sg13g2_mux2_1": {"corner": "tt_1p20V_25C_fresh", "slews": [0.0186, 0.174, 4.5], "loads": [0.001, 0.3],
-                      "steps": 400, "commit": "abc1234", "date": "2026-12-20 19:00 UTC"},
+    "sg13g2_mux2_1": {"corner": "tt_1p20V_25C_fresh", "slews": [0.0186, 0.0963, 0.174, 4.5],
+                      "loads": [0.001, 0.039, 0.3], "steps": 400, "commit": "abc1234", "date": "2026-12-20 19:00 UTC"},
 }
 
 
@@ -21,8 +22,10 @@ def test_plan_round_trip(tmp_path):
     path = write_plan(RESULTS, tmp_path)
     print(path.read_text())
     plan = read_plan(tmp_path, "tt_1p20V_25C_fresh")
-    assert plan["slews"] == [0.0186, 0.174, 4.5]
-    assert plan["loads"] == [0.001, 0.3]
+    assert plan["grids"] == {
+        "sg13g2_inv_1": {"slews": [0.0186, 0.174, 4.5], "loads": [0.001, 0.3]},
+        "sg13g2_mux2_1": {"slews": [0.0186, 0.0963, 0.174, 4.5], "loads": [0.001, 0.039, 0.3]},
+    }
     assert plan["steps"] == {"sg13g2_inv_1": 150, "sg13g2_mux2_1": 400}
 
 
@@ -61,14 +64,20 @@ def test_missing_plan_fails(tmp_path):
 @pytest.mark.parametrize("change, message", [
     (lambda t: t.replace("[steps]", "[steps"), "does not parse"),
     (lambda t: t.replace('corner = "tt_1p20V_25C_fresh"', 'corner = "ff_1p32V_m40C_fresh"'), "holds corner"),
-    (lambda t: t.replace("slews = [0.0186, 0.174, 4.5]", "slews = [0.174, 0.0186, 4.5]"), "ascending"),
-    (lambda t: t.replace("loads = [0.001, 0.3]", "loads = [0.001]"), "at least two"),
+    (lambda t: t.replace("slews = [0.0186, 0.174, 4.5]", "slews = [0.174, 0.0186, 4.5]"), "inv_1.slews must be "
+                                                                                            "positive and ascending"),
+    (lambda t: t.replace("loads = [0.001, 0.3]", "loads = [0.001]"), "inv_1.loads must be a list of at least two"),
+    (lambda t: t.replace("loads = [0.001, 0.3]", 'loads = [0.001, "0.3"]'), "inv_1.loads must be a list"),
     (lambda t: t.replace("sg13g2_mux2_1 = 400", "sg13g2_mux2_1 = 0"), "positive whole number"),
     (lambda t: t.replace("sg13g2_mux2_1 = 400", 'sg13g2_mux2_1 = "400"'), "positive whole number"),
     (lambda t: t.replace('corner = "tt_1p20V_25C_fresh"\n', ""), r"no corner \("),
     (lambda t: t.replace("[steps]", "[counts]"), r"no steps \("),
-    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith(("slews", "loads"))), r"no slews, loads \("),
-    (lambda t: "# a plan whose keys were lost\n", r"no corner, slews, loads, steps \("),
+    (lambda t: t.split("[grid.")[0], r"no grid \("),
+    (lambda t: t.split("[grid.sg13g2_mux2_1]")[0], "no grid for sg13g2_mux2_1"),
+    (lambda t: t + "\n[grid.sg13g2_nor3_1]\nslews = [0.1, 0.2]\nloads = [0.1, 0.2]\n",
+     "grid of sg13g2_nor3_1, which has no step count"),
+    (lambda t: t + "extra = 1\n", "grid.sg13g2_mux2_1 must hold slews and loads and nothing else"),
+    (lambda t: "# a plan whose keys were lost\n", r"no corner, steps, grid \("),
 ])
 def test_garbled_plan_fails(tmp_path, change, message):
     path = write_plan(RESULTS, tmp_path)

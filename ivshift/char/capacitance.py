@@ -18,13 +18,14 @@ def capacitance_slew(header):
     return round((header.slew_index[0] + header.slew_index[1]) / 2, 6)
 
 
-def measure_pin_capacitance(setup, runner, steps, points, slews, loads):
+def measure_pin_capacitance(setup, runner, steps, points, grids):
     """Rise and fall capacitance of every input, each in a sensitising state, into the smallest load."""
     slew, load = capacitance_slew(setup.header), setup.header.load_index[0]
     jobs, owners = [], []
     for name, cell in setup.cells.items():
         for pin in cell.inputs:
             state = next(s for s in setup.states[name] if s.pin == pin)
+            slews, loads = grids[name]
             nearest = min(slews, key=lambda s: abs(s - slew))
             result = points[(name, state.key, nearest, loads[0])]
             ramp = slew * NS / setup.header.slew_fraction

@@ -81,12 +81,13 @@ class Setup:
                 for state in sensitising_states(cell, pin, output)
             ]
 
-    def arc_deck(self, name, trtol):
-        """The arc deck of a cell at a truncation tolerance, filled once."""
-        if (name, trtol) not in self.arc_decks:
-            self.arc_decks[(name, trtol)] = decks.fill_arc(self.kit, self.corner, self.cells[name], self.bases[name],
-                                                           self.header, self.span, trtol)
-        return self.arc_decks[(name, trtol)]
+    def arc_deck(self, name, trtol, span=None):
+        """The arc deck of a cell at a truncation tolerance and window (the setup's by default), filled once."""
+        span = span or self.span
+        if (name, trtol, span) not in self.arc_decks:
+            self.arc_decks[(name, trtol, span)] = decks.fill_arc(self.kit, self.corner, self.cells[name],
+                                                                 self.bases[name], self.header, span, trtol)
+        return self.arc_decks[(name, trtol, span)]
 
     def use_tolerances(self, tolerances):
         """Set the cells' truncation tolerances from a plan or a sizing; a cell it does not name keeps ngspice's."""
@@ -107,7 +108,7 @@ class Setup:
             slew=slew, loads=list(loads), steps=steps,
             probe=f"n.x1.{device.lower()}.nsg13_lv_pmos",
             offsets={offset_path(d): shift for d, shift in self.shifts[name].items()},
-            max_step=max_step, span=self.span,
+            max_step=max_step, span=self.span, doubled=self.arc_deck(name, trtol, 2 * self.span),
         )
 
     def input_hash(self, plan=None, cells=None):
@@ -146,6 +147,8 @@ def probe_steps(engine, jobs, ladder, energy=False):
     run at the finer tolerance with a 1 ps step cap at the nominal window. The answer lists the count
     of each tolerance in the same order, None where no count on the ladder matches.
     """
+    # a probe judges the supply's own window, so none of its runs is taken again over a doubled one
+    jobs = [replace(job, doubled=None) for job in jobs]
     fine = jobs[decks.TOLERANCES.index(decks.TRTOL_FINE)]
     reference = measure_row(engine, replace(fine, max_step=reference_step(fine.span)))[0]
     found = []
@@ -320,42 +323,106 @@ def reached(slews, reach=None):
     return sum(1 for slew in slews[:-1] if slew < reach)
 
 
-def corner_reach(setup, points, slews, loads):
+def checked_intervals(slews, reach=None, low=None):
+    """Numbers of the slew intervals that start below reach and, with low, at or past it."""
+    return [i for i in range(reached(slews, reach)) if low is None or slews[i] >= low]
+
+
+def transition_at(setup, points, name, slew, loads):
+    return max(points[(name, state.key, slew, load)][quantity]
+               for state in setup.states[name] for load in loads for quantity in SLEW_TABLES)
+
+
+def corner_reach(setup, points, grids):
     """The largest slew that a chain of the corner's own cells carries, with the index extension's margin (ns).
 
     A cell driven at slew s gives some output transition, which is the next cell's input slew. Starting
-    from the smallest slew, the reach grows to the margin times the largest transition at any grid slew
-    inside it, until no grid slew is added: the slew that the cells sustain into the largest loads.
+    from each cell's smallest slew, the reach grows to the margin times the largest transition of any
+    cell at any of its grid slews inside it, until no grid slew is added: the slew that the cells
+    sustain into their largest loads. grids holds each cell's (slews, loads) that have run.
     """
-    def transition(slew):
-        return max(points[(name, state.key, slew, load)][quantity]
-                   for name in setup.cells for state in setup.states[name]
-                   for load in loads for quantity in SLEW_TABLES)
-
-    reach = EXTEND_MARGIN * transition(slews[0])
-    for _ in slews:
-        inside = [slew for slew in slews if slew <= reach]
-        grown = max(reach, EXTEND_MARGIN * max(transition(slew) for slew in inside))
+    reach = EXTEND_MARGIN * max(transition_at(setup, points, name, slews[0], loads)
+                                for name, (slews, loads) in grids.items())
+    for _ in range(sum(len(slews) for slews, _ in grids.values())):
+        grown = max(reach, EXTEND_MARGIN * max(transition_at(setup, points, name, slew, loads)
+                                               for name, (slews, loads) in grids.items()
+                                               for slew in slews if slew <= reach))
         if grown == reach:
             break
         reach = grown
     return reach
 
 
-def midpoint_checks(setup, points, slews, loads, centres=False, reach=None):
-    """Every midpoint check on both axes, for every state and timing table, on the slew intervals
-    that start below reach (all without one).
+def largest_transition(setup, points, grids):
+    """The largest output transition of any cell on its grid, with its cell (ns)."""
+    return max((transition_at(setup, points, name, slew, loads), name)
+               for name, (slews, loads) in grids.items() for slew in slews)
+
+
+def index_end(slews, target):
+    """How many slews of an index a corner keeps: up to the first at or past target; None when none is."""
+    return next((i + 1 for i, slew in enumerate(slews) if slew >= target), None)
+
+
+def cover(setup, runner, steps, grids, points, label, extend=False):
+    """Run each cell's slews in ascending order until its index covers the corner's reach and every output
+    transition of any cell.
+
+    Each cell's index ends at the first value of its grid at or past the larger of the reach and the
+    largest output transition at the slews kept, so every cell's table holds what any cell drives. A
+    grid that ends short of that is extended, as extend_slews extends it, when extend is set; a supply's
+    sized index is shared by every corner of the supply, and there it is an error, because the supply
+    must be sized again. Returns each cell's kept grid, the reach, the largest transition with its cell,
+    and the grids with any extension.
+    """
+    grids = {name: (list(slews), list(loads)) for name, (slews, loads) in grids.items()}
+    counts = {name: 1 for name in grids}
+    for _ in range(sum(len(slews) for slews, _ in grids.values()) + MAX_ROUNDS):
+        kept = {name: (slews[:counts[name]], loads) for name, (slews, loads) in grids.items()}
+        measure_points(setup, runner, steps, table_points(setup, kept), points,
+                       f"{label}, slews to {max(max(s) for s, _ in kept.values()):g} ns")
+        reach = corner_reach(setup, points, kept)
+        largest, owner = largest_transition(setup, points, kept)
+        target = max(reach, largest)
+        ends = {name: index_end(slews, target) for name, (slews, _) in grids.items()}
+        short = [name for name, end in ends.items() if end is None]
+        if short:
+            what, value = ("output transition", largest) if largest >= reach else ("reach", reach)
+            if not extend:
+                raise RuntimeError(
+                    f"corner {setup.corner.name}: {what} {value:.4g} ns lies past the slew index end "
+                    f"{max(grids[short[0]][0])} ns of its supply's sizing ({short[0]}); size the supply again")
+            point = extension_point([0.0], max(reach / EXTEND_MARGIN, largest))
+            log(f"{setup.corner.name}: {what} {value:.4g} ns ({owner}) past the slew index of "
+                f"{', '.join(short)}, adds {point} ns")
+            for name in short:
+                grids[name] = (grid.merge(grids[name][0], [point]), grids[name][1])
+            continue
+        grown = {name: max(counts[name], ends[name]) for name in grids}
+        if grown == counts:
+            return kept, reach, (largest, owner), grids
+        counts = grown
+    raise RuntimeError(f"corner {setup.corner.name}: slew index still moving after {MAX_ROUNDS} extensions")
+
+
+def midpoint_checks(setup, points, grids, centres=False, reach=None, low=None):
+    """Every midpoint check on both axes, for every cell, state and timing table, on the slew intervals
+    that start below reach (all without one) and, with low, at or past low.
 
     With centres, the centre of every cell of the table is checked too. A centre that misses counts
     against the axis whose midpoints on the cell's edges miss more (relative to the bound), because a
     point added on that axis turns the centre into a midpoint check on it; with no such axis, against both.
+    Returns each cell's (slew checks, load checks) and the rows of every check.
     """
-    slew_checks, load_checks, rows = [], [], []
-    count = reached(slews, reach)
-    mid_slews = [grid.round_index(m) for m in grid.midpoints(slews)][:count]
-    mid_loads = [grid.round_index(m) for m in grid.midpoints(loads)]
-    row_slews = slews[:count + 1]
+    checks, rows = {}, []
     for name in setup.cells:
+        slews, loads = grids[name]
+        slew_checks, load_checks = [], []
+        checks[name] = (slew_checks, load_checks)
+        intervals = checked_intervals(slews, reach, low)
+        mid_slews = {i: grid.round_index(0.5 * (slews[i] + slews[i + 1])) for i in intervals}
+        mid_loads = [grid.round_index(m) for m in grid.midpoints(loads)]
+        row_slews = sorted({slews[k] for i in intervals for k in (i, i + 1)})
         for state in setup.states[name]:
             for quantity in TIMING:
                 values = table(points, name, state.key, slews, loads, quantity)
@@ -367,7 +434,7 @@ def midpoint_checks(setup, points, slews, loads, centres=False, reach=None):
                     return simulated, interpolated
 
                 edges = {}
-                for i, slew in enumerate(mid_slews):
+                for i, slew in mid_slews.items():
                     for load in loads:
                         edges[(slew, load)] = check(slew, load)
                         slew_checks.append((i, *edges[(slew, load)]))
@@ -377,7 +444,7 @@ def midpoint_checks(setup, points, slews, loads, centres=False, reach=None):
                         load_checks.append((j, *edges[(slew, load)]))
                 if not centres:
                     continue
-                for i, slew in enumerate(mid_slews):
+                for i, slew in mid_slews.items():
                     for j, load in enumerate(mid_loads):
                         centre = check(slew, load)
                         along_slew = sum(grid.bound_share(*edges[(slew, l)]) for l in loads[j:j + 2])
@@ -386,22 +453,23 @@ def midpoint_checks(setup, points, slews, loads, centres=False, reach=None):
                             slew_checks.append((i, *centre))
                         if along_load >= along_slew:
                             load_checks.append((j, *centre))
-    return slew_checks, load_checks, rows
+    return checks, rows
 
 
-def table_points(setup, slews, loads):
-    return [(name, state.key, slew, load) for name in setup.cells for state in setup.states[name]
+def table_points(setup, grids):
+    return [(name, state.key, slew, load) for name, (slews, loads) in grids.items() for state in setup.states[name]
             for slew in slews for load in loads]
 
 
-def wanted_points(setup, slews, loads, centres=False, reach=None):
-    count = reached(slews, reach)
-    mid_slews = [grid.round_index(m) for m in grid.midpoints(slews)][:count]
-    mid_loads = [grid.round_index(m) for m in grid.midpoints(loads)]
-    wanted = table_points(setup, slews, loads)
-    for name in setup.cells:
+def wanted_points(setup, grids, centres=False, reach=None, low=None):
+    wanted = table_points(setup, grids)
+    for name, (slews, loads) in grids.items():
+        intervals = checked_intervals(slews, reach, low)
+        mid_slews = [grid.round_index(0.5 * (slews[i] + slews[i + 1])) for i in intervals]
+        mid_loads = [grid.round_index(m) for m in grid.midpoints(loads)]
+        row_slews = sorted({slews[k] for i in intervals for k in (i, i + 1)})
         for state in setup.states[name]:
-            wanted += [(name, state.key, slew, load) for slew in slews[:count + 1] for load in mid_loads]
+            wanted += [(name, state.key, slew, load) for slew in row_slews for load in mid_loads]
             wanted += [(name, state.key, slew, load) for slew in mid_slews for load in loads]
             if centres:
                 wanted += [(name, state.key, slew, load) for slew in mid_slews for load in mid_loads]
@@ -413,64 +481,54 @@ def checks_centres(corner):
     return corner.temperature in PROBE_TEMPERATURES
 
 
-def largest_transition(setup, points, slews, loads):
-    return max(
-        points[(name, state.key, slew, load)][quantity]
-        for name in setup.cells for state in setup.states[name]
-        for slew in slews for load in loads for quantity in SLEW_TABLES
-    )
+def added_points(grids, checks):
+    """The slews and loads that the midpoint checks add to each cell's grid."""
+    return {name: (grid.refine_axis(grids[name][0], slew_checks), grid.refine_axis(grids[name][1], load_checks))
+            for name, (slew_checks, load_checks) in checks.items()}
 
 
-def refine(setup, runner, steps, slews, loads, extend=True):
-    """Add midpoints until every check on the slew intervals that the corner's own cells reach passes.
+def refine(setup, runner, steps, grids, extend=True, points=None):
+    """Add midpoints to each cell's grid until every check on the slew intervals that the corner reaches passes.
 
-    A supply's slew index is sized at its slowest corner, so a faster corner of the supply holds slews
-    that none of its cells drives; there, with slow ramps into small loads, delays cross zero, where no
-    relative bound can be met. Refinement therefore checks the slew intervals that start below the
-    corner's reach (corner_reach), and the table points beyond it are simulated as every other.
-
-    The index was extended at the provisional step count, so an output transition at the chosen count can
-    still end just past it; with extend the index then grows as extend_slews grows it, and without (a
-    supply's sized index, which every corner of the supply shares) that is an error.
+    grids holds each cell's (slews, loads) to start from. A supply's slew index is sized at its slowest
+    corner, and a faster corner keeps each cell's slews only up to its own reach (cover); there, with slow
+    ramps into small loads, delays cross zero, where no relative bound can be met. Refinement therefore
+    checks the slew intervals that start below the corner's reach, and each cell's grid grows for its own
+    arcs only. Returns the kept grids, the points, the checks' rows, the rounds and the reach.
     """
-    slews = [grid.round_index(s) for s in slews]
-    loads = [grid.round_index(l) for l in loads]
+    grids = {name: ([grid.round_index(s) for s in slews], [grid.round_index(l) for l in loads])
+             for name, (slews, loads) in grids.items()}
     centres = checks_centres(setup.corner)
-    points = {}
+    points = {} if points is None else points
     for round_number in range(1, MAX_ROUNDS + 1):
-        label = f"{setup.corner.name}: round {round_number}, points of grid {len(slews)}x{len(loads)}"
-        measure_points(setup, runner, steps, table_points(setup, slews, loads), points, label)
-        transition = largest_transition(setup, points, slews, loads)
-        point = extension_point(slews, transition)
-        if point is not None and extend:
-            log(f"{setup.corner.name}: output transition {transition:.4g} ns at the chosen step counts past the "
-                f"slew index, adds {point} ns")
-            slews = grid.merge(slews, [point])
-            continue
-        if point is not None:
-            raise RuntimeError(
-                f"corner {setup.corner.name}: output transition {transition:.4g} ns lies past the slew index "
-                f"end {max(slews)} ns of its supply's sizing"
-            )
-        reach = corner_reach(setup, points, slews, loads)
-        measure_points(setup, runner, steps, wanted_points(setup, slews, loads, centres, reach), points,
+        label = f"{setup.corner.name}: round {round_number}"
+        kept, reach, _, grids = cover(setup, runner, steps, grids, points, label, extend)
+        measure_points(setup, runner, steps, wanted_points(setup, kept, centres, reach), points,
                        f"{label}, midpoints below {reach:.4g} ns")
-        slew_checks, load_checks, rows = midpoint_checks(setup, points, slews, loads, centres, reach)
-        added_slews = grid.refine_axis(slews, slew_checks)
-        added_loads = grid.refine_axis(loads, load_checks)
-        log(f"{setup.corner.name}: round {round_number}, grid {len(slews)}x{len(loads)}, checked below "
-            f"{reach:.4g} ns, adds {len(added_slews)} slews and {len(added_loads)} loads")
-        if not added_slews and not added_loads:
+        checks, rows = midpoint_checks(setup, points, kept, centres, reach)
+        added = added_points(kept, checks)
+        log(f"{setup.corner.name}: round {round_number}, checked below {reach:.4g} ns, grids " + ", ".join(
+            f"{name} {len(kept[name][0])}x{len(kept[name][1])} +{len(s)}/{len(l)}" for name, (s, l) in added.items()))
+        if not any(s or l for s, l in added.values()):
             break
-        slews = grid.merge(slews, added_slews)
-        loads = grid.merge(loads, added_loads)
+        for name, (slews, loads) in added.items():
+            grids[name] = (grid.merge(grids[name][0], slews), grid.merge(grids[name][1], loads))
     else:
-        label = f"{setup.corner.name}: last check, grid {len(slews)}x{len(loads)}"
-        measure_points(setup, runner, steps, table_points(setup, slews, loads), points, label)
-        reach = corner_reach(setup, points, slews, loads)
-        measure_points(setup, runner, steps, wanted_points(setup, slews, loads, centres, reach), points, label)
-        rows = midpoint_checks(setup, points, slews, loads, centres, reach)[2]
-    return slews, loads, points, rows, round_number, reach
+        label = f"{setup.corner.name}: last check"
+        kept, reach, _, grids = cover(setup, runner, steps, grids, points, label, extend)
+        measure_points(setup, runner, steps, wanted_points(setup, kept, centres, reach), points, label)
+        rows = midpoint_checks(setup, points, kept, centres, reach)[1]
+    return kept, points, rows, round_number, reach
+
+
+def past_reach(setup, runner, steps, kept, points, reach, low):
+    """The midpoint checks of a reused corner on the slew intervals it keeps past low, the reach refined on
+    its side of the temperature range: each cell's checks that miss, and the rows of all."""
+    measure_points(setup, runner, steps, wanted_points(setup, kept, False, reach, low), points,
+                   f"{setup.corner.name}: midpoints from {low:.4g} to {reach:.4g} ns")
+    checks, rows = midpoint_checks(setup, points, kept, False, reach, low)
+    misses = {name: added for name, added in added_points(kept, checks).items() if added[0] or added[1]}
+    return misses, rows
 
 
 def read_cache(cache, cells, digest):
@@ -488,6 +546,34 @@ def read_cache(cache, cells, digest):
             if isinstance(data, dict) and data.get("input_hash") == digest:
                 cached[name] = data
     return cached
+
+
+def doubled_runs(points, name, cell_grid):
+    """The table points of a cell that ran again over a doubled window, with the first run's error."""
+    slews, loads = cell_grid
+    return [{"state": key, "slew": slew, "load": load, "error": result["doubled_window"]}
+            for (owner, key, slew, load), result in sorted(points.items(), key=lambda item: str(item[0]))
+            if owner == name and slew in slews and load in loads and "doubled_window" in result]
+
+
+def supply_grids(supply, cells):
+    """Each cell's grid to refine from: its own in a supply plan, else the sizing's index for every cell."""
+    if "grids" in supply:
+        return {name: (supply["grids"][name]["slews"], supply["grids"][name]["loads"]) for name in cells}
+    return {name: (supply["slews"], supply["loads"]) for name in cells}
+
+
+def run_past_reach(setup, runner, steps, kept, points, reach, low):
+    """The past-reach checks of a reused corner, as its record keeps them."""
+    misses, rows = past_reach(setup, runner, steps, kept, points, reach, low)
+    record = {"checked_from_ns": low, "reach_ns": round(reach, 6), "checks": len(rows),
+              "misses": {name: {"slews": s, "loads": l} for name, (s, l) in misses.items()}, "refined": False}
+    if misses:
+        log(f"{setup.corner.name}: past-reach checks from {low:.4g} ns miss for {', '.join(misses)}: the corner is "
+            f"refined on its own")
+    else:
+        log(f"{setup.corner.name}: {len(rows)} past-reach checks from {low:.4g} to {reach:.4g} ns pass")
+    return record
 
 
 def window_of(plan):
@@ -528,25 +614,31 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
     try:
         runner = Runner(pool, journal)
         start, main_start = time.time(), time.process_time()
+        past = None
         if plan is None and supply is not None:
             steps, step_choice = {name: supply["steps"][name] for name in cells}, None
             setup.use_tolerances(supply.get("trtol", {}))
-            slews, loads, points, rows, rounds, reach = refine(setup, runner, steps, supply["slews"],
-                                                               supply["loads"], extend=False)
+            kept, points, rows, rounds, reach = refine(setup, runner, steps, supply_grids(supply, cells), extend=False)
         elif plan is None:
             slews = extend_slews(setup, runner, setup.header.slew_index, setup.header.load_index)
             steps, tolerances, step_choice = choose_steps(setup, runner, slews, setup.header.load_index)
             setup.use_tolerances(tolerances)
-            slews, loads, points, rows, rounds, reach = refine(setup, runner, steps, slews,
-                                                               setup.header.load_index)
+            kept, points, rows, rounds, reach = refine(
+                setup, runner, steps, {name: (slews, setup.header.load_index) for name in cells})
         else:
-            slews, loads = plan["slews"], plan["loads"]
+            grids = {name: (plan["grids"][name]["slews"], plan["grids"][name]["loads"]) for name in cells}
             steps = {name: plan["steps"][name] for name in cells}
             setup.use_tolerances(plan.get("trtol", {}))
-            step_choice, points, rows, rounds, reach = None, {}, None, 0, None
-            label = f"{setup.corner.name}: table points of the planned grid {len(slews)}x{len(loads)}"
-            measure_points(setup, runner, steps, table_points(setup, slews, loads), points, label)
-        capacitance = measure_pin_capacitance(setup, runner, steps, points, slews, loads)
+            step_choice, points, rows, rounds = None, {}, None, 0
+            kept, reach, _, _ = cover(setup, runner, steps, grids, points,
+                                      f"{setup.corner.name}: table points of the planned grids")
+            if plan.get("checked_below") is not None:
+                past = run_past_reach(setup, runner, steps, kept, points, reach, plan["checked_below"])
+                if past["misses"]:
+                    kept, points, rows, rounds, reach = refine(setup, runner, steps, grids, extend=False,
+                                                               points=points)
+                    past["refined"] = True
+        capacitance = measure_pin_capacitance(setup, runner, steps, points, kept)
         leakage = measure_cell_leakage(setup, runner)
         elapsed, main_seconds = time.time() - start, time.process_time() - main_start
     except BaseException:
@@ -566,15 +658,17 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
             "cell": name,
             "vdd": setup.corner.vdd,
             "temperature": setup.corner.temperature,
-            "mode": "refined" if plan is None else "planned",
+            "mode": "refined" if plan is None else "refined on its own" if past and past["refined"] else "planned",
             "span_ns": round(setup.span / NS, 6),
             "steps": steps[name],
             "trtol": setup.trtol[name],
             "step_choice": step_choice[name] if step_choice else None,
-            "slews": slews,
-            "loads": loads,
+            "slews": kept[name][0],
+            "loads": kept[name][1],
             "rounds": rounds,
-            "reach_ns": round(reach, 6) if reach is not None else None,
+            "reach_ns": round(reach, 6),
+            "past_reach": past,
+            "doubled_window": doubled_runs(points, name, kept[name]),
             "area": cell.area,
             "inputs": cell.inputs,
             "outputs": cell.outputs,
@@ -601,14 +695,18 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
                 "side": dict(state.side),
                 "sense": state.sense,
                 "tables": {
-                    q: table(points, name, state.key, slews, loads, q).tolist()
+                    q: table(points, name, state.key, *kept[name], q).tolist()
                     for q in TIMING + POWER_TABLES
                 },
             }
+        for run in data["doubled_window"]:
+            log(f"{setup.corner.name} {name} {run['state']} at {run['slew']} ns, {run['load']} pF: ran again over a "
+                f"doubled window ({run['error']})")
         write_atomic(cache / f"{name}.json", json.dumps(data, indent=1))
         results[name] = data
     journal.remove()
-    log(f"{setup.corner.name}: {sum(runner.runs.values())} runs, {elapsed:.0f} s, grid {len(slews)}x{len(loads)}")
+    log(f"{setup.corner.name}: {sum(runner.runs.values())} runs, {elapsed:.0f} s, reach {reach:.4g} ns, grids " +
+        ", ".join(f"{name} {len(s)}x{len(l)}" for name, (s, l) in kept.items()))
     return results
 
 
@@ -630,10 +728,10 @@ def run_key(plan, supply):
 def kept_records(corner, written, root="build", shifts=None, plan=None, supply=None):
     """Records of the corner's other cells that a library can hold beside the cells just written.
 
-    A record is kept when its cell's own inputs are unchanged and it lies on the same grid. Returns
-    the kept records by cell and the (cell, reason) of every record left out.
+    A record is kept when its cell's own inputs are unchanged; every cell has its own grid, and the
+    Liberty writer checks that each index holds every output transition. Returns the kept records by
+    cell and the (cell, reason) of every record left out.
     """
-    first = next(iter(written.values()))
     cache = cache_folder(root, corner, plan)
     kept, left_out = {}, []
     for name in CELLS:
@@ -643,15 +741,12 @@ def kept_records(corner, written, root="build", shifts=None, plan=None, supply=N
         try:
             data = json.loads(path.read_text())
             own = data["cell_hash"]
-            grid = (data["slews"], data["loads"])
         except (json.JSONDecodeError, KeyError, TypeError):
             left_out.append((name, "its record is unreadable or older than per-cell hashes"))
             continue
         setup = Setup(corner, [name], root, shifts, window_of(plan or supply))
         if own != setup.input_hash(run_key(plan, supply), [name]):
             left_out.append((name, "its inputs changed since it was characterised"))
-        elif grid != (first["slews"], first["loads"]):
-            left_out.append((name, "it was characterised on another grid"))
         else:
             kept[name] = data
     return kept, left_out

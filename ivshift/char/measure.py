@@ -1,7 +1,7 @@
 """Arc, capacitance and leakage measurements in one worker"""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ivshift.decks import NS, SPAN, START
 from ivshift.spice import SpiceError
@@ -48,6 +48,8 @@ class ArcJob:
     offsets: dict
     max_step: float = None
     span: float = SPAN
+    # the same deck over twice the window, for a run whose output crossing the window does not reach
+    doubled: str = None
 
     def step_count(self, window):
         if self.max_step:
@@ -222,11 +224,33 @@ def measure_point(engine, job, load):
     return result
 
 
+UNREACHED = ("measure failed", "did not settle")
+
+
 def measure_row(engine, job):
-    """Measure each load of one slew row."""
-    engine.load(job.circuit, job.deck)
-    engine.due = True
-    return [measure_point(engine, job, load) for load in job.loads]
+    """Measure each load of one slew row.
+
+    A point whose output crossing, or settling, lies past the window runs once more over twice the
+    window at twice the step count, so its step size stays; its result names the first run's error.
+    """
+    results = []
+    for load in job.loads:
+        # the row's first point reads the operating point, as does the first after a doubled run
+        if engine.load(job.circuit, job.deck) or not results:
+            engine.due = True
+        try:
+            results.append(measure_point(engine, job, load))
+        except SpiceError as error:
+            if job.doubled is None or not any(text in str(error) for text in UNREACHED):
+                raise
+            longer = replace(job, deck=job.doubled, circuit=f"{job.circuit}_doubled", span=2 * job.span,
+                             steps=2 * job.steps, doubled=None)
+            engine.load(longer.circuit, longer.deck)
+            engine.due = True
+            result = measure_point(engine, longer, load)
+            result["doubled_window"] = str(error)
+            results.append(result)
+    return results
 
 
 @dataclass
