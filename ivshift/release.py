@@ -336,7 +336,9 @@ def size_supply(process, vdd, cells, root, pool, condition):
         f"{settled[0]:.4g} ns; slew index ends at {max(slews)} ns, one step past the reach "
         f"{EXTEND_MARGIN * transition[0]:.4g} ns of {transition[1][0]}")
     probe_setup = Setup(Corner(process, vdd, float(PROBE_TEMPERATURES[0]), "fresh"), cells, root, None, span)
-    steps, tolerances, choice = choose_steps(probe_setup, runner, slews, loads)
+    # the step past the reach is a margin that a corner runs only when its reach passes the sizing corner's:
+    # the step counts are probed up to the reach
+    steps, tolerances, choice = choose_steps(probe_setup, runner, slews[:-1], loads)
     record = {
         "input_hash": digest,
         "supply": supply,
@@ -427,7 +429,7 @@ def corner_plan(plan, corner):
     return {"corner": corner.name, "grids": {name: {axis: list(values) for axis, values in g.items()}
                                              for name, g in plan["grids"].items()},
             "steps": dict(plan["steps"]), "span_ns": plan["span_ns"], "trtol": dict(plan.get("trtol", {})),
-            "checked_below": plan["checked_below"][f"{side(corner.temperature):g}"]}
+            "checked_below": plan["checked_below"][f"{side(corner.temperature):g}"], "supply": plan["supply"]}
 
 
 # corners

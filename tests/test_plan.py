@@ -86,6 +86,36 @@ def test_garbled_plan_fails(tmp_path, change, message):
         read_plan(tmp_path, "tt_1p20V_25C_fresh")
 
 
+SHARED_PLAN = """corner = "tt_1p20V_25C_fresh"
+slews = [0.0186, 0.174, 4.5]
+loads = [0.001, 0.039, 0.3]
+
+[steps]
+sg13g2_inv_1 = 150
+sg13g2_mux2_1 = 400
+"""
+
+
+def test_plan_of_one_grid_gives_every_cell_that_grid(tmp_path):
+    (tmp_path / "ivshift_tt_1p20V_25C_fresh.plan.toml").write_text(SHARED_PLAN)
+    plan = read_plan(tmp_path, "tt_1p20V_25C_fresh")
+    shared = {"slews": [0.0186, 0.174, 4.5], "loads": [0.001, 0.039, 0.3]}
+    assert plan["grids"] == {"sg13g2_inv_1": shared, "sg13g2_mux2_1": shared}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.replace("loads = [0.001, 0.039, 0.3]\n", ""), "a shared grid needs both slews and loads, and has "
+                                                                 "only slews"),
+    (lambda t: t + "\n[grid.sg13g2_inv_1]\nslews = [0.1, 0.2]\nloads = [0.1, 0.2]\n", "holds both"),
+    (lambda t: t.replace("slews = [0.0186, 0.174, 4.5]", "slews = [0.174, 0.0186, 4.5]"),
+     "grid.sg13g2_inv_1.slews must be positive and ascending"),
+])
+def test_garbled_plan_of_one_grid_fails(tmp_path, change, message):
+    (tmp_path / "ivshift_tt_1p20V_25C_fresh.plan.toml").write_text(change(SHARED_PLAN))
+    with pytest.raises(PlanError, match=message):
+        read_plan(tmp_path, "tt_1p20V_25C_fresh")
+
+
 def test_extension_just_past_the_index():
     slews = [0.0186, 0.174, 2.5074]
     print("a transition equal to the index end needs no point; one just past it gets 1.2 times, rounded up")

@@ -588,8 +588,9 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
 
     Without a plan the grid is refined: from the supply's slew index, step counts and window when
     supply (a sizing of ivshift/release.py) is given, else after extending the slew index and
-    probing the step counts at this corner. With a plan, its grid, step counts and window are used
-    and only the table points are simulated.
+    probing the step counts at this corner. With a plan, its grids, step counts and window are used
+    and only the table points up to the corner's reach are simulated, with the past-reach checks of a
+    reused corner of a supply.
     """
     if plan is not None and supply is not None:
         raise ValueError("a corner runs either on a plan or refines from its supply's sizing, not both")
@@ -630,8 +631,11 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
             steps = {name: plan["steps"][name] for name in cells}
             setup.use_tolerances(plan.get("trtol", {}))
             step_choice, points, rows, rounds = None, {}, None, 0
-            kept, reach, _, _ = cover(setup, runner, steps, grids, points,
-                                      f"{setup.corner.name}: table points of the planned grids")
+            # a reused corner's plan names its supply, whose sized index it must not pass (V7); a corner's
+            # own plan extends its index as its refinement did
+            kept, reach, _, grids = cover(setup, runner, steps, grids, points,
+                                          f"{setup.corner.name}: table points of the planned grids",
+                                          extend=plan.get("supply") is None)
             if plan.get("checked_below") is not None:
                 past = run_past_reach(setup, runner, steps, kept, points, reach, plan["checked_below"])
                 if past["misses"]:

@@ -124,6 +124,24 @@ def read_grids(data, steps, path):
     return read
 
 
+# A plan written before each cell had its own grid holds one slews and one loads list for every cell.
+SHARED = {"slews", "loads"}
+
+
+def shared_grid(data, steps, path):
+    """A plan's data with its grid tables: a plan of one grid for every cell gives each cell that grid.
+    A plan holds one form or the other; both at once, or half of the shared one, is an error."""
+    given = SHARED & set(data)
+    if not given:
+        return data
+    if "grid" in data:
+        raise PlanError(f"{path}: holds both [grid.CELL] tables and a shared {' and '.join(sorted(given))}")
+    if given != SHARED:
+        raise PlanError(f"{path}: a shared grid needs both slews and loads, and has only {', '.join(given)}")
+    shared = {axis: data[axis] for axis in ("slews", "loads")}
+    return {**data, "grid": {name: dict(shared) for name in steps}}
+
+
 def read_plan(folder, corner):
     """The plan of one corner; a missing, garbled or inconsistent file is an error naming it."""
     path = plan_path(folder, corner)
@@ -133,7 +151,9 @@ def read_plan(folder, corner):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise PlanError(f"{path}: does not parse: {error}") from None
-    missing = [key for key in ("corner", "steps", "grid") if key not in data]
+    missing = [key for key in ("corner", "steps") if key not in data]
+    if "grid" not in data and not SHARED & set(data):
+        missing.append("grid")
     if missing:
         raise PlanError(f"{path}: no {', '.join(missing)} (a plan holds corner, [steps] and a [grid.CELL] a cell)")
     if data.get("corner") != str(corner):
@@ -145,7 +165,8 @@ def read_plan(folder, corner):
         if not isinstance(count, int) or isinstance(count, bool) or count <= 0:
             raise PlanError(f"{path}: step count of {name} must be a positive whole number")
     Corner.parse(data["corner"])
-    plan = {"corner": data["corner"], "grids": read_grids(data, steps, path), "steps": dict(steps)}
+    plan = {"corner": data["corner"], "grids": read_grids(shared_grid(data, steps, path), steps, path),
+            "steps": dict(steps)}
     tolerances = read_tolerances(data, steps, path)
     if tolerances:
         plan["trtol"] = tolerances
