@@ -8,8 +8,10 @@ from pathlib import Path
 from ivshift import ageing, rd
 from ivshift.char.corner import Setup
 from ivshift.char.measure import measure_row
+from ivshift.char.plan import read_plan
 from ivshift.corners import Corner
-from ivshift.kit import CELLS, Kit, read_header
+from ivshift.kit import CELLS
+from ivshift.files import PLANS
 from ivshift.runs import Pool, git_commit, log, write_atomic
 
 # the shipped grid's third slew and load
@@ -97,14 +99,18 @@ def polarity_rows(fresh, aged, points, cell=POLARITY_CELL, margin_pct=POLARITY_M
     return rows
 
 
-def polarity(condition=ageing.StressCondition(), root="build", jobs=1):
-    """Run the polarity check of sg13g2_inv_1 at 10 years; return its rows."""
+def polarity(condition=ageing.StressCondition(), root="build", jobs=1, plan_folder=PLANS):
+    """Run the polarity check of sg13g2_inv_1 at 10 years; return its rows.
+
+    Fresh and aged run at the same points: the reference point, and the fresh plan's last slew of the
+    cell into the reference load, so that a slower input never passes for ageing (design review V6).
+    """
     started = time.time()
     root = Path(root) / "polarity"
     aged_corner = Corner("tt", 1.20, 25.0, POLARITY_AGE)
     fresh_corner = Corner("tt", 1.20, 25.0, "fresh")
     shifts, record = ageing.corner_shifts(aged_corner, [POLARITY_CELL], condition, root=root, jobs=jobs)
-    largest = max(read_header(Kit().shipped_liberty("tt")).slew_index)
+    largest = read_plan(plan_folder, fresh_corner.name)["grids"][POLARITY_CELL]["slews"][-1]
     points = [REFERENCE, (largest, REFERENCE[1])]
     log(f"polarity: {POLARITY_CELL} fresh and at {POLARITY_AGE} ({', '.join(f'{d} {v * 1000:.2f} mV' for d, v in shifts[POLARITY_CELL].items())}), "
         f"stressed at {condition.describe()}, at {', '.join(f'{s:g} ns {l:g} pF' for s, l in points)}")

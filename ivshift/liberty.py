@@ -204,6 +204,8 @@ def write_library(corner, results, path, left_out=None, notes=(), capacitance="t
     writer.lines[-1] += " */"
     writer.open(f"library ({corner.library})")
     header_attributes(writer, header, corner)
+    # every cell's index ends at or past the corner's reach: the shortest of them bounds what any input may carry
+    writer.attribute("default_max_transition", number(min(max(data["slews"]) for data in results.values())))
     names = templates(writer, [(d["slews"], d["loads"]) for d in results.values()])
     for name, data in results.items():
         delay, power = names[f"{len(data['slews'])}x{len(data['loads'])}"]

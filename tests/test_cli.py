@@ -99,7 +99,7 @@ def test_plan_without_its_keys_names_them(tmp_path):
     (plans / "ivshift_tt_1p20V_25C_fresh.plan.toml").write_text("[steps]\nsg13g2_inv_1 = 25\n")
     one_line(ivshift("lib", "--corner", "tt_1p20V_25C_fresh", "--cell", "sg13g2_inv_1", "--plan", str(plans),
                      "--root", str(tmp_path / "build")),
-             2, "ivshift: error:", ["no corner, slews, loads", "ivshift_tt_1p20V_25C_fresh.plan.toml"])
+             2, "ivshift: error:", ["no corner, grid (a plan holds", "ivshift_tt_1p20V_25C_fresh.plan.toml"])
 
 
 def test_inversion_bad_cell_and_missing_sizing(tmp_path):

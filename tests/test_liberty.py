@@ -117,6 +117,18 @@ def test_each_cell_carries_its_own_grid(tmp_path):
         assert list(table.get_array("index_1")[0]) == pytest.approx(slews)
 
 
+@pytest.mark.parametrize("order", ["shorter index first", "shorter index last"])
+def test_default_max_transition_is_the_shortest_index_end(tmp_path, order):
+    """Each cell's index ends at or past the corner's reach; the library states the smallest last slew."""
+    results = fake_results()
+    regrid(results["sg13g2_nand2_2"], [0.02, 0.06, 0.2, 0.7], LOADS)
+    if order == "shorter index last":
+        results = dict(reversed(list(results.items())))
+    library = read_back(write_library("tt_1p20V_25C_fresh", results, tmp_path / "ends.lib"))
+    print(f"default_max_transition {library['default_max_transition']}, ends {SLEWS[-1]} and 0.7")
+    assert float(library["default_max_transition"]) == SLEWS[-1] != 0.7
+
+
 def test_own_grids_read_by_opensta_and_yosys(tmp_path):
     path = own_grids(tmp_path)
     script = tmp_path / "read.tcl"

@@ -16,25 +16,58 @@ NS = 1e-9
 
 # grid reuse
 
-def refined(corner, slews, loads):
-    return {"sg13g2_inv_1": {"corner": corner, "slews": slews, "loads": loads, "steps": 35}}
+def refined(corner, slews, loads, reach=1.0, other=None):
+    """Records of a refined corner: sg13g2_inv_1 on the grid given, and sg13g2_nand2_2 on other when given."""
+    records = {"sg13g2_inv_1": {"corner": corner, "slews": slews, "loads": loads, "steps": 35, "reach_ns": reach}}
+    if other:
+        records["sg13g2_nand2_2"] = {"corner": corner, "slews": other[0], "loads": other[1], "steps": 50,
+                                     "reach_ns": reach}
+    return records
 
 
-SIZING = {"supply": "tt_0p90V", "span_ns": 120.0, "steps": {"sg13g2_inv_1": 35, "sg13g2_nand2_2": 50},
+SIZING = {"supply": "tt_0p90V", "process": "tt", "vdd": 0.90, "span_ns": 120.0,
+          "steps": {"sg13g2_inv_1": 35, "sg13g2_nand2_2": 50},
           "index_corner": "tt_0p90V_m40C_10y", "window_corner": "tt_0p90V_m40C_10y"}
 
 
-def test_union_of_the_two_extreme_grids():
-    cold = refined("tt_0p90V_m40C_fresh", [0.0186, 0.174, 2.5074, 6.1], [0.001, 0.039, 0.3])
-    hot = refined("tt_0p90V_125C_fresh", [0.0186, 0.0966, 0.174, 6.1], [0.001, 0.0066, 0.3])
-    plan = release.union_plan(SIZING, {"tt_0p90V_m40C_fresh": cold, "tt_0p90V_125C_fresh": hot})
+def test_union_of_each_cells_refined_grids():
+    cold = refined("tt_0p90V_m40C_fresh", [0.0186, 0.174, 2.5074, 6.1], [0.001, 0.039, 0.3], 2.0,
+                   ([0.0186, 6.1], [0.001, 0.3]))
+    hot = refined("tt_0p90V_125C_fresh", [0.0186, 0.0966, 0.174, 6.1], [0.001, 0.0066, 0.3], 1.5,
+                  ([0.0186, 0.5, 6.1], [0.001, 0.3]))
+    aged = refined("tt_0p90V_m40C_10y", [0.0186, 6.1], [0.001, 0.3], 4.0, ([0.0186, 3.0, 6.1], [0.001, 0.3]))
+    plan = release.union_plan(SIZING, {"tt_0p90V_m40C_fresh": cold, "tt_0p90V_125C_fresh": hot,
+                                       "tt_0p90V_m40C_10y": aged})
     print(plan)
-    assert plan["slews"] == [0.0186, 0.0966, 0.174, 2.5074, 6.1]
-    assert plan["loads"] == [0.001, 0.0066, 0.039, 0.3]
+    # each cell takes the union of its own grids, not of the other cell's
+    assert plan["grids"]["sg13g2_inv_1"] == {"slews": [0.0186, 0.0966, 0.174, 2.5074, 6.1],
+                                             "loads": [0.001, 0.0066, 0.039, 0.3]}
+    assert plan["grids"]["sg13g2_nand2_2"] == {"slews": [0.0186, 0.5, 3.0, 6.1], "loads": [0.001, 0.3]}
     assert plan["steps"] == SIZING["steps"] and plan["span_ns"] == 120.0
-    assert plan["refined"] == ["tt_0p90V_125C_fresh", "tt_0p90V_m40C_fresh"]
-    corner = release.corner_plan(plan, Corner.parse("tt_0p90V_55C_10y"))
-    assert corner["corner"] == "tt_0p90V_55C_10y" and corner["slews"] == plan["slews"]
+    assert plan["refined"] == ["tt_0p90V_125C_fresh", "tt_0p90V_m40C_10y", "tt_0p90V_m40C_fresh"]
+    # the reach checked on each side: the larger of the cold corners', the hot one's
+    assert plan["checked_below"] == {"-40": 4.0, "125": 1.5}
+    for name, side in (("tt_0p90V_55C_10y", 1.5), ("tt_0p90V_25C_fresh", 4.0), ("tt_0p90V_0C_1y", 4.0)):
+        corner = release.corner_plan(plan, Corner.parse(name))
+        assert corner["corner"] == name and corner["grids"] == plan["grids"]
+        assert corner["checked_below"] == side and corner["supply"] == "tt_0p90V"
+
+
+@pytest.mark.parametrize("order", ["cold first", "hot first"])
+def test_checked_reach_is_the_larger_on_each_side_in_both_orders(order):
+    corners = [("tt_0p90V_m40C_fresh", 2.0), ("tt_0p90V_m40C_10y", 3.0), ("tt_0p90V_125C_fresh", 1.0)]
+    if order == "hot first":
+        corners = corners[::-1]
+    plan = release.union_plan(SIZING, {name: refined(name, [0.0186, 6.1], [0.001, 0.3], reach)
+                                       for name, reach in corners})
+    assert plan["checked_below"] == {"-40": 3.0, "125": 1.0}
+
+
+def test_refined_corners_of_a_supply():
+    names = [c.name for c in release.refined_corners(SIZING)]
+    assert names == ["tt_0p90V_m40C_fresh", "tt_0p90V_125C_fresh", "tt_0p90V_m40C_10y"]
+    hot = dict(SIZING, index_corner="tt_0p90V_125C_1y")
+    assert release.sizing_corner(hot).name == "tt_0p90V_125C_10y"
 
 
 class FakePool:
@@ -68,27 +101,53 @@ class FakePool:
         return results
 
 
-def test_reused_corner_runs_its_union_grid_and_no_midpoint(tmp_path):
-    plan = release.union_plan(SIZING, {
-        "tt_0p90V_m40C_fresh": refined("tt_0p90V_m40C_fresh", [0.0186, 0.174, 6.1], [0.001, 0.3]),
-        "tt_0p90V_125C_fresh": refined("tt_0p90V_125C_fresh", [0.0186, 0.0966, 6.1], [0.001, 0.039, 0.3]),
+def reused_plan():
+    return release.union_plan(SIZING, {
+        "tt_0p90V_m40C_fresh": refined("tt_0p90V_m40C_fresh", [0.0186, 0.174, 6.1], [0.001, 0.3], 1.0,
+                                       ([0.0186, 6.1], [0.001, 0.3])),
+        "tt_0p90V_125C_fresh": refined("tt_0p90V_125C_fresh", [0.0186, 0.0966, 6.1], [0.001, 0.039, 0.3], 1.0,
+                                       ([0.0186, 0.5, 6.1], [0.001, 0.02, 0.3])),
     })
+
+
+def test_reused_corner_runs_each_cells_own_union_points_only(tmp_path):
+    plan = reused_plan()
     corner = Corner.parse("tt_0p90V_25C_fresh")
     pool = FakePool()
-    records = characterise(corner, ["sg13g2_nand2_2"], root=tmp_path, pool=pool,
+    records = characterise(corner, ["sg13g2_inv_1", "sg13g2_nand2_2"], root=tmp_path, pool=pool,
                            plan=release.corner_plan(plan, corner))
-    rows = [job for name, job in pool.asked if name == "measure_row"]
-    slews = sorted({job.slew for job in rows})
-    loads = sorted({load for job in rows for load in job.loads})
-    print(f"{len(rows)} rows at slews {slews} and loads {loads}")
-    assert slews == [0.0186, 0.0966, 0.174, 6.1]
-    assert loads == [0.001, 0.039, 0.3]
-    # two sensitising states of sg13g2_nand2_2, a row per slew, every load in it
-    assert len(rows) == 2 * 4 and all(job.loads == loads for job in rows)
-    assert all(job.steps == 50 and job.max_step is None and job.span == 120.0 * NS for job in rows)
-    data = records["sg13g2_nand2_2"]
-    assert data["mode"] == "planned" and data["worst_midpoint"] is None and data["rounds"] == 0
-    assert data["slews"] == slews and data["loads"] == loads and data["span_ns"] == 120.0
+    for name, slews, loads, states, steps in (
+            ("sg13g2_inv_1", [0.0186, 0.0966, 0.174, 6.1], [0.001, 0.039, 0.3], 1, 35),
+            # its index ends at 0.5 ns, the first slew at or past the corner's reach, and 6.1 ns does not run
+            ("sg13g2_nand2_2", [0.0186, 0.5], [0.001, 0.02, 0.3], 2, 50)):
+        rows = [job for kind, job in pool.asked if kind == "measure_row" and job.cell == name]
+        print(f"{name}: {len(rows)} rows at slews {sorted({job.slew for job in rows})}")
+        # the fake cells reach 0.42 ns, below the 1.0 ns refined on its side: no midpoint past it is checked
+        assert sorted({job.slew for job in rows}) == slews
+        assert sorted({load for job in rows for load in job.loads}) == loads
+        assert len(rows) == states * len(slews) and all(job.loads == loads for job in rows)
+        assert all(job.steps == steps and job.max_step is None and job.span == 120.0 * NS for job in rows)
+        data = records[name]
+        assert data["mode"] == "planned" and data["worst_midpoint"] is None and data["rounds"] == 0
+        assert data["slews"] == slews and data["loads"] == loads and data["span_ns"] == 120.0
+        assert data["past_reach"]["checks"] == 0 and data["past_reach"]["misses"] == {}
+
+
+def test_reused_corner_checks_the_intervals_past_the_reach_refined_on_its_side(tmp_path):
+    plan = reused_plan()
+    corner = Corner.parse("tt_0p90V_25C_fresh")
+    chosen = dict(release.corner_plan(plan, corner), checked_below=0.1)
+    pool = FakePool()
+    records = characterise(corner, ["sg13g2_inv_1"], root=tmp_path, pool=pool, plan=chosen)
+    slews = sorted({job.slew for kind, job in pool.asked if kind == "measure_row"})
+    print(f"slews run: {slews}; {records['sg13g2_inv_1']['past_reach']}")
+    # the fake cell reaches 0.42 ns: of the intervals starting below it, only 0.174 to 6.1 starts at 0.1 or past
+    assert slews == [0.0186, 0.0966, 0.174, 3.137, 6.1]
+    past = records["sg13g2_inv_1"]["past_reach"]
+    assert past["checked_from_ns"] == 0.1 and past["reach_ns"] == pytest.approx(0.42)
+    # the fake tables are linear, so every check passes: 3 loads and 1 midpoint row, 2 load midpoints on 2 rows,
+    # for each of the four timing tables
+    assert past["misses"] == {} and past["checks"] == 4 * (3 + 2 * 2) and not past["refined"]
 
 
 # sizing
@@ -235,7 +294,7 @@ def test_progress_line_by_hand():
                                          "tt_0p55V_m40C_fresh", "ss_1p08V_125C_fresh")]
     kinds = {"sizing": [3600.0], "refined": [4000.0, 5000.0], "planned": [1000.0, 1400.0]}
     line = release.progress_line(corners[0], "refined", 600.0, 3, corners[1:], 12345.6, kinds, 8,
-                                 {"tt_0p90V": {}}, lambda c: c.process == "tt")
+                                 {"tt_0p90V": SIZING}, lambda c: c.process == "tt")
     print(line)
     # left: two planned 0.90 V corners, a refined 0.55 V corner, the planned ss corner, and the 0.55 V sizing
     expected = (3 * 1200.0 + 4500.0 + 3600.0) / 8 / 3600
@@ -246,7 +305,7 @@ def test_progress_line_by_hand():
 def test_progress_line_names_kinds_not_measured_yet():
     corners = [Corner.parse(n) for n in ("tt_0p90V_m40C_fresh", "tt_0p90V_25C_fresh")]
     line = release.progress_line(corners[0], "refined", 60.0, 1, corners[1:], 100.0, {"refined": [100.0]}, 2,
-                                 {"tt_0p90V": {}}, lambda c: True)
+                                 {"tt_0p90V": SIZING}, lambda c: True)
     print(line)
     assert "beside planned runs not measured yet" in line
 
@@ -360,3 +419,25 @@ def test_stopped_sizing_reads_a_count_per_tolerance(tmp_path):
     print("a probe without a count at either tolerance is listed; a probe's count is its smaller one", stopped)
     assert stopped["without"] == ["sg13g2_mux2_1/A0_A11_S0/690.0/0.001/-40C"]
     assert stopped["probes"] == 4 and stopped["largest"] == 800
+
+
+def short_plan(supply):
+    """A plan of sg13g2_inv_1 whose slews end at 0.3 ns, short of the fake cell's reach of 0.42 ns."""
+    plan = {"corner": "tt_0p90V_25C_fresh", "grids": {"sg13g2_inv_1": {"slews": [0.0186, 0.3], "loads": [0.001, 0.3]}},
+            "steps": {"sg13g2_inv_1": 35}, "span_ns": 120.0, "trtol": {}}
+    return dict(plan, supply="tt_0p90V", checked_below=1.0) if supply else plan
+
+
+def test_reused_corner_whose_reach_passes_the_sized_index_fails(tmp_path):
+    with pytest.raises(RuntimeError, match=r"corner tt_0p90V_25C_fresh: reach 0.42 ns lies past the slew index end "
+                                           r"0.3 ns of its supply's sizing \(sg13g2_inv_1\); size the supply again"):
+        characterise(Corner.parse("tt_0p90V_25C_fresh"), ["sg13g2_inv_1"], root=tmp_path, pool=FakePool(),
+                     plan=short_plan(True))
+
+
+def test_corners_own_plan_extends_its_index_to_the_reach(tmp_path):
+    records = characterise(Corner.parse("tt_0p90V_25C_fresh"), ["sg13g2_inv_1"], root=tmp_path, pool=FakePool(),
+                           plan=short_plan(False))
+    print(records["sg13g2_inv_1"]["slews"])
+    # the largest transition 0.35 ns times the margin 1.2
+    assert records["sg13g2_inv_1"]["slews"] == [0.0186, 0.3, 0.42]

@@ -80,10 +80,12 @@ def benchmark(corner, cell, slews, plan_folder="lib", root="build/bench"):
     setup.use_tolerances(plan.get("trtol", {}))
     steps = plan["steps"][cell]
     state = setup.states[cell][0]
-    loads = plan["loads"]
-    missing = [s for s in slews if s not in plan["slews"]]
+    if cell not in plan["grids"]:
+        raise ValueError(f"the plan of {corner} has no grid for {cell}")
+    loads = plan["grids"][cell]["loads"]
+    missing = [s for s in slews if s not in plan["grids"][cell]["slews"]]
     if missing:
-        raise ValueError(f"slews {missing} are not on the plan's grid of {corner}")
+        raise ValueError(f"slews {missing} are not on the plan's grid of {cell} at {corner}")
     jobs = [setup.arc_job(cell, state, slew, loads, steps) for slew in slews]
 
     log(f"bench: engine, {len(jobs)} rows of {len(loads)} points, {steps} steps, one worker")

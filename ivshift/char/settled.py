@@ -55,16 +55,17 @@ def settle(corner, cells, plan, jobs=None, root="build"):
     missing = [name for name in cells if name not in plan["steps"]]
     if missing:
         raise ValueError(f"the plan of {setup.corner.name} has no step count for {', '.join(missing)}")
-    points = power_points(plan["slews"], plan["loads"])
+    # each cell's own grid: the corners and centre of its power tables
+    points = {name: power_points(plan["grids"][name]["slews"], plan["grids"][name]["loads"]) for name in cells}
     folder = Path(root) / "char" / setup.corner.name / "settled"
     # the plan's step counts do not enter: a settled run has its own step
-    digest = setup.input_hash({"slews": plan["slews"], "loads": plan["loads"], "span": SPAN, "step": STEP})
+    digest = setup.input_hash({"grids": {name: plan["grids"][name] for name in cells}, "span": SPAN, "step": STEP})
     commit = git_commit()
     pool = Pool(jobs, root=Path(root) / "run")
     work, owners = [], []
     for name in cells:
         for state in setup.states[name]:
-            for slew, load in points:
+            for slew, load in points[name]:
                 job = setup.arc_job(name, state, slew, [load], plan["steps"][name])
                 work.append((f"settled/{name}/{state.key}/{slew}/{load}", name, settled_point, job, load))
                 owners.append((name, state.key, slew, load))
@@ -72,7 +73,7 @@ def settle(corner, cells, plan, jobs=None, root="build"):
     start = time.time()
     try:
         runner = Runner(pool, journal)
-        results = runner.map(work, f"{setup.corner.name}: settled runs at {len(points)} points of each power table")
+        results = runner.map(work, f"{setup.corner.name}: settled runs at the corners and centre of each power table")
     except BaseException:
         pool.terminate()
         raise
