@@ -619,22 +619,42 @@ def cost_of(records):
 
 
 def grid_of(records):
-    first = next(iter(records.values()))
-    return f"{len(first['slews'])}x{len(first['loads'])}"
+    """Each cell's kept grid, slews by loads, and where its slew index ends."""
+    return ", ".join(f"{name} {len(data['slews'])}x{len(data['loads'])} to {max(data['slews']):g} ns"
+                     for name, data in records.items())
 
 
 def supply_projection(costs, per_supply=18):
-    """Core-seconds of a whole supply: its sizing, two refined corners and sixteen reused ones.
+    """Core-seconds of a whole supply: its sizing, its refined corners and the reused rest.
 
     The reused corners not run yet, aged ones included, are taken at the mean of those run (they
-    run the same grid at the same step counts). None when a refined corner or every reused one is missing.
+    run the same grids at the same step counts). None when a refined corner or every reused one is missing.
     """
-    if len(costs["refined"]) < 2 or not costs["reused"]:
+    refined = len(refined_corners(costs["sizing"]))
+    if len(costs["refined"]) < refined or not costs["reused"]:
         return None
     reused = [cost_of(r) for r in costs["reused"].values()]
     mean = sum(reused) / len(reused)
     return costs["sizing"]["core_seconds"] + sum(cost_of(r) for r in costs["refined"].values()) + \
-        (per_supply - 2) * mean
+        (per_supply - refined) * mean
+
+
+def corner_notes(name, records):
+    """What a corner's records say beyond its cost: its past-reach checks and its doubled-window runs."""
+    notes = []
+    past = next(iter(records.values())).get("past_reach")
+    if past:
+        misses = ", ".join(f"{cell} +{len(m['slews'])} slews/+{len(m['loads'])} loads"
+                           for cell, m in past["misses"].items())
+        notes.append(f"{name}: {past['checks']} past-reach checks from {past['checked_from_ns']:.4g} to "
+                     f"{past['reach_ns']:.4g} ns, " + (f"missed for {misses}, refined on its own" if misses
+                                                       else "none missed"))
+    doubled = [(cell, run) for cell, data in records.items() for run in data.get("doubled_window", [])]
+    if doubled:
+        notes.append(f"{name}: {len(doubled)} table points ran again over a doubled window: " + "; ".join(
+            f"{cell} {run['state']} at {run['slew']:g} ns, {run['load']:g} pF ({run['error']})"
+            for cell, run in doubled[:6]) + ("; and more" if len(doubled) > 6 else ""))
+    return notes
 
 
 def release_projection(measured, kit_corners):
@@ -736,19 +756,26 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
             "it ran shows in later rows without changing what ran; every record's input hash covers the "
             "characterisation sources.",
             "",
-            "| corner | run | grid | checked below (ns) | runs | core-seconds | commit |",
+            f"Refined at {', '.join(c.name for c in refined_corners(sizing))}. Each cell's grid is its kept slews by "
+            "loads, its slew index ending at the first slew at or past the corner's reach; default_max_transition is "
+            "the shortest of them.",
+            "",
+            "| corner | run | reach (ns) | each cell's grid | runs | core-seconds | commit |",
             "|---|---|---|---|---|---|---|",
         ]
+        notes = []
         for kind, group in (("refined", costs["refined"]), ("reused", costs["reused"]),
                             ("refined on its own", costs["alone"])):
             for name, records in group.items():
                 first = next(iter(records.values()))
                 reach = first.get("reach_ns")
-                lines.append(f"| {name} | {kind} | {grid_of(records)} | "
-                             f"{f'{reach:.4g}' if reach is not None else '-'} | "
-                             f"{sum(d['runs'] for d in records.values())} | {cost_of(records):.0f} | "
-                             f"{first['commit']} |")
+                lines.append(f"| {name} | {kind} | {f'{reach:.4g}' if reach is not None else '-'} | "
+                             f"{grid_of(records)} | {sum(d['runs'] for d in records.values())} | "
+                             f"{cost_of(records):.0f} | {first['commit']} |")
                 simulated.append(name)
+                notes += corner_notes(name, records)
+        if notes:
+            lines += [""] + [f"- {note}" for note in notes]
         projection = supply_projection(costs)
         if projection is not None:
             measured[vdd] = projection
@@ -762,8 +789,8 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
     lines += ["### Projection", ""]
     total, sources = release_projection(measured, kit) if len(kit) == 2 else (None, {})
     for supply, projection in rows:
-        lines.append(f"- {supply}: {projection:.0f} core-seconds for its 18 corners (sizing, two refined, sixteen "
-                     f"reused at the mean of those run).")
+        lines.append(f"- {supply}: {projection:.0f} core-seconds for its 18 corners (sizing, its refined corners, "
+                     f"the rest reused at the mean of those run).")
     if total is None:
         lines.append("- The release set is not projected yet: no supply has run whole, or a kit corner has no "
                      "planned record.")

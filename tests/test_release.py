@@ -317,12 +317,28 @@ def records(cost):
 
 
 def test_supply_projection_by_hand():
-    costs = {"sizing": {"core_seconds": 6000.0},
-             "refined": {"tt_0p90V_m40C_fresh": records(4000.0), "tt_0p90V_125C_fresh": records(5000.0)},
+    costs = {"sizing": dict(SIZING, core_seconds=6000.0),
+             "refined": {"tt_0p90V_m40C_fresh": records(4000.0), "tt_0p90V_125C_fresh": records(5000.0),
+                         "tt_0p90V_m40C_10y": records(7000.0)},
              "reused": {"tt_0p90V_0C_fresh": records(1000.0), "tt_0p90V_25C_fresh": records(1200.0)}}
-    assert release.supply_projection(costs) == pytest.approx(6000 + 4000 + 5000 + 16 * 1100)
+    # sizing, three refined corners and fifteen reused at their mean
+    assert release.supply_projection(costs) == pytest.approx(6000 + 4000 + 5000 + 7000 + 15 * 1100)
     assert release.supply_projection(dict(costs, reused={})) is None
-    assert release.supply_projection(dict(costs, refined={"tt_0p90V_m40C_fresh": records(4000.0)})) is None
+    two = {name: costs["refined"][name] for name in ("tt_0p90V_m40C_fresh", "tt_0p90V_125C_fresh")}
+    assert release.supply_projection(dict(costs, refined=two)) is None
+
+
+def test_corner_notes_name_past_reach_checks_and_doubled_runs():
+    records = {"sg13g2_inv_1": {"past_reach": {"checks": 40, "checked_from_ns": 31.76, "reach_ns": 80.0,
+                                               "misses": {"sg13g2_inv_1": {"slews": [100.0], "loads": []}}},
+                                "doubled_window": [{"state": "A_none", "slew": 690.0, "load": 0.3,
+                                                    "error": "measure failed: cell_rise"}]}}
+    notes = release.corner_notes("tt_0p55V_25C_10y", records)
+    print(notes)
+    assert notes == ["tt_0p55V_25C_10y: 40 past-reach checks from 31.76 to 80 ns, missed for sg13g2_inv_1 "
+                     "+1 slews/+0 loads, refined on its own",
+                     "tt_0p55V_25C_10y: 1 table points ran again over a doubled window: sg13g2_inv_1 A_none at "
+                     "690 ns, 0.3 pF (measure failed: cell_rise)"]
 
 
 def test_release_projection_takes_the_dearer_neighbour():
