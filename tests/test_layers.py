@@ -17,7 +17,7 @@ LAYERS = {
     "ivshift.char.corner": 5, "ivshift.char.settled": 6, "ivshift.char.bench": 6,
     "ivshift.stress": 5, "ivshift.mapping": 3,
     "ivshift.ageing": 6, "ivshift.liberty": 6,
-    "ivshift.release": 7, "ivshift.aged": 7, "ivshift.paths": 7,
+    "ivshift.release": 7, "ivshift.aged": 7, "ivshift.paths": 7, "ivshift.leaveout": 7,
     "ivshift.inversion": 8,
     "ivshift.report": 9,
     "ivshift.__main__": 10,

@@ -1,0 +1,167 @@
+"""Parts left out of a written library"""
+
+import re
+from dataclasses import dataclass, field
+from fnmatch import fnmatchcase
+from pathlib import Path
+
+from ivshift.char.arcs import cell_arcs
+from ivshift.corners import Corner, CornerError
+from ivshift.kit import CELLS, Kit
+from ivshift.liberty import read_back
+
+# signoff's item kind and output edge of each timing table
+ITEMS = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
+         "rise_transition": ("slew", "rise"), "fall_transition": ("slew", "fall")}
+
+# leave-out keys, signoff's for a cell or a corner and the project's for an arc
+PRESENT = re.compile(r"^(?P<name>[^:\s]+):liberty:(?P<part>[^:\s]+)/present$")
+ARC = re.compile(r"^arc:(?P<corner>[^:/\s]+):(?P<cell>[^:/\s]+)/(?P<pin>[^:/\s]+)/"
+                 r"(?P<when>[^:/\s]+)/(?P<table>[^:/\s]+)$")
+# a row's measured error is the first signed percentage of its reason
+FIGURE = re.compile(r"(?<![\w.])[+-]\d+(?:\.\d+)?%")
+# signoff's figure for a table outside its bound, as in "ngspice 1264 ps (-9.0%, allowed 63.2 ps)"
+MISSED = re.compile(r"\(([+-]\d+(?:\.\d+)?)%, allowed")
+
+
+class LeaveOutError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    """One leave-out row of the pending list: a cell, a corner or one arc's timing group."""
+
+    line: int
+    key: str
+    figure: float
+    corner: str
+    name: str = None
+    cell: str = None
+    pin: str = None
+    when: str = None
+    output: str = None
+    table: str = None
+
+    @property
+    def kind(self):
+        if self.table:
+            return "arc"
+        return "cell" if self.cell else "corner"
+
+
+@dataclass
+class Split:
+    """One corner's records split into the released library and the companion of its listed parts.
+
+    released is None when the corner itself is listed or every cell is; rows are the listed parts of the
+    corner, and absent the rows whose cell this run did not characterise.
+    """
+
+    released: dict
+    left_out: dict
+    companion: dict
+    rows: list
+    absent: list = field(default_factory=list)
+
+
+def is_part(key):
+    return key.startswith("arc:") or (":liberty:" in key and key.endswith("/present"))
+
+
+def parse_row(kit, where, line, key, reason):
+    def refuse(why):
+        raise LeaveOutError(f"{where}: {key}: {why}")
+
+    arc, present = ARC.match(key), PRESENT.match(key)
+    if arc:
+        fields = {k: arc[k] for k in ("corner", "cell", "pin", "table")}
+        fields["when"] = None if arc["when"] == "-" else arc["when"]
+    elif present and present["part"].count("/") <= 1:
+        *cell, corner = present["part"].split("/")
+        fields = {"name": present["name"], "corner": corner, "cell": cell[0] if cell else None}
+    else:
+        refuse("not a leave-out key (NAME:liberty:CELL/CORNER/present, NAME:liberty:CORNER/present or "
+               "arc:CORNER:CELL/PIN/WHEN/TABLE, WHEN being - for the default arc)")
+
+    # check the corner, cell, arc and table names
+    try:
+        Corner.parse(fields["corner"])
+    except CornerError as error:
+        refuse(str(error))
+    if fields["cell"] is not None and fields["cell"] not in CELLS:
+        refuse(f"{fields['cell']} is not a cell of ivshift (cells: {', '.join(CELLS)})")
+    if arc:
+        if fields["table"] not in ITEMS:
+            refuse(f"{fields['table']} is not a timing table (tables: {', '.join(ITEMS)})")
+        arcs = cell_arcs(kit.cell(fields["cell"]))
+        found = [a for a in arcs if (a.pin, a.when) == (fields["pin"], fields["when"])]
+        if not found:
+            known = ", ".join(f"{a.pin}/{a.when or '-'}" for a in arcs)
+            refuse(f"{fields['cell']} has no arc {fields['pin']}/{arc['when']} (arcs: {known})")
+        fields["output"] = found[0].output
+
+    # read the measured error
+    figure = FIGURE.search(reason)
+    if not figure:
+        refuse("the reason gives no measured error, a signed percentage such as -9.0%")
+    return Row(line, key, float(figure[0][:-1]), **fields)
+
+
+def read_rows(path):
+    """The leave-out rows of a pending list; other rows are not parts and are skipped."""
+    path = Path(path)
+    if not path.is_file():
+        raise LeaveOutError(f"{path}: no pending list, so the parts to leave out are unknown")
+    kit, rows = Kit(), []
+    for line, text in enumerate(path.read_text(encoding="utf-8").splitlines(), 1):
+        words = text.split(None, 1)
+        if not words or words[0].startswith("#") or not is_part(words[0]):
+            continue
+        rows.append(parse_row(kit, f"{path}:{line}", line, words[0], words[1] if len(words) > 1 else ""))
+    return rows
+
+
+def applies(row, corner, name):
+    return row.corner == corner and (row.name is None or fnmatchcase(name, row.name))
+
+
+def split(corner, records, rows, name):
+    """Split one corner's records (cell name to record) by the rows that apply to configuration name."""
+    corner = corner if isinstance(corner, Corner) else Corner.parse(corner)
+    listed = [row for row in rows if applies(row, corner.name, name)]
+    absent = [row for row in listed if row.cell is not None and row.cell not in records]
+    listed = [row for row in listed if row not in absent]
+    if any(row.kind == "corner" for row in listed):
+        return Split(None, {}, dict(records), listed, absent)
+
+    # leave listed cells out whole and listed arcs as their timing groups
+    cells = {row.cell for row in listed if row.kind == "cell"}
+    left_out = {}
+    for row in listed:
+        if row.kind == "arc" and row.cell not in cells:
+            left_out.setdefault(row.cell, set()).add((row.pin, row.when))
+    released = {n: record for n, record in records.items() if n not in cells}
+    companion = {n: record for n, record in records.items() if n in cells or n in left_out}
+    return Split(released or None, left_out, companion, listed, absent)
+
+
+def timing_groups(cell):
+    """(related pin, when) of every timing group of a cell read back, when None for the default arc."""
+    groups = set()
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            when = timing["when"]
+            groups.add((str(timing["related_pin"]).strip('"'), None if when is None else str(when).strip('"')))
+    return groups
+
+
+def check_released(path, rows):
+    """A released library that holds a listed cell, or the timing group of a listed arc, is an error."""
+    cells = {str(c.args[0]): c for c in read_back(path).get_groups("cell")}
+    held = [row.key for row in rows
+            if row.kind == "corner"
+            or row.kind == "cell" and row.cell in cells
+            or row.kind == "arc" and row.cell in cells and (row.pin, row.when) in timing_groups(cells[row.cell])]
+    if held:
+        raise LeaveOutError(f"{path} holds parts listed as left out: {', '.join(held)}")
