@@ -1,5 +1,7 @@
 """Parts left out of a written library"""
 
+import json
+import os
 import re
 from dataclasses import dataclass, field
 from fnmatch import fnmatchcase
@@ -9,6 +11,7 @@ from ivshift.char.arcs import cell_arcs
 from ivshift.corners import Corner, CornerError
 from ivshift.kit import CELLS, Kit
 from ivshift.liberty import read_back
+from ivshift.runs import log
 
 # signoff's item kind and output edge of each timing table
 ITEMS = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
@@ -165,3 +168,99 @@ def check_released(path, rows):
             or row.kind == "arc" and row.cell in cells and (row.pin, row.when) in timing_groups(cells[row.cell])]
     if held:
         raise LeaveOutError(f"{path} holds parts listed as left out: {', '.join(held)}")
+
+
+# companion report
+
+def item_figure(item):
+    """Signed error in percent of one delay or slew item, None where ngspice never crossed."""
+    missed = MISSED.search(item.get("text", ""))
+    if missed:
+        return float(missed[1])
+    table, values = item.get("table_ps"), item.get("ngspice_ps") or []
+    if table is None or not values:
+        return None
+    # a default arc's table lies between its fastest and slowest side states
+    if min(values) <= table <= max(values):
+        return 0.0
+    nearest = min(values, key=lambda value: abs(table - value))
+    return 100 * (table / nearest - 1)
+
+
+def item_pattern(row):
+    """signoff's items of a row, such as sg13g2_a221oi_1/tt_0p55V_125C_fresh/delay/A1-Y@A2&!B1&!B2&!C1/rise.
+
+    A listed cell or corner is judged on its delay and slew items alone, because a miss there is what
+    leaves it out, while its capacitance, leakage and energy stand on rows of their own.
+    """
+    if row.kind == "corner":
+        return re.compile(rf"[^/]+/{re.escape(row.corner)}/(delay|slew)/")
+    if row.kind == "cell":
+        return re.compile(rf"{re.escape(row.cell)}/{re.escape(row.corner)}/(delay|slew)/")
+    kind, edge = ITEMS[row.table]
+    arc = f"{row.pin}-{row.output}" + (f"@{row.when}" if row.when else "")
+    # signoff tells apart two groups of one name by their sense (~neg, ~pos), and adds a point between
+    # grid points and any sharp bend of the table
+    return re.compile(rf"{re.escape(f'{row.cell}/{row.corner}/{kind}/{arc}')}(~\w+)?/{edge}(/between|/bend\d+)?$")
+
+
+def judge(report, rows):
+    """Worst figure and whether every item passed, per row, from a signoff report of the companion."""
+    report = Path(report)
+    try:
+        items = json.loads(report.read_text())["checks"]["arcs"]["items"]
+    except FileNotFoundError:
+        raise LeaveOutError(f"{report}: no signoff report, so the left-out parts are not judged") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise LeaveOutError(f"{report}: not a report of signoff's arcs check ({error!r})") from None
+
+    verdicts, unjudged = {}, []
+    for row in rows:
+        pattern = item_pattern(row)
+        found = [item for item in items if pattern.match(item.get("name", ""))]
+        if not found:
+            unjudged.append(row.key)
+            continue
+        figures = [f for f in map(item_figure, found) if f is not None]
+        worst = max(figures, key=abs) if figures else None
+        verdicts[row] = (worst, all(item.get("status") == "pass" for item in found))
+    if unjudged:
+        raise LeaveOutError(f"{report}: no items for {', '.join(unjudged)}")
+    return verdicts
+
+
+def rewrite_figures(path, figures):
+    """Write each row's new figure (row to percent) into the pending list, every other byte as it was."""
+    path = Path(path)
+    lines = path.read_bytes().splitlines(keepends=True)
+    for row, figure in figures.items():
+        text = lines[row.line - 1].decode("utf-8")
+        key = text.split(None, 1)[0] if text.strip() else ""
+        if key != row.key:
+            raise LeaveOutError(f"{path}:{row.line}: expected {row.key}, found {key or 'an empty line'}; "
+                                "the list changed while the build ran")
+        start = text.index(key) + len(key)
+        text = text[:start] + FIGURE.sub(f"{figure:+.1f}%", text[start:], count=1)
+        lines[row.line - 1] = text.encode("utf-8")
+
+    # write through a rename, as every record and library is written
+    text = b"".join(lines)
+    if text == path.read_bytes():
+        return
+    partial = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    partial.write_bytes(text)
+    os.replace(partial, path)
+
+
+def settle(pending, rows, report):
+    """Rewrite each row's figure from the companion's report; a row whose part now passes is an error."""
+    verdicts = judge(report, rows)
+    rewrite_figures(pending, {row: figure for row, (figure, _) in verdicts.items() if figure is not None})
+    for row, (figure, passed) in verdicts.items():
+        log(f"{row.key}: " + ("passes" if passed else "fails") +
+            (f", worst {figure:+.1f}%" if figure is not None else ", ngspice never crossed the thresholds"))
+    passing = [row.key for row, (_, passed) in verdicts.items() if passed]
+    if passing:
+        raise LeaveOutError(f"{pending}: listed parts now pass signoff's arcs check, so their rows must go and the "
+                            f"parts be released: {', '.join(passing)}")
+    return verdicts

@@ -1,5 +1,7 @@
-# Parts left out of a written library
+# Parts left out of a written library and their companion run
 
+import json
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +9,7 @@ import pytest
 
 from ivshift.char.arcs import sensitising_states
 from ivshift.kit import Kit
-from ivshift.leaveout import LeaveOutError, check_released, read_rows, split, timing_groups
+from ivshift.leaveout import LeaveOutError, check_released, read_rows, settle, split, timing_groups
 from ivshift.liberty import read_back, write_library
 
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases" / "leaveout"
@@ -102,3 +104,73 @@ def test_row_naming_no_part_fails(case, says):
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(LeaveOutError, match="no pending list"):
         read_rows(tmp_path / "pending")
+
+
+# companion reports, written here as signoff writes them
+
+def item(cell, name, table, ngspice, allowed=None):
+    """One delay or slew item; with allowed, a miss whose text carries signoff's figure."""
+    text = f"the table gives {table:.4g} ps at slew 174 ps (a straight ramp), load 108 fF; ngspice {ngspice:.4g} ps"
+    if allowed is not None:
+        text += f" ({100 * (table / ngspice - 1):+.1f}%, allowed {allowed:.3g} ps) from A=0 B=1"
+    return {"name": f"{cell}/{CORNER}/{name}", "status": "pass" if allowed is None else "fail", "text": text,
+            "gate": True, "table_ps": table, "ngspice_ps": [ngspice, ngspice]}
+
+
+def write_report(path, items):
+    path.write_text(json.dumps({"name": "ivshift-companion", "verdict": "FAIL",
+                                "checks": {"arcs": {"status": "fail", "items": items}}}))
+    return path
+
+
+MISSES = [
+    item("sg13g2_inv_1", "delay/A-Y/rise", 325.3, 324.9),
+    item("sg13g2_inv_1", "slew/A-Y/rise/between", 612.0, 560.0, allowed=28.0),
+    item("sg13g2_xnor2_1", "delay/A-Y@B/rise", 80.1, 80.0),
+    item("sg13g2_xnor2_1", "delay/A-Y@B/rise/between", 1151.0, 1312.0, allowed=65.6),
+    item("sg13g2_xnor2_1", "delay/A-Y@!B/rise/between", 90.0, 200.0, allowed=10.0),
+    item("sg13g2_xnor2_1", "slew/B-Y/fall/bend1", 400.0, 430.0, allowed=21.5),
+    item("sg13g2_xnor2_1", "slew/B-Y@A/fall", 50.0, 80.0, allowed=4.0),
+]
+
+
+def listed_rows(tmp_path):
+    pending = tmp_path / "pending"
+    shutil.copy(CASES / "listed.pending", pending)
+    return pending, split(CORNER, fake_records(), read_rows(pending), NAME).rows
+
+
+def test_figures_rewritten_and_every_other_line_kept(tmp_path):
+    pending, rows = listed_rows(tmp_path)
+    before = pending.read_bytes().splitlines(keepends=True)
+    settle(pending, rows, write_report(tmp_path / "report.json", MISSES))
+    after = pending.read_bytes().splitlines(keepends=True)
+    for line in (4, 5, 6):
+        print(after[line - 1].decode().rstrip())
+    assert len(after) == len(before)
+    assert [a for n, a in enumerate(after, 1) if n not in (4, 5, 6)] == \
+           [b for n, b in enumerate(before, 1) if n not in (4, 5, 6)]
+    assert after[3] == before[3].replace(b"+7.2%", b"+9.3%")
+    assert after[4] == before[4].replace(b"-9.0%", b"-12.3%")
+    assert after[5] == before[5].replace(b"-6.1%", b"-7.0%")
+
+
+def test_listed_part_that_passes_fails_the_build(tmp_path):
+    pending, rows = listed_rows(tmp_path)
+    # every item of the A/B cell_rise arc now passes; the other two parts still miss
+    items = [i for i in MISSES if "A-Y@B/rise/between" not in i["name"]]
+    with pytest.raises(LeaveOutError) as error:
+        settle(pending, rows, write_report(tmp_path / "report.json", items))
+    print(error.value)
+    assert str(error.value).endswith("parts be released: arc:tt_1p20V_25C_fresh:sg13g2_xnor2_1/A/B/cell_rise")
+    assert b"-9.0%" not in pending.read_bytes() and b"+0.1%" in pending.read_bytes()
+
+
+def test_missing_report_and_missing_items_fail(tmp_path):
+    pending, rows = listed_rows(tmp_path)
+    with pytest.raises(LeaveOutError, match="no signoff report"):
+        settle(pending, rows, tmp_path / "report.json")
+    items = [i for i in MISSES if not i["name"].startswith("sg13g2_inv_1")]
+    with pytest.raises(LeaveOutError, match=r"no items for ivshift-try:liberty:sg13g2_inv_1/\S+/present$"):
+        settle(pending, rows, write_report(tmp_path / "report.json", items))
+    assert pending.read_bytes() == (CASES / "listed.pending").read_bytes()
