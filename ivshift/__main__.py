@@ -7,7 +7,7 @@ import signal
 import sys
 from pathlib import Path
 
-from ivshift import aged as aged_points, ageing, inversion
+from ivshift import aged as aged_points, ageing, inversion, leaveout
 from ivshift.char.bench import benchmark
 from ivshift.char.plan import PlanError, read_plan, write_plan
 from ivshift.char.settled import settle
@@ -41,16 +41,29 @@ def characterise_corners(args):
     cells = args.cell or CELLS
     plans = {} if args.refine else {c.name: read_plan(args.plan, c.name) for c in corners}
     condition = ageing.StressCondition(args.stress_vdd, args.stress_temp)
-    written = []
+    written, pending = [], pending_list(args.pending)
     for number, corner in enumerate(corners, 1):
         plan = plans.get(corner.name)
         log(f"{corner.name} ({number} of {len(corners)}): {len(cells)} cells, "
             f"{f'planned grid of {args.plan}' if plan else 'refined grid'}, {args.jobs} workers")
-        library = build_corner(corner, cells, args.root, args.jobs, condition, plan=plan)
+        library = build_corner(corner, cells, args.root, args.jobs, condition, plan=plan,
+                               pending=pending, name=args.name)
         written.append(Path(args.root) / "lib" / f"{corner.library}.lib")
         if not plan:
             log(f"wrote {write_plan(library, Path(args.root) / 'plan')}")
     log(f"libraries: {', '.join(str(path) for path in written)}")
+
+
+def pending_list(given):
+    """The pending list whose leave-out rows a build reads: the one given, else signoff/pending of the current
+    folder when it has one; a build outside a project with no list given leaves nothing out and says so."""
+    chosen = Path(given) if given is not None else DEFAULT_PENDING if DEFAULT_PENDING.is_file() else None
+    if chosen is not None:
+        # read before any run, so that a missing or garbled list stops the build at once
+        leaveout.read_rows(chosen)
+        return chosen
+    log(f"no {DEFAULT_PENDING} in {Path.cwd()} and no --pending given: no part is left out of the libraries")
+    return None
 
 
 def run_release(args):
@@ -62,9 +75,12 @@ def run_release(args):
         raise ValueError(f"--count must be at least 1, not {args.count}")
     corners = read_corner_list(args.config) if args.config else release_corners()
     condition = ageing.StressCondition(args.stress_vdd, args.stress_temp)
+    pending = pending_list(args.pending)
     log(f"release: {len(corners)} corners of {args.config or 'the release set'}, {len(args.cell or CELLS)} cells, "
         f"{args.jobs} workers, under {args.root}" + (f", at most {args.count} corners this run" if args.count else ""))
-    release(corners, args.cell, args.root, args.jobs, condition, args.count, args.plan)
+    name = Path(args.config).stem if args.config else Path(RELEASE_CONFIG).stem
+    release(corners, args.cell, args.root, args.jobs, condition, args.count, args.plan,
+            pending=pending, name=name)
     return 0
 
 
@@ -224,6 +240,15 @@ COMMANDS = {
 }
 
 
+DEFAULT_PENDING = Path("signoff") / "pending"
+
+
+def pending_options(command):
+    command.add_argument("--pending", help="pending list whose leave-out rows name the cells, arcs and corners left "
+                                           "out of the libraries and judged in a companion run (default: "
+                                           f"{DEFAULT_PENDING} of the current folder, when it has one)")
+
+
 def stress_options(command):
     command.add_argument("--stress-vdd", type=float, default=ageing.DEFAULT_STRESS[0],
                          help="supply in volts at which aged corners were stressed (default: 1.20)")
@@ -283,6 +308,10 @@ def main(argv=None):
                       help="refine each corner from the shipped grid and write its plan under ROOT/plan")
     lib.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     lib.add_argument("--root", default="build", help=ROOT_HELP)
+    pending_options(lib)
+    lib.add_argument("--name", default="ivshift",
+                     help="signoff configuration that judges the libraries, whose rows of the pending list apply "
+                          "(default: %(default)s)")
     stress_options(lib)
     rel = command(commands, "release", "run the release set corner by corner",
                   "Runs the release set corner by corner: each supply sized and refined at its extreme "
@@ -304,6 +333,7 @@ def main(argv=None):
                           "of it for ROOT, and run nothing")
     rel.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     rel.add_argument("--root", default="build/release", help=ROOT_HELP)
+    pending_options(rel)
     stress_options(rel)
     bench = command(commands, "bench", "engine against batch ngspice, core-seconds per table point",
                     "Runs the same table points of one cell on the engine and as one batch ngspice process per "

@@ -14,7 +14,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from ivshift import ageing
+from ivshift import ageing, leaveout
 from ivshift.char import grid
 from ivshift.char.corner import (
     EXTEND_MARGIN, MAX_ROUNDS, PROBE_TEMPERATURES, PROVISIONAL_STEPS, SOURCE_DIGEST, Setup, cache_folder, cached_cells,
@@ -434,8 +434,13 @@ def corner_plan(plan, corner):
 
 # corners
 
-def build_corner(corner, cells, root, jobs, condition, plan=None, supply=None, pool=None):
-    """Characterise one corner and write its library; returns the records of the cells run."""
+def build_corner(corner, cells, root, jobs, condition, plan=None, supply=None, pool=None, pending=None,
+                 name="ivshift"):
+    """Characterise one corner and write its library; returns the records of the cells run.
+
+    With pending, the parts that its leave-out rows list for the signoff configuration name are left out of
+    the library and judged in a companion run (ivshift/leaveout.py); without, every part is written.
+    """
     shifts, record, notes = None, None, ()
     if corner.age != "fresh":
         # the shifts of cells characterised earlier too, so that their records can be judged for the library
@@ -452,8 +457,12 @@ def build_corner(corner, cells, root, jobs, condition, plan=None, supply=None, p
         log(f"wrote {ageing.write_shifts(root, record)}")
     kept, left_out = kept_records(corner, results, root, shifts, plan, supply)
     library = {name: results.get(name) or kept[name] for name in CELLS if name in results or name in kept}
-    path = write_library(corner, library, Path(root) / "lib" / f"{corner.library}.lib", notes=notes)
-    log(f"wrote {path}: characterised {', '.join(results)}" + (f"; kept from earlier runs {', '.join(kept)}" if kept else ""))
+    path = Path(root) / "lib" / f"{corner.library}.lib"
+    if pending is None:
+        write_library(corner, library, path, notes=notes)
+    else:
+        leaveout.write_released(corner, library, path, pending, name, root, notes, jobs)
+    log(f"{path}: characterised {', '.join(results)}" + (f"; kept from earlier runs {', '.join(kept)}" if kept else ""))
     for name, reason in left_out:
         log(f"{corner.library} leaves out {name}: {reason}")
     return library
@@ -465,8 +474,11 @@ def corner_cost(root, corner, plan):
 
 
 def release(corners, cells=None, root="build/release", jobs=None, condition=None, count=None,
-            plan_folder="lib", out=print, alone_path=REFINED_ALONE):
+            plan_folder="lib", out=print, alone_path=REFINED_ALONE, pending=None, name="ivshift-release"):
     """Run the corners in their order, each supply's chain as its corners come; stop after count corners run.
+
+    pending and name are build_corner's: the pending list whose listed parts are left out, for the signoff
+    configuration that judges the corners.
 
     A corner whose library and records are cached is skipped and not counted. Returns the number of
     corners run.
@@ -512,14 +524,15 @@ def release(corners, cells=None, root="build/release", jobs=None, condition=None
                         refined = {}
                         for other in refined_corners(sizing):
                             refined[other.name] = build_corner(other, cells, root, jobs, condition, supply=sizing,
-                                                               pool=pool)
+                                                               pool=pool, pending=pending, name=name)
                         plans[supply] = union_plan(sizing, refined)
                         log(f"wrote {write_supply_plan(plans[supply], root, git_commit())}")
                     plan = corner_plan(plans[supply], corner)
             else:
                 plan = read_plan(plan_folder, corner.name)
             before = record_times(root, corner, plan)
-            build_corner(corner, cells, root, jobs, condition, plan=plan, supply=refine_from, pool=pool)
+            build_corner(corner, cells, root, jobs, condition, plan=plan, supply=refine_from, pool=pool,
+                         pending=pending, name=name)
             ran = record_times(root, corner, plan) != before
             cost = corner_cost(root, corner, plan)
             left.remove(corner)

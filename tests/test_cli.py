@@ -130,3 +130,18 @@ def test_help_says_what_each_command_writes(capsys, name):
 def test_help_of_polarity_and_report(capsys):
     assert "Exit status 1 when a point lies below the margin" in help_text(capsys, "polarity")
     assert "resum" not in help_text(capsys, "report").lower()
+
+
+def test_missing_pending_list_stops_the_build_before_any_run(tmp_path):
+    one_line(ivshift("lib", "--corner", "tt_1p20V_25C_fresh", "--cell", "sg13g2_inv_1", "--pending",
+                     str(tmp_path / "pending"), "--root", str(tmp_path / "build")),
+             2, "ivshift: error:", ["no pending list", str(tmp_path / "pending")])
+    assert not (tmp_path / "build" / "char").exists()
+
+
+def test_garbled_pending_row_names_its_line(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("design:study   not built\narc:tt_1p20V_25C_fresh:sg13g2_inv_1/B/-/cell_rise   -9.0% at 1 ns\n")
+    one_line(ivshift("release", "--config", "signoff/ivshift-run-tt_0p55V.toml", "--pending", str(pending),
+                     "--root", str(tmp_path / "build")),
+             2, "ivshift: error:", [f"{pending}:2", "sg13g2_inv_1 has no arc B/-"])
