@@ -157,7 +157,7 @@ Review after the first corner
      - 20 refined corners and 145 reused ones come to about 3.1 to 3.2 h on 8 cores before union grids and low-supply extensions.
      - low
      - Grid and step-count reuse per supply, and a cheaper simulation per point.
-     - Built: ``make release`` sizes each supply once, refines at its two extreme temperatures fresh and runs every other corner on the union grid (``tests/test_release.py::test_reused_corner_runs_its_union_grid_and_no_midpoint``). In the release runs the 1.20 V supply cost 79,064 core-seconds and 0.90 V 55,309 before the probes chose a truncation tolerance, which projects the release at 21.5 h on 8 cores (doc/results.md, Release grid). At 0.55 V, with every cell at ``trtol=1``, the sizing cost 8,077 core-seconds and the refined corners 13,934 (-40 C, 24x11) and 26,430 (125 C, 23x23); their union grid of 26x23 puts a reused corner near 9,300 and the supply near 197,000. The budget is not met and stands under ``design:budget:release``.
+     - Built: ``make release`` sizes each supply once, refines at its two extreme temperatures fresh (and, since the low-supply review, at its sizing corner) and runs every other corner on each cell's union grid (``tests/test_release.py::test_reused_corner_runs_each_cells_own_union_points_only``). In the release runs the 1.20 V supply cost 79,064 core-seconds and 0.90 V 55,309 before the probes chose a truncation tolerance, which projects the release at 21.5 h on 8 cores (doc/results.md, Release grid). At 0.55 V, with every cell at ``trtol=1``, the sizing cost 8,077 core-seconds and the refined corners 13,934 (-40 C, 24x11) and 26,430 (125 C, 23x23); their union grid of 26x23 puts a reused corner near 9,300 and the supply near 197,000. The budget is not met and stands under ``design:budget:release``.
 
 Review of the cost revision
 ---------------------------

@@ -1,9 +1,13 @@
 # Run windows and the worst midpoint, on a stand-in engine
 
+from dataclasses import replace
+
 import pytest
 
 from ivshift.char.corner import worst_for
-from ivshift.char.measure import ArcJob, NS, SPAN, START, Window, arc_values, arc_window, measure_point
+from ivshift.char.measure import (
+    ArcJob, NS, SPAN, START, Window, arc_values, arc_window, measure_point, measure_row,
+)
 from ivshift.spice import SpiceError
 
 
@@ -103,3 +107,42 @@ def test_window_other_than_the_deck_fails():
     arc_values(job(), 0.01, arc_window(ramp), False)
     with pytest.raises(ValueError, match="is not the deck's"):
         arc_values(job(), 0.01, Window(ramp, SPAN - ramp + 1e-12), False)
+
+
+class Loading(StandIn):
+    """The stand-in with the engine's circuit loading: it keeps each circuit it was asked to load."""
+
+    def __init__(self, needed):
+        super().__init__(needed)
+        self.loaded, self.circuit, self.due = [], None, False
+
+    def load(self, key, text):
+        if key == self.circuit:
+            return False
+        self.circuit = key
+        self.loaded.append(key)
+        return True
+
+
+def test_unsettled_point_runs_again_over_a_doubled_window():
+    ramp = 0.06 * NS / 0.6
+    engine = Loading(needed=(SPAN - ramp) * 1.5)
+    rows = measure_row(engine, replace(job(), loads=[0.01, 0.02], doubled="doubled deck"))
+    print("circuits loaded:", engine.loaded, "windows:", [round(w / NS, 3) for _, _, w in engine.runs])
+    # each point: both edges over the window, then both over twice the window at twice the steps
+    assert [round(w / NS, 6) for _, _, w in engine.runs] == [60.0, 60.0, 120.0, 120.0] * 2
+    assert all(step == pytest.approx((START + 2 * SPAN) / 1200) for step, _, w in engine.runs if w > SPAN)
+    assert engine.loaded == ["inv", "inv_doubled", "inv", "inv_doubled"]
+    assert all("did not settle within" in row["doubled_window"] for row in rows)
+
+
+def test_unsettled_point_without_a_doubled_deck_fails():
+    ramp = 0.06 * NS / 0.6
+    with pytest.raises(SpiceError, match="did not settle"):
+        measure_row(Loading(needed=(SPAN - ramp) * 1.5), job())
+
+
+def test_point_past_the_doubled_window_fails():
+    ramp = 0.06 * NS / 0.6
+    with pytest.raises(SpiceError, match="did not settle"):
+        measure_row(Loading(needed=(2 * SPAN - ramp) * 1.001), replace(job(), doubled="doubled deck"))
