@@ -41,7 +41,9 @@ The release runs of doc/results.md (Release grid) cost per supply:
 
 1.20 V and 0.90 V ran before the step probes chose a truncation tolerance, and 0.55 V with `trtol=1` for every cell, as the probes chose. doc/results.md projects the 164 corners at 618,597 core-seconds, 21.5 h on 8 cores, and takes the supplies below 0.90 V at the cost of 0.90 V, which 0.55 V far exceeds. The release stays far past the 3 h of the issue and the night of 8 h on 8 cores (`design:budget:release` on `signoff/pending`), and a release over several machines is not built (`design:release:machines`).
 
-Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count and truncation tolerance of each cell are probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The grid is then refined at -40 and 125 C fresh from the sized index, and every other corner of the supply, of every age, runs the table points of the union of those two grids and nothing else. The sizing and the union grid are kept in `build/release/plan/ivshift_tt_<supply>.sizing.json` and `.plan.toml`. Refinement checks the slew intervals that a chain of the corner's own cells reaches: the margin of 1.2 times the largest output transition at any slew inside that reach, grown until it takes in no further grid slew. Beyond it the table points are simulated, but no midpoint, because at 0.55 V and 125 C the index sized at -40 C and 10 years reaches 220 ns, where slow ramps into small loads give delays that cross zero and no relative bound can be met.
+Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count and truncation tolerance of each cell are probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sized slew index ends one step of its last interval past the sizing corner's reach, so that a corner a little slower than the sizing corner stays inside it. Each cell's grid is then refined on its own at three corners: -40 and 125 C fresh, and the sizing corner, 10 years at the extreme temperature whose output transition set the index. Every other corner of the supply, of every age, runs each cell's union of its three refined grids. The sizing and the supply plan, with each cell's grid, are kept in `build/release/plan/ivshift_tt_<supply>.sizing.json` and `.plan.toml`.
+
+A corner's reach is the slew that a chain of its own cells sustains: 1.2 times the largest output transition at any slew inside it, grown until it takes in no further grid slew. A corner runs each cell's slews in ascending order and stops once the reach is covered: every cell's index ends at the first slew of its grid at or past the larger of the reach and the largest output transition of any cell, and `default_max_transition` gives the shortest of those ends. Refinement checks the slew intervals that start below the reach, because past it, at 0.55 V and 125 C, slow ramps into small loads give delays that cross zero and no relative bound can be met. A reused corner runs the midpoint checks of the slew intervals that it keeps past the reach refined on its side of the temperature range (the nearer of -40 and 125 C), and where one misses it is refined on its own and listed. A reused corner whose reach passes the sized index stops with a line that names it and says to size the supply again; a kit or aged corner run on its own plan extends its index instead, as its refinement does. A point whose output has not crossed or settled inside the window runs once more over twice the window at twice the step count, and its record and the release's section name it.
 
 The six fresh corners of 1.20 V and of 0.90 V pass `signoff run` on `signoff/ivshift-supply-tt_1p20V.toml` and `signoff/ivshift-supply-tt_0p90V.toml`. At 0.55 V the sizing put the window at 9.7 us and the slew index at 690 ns, and only its refined corners at -40 and 125 C have libraries. `signoff run signoff/ivshift-supply-tt_0p55V.toml` passes 720 of their 723 arcs items. It fails on one sg13g2_a221oi_1 `when` arc between points at 131 ns and 125 C, past the slews that refinement checks there, and on sg13g2_inv_1's pin capacitance, which at 0.55 V leaves out the Miller charge that flows after the input has reached the rail (`design:corners:grid` on `signoff/pending`).
 
@@ -68,7 +70,7 @@ You need Python 3.11 and the tools of the machine: ngspice with libngspice, Open
 | `make test` | runs the pytest tests, then `make sample`, `make aged-ci`, `make polarity` and `make paths`, then `signoff run` whole on `signoff/ivshift.toml` and `signoff/ivshift-aged-ci.toml`, and after each item prints its wall-clock seconds and its CPU seconds, children included |
 | `make report` | writes `doc/results.md` from the last runs, and the options of `python3 -m ivshift report` rewrite one section each |
 
-Every command's `--help` says what it writes and where. A command writes under `--root DIR`, which is `build/` unless its help gives another default (`build/release/` for `release` and `inversion`, `build/bench/` for `bench`). `-j N`, or `JOBS=N` for `make`, sets the worker count, which defaults to the number of cores. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell. The corner's library then holds that cell and every other cell whose earlier record in the same folder still matches its inputs and lies on the same grid, and the run names the cells it kept and those it left out, with the reason. A run prints a progress line at every tenth of each phase. A killed or interrupted run keeps every finished job in a journal under `ROOT/char/`, and the same command resumes it. Ctrl-C stops the workers and exits with one line and status 130. A bad cell, corner or kit name stops with one line on stderr and exit status 2 before any progress line. A missing or garbled plan or configuration also exits with status 2, and a plan that lacks keys names them. A failed simulation exits with status 1 (tests/test_cli.py).
+Every command's `--help` says what it writes and where. A command writes under `--root DIR`, which is `build/` unless its help gives another default (`build/release/` for `release` and `inversion`, `build/bench/` for `bench`). `-j N`, or `JOBS=N` for `make`, sets the worker count, which defaults to the number of cores. `python3 -m ivshift lib --corner C --cell X` runs one corner or cell. The corner's library then holds that cell and every other cell whose earlier record in the same folder still matches its inputs, each on its own grid, and the run names the cells it kept and those it left out, with the reason. A run prints a progress line at every tenth of each phase. A killed or interrupted run keeps every finished job in a journal under `ROOT/char/`, and the same command resumes it. Ctrl-C stops the workers and exits with one line and status 130. A bad cell, corner or kit name stops with one line on stderr and exit status 2 before any progress line. A missing or garbled plan, configuration or pending list also exits with status 2, and a plan that lacks keys names them. A failed simulation exits with status 1 (tests/test_cli.py).
 
 ### Corner names
 
@@ -121,7 +123,7 @@ The libraries hold only the six cells, with no tie, buffer or sequential cell, s
 | `test:...` | a case of the project's own tests that misses its bound; the test stays in and passes only while its row is listed |
 | `energy:CORNER:CELL/STATE/TABLE/SLEW/LOAD` | a point of an internal energy table past the project's 5% against a settled run |
 
-A row whose key starts with `tool:` would name a fault of the `signoff` command itself, and none stands today. Leaving a cell or arc that misses signoff's bound out of a written library is not built yet (`design:corners:grid`). No accuracy check (signoff's arcs and reference checks, or the timed paths) may stand on the list, and CI fails if one does.
+A row whose key starts with `tool:` would name a fault of the `signoff` command itself, and none stands today. A cell, arc or corner whose model misses signoff's bound is left out of the written library by a row of its own, with its measured error: signoff's `NAME:liberty:CELL/CORNER/present` for a cell, `NAME:liberty:CORNER/present` for a corner, and the project's `arc:CORNER:CELL/PIN/WHEN/TABLE` for one arc's timing group (WHEN `-` for the default arc). `lib` and `release` read those rows before any run (`--pending`, by default `signoff/pending` of the current folder), write the listed parts into a companion library under `ROOT/companion/` that is never released, run `signoff run --only arcs` on it, write each row's figure again, and fail on a row whose part now passes (ivshift/leaveout.py, tests/test_leaveout.py). No accuracy check (signoff's arcs and reference checks, or the timed paths) may stand on the list, and CI fails if one does.
 
 ## Sign-off
 
@@ -159,7 +161,7 @@ The probes look for that count at two truncation tolerances, ngspice's own `trto
 
 Delay and slew take the output at its last crossing of each level. A fast input couples into a small load ahead of the edge: at tt 0.55 V -40 C, sg13g2_xnor2_1 B (A=1) lifts its output to 20% of the supply and back before it rises, and with the first crossing the 20 to 80% rise time at 1 fF jumped from 3.07 ns at 52.7 ps to 0.62 ns at 53.4 ps, whichever side of the level the bump peaked, so that refinement at that corner split the interval again in every round (the 0.55 V release run at 4e30d89, stopped by hand in its eighth round at 29x15). `tests/test_measure.py::test_output_bump_does_not_start_the_slew` runs both points. The kit corners' sample libraries are the same to the last digit with either crossing (a planned run of the three corners at 4959618, compared with `lib/`).
 
-The grid starts from the shipped 7x7 indices. Where a cell's output transition at the largest load exceeds the last slew, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition must lie inside the slew index. A midpoint is added to an interval wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoint on the axis whose edge midpoints miss more (both where they miss alike). Checks run on the slew intervals that the corner's own cells reach (section The release grid), which for the kit and aged corners is every interval of their grids. A failed measure or a run whose output does not settle stops the corner with an error that names the corner, cell, arc and point.
+Each cell has its own grid, and every table of a cell carries its indices, under a template named after its size (`delay_template_12x11`). The grid starts from the shipped 7x7 indices. Where an output transition exceeds the last slew, or the corner's reach does, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition of any cell must lie inside the slew index of every cell, because any cell can drive any other. A midpoint is added to an interval of a cell's grid wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoint on the axis whose edge midpoints miss more (both where they miss alike). Checks run on the slew intervals that the corner's own cells reach (section The release grid). The committed kit-corner and aged plans were refined before each cell had its own grid, and hold one grid that every cell takes (`design:grid:kit-plans`). A failed measure, or a run whose output does not settle over twice its window, stops the corner with an error that names the corner, cell, arc and point.
 
 Arcs follow the function read from the kit's Verilog. Every pin gets a default arc that holds, entry by entry, the slowest of its sensitising side states, and a `when` arc for each condition that the kit's Verilog lists for that pin.
 
