@@ -226,3 +226,53 @@ These cases were found by running the committed kit-corner samples at 81a298c as
      - medium
      - At the grid's extreme temperatures (-40 and 125 C), where the release refines its grids, refinement checks the centre of every cell of every delay and slew table. A centre that misses adds the midpoint of the axis whose edge midpoints in that cell miss more, which turns the centre into a midpoint check, and of both axes when neither does.
      - ``tests/test_grid.py`` (a table that is bilinear on every grid line gains both midpoints only with centre checks; a bow along one axis sends the centre's miss to that axis alone, in both orders; a centre just inside and just past the bound). The refined ss and ff corners at 3c6f1d0 grew from 12x10 to 16x10 and from 10x10 to 12x11 (lib/*.plan.toml), and the worst delay or slew error that signoff found at ss is now -1.88% (doc/results.md). The larger grids raise the release projection from 7.9 to 10.5 hours on 8 cores (B1).
+
+Review of the low-supply release
+--------------------------------
+
+One reviewer who had no part in the revision read the requirements, the plan, the pending list with the release runs of c00253c and signoff's help, and reported these faults by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1 Aged and warm corners held slew intervals that no refinement checked
+     - Refinement ran at the fresh extreme corners, each checking only the slews of its own reach (31.76 ns at 0.55 V 125 C), while the -40 C 10-year corner reaches about 690 ns. At c00253c such an interval missed by -9.0% (``sg13g2_a221oi_1`` A1 rise at 131 ns, 2.05 fF, 125 C).
+     - high
+     - Refinement also runs at the sizing corner (10 years at the extreme temperature whose output transition set the index). A reused corner runs the midpoint checks of the slew intervals that it keeps past the reach refined on its side of the temperature range, and is refined on its own where one misses.
+     - ``tests/test_release.py::test_reused_corner_checks_the_intervals_past_the_reach_refined_on_its_side`` and ``tests/test_grid.py::test_a_reused_corner_checks_the_intervals_past_the_reach_refined_on_its_side`` (which intervals), ``test_a_past_reach_miss_names_its_cell_and_interval`` (a miss), ``tests/test_release.py::test_union_of_each_cells_refined_grids`` (the reach checked on each side); the 0.55 V run (doc/results.md, Release grid, tt_0p55V).
+   * - V2 A 'tool:' row for capacitance could never close
+     - At 0.55 V the project's capacitance lies 1.54 to 1.69 times below signoff's whole-swing charge by its definition.
+     - medium
+     - Every configuration declares ``differs`` for capacitance with its measured reason, and fixed-capacitor second simulations at 1.20, 0.90 and 0.55 V are the project's own check.
+     - Not built; the next issue's. The 0.55 V capacitance misses stand under ``design:corners:grid``.
+   * - V3 A failed chain job stranded its supply on Slurm
+     - A failed sizing job leaves its 18 dependents waiting on a dependency that cannot be met.
+     - medium
+     - Dependents submitted to be killed on an invalid dependency, and a resubmission that sends the whole chain behind a failed job.
+     - Not built; ``design:release:machines``.
+   * - V4 Leave-out rows outlived their cause
+     - A listed part is never written, so nothing runs it again and its row's figure can name netlists that no longer exist.
+     - medium
+     - ``lib`` and ``release`` read the leave-out rows of ``signoff/pending`` before any run, leave the listed cells, arcs and corners out of the written library, write them into a companion library under ``ROOT/companion/`` that is never released, run ``signoff run --only arcs`` on it, write each row's figure again, and fail on a row whose part now passes.
+     - ``tests/test_leaveout.py``: a listed cell, arc and corner absent from the written library (a listed corner writes none); a library that holds a listed part fails; a row naming an unknown cell, arc, table or corner, or with no figure, fails; a listed part that passes fails the build; a missing pending list or report fails; ``test_listed_corner_judged_by_signoff`` runs the real ``signoff run --only arcs``. ``tests/test_cli.py::test_missing_pending_list_stops_the_build_before_any_run``.
+   * - V5 The output-transition check became per cell
+     - With per-cell grids a cell's index could end at that cell's own reach while another cell drives a longer transition.
+     - minor
+     - Every cell's index ends at the first slew of its grid at or past the larger of the corner's reach and the largest output transition of any cell; the Liberty writer compares every cell's last slew with the largest output transition of any cell, and ``default_max_transition`` states the shortest index end.
+     - ``tests/test_grid.py::test_every_cell_holds_the_largest_transition_of_any`` (``sg13g2_xnor2_1``'s 2.508 ns against a 2.5074 ns index, as found at review), ``tests/test_liberty.py::test_transition_past_another_cells_index_fails`` and ``test_default_max_transition_is_the_shortest_index_end``, each in both orders.
+   * - V6 The polarity fault compared two slews
+     - The fresh tt 1.20 V index ends near 4.5 ns and the 10-year one near 5.4 ns, so a 10-year cell_rise at its own largest slew is larger from the slower input alone.
+     - minor
+     - ``python3 -m ivshift polarity`` runs fresh and 10 years at the same points: the reference point and the fresh plan's last slew of ``sg13g2_inv_1`` (4.5 ns) into 0.039 pF.
+     - ``make polarity`` in CI, and the ``offset_polarity`` ``[[fault]]`` entry of ``signoff/ivshift.toml``.
+   * - V7 The sizing corner may not be the slowest
+     - It is chosen by rule at an extreme temperature, while ``sg13g2_inv_1``'s cell_rise peaks near 42 C at 1.20 V, so an intermediate corner's reach could pass the last index value.
+     - minor
+     - The sized index ends one step of its last interval past the sizing corner's reach, and a reused corner whose reach passes it stops with a line that names it and says to size the supply again.
+     - ``tests/test_release.py::test_reused_corner_whose_reach_passes_the_sized_index_fails`` and ``tests/test_grid.py::test_a_reach_past_the_sized_index_fails_naming_the_corner``; ``test_corners_own_plan_extends_its_index_to_the_reach`` for a kit corner's own plan. The 0.55 V sizing ends its index at 1400 ns, one step past the reach of 685.9 ns.
