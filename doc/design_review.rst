@@ -265,7 +265,7 @@ One reviewer who had no part in the revision read the requirements, the plan, th
      - With per-cell grids a cell's index could end at that cell's own reach while another cell drives a longer transition.
      - minor
      - Every cell's index ends at the first slew of its grid at or past the larger of the corner's reach and the largest output transition of any cell; the Liberty writer compares every cell's last slew with the largest output transition of any cell, and ``default_max_transition`` states the shortest index end.
-     - ``tests/test_grid.py::test_every_cell_holds_the_largest_transition_of_any`` (``sg13g2_xnor2_1``'s 2.508 ns against a 2.5074 ns index, as found at review), ``tests/test_liberty.py::test_transition_past_another_cells_index_fails`` and ``test_default_max_transition_is_the_shortest_index_end``, each in both orders.
+     - ``tests/test_grid.py::test_every_cell_holds_the_largest_transition_of_any`` (a transition of 2.508 ns against a 2.5074 ns index end, the case that review found with ``sg13g2_xnor2_1`` run alone), ``tests/test_liberty.py::test_transition_past_another_cells_index_fails`` and ``test_default_max_transition_is_the_shortest_index_end``, each in both orders.
    * - V6 The polarity fault compared two slews
      - The fresh tt 1.20 V index ends near 4.5 ns and the 10-year one near 5.4 ns, so a 10-year cell_rise at its own largest slew is larger from the slower input alone.
      - minor
