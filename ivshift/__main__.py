@@ -21,7 +21,7 @@ from ivshift.release import (
 )
 from ivshift.report import (
     ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost, write_inversion, write_paths,
-    write_release,
+    write_release, write_release_run,
 )
 from ivshift.runs import Pool, log
 from ivshift.spice import EngineError, SpiceError
@@ -224,6 +224,8 @@ def write_report(args):
         log(f"wrote {write_aged(args.root)}")
     elif args.paths:
         log(f"wrote {write_paths(args.corner or KIT_CORNERS, args.root)}")
+    elif args.release and args.config:
+        log(f"wrote {write_release_run(args.release, args.config)}")
     elif args.release:
         log(f"wrote {write_release(args.release, args.root)}")
     elif args.before:
@@ -369,6 +371,10 @@ def main(argv=None):
                         help="rewrite only the release grid section of doc/results.md from the release under ROOT "
                              "(build/release), the signoff reports build/signoff/ivshift-supply*/ and "
                              "build/bench/bench.json")
+    report.add_argument("--config", metavar="TOML",
+                        help="with --release, rewrite only the section of the 0.55 V run on per-cell grids, from the "
+                             "release under ROOT and the signoff report of this configuration "
+                             "(build/signoff/<its name>/report.json)")
     report.add_argument("--aged", action="store_true",
                         help="rewrite only the aged corners section of doc/results.md, from the last aged runs")
     report.add_argument("--ci", metavar="LOG", action="append",

@@ -1,9 +1,11 @@
 """The release: supply chains of the grid, corner by corner, resumable and stoppable by a count
 
-A supply is sized once (ivshift/release.py, size_supply): its window and slew index from its
-slowest corner, and its step counts from probes at both extreme temperatures, fresh. The grid is
-refined at those two temperatures, fresh, and every other corner of the supply, of every age, runs
-the table points of the union of the two grids (the supply plan) and nothing else.
+A supply is sized once (size_supply): its window and slew index from its slowest corner, the index
+ending one step past that corner's reach, and its step counts from probes at both extreme
+temperatures, fresh. Each cell's grid is refined at those two temperatures fresh and at the sizing
+corner, and every other corner of the supply, of every age, runs each cell's union of those grids (the
+supply plan) up to its own reach, with the midpoint checks of the slew intervals past the reach
+refined on its side of the temperature range.
 """
 
 import hashlib
@@ -841,3 +843,90 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
             "",
         ]
     return lines, simulated
+
+
+# the 0.55 V supply on per-cell grids, beside the run of one grid for every cell
+
+RUN_TITLE = "## The 0.55 V supply on per-cell grids"
+# The release run of 0.55 V at c00253c, one grid for all six cells, as signoff/pending recorded it at that
+# commit: its sizing, its two refined corners (grid, core-seconds) and a reused corner on their union grid
+# (grid, runs, core-seconds), projected from the -40 C corner's core-seconds a run.
+BEFORE = {"commit": "c00253c", "sizing": 8077, "refined": {"tt_0p55V_m40C_fresh": ("24x11", 13934),
+                                                          "tt_0p55V_125C_fresh": ("23x23", 26430)},
+          "reused": ("26x23", 44252, 9300), "supply": 197000}
+
+
+def arcs_items(report):
+    """The arcs items of a signoff report: how many passed, and every other one with its text."""
+    try:
+        items = report["checks"]["arcs"]["items"]
+    except (KeyError, TypeError):
+        raise ReleaseError(f"signoff report of {report.get('name')} has no arcs items") from None
+    failed = [item for item in items if item["status"] != "pass"]
+    return len(items) - len(failed), failed
+
+
+def run_section(root, signoff_report, vdd=0.55):
+    """The section of a supply's run on per-cell grids: each corner's reach, index end and cost, each cell's
+    grid, the past-reach checks and doubled-window runs, signoff's verdict, and c00253c's figures beside."""
+    costs = supply_costs(root, "tt", vdd)
+    if costs is None:
+        raise ReleaseError(f"{supply_name('tt', vdd)} has no sizing record under {root}: its run has not sized it")
+    sizing = costs["sizing"]
+    groups = [("refined", costs["refined"]), ("reused", costs["reused"]), ("refined on its own", costs["alone"])]
+    corners = [(kind, name, records) for kind, group in groups for name, records in group.items()]
+    if not corners:
+        raise ReleaseError(f"{sizing['supply']}: no corner has run under {root}")
+    report = json.loads(Path(signoff_report).read_text())
+    passed, failed = arcs_items(report)
+    lines = [
+        RUN_TITLE, "",
+        f"`python3 -m ivshift release --config signoff/{report['name']}.toml` under {root}, sized at "
+        f"{sizing['commit']} on {sizing['date']} with {sizing['workers']} workers: window {sizing['span_ns']:g} ns, "
+        f"set by {sizing['window_corner']}; slew index to {max(sizing['slews']):g} ns, one step past the reach of "
+        f"{sizing['index_corner']} (output transition {sizing['index_transition_ns']:.4g} ns); steps " + ", ".join(
+            f"{name} {count}" + (f" at trtol {sizing['trtol'][name]:g}" if "trtol" in sizing else "")
+            for name, count in sizing["steps"].items()) +
+        f". Sizing and step probes: {sizing['runs']} runs, {sizing['core_seconds']:.0f} core-seconds. Refined at "
+        f"{', '.join(c.name for c in refined_corners(sizing))}.",
+        "",
+        "| corner | run | reach (ns) | default_max_transition (ns) | runs | core-seconds | commit |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    notes = []
+    for kind, name, records in corners:
+        first = next(iter(records.values()))
+        end = min(max(data["slews"]) for data in records.values())
+        lines.append(f"| {name} | {kind} | {first['reach_ns']:.4g} | {end:g} | "
+                     f"{sum(d['runs'] for d in records.values())} | {cost_of(records):.0f} | {first['commit']} |")
+        notes += corner_notes(name, records)
+    lines += ["", "Each cell's grid, slews by loads, and where its slew index ends:", "",
+              "| cell | " + " | ".join(name for _, name, _ in corners) + " |",
+              "|---|" + "---|" * len(corners)]
+    for cell in CELLS:
+        entries = [(f"{len(r[cell]['slews'])}x{len(r[cell]['loads'])} to {max(r[cell]['slews']):g} ns"
+                    if cell in r else "-") for _, _, r in corners]
+        lines.append(f"| {cell} | " + " | ".join(entries) + " |")
+    if notes:
+        lines += [""] + [f"- {note}" for note in notes]
+    refined_cost = {name: cost_of(r) for kind, name, r in corners if kind == "refined"}
+    reused = [cost_of(r) for kind, _, r in corners if kind == "reused"]
+    before_reused = BEFORE["reused"]
+    lines += ["", f"Beside the run of one grid for all six cells at {BEFORE['commit']}:", "",
+              f"| figure | {BEFORE['commit']} | this run |", "|---|---|---|",
+              f"| sizing and step probes (core-seconds) | {BEFORE['sizing']} | {sizing['core_seconds']:.0f} |"]
+    for name in sorted(set(BEFORE["refined"]) | set(refined_cost)):
+        before = BEFORE["refined"].get(name)
+        now = f"{refined_cost[name]:.0f}" if name in refined_cost else "not run"
+        lines.append(f"| {name} refined (core-seconds) | {f'{before[1]}, grid {before[0]}' if before else 'not refined'} "
+                     f"| {now} |")
+    mean = sum(reused) / len(reused) if reused else None
+    lines.append(f"| a reused corner (core-seconds) | {before_reused[0]} union, {before_reused[2]} projected | "
+                 + (f"{mean:.0f}, the mean of {len(reused)} run" if mean is not None else "none run") + " |")
+    projection = supply_projection(costs)
+    lines.append(f"| the supply's 18 corners (core-seconds) | about {BEFORE['supply']} | "
+                 + (f"{projection:.0f}" if projection is not None else "not projected") + " |")
+    lines += ["", f"`signoff run signoff/{report['name']}.toml` ({signoff_report}): {report['verdict']}; arcs: "
+                  f"{passed} of {passed + len(failed)} items passed."]
+    lines += [f"- {item['name']}: {item.get('text', item['status'])}" for item in failed]
+    return lines

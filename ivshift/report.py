@@ -537,6 +537,20 @@ def write_release(release_root, root="build", path="doc/results.md", signoff=SIG
     return replace_section(path, release.RELEASE_TITLE, lines, CI_TITLE)
 
 
+def write_release_run(release_root, config, path="doc/results.md", signoff=SIGNOFF):
+    """The section of the 0.55 V run on per-cell grids, from its records and its configuration's signoff report,
+    after the release grid's section."""
+    from ivshift import release
+    report = Path(signoff) / Path(config).stem / "report.json"
+    if not report.is_file():
+        raise ReportError(f"{report} is missing: run signoff run {config} first")
+    try:
+        lines = release.run_section(release_root, report)
+    except release.ReleaseError as error:
+        raise ReportError(str(error)) from None
+    return replace_section(path, release.RUN_TITLE, lines, "## Temperature inversion")
+
+
 def write_inversion(release_root, supplies, path="doc/results.md"):
     """The temperature inversion section, from the inversion runs under the release's folder."""
     from ivshift import inversion

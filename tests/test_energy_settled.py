@@ -26,8 +26,9 @@ def product(tmp_path_factory):
     root = tmp_path_factory.mktemp("product")
     plan = read_plan("lib", "tt_1p20V_25C_fresh")
     slews = sorted({slew for slew, _ in POINTS})
-    assert all(slew in plan["slews"] and load in plan["loads"] for slew, load in POINTS)
-    work = [(str(root / "build"), cell, key, slews, plan["loads"], plan["steps"][cell]) for cell, key, _ in ARCS]
+    grids = plan["grids"]
+    assert all(slew in grids[cell]["slews"] and load in grids[cell]["loads"] for cell, _, _ in ARCS for slew, load in POINTS)
+    work = [(str(root / "build"), cell, key, slews, grids[cell]["loads"], plan["steps"][cell]) for cell, key, _ in ARCS]
     with Pool(len(work), root=root / "run") as pool:
         return dict(zip([cell for cell, _, _ in ARCS], pool.map(jobs.planned_rows, work)))
 

@@ -457,3 +457,66 @@ def test_corners_own_plan_extends_its_index_to_the_reach(tmp_path):
     print(records["sg13g2_inv_1"]["slews"])
     # the largest transition 0.35 ns times the margin 1.2
     assert records["sg13g2_inv_1"]["slews"] == [0.0186, 0.3, 0.42]
+
+
+# the section of the 0.55 V run on per-cell grids
+
+def write_run(root, reused=True):
+    """A sized 0.55 V supply with its three refined corners and, when reused, one reused corner, under root."""
+    sizing = {"supply": "tt_0p55V", "process": "tt", "vdd": 0.55, "commit": "abc1234", "date": "2026-12-22 17:00 UTC",
+              "workers": 8, "span_ns": 9700.0, "window_corner": "tt_0p55V_m40C_10y", "index_corner": "tt_0p55V_m40C_10y",
+              "slews": [0.0186, 690.0, 1400.0], "index_transition_ns": 571.5, "steps": {"sg13g2_inv_1": 800},
+              "trtol": {"sg13g2_inv_1": 1}, "runs": 6000, "core_seconds": 8000.0}
+    path = release.sizing_path(root, "tt", 0.55)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(sizing))
+    corners = [("tt_0p55V_m40C_fresh", "refined", 100.0, 10000.0), ("tt_0p55V_125C_fresh", "refined", 30.0, 20000.0),
+               ("tt_0p55V_m40C_10y", "refined", 690.0, 15000.0)]
+    if reused:
+        corners.append(("tt_0p55V_25C_fresh", "planned", 50.0, 4000.0))
+    for name, mode, reach, cost in corners:
+        folder = root / "char" / name / mode
+        folder.mkdir(parents=True)
+        for cell, slews, share in (("sg13g2_inv_1", [0.0186, reach * 0.5, reach * 1.1], 0.25),
+                                   ("sg13g2_a221oi_1", [0.0186, 1.0, reach * 0.5, reach * 1.2], 0.75)):
+            record = {"reach_ns": reach, "slews": slews, "loads": [0.001, 0.3], "runs": 10, "commit": "abc1234",
+                      "core_seconds": cost * share, "mode": "planned" if mode == "planned" else "refined",
+                      "past_reach": None, "doubled_window": []}
+            (folder / f"{cell}.json").write_text(json.dumps(record))
+    report = root / "report.json"
+    report.write_text(json.dumps({"name": "ivshift-run-tt_0p55V", "verdict": "SIGNOFF OPEN", "checks": {"arcs": {
+        "items": [{"name": "sg13g2_inv_1/tt_0p55V_25C_fresh/delay/A-Y/rise", "status": "pass"},
+                  {"name": "sg13g2_a221oi_1/tt_0p55V_125C_fresh/delay/A1-Y@A2&!B1&!B2&!C1/rise/between",
+                   "status": "fail", "text": "ngspice 1264 ps (-9.0%, allowed 63.2 ps)"}]}}}))
+    return report
+
+
+def test_run_section_by_hand(tmp_path):
+    report = write_run(tmp_path)
+    lines = release.run_section(tmp_path, report)
+    print("\n".join(lines))
+    text = "\n".join(lines)
+    # each corner's shortest index end: sg13g2_inv_1's 1.1 times the reach against sg13g2_a221oi_1's 1.2 times
+    assert "| tt_0p55V_25C_fresh | reused | 50 | 55 | 20 | 4000 | abc1234 |" in text
+    assert "| sg13g2_a221oi_1 | 4x2 to 120 ns | 4x2 to 36 ns | 4x2 to 828 ns | 4x2 to 60 ns |" in text
+    assert "| tt_0p55V_125C_fresh refined (core-seconds) | 26430, grid 23x23 | 20000 |" in text
+    assert "| tt_0p55V_m40C_10y refined (core-seconds) | not refined | 15000 |" in text
+    assert "| a reused corner (core-seconds) | 26x23 union, 9300 projected | 4000, the mean of 1 run |" in text
+    # sizing, three refined corners and fifteen reused at their mean
+    assert f"| {8000 + 10000 + 20000 + 15000 + 15 * 4000} |" in text
+    assert "arcs: 1 of 2 items passed" in text and "(-9.0%, allowed 63.2 ps)" in text
+
+
+def test_run_section_without_a_reused_corner_projects_nothing(tmp_path):
+    lines = release.run_section(tmp_path, write_run(tmp_path, reused=False))
+    assert "| a reused corner (core-seconds) | 26x23 union, 9300 projected | none run |" in lines
+    assert "| the supply's 18 corners (core-seconds) | about 197000 | not projected |" in lines
+
+
+def test_run_section_needs_its_sizing_and_the_arcs_items(tmp_path):
+    with pytest.raises(release.ReleaseError, match="tt_0p55V has no sizing record"):
+        release.run_section(tmp_path, tmp_path / "report.json")
+    report = write_run(tmp_path)
+    report.write_text(json.dumps({"name": "ivshift-run-tt_0p55V", "verdict": "SIGNOFF FAIL", "checks": {}}))
+    with pytest.raises(release.ReleaseError, match="has no arcs items"):
+        release.run_section(tmp_path, report)
