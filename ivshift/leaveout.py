@@ -352,7 +352,7 @@ def write_released(corner, records, path, pending, name, root, notes=(), jobs=No
     if parts.released:
         write_library(corner, parts.released, path, parts.left_out, notes)
         check_released(path, parts.rows)
-        log(f"wrote {path}")
+        log(f"{path}: holds none of the {len(parts.rows)} parts listed for {corner.name}")
     else:
         # a library left from an earlier build must not be released in its place
         path.unlink(missing_ok=True)

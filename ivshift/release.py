@@ -18,6 +18,7 @@ from pathlib import Path
 
 from ivshift import ageing, leaveout
 from ivshift.char import grid
+from ivshift.char.arcs import SLEW_TABLES
 from ivshift.char.corner import (
     EXTEND_MARGIN, MAX_ROUNDS, PROBE_TEMPERATURES, PROVISIONAL_STEPS, SOURCE_DIGEST, Setup, cache_folder, cached_cells,
     characterise, choose_steps, extension_point, kept_records,
@@ -454,20 +455,36 @@ def build_corner(corner, cells, root, jobs, condition, plan=None, supply=None, p
             log(f"{corner.name} {cell}: ΔVth " + ", ".join(
                 f"{device} {entry['shift'] * 1000:.2f} mV (duty {entry['alpha']:.4g})"
                 for device, entry in devices.items()))
-    results = characterise(corner, cells, jobs=jobs, root=root, plan=plan, shifts=shifts, supply=supply, pool=pool)
+    # every index of the cells run must hold what the library's other cells drive and reach
+    earlier = kept_records(corner, cells, root, shifts, plan, supply)[0]
+    others = max([library_transition(earlier)] + [data.get("reach_ns", 0.0) for data in earlier.values()])
+    results = characterise(corner, cells, jobs=jobs, root=root, plan=plan, shifts=shifts, supply=supply, pool=pool,
+                           others=others)
     if record:
         log(f"wrote {ageing.write_shifts(root, record)}")
     kept, left_out = kept_records(corner, results, root, shifts, plan, supply)
+    drive = library_transition(results)
+    for name in [n for n, data in kept.items() if max(data["slews"]) < drive]:
+        left_out.append((name, f"its slew index ends at {max(kept.pop(name)['slews']):g} ns, short of the "
+                               f"{drive:.4g} ns output transition of the cells just run"))
     library = {name: results.get(name) or kept[name] for name in CELLS if name in results or name in kept}
     path = Path(root) / "lib" / f"{corner.library}.lib"
     if pending is None:
         write_library(corner, library, path, notes=notes)
     else:
         leaveout.write_released(corner, library, path, pending, name, root, notes, jobs)
-    log(f"{path}: characterised {', '.join(results)}" + (f"; kept from earlier runs {', '.join(kept)}" if kept else ""))
+    if path.is_file():
+        log(f"wrote {path}: characterised {', '.join(results)}" +
+            (f"; kept from earlier runs {', '.join(kept)}" if kept else ""))
     for name, reason in left_out:
         log(f"{corner.library} leaves out {name}: {reason}")
     return library
+
+
+def library_transition(records):
+    """The largest output transition (ns) in the records' tables, 0 without records."""
+    return max((max(max(row) for row in state["tables"][quantity]) for data in records.values()
+                for state in data["states"].values() for quantity in SLEW_TABLES), default=0.0)
 
 
 def corner_cost(root, corner, plan):

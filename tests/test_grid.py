@@ -377,3 +377,18 @@ def test_a_past_reach_miss_names_its_cell_and_interval(tmp_path):
     kept, reach, asked, misses = past_reach_checks(tmp_path, bump={("sg13g2_inv_1", 6.0): 1.0})
     print("misses", misses)
     assert misses == {"sg13g2_inv_1": ([6.0], [])}
+
+
+def test_index_holds_what_the_librarys_other_cells_drive(tmp_path):
+    """A run of one cell ends its index at the first slew at or past what the library's other cells drive and
+    reach, from their records, though its own reach is far shorter."""
+    from ivshift.char.corner import Setup, cover
+    from ivshift.runs import Journal, Runner
+    grids = {"sg13g2_inv_1": ([0.0186, 0.174, 2.5074, 3.1, 5.0], [0.001, 0.3])}
+    for others, end in ((2.6, 3.1), (3.1, 3.1), (3.1001, 5.0), (0.0, 0.174)):
+        setup = Setup("tt_1p20V_25C_fresh", ["sg13g2_inv_1"], root=tmp_path)
+        setup.others = others
+        kept, reach, largest, _ = cover(setup, Runner(Rows(lambda cell, slew: 0.1), Journal(tmp_path, "o" * 64)),
+                                        {"sg13g2_inv_1": 25}, grids, {}, "others")
+        print(f"others {others} ns: kept {kept['sg13g2_inv_1'][0]}, largest {largest}")
+        assert kept["sg13g2_inv_1"][0][-1] == end

@@ -46,7 +46,8 @@ def test_second_cell_keeps_the_first(two_runs):
 
 @pytest.mark.parametrize("change, reason", [
     ("cell_hash", "its inputs changed since it was characterised"),
-    ("slews", "it was characterised on another grid"),
+    # a record's grid is its own; one whose index ends short of what the cells just run drive is left out
+    ("slews", "its slew index ends at 0.0576 ns, short of the"),
     ("garbled", "its record is unreadable or older than per-cell hashes"),
 ])
 def test_stale_record_is_left_out_and_named(two_runs, change, reason):
@@ -60,12 +61,12 @@ def test_stale_record_is_left_out_and_named(two_runs, change, reason):
             path.write_text(original[:100])
         else:
             record = json.loads(original)
-            record[change] = "0" * 64 if change == "cell_hash" else record["slews"][:-1]
+            record[change] = "0" * 64 if change == "cell_hash" else record["slews"][:3]
             path.write_text(json.dumps(record))
         output = run(root, "sg13g2_nand2_2")
         notes = [line for line in output.splitlines() if "leaves out" in line]
         print(f"{change}: {notes}")
-        assert notes == [f"[ivshift] ivshift_{CORNER} leaves out sg13g2_inv_1: {reason}"]
+        assert len(notes) == 1 and notes[0].startswith(f"[ivshift] ivshift_{CORNER} leaves out sg13g2_inv_1: {reason}")
         assert library_cells(root) == ["sg13g2_nand2_2"]
     finally:
         path.write_text(original)

@@ -61,6 +61,9 @@ class Setup:
             raise ValueError(f"{self.corner.name} is an aged corner: its gate shifts come from the stress "
                              f"condition (python -m ivshift lib)")
         self.root = Path(root)
+        # the slew that every index must reach for the cells of the library that this run does not simulate:
+        # their largest output transition and their reach, from their records (0 when the run holds every cell)
+        self.others = 0.0
         self.cells = {name: self.kit.cell(name) for name in cells}
         self.netlists, self.decks, self.states, self.shifts = {}, {}, {}, {}
         # each cell's truncation tolerance at this corner: ngspice's own unless a plan or the probes chose another
@@ -383,6 +386,8 @@ def cover(setup, runner, steps, grids, points, label, extend=False):
                        f"{label}, slews to {max(max(s) for s, _ in kept.values()):g} ns")
         reach = corner_reach(setup, points, kept)
         largest, owner = largest_transition(setup, points, kept)
+        if setup.others > max(reach, largest):
+            largest, owner = setup.others, "the library's other cells"
         target = max(reach, largest)
         ends = {name: index_end(slews, target) for name, (slews, _) in grids.items()}
         short = [name for name, end in ends.items() if end is None]
@@ -583,14 +588,15 @@ def window_of(plan):
     return plan["span_ns"] * NS
 
 
-def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None, plan=None, supply=None):
+def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None, plan=None, supply=None, others=0.0):
     """Measure every arc, capacitance and leakage of the cells at one corner, with caching.
 
     Without a plan the grid is refined: from the supply's slew index, step counts and window when
     supply (a sizing of ivshift/release.py) is given, else after extending the slew index and
     probing the step counts at this corner. With a plan, its grids, step counts and window are used
     and only the table points up to the corner's reach are simulated, with the past-reach checks of a
-    reused corner of a supply.
+    reused corner of a supply. others is the slew, in ns, that every index must reach for the library's
+    cells that this run does not simulate (their largest output transition and reach).
     """
     if plan is not None and supply is not None:
         raise ValueError("a corner runs either on a plan or refines from its supply's sizing, not both")
@@ -599,7 +605,9 @@ def characterise(corner, cells, jobs=None, root="build", shifts=None, pool=None,
         missing = [name for name in cells if given is not None and name not in given["steps"]]
         if missing:
             raise KitError(f"the plan of {setup.corner.name} has no step count for {', '.join(missing)}")
-    digest = setup.input_hash(run_key(plan, supply))
+    setup.others = others
+    # what the other cells ask enters the run's hash, not a cell's own: a kept record is judged on its inputs
+    digest = setup.input_hash(run_key(plan, supply) if not others else {"run": run_key(plan, supply), "others": others})
     cache = cache_folder(root, setup.corner, plan)
     cached = read_cache(cache, cells, digest)
     if len(cached) == len(cells):
