@@ -379,7 +379,9 @@ def union_plan(sizing, refined):
     grids = {}
     for records in refined.values():
         for name, data in records.items():
-            slews, loads = grids.setdefault(name, (set(), set()))
+            # the sized index's step past the sizing corner's reach stays in every cell's grid, so that a corner
+            # a little slower than the sizing corner runs it and checks it, rather than sizing the supply again
+            slews, loads = grids.setdefault(name, ({max(sizing["slews"])}, set()))
             slews |= set(data["slews"])
             loads |= set(data["loads"])
     checked = {}

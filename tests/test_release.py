@@ -25,7 +25,8 @@ def refined(corner, slews, loads, reach=1.0, other=None):
     return records
 
 
-SIZING = {"supply": "tt_0p90V", "process": "tt", "vdd": 0.90, "span_ns": 120.0,
+# the sized index ends at 12 ns, one step past the sizing corner's reach
+SIZING = {"supply": "tt_0p90V", "process": "tt", "vdd": 0.90, "span_ns": 120.0, "slews": [0.0186, 2.5074, 6.1, 12.0],
           "steps": {"sg13g2_inv_1": 35, "sg13g2_nand2_2": 50},
           "index_corner": "tt_0p90V_m40C_10y", "window_corner": "tt_0p90V_m40C_10y"}
 
@@ -39,10 +40,10 @@ def test_union_of_each_cells_refined_grids():
     plan = release.union_plan(SIZING, {"tt_0p90V_m40C_fresh": cold, "tt_0p90V_125C_fresh": hot,
                                        "tt_0p90V_m40C_10y": aged})
     print(plan)
-    # each cell takes the union of its own grids, not of the other cell's
-    assert plan["grids"]["sg13g2_inv_1"] == {"slews": [0.0186, 0.0966, 0.174, 2.5074, 6.1],
+    # each cell takes the union of its own grids, not of the other cell's, and the sized index's step past the reach
+    assert plan["grids"]["sg13g2_inv_1"] == {"slews": [0.0186, 0.0966, 0.174, 2.5074, 6.1, 12.0],
                                              "loads": [0.001, 0.0066, 0.039, 0.3]}
-    assert plan["grids"]["sg13g2_nand2_2"] == {"slews": [0.0186, 0.5, 3.0, 6.1], "loads": [0.001, 0.3]}
+    assert plan["grids"]["sg13g2_nand2_2"] == {"slews": [0.0186, 0.5, 3.0, 6.1, 12.0], "loads": [0.001, 0.3]}
     assert plan["steps"] == SIZING["steps"] and plan["span_ns"] == 120.0
     assert plan["refined"] == ["tt_0p90V_125C_fresh", "tt_0p90V_m40C_10y", "tt_0p90V_m40C_fresh"]
     # the reach checked on each side: the larger of the cold corners', the hot one's
