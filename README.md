@@ -78,7 +78,7 @@ A corner is one process, supply, temperature and age, named as the shipped libra
 
 ### Quick tests
 
-While you work, the tests that simulate nothing but a few OpenSTA and Yosys runs are quick. This list ran 245 tests in 19 seconds wall-clock on 8 cores at e64dcfd:
+While you work, the tests that simulate nothing but a few OpenSTA and Yosys runs are quick. This list ran 287 tests in 19 seconds wall-clock on 2 cores at b1abf50 (with the 0.55 V release running on the others):
 
 ```sh
 python3 -m pytest -q tests/test_grid.py tests/test_liberty.py tests/test_path_logic.py tests/test_arcs.py \
