@@ -941,11 +941,15 @@ def run_section(root, signoff_report, vdd=0.55):
                      f"| {now} |")
     mean = sum(reused) / len(reused) if reused else None
     lines.append(f"| a reused corner (core-seconds) | {before_reused[0]} union, {before_reused[2]} projected | "
-                 + (f"{mean:.0f}, the mean of {len(reused)} run" if mean is not None else "none run") + " |")
+                 + (f"{mean:.0f}, the mean of the {len(reused)} that ran" if mean is not None else "none run") + " |")
     projection = supply_projection(costs)
     lines.append(f"| the supply's 18 corners (core-seconds) | about {BEFORE['supply']} | "
                  + (f"{projection:.0f}" if projection is not None else "not projected") + " |")
+    timing = [(figure, item["name"]) for item in report["checks"]["arcs"]["items"]
+              if (figure := leaveout.item_figure(item)) is not None]
+    worst = max(timing, key=lambda pair: (abs(pair[0]), pair[1]), default=None)
     lines += ["", f"`signoff run signoff/{report['name']}.toml` ({signoff_report}): {report['verdict']}; arcs: "
-                  f"{passed} of {passed + len(failed)} items passed."]
+                  f"{passed} of {passed + len(failed)} items passed, of them {len(timing)} delay and slew items"
+                  + (f", the worst {worst[0]:+.2f}% ({worst[1]})" if worst else "") + "."]
     lines += [f"- {item['name']}: {item.get('text', item['status'])}" for item in failed]
     return lines

@@ -486,7 +486,10 @@ def write_run(root, reused=True):
             (folder / f"{cell}.json").write_text(json.dumps(record))
     report = root / "report.json"
     report.write_text(json.dumps({"name": "ivshift-run-tt_0p55V", "verdict": "SIGNOFF OPEN", "checks": {"arcs": {
-        "items": [{"name": "sg13g2_inv_1/tt_0p55V_25C_fresh/delay/A-Y/rise", "status": "pass"},
+        "items": [{"name": "sg13g2_inv_1/tt_0p55V_25C_fresh/delay/A-Y/rise", "status": "pass", "table_ps": 103.0,
+                   "ngspice_ps": [100.0, 100.0]},
+                  {"name": "sg13g2_inv_1/tt_0p55V_25C_fresh/slew/A-Y/fall", "status": "pass", "table_ps": 96.0,
+                   "ngspice_ps": [100.0, 100.0]},
                   {"name": "sg13g2_a221oi_1/tt_0p55V_125C_fresh/delay/A1-Y@A2&!B1&!B2&!C1/rise/between",
                    "status": "fail", "text": "ngspice 1264 ps (-9.0%, allowed 63.2 ps)"}]}}}))
     return report
@@ -502,10 +505,11 @@ def test_run_section_by_hand(tmp_path):
     assert "| sg13g2_a221oi_1 | 4x2 to 120 ns | 4x2 to 36 ns | 4x2 to 828 ns | 4x2 to 60 ns |" in text
     assert "| tt_0p55V_125C_fresh refined (core-seconds) | 26430, grid 23x23 | 20000 |" in text
     assert "| tt_0p55V_m40C_10y refined (core-seconds) | not refined | 15000 |" in text
-    assert "| a reused corner (core-seconds) | 26x23 union, 9300 projected | 4000, the mean of 1 run |" in text
+    assert "| a reused corner (core-seconds) | 26x23 union, 9300 projected | 4000, the mean of the 1 that ran |" in text
     # sizing, three refined corners and fifteen reused at their mean
     assert f"| {8000 + 10000 + 20000 + 15000 + 15 * 4000} |" in text
-    assert "arcs: 1 of 2 items passed" in text and "(-9.0%, allowed 63.2 ps)" in text
+    assert "arcs: 2 of 3 items passed, of them 3 delay and slew items, the worst -9.00% (sg13g2_a221oi_1/" in text
+    assert "(-9.0%, allowed 63.2 ps)" in text
 
 
 def test_run_section_without_a_reused_corner_projects_nothing(tmp_path):
@@ -521,3 +525,15 @@ def test_run_section_needs_its_sizing_and_the_arcs_items(tmp_path):
     report.write_text(json.dumps({"name": "ivshift-run-tt_0p55V", "verdict": "SIGNOFF FAIL", "checks": {}}))
     with pytest.raises(release.ReleaseError, match="has no arcs items"):
         release.run_section(tmp_path, report)
+
+
+def test_run_section_worst_item_in_both_orders(tmp_path):
+    report = write_run(tmp_path)
+    data = json.loads(report.read_text())
+    items = data["checks"]["arcs"]["items"]
+    # +3% and -4% without the -9% miss: the larger magnitude wins, whichever comes first
+    for order in (items[:2], items[1::-1]):
+        data["checks"]["arcs"]["items"] = order
+        report.write_text(json.dumps(data))
+        text = "\n".join(release.run_section(tmp_path, report))
+        assert "the worst -4.00% (sg13g2_inv_1/tt_0p55V_25C_fresh/slew/A-Y/fall)" in text

@@ -709,6 +709,50 @@ The commit column is the checkout's HEAD when the corner began, or, from this re
 `python3 -m ivshift bench` at 7df9711 on 2026-12-21 20:52 UTC: 30 table points of sg13g2_inv_1 (A_none) at tt_1p20V_25C_fresh, 25 steps over 60 ns, both edges each, one core each side, one after the other (load average 8.49 at the end). The engine: 0.0388 core-seconds per point; one batch ngspice process per edge: 0.4670, 12 times as much. Delays agree within 0.0000%.
 
 
+## The 0.55 V supply on per-cell grids
+
+`python3 -m ivshift release --config signoff/ivshift-run-tt_0p55V.toml` under build/release, sized at 645da7d on 2026-12-22 17:23 UTC with 8 workers: window 9700 ns, set by tt_0p55V_m40C_10y; slew index to 1400 ns, one step past the reach of tt_0p55V_m40C_10y (output transition 571.5 ns); steps sg13g2_inv_1 800 at trtol 1, sg13g2_nand2_2 600 at trtol 1, sg13g2_nor3_1 800 at trtol 1, sg13g2_a221oi_1 600 at trtol 1, sg13g2_mux2_1 25 at trtol 1, sg13g2_xnor2_1 200 at trtol 1. Sizing and step probes: 6409 runs, 4564 core-seconds. Refined at tt_0p55V_m40C_fresh, tt_0p55V_125C_fresh, tt_0p55V_m40C_10y.
+
+| corner | run | reach (ns) | default_max_transition (ns) | runs | core-seconds | commit |
+|---|---|---|---|---|---|---|
+| tt_0p55V_m40C_fresh | refined | 104.9 | 131.413 | 49310 | 5594 | 645da7d |
+| tt_0p55V_125C_fresh | refined | 31.76 | 34.7337 | 71918 | 7479 | 645da7d |
+| tt_0p55V_m40C_10y | refined | 685.9 | 690 | 57612 | 5383 | 645da7d |
+| tt_0p55V_25C_fresh | reused | 61.33 | 66.96 | 19712 | 1833 | 645da7d |
+| tt_0p55V_25C_10y | reused | 232.3 | 260.317 | 24128 | 2045 | 645da7d |
+
+Each cell's grid, slews by loads, and where its slew index ends:
+
+| cell | tt_0p55V_m40C_fresh | tt_0p55V_125C_fresh | tt_0p55V_m40C_10y | tt_0p55V_25C_fresh | tt_0p55V_25C_10y |
+|---|---|---|---|---|---|
+| sg13g2_inv_1 | 20x11 to 131.413 ns | 18x15 to 34.7337 ns | 25x11 to 690 ns | 21x15 to 66.96 ns | 25x15 to 260.317 ns |
+| sg13g2_nand2_2 | 18x10 to 131.413 ns | 17x18 to 34.7337 ns | 23x10 to 690 ns | 20x18 to 66.96 ns | 24x18 to 260.317 ns |
+| sg13g2_nor3_1 | 18x10 to 131.413 ns | 17x12 to 34.7337 ns | 22x10 to 690 ns | 19x12 to 66.96 ns | 23x12 to 260.317 ns |
+| sg13g2_a221oi_1 | 17x10 to 131.413 ns | 16x15 to 34.7337 ns | 22x10 to 690 ns | 18x15 to 66.96 ns | 22x15 to 260.317 ns |
+| sg13g2_mux2_1 | 14x11 to 174.381 ns | 13x15 to 45.4758 ns | 15x10 to 690 ns | 15x15 to 66.96 ns | 19x15 to 346.254 ns |
+| sg13g2_xnor2_1 | 16x10 to 174.381 ns | 14x15 to 34.7337 ns | 21x10 to 690 ns | 18x15 to 66.96 ns | 22x15 to 260.317 ns |
+
+- tt_0p55V_25C_fresh: 0 past-reach checks from 685.9 to 61.33 ns, none missed
+- tt_0p55V_25C_10y: 0 past-reach checks from 685.9 to 232.3 ns, none missed
+
+Beside the run of one grid for all six cells at c00253c:
+
+| figure | c00253c | this run |
+|---|---|---|
+| sizing and step probes (core-seconds) | 8077 | 4564 |
+| tt_0p55V_125C_fresh refined (core-seconds) | 26430, grid 23x23 | 7479 |
+| tt_0p55V_m40C_10y refined (core-seconds) | not refined | 5383 |
+| tt_0p55V_m40C_fresh refined (core-seconds) | 13934, grid 24x11 | 5594 |
+| a reused corner (core-seconds) | 26x23 union, 9300 projected | 1939, the mean of the 2 that ran |
+| the supply's 18 corners (core-seconds) | about 197000 | 52105 |
+
+`signoff run signoff/ivshift-run-tt_0p55V.toml` (build/signoff/ivshift-run-tt_0p55V/report.json): FAIL; arcs: 1784 of 1789 items passed, of them 1572 delay and slew items, the worst +4.51% (sg13g2_a221oi_1/tt_0p55V_m40C_fresh/delay/C1-Y/rise/between).
+- sg13g2_inv_1/tt_0p55V_m40C_fresh/capacitance/A: capacitance is 1.959 fF; charge over swing in ngspice is 3.312 fF
+- sg13g2_inv_1/tt_0p55V_125C_fresh/capacitance/A: capacitance is 2.19 fF; charge over swing in ngspice is 3.381 to 3.382 fF
+- sg13g2_inv_1/tt_0p55V_m40C_10y/capacitance/A: capacitance is 1.891 fF; charge over swing in ngspice is 3.235 fF
+- sg13g2_inv_1/tt_0p55V_25C_fresh/capacitance/A: capacitance is 2.022 fF; charge over swing in ngspice is 3.327 to 3.328 fF
+- sg13g2_inv_1/tt_0p55V_25C_10y/capacitance/A: capacitance is 1.931 fF; charge over swing in ngspice is 3.243 to 3.244 fF
+
 ## Temperature inversion
 
 Each default arc's `cell_rise` and `cell_fall` at 0.174 ns and 0.039 pF is read from the fresh libraries at -40, 0, 25, 55, 85, 125 C, and a not-a-knot cubic spline through those six values gives the temperatures in -40 to 125 C where its slope changes sign. A minimum is an inversion point and a maximum is listed beside it. The sweep runs the same point in ngspice every 2.5 C, takes the slowest side state of each arc, and places each turning point at the vertex of the parabola through the three samples around it. It runs first at the supply's own step counts and tolerances, then at 24,000 and 60,000 steps over the window at trtol 1 (the last is the step probes' 1 ps reference), until a repeat moves no turning point by more than 1 C; the last sweep is the reference. The bound of 5 C was fixed before any comparison. It lies well below the 17 C between the two edges' turning points of sg13g2_inv_1 at 1.20 V, so that a swapped edge fails, and it is twice the sweep's step. An edge that misses stands on `signoff/pending`. The spline through the 1 ps runs at the six library temperatures shows what those temperatures can place when their values are exact: where it meets the sweep and the libraries do not, the libraries' step error is the cause, and where it misses too, the grid needs temperatures near the turning point. The last column gives the largest error of the libraries and of the reference sweep at the six library temperatures against runs with the step probes' 1 ps reference cap; where an edge's delay moves by less than 2% over the range both must lie within 0.02%, and one that does not stands on `signoff/pending` too.
