@@ -28,24 +28,25 @@ The release set is the architecture's grid: supplies of 1.20, 1.15, 1.10, 1.05, 
 | `make supplies` | runs the 18 fresh corners of `signoff/ivshift-supplies.toml` and then `signoff run` on them |
 | `make bench` | times the same table points on the engine and as batch ngspice runs (`build/bench/bench.json`) |
 
-The release runs of doc/results.md (Release grid) cost per supply:
+The release runs of doc/results.md (Release grid, and The 0.55 V supply on per-cell grids) cost per supply:
 
 | supply | what it covers | core-seconds |
 |---|---|---|
-| 1.20 V | its 18 corners, the twelve not run taken at the mean of the reused corners that ran | 79,064 |
-| 0.90 V | its 18 corners, counted the same way | 55,309 |
-| 0.55 V | sizing and step probes | 8,077 |
-| 0.55 V | refined corner at -40 C (24x11) | 13,934 |
-| 0.55 V | refined corner at 125 C (23x23) | 26,430 |
-| 0.55 V | its 18 corners, projected on the union grid of 26x23 (`design:budget:release`) | about 197,000 |
+| 1.20 V | one grid for all cells: its 18 corners, the twelve not run taken at the mean of the reused corners that ran | 79,064 |
+| 0.90 V | one grid for all cells: its 18 corners, counted the same way | 55,309 |
+| 0.55 V | one grid for all cells at c00253c: its 18 corners, projected on the union grid of 26x23 | about 197,000 |
+| 0.55 V | each cell's own grid at 645da7d: sizing and step probes | 4,564 |
+| 0.55 V | refined at -40 C fresh, 125 C fresh and -40 C at 10 years | 5,594, 7,479 and 5,383 |
+| 0.55 V | reused at 25 C fresh and at 10 years | 1,833 and 2,045 |
+| 0.55 V | its 18 corners, fifteen reused at the mean of those two | 52,105 |
 
-1.20 V and 0.90 V ran before the step probes chose a truncation tolerance, and 0.55 V with `trtol=1` for every cell, as the probes chose. doc/results.md projects the 164 corners at 618,597 core-seconds, 21.5 h on 8 cores, and takes the supplies below 0.90 V at the cost of 0.90 V, which 0.55 V far exceeds. The release stays far past the 3 h of the issue and the night of 8 h on 8 cores (`design:budget:release` on `signoff/pending`), and a release over several machines is not built (`design:release:machines`).
+1.20 V and 0.90 V ran on one grid for all six cells, before the step probes chose a truncation tolerance, and have not run again. On each cell's own grid a reused 0.55 V corner costs about a fifth of what one grid for all cells projected, and the supply about a quarter. At 52,105 core-seconds for each of the nine supplies the set would take about 16 h on 8 cores, past the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`), and a release over several machines is not built (`design:release:machines`).
 
 Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count and truncation tolerance of each cell are probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sized slew index ends one step of its last interval past the sizing corner's reach, so that a corner a little slower than the sizing corner stays inside it. Each cell's grid is then refined on its own at three corners: -40 and 125 C fresh, and the sizing corner, 10 years at the extreme temperature whose output transition set the index. Every other corner of the supply, of every age, runs each cell's union of its three refined grids. The sizing and the supply plan, with each cell's grid, are kept in `build/release/plan/ivshift_tt_<supply>.sizing.json` and `.plan.toml`.
 
 A corner's reach is the slew that a chain of its own cells sustains: 1.2 times the largest output transition at any slew inside it, grown until it takes in no further grid slew. A corner runs each cell's slews in ascending order and stops once the reach is covered: every cell's index ends at the first slew of its grid at or past the larger of the reach and the largest output transition of any cell, and `default_max_transition` gives the shortest of those ends. Refinement checks the slew intervals that start below the reach, because past it, at 0.55 V and 125 C, slow ramps into small loads give delays that cross zero and no relative bound can be met. A reused corner runs the midpoint checks of the slew intervals that it keeps past the reach refined on its side of the temperature range (the nearer of -40 and 125 C), and where one misses it is refined on its own and listed. A reused corner whose reach passes the sized index stops with a line that names it and says to size the supply again; a kit or aged corner run on its own plan extends its index instead, as its refinement does. A point whose output has not crossed or settled inside the window runs once more over twice the window at twice the step count, and its record and the release's section name it.
 
-The six fresh corners of 1.20 V and of 0.90 V pass `signoff run` on `signoff/ivshift-supply-tt_1p20V.toml` and `signoff/ivshift-supply-tt_0p90V.toml`. At 0.55 V the sizing put the window at 9.7 us and the slew index at 690 ns, and only its refined corners at -40 and 125 C have libraries. `signoff run signoff/ivshift-supply-tt_0p55V.toml` passes 720 of their 723 arcs items. It fails on one sg13g2_a221oi_1 `when` arc between points at 131 ns and 125 C, past the slews that refinement checks there, and on sg13g2_inv_1's pin capacitance, which at 0.55 V leaves out the Miller charge that flows after the input has reached the rail (`design:corners:grid` on `signoff/pending`).
+The six fresh corners of 1.20 V and of 0.90 V pass `signoff run` on `signoff/ivshift-supply-tt_1p20V.toml` and `signoff/ivshift-supply-tt_0p90V.toml`. At 0.55 V the sizing put the window at 9.7 us and the slew index at 1400 ns, one step past the 685.9 ns reach of its -40 C, 10-year corner. `signoff run signoff/ivshift-run-tt_0p55V.toml` on the five corners that ran passes every one of their 1572 delay and slew items, the worst +4.51%, so no part is left out. It fails on sg13g2_inv_1's pin capacitance at all five, which at 0.55 V leaves out the Miller charge that flows after the input has reached the rail (`design:corners:grid` on `signoff/pending`). Its verdict is therefore SIGNOFF FAIL, and only SIGNOFF PASS is signed off.
 
 A release prints a line per corner with the corners done and left, the core-seconds so far and the hours left at the mean cost of each kind of run. A killed run resumes from its journals: the same command takes every finished job and runs no corner twice (tests/test_release_resume.py). SIGTERM, as a scheduler sends it, stops the workers as Ctrl-C does and exits with status 143.
 
