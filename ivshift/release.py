@@ -751,6 +751,12 @@ def failed_sizing(root, process, vdd):
             "largest": max((min(found) for found, _ in probes if found), default=None)}
 
 
+def step_counts(sizing):
+    """A sizing's step count of each cell, with its truncation tolerance where the sizing names them."""
+    return ", ".join(f"{name} {count}" + (f" at trtol {sizing['trtol'][name]:g}" if "trtol" in sizing else "")
+                     for name, count in sizing["steps"].items())
+
+
 def section(root, signoff_reports=(), bench=None, kit_root="build"):
     """The release's section: each supply run, its costs, the projection, signoff and the benchmark."""
     lines = [RELEASE_TITLE, ""]
@@ -780,10 +786,8 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
             f"Sized at {sizing['commit']} on {sizing['date']} with {sizing['workers']} workers: window "
             f"{sizing['span_ns']:g} ns, set by {sizing['window_corner']} settling at {sizing['settled_ns']:.4g} ns; "
             f"slew index to {max(sizing['slews']):g} ns, set by {sizing['index_corner']} (output transition "
-            f"{sizing['index_transition_ns']:.4g} ns); steps " + ", ".join(
-                f"{name} {count}" + (f" at trtol {sizing['trtol'][name]:g}" if "trtol" in sizing else "")
-                for name, count in sizing["steps"].items()) +
-            f". Sizing and step probes: {sizing['runs']} runs, {sizing['core_seconds']:.0f} core-seconds.",
+            f"{sizing['index_transition_ns']:.4g} ns); steps {step_counts(sizing)}. Sizing and step probes: "
+            f"{sizing['runs']} runs, {sizing['core_seconds']:.0f} core-seconds.",
             "",
             "The commit column is the checkout's HEAD when the corner began, or, from this revision on, when its process "
             "began. A release process runs the code it was started with, so in the older records a commit made while "
@@ -903,10 +907,9 @@ def run_section(root, signoff_report, vdd=0.55):
         f"`python3 -m ivshift release --config signoff/{report['name']}.toml` under {root}, sized at "
         f"{sizing['commit']} on {sizing['date']} with {sizing['workers']} workers: window {sizing['span_ns']:g} ns, "
         f"set by {sizing['window_corner']}; slew index to {max(sizing['slews']):g} ns, one step past the reach of "
-        f"{sizing['index_corner']} (output transition {sizing['index_transition_ns']:.4g} ns); steps " + ", ".join(
-            f"{name} {count}" + (f" at trtol {sizing['trtol'][name]:g}" if "trtol" in sizing else "")
-            for name, count in sizing["steps"].items()) +
-        f". Sizing and step probes: {sizing['runs']} runs, {sizing['core_seconds']:.0f} core-seconds. Refined at "
+        f"{sizing['index_corner']} (output transition {sizing['index_transition_ns']:.4g} ns); steps "
+        f"{step_counts(sizing)}. Sizing and step probes: {sizing['runs']} runs, {sizing['core_seconds']:.0f} "
+        f"core-seconds. Refined at "
         f"{', '.join(c.name for c in refined_corners(sizing))}.",
         "",
         "| corner | run | reach (ns) | default_max_transition (ns) | runs | core-seconds | commit |",
