@@ -162,7 +162,7 @@ The probes look for that count at two truncation tolerances, ngspice's own `trto
 
 Delay and slew take the output at its last crossing of each level. A fast input couples into a small load ahead of the edge: at tt 0.55 V -40 C, sg13g2_xnor2_1 B (A=1) lifts its output to 20% of the supply and back before it rises, and with the first crossing the 20 to 80% rise time at 1 fF jumped from 3.07 ns at 52.7 ps to 0.62 ns at 53.4 ps, whichever side of the level the bump peaked, so that refinement at that corner split the interval again in every round (the 0.55 V release run at 4e30d89, stopped by hand in its eighth round at 29x15). `tests/test_measure.py::test_output_bump_does_not_start_the_slew` runs both points. The kit corners' sample libraries are the same to the last digit with either crossing (a planned run of the three corners at 4959618, compared with `lib/`).
 
-Each cell has its own grid, and every table of a cell carries its indices, under a template named after its size (`delay_template_12x11`). The grid starts from the shipped 7x7 indices. Where an output transition exceeds the last slew, or the corner's reach does, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition of any cell must lie inside the slew index of every cell, because any cell can drive any other. A midpoint is added to an interval of a cell's grid wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoint on the axis whose edge midpoints miss more (both where they miss alike). Checks run on the slew intervals that the corner's own cells reach (section The release grid). The committed kit-corner and aged plans were refined before each cell had its own grid, and hold one grid that every cell takes (`design:grid:kit-plans`). A failed measure, or a run whose output does not settle over twice its window, stops the corner with an error that names the corner, cell, arc and point.
+Each cell has its own grid, and every table of a cell carries its indices, under a template named after its size (`delay_template_12x11`). The grid starts from the shipped 7x7 indices. Where an output transition exceeds the last slew, or the corner's reach does, a slew of 1.2 times that transition, rounded up to two digits, is added, and every written output transition of any cell must lie inside the slew index of every cell, because any cell can drive any other. A midpoint is added to an interval of a cell's grid wherever direct simulation at the interval's midpoint misses bilinear interpolation by more than 3% of the simulated value and by more than 1.2 ps. At the grid's extreme temperatures (-40 and 125 C) the centre of every cell of the table is checked too, and a miss there adds the midpoint on the axis whose edge midpoints miss more (both where they miss alike). Checks run on the slew intervals that the corner's own cells reach (section The release grid). The committed kit-corner and aged plans hold each cell's own grid, refined by `make lib` and `lib --refine` at 556a157; a plan of the earlier form, with one `slews` and `loads` list for every cell, still reads and gives every cell that grid. A failed measure, or a run whose output does not settle over twice its window, stops the corner with an error that names the corner, cell, arc and point.
 
 Arcs follow the function read from the kit's Verilog. Every pin gets a default arc that holds, entry by entry, the slowest of its sensitising side states, and a `when` arc for each condition that the kit's Verilog lists for that pin.
 
