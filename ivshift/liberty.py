@@ -171,12 +171,17 @@ def write_cell(writer, cell, data, delay, power, left_out=(), capacitance="trans
     writer.close()
 
 
+def largest_transition(results):
+    """The largest output transition (ns) in the records' tables, with its (cell, state, table)."""
+    return max((max(max(row) for row in state["tables"][quantity]), (name, key, quantity))
+               for name, data in results.items() for key, state in data["states"].items()
+               for quantity in SLEW_TABLES)
+
+
 def check_transitions(corner, results):
     """Every output transition of any cell must lie inside the slew index of every cell, because any cell
     can drive any other."""
-    largest, owner = max((max(max(row) for row in state["tables"][quantity]), (name, key, quantity))
-                         for name, data in results.items() for key, state in data["states"].items()
-                         for quantity in SLEW_TABLES)
+    largest, owner = largest_transition(results)
     end, shortest = min((max(data["slews"]), name) for name, data in results.items())
     if largest > end:
         name, key, quantity = owner

@@ -18,7 +18,6 @@ from pathlib import Path
 
 from ivshift import ageing, leaveout
 from ivshift.char import grid
-from ivshift.char.arcs import SLEW_TABLES
 from ivshift.char.corner import (
     EXTEND_MARGIN, MAX_ROUNDS, PROBE_TEMPERATURES, PROVISIONAL_STEPS, SOURCE_DIGEST, Setup, cache_folder, cached_cells,
     characterise, choose_steps, extension_point, kept_records,
@@ -27,7 +26,7 @@ from ivshift.char.measure import NS, SPAN, arc_window, point_result, run_arc_poi
 from ivshift.char.plan import grid_lines, named_tolerances, read_plan, tolerance_lines
 from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner
 from ivshift.kit import CELLS
-from ivshift.liberty import write_library
+from ivshift.liberty import largest_transition, write_library
 from ivshift.runs import Journal, Pool, Runner, git_commit, log, write_atomic
 from ivshift.spice import SpiceError
 
@@ -459,13 +458,14 @@ def build_corner(corner, cells, root, jobs, condition, plan=None, supply=None, p
                 for device, entry in devices.items()))
     # every index of the cells run must hold what the library's other cells drive and reach
     earlier = kept_records(corner, cells, root, shifts, plan, supply)[0]
-    others = max([library_transition(earlier)] + [data.get("reach_ns", 0.0) for data in earlier.values()])
+    others = max([largest_transition(earlier)[0] if earlier else 0.0] +
+                 [data.get("reach_ns", 0.0) for data in earlier.values()])
     results = characterise(corner, cells, jobs=jobs, root=root, plan=plan, shifts=shifts, supply=supply, pool=pool,
                            others=others)
     if record:
         log(f"wrote {ageing.write_shifts(root, record)}")
     kept, left_out = kept_records(corner, results, root, shifts, plan, supply)
-    drive = library_transition(results)
+    drive = largest_transition(results)[0]
     for name in [n for n, data in kept.items() if max(data["slews"]) < drive]:
         left_out.append((name, f"its slew index ends at {max(kept.pop(name)['slews']):g} ns, short of the "
                                f"{drive:.4g} ns output transition of the cells just run"))
@@ -481,12 +481,6 @@ def build_corner(corner, cells, root, jobs, condition, plan=None, supply=None, p
     for name, reason in left_out:
         log(f"{corner.library} leaves out {name}: {reason}")
     return library
-
-
-def library_transition(records):
-    """The largest output transition (ns) in the records' tables, 0 without records."""
-    return max((max(max(row) for row in state["tables"][quantity]) for data in records.values()
-                for state in data["states"].values() for quantity in SLEW_TABLES), default=0.0)
 
 
 def corner_cost(root, corner, plan):

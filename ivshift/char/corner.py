@@ -410,6 +410,16 @@ def cover(setup, runner, steps, grids, points, label, extend=False):
     raise RuntimeError(f"corner {setup.corner.name}: slew index still moving after {MAX_ROUNDS} extensions")
 
 
+def check_points(slews, loads, reach=None, low=None):
+    """Where one cell's midpoint checks lie: the midpoint of each slew interval checked, by its number, the
+    load midpoints, and the slews of the rows that the load midpoints are checked on."""
+    intervals = checked_intervals(slews, reach, low)
+    mid_slews = {i: grid.round_index(0.5 * (slews[i] + slews[i + 1])) for i in intervals}
+    mid_loads = [grid.round_index(m) for m in grid.midpoints(loads)]
+    row_slews = sorted({slews[k] for i in intervals for k in (i, i + 1)})
+    return mid_slews, mid_loads, row_slews
+
+
 def midpoint_checks(setup, points, grids, centres=False, reach=None, low=None):
     """Every midpoint check on both axes, for every cell, state and timing table, on the slew intervals
     that start below reach (all without one) and, with low, at or past low.
@@ -424,10 +434,7 @@ def midpoint_checks(setup, points, grids, centres=False, reach=None, low=None):
         slews, loads = grids[name]
         slew_checks, load_checks = [], []
         checks[name] = (slew_checks, load_checks)
-        intervals = checked_intervals(slews, reach, low)
-        mid_slews = {i: grid.round_index(0.5 * (slews[i] + slews[i + 1])) for i in intervals}
-        mid_loads = [grid.round_index(m) for m in grid.midpoints(loads)]
-        row_slews = sorted({slews[k] for i in intervals for k in (i, i + 1)})
+        mid_slews, mid_loads, row_slews = check_points(slews, loads, reach, low)
         for state in setup.states[name]:
             for quantity in TIMING:
                 values = table(points, name, state.key, slews, loads, quantity)
@@ -469,15 +476,12 @@ def table_points(setup, grids):
 def wanted_points(setup, grids, centres=False, reach=None, low=None):
     wanted = table_points(setup, grids)
     for name, (slews, loads) in grids.items():
-        intervals = checked_intervals(slews, reach, low)
-        mid_slews = [grid.round_index(0.5 * (slews[i] + slews[i + 1])) for i in intervals]
-        mid_loads = [grid.round_index(m) for m in grid.midpoints(loads)]
-        row_slews = sorted({slews[k] for i in intervals for k in (i, i + 1)})
+        mid_slews, mid_loads, row_slews = check_points(slews, loads, reach, low)
         for state in setup.states[name]:
             wanted += [(name, state.key, slew, load) for slew in row_slews for load in mid_loads]
-            wanted += [(name, state.key, slew, load) for slew in mid_slews for load in loads]
+            wanted += [(name, state.key, slew, load) for slew in mid_slews.values() for load in loads]
             if centres:
-                wanted += [(name, state.key, slew, load) for slew in mid_slews for load in mid_loads]
+                wanted += [(name, state.key, slew, load) for slew in mid_slews.values() for load in mid_loads]
     return wanted
 
 
