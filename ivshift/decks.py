@@ -44,13 +44,46 @@ def ports(cell):
     return " ".join(names.get(p, p) for p in cell.ports)
 
 
-def charge_measures(cell):
-    """Charge drawn by each input over its own transition (charge_) and over the whole swing (swing_)."""
+def fo4_instances(cell):
+    """The FO4 deck's inverters: in drives the shaping stage s0, which drives the stage under test s1 and three
+    more inputs; s1 drives y, which drives four inputs."""
+    (pin,), (output,) = cell.inputs, cell.outputs
+
+    def instance(name, source, drain):
+        nodes = {"VDD": "vdd", "VSS": "vss", pin: source, output: drain}
+        return f"X{name} {' '.join(nodes.get(p, p) for p in cell.ports)} {cell.name}"
+
+    lines = [instance("S0", "in", "s"), instance("S1", "s", "y")]
+    lines += [instance(f"S{n}", "s", f"o{n}") for n in range(2, 5)]
+    lines += [instance(f"L{n}", "y", f"l{n}") for n in range(1, 5)]
+    return "\n".join(lines)
+
+
+def fill_fo4(kit, corner, cell, netlist, header):
+    """The FO4 deck of a one-input, one-output cell at a corner; its slew levels are the library's."""
+    values = fields(kit, corner, cell, netlist, header)
+    values["instances"] = fo4_instances(cell)
+    values["slew_low"] = volts(corner.vdd, header.slew_lower["rise"] / 100)
+    values["slew_high"] = volts(corner.vdd, header.slew_upper["rise"] / 100)
+    return template("fo4").format(**values)
+
+
+def charge_measures(cell, input_threshold):
+    """Charge drawn by each input over its own transition (charge_), up to its threshold crossing (mid_)
+    and over the whole swing (swing_).
+
+    The rising pin crosses its threshold a share of the way along its ramp; the falling pin is the supply
+    less the ramp, so it crosses where the ramp has covered the rest of the swing.
+    """
+    rise = input_threshold["rise"] / 100
+    fall = 1 - input_threshold["fall"] / 100
     lines = []
     for pin in cell.inputs:
         name = pin.lower()
-        lines.append(f".meas tran charge_rise_{name} integ i(VIN_{pin}) from='t1' to='t1+ramp'")
-        lines.append(f".meas tran charge_fall_{name} integ i(VIN_{pin}) from='t2' to='t2+ramp'")
+        lines.append(f".meas tran charge_rise_{name} integ i(VIN_{pin}) from='t1' to='t1+ramp_rise'")
+        lines.append(f".meas tran charge_fall_{name} integ i(VIN_{pin}) from='t2' to='t2+ramp_fall'")
+        lines.append(f".meas tran mid_rise_{name} integ i(VIN_{pin}) from='t1' to='t1+ramp_rise*{rise:g}'")
+        lines.append(f".meas tran mid_fall_{name} integ i(VIN_{pin}) from='t2' to='t2+ramp_fall*{fall:g}'")
         lines.append(f".meas tran swing_rise_{name} integ i(VIN_{pin}) from='t1' to='t2'")
         lines.append(f".meas tran swing_fall_{name} integ i(VIN_{pin}) from='t2' to='tend'")
     return "\n".join(lines)
@@ -104,7 +137,7 @@ def fields(kit, corner, cell, netlist, header):
         input_sources=input_sources(cell),
         ports=ports(cell),
         output=cell.outputs[0],
-        charge_measures=charge_measures(cell),
+        charge_measures=charge_measures(cell, header.input_threshold),
     )
 
 

@@ -5,17 +5,17 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ivshift.char.arcs import POWER_TABLES, SLEW_TABLES, cell_arcs
+from ivshift.char.capacitance import DEFINITIONS
 from ivshift.char.corner import default_tables
 from ivshift.corners import Corner
 from ivshift.kit import Kit, read_header
 from ivshift.runs import write_atomic
 
 TIMING_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-# record keys of each pin capacitance measure, rise and fall
-CAPACITANCE_KEYS = {
-    "transition": ("rise_capacitance", "fall_capacitance"),
-    "swing": ("rise_swing", "fall_swing"),
-}
+# record keys of each pin capacitance definition, rise and fall (ivshift/char/capacitance.py)
+CAPACITANCE_KEYS = {name: (f"rise_{name}", f"fall_{name}") for name in DEFINITIONS}
+# the definition that the libraries are written with, chosen by the timed paths (doc/user-guide.md)
+DEFINITION = "transition"
 
 
 def number(value):
@@ -113,7 +113,7 @@ def leakage_when(state):
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
-def write_cell(writer, cell, data, delay, power, left_out=(), capacitance="transition"):
+def write_cell(writer, cell, data, delay, power, left_out=(), capacitance=DEFINITION):
     slews, loads = data["slews"], data["loads"]
     writer.open(f"cell ({cell.name})")
     writer.attribute("area", number(cell.area))
@@ -189,11 +189,11 @@ def check_transitions(corner, results):
                          f"slew index end {end:g} ns of {shortest}")
 
 
-def write_library(corner, results, path, left_out=None, notes=(), capacitance="transition"):
+def write_library(corner, results, path, left_out=None, notes=(), capacitance=DEFINITION):
     """Write one library from the characterisation results of its cells, with notes for its header comment.
 
-    capacitance names the pin capacitance measure of CAPACITANCE_KEYS; only path comparisons write
-    a library with another one than the input's own transition.
+    capacitance names the pin capacitance definition of CAPACITANCE_KEYS; only path comparisons write
+    a library with another one than the product's.
     """
     corner = corner if isinstance(corner, Corner) else Corner.parse(corner)
     kit = Kit()

@@ -264,7 +264,7 @@ def corner_section(corner, records, planned, signed, settled, listed, shipped):
             f"{record['core_seconds']:.0f} | {where} | {inside} |"
         )
     lines += [""] + energy_section(corner, settled, planned, listed)
-    lines += [""] + capacitance_section(planned, *shipped)
+    lines += [""] + capacitance_section(planned, *shipped, DEFINITION)
     return lines, core, planned_core
 
 

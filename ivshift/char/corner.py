@@ -13,7 +13,7 @@ import numpy as np
 from ivshift import decks
 from ivshift.char import grid
 from ivshift.char.arcs import DELAY_TABLES, POWER_TABLES, SLEW_TABLES, sensitising_states, slowest
-from ivshift.char.capacitance import measure_pin_capacitance
+from ivshift.char.capacitance import FO4_CELL, measure_pin_capacitance
 from ivshift.char.measure import NS, SPAN, ArcJob, LeakageJob, measure_leakage, measure_row
 from ivshift.corners import GRID_TEMPERATURES, Corner
 from ivshift.kit import CELLS, Kit, KitError, read_header
@@ -37,7 +37,7 @@ PROBE_TEMPERATURES = (min(GRID_TEMPERATURES), max(GRID_TEMPERATURES))
 MAX_ROUNDS = 10
 TIMING = DELAY_TABLES + SLEW_TABLES
 SOURCES = [Path(__file__).with_name(n) for n in ("measure.py", "corner.py", "grid.py", "capacitance.py")] + [
-    Path(decks.__file__)] + [decks.DECKS / f"{name}.sp" for name in ("arc", "capacitance", "leakage")]
+    Path(decks.__file__)] + [decks.DECKS / f"{name}.sp" for name in ("arc", "capacitance", "leakage", "fo4")]
 # The characterisation sources as this process read them when it started: a record's hash names the code that
 # ran, and a source edited while a long run goes on neither marks that run's own records stale nor passes
 # for the code that ran.
@@ -65,6 +65,8 @@ class Setup:
         # their largest output transition and their reach, from their records (0 when the run holds every cell)
         self.others = 0.0
         self.cells = {name: self.kit.cell(name) for name in cells}
+        self.given_shifts = shifts
+        self.fo4 = None
         self.netlists, self.decks, self.states, self.shifts = {}, {}, {}, {}
         # each cell's truncation tolerance at this corner: ngspice's own unless a plan or the probes chose another
         self.trtol = {name: decks.TRTOL_DEFAULT for name in cells}
@@ -83,6 +85,21 @@ class Setup:
                 state for output in cell.outputs for pin in cell.inputs
                 for state in sensitising_states(cell, pin, output)
             ]
+
+    def fo4_deck(self):
+        """The corner's FO4 deck, on its sg13g2_inv_1 netlist: the run's own, else one written with the
+        corner's shifts of that cell (none at a fresh corner). Returns the deck's text."""
+        if self.fo4 is None:
+            if FO4_CELL in self.netlists:
+                path = self.netlists[FO4_CELL]
+            elif self.corner.age == "fresh" or FO4_CELL in (self.given_shifts or {}):
+                path = write_netlist(self.kit, self.corner, FO4_CELL, (self.given_shifts or {}).get(FO4_CELL, {}),
+                                     self.root)
+            else:
+                raise KitError(f"{self.corner.name}: the FO4 run needs the gate shifts of {FO4_CELL}, which the "
+                               f"stress condition was not asked for")
+            self.fo4 = (path, decks.fill_fo4(self.kit, self.corner, self.kit.cell(FO4_CELL), path, self.header))
+        return self.fo4[1]
 
     def arc_deck(self, name, trtol, span=None):
         """The arc deck of a cell at a truncation tolerance and window (the setup's by default), filled once."""
@@ -122,6 +139,9 @@ class Setup:
             digest.update(Path(self.netlists[name]).read_bytes())
             for kind in sorted(self.decks[name]):
                 digest.update(self.decks[name][kind].encode())
+        # every cell's midpoint capacitance is taken at the corner's FO4 transition
+        digest.update(self.fo4_deck().encode())
+        digest.update(Path(self.fo4[0]).read_bytes())
         for path in sorted(self.kit.models.glob("*moslv*")) + [self.kit.models / "cornerMOSlv.lib"]:
             digest.update(path.read_bytes())
         digest.update(SOURCE_DIGEST.encode())

@@ -262,39 +262,48 @@ class CapacitanceJob:
     temperature: float
     pin: str
     levels: dict
-    slew: float
+    # Liberty slews in ns of the rising and of the falling input ramp
+    slews: tuple
     load: float
     slew_fraction: float
     steps: int
     settle: float
+    # the input threshold crossed on each edge, as a share of the supply
+    threshold: dict
 
 
 def measure_capacitance(engine, job):
-    """Rise and fall capacitance of one pin in pF: the charge over the input's own transition, from
-    the start of its ramp to the time it reaches the rail, over the swing. The charge over the whole
-    swing, until the cell has settled, is kept beside it as rise_swing and fall_swing."""
+    """Rise and fall capacitance of one pin in pF, by three definitions, from one run whose input rises
+    and falls at the job's slews.
+
+    transition: the charge from the start of the ramp until the input reaches the rail, over the swing.
+    midpoint: the charge from the start of the ramp until the input crosses its threshold, over the part
+    of the swing covered by then.
+    swing: the charge until the cell has settled, over the swing.
+    """
     engine.load(f"{job.corner}_{job.cell}_capacitance", job.deck)
-    ramp = job.slew * NS / job.slew_fraction
-    t2 = START + ramp + job.settle
-    tend = t2 + ramp + job.settle
-    params = {"ramp": ramp, "cload": job.load * PF, "t1": START, "t2": t2, "tend": tend}
+    rise, fall = (slew * NS / job.slew_fraction for slew in job.slews)
+    t2 = START + rise + job.settle
+    tend = t2 + fall + job.settle
+    params = {"ramp_rise": rise, "ramp_fall": fall, "cload": job.load * PF, "t1": START, "t2": t2, "tend": tend}
     params.update(drive_params(job.levels, job.pin))
     engine.context = f"corner {job.corner}, cell {job.cell}, capacitance of {job.pin}"
     engine.set_point(params, job.temperature)
     name = job.pin.lower()
     step = tend / job.steps
-    measures = [f"{kind}_{edge}_{name}" for kind in ("charge", "swing") for edge in ("rise", "fall")]
+    measures = [f"{kind}_{edge}_{name}" for kind in ("charge", "mid", "swing") for edge in ("rise", "fall")]
     values = engine.tran(step, tend + step, measures)
+    # the share of the swing that the input has covered at its threshold crossing, on each edge
+    crossed = {"rise": job.threshold["rise"] / 100, "fall": 1 - job.threshold["fall"] / 100}
 
     # the source delivers negative current while the pin rises
     def capacitance(kind, edge):
         sign = -1.0 if edge == "rise" else 1.0
-        return sign * values[f"{kind}_{edge}_{name}"] / job.vdd / PF
+        share = crossed[edge] if kind == "mid" else 1.0
+        return sign * values[f"{kind}_{edge}_{name}"] / (share * job.vdd) / PF
 
-    return {
-        "rise_capacitance": capacitance("charge", "rise"), "fall_capacitance": capacitance("charge", "fall"),
-        "rise_swing": capacitance("swing", "rise"), "fall_swing": capacitance("swing", "fall"),
-    }
+    return {f"{definition}": (capacitance(kind, "rise"), capacitance(kind, "fall"))
+            for definition, kind in (("transition", "charge"), ("midpoint", "mid"), ("swing", "swing"))}
 
 
 @dataclass
