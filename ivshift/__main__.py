@@ -223,7 +223,7 @@ def write_report(args):
     elif args.aged:
         log(f"wrote {write_aged(args.root)}")
     elif args.paths:
-        log(f"wrote {write_paths(args.corner or KIT_CORNERS, args.root)}")
+        log(f"wrote {write_paths(args.corner or KIT_CORNERS, args.root, release_root=args.release or 'build/release')}")
     elif args.release and args.config:
         log(f"wrote {write_release_run(args.release, args.config)}")
     elif args.release:
@@ -366,7 +366,9 @@ def main(argv=None):
     report.add_argument("--ageing", action="store_true",
                         help="rewrite only the stress and ΔVth section of doc/results.md, from the last rd run")
     report.add_argument("--paths", action="store_true",
-                        help="rewrite only the timed paths section of doc/results.md, from the last path runs")
+                        help="rewrite only the timed paths section of doc/results.md, from the last path runs of the "
+                             "kit and aged corners under --root and of the 25 C fresh corners of 0.90 and 0.55 V "
+                             "under --release (default build/release)")
     report.add_argument("--release", metavar="ROOT",
                         help="rewrite only the release grid section of doc/results.md from the release under ROOT "
                              "(build/release), the signoff reports build/signoff/ivshift-supply*/ and "

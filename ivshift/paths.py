@@ -18,7 +18,8 @@ from ivshift.corners import Corner
 from ivshift.decks import DECKS
 from ivshift.files import shipped
 from ivshift.kit import Kit, KitError, read_header
-from ivshift.liberty import number, write_library
+from ivshift.char.capacitance import DEFINITIONS
+from ivshift.liberty import CAPACITANCE_KEYS, number, write_library
 from ivshift.mapping import DESIGNS, MAP_SCRIPT, map_design, read_netlist
 from ivshift.runs import Journal, Pool, counted, git_commit, log, write_atomic
 from ivshift.spice import SpiceError
@@ -513,11 +514,12 @@ def time_corner(corner, liberty, root="build", jobs=None, pool=None, designs=Non
         if own:
             pool.close()
     rows = [row(item, journal.get(item["job"].key)["value"]) for item in prepared]
-    copy, swing = swing_arrivals(corner, liberty, rows, root)
-    for r, arrival in zip(rows, swing):
-        r["swing_sta_ns"] = arrival
-        r["swing_error_pct"] = error_pct(arrival, r["spice_ns"])
-    result = dict(corner=corner.name, library=str(liberty), swing_library=str(copy), commit=git_commit(),
+    own, found = definition_arrivals(corner, liberty, rows, root)
+    for n, r in enumerate(rows):
+        r["definitions"] = {d: {"sta_ns": arrivals[n], "error_pct": error_pct(arrivals[n], r["spice_ns"])}
+                            for d, (_, arrivals) in found.items()}
+    result = dict(corner=corner.name, library=str(liberty), definition=own,
+                  libraries={d: path for d, (path, _) in found.items()}, commit=git_commit(),
                   date=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), workers=jobs or os.cpu_count(),
                   simulated=len(todo), core_seconds=round(sum(journal.get(i["job"].key)["seconds"] for i in prepared), 1),
                   slew_ns=SLEW, load_pf=LOAD, bound_pct=BOUND_PCT, steps=STEPS,
@@ -558,8 +560,21 @@ def retime(corner, liberty, root="build"):
     return dict(previous, library=str(liberty), paths=fresh)
 
 
+def written_definition(record_pins, written):
+    """The capacitance definition whose values a library holds for every pin, or None."""
+    for definition, (rise, fall) in CAPACITANCE_KEYS.items():
+        try:
+            if all((float(number(record_pins[key][rise])), float(number(record_pins[key][fall]))) == value
+                   for key, value in written.items()):
+                return definition
+        except KeyError:
+            continue
+    return None
+
+
 def library_records(corner, liberty, root="build"):
-    """The characterisation records under root that wrote a library, matched by its pin capacitances."""
+    """The characterisation records under root that wrote a library, matched by its pin capacitances, with the
+    capacitance definition it was written with. Records that lack a definition do not match."""
     try:
         written = pin_capacitance(liberty)
     except KitError as error:
@@ -577,25 +592,32 @@ def library_records(corner, liberty, root="build"):
             except json.JSONDecodeError as error:
                 raise PathError(f"{path}: unreadable ({error})") from error
         try:
-            same = all(
-                (float(number(records[cell]["capacitance"][pin]["rise_capacitance"])),
-                 float(number(records[cell]["capacitance"][pin]["fall_capacitance"]))) == value
-                and "rise_swing" in records[cell]["capacitance"][pin]
-                for (cell, pin), value in written.items()
-            )
-        except KeyError:
-            same = False
-        if same:
-            return records
-    raise PathError(f"no records under {Path(root) / 'char' / corner.name} wrote {liberty}: characterise "
-                    f"{corner.name} again")
+            pins = {(cell, pin): records[cell]["capacitance"][pin] for cell, pin in written}
+        except (KeyError, TypeError):
+            continue
+        if all(all(key in entry for pair in CAPACITANCE_KEYS.values() for key in pair) for entry in pins.values()):
+            definition = written_definition(pins, written)
+            if definition is not None:
+                return records, definition
+    raise PathError(f"no records under {Path(root) / 'char' / corner.name} wrote {liberty} with all of "
+                    f"{', '.join(DEFINITIONS)} capacitance: characterise {corner.name} again")
 
 
-def swing_arrivals(corner, liberty, rows, root="build"):
-    """Arrival of each path on a copy of the library whose pin capacitances are the whole-swing charge."""
-    copy = Path(root) / "paths" / corner.name / "whole_swing.lib"
-    write_library(corner, library_records(corner, liberty, root), copy, capacitance="swing")
-    return copy, retime_rows(corner, rows, copy, root)
+def definition_arrivals(corner, liberty, rows, root="build"):
+    """Arrival of each path on a library of each capacitance definition: the library itself for the definition
+    it was written with, and for each other one a copy written from the same records,
+    ROOT/paths/CORNER/capacitance_DEFINITION.lib. Returns the definition the library holds and, by
+    definition, the copy's path (the library's for its own) and the arrivals."""
+    records, own = library_records(corner, liberty, root)
+    found = {}
+    for definition in DEFINITIONS:
+        if definition == own:
+            found[definition] = (str(liberty), [r["sta_ns"] for r in rows])
+            continue
+        copy = Path(root) / "paths" / corner.name / f"capacitance_{definition}.lib"
+        write_library(corner, records, copy, capacitance=definition)
+        found[definition] = (str(copy), retime_rows(corner, rows, copy, root))
+    return own, found
 
 
 def summary(result):
@@ -612,54 +634,104 @@ def summary(result):
 PATHS_TITLE = "## Timed paths"
 
 
+# how the results page names each capacitance definition
+DEFINITION_NAMES = {
+    "transition": "over the input's own transition",
+    "midpoint": "to the input's threshold at the FO4 transition",
+    "swing": "over the whole swing",
+}
+
+
 def load_result(root, corner):
     path = Path(root) / "paths" / corner / "paths.json"
     if not path.is_file():
         raise PathError(f"{path} not found: run python -m ivshift paths --corner {corner}")
     try:
         data = json.loads(path.read_text())
+        data["definition"], data["libraries"]
         for r in data["paths"]:
-            r["swing_error_pct"], r["transitions"]
+            r["transitions"], r["error_pct"]
+            [r["definitions"][d]["error_pct"] for d in DEFINITIONS]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise PathError(f"{path}: unreadable ({error})") from error
     return data
 
 
+def worst_row(rows, definition):
+    """The path whose error with a capacitance definition is largest in size; the first of equals."""
+    return max(rows, key=lambda r: abs(r["definitions"][definition]["error_pct"]))
+
+
+def described(row, definition):
+    return (f"{row['definitions'][definition]['error_pct']:+.2f}% ({row['design']}, {row['start']} to {row['end']} "
+            f"{row['end_edge']})")
+
+
+def choose_definition(results):
+    """The capacitance definition whose worst path error, in size, over every corner's paths is the smallest,
+    with that worst error by definition; the first of DEFINITIONS on a tie."""
+    worst = {d: max(abs(r["definitions"][d]["error_pct"]) for data in results for r in data["paths"])
+             for d in DEFINITIONS}
+    return min(DEFINITIONS, key=lambda d: worst[d]), worst
+
+
 def corner_lines(data):
-    """One corner's paths against ngspice, on the library and on its whole-swing copy."""
+    """One corner's paths against ngspice, on a library of each capacitance definition."""
     rows = data["paths"]
-    worst = max(rows, key=lambda r: abs(r["error_pct"]))
-    swing = max(rows, key=lambda r: abs(r["swing_error_pct"]))
+    own = data["definition"]
     within = sum(1 for r in rows if abs(r["error_pct"]) <= data["bound_pct"])
     transitions = [t for r in rows for t in r["transitions"]]
+    worst = "; ".join(f"{DEFINITION_NAMES[d]} {described(worst_row(rows, d), d)}" for d in DEFINITIONS)
     lines = [
         f"### {data['corner']}",
         "",
         f"`python -m ivshift paths` at commit {data['commit']} on {data['date']}, with {data['workers']} workers "
-        f"and {data['core_seconds']:.0f} core-seconds of ngspice, on {data['library']}. {within} of {len(rows)} "
-        f"paths are within {data['bound_pct']:g}%. The worst is {worst['error_pct']:+.2f}% ({worst['design']}, "
-        f"{worst['start']} to {worst['end']} {worst['end_edge']}), and {swing['swing_error_pct']:+.2f}% with the "
-        f"whole-swing capacitance ({swing['design']}, {swing['start']} to {swing['end']} {swing['end_edge']}). "
-        f"The cells on these paths drive output transitions of {min(transitions):.4f} to {max(transitions):.4f} ns, "
-        f"median {statistics.median(transitions):.4f} ns.",
+        f"and {data['core_seconds']:.0f} core-seconds of ngspice, on {data['library']}, written with the capacitance "
+        f"{DEFINITION_NAMES[own]}. {within} of {len(rows)} paths are within {data['bound_pct']:g}% on it. The worst "
+        f"error by definition: {worst}. The cells on these paths drive output transitions of {min(transitions):.4f} "
+        f"to {max(transitions):.4f} ns, median {statistics.median(transitions):.4f} ns.",
         "",
-        "| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | OpenSTA (ns) | ngspice (ns) "
-        "| error | OpenSTA, whole-swing capacitance (ns) | error |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | " +
+        " | ".join(f"OpenSTA, {DEFINITION_NAMES[d]} (ns) | error" for d in DEFINITIONS) + " |",
+        "|---|---|---|---|---|---|" + "---|---|" * len(DEFINITIONS),
     ]
     for r in rows:
         lines.append(
             f"| {r['design']} | {r['start']} {r['start_edge']} to {r['end']} {r['end_edge']} | {r['stages']} | "
-            f"{r['false_paths']} | {r['graph_ns']:.4f} | {r['sta_ns']:.4f} | {r['spice_ns']:.4f} | "
-            f"{r['error_pct']:+.2f}% | {r['swing_sta_ns']:.4f} | {r['swing_error_pct']:+.2f}% |"
+            f"{r['false_paths']} | {r['graph_ns']:.4f} | {r['spice_ns']:.4f} | " +
+            " | ".join(f"{r['definitions'][d]['sta_ns']:.4f} | {r['definitions'][d]['error_pct']:+.2f}%"
+                       for d in DEFINITIONS) + " |"
         )
     return lines
 
 
-def section(root, corners):
-    """The timed paths section of the results page, and the corners it simulated."""
-    results = [load_result(root, corner) for corner in corners]
+def choice_lines(results):
+    """The worst path error of each corner by capacitance definition, and the definition it chooses."""
+    best, worst = choose_definition(results)
+    lines = [
+        "| corner | paths | " + " | ".join(DEFINITION_NAMES[d] for d in DEFINITIONS) + " |",
+        "|---|---|" + "---|" * len(DEFINITIONS),
+    ]
+    for data in results:
+        lines.append(f"| {data['corner']} | {len(data['paths'])} | " +
+                     " | ".join(described(worst_row(data["paths"], d), d) for d in DEFINITIONS) + " |")
+    lines.append("| worst in size over every corner | " + f"{sum(len(d['paths']) for d in results)} | " +
+                 " | ".join(f"{worst[d]:.2f}%" for d in DEFINITIONS) + " |")
+    return best, lines
+
+
+def section(sources):
+    """The timed paths section of the results page from (root, corner) pairs, and the corners it simulated.
+
+    The corners' libraries must all be written with the definition that the paths choose: a section whose
+    libraries hold another one is an error, since the choice is the timed paths'."""
+    results = [load_result(root, corner) for root, corner in sources]
     first = results[0]
+    best, table = choice_lines(results)
+    written = sorted({data["definition"] for data in results})
+    if written != [best]:
+        raise PathError(f"the libraries are written with the capacitance {' and '.join(written)}, while the timed "
+                        f"paths choose {best} ({DEFINITION_NAMES[best]})")
     lines = [
         PATHS_TITLE,
         "",
@@ -669,12 +741,58 @@ def section(root, corners):
         "analysis of the side-input vector that it finds slowest among those that sensitise the path, and ngspice "
         "runs the same cell netlists that the library was characterised from under the same vector. The column "
         "without case analysis is the longest reported path to that endpoint and edge, false or not, as a plain "
-        "report shows it. The last two columns time the same paths and vectors on a copy of the library whose pin "
-        "capacitances are the charge over the whole swing (build/paths/CORNER/whole_swing.lib), the measure that "
-        "the libraries used before the charge over the input's own transition. The aged corners' netlists carry "
-        "the gate shifts of their age, so their paths compare each aged library with its own ageing.",
+        "report shows it. The same paths and vectors are timed on a library of each pin capacitance definition "
+        "(ivshift/char/capacitance.py), written from the same records: the library itself and a copy for each "
+        "other definition (build/paths/CORNER/capacitance_DEFINITION.lib). An error is OpenSTA's arrival less "
+        "ngspice's over ngspice's, so a negative error is an optimistic path. The aged corners' netlists carry the "
+        "gate shifts of their age, so their paths compare each aged library with its own ageing.",
         "",
-    ]
+        f"The worst error of each corner by definition, and in size over all of them. The libraries are written "
+        f"with the definition whose worst error is the smallest: {DEFINITION_NAMES[best]}.",
+        "",
+    ] + table + [""]
     for data in results:
         lines += corner_lines(data) + [""]
     return lines[:-1], [data["corner"] for data in results]
+
+
+# user guide
+
+GUIDE_TITLE = "## Pin capacitance"
+
+
+def guide_lines(sources):
+    """The user guide's section on the pin capacitance definition, from the same path runs as the results page."""
+    results = [load_result(root, corner) for root, corner in sources]
+    best, table = choice_lines(results)
+    runs = ", ".join(f"{data['corner']} at {data['commit']}" for data in results)
+    return [
+        GUIDE_TITLE,
+        "",
+        "<!-- Generated by python -m ivshift report --paths (ivshift/paths.py, guide_lines); do not edit. -->",
+        "",
+        "A Liberty pin capacitance is one number, while a real receiver draws its Miller charge when its own output "
+        "switches. Every corner's run measures each input's rise and fall capacitance by three definitions "
+        "(ivshift/char/capacitance.py) and keeps all three in its records: the charge from the start of the input "
+        "ramp until it reaches the rail, over the swing, at 0.0576 ns (over the input's own transition); the charge "
+        "until the input crosses its 50% threshold, over half the swing, at the corner's FO4 transition, "
+        "sg13g2_inv_1 driving four sg13g2_inv_1 measured in the same run (to the input's threshold, Liberty's "
+        "receiver_capacitance1); and the charge until the cell has settled (over the whole swing).",
+        "",
+        f"The libraries are written with the definition {DEFINITION_NAMES[best]}: it has the smallest worst error "
+        f"over the timed paths of the three designs at every corner below. Each cell is the worst error in size of "
+        f"that corner's paths on a library of that definition, written from the same records; an error is "
+        f"OpenSTA's arrival less ngspice's over ngspice's, so a negative one is optimistic. Runs: "
+        f"`python -m ivshift paths` for {runs} (doc/results.md, Timed paths).",
+        "",
+    ] + table + [
+        "",
+        "signoff does not compare pin capacitance. It would compare each pin's mean capacitance with its own "
+        "charge over the whole swing within a factor of 1.35, and the definitions that time paths best lie "
+        "well below that charge at low supply, so every signoff configuration declares the definition as "
+        "differing (signoff/ivshift.models.toml) and signoff prints it as not compared. The project's own check "
+        "stands in: tests/test_capacitance.py runs sg13g2_inv_1 driving sg13g2_inv_1 against the same driver "
+        "into a fixed capacitor of the library's value at 1.20, 0.90 and 0.55 V, 25 C, and at 0.55 V, -40 C, "
+        "within 2% on the driver's delay, and reports the whole-swing charge's error beside it. Cases that miss "
+        "stand on signoff/pending by corner and edge with their errors.",
+    ]

@@ -513,9 +513,15 @@ def replace_section(path, title, section, before):
     return path
 
 
-def paths_lines(root, corners):
+# the corners below the kit's supply whose timed paths, with the kit and aged corners', choose the pin
+# capacitance definition; they run through the release (signoff/ivshift-low.toml)
+LOW_CORNERS = ("tt_0p90V_25C_fresh", "tt_0p55V_25C_fresh")
+
+
+def paths_lines(root, corners, release_root="build/release"):
+    """The timed paths section: the kit and aged corners' paths under root, the low supplies' under the release's."""
     try:
-        return paths.section(root, list(corners) + list(AGED_CORNERS))[0]
+        return paths.section(path_sources(root, corners, release_root))[0]
     except paths.PathError as error:
         raise ReportError(str(error)) from None
 
@@ -561,8 +567,20 @@ def write_inversion(release_root, supplies, path="doc/results.md"):
     return replace_section(path, inversion.SECTION_TITLE, lines, CI_TITLE)
 
 
-def write_paths(corners, root="build", path="doc/results.md"):
-    return replace_section(path, paths.PATHS_TITLE, paths_lines(root, corners), AGEING_TITLE)
+def path_sources(root, corners, release_root="build/release"):
+    """(root, corner) of every corner whose timed paths choose the pin capacitance definition."""
+    return [(root, c) for c in list(corners) + list(AGED_CORNERS)] + [(release_root, c) for c in LOW_CORNERS]
+
+
+def write_paths(corners, root="build", path="doc/results.md", release_root="build/release",
+                guide="doc/user-guide.md"):
+    """The timed paths section of the results page and the pin capacitance section of the user guide."""
+    try:
+        lines = paths.guide_lines(path_sources(root, corners, release_root))
+    except paths.PathError as error:
+        raise ReportError(str(error)) from None
+    replace_section(guide, paths.GUIDE_TITLE, lines, "## ")
+    return replace_section(path, paths.PATHS_TITLE, paths_lines(root, corners, release_root), AGEING_TITLE)
 
 
 def write_ageing(root="build", path="doc/results.md"):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from ivshift import decks
 from ivshift.char.bench import written_deck
-from ivshift.char.capacitance import capacitance_slew
+from ivshift.char.capacitance import capacitance_slew, fo4_job, measure_fo4
 from ivshift.char.corner import Setup
 from ivshift.char.measure import (
     ARC_MEASURES, START, CapacitanceJob, LeakageJob, arc_window, drive_params, energy, measure_capacitance,
@@ -158,7 +158,8 @@ def inverter_figures(engine, root, slew, load, steps):
     capacitance = measure_capacitance(engine, CapacitanceJob(
         corner=setup.corner.name, cell=cell.name, deck=setup.decks[cell.name]["capacitance"],
         vdd=setup.corner.vdd, temperature=setup.corner.temperature, pin="A", levels={"A": 0},
-        slew=slew, load=load, slew_fraction=setup.header.slew_fraction, steps=steps, settle=2e-9,
+        slews=(slew, slew), load=load, slew_fraction=setup.header.slew_fraction, steps=steps, settle=2e-9,
+        threshold=setup.header.input_threshold,
     ))
     leakage = measure_leakage(engine, LeakageJob(
         corner=setup.corner.name, cell=cell.name, deck=setup.decks[cell.name]["leakage"],
@@ -253,18 +254,25 @@ def charge_readings(engine, root, temperature, slew, load, steps):
     return found
 
 
-def inverter_capacitance(engine, root):
-    """Capacitance of sg13g2_inv_1 A at tt as a corner measures it, at the capacitance slew."""
-    setup = inverter_setup(root)
+def inverter_capacitance(engine, root, corner="tt_1p20V_25C_fresh"):
+    """sg13g2_inv_1 A at a corner as a corner's run measures it: the FO4 transition, then every capacitance
+    definition, the transition and whole-swing ones at the capacitance slew, the midpoint one at the FO4
+    transition. The settling time is thirty FO4 transitions, far past the inverter's own edges."""
+    setup = Setup(corner, ["sg13g2_inv_1"], root=root)
+    fo4 = measure_fo4(engine, fo4_job(setup))
     slew = capacitance_slew(setup.header)
     cell = setup.cells["sg13g2_inv_1"]
-    result = measure_capacitance(engine, CapacitanceJob(
-        corner=setup.corner.name, cell=cell.name, deck=setup.decks[cell.name]["capacitance"],
-        vdd=setup.corner.vdd, temperature=setup.corner.temperature, pin="A", levels={"A": 0},
-        slew=slew, load=setup.header.load_index[0], slew_fraction=setup.header.slew_fraction, steps=25,
-        settle=2e-9,
-    ))
-    return {**result, "slew": slew}
+    found = {"fo4_ns": fo4, "slew": slew}
+    for definitions, slews in ((("transition", "swing"), (slew, slew)), (("midpoint",), tuple(fo4))):
+        result = measure_capacitance(engine, CapacitanceJob(
+            corner=setup.corner.name, cell=cell.name, deck=setup.decks[cell.name]["capacitance"],
+            vdd=setup.corner.vdd, temperature=setup.corner.temperature, pin="A", levels={"A": 0},
+            slews=slews, load=setup.header.load_index[0], slew_fraction=setup.header.slew_fraction, steps=25,
+            settle=30 * max(fo4) * 1e-9, threshold=setup.header.input_threshold,
+        ))
+        for definition in definitions:
+            found[f"rise_{definition}"], found[f"fall_{definition}"] = result[definition]
+    return found
 
 
 def inverter_under_offsets(engine, root, slew, load, offsets, steps):

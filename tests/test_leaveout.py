@@ -41,7 +41,9 @@ def fake_records(names=("sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_xnor2_1"), roo
                                      "sense": state.sense, "tables": {k: v.tolist() for k, v in tables.items()}}
         records[name] = {
             "slews": SLEWS, "loads": LOADS, "states": states,
-            "capacitance": {p: {"rise_capacitance": 0.003, "fall_capacitance": 0.004} for p in cell.inputs},
+            "capacitance": {p: {"rise_transition": 0.003, "fall_transition": 0.004, "rise_midpoint": 0.0025,
+                                "fall_midpoint": 0.0027, "rise_swing": 0.0036, "fall_swing": 0.0038}
+                            for p in cell.inputs},
             "leakage": [{"state": s, "power": 10.0 + i} for i, s in enumerate(cell.states())],
         }
         if root is not None:

@@ -9,7 +9,7 @@ from ivshift.ageing import header_note
 from ivshift.char.corner import matches_reference
 from ivshift.corners import Corner, CornerError
 from ivshift.kit import Kit
-from ivshift.liberty import read_back, write_library
+from ivshift.liberty import CAPACITANCE_KEYS, DEFINITION, read_back, write_library
 from ivshift.netlist import pmos_devices, read_shifts, write_netlist
 
 SLEWS = [0.02, 0.1, 0.5]
@@ -36,8 +36,9 @@ def fake_results():
             }
         results[name] = {
             "slews": SLEWS, "loads": LOADS, "states": states,
-            "capacitance": {p: {"rise_capacitance": 0.003, "fall_capacitance": 0.004, "rise_swing": 0.0036,
-                                "fall_swing": 0.0038} for p in cell.inputs},
+            "capacitance": {p: {"rise_transition": 0.003, "fall_transition": 0.004, "rise_midpoint": 0.0025,
+                                "fall_midpoint": 0.0027, "rise_swing": 0.0036, "fall_swing": 0.0038}
+                            for p in cell.inputs},
             "leakage": [{"state": s, "power": 10.0 + i} for i, s in enumerate(cell.states())],
         }
     return results
@@ -61,16 +62,28 @@ def test_written_library_reads_back(tmp_path):
     leakage = nand.get_groups("leakage_power")
     assert [str(l["when"]).strip('"') for l in leakage] == ["!A&!B", "!A&B", "A&!B", "A&B"]
     assert float(nand["cell_leakage_power"]) == pytest.approx(11.5)
-    assert float([p for p in nand.get_groups("pin") if str(p.args[0]) == "A"][0]["capacitance"]) == pytest.approx(0.0035)
+    rise, fall = (fake_results()["sg13g2_nand2_2"]["capacitance"]["A"][key] for key in CAPACITANCE_KEYS[DEFINITION])
+    pin = [p for p in nand.get_groups("pin") if str(p.args[0]) == "A"][0]
+    print(f"written with the {DEFINITION} capacitance: rise {pin['rise_capacitance']}, fall {pin['fall_capacitance']}")
+    assert (float(pin["rise_capacitance"]), float(pin["fall_capacitance"])) == (rise, fall)
+    assert float(pin["capacitance"]) == pytest.approx((rise + fall) / 2)
 
 
-def test_whole_swing_copy_writes_the_swing_charge(tmp_path):
-    path = write_library("tt_1p20V_25C_fresh", fake_results(), tmp_path / "swing.lib", capacitance="swing")
+@pytest.mark.parametrize("definition, rise, fall", [
+    ("transition", 0.003, 0.004), ("midpoint", 0.0025, 0.0027), ("swing", 0.0036, 0.0038),
+])
+def test_each_definition_writes_its_own_charge(tmp_path, definition, rise, fall):
+    path = write_library("tt_1p20V_25C_fresh", fake_results(), tmp_path / "copy.lib", capacitance=definition)
     cells = {str(c.args[0]): c for c in read_back(path).get_groups("cell")}
     pin = [p for p in cells["sg13g2_inv_1"].get_groups("pin") if str(p.args[0]) == "A"][0]
-    print(f"whole-swing copy: rise {pin['rise_capacitance']}, fall {pin['fall_capacitance']}")
-    assert (float(pin["rise_capacitance"]), float(pin["fall_capacitance"])) == (0.0036, 0.0038)
-    assert float(pin["capacitance"]) == pytest.approx(0.0037)
+    print(f"{definition} copy: rise {pin['rise_capacitance']}, fall {pin['fall_capacitance']}")
+    assert (float(pin["rise_capacitance"]), float(pin["fall_capacitance"])) == (rise, fall)
+    assert float(pin["capacitance"]) == pytest.approx((rise + fall) / 2)
+
+
+def test_unknown_definition_fails(tmp_path):
+    with pytest.raises(KeyError, match="nokind"):
+        write_library("tt_1p20V_25C_fresh", fake_results(), tmp_path / "copy.lib", capacitance="nokind")
 
 
 def test_transition_just_past_the_slew_index_fails(tmp_path):

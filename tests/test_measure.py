@@ -83,16 +83,17 @@ def test_transition_against_second_simulation(product, second):
 
 def test_capacitance_against_second_simulation(product, second):
     capacitance = product[1]
-    # over the input's own ramp, then over the whole swing
-    for key, rise_name, fall_name in (("capacitance", "input_rise_ramp", "input_fall_ramp"),
-                                      ("swing", "input_rise", "input_fall")):
-        rise = -second[rise_name] / 1.2 / 1e-12
-        fall = second[fall_name] / 1.2 / 1e-12
-        print(f"rise_{key} {capacitance[f'rise_{key}']:.6f} pF, batch deck {rise:.6f} pF; "
-              f"fall_{key} {capacitance[f'fall_{key}']:.6f} pF, batch deck {fall:.6f} pF")
-        for edge, batch_value in (("rise", rise), ("fall", fall)):
-            assert capacitance[f"{edge}_{key}"] == pytest.approx(batch_value, rel=0.01), \
-                f"test:capacitance:{edge}_{key}"
+    # over the input's own ramp, up to its 50% crossing over half the swing, and over the whole swing
+    for key, rise_name, fall_name, swing in (("transition", "input_rise_ramp", "input_fall_ramp", 1.2),
+                                             ("midpoint", "input_rise_mid", "input_fall_mid", 0.6),
+                                             ("swing", "input_rise", "input_fall", 1.2)):
+        rise = -second[rise_name] / swing / 1e-12
+        fall = second[fall_name] / swing / 1e-12
+        ours = capacitance[key]
+        print(f"rise {key} {ours[0]:.6f} pF, batch deck {rise:.6f} pF; fall {key} {ours[1]:.6f} pF, batch deck "
+              f"{fall:.6f} pF")
+        for edge, value, batch_value in (("rise", ours[0], rise), ("fall", ours[1], fall)):
+            assert value == pytest.approx(batch_value, rel=0.01), f"test:capacitance:{edge}_{key}"
 
 
 def test_leakage_against_second_simulation(product, second):

@@ -10,8 +10,8 @@ from ivshift.kit import Kit
 from ivshift.liberty import write_library
 from ivshift.mapping import Netlist
 from ivshift.paths import (
-    PathError, Point, Report, corner_lines, error_pct, evaluate, fan_in, library_records, load_result, misses,
-    parse_reports, retime, sensitising_vectors, worst,
+    PathError, Point, Report, choice_lines, choose_definition, corner_lines, error_pct, evaluate, fan_in,
+    library_records, load_result, misses, parse_reports, retime, section, sensitising_vectors, worst,
 )
 from test_liberty import fake_results
 
@@ -318,26 +318,28 @@ def stored(root, mode, results):
         (folder / f"{name}.json").write_text(json.dumps(data))
 
 
-def test_records_of_a_library_are_found(tmp_path):
+@pytest.mark.parametrize("definition", ["transition", "midpoint", "swing"])
+def test_records_of_a_library_are_found(tmp_path, definition):
     results = fake_results()
-    liberty = write_library(TT, results, tmp_path / "tt.lib")
+    liberty = write_library(TT, results, tmp_path / "tt.lib", capacitance=definition)
     other = fake_results()
-    other["sg13g2_inv_1"]["capacitance"]["A"]["rise_capacitance"] = 0.0031
+    other["sg13g2_inv_1"]["capacitance"]["A"][f"rise_{definition}"] = 0.0031
     stored(tmp_path, "planned", other)
     stored(tmp_path, "refined", results)
-    found = library_records(TT, liberty, tmp_path)
-    print(f"records found: {sorted(found)}, inv_1 A {found['sg13g2_inv_1']['capacitance']['A']}")
-    assert found == results
+    found, written = library_records(TT, liberty, tmp_path)
+    print(f"records found: {sorted(found)}, written with {written}, inv_1 A {found['sg13g2_inv_1']['capacitance']['A']}")
+    assert found == results and written == definition
 
 
-@pytest.mark.parametrize("change", ["none stored", "other capacitance", "no whole-swing charge", "garbled"])
+@pytest.mark.parametrize("change", ["none stored", "other capacitance", "no midpoint charge", "garbled"])
 def test_records_that_did_not_write_the_library_fail(tmp_path, change):
     results = fake_results()
     liberty = write_library(TT, results, tmp_path / "tt.lib")
     if change == "other capacitance":
-        results["sg13g2_nand2_2"]["capacitance"]["B"]["fall_capacitance"] = 0.00401
-    if change == "no whole-swing charge":
-        del results["sg13g2_nand2_2"]["capacitance"]["B"]["rise_swing"]
+        for definition in ("transition", "midpoint", "swing"):
+            results["sg13g2_nand2_2"]["capacitance"]["B"][f"fall_{definition}"] = 0.00401
+    if change == "no midpoint charge":
+        del results["sg13g2_nand2_2"]["capacitance"]["B"]["rise_midpoint"]
     if change != "none stored":
         stored(tmp_path, "planned", results)
     if change == "garbled":
@@ -349,22 +351,68 @@ def test_records_that_did_not_write_the_library_fail(tmp_path, change):
 
 # results page
 
-def stored_row(design, error, swing_error, transitions):
+def stored_row(design, errors, transitions):
+    """A stored path whose error by definition is errors (transition, midpoint, swing), written with the first."""
+    definitions = {d: {"sta_ns": 1.0 + e / 100, "error_pct": e} for d, e in zip(("transition", "midpoint", "swing"), errors)}
     return {"design": design, "start": "a", "start_edge": "rise", "end": "y", "end_edge": "fall", "stages": 2,
-            "false_paths": 0, "graph_ns": 1.0, "sta_ns": 1.0 + error / 100, "spice_ns": 1.0, "error_pct": error,
-            "swing_sta_ns": 1.0 + swing_error / 100, "swing_error_pct": swing_error, "transitions": transitions}
+            "false_paths": 0, "graph_ns": 1.0, "sta_ns": 1.0 + errors[0] / 100, "spice_ns": 1.0,
+            "error_pct": errors[0], "definitions": definitions, "transitions": transitions}
+
+
+def stored_corner(corner, rows, definition="transition"):
+    return {"corner": corner, "commit": "abc1234", "date": "today", "workers": 2, "core_seconds": 10,
+            "library": "tt.lib", "definition": definition, "libraries": {}, "bound_pct": 10.0, "paths": rows,
+            "slew_ns": 0.174, "load_pf": 0.039}
 
 
 @pytest.mark.parametrize("order", ["as listed", "reversed"])
 def test_corner_lines_pick_each_worst(order):
-    rows = [stored_row("first", -4.5, 8.0, [0.03, 0.05]), stored_row("second", 4.0, -9.0, [0.07])]
+    rows = [stored_row("first", (-4.5, 2.0, 8.0), [0.03, 0.05]), stored_row("second", (4.0, -2.5, -9.0), [0.07])]
     if order == "reversed":
         rows.reverse()
-    data = {"corner": "tt_1p20V_25C_fresh", "commit": "abc1234", "date": "today", "workers": 2, "core_seconds": 10,
-            "library": "tt.lib", "bound_pct": 10.0, "paths": rows}
-    summary = corner_lines(data)[2]
+    summary = corner_lines(stored_corner("tt_1p20V_25C_fresh", rows))[2]
     print(summary)
-    assert "The worst is -4.50% (first, a to y fall)" in summary
-    assert "-9.00% with the whole-swing capacitance (second, a to y fall)" in summary
+    assert "over the input's own transition -4.50% (first, a to y fall)" in summary
+    assert "to the input's threshold at the FO4 transition -2.50% (second, a to y fall)" in summary
+    assert "over the whole swing -9.00% (second, a to y fall)" in summary
     assert "2 of 2 paths are within 10%" in summary
     assert "0.0300 to 0.0700 ns, median 0.0500 ns" in summary
+
+
+@pytest.mark.parametrize("order", ["as listed", "reversed"])
+def test_choice_takes_the_smaller_worst_over_every_corner(order):
+    # the midpoint definition is best at the first corner, the transition one over both
+    first = stored_corner("tt_1p20V_25C_fresh", [stored_row("a", (-3.0, 1.0, 8.0), [0.03])])
+    second = stored_corner("tt_0p55V_25C_fresh", [stored_row("b", (2.0, -3.5, 9.0), [0.5])])
+    results = [first, second] if order == "as listed" else [second, first]
+    best, worst = choose_definition(results)
+    print(f"{order}: {best}, worst {worst}")
+    assert best == "transition"
+    assert worst == {"transition": 3.0, "midpoint": 3.5, "swing": 9.0}
+
+
+def test_optimistic_path_counts_by_its_size():
+    # -3.1% optimistic against +3.0% pessimistic: the pessimistic definition is chosen, and the sign is shown
+    corner = stored_corner("tt_1p20V_25C_fresh", [stored_row("a", (-3.1, 3.0, 5.0), [0.03])])
+    best, table = choice_lines([corner])
+    print("\n".join(table))
+    assert best == "midpoint"
+    assert "-3.10% (a, a to y fall)" in table[2] and "+3.00% (a, a to y fall)" in table[2]
+
+
+@pytest.mark.parametrize("written", ["transition", "midpoint"])
+def test_section_fails_when_the_libraries_hold_another_definition(tmp_path, written):
+    rows = [stored_row("a", (-3.0, 1.0, 8.0), [0.03])]
+    for corner in ("tt_1p20V_25C_fresh", "tt_0p55V_25C_fresh"):
+        folder = tmp_path / "paths" / corner
+        folder.mkdir(parents=True)
+        (folder / "paths.json").write_text(json.dumps(stored_corner(corner, rows, written)))
+    sources = [(tmp_path, "tt_1p20V_25C_fresh"), (tmp_path, "tt_0p55V_25C_fresh")]
+    if written == "midpoint":
+        lines, corners = section(sources)
+        print("\n".join(lines[:12]))
+        assert corners == ["tt_1p20V_25C_fresh", "tt_0p55V_25C_fresh"]
+    else:
+        with pytest.raises(PathError, match="the timed paths choose midpoint") as error:
+            section(sources)
+        print(f"written with another definition: {error.value}")

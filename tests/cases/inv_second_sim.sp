@@ -22,4 +22,7 @@ cl y 0 39f
 .meas tran input_fall integ i(vin) from=6n to=11n
 .meas tran input_rise_ramp integ i(vin) from=1n to=1.29n
 .meas tran input_fall_ramp integ i(vin) from=6n to=6.29n
+* up to the input's 50% crossing, half way along each ramp
+.meas tran input_rise_mid integ i(vin) from=1n to=1.145n
+.meas tran input_fall_mid integ i(vin) from=6n to=6.145n
 .end
