@@ -5,7 +5,7 @@ SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
 AGED ?= tt_1p20V_25C_1y tt_1p20V_25C_10y
 AGED_CI_CELLS ?= sg13g2_inv_1 sg13g2_nand2_2 sg13g2_nor3_1
 
-.PHONY: lib sample samples aged aged-lib aged-ci settled paths polarity k1 stress rd test pytest signoff report release supplies bench inversion
+.PHONY: lib sample samples aged aged-lib aged-ci settled paths polarity k1 stress rd test pytest signoff report release supplies low bench inversion
 
 lib:
 	$(PYTHON) -m ivshift lib --refine -j $(JOBS) $(addprefix --corner ,$(SAMPLE))
@@ -75,6 +75,14 @@ release:
 supplies:
 	$(PYTHON) -m ivshift release -j $(JOBS) --config signoff/ivshift-supplies.toml
 	signoff run signoff/ivshift-supplies.toml
+
+# the 25 C fresh corners of 0.90 and 0.55 V through the release, their signoff and their timed paths, which with
+# the kit and aged corners' choose the pin capacitance definition (python3 -m ivshift report --paths)
+LOW ?= tt_0p90V_25C_fresh tt_0p55V_25C_fresh
+low:
+	$(PYTHON) -m ivshift release -j $(JOBS) --config signoff/ivshift-low.toml
+	signoff run signoff/ivshift-low.toml
+	$(PYTHON) -m ivshift paths -j $(JOBS) --root build/release --lib-dir build/release/lib $(addprefix --corner ,$(LOW))
 
 # turning points of 1.20, 0.90 and 0.55 V from the fresh libraries of make supplies, against the dense sweep
 inversion:

@@ -14,6 +14,7 @@ from ivshift.char.corner import default_tables
 from ivshift.char.grid import miss
 from ivshift.corners import Corner
 from ivshift.kit import CELLS, Kit
+from ivshift.liberty import DEFINITION
 from ivshift.rd import RDError
 
 RELEASE_CORNERS = 165

@@ -5,7 +5,10 @@ from pathlib import Path
 import pytest
 
 import jobs
-from ivshift.char.capacitance import DEFINITIONS, capacitance_section, capacitance_slew, pin_capacitance
+from ivshift.char.capacitance import (
+    DEFINITIONS, Fo4Job, capacitance_section, capacitance_slew, measure_fo4, pin_capacitance,
+)
+from ivshift.spice import SpiceError
 from ivshift.corners import Corner
 from ivshift.kit import Kit, KitError, read_header
 from ivshift.liberty import CAPACITANCE_KEYS, DEFINITION
@@ -161,3 +164,56 @@ def test_pin_capacitance_garbled_fails(tmp_path):
     with pytest.raises(KitError, match="does not parse") as error:
         pin_capacitance(path, ["sg13g2_inv_1"])
     print(f"garbled library: {error.value}")
+
+
+# the FO4 run's settling check, on a stand-in engine
+
+class Settling:
+    """An engine that prints the FO4 deck's measures with the output's levels at the two ends of the run."""
+
+    def __init__(self, high, low):
+        self.levels = (high, low)
+        self.context = ""
+
+    def load(self, key, text):
+        pass
+
+    def set_point(self, params, temperature):
+        pass
+
+    def tran(self, step, stop, measures):
+        return {"fo4_rise": 8.9e-11, "fo4_fall": 7.5e-11, "level1": self.levels[0], "level2": self.levels[1]}
+
+
+def fo4_stand_in():
+    return Fo4Job(corner="tt_1p20V_25C_fresh", deck="", vdd=1.2, temperature=25.0, slew=0.0576, slew_fraction=0.6,
+                  derate=1.0, half=60e-9, steps=2000)
+
+
+@pytest.mark.parametrize("high, low, settled", [
+    (1.2 * 0.981, 0.0, True), (1.2 * 0.979, 0.0, False), (1.2, 1.2 * 0.019, True), (1.2, 1.2 * 0.021, False),
+])
+def test_fo4_output_must_settle_in_each_half(high, low, settled):
+    engine = Settling(high, low)
+    if settled:
+        print(f"settled at {high / 1.2:.3f} and {low / 1.2:.3f} of the supply: {measure_fo4(engine, fo4_stand_in())}")
+        assert measure_fo4(engine, fo4_stand_in()) == pytest.approx([0.089, 0.075])
+    else:
+        with pytest.raises(SpiceError, match="has not settled") as error:
+            measure_fo4(engine, fo4_stand_in())
+        print(f"unsettled: {error.value}")
+
+
+def test_fo4_takes_the_library_derate():
+    engine = Settling(1.2, 0.0)
+    job = fo4_stand_in()
+    job.derate = 0.5
+    assert measure_fo4(engine, job) == pytest.approx([0.0445, 0.0375])
+
+
+def test_fo4_needs_the_shifts_of_its_inverter_at_an_aged_corner(tmp_path):
+    from ivshift.char.corner import Setup
+    setup = Setup("tt_1p20V_25C_10y", ["sg13g2_nand2_2"], root=tmp_path, shifts={"sg13g2_nand2_2": {}})
+    with pytest.raises(KitError, match="needs the gate shifts of sg13g2_inv_1") as error:
+        setup.fo4_deck()
+    print(f"aged corner without the FO4 inverter's shifts: {error.value}")

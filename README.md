@@ -62,7 +62,8 @@ You need Python 3.11 and the tools of the machine: ngspice with libngspice, Open
 | `make sample` | characterises the kit corners afresh at the committed plans in `lib/`, simulating table points only |
 | `make aged` | characterises the two aged corners, all six cells, at their committed plans, runs `signoff run signoff/ivshift-aged.toml` and times their paths as `make paths` does |
 | `make aged-ci` | characterises the two aged corners for three cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1) under `build/aged-ci/` |
-| `make paths` | maps three small designs onto each kit corner's library in `build/lib/`, times their longest paths with OpenSTA, on the library and on a copy with whole-swing pin capacitances, and compares them with ngspice runs of the same paths |
+| `make paths` | maps three small designs onto each kit corner's library in `build/lib/`, times their longest paths with OpenSTA, on the library and on a copy for each other pin capacitance definition, and compares them with ngspice runs of the same paths |
+| `make low` | runs the 25 C fresh corners of 0.90 and 0.55 V through the release (`signoff/ivshift-low.toml`, each supply's sizing and refined corners first), signs them off and times their paths; `python3 -m ivshift report --paths` then writes the paths section of `doc/results.md` and the pin capacitance section of `doc/user-guide.md` |
 | `python3 -m ivshift paths --design FILE --top NAME` | does the same for a design of your own |
 | `make stress` | simulates the operating point of every input state of the six cells over the nine supplies and six temperatures of the grid, and writes the stress table `build/stress/tt.json` |
 | `make rd` | gives every PMOS its ΔVth after 1 and 10 years from the stress table, with the RD model's own figures, in `build/rd/rd.json` |
