@@ -16,8 +16,3 @@ def shipped(folder, checkout=None):
 
 
 PLANS = shipped("plans", checkout="lib")
-
-
-# every signoff configuration of the project includes the locked limits and the definitions that differ from
-# signoff's by design
-SIGNOFF_INCLUDES = '["signoff/ivshift.limits.toml", "signoff/ivshift.models.toml"]'

@@ -14,8 +14,9 @@ from ivshift.runs import write_atomic
 TIMING_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 # record keys of each pin capacitance definition, rise and fall (ivshift/char/capacitance.py)
 CAPACITANCE_KEYS = {name: (f"rise_{name}", f"fall_{name}") for name in DEFINITIONS}
-# the definition that the libraries are written with, chosen by the timed paths (doc/user-guide.md)
-DEFINITION = "transition"
+# the definition that the libraries are written with: the one whose worst timed-path error over the kit, aged and
+# low-supply corners is the smallest (doc/user-guide.md, Pin capacitance)
+DEFINITION = "swing"
 
 
 def number(value):

@@ -785,14 +785,20 @@ def guide_lines(sources):
         f"OpenSTA's arrival less ngspice's over ngspice's, so a negative one is optimistic. Runs: "
         f"`python -m ivshift paths` for {runs} (doc/results.md, Timed paths).",
         "",
-    ] + table + [
-        "",
-        "signoff does not compare pin capacitance. It would compare each pin's mean capacitance with its own "
-        "charge over the whole swing within a factor of 1.35, and the definitions that time paths best lie "
-        "well below that charge at low supply, so every signoff configuration declares the definition as "
-        "differing (signoff/ivshift.models.toml) and signoff prints it as not compared. The project's own check "
-        "stands in: tests/test_capacitance.py runs sg13g2_inv_1 driving sg13g2_inv_1 against the same driver "
-        "into a fixed capacitor of the library's value at 1.20, 0.90 and 0.55 V, 25 C, and at 0.55 V, -40 C, "
-        "within 2% on the driver's delay, and reports the whole-swing charge's error beside it. Cases that miss "
-        "stand on signoff/pending by corner and edge with their errors.",
-    ]
+    ] + table + signoff_lines(best)
+
+
+def signoff_lines(best):
+    """What signoff does with the chosen definition, and the project's own check beside it."""
+    own = ("The project's own check runs beside it: tests/test_capacitance.py runs sg13g2_inv_1 driving sg13g2_inv_1 "
+           "against the same driver into a fixed capacitor of the library's value at 1.20, 0.90 and 0.55 V, 25 C, "
+           "and at 0.55 V, -40 C, and holds the driver's delay to within 2% of the real receiver's. Cases that miss "
+           "stand on signoff/pending by corner and edge with their errors.")
+    if best == "swing":
+        return ["", "signoff compares each pin's mean capacitance with its own charge over the whole swing within a "
+                    "factor of 1.35. That is the definition the libraries carry, so no signoff configuration declares "
+                    "capacitance as differing, and signoff compares it at every corner. " + own]
+    return ["", f"signoff compares each pin's mean capacitance with its own charge over the whole swing within a "
+                f"factor of 1.35, and the libraries carry the capacitance {DEFINITION_NAMES[best]}, so every "
+                f"signoff configuration must declare capacitance as differing, with its measured reason, and "
+                f"signoff prints it as not compared. " + own]

@@ -61,8 +61,7 @@ def test_installed_package_runs_from_another_folder(tmp_path):
     # the release's configurations are written here, and a release of one corner runs from its own list
     ivshift(away, env, "release", "--config-out", "--root", "build/release")
     written = tomllib.loads((away / "signoff" / "ivshift-release.toml").read_text())
-    assert len(written["corner"]) == 164 and written["include"] == ["signoff/ivshift.limits.toml",
-                                                                                 "signoff/ivshift.models.toml"]
+    assert len(written["corner"]) == 164 and written["include"] == "signoff/ivshift.limits.toml"
     (away / "one.toml").write_text(f'[[corner]]\nname = "{CORNER}"\n')
     ivshift(away, env, "release", "--config", "one.toml", "--cell", "sg13g2_inv_1", "-j", "2", "--root",
             "build/release")

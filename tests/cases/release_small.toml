@@ -1,5 +1,5 @@
 # A small release set for tests/test_release_resume.py: two kit corners, run on their committed plans
-include = ["signoff/ivshift.limits.toml", "signoff/ivshift.models.toml"]
+include = "signoff/ivshift.limits.toml"
 
 [[corner]]
 name = "ss_1p08V_125C_fresh"

@@ -169,11 +169,19 @@ Arcs follow the function read from the kit's Verilog. Every pin gets a default a
 
 ## Pin capacitance
 
-A pin's capacitance is the load that its driver sees, so it counts the charge that the pin draws while the driver's edge is still moving. `decks/capacitance.sp` drives the pin with the straight ramp of the arc runs, from the operating point of the pin's first sensitising state, with the cell driving 1 fF (the index's smallest load), and integrates the current of the input source from the start of the ramp until the input reaches its rail. That charge over the supply is `rise_capacitance` or `fall_capacitance`, and `capacitance` is their mean. The ramp's slew is 0.0576 ns, the middle of the shipped index's first interval (0.0186 to 0.0966 ns), because a typical driver gives about that: the cells on the timed paths drive output transitions with medians of 0.033 ns at ff, 0.042 ns at tt and 0.064 ns at ss (doc/results.md, Timed paths).
+Every corner's run measures each input's rise and fall capacitance by three definitions and keeps all three in its records (ivshift/char/capacitance.py, `decks/capacitance.sp`), in the pin's first sensitising state with the cell driving 1 fF (the index's smallest load):
 
-Each record also keeps the charge over the whole swing, until the cell has settled, as `rise_swing` and `fall_swing`, which counts the Miller charge that the receiving cell draws after its input has reached the rail and that no longer slows the driver. Each path is timed on both (doc/results.md, Timed paths), and at every written corner the charge over the input's own transition gives the smaller worst error, so the libraries carry it. Against the kit's shipped values, rise and fall separately, the charge over the transition lies at 0.90 to 1.29 times the kit's at tt, where the whole-swing charge lies at 1.01 to 1.35 times (doc/results.md, the corner sections).
+| definition | record keys | charge | ramp |
+|---|---|---|---|
+| over the input's own transition | `rise_transition`, `fall_transition` | from the start of the ramp until the input reaches its rail, over the supply | 0.0576 ns, the middle of the shipped index's first interval |
+| to the input's threshold | `rise_midpoint`, `fall_midpoint` | until the input crosses its 50% threshold, over half the supply (Liberty's `receiver_capacitance1`) | the corner's FO4 transition |
+| over the whole swing | `rise_swing`, `fall_swing` | until the cell has settled, over the supply | 0.0576 ns |
 
-One capacitance cannot give both a driver's delay and its output slew. tests/test_capacitance.py runs sg13g2_inv_1 driving sg13g2_inv_1 at tt with a 0.174 ns input (tests/cases/capacitance_inv_chain.sp), and the same driver into a capacitor of the receiver's rise or fall capacitance. Into the capacitor the driver is 11.5% (rise) and 10.6% (fall) slower than into the receiver, while its output slew agrees within 1.3%, because the receiver draws much of its charge after the driver's output has passed 50%. A capacitance small enough to match that delay would make the driver's edge too sharp and every next stage too fast, so the libraries keep the measure that the timed paths favour, and the two delay cases stand on `signoff/pending` against the 2% they miss. signoff compares each pin's mean capacitance with its own charge over the swing within a factor of 1.35.
+The FO4 transition is the rise and fall transition of sg13g2_inv_1 driving four sg13g2_inv_1 behind a shaping sg13g2_inv_1 that drives four too (`decks/fo4.sp`), on the corner's own netlist of the inverter, run first in each corner's run. At tt 1.20 V 25 C it is 0.0889 ns rising and 0.0755 ns falling, within 0.1% of a batch deck at a 0.5 ps step (tests/test_capacitance.py), and 0.687 and 0.963 ns at 0.55 V.
+
+The libraries carry the whole-swing charge (`DEFINITION` in ivshift/liberty.py): it has the smallest worst error over the timed paths of the three designs at the three kit corners, both aged corners and the 25 C fresh corners of 0.90 and 0.55 V, 8.89% against 19.96% over the input's own transition and 17.37% to the threshold. The two smaller definitions make the paths optimistic below 1.20 V, by up to 20% at 0.55 V. doc/user-guide.md (Pin capacitance) gives the worst error of every corner by definition and names the runs; `python3 -m ivshift paths` times every path on a library of each definition written from the same records.
+
+One capacitance cannot give both a driver's delay and the next stage's. tests/test_capacitance.py runs sg13g2_inv_1 driving sg13g2_inv_1, from the corner's FO4 edge, against the same driver into a fixed capacitor of the library's value (tests/cases/capacitance_inv_chain.sp), at 1.20, 0.90 and 0.55 V, 25 C, and at 0.55 V, -40 C. Into the whole-swing charge the driver is 5.2% to 11.1% slower than into the real receiver, so all eight cases stand on `signoff/pending` against their 2% bound, while the charge to the threshold gives the driver's delay within 1.4% in every case and still times the paths worse. signoff compares each pin's mean capacitance with its own charge over the whole swing within a factor of 1.35; that is the definition the libraries carry, so no configuration declares capacitance as differing and signoff compares it at every corner.
 
 ## Stress and the RD model
 
@@ -217,6 +225,6 @@ The reference is a direct sweep in ngspice at the same point every 2.5 C, taking
 
 `decks/path.sp` then runs the kit's transistor netlists of the mapped design, the same `build/<corner>/<cell>.sp` files that the library was characterised from, with the start point driven by the same straight ramp and the other inputs held at the vector. It measures the delay from the input's 50% crossing to the endpoint's last 50% crossing in the reported direction, and checks that every net of the path starts and ends within 2% of the rail that the vector gives; a path that does not switch is an error. Each run lasts 5 ns, or ten times the path's graph-based arrival if longer, at 200 steps with the arc deck's tolerances. The OpenSTA arrival under the vector must be within 10% of the ngspice delay on every path. The comparison is an accuracy gate: a miss prints a `path miss:` line and fails `make paths` and CI, and never stands on `signoff/pending`. `python3 -m ivshift paths --retime` times the stored netlists and vectors again with the current libraries against the stored ngspice delays, which the `slow_arc` fault uses.
 
-Every path is timed on a second copy of its library too, `build/paths/<corner>/whole_swing.lib`, whose pin capacitances are the charge over the whole swing (section Pin capacitance), and doc/results.md gives both errors. `make aged` times the two aged corners the same way. Their netlists carry the gate shifts of their age, so each aged library is compared with the very ageing it was characterised from. In the path runs of doc/results.md (Timed paths) every path of the five written corners is within the bound, the worst being +5.95% at ff (adder4, b[0] falling to cout falling, 10 stages).
+Every path is timed on a copy of its library for each other pin capacitance definition too, `build/paths/<corner>/capacitance_<definition>.lib`, written from the same records (section Pin capacitance), and doc/results.md gives every error. `make aged` times the two aged corners the same way. Their netlists carry the gate shifts of their age, so each aged library is compared with the very ageing it was characterised from. In the path runs of doc/results.md (Timed paths) every path of the seven corners is within the bound on the written libraries, the worst being +8.89% at tt 1.20 V 25 C, 10 years (compare4, a[3] rising to lt falling).
 
 tests/test_paths_spice.py checks mux4 at tt. The single-cell path to busy equals the `when` arc's table entry exactly, because the transition and load are grid points. The two-stage path to y agrees with a plain batch deck (tests/cases/path_second_mux4.sp) within 0.5%, and a 15% error in the arc that busy runs through (tests/faults/slow_arc.py on a copy of the library) fails the comparison. The `slow_arc` fault of `signoff/ivshift.toml` plants the same error in the built tt library and times the stored paths again.

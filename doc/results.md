@@ -333,122 +333,181 @@ Polarity of the gate offsets: `python -m ivshift polarity` at commit 1aa16ec on 
 
 ## Timed paths
 
-For each corner, Yosys maps the three designs onto its library and OpenSTA times the longest sensitisable path to each of the worst endpoints, rising and falling, with an input transition of 0.174 ns and 0.039 pF on every output. OpenSTA times each path under case analysis of the side-input vector that it finds slowest among those that sensitise the path, and ngspice runs the same cell netlists that the library was characterised from under the same vector. The column without case analysis is the longest reported path to that endpoint and edge, false or not, as a plain report shows it. The last two columns time the same paths and vectors on a copy of the library whose pin capacitances are the charge over the whole swing (build/paths/CORNER/whole_swing.lib), the measure that the libraries used before the charge over the input's own transition. The aged corners' netlists carry the gate shifts of their age, so their paths compare each aged library with its own ageing.
+For each corner, Yosys maps the three designs onto its library and OpenSTA times the longest sensitisable path to each of the worst endpoints, rising and falling, with an input transition of 0.174 ns and 0.039 pF on every output. OpenSTA times each path under case analysis of the side-input vector that it finds slowest among those that sensitise the path, and ngspice runs the same cell netlists that the library was characterised from under the same vector. The column without case analysis is the longest reported path to that endpoint and edge, false or not, as a plain report shows it. The same paths and vectors are timed on a library of each pin capacitance definition (ivshift/char/capacitance.py), written from the same records: the library itself and a copy for each other definition (build/paths/CORNER/capacitance_DEFINITION.lib). An error is OpenSTA's arrival less ngspice's over ngspice's, so a negative error is an optimistic path. The aged corners' netlists carry the gate shifts of their age, so their paths compare each aged library with its own ageing.
+
+The worst error of each corner by definition, and in size over all of them. The libraries are written with the definition whose worst error is the smallest: over the whole swing.
+
+| corner | paths | over the input's own transition | to the input's threshold at the FO4 transition | over the whole swing |
+|---|---|---|---|---|
+| tt_1p20V_25C_fresh | 16 | +4.94% (compare4, a[3] to gt rise) | -8.19% (compare4, b[2] to gt fall) | +8.59% (compare4, a[3] to gt rise) |
+| ss_1p08V_125C_fresh | 16 | -4.09% (compare4, a[3] to gt fall) | -8.62% (compare4, a[3] to gt fall) | +7.77% (compare4, a[3] to gt rise) |
+| ff_1p32V_m40C_fresh | 16 | +5.95% (adder4, b[0] to cout fall) | -11.06% (compare4, a[3] to lt fall) | +7.99% (adder4, b[0] to cout fall) |
+| tt_1p20V_25C_1y | 16 | +4.75% (compare4, a[3] to lt fall) | -7.72% (adder4, b[0] to cout rise) | +8.51% (compare4, a[3] to lt fall) |
+| tt_1p20V_25C_10y | 16 | +4.92% (compare4, a[3] to lt fall) | -7.44% (compare4, a[3] to eq fall) | +8.89% (compare4, a[3] to lt fall) |
+| tt_0p90V_25C_fresh | 16 | -7.62% (compare4, a[3] to gt fall) | -10.55% (adder4, b[0] to cout rise) | +6.73% (compare4, a[3] to gt rise) |
+| tt_0p55V_25C_fresh | 16 | -19.96% (adder4, b[0] to cout rise) | -17.37% (adder4, b[0] to cout rise) | +3.87% (adder4, b[0] to cout fall) |
+| worst in size over every corner | 112 | 19.96% | 17.37% | 8.89% |
 
 ### tt_1p20V_25C_fresh
 
-`python -m ivshift paths` at commit fc9054b on 2026-12-21 18:36 UTC, with 8 workers and 75 core-seconds of ngspice, on build/lib/ivshift_tt_1p20V_25C_fresh.lib. 16 of 16 paths are within 10%. The worst is +4.95% (compare4, a[3] to gt rise), and +8.56% with the whole-swing capacitance (compare4, a[3] to gt rise). The cells on these paths drive output transitions of 0.0189 to 0.5438 ns, median 0.0422 ns.
+`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:10 UTC, with 3 workers and 34 core-seconds of ngspice, on build/lib/ivshift_tt_1p20V_25C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition +4.94% (compare4, a[3] to gt rise); to the input's threshold at the FO4 transition -8.19% (compare4, b[2] to gt fall); over the whole swing +8.59% (compare4, a[3] to gt rise). The cells on these paths drive output transitions of 0.0173 to 0.5438 ns, median 0.0448 ns.
 
-| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | OpenSTA (ns) | ngspice (ns) | error | OpenSTA, whole-swing capacitance (ns) | error |
-|---|---|---|---|---|---|---|---|---|---|
-| adder4 | b[0] fall to sum[3] rise | 9 | 0 | 0.7716 | 0.7306 | 0.7165 | +1.97% | 0.7520 | +4.95% |
-| adder4 | b[0] fall to sum[3] fall | 9 | 0 | 0.7277 | 0.6867 | 0.6673 | +2.90% | 0.7082 | +6.13% |
-| adder4 | b[0] fall to sum[2] rise | 7 | 0 | 0.6872 | 0.6464 | 0.6339 | +1.97% | 0.6635 | +4.67% |
-| adder4 | b[0] fall to sum[2] fall | 7 | 0 | 0.6433 | 0.6025 | 0.5847 | +3.04% | 0.6198 | +5.99% |
-| adder4 | b[0] rise to cout rise | 10 | 0 | 0.6068 | 0.5935 | 0.5828 | +1.83% | 0.6120 | +5.01% |
-| adder4 | b[0] fall to cout fall | 10 | 0 | 0.6367 | 0.5955 | 0.5765 | +3.30% | 0.6180 | +7.20% |
-| compare4 | a[3] fall to lt rise | 5 | 1 | 0.6803 | 0.6716 | 0.6649 | +1.01% | 0.6841 | +2.88% |
-| compare4 | a[3] rise to lt fall | 5 | 1 | 0.5416 | 0.5230 | 0.5008 | +4.41% | 0.5402 | +7.85% |
-| compare4 | a[3] rise to eq rise | 6 | 0 | 0.6778 | 0.6672 | 0.6668 | +0.07% | 0.6815 | +2.21% |
-| compare4 | a[3] fall to eq fall | 6 | 0 | 0.3846 | 0.3786 | 0.3700 | +2.32% | 0.3871 | +4.63% |
-| compare4 | a[3] rise to gt rise | 6 | 1 | 0.5420 | 0.5234 | 0.4987 | +4.95% | 0.5414 | +8.56% |
-| compare4 | a[3] fall to gt fall | 6 | 0 | 0.5109 | 0.4985 | 0.4888 | +1.98% | 0.5138 | +5.10% |
-| mux4 | r[3] fall to busy rise | 1 | 0 | 0.5113 | 0.5113 | 0.5112 | +0.01% | 0.5113 | +0.01% |
-| mux4 | r[3] rise to busy fall | 1 | 0 | 0.2779 | 0.2779 | 0.2779 | -0.00% | 0.2779 | -0.00% |
-| mux4 | s[0] fall to y rise | 2 | 0 | 0.3650 | 0.3634 | 0.3658 | -0.66% | 0.3679 | +0.58% |
-| mux4 | s[0] rise to y fall | 2 | 0 | 0.4088 | 0.4081 | 0.4075 | +0.16% | 0.4134 | +1.46% |
+| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| adder4 | b[0] fall to sum[3] rise | 9 | 0 | 0.7922 | 0.7165 | 0.7307 | +1.98% | 0.6827 | -4.72% | 0.7520 | +4.96% |
+| adder4 | b[0] fall to sum[3] fall | 9 | 0 | 0.7485 | 0.6673 | 0.6867 | +2.91% | 0.6382 | -4.36% | 0.7083 | +6.13% |
+| adder4 | b[0] fall to sum[2] rise | 7 | 0 | 0.7036 | 0.6339 | 0.6465 | +1.98% | 0.6084 | -4.02% | 0.6636 | +4.68% |
+| adder4 | b[0] fall to sum[2] fall | 7 | 0 | 0.6598 | 0.5847 | 0.6025 | +3.04% | 0.5640 | -3.54% | 0.6198 | +6.00% |
+| adder4 | b[0] rise to cout rise | 10 | 0 | 0.6214 | 0.5828 | 0.5935 | +1.85% | 0.5382 | -7.65% | 0.6120 | +5.02% |
+| adder4 | b[0] fall to cout fall | 10 | 0 | 0.6584 | 0.5765 | 0.5955 | +3.30% | 0.5443 | -5.58% | 0.6180 | +7.20% |
+| compare4 | a[3] fall to lt rise | 5 | 2 | 0.6927 | 0.6531 | 0.6586 | +0.85% | 0.6324 | -3.17% | 0.6707 | +2.69% |
+| compare4 | a[3] rise to lt fall | 5 | 1 | 0.5568 | 0.4933 | 0.5149 | +4.39% | 0.4605 | -6.65% | 0.5321 | +7.87% |
+| compare4 | b[3] rise to eq rise | 6 | 0 | 0.6862 | 0.6594 | 0.6633 | +0.59% | 0.6327 | -4.06% | 0.6761 | +2.52% |
+| compare4 | b[3] fall to eq fall | 6 | 0 | 0.3899 | 0.3666 | 0.3757 | +2.46% | 0.3400 | -7.27% | 0.3841 | +4.77% |
+| compare4 | a[3] rise to gt rise | 6 | 1 | 0.5580 | 0.4911 | 0.5153 | +4.94% | 0.4582 | -6.70% | 0.5333 | +8.59% |
+| compare4 | b[2] rise to gt fall | 7 | 1 | 0.5282 | 0.4865 | 0.4939 | +1.50% | 0.4467 | -8.19% | 0.5060 | +4.01% |
+| mux4 | r[3] fall to busy rise | 1 | 0 | 0.5113 | 0.5112 | 0.5113 | +0.01% | 0.5113 | +0.01% | 0.5113 | +0.01% |
+| mux4 | r[3] rise to busy fall | 1 | 0 | 0.2779 | 0.2779 | 0.2779 | -0.00% | 0.2779 | -0.00% | 0.2779 | -0.00% |
+| mux4 | s[0] fall to y rise | 2 | 0 | 0.3696 | 0.3658 | 0.3634 | -0.64% | 0.3623 | -0.95% | 0.3680 | +0.61% |
+| mux4 | s[0] rise to y fall | 2 | 0 | 0.4150 | 0.4075 | 0.4087 | +0.31% | 0.4080 | +0.12% | 0.4142 | +1.65% |
 
 ### ss_1p08V_125C_fresh
 
-`python -m ivshift paths` at commit fc9054b on 2026-12-21 18:36 UTC, with 8 workers and 68 core-seconds of ngspice, on build/lib/ivshift_ss_1p08V_125C_fresh.lib. 16 of 16 paths are within 10%. The worst is -3.32% (compare4, a[3] to gt fall), and +8.02% with the whole-swing capacitance (compare4, a[3] to gt rise). The cells on these paths drive output transitions of 0.0264 to 0.8419 ns, median 0.0638 ns.
+`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:10 UTC, with 3 workers and 27 core-seconds of ngspice, on build/lib/ivshift_ss_1p08V_125C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition -4.09% (compare4, a[3] to gt fall); to the input's threshold at the FO4 transition -8.62% (compare4, a[3] to gt fall); over the whole swing +7.77% (compare4, a[3] to gt rise). The cells on these paths drive output transitions of 0.0281 to 0.8419 ns, median 0.0699 ns.
 
-| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | OpenSTA (ns) | ngspice (ns) | error | OpenSTA, whole-swing capacitance (ns) | error |
-|---|---|---|---|---|---|---|---|---|---|
-| adder4 | b[0] fall to sum[3] rise | 9 | 0 | 1.1522 | 1.1013 | 1.1089 | -0.69% | 1.1605 | +4.66% |
-| adder4 | b[0] fall to sum[3] fall | 9 | 0 | 1.0979 | 1.0470 | 1.0472 | -0.02% | 1.1068 | +5.69% |
-| adder4 | b[0] fall to sum[2] rise | 7 | 0 | 1.0251 | 0.9742 | 0.9776 | -0.35% | 1.0209 | +4.43% |
-| adder4 | b[0] fall to sum[2] fall | 7 | 0 | 0.9708 | 0.9199 | 0.9159 | +0.44% | 0.9672 | +5.60% |
-| adder4 | b[0] rise to cout rise | 10 | 0 | 0.8828 | 0.8667 | 0.8888 | -2.49% | 0.9277 | +4.37% |
-| adder4 | b[0] fall to cout fall | 10 | 0 | 0.9433 | 0.8923 | 0.8958 | -0.38% | 0.9561 | +6.73% |
-| compare4 | a[3] fall to lt rise | 5 | 1 | 1.0147 | 1.0066 | 1.0194 | -1.26% | 1.0433 | +2.34% |
-| compare4 | a[3] rise to lt fall | 5 | 1 | 0.7746 | 0.7537 | 0.7635 | -1.29% | 0.8162 | +6.90% |
-| compare4 | a[3] rise to eq rise | 6 | 0 | 1.0109 | 1.0033 | 1.0234 | -1.96% | 1.0408 | +1.70% |
-| compare4 | a[3] fall to eq fall | 6 | 0 | 0.5514 | 0.5482 | 0.5623 | -2.49% | 0.5818 | +3.47% |
-| compare4 | a[3] rise to gt rise | 6 | 1 | 0.7703 | 0.7494 | 0.7540 | -0.62% | 0.8145 | +8.02% |
-| compare4 | a[3] fall to gt fall | 6 | 1 | 0.7317 | 0.7209 | 0.7456 | -3.32% | 0.7768 | +4.18% |
-| mux4 | r[3] fall to busy rise | 1 | 0 | 0.7797 | 0.7797 | 0.7797 | +0.01% | 0.7797 | +0.01% |
-| mux4 | r[3] rise to busy fall | 1 | 0 | 0.4232 | 0.4232 | 0.4232 | +0.00% | 0.4232 | +0.00% |
-| mux4 | s[0] fall to y rise | 2 | 0 | 0.5550 | 0.5545 | 0.5591 | -0.82% | 0.5626 | +0.62% |
-| mux4 | s[0] rise to y fall | 2 | 0 | 0.6266 | 0.6265 | 0.6266 | -0.01% | 0.6360 | +1.51% |
+| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| adder4 | b[0] fall to sum[3] rise | 9 | 0 | 1.2101 | 1.1089 | 1.1007 | -0.73% | 1.0533 | -5.01% | 1.1600 | +4.61% |
+| adder4 | b[0] fall to sum[3] fall | 9 | 0 | 1.1563 | 1.0472 | 1.0464 | -0.08% | 0.9983 | -4.67% | 1.1062 | +5.63% |
+| adder4 | b[0] fall to sum[2] rise | 7 | 0 | 1.0704 | 0.9776 | 0.9737 | -0.40% | 0.9359 | -4.26% | 1.0204 | +4.38% |
+| adder4 | b[0] fall to sum[2] fall | 7 | 0 | 1.0167 | 0.9159 | 0.9193 | +0.37% | 0.8810 | -3.81% | 0.9666 | +5.53% |
+| adder4 | b[0] rise to cout rise | 10 | 0 | 0.9375 | 0.8888 | 0.8672 | -2.44% | 0.8167 | -8.12% | 0.9276 | +4.36% |
+| adder4 | b[0] fall to cout fall | 10 | 0 | 1.0055 | 0.8958 | 0.8916 | -0.46% | 0.8422 | -5.98% | 0.9553 | +6.65% |
+| compare4 | a[3] fall to lt rise | 5 | 1 | 1.0513 | 1.0194 | 1.0066 | -1.26% | 0.9826 | -3.61% | 1.0433 | +2.34% |
+| compare4 | a[3] rise to lt fall | 5 | 1 | 0.8337 | 0.7635 | 0.7537 | -1.29% | 0.7089 | -7.15% | 0.8163 | +6.91% |
+| compare4 | a[3] rise to eq rise | 6 | 0 | 1.0477 | 1.0234 | 1.0033 | -1.96% | 0.9766 | -4.57% | 1.0408 | +1.70% |
+| compare4 | a[3] fall to eq fall | 6 | 0 | 0.5844 | 0.5622 | 0.5482 | -2.49% | 0.5189 | -7.71% | 0.5818 | +3.47% |
+| compare4 | a[3] rise to gt rise | 6 | 1 | 0.8300 | 0.7540 | 0.7482 | -0.77% | 0.7006 | -7.09% | 0.8126 | +7.77% |
+| compare4 | a[3] fall to gt fall | 6 | 1 | 0.7923 | 0.7544 | 0.7235 | -4.09% | 0.6893 | -8.62% | 0.7843 | +3.96% |
+| mux4 | r[3] fall to busy rise | 1 | 0 | 0.7797 | 0.7797 | 0.7797 | +0.01% | 0.7797 | +0.01% | 0.7797 | +0.01% |
+| mux4 | r[3] rise to busy fall | 1 | 0 | 0.4232 | 0.4232 | 0.4232 | +0.00% | 0.4232 | +0.00% | 0.4232 | +0.00% |
+| mux4 | s[0] fall to y rise | 2 | 0 | 0.5632 | 0.5591 | 0.5547 | -0.79% | 0.5544 | -0.84% | 0.5627 | +0.65% |
+| mux4 | s[0] rise to y fall | 2 | 0 | 0.6371 | 0.6266 | 0.6275 | +0.14% | 0.6275 | +0.15% | 0.6369 | +1.65% |
 
 ### ff_1p32V_m40C_fresh
 
-`python -m ivshift paths` at commit fc9054b on 2026-12-21 18:36 UTC, with 8 workers and 73 core-seconds of ngspice, on build/lib/ivshift_ff_1p32V_m40C_fresh.lib. 16 of 16 paths are within 10%. The worst is +5.95% (adder4, b[0] to cout fall), and +7.99% with the whole-swing capacitance (adder4, b[0] to cout fall). The cells on these paths drive output transitions of 0.0181 to 0.3477 ns, median 0.0325 ns.
+`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:10 UTC, with 3 workers and 34 core-seconds of ngspice, on build/lib/ivshift_ff_1p32V_m40C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition +5.95% (adder4, b[0] to cout fall); to the input's threshold at the FO4 transition -11.06% (compare4, a[3] to lt fall); over the whole swing +7.99% (adder4, b[0] to cout fall). The cells on these paths drive output transitions of 0.0127 to 0.3477 ns, median 0.0334 ns.
 
-| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | OpenSTA (ns) | ngspice (ns) | error | OpenSTA, whole-swing capacitance (ns) | error |
-|---|---|---|---|---|---|---|---|---|---|
-| adder4 | b[0] fall to sum[3] rise | 9 | 0 | 0.5309 | 0.4982 | 0.4796 | +3.87% | 0.5060 | +5.51% |
-| adder4 | b[0] fall to sum[3] fall | 9 | 0 | 0.5141 | 0.4814 | 0.4582 | +5.05% | 0.4893 | +6.79% |
-| adder4 | b[0] fall to sum[2] rise | 7 | 0 | 0.4710 | 0.4390 | 0.4235 | +3.67% | 0.4452 | +5.13% |
-| adder4 | b[0] fall to sum[2] fall | 7 | 0 | 0.4543 | 0.4222 | 0.4021 | +5.01% | 0.4285 | +6.58% |
-| adder4 | b[0] rise to cout rise | 10 | 0 | 0.4265 | 0.4127 | 0.3955 | +4.34% | 0.4182 | +5.73% |
-| adder4 | b[0] fall to cout fall | 10 | 0 | 0.4534 | 0.4204 | 0.3968 | +5.95% | 0.4285 | +7.99% |
-| compare4 | a[3] fall to lt rise | 5 | 1 | 0.4514 | 0.4423 | 0.4300 | +2.87% | 0.4463 | +3.81% |
-| compare4 | a[2] rise to lt fall | 5 | 1 | 0.3403 | 0.3263 | 0.3293 | -0.90% | 0.3327 | +1.03% |
-| compare4 | b[1] rise to eq rise | 3 | 0 | 0.4192 | 0.4184 | 0.3988 | +4.93% | 0.4241 | +6.35% |
-| compare4 | a[1] fall to eq fall | 3 | 0 | 0.2292 | 0.2292 | 0.2180 | +5.15% | 0.2299 | +5.45% |
-| compare4 | a[2] rise to gt rise | 6 | 1 | 0.3390 | 0.3250 | 0.3091 | +5.14% | 0.3313 | +7.20% |
-| compare4 | a[3] fall to gt fall | 6 | 0 | 0.3607 | 0.3480 | 0.3319 | +4.86% | 0.3516 | +5.96% |
-| mux4 | r[3] fall to busy rise | 1 | 0 | 0.3298 | 0.3298 | 0.3297 | +0.00% | 0.3298 | +0.00% |
-| mux4 | r[2] rise to busy fall | 1 | 0 | 0.2072 | 0.2072 | 0.2072 | -0.01% | 0.2072 | -0.01% |
-| mux4 | s[0] fall to y rise | 2 | 0 | 0.2490 | 0.2471 | 0.2475 | -0.17% | 0.2494 | +0.76% |
-| mux4 | s[0] rise to y fall | 2 | 0 | 0.2749 | 0.2733 | 0.2722 | +0.43% | 0.2760 | +1.39% |
+| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| adder4 | b[0] fall to sum[3] rise | 9 | 0 | 0.5384 | 0.4796 | 0.4982 | +3.87% | 0.4578 | -4.55% | 0.5060 | +5.51% |
+| adder4 | b[0] fall to sum[3] fall | 9 | 0 | 0.5218 | 0.4582 | 0.4814 | +5.05% | 0.4407 | -3.84% | 0.4893 | +6.79% |
+| adder4 | b[0] fall to sum[2] rise | 7 | 0 | 0.4769 | 0.4235 | 0.4390 | +3.67% | 0.4070 | -3.88% | 0.4452 | +5.13% |
+| adder4 | b[0] fall to sum[2] fall | 7 | 0 | 0.4603 | 0.4021 | 0.4222 | +5.01% | 0.3899 | -3.02% | 0.4285 | +6.58% |
+| adder4 | b[0] rise to cout rise | 10 | 0 | 0.4290 | 0.3955 | 0.4127 | +4.34% | 0.3663 | -7.38% | 0.4182 | +5.73% |
+| adder4 | b[0] fall to cout fall | 10 | 0 | 0.4612 | 0.3968 | 0.4204 | +5.95% | 0.3771 | -4.95% | 0.4285 | +7.99% |
+| compare4 | b[2] rise to lt rise | 6 | 1 | 0.4554 | 0.4184 | 0.4280 | +2.30% | 0.4048 | -3.26% | 0.4302 | +2.81% |
+| compare4 | a[3] rise to lt fall | 5 | 1 | 0.3449 | 0.3148 | 0.3130 | -0.59% | 0.2800 | -11.06% | 0.3184 | +1.14% |
+| compare4 | b[1] rise to eq rise | 3 | 0 | 0.4250 | 0.3988 | 0.4183 | +4.90% | 0.4091 | +2.60% | 0.4240 | +6.32% |
+| compare4 | a[1] fall to eq fall | 3 | 0 | 0.2299 | 0.2180 | 0.2292 | +5.15% | 0.2159 | -0.96% | 0.2299 | +5.45% |
+| compare4 | a[3] rise to gt rise | 6 | 1 | 0.3437 | 0.2947 | 0.3117 | +5.78% | 0.2741 | -6.99% | 0.3171 | +7.63% |
+| compare4 | b[2] rise to gt fall | 7 | 0 | 0.3622 | 0.3316 | 0.3443 | +3.82% | 0.3066 | -7.52% | 0.3474 | +4.78% |
+| mux4 | r[3] fall to busy rise | 1 | 0 | 0.3298 | 0.3297 | 0.3298 | +0.00% | 0.3298 | +0.00% | 0.3298 | +0.00% |
+| mux4 | r[2] rise to busy fall | 1 | 0 | 0.2072 | 0.2072 | 0.2072 | -0.01% | 0.2072 | -0.01% | 0.2072 | -0.01% |
+| mux4 | s[0] fall to y rise | 2 | 0 | 0.2513 | 0.2475 | 0.2470 | -0.23% | 0.2454 | -0.85% | 0.2494 | +0.76% |
+| mux4 | s[0] rise to y fall | 2 | 0 | 0.2776 | 0.2722 | 0.2731 | +0.35% | 0.2718 | -0.15% | 0.2760 | +1.41% |
 
 ### tt_1p20V_25C_1y
 
-`python -m ivshift paths` at commit fc9054b on 2026-12-21 18:36 UTC, with 8 workers and 75 core-seconds of ngspice, on build/lib/ivshift_tt_1p20V_25C_1y.lib. 16 of 16 paths are within 10%. The worst is +4.75% (compare4, a[3] to lt fall), and +8.51% with the whole-swing capacitance (compare4, a[3] to lt fall). The cells on these paths drive output transitions of 0.0195 to 0.6156 ns, median 0.0493 ns.
+`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:11 UTC, with 3 workers and 28 core-seconds of ngspice, on build/lib/ivshift_tt_1p20V_25C_1y.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition +4.75% (compare4, a[3] to lt fall); to the input's threshold at the FO4 transition -7.72% (adder4, b[0] to cout rise); over the whole swing +8.51% (compare4, a[3] to lt fall). The cells on these paths drive output transitions of 0.0213 to 0.6151 ns, median 0.0444 ns.
 
-| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | OpenSTA (ns) | ngspice (ns) | error | OpenSTA, whole-swing capacitance (ns) | error |
-|---|---|---|---|---|---|---|---|---|---|
-| adder4 | b[0] fall to sum[3] rise | 9 | 0 | 0.8531 | 0.7961 | 0.7889 | +0.90% | 0.8216 | +4.13% |
-| adder4 | b[0] fall to sum[3] fall | 9 | 0 | 0.7751 | 0.7183 | 0.7067 | +1.64% | 0.7440 | +5.28% |
-| adder4 | b[0] fall to sum[2] rise | 7 | 0 | 0.7675 | 0.7081 | 0.7009 | +1.02% | 0.7285 | +3.92% |
-| adder4 | b[0] rise to sum[2] fall | 7 | 0 | 0.6895 | 0.6307 | 0.6189 | +1.90% | 0.6497 | +4.98% |
-| adder4 | b[0] fall to sum[1] rise | 5 | 0 | 0.6772 | 0.6180 | 0.6130 | +0.83% | 0.6330 | +3.27% |
-| adder4 | b[0] rise to sum[1] fall | 5 | 0 | 0.5992 | 0.5409 | 0.5323 | +1.62% | 0.5570 | +4.64% |
-| compare4 | a[3] fall to lt rise | 5 | 1 | 0.7571 | 0.7481 | 0.7458 | +0.31% | 0.7631 | +2.32% |
-| compare4 | a[3] rise to lt fall | 5 | 1 | 0.5751 | 0.5567 | 0.5314 | +4.75% | 0.5767 | +8.51% |
-| compare4 | a[3] rise to eq rise | 6 | 0 | 0.7410 | 0.7323 | 0.7344 | -0.28% | 0.7488 | +1.97% |
-| compare4 | a[3] fall to eq fall | 6 | 0 | 0.4079 | 0.4013 | 0.3967 | +1.17% | 0.4128 | +4.05% |
-| compare4 | a[3] rise to gt rise | 6 | 1 | 0.5826 | 0.5642 | 0.5407 | +4.35% | 0.5856 | +8.31% |
-| compare4 | a[3] fall to gt fall | 6 | 0 | 0.5510 | 0.5368 | 0.5283 | +1.59% | 0.5549 | +5.02% |
-| mux4 | r[3] fall to busy rise | 1 | 0 | 0.5917 | 0.5917 | 0.5916 | +0.01% | 0.5917 | +0.01% |
-| mux4 | r[3] rise to busy fall | 1 | 0 | 0.2765 | 0.2765 | 0.2765 | -0.00% | 0.2765 | -0.00% |
-| mux4 | s[0] fall to y rise | 2 | 0 | 0.4032 | 0.4019 | 0.4044 | -0.60% | 0.4066 | +0.56% |
-| mux4 | s[0] rise to y fall | 2 | 0 | 0.4351 | 0.4348 | 0.4337 | +0.25% | 0.4404 | +1.54% |
+| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| adder4 | b[0] fall to sum[3] rise | 9 | 0 | 0.8713 | 0.7889 | 0.7962 | +0.91% | 0.7479 | -5.20% | 0.8216 | +4.14% |
+| adder4 | b[0] fall to sum[3] fall | 9 | 0 | 0.7935 | 0.7067 | 0.7184 | +1.66% | 0.6696 | -5.24% | 0.7441 | +5.30% |
+| adder4 | b[0] fall to sum[2] rise | 7 | 0 | 0.7829 | 0.7009 | 0.7082 | +1.04% | 0.6702 | -4.39% | 0.7285 | +3.93% |
+| adder4 | b[0] fall to sum[2] fall | 7 | 0 | 0.7051 | 0.6187 | 0.6304 | +1.90% | 0.5920 | -4.32% | 0.6510 | +5.22% |
+| adder4 | b[0] rise to cout rise | 10 | 0 | 0.6855 | 0.6304 | 0.6395 | +1.46% | 0.5817 | -7.72% | 0.6624 | +5.08% |
+| adder4 | b[0] fall to cout fall | 10 | 0 | 0.7002 | 0.6146 | 0.6261 | +1.87% | 0.5742 | -6.58% | 0.6530 | +6.25% |
+| compare4 | a[3] fall to lt rise | 5 | 1 | 0.7635 | 0.7355 | 0.7385 | +0.41% | 0.7103 | -3.42% | 0.7540 | +2.52% |
+| compare4 | a[3] rise to lt fall | 5 | 1 | 0.5930 | 0.5314 | 0.5567 | +4.75% | 0.4973 | -6.43% | 0.5767 | +8.51% |
+| compare4 | a[3] rise to eq rise | 6 | 0 | 0.7571 | 0.7344 | 0.7322 | -0.29% | 0.7017 | -4.45% | 0.7487 | +1.96% |
+| compare4 | a[3] fall to eq fall | 6 | 0 | 0.4192 | 0.3967 | 0.4013 | +1.16% | 0.3671 | -7.47% | 0.4128 | +4.05% |
+| compare4 | a[3] rise to gt rise | 6 | 1 | 0.6020 | 0.5407 | 0.5643 | +4.37% | 0.5033 | -6.91% | 0.5856 | +8.32% |
+| compare4 | a[3] fall to gt fall | 6 | 0 | 0.5684 | 0.5288 | 0.5367 | +1.50% | 0.4908 | -7.19% | 0.5548 | +4.93% |
+| mux4 | r[3] fall to busy rise | 1 | 0 | 0.5916 | 0.5916 | 0.5916 | +0.00% | 0.5916 | +0.00% | 0.5916 | +0.00% |
+| mux4 | r[3] rise to busy fall | 1 | 0 | 0.2765 | 0.2765 | 0.2765 | -0.01% | 0.2765 | -0.01% | 0.2765 | -0.01% |
+| mux4 | s[0] fall to y rise | 2 | 0 | 0.4079 | 0.4040 | 0.4017 | -0.58% | 0.4006 | -0.84% | 0.4067 | +0.65% |
+| mux4 | s[0] rise to y fall | 2 | 0 | 0.4415 | 0.4337 | 0.4349 | +0.27% | 0.4343 | +0.14% | 0.4411 | +1.71% |
 
 ### tt_1p20V_25C_10y
 
-`python -m ivshift paths` at commit fc9054b on 2026-12-21 18:36 UTC, with 8 workers and 72 core-seconds of ngspice, on build/lib/ivshift_tt_1p20V_25C_10y.lib. 16 of 16 paths are within 10%. The worst is +4.87% (compare4, a[3] to lt fall), and +8.86% with the whole-swing capacitance (compare4, a[3] to lt fall). The cells on these paths drive output transitions of 0.0196 to 0.6563 ns, median 0.0513 ns.
+`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:11 UTC, with 3 workers and 27 core-seconds of ngspice, on build/lib/ivshift_tt_1p20V_25C_10y.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition +4.92% (compare4, a[3] to lt fall); to the input's threshold at the FO4 transition -7.44% (compare4, a[3] to eq fall); over the whole swing +8.89% (compare4, a[3] to lt fall). The cells on these paths drive output transitions of 0.0226 to 0.6561 ns, median 0.0536 ns.
 
-| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | OpenSTA (ns) | ngspice (ns) | error | OpenSTA, whole-swing capacitance (ns) | error |
-|---|---|---|---|---|---|---|---|---|---|
-| adder4 | b[0] fall to sum[3] rise | 9 | 0 | 0.9022 | 0.8303 | 0.8278 | +0.29% | 0.8584 | +3.69% |
-| adder4 | b[0] rise to sum[3] fall | 9 | 0 | 0.8054 | 0.7360 | 0.7261 | +1.37% | 0.7603 | +4.72% |
-| adder4 | b[0] fall to sum[2] rise | 7 | 0 | 0.8137 | 0.7404 | 0.7369 | +0.47% | 0.7628 | +3.51% |
-| adder4 | b[0] rise to sum[2] fall | 7 | 0 | 0.7169 | 0.6478 | 0.6359 | +1.88% | 0.6688 | +5.18% |
-| adder4 | b[0] fall to sum[1] rise | 5 | 0 | 0.7200 | 0.6488 | 0.6461 | +0.43% | 0.6653 | +2.98% |
-| adder4 | b[0] rise to sum[1] fall | 5 | 0 | 0.6232 | 0.5545 | 0.5458 | +1.59% | 0.5720 | +4.79% |
-| compare4 | a[3] fall to lt rise | 5 | 1 | 0.7984 | 0.7894 | 0.7895 | -0.01% | 0.8059 | +2.07% |
-| compare4 | a[3] rise to lt fall | 5 | 1 | 0.5933 | 0.5751 | 0.5483 | +4.87% | 0.5969 | +8.86% |
-| compare4 | a[3] rise to eq rise | 6 | 0 | 0.7764 | 0.7687 | 0.7719 | -0.42% | 0.7866 | +1.90% |
-| compare4 | a[3] fall to eq fall | 6 | 0 | 0.4196 | 0.4129 | 0.4103 | +0.61% | 0.4260 | +3.82% |
-| compare4 | a[3] rise to gt rise | 6 | 1 | 0.6043 | 0.5861 | 0.5640 | +3.92% | 0.6101 | +8.17% |
-| compare4 | a[3] fall to gt fall | 6 | 0 | 0.5712 | 0.5565 | 0.5490 | +1.35% | 0.5762 | +4.95% |
-| mux4 | r[3] fall to busy rise | 1 | 0 | 0.6357 | 0.6357 | 0.6357 | +0.01% | 0.6357 | +0.01% |
-| mux4 | r[3] rise to busy fall | 1 | 0 | 0.2758 | 0.2758 | 0.2758 | +0.00% | 0.2758 | +0.00% |
-| mux4 | s[0] fall to y rise | 2 | 0 | 0.4238 | 0.4227 | 0.4245 | -0.41% | 0.4277 | +0.76% |
-| mux4 | s[0] rise to y fall | 2 | 0 | 0.4495 | 0.4493 | 0.4484 | +0.20% | 0.4553 | +1.54% |
+| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| adder4 | b[0] fall to sum[3] rise | 9 | 0 | 0.9231 | 0.8278 | 0.8308 | +0.36% | 0.7832 | -5.39% | 0.8589 | +3.75% |
+| adder4 | b[0] fall to sum[3] fall | 9 | 0 | 0.8265 | 0.7269 | 0.7339 | +0.97% | 0.6859 | -5.63% | 0.7623 | +4.88% |
+| adder4 | b[0] fall to sum[2] rise | 7 | 0 | 0.8314 | 0.7369 | 0.7409 | +0.54% | 0.7036 | -4.52% | 0.7633 | +3.58% |
+| adder4 | b[0] rise to sum[2] fall | 7 | 0 | 0.7348 | 0.6359 | 0.6477 | +1.86% | 0.6048 | -4.89% | 0.6690 | +5.21% |
+| adder4 | b[0] fall to sum[1] rise | 5 | 0 | 0.7343 | 0.6461 | 0.6494 | +0.52% | 0.6228 | -3.61% | 0.6659 | +3.08% |
+| adder4 | b[0] rise to sum[1] fall | 5 | 0 | 0.6377 | 0.5458 | 0.5545 | +1.58% | 0.5229 | -4.20% | 0.5722 | +4.83% |
+| compare4 | a[3] fall to lt rise | 5 | 1 | 0.8055 | 0.7783 | 0.7794 | +0.14% | 0.7522 | -3.35% | 0.7961 | +2.29% |
+| compare4 | a[3] rise to lt fall | 5 | 1 | 0.6132 | 0.5483 | 0.5753 | +4.92% | 0.5147 | -6.13% | 0.5971 | +8.89% |
+| compare4 | a[3] rise to eq rise | 6 | 0 | 0.7938 | 0.7719 | 0.7687 | -0.43% | 0.7381 | -4.38% | 0.7865 | +1.88% |
+| compare4 | a[3] fall to eq fall | 6 | 0 | 0.4324 | 0.4103 | 0.4130 | +0.64% | 0.3798 | -7.44% | 0.4259 | +3.80% |
+| compare4 | a[3] rise to gt rise | 6 | 1 | 0.6263 | 0.5639 | 0.5864 | +3.98% | 0.5256 | -6.80% | 0.6102 | +8.20% |
+| compare4 | a[3] fall to gt fall | 6 | 0 | 0.5903 | 0.5494 | 0.5565 | +1.28% | 0.5108 | -7.03% | 0.5762 | +4.86% |
+| mux4 | r[3] fall to busy rise | 1 | 0 | 0.6357 | 0.6357 | 0.6357 | +0.00% | 0.6357 | +0.00% | 0.6357 | +0.00% |
+| mux4 | r[3] rise to busy fall | 1 | 0 | 0.2757 | 0.2758 | 0.2757 | -0.01% | 0.2757 | -0.01% | 0.2757 | -0.01% |
+| mux4 | s[0] fall to y rise | 2 | 0 | 0.4288 | 0.4245 | 0.4225 | -0.46% | 0.4214 | -0.71% | 0.4278 | +0.77% |
+| mux4 | s[0] rise to y fall | 2 | 0 | 0.4563 | 0.4484 | 0.4494 | +0.22% | 0.4489 | +0.12% | 0.4560 | +1.70% |
+
+### tt_0p90V_25C_fresh
+
+`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:15 UTC, with 8 workers and 30 core-seconds of ngspice, on build/release/lib/ivshift_tt_0p90V_25C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition -7.62% (compare4, a[3] to gt fall); to the input's threshold at the FO4 transition -10.55% (adder4, b[0] to cout rise); over the whole swing +6.73% (compare4, a[3] to gt rise). The cells on these paths drive output transitions of 0.0322 to 1.0063 ns, median 0.0816 ns.
+
+| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| adder4 | b[0] fall to sum[3] rise | 9 | 0 | 1.5547 | 1.4376 | 1.3910 | -3.24% | 1.3431 | -6.57% | 1.4976 | +4.18% |
+| adder4 | b[0] fall to sum[3] fall | 9 | 0 | 1.5176 | 1.3915 | 1.3528 | -2.78% | 1.3041 | -6.28% | 1.4605 | +4.96% |
+| adder4 | b[0] fall to sum[2] rise | 7 | 0 | 1.3670 | 1.2586 | 1.2266 | -2.54% | 1.1883 | -5.58% | 1.3100 | +4.08% |
+| adder4 | b[0] fall to sum[2] fall | 7 | 0 | 1.3299 | 1.2124 | 1.1883 | -1.99% | 1.1494 | -5.20% | 1.2729 | +4.98% |
+| adder4 | b[0] rise to cout rise | 10 | 0 | 1.2028 | 1.1627 | 1.0810 | -7.02% | 1.0399 | -10.55% | 1.1947 | +2.76% |
+| adder4 | b[0] fall to cout fall | 10 | 0 | 1.3205 | 1.1948 | 1.1483 | -3.89% | 1.0994 | -7.99% | 1.2634 | +5.75% |
+| compare4 | a[3] rise to eq rise | 6 | 0 | 1.3156 | 1.3019 | 1.2496 | -4.01% | 1.2263 | -5.81% | 1.3117 | +0.75% |
+| compare4 | a[3] fall to eq fall | 6 | 0 | 0.7252 | 0.7109 | 0.6661 | -6.29% | 0.6412 | -9.81% | 0.7249 | +1.97% |
+| compare4 | a[3] fall to lt rise | 5 | 1 | 1.3125 | 1.2865 | 1.2459 | -3.16% | 1.2255 | -4.74% | 1.3063 | +1.54% |
+| compare4 | a[3] rise to lt fall | 5 | 1 | 1.0560 | 0.9806 | 0.9258 | -5.58% | 0.8937 | -8.86% | 1.0382 | +5.88% |
+| compare4 | a[3] rise to gt rise | 6 | 1 | 1.0678 | 0.9839 | 0.9308 | -5.39% | 0.8942 | -9.11% | 1.0501 | +6.73% |
+| compare4 | a[3] fall to gt fall | 6 | 1 | 1.0167 | 0.9809 | 0.9062 | -7.62% | 0.8826 | -10.02% | 1.0105 | +3.02% |
+| mux4 | r[3] fall to busy rise | 1 | 0 | 0.9628 | 0.9628 | 0.9628 | -0.00% | 0.9628 | -0.00% | 0.9628 | -0.00% |
+| mux4 | r[3] rise to busy fall | 1 | 0 | 0.5437 | 0.5437 | 0.5437 | +0.00% | 0.5437 | +0.00% | 0.5437 | +0.00% |
+| mux4 | s[0] fall to y rise | 2 | 0 | 0.7115 | 0.7065 | 0.7010 | -0.78% | 0.7016 | -0.69% | 0.7114 | +0.69% |
+| mux4 | s[0] rise to y fall | 2 | 0 | 0.8062 | 0.7928 | 0.7946 | +0.22% | 0.7951 | +0.29% | 0.8061 | +1.67% |
+
+### tt_0p55V_25C_fresh
+
+`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:15 UTC, with 8 workers and 34 core-seconds of ngspice, on build/release/lib/ivshift_tt_0p55V_25C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition -19.96% (adder4, b[0] to cout rise); to the input's threshold at the FO4 transition -17.37% (adder4, b[0] to cout rise); over the whole swing +3.87% (adder4, b[0] to cout fall). The cells on these paths drive output transitions of 0.2745 to 7.2962 ns, median 0.9962 ns.
+
+| design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| adder4 | b[0] fall to sum[3] rise | 9 | 0 | 13.8518 | 12.8978 | 11.2597 | -12.70% | 11.4804 | -10.99% | 13.3159 | +3.24% |
+| adder4 | b[0] fall to sum[3] fall | 9 | 0 | 15.2346 | 14.2114 | 12.6207 | -11.19% | 12.8434 | -9.63% | 14.6987 | +3.43% |
+| adder4 | b[0] fall to sum[2] rise | 7 | 0 | 11.8842 | 10.9869 | 9.7223 | -11.51% | 9.8958 | -9.93% | 11.3483 | +3.29% |
+| adder4 | b[0] fall to sum[2] fall | 7 | 0 | 13.2670 | 12.3003 | 11.0834 | -9.89% | 11.2588 | -8.47% | 12.7311 | +3.50% |
+| adder4 | b[0] rise to cout rise | 10 | 0 | 10.3378 | 9.9269 | 7.9456 | -19.96% | 8.2026 | -17.37% | 9.8427 | -0.85% |
+| adder4 | b[0] fall to cout fall | 10 | 0 | 12.9911 | 11.9908 | 10.2975 | -14.12% | 10.5366 | -12.13% | 12.4551 | +3.87% |
+| compare4 | a[3] fall to lt rise | 5 | 1 | 10.1465 | 10.0053 | 9.2067 | -7.98% | 9.2688 | -7.36% | 10.1033 | +0.98% |
+| compare4 | a[1] rise to lt fall | 4 | 0 | 7.5391 | 7.2912 | 6.7403 | -7.56% | 6.8557 | -5.97% | 7.5391 | +3.40% |
+| compare4 | a[1] rise to eq rise | 3 | 0 | 9.9266 | 9.5879 | 9.3398 | -2.59% | 9.4279 | -1.67% | 9.9266 | +3.53% |
+| compare4 | b[1] fall to eq fall | 3 | 0 | 5.1152 | 5.1237 | 4.5587 | -11.03% | 4.5954 | -10.31% | 5.1152 | -0.17% |
+| compare4 | a[1] rise to gt rise | 5 | 0 | 7.4596 | 7.2664 | 6.4126 | -11.75% | 6.5482 | -9.88% | 7.4596 | +2.66% |
+| compare4 | a[3] fall to gt fall | 6 | 1 | 8.7080 | 8.4070 | 7.2450 | -13.82% | 7.4219 | -11.72% | 8.6648 | +3.07% |
+| mux4 | r[3] fall to busy rise | 1 | 0 | 6.7347 | 6.7345 | 6.7347 | +0.00% | 6.7347 | +0.00% | 6.7347 | +0.00% |
+| mux4 | r[3] rise to busy fall | 1 | 0 | 5.2666 | 5.2664 | 5.2666 | +0.00% | 5.2666 | +0.00% | 5.2666 | +0.00% |
+| mux4 | s[0] fall to y rise | 2 | 0 | 5.9465 | 5.7963 | 5.8514 | +0.95% | 5.8672 | +1.22% | 5.9465 | +2.59% |
+| mux4 | s[0] rise to y fall | 2 | 0 | 6.3769 | 6.2930 | 6.2675 | -0.40% | 6.2798 | -0.21% | 6.3770 | +1.34% |
 
 ## Stress and ΔVth
 
