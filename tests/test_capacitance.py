@@ -48,6 +48,7 @@ def chain_deck(corner, product):
         half=f"{corner.vdd / 2:.6g}", low=f"{0.2 * corner.vdd:.6g}", high=f"{0.8 * corner.vdd:.6g}",
         rise_capacitance=f"{product[written[0]] * 1000:.6g}", fall_capacitance=f"{product[written[1]] * 1000:.6g}",
         rise_swing=f"{product['rise_swing'] * 1000:.6g}", fall_swing=f"{product['fall_swing'] * 1000:.6g}",
+        rise_midpoint=f"{product['rise_midpoint'] * 1000:.6g}", fall_midpoint=f"{product['fall_midpoint'] * 1000:.6g}",
     )
 
 
@@ -103,12 +104,14 @@ def test_fo4_slows_with_the_supply(products):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_fixed_capacitor_gives_the_driver_delay(chains, corner, edge):
     chain = chains[corner]
-    real, fixed, swing = chain[f"real_{edge}"], chain[f"fixed_{edge}"], chain[f"swing_{edge}"]
+    real, fixed = chain[f"real_{edge}"], chain[f"fixed_{edge}"]
+    swing, midpoint = chain[f"swing_{edge}"], chain[f"mid_{edge}"]
     error = fixed / real - 1
     print(f"{corner} driver cell_{edge} into the real receiver {real * 1e12:.3f} ps, into its {edge}_capacitance "
-          f"({DEFINITION}) {fixed * 1e12:.3f} ps ({100 * error:+.2f}%), into the whole-swing charge "
-          f"{swing * 1e12:.3f} ps ({100 * (swing / real - 1):+.2f}%); output slew {chain[f'real_{edge}_slew'] * 1e12:.3f} "
-          f"ps against {chain[f'fixed_{edge}_slew'] * 1e12:.3f} ps")
+          f"({DEFINITION}) {fixed * 1e12:.3f} ps ({100 * error:+.2f}%), into signoff's whole-swing charge "
+          f"{swing * 1e12:.3f} ps ({100 * (swing / real - 1):+.2f}%), into the charge to the threshold "
+          f"{midpoint * 1e12:.3f} ps ({100 * (midpoint / real - 1):+.2f}%); output slew "
+          f"{chain[f'real_{edge}_slew'] * 1e12:.3f} ps against {chain[f'fixed_{edge}_slew'] * 1e12:.3f} ps")
     key = f"test:capacitance:{corner}:sg13g2_inv_1/A/driver_cell_{edge}"
     assert_listed(key, abs(error) > DRIVER_BOUND)
 

@@ -35,18 +35,22 @@ The release runs of doc/results.md (Release grid, and The 0.55 V supply on per-c
 | 1.20 V | one grid for all cells: its 18 corners, the twelve not run taken at the mean of the reused corners that ran | 79,064 |
 | 0.90 V | one grid for all cells: its 18 corners, counted the same way | 55,309 |
 | 0.55 V | one grid for all cells at c00253c: its 18 corners, projected on the union grid of 26x23 | about 197,000 |
-| 0.55 V | each cell's own grid at 645da7d: sizing and step probes | 4,564 |
-| 0.55 V | refined at -40 C fresh, 125 C fresh and -40 C at 10 years | 5,594, 7,479 and 5,383 |
-| 0.55 V | reused at 25 C fresh and at 10 years | 1,833 and 2,045 |
-| 0.55 V | its 18 corners, fifteen reused at the mean of those two | 52,105 |
+| 0.90 V | each cell's own grid at c01cf88: sizing and step probes | 2,987 |
+| 0.90 V | refined at -40 C fresh, 125 C fresh and -40 C at 10 years | 2,559, 1,958 and 2,219 |
+| 0.90 V | reused at 25 C fresh | 682 |
+| 0.90 V | its 18 corners, fifteen reused at that cost | about 19,950 |
+| 0.55 V | each cell's own grid at c01cf88: sizing and step probes | 3,966 |
+| 0.55 V | refined at -40 C fresh, 125 C fresh and -40 C at 10 years | 5,055, 6,922 and 5,064 |
+| 0.55 V | reused at 25 C fresh and at 10 years | 1,828 and 2,199 |
+| 0.55 V | its 18 corners, fifteen reused at the mean of those two | 51,212 |
 
-1.20 V and 0.90 V ran on one grid for all six cells, before the step probes chose a truncation tolerance, and have not run again. On each cell's own grid a reused 0.55 V corner costs about a fifth of what one grid for all cells projected, and the supply about a quarter. At 52,105 core-seconds for each of the nine supplies the set would take about 16 h on 8 cores, past the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`), and a release over several machines is not built (`design:release:machines`).
+The 0.90 V and 0.55 V costs come from `make low` and `release --config signoff/ivshift-run-tt_0p55V.toml` at c01cf88's characterisation sources, which every corner ran again because the capacitance runs changed (section Pin capacitance); the 0.90 V ones from `build/release/` records, which no section of doc/results.md gives yet. 1.20 V ran on one grid for all six cells, before the step probes chose a truncation tolerance, and has not run again. On each cell's own grid a reused corner costs about a fifth of what one grid for all cells projected at 0.55 V, and the 0.90 V supply about a third of its earlier cost. With 0.55 V's cost for each of the three supplies below 0.90 V and 0.90 V's for the other six, the set would take about 273,000 core-seconds, 9.5 h on 8 cores, past the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`), and a release over several machines is not built (`design:release:machines`).
 
 Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count and truncation tolerance of each cell are probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sized slew index ends one step of its last interval past the sizing corner's reach, so that a corner a little slower than the sizing corner stays inside it. Each cell's grid is then refined on its own at three corners: -40 and 125 C fresh, and the sizing corner, 10 years at the extreme temperature whose output transition set the index. Every other corner of the supply, of every age, runs each cell's union of its three refined grids. The sizing and the supply plan, with each cell's grid, are kept in `build/release/plan/ivshift_tt_<supply>.sizing.json` and `.plan.toml`.
 
 A corner's reach is the slew that a chain of its own cells sustains: 1.2 times the largest output transition at any slew inside it, grown until it takes in no further grid slew. A corner runs each cell's slews in ascending order and stops once the reach is covered: every cell's index ends at the first slew of its grid at or past the larger of the reach and the largest output transition of any cell, and `default_max_transition` gives the shortest of those ends. Refinement checks the slew intervals that start below the reach, because past it, at 0.55 V and 125 C, slow ramps into small loads give delays that cross zero and no relative bound can be met. A reused corner runs the midpoint checks of the slew intervals that it keeps past the reach refined on its side of the temperature range (the nearer of -40 and 125 C), and where one misses it is refined on its own and listed. A reused corner whose reach passes the sized index stops with a line that names it and says to size the supply again; a kit or aged corner run on its own plan extends its index instead, as its refinement does. A point whose output has not crossed or settled inside the window runs once more over twice the window at twice the step count, and its record and the release's section name it.
 
-The six fresh corners of 1.20 V and of 0.90 V pass `signoff run` on `signoff/ivshift-supply-tt_1p20V.toml` and `signoff/ivshift-supply-tt_0p90V.toml`. At 0.55 V the sizing put the window at 9.7 us and the slew index at 1400 ns, one step past the 685.9 ns reach of its -40 C, 10-year corner. `signoff run signoff/ivshift-run-tt_0p55V.toml` on the five corners that ran passes every one of their 1572 delay and slew items, the worst +4.51%, so no part is left out. It fails on sg13g2_inv_1's pin capacitance at all five, which at 0.55 V leaves out the Miller charge that flows after the input has reached the rail (`design:corners:grid` on `signoff/pending`). Its verdict is therefore SIGNOFF FAIL, and only SIGNOFF PASS is signed off.
+The six fresh corners of 1.20 V, run on one grid, pass `signoff run signoff/ivshift-supply-tt_1p20V.toml`. At 0.55 V the sizing put the window at 9.7 us and the slew index at 1400 ns, one step past the 685.9 ns reach of its -40 C, 10-year corner. `signoff run signoff/ivshift-run-tt_0p55V.toml` on the five corners that ran gives SIGNOFF PASS: all 1789 arcs items, the 1572 delay and slew items within +4.51%, and every pin capacitance within 0.1% of signoff's whole-swing charge. `signoff run signoff/ivshift-low.toml`, the 25 C fresh corners of 0.90 and 0.55 V, gives SIGNOFF PASS on all 710, the worst delay +2.43%.
 
 A release prints a line per corner with the corners done and left, the core-seconds so far and the hours left at the mean cost of each kind of run. A killed run resumes from its journals: the same command takes every finished job and runs no corner twice (tests/test_release_resume.py). SIGTERM, as a scheduler sends it, stops the workers as Ctrl-C does and exits with status 143.
 
@@ -129,7 +133,7 @@ A row whose key starts with `tool:` would name a fault of the `signoff` command 
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. `signoff/ivshift.toml` lists the CI sample of fresh corners, all six cells at the three kit corners. signoff judges every cell of a configuration at each of its corners, so the aged corners take their own: `signoff/ivshift-aged-ci.toml` holds the three cells that CI's budget allows at both aged corners, and `signoff/ivshift-aged.toml` holds all six, with the committed aged samples, for `make aged`. `signoff/pending` lists every unmet figure and every part not built yet.
+The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. `signoff/ivshift.toml` lists the CI sample of fresh corners, all six cells at the three kit corners. signoff judges every cell of a configuration at each of its corners, so the aged corners take their own: `signoff/ivshift-aged-ci.toml` holds the three cells that CI's budget allows at both aged corners, and `signoff/ivshift-aged.toml` holds all six, with the committed aged samples, for `make aged`. `signoff/ivshift-low.toml` holds the 25 C fresh corners of 0.90 and 0.55 V of `make low`. signoff compares pin capacitance too, as the charge over the whole swing, which is the definition the libraries carry (section Pin capacitance), so no configuration declares capacitance as differing. `signoff/pending` lists every unmet figure and every part not built yet.
 
 ## Layout
 
@@ -140,7 +144,7 @@ The project needs the machine's `signoff` command, which simulates the written l
 | `ivshift/decks.py` | fills the templates of `decks/` for a cell and corner |
 | `ivshift/char/` | characterises one corner, and imports neither the release nor the ageing |
 | `ivshift/release.py` | the release set, supply by supply, above `char/` |
-| `decks/` | SPICE deck templates for one arc edge, input capacitance, leakage and a whole path |
+| `decks/` | SPICE deck templates for one arc edge, input capacitance, the FO4 transition, leakage and a whole path |
 | `tcl/` | the Yosys mapping script and the OpenSTA path script |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `lib/` | the committed Liberty samples and their plans, compared with the rebuilt ones by signoff |

@@ -350,7 +350,7 @@ The worst error of each corner by definition, and in size over all of them. The 
 
 ### tt_1p20V_25C_fresh
 
-`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:10 UTC, with 3 workers and 34 core-seconds of ngspice, on build/lib/ivshift_tt_1p20V_25C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition +4.94% (compare4, a[3] to gt rise); to the input's threshold at the FO4 transition -8.19% (compare4, b[2] to gt fall); over the whole swing +8.59% (compare4, a[3] to gt rise). The cells on these paths drive output transitions of 0.0173 to 0.5438 ns, median 0.0448 ns.
+`python -m ivshift paths` at commit 6f92c36 on 2026-12-22 23:17 UTC, with 4 workers and 34 core-seconds of ngspice, on build/lib/ivshift_tt_1p20V_25C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition +4.94% (compare4, a[3] to gt rise); to the input's threshold at the FO4 transition -8.19% (compare4, b[2] to gt fall); over the whole swing +8.59% (compare4, a[3] to gt rise). The cells on these paths drive output transitions of 0.0173 to 0.5438 ns, median 0.0448 ns.
 
 | design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -373,7 +373,7 @@ The worst error of each corner by definition, and in size over all of them. The 
 
 ### ss_1p08V_125C_fresh
 
-`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:10 UTC, with 3 workers and 27 core-seconds of ngspice, on build/lib/ivshift_ss_1p08V_125C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition -4.09% (compare4, a[3] to gt fall); to the input's threshold at the FO4 transition -8.62% (compare4, a[3] to gt fall); over the whole swing +7.77% (compare4, a[3] to gt rise). The cells on these paths drive output transitions of 0.0281 to 0.8419 ns, median 0.0699 ns.
+`python -m ivshift paths` at commit 6f92c36 on 2026-12-22 23:17 UTC, with 4 workers and 27 core-seconds of ngspice, on build/lib/ivshift_ss_1p08V_125C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition -4.09% (compare4, a[3] to gt fall); to the input's threshold at the FO4 transition -8.62% (compare4, a[3] to gt fall); over the whole swing +7.77% (compare4, a[3] to gt rise). The cells on these paths drive output transitions of 0.0281 to 0.8419 ns, median 0.0699 ns.
 
 | design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -396,7 +396,7 @@ The worst error of each corner by definition, and in size over all of them. The 
 
 ### ff_1p32V_m40C_fresh
 
-`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:10 UTC, with 3 workers and 34 core-seconds of ngspice, on build/lib/ivshift_ff_1p32V_m40C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition +5.95% (adder4, b[0] to cout fall); to the input's threshold at the FO4 transition -11.06% (compare4, a[3] to lt fall); over the whole swing +7.99% (adder4, b[0] to cout fall). The cells on these paths drive output transitions of 0.0127 to 0.3477 ns, median 0.0334 ns.
+`python -m ivshift paths` at commit 6f92c36 on 2026-12-22 23:17 UTC, with 4 workers and 34 core-seconds of ngspice, on build/lib/ivshift_ff_1p32V_m40C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition +5.95% (adder4, b[0] to cout fall); to the input's threshold at the FO4 transition -11.06% (compare4, a[3] to lt fall); over the whole swing +7.99% (adder4, b[0] to cout fall). The cells on these paths drive output transitions of 0.0127 to 0.3477 ns, median 0.0334 ns.
 
 | design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -419,7 +419,7 @@ The worst error of each corner by definition, and in size over all of them. The 
 
 ### tt_1p20V_25C_1y
 
-`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:11 UTC, with 3 workers and 28 core-seconds of ngspice, on build/lib/ivshift_tt_1p20V_25C_1y.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition +4.75% (compare4, a[3] to lt fall); to the input's threshold at the FO4 transition -7.72% (adder4, b[0] to cout rise); over the whole swing +8.51% (compare4, a[3] to lt fall). The cells on these paths drive output transitions of 0.0213 to 0.6151 ns, median 0.0444 ns.
+`python -m ivshift paths` at commit 6f92c36 on 2026-12-22 23:17 UTC, with 4 workers and 28 core-seconds of ngspice, on build/lib/ivshift_tt_1p20V_25C_1y.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition +4.75% (compare4, a[3] to lt fall); to the input's threshold at the FO4 transition -7.72% (adder4, b[0] to cout rise); over the whole swing +8.51% (compare4, a[3] to lt fall). The cells on these paths drive output transitions of 0.0213 to 0.6151 ns, median 0.0444 ns.
 
 | design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -442,7 +442,7 @@ The worst error of each corner by definition, and in size over all of them. The 
 
 ### tt_1p20V_25C_10y
 
-`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:11 UTC, with 3 workers and 27 core-seconds of ngspice, on build/lib/ivshift_tt_1p20V_25C_10y.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition +4.92% (compare4, a[3] to lt fall); to the input's threshold at the FO4 transition -7.44% (compare4, a[3] to eq fall); over the whole swing +8.89% (compare4, a[3] to lt fall). The cells on these paths drive output transitions of 0.0226 to 0.6561 ns, median 0.0536 ns.
+`python -m ivshift paths` at commit 6f92c36 on 2026-12-22 23:17 UTC, with 4 workers and 27 core-seconds of ngspice, on build/lib/ivshift_tt_1p20V_25C_10y.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition +4.92% (compare4, a[3] to lt fall); to the input's threshold at the FO4 transition -7.44% (compare4, a[3] to eq fall); over the whole swing +8.89% (compare4, a[3] to lt fall). The cells on these paths drive output transitions of 0.0226 to 0.6561 ns, median 0.0536 ns.
 
 | design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -465,7 +465,7 @@ The worst error of each corner by definition, and in size over all of them. The 
 
 ### tt_0p90V_25C_fresh
 
-`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:15 UTC, with 8 workers and 30 core-seconds of ngspice, on build/release/lib/ivshift_tt_0p90V_25C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition -7.62% (compare4, a[3] to gt fall); to the input's threshold at the FO4 transition -10.55% (adder4, b[0] to cout rise); over the whole swing +6.73% (compare4, a[3] to gt rise). The cells on these paths drive output transitions of 0.0322 to 1.0063 ns, median 0.0816 ns.
+`python -m ivshift paths` at commit 6f92c36 on 2026-12-22 23:17 UTC, with 4 workers and 30 core-seconds of ngspice, on build/release/lib/ivshift_tt_0p90V_25C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition -7.62% (compare4, a[3] to gt fall); to the input's threshold at the FO4 transition -10.55% (adder4, b[0] to cout rise); over the whole swing +6.73% (compare4, a[3] to gt rise). The cells on these paths drive output transitions of 0.0322 to 1.0063 ns, median 0.0816 ns.
 
 | design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -488,7 +488,7 @@ The worst error of each corner by definition, and in size over all of them. The 
 
 ### tt_0p55V_25C_fresh
 
-`python -m ivshift paths` at commit c9acd27 with uncommitted changes on 2026-12-22 23:15 UTC, with 8 workers and 34 core-seconds of ngspice, on build/release/lib/ivshift_tt_0p55V_25C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition -19.96% (adder4, b[0] to cout rise); to the input's threshold at the FO4 transition -17.37% (adder4, b[0] to cout rise); over the whole swing +3.87% (adder4, b[0] to cout fall). The cells on these paths drive output transitions of 0.2745 to 7.2962 ns, median 0.9962 ns.
+`python -m ivshift paths` at commit 6f92c36 on 2026-12-22 23:18 UTC, with 4 workers and 34 core-seconds of ngspice, on build/release/lib/ivshift_tt_0p55V_25C_fresh.lib, written with the capacitance over the whole swing. 16 of 16 paths are within 10% on it. The worst error by definition: over the input's own transition -19.96% (adder4, b[0] to cout rise); to the input's threshold at the FO4 transition -17.37% (adder4, b[0] to cout rise); over the whole swing +3.87% (adder4, b[0] to cout fall). The cells on these paths drive output transitions of 0.2745 to 7.2962 ns, median 0.9962 ns.
 
 | design | path | stages | longer false paths | OpenSTA, no case analysis (ns) | ngspice (ns) | OpenSTA, over the input's own transition (ns) | error | OpenSTA, to the input's threshold at the FO4 transition (ns) | error | OpenSTA, over the whole swing (ns) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -508,6 +508,19 @@ The worst error of each corner by definition, and in size over all of them. The 
 | mux4 | r[3] rise to busy fall | 1 | 0 | 5.2666 | 5.2664 | 5.2666 | +0.00% | 5.2666 | +0.00% | 5.2666 | +0.00% |
 | mux4 | s[0] fall to y rise | 2 | 0 | 5.9465 | 5.7963 | 5.8514 | +0.95% | 5.8672 | +1.22% | 5.9465 | +2.59% |
 | mux4 | s[0] rise to y fall | 2 | 0 | 6.3769 | 6.2930 | 6.2675 | -0.40% | 6.2798 | -0.21% | 6.3770 | +1.34% |
+
+## Pin capacitance against the real receiver
+
+`python3 -m pytest -s tests/test_capacitance.py` at RUNCOMMIT on 2026-12-22. sg13g2_inv_1 drives sg13g2_inv_1 from its corner's FO4 edge (the FO4 transition over the library's slew share), and copies of the same driver drive fixed capacitors of sg13g2_inv_1 A's capacitance as the product measures it, by the written definition and by the charge to the 50% crossing at the FO4 transition; batch ngspice at a step of a two-hundredth of the shorter FO4 transition (tests/cases/capacitance_inv_chain.sp). The libraries carry the whole-swing charge, which is the charge signoff compares too (user guide, Pin capacitance), so the written column is signoff's. The bound is 2% on the driver's delay; every case misses it with the written definition and stands on signoff/pending. The charge to the threshold gives the driver's delay within 1.4% and times the paths worse (Timed paths).
+
+| corner | FO4 transition, rise and fall (ns) | capacitance, whole swing and to the threshold, rise and fall (fF) | driver into the receiver, rise and fall (ps) | into the whole-swing charge | into the charge to the threshold |
+|---|---|---|---|---|---|
+| tt_1p20V_25C_fresh | 0.0889, 0.0755 | 3.749, 3.749; 2.758, 2.656 | 44.40, 45.57 | +11.11%, +11.13% | +1.37%, +0.92% |
+| tt_0p90V_25C_fresh | 0.1623, 0.1420 | 3.618, 3.618; 2.596, 2.449 | 97.69, 104.92 | +8.41%, +8.61% | +0.64%, +0.36% |
+| tt_0p55V_25C_fresh | 0.6871, 0.9634 | 3.332, 3.327; 2.224, 2.084 | 806.0, 675.6 | +5.18%, +8.68% | -0.05%, -0.11% |
+| tt_0p55V_m40C_fresh | 1.0333, 1.2958 | 3.316, 3.316; 2.134, 2.025 | 1187.5, 1111.2 | +5.84%, +9.24% | -0.18%, -0.40% |
+
+The FO4 transition at tt 1.20 V 25 C is within 0.1% of a batch deck at a 0.5 ps step (tests/cases/fo4_second_sim.sp: 0.08884 and 0.07547 ns, against 0.08886 and 0.07546 ns).
 
 ## Stress and ΔVth
 
@@ -770,15 +783,15 @@ The commit column is the checkout's HEAD when the corner began, or, from this re
 
 ## The 0.55 V supply on per-cell grids
 
-`python3 -m ivshift release --config signoff/ivshift-run-tt_0p55V.toml` under build/release, sized at 645da7d on 2026-12-22 17:23 UTC with 8 workers: window 9700 ns, set by tt_0p55V_m40C_10y; slew index to 1400 ns, one step past the reach of tt_0p55V_m40C_10y (output transition 571.5 ns); steps sg13g2_inv_1 800 at trtol 1, sg13g2_nand2_2 600 at trtol 1, sg13g2_nor3_1 800 at trtol 1, sg13g2_a221oi_1 600 at trtol 1, sg13g2_mux2_1 25 at trtol 1, sg13g2_xnor2_1 200 at trtol 1. Sizing and step probes: 6409 runs, 4564 core-seconds. Refined at tt_0p55V_m40C_fresh, tt_0p55V_125C_fresh, tt_0p55V_m40C_10y.
+`python3 -m ivshift release --config signoff/ivshift-run-tt_0p55V.toml` under build/release, sized at c01cf88 with uncommitted changes on 2026-12-22 22:24 UTC with 8 workers: window 9700 ns, set by tt_0p55V_m40C_10y; slew index to 1400 ns, one step past the reach of tt_0p55V_m40C_10y (output transition 571.5 ns); steps sg13g2_inv_1 800 at trtol 1, sg13g2_nand2_2 600 at trtol 1, sg13g2_nor3_1 800 at trtol 1, sg13g2_a221oi_1 600 at trtol 1, sg13g2_mux2_1 25 at trtol 1, sg13g2_xnor2_1 200 at trtol 1. Sizing and step probes: 6409 runs, 3966 core-seconds. Refined at tt_0p55V_m40C_fresh, tt_0p55V_125C_fresh, tt_0p55V_m40C_10y.
 
 | corner | run | reach (ns) | default_max_transition (ns) | runs | core-seconds | commit |
 |---|---|---|---|---|---|---|
-| tt_0p55V_m40C_fresh | refined | 104.9 | 131.413 | 49310 | 5594 | 645da7d |
-| tt_0p55V_125C_fresh | refined | 31.76 | 34.7337 | 71918 | 7479 | 645da7d |
-| tt_0p55V_m40C_10y | refined | 685.9 | 690 | 57612 | 5383 | 645da7d |
-| tt_0p55V_25C_fresh | reused | 61.33 | 66.96 | 19712 | 1833 | 645da7d |
-| tt_0p55V_25C_10y | reused | 232.3 | 260.317 | 24128 | 2045 | 645da7d |
+| tt_0p55V_m40C_fresh | refined | 104.9 | 131.413 | 49327 | 5055 | c01cf88 with uncommitted changes |
+| tt_0p55V_125C_fresh | refined | 31.76 | 34.7337 | 71935 | 6922 | c01cf88 with uncommitted changes |
+| tt_0p55V_m40C_10y | refined | 685.9 | 690 | 57629 | 5064 | c01cf88 with uncommitted changes |
+| tt_0p55V_25C_fresh | reused | 61.33 | 66.96 | 19729 | 1828 | c01cf88 with uncommitted changes |
+| tt_0p55V_25C_10y | reused | 232.3 | 260.317 | 24145 | 2199 | c9acd27 |
 
 Each cell's grid, slews by loads, and where its slew index ends:
 
@@ -798,19 +811,14 @@ Beside the run of one grid for all six cells at c00253c:
 
 | figure | c00253c | this run |
 |---|---|---|
-| sizing and step probes (core-seconds) | 8077 | 4564 |
-| tt_0p55V_125C_fresh refined (core-seconds) | 26430, grid 23x23 | 7479 |
-| tt_0p55V_m40C_10y refined (core-seconds) | not refined | 5383 |
-| tt_0p55V_m40C_fresh refined (core-seconds) | 13934, grid 24x11 | 5594 |
-| a reused corner (core-seconds) | 26x23 union, 9300 projected | 1939, the mean of the 2 that ran |
-| the supply's 18 corners (core-seconds) | about 197000 | 52105 |
+| sizing and step probes (core-seconds) | 8077 | 3966 |
+| tt_0p55V_125C_fresh refined (core-seconds) | 26430, grid 23x23 | 6922 |
+| tt_0p55V_m40C_10y refined (core-seconds) | not refined | 5064 |
+| tt_0p55V_m40C_fresh refined (core-seconds) | 13934, grid 24x11 | 5055 |
+| a reused corner (core-seconds) | 26x23 union, 9300 projected | 2014, the mean of the 2 that ran |
+| the supply's 18 corners (core-seconds) | about 197000 | 51212 |
 
-`signoff run signoff/ivshift-run-tt_0p55V.toml` (build/signoff/ivshift-run-tt_0p55V/report.json): FAIL; arcs: 1784 of 1789 items passed, of them 1572 delay and slew items, the worst +4.51% (sg13g2_a221oi_1/tt_0p55V_m40C_fresh/delay/C1-Y/rise/between).
-- sg13g2_inv_1/tt_0p55V_m40C_fresh/capacitance/A: capacitance is 1.959 fF; charge over swing in ngspice is 3.312 fF
-- sg13g2_inv_1/tt_0p55V_125C_fresh/capacitance/A: capacitance is 2.19 fF; charge over swing in ngspice is 3.381 to 3.382 fF
-- sg13g2_inv_1/tt_0p55V_m40C_10y/capacitance/A: capacitance is 1.891 fF; charge over swing in ngspice is 3.235 fF
-- sg13g2_inv_1/tt_0p55V_25C_fresh/capacitance/A: capacitance is 2.022 fF; charge over swing in ngspice is 3.327 to 3.328 fF
-- sg13g2_inv_1/tt_0p55V_25C_10y/capacitance/A: capacitance is 1.931 fF; charge over swing in ngspice is 3.243 to 3.244 fF
+`signoff run signoff/ivshift-run-tt_0p55V.toml` (build/signoff/ivshift-run-tt_0p55V/report.json): PASS; arcs: 1789 of 1789 items passed, of them 1572 delay and slew items, the worst +4.51% (sg13g2_a221oi_1/tt_0p55V_m40C_fresh/delay/C1-Y/rise/between).
 
 ## Temperature inversion
 

@@ -8,7 +8,7 @@ ivshift writes NLDM Liberty for six IHP SG13G2 cells, fresh and after NBTI agein
 
 A Liberty pin capacitance is one number, while a real receiver draws its Miller charge when its own output switches. Every corner's run measures each input's rise and fall capacitance by three definitions (ivshift/char/capacitance.py) and keeps all three in its records: the charge from the start of the input ramp until it reaches the rail, over the swing, at 0.0576 ns (over the input's own transition); the charge until the input crosses its 50% threshold, over half the swing, at the corner's FO4 transition, sg13g2_inv_1 driving four sg13g2_inv_1 measured in the same run (to the input's threshold, Liberty's receiver_capacitance1); and the charge until the cell has settled (over the whole swing).
 
-The libraries are written with the definition over the whole swing: it has the smallest worst error over the timed paths of the three designs at every corner below. Each cell is the worst error in size of that corner's paths on a library of that definition, written from the same records; an error is OpenSTA's arrival less ngspice's over ngspice's, so a negative one is optimistic. Runs: `python -m ivshift paths` for tt_1p20V_25C_fresh at c9acd27 with uncommitted changes, ss_1p08V_125C_fresh at c9acd27 with uncommitted changes, ff_1p32V_m40C_fresh at c9acd27 with uncommitted changes, tt_1p20V_25C_1y at c9acd27 with uncommitted changes, tt_1p20V_25C_10y at c9acd27 with uncommitted changes, tt_0p90V_25C_fresh at c9acd27 with uncommitted changes, tt_0p55V_25C_fresh at c9acd27 with uncommitted changes (doc/results.md, Timed paths).
+The libraries are written with the definition over the whole swing: it has the smallest worst error over the timed paths of the three designs at every corner below. Each cell is the worst error in size of that corner's paths on a library of that definition, written from the same records; an error is OpenSTA's arrival less ngspice's over ngspice's, so a negative one is optimistic. Runs: `python -m ivshift paths` for tt_1p20V_25C_fresh at 6f92c36, ss_1p08V_125C_fresh at 6f92c36, ff_1p32V_m40C_fresh at 6f92c36, tt_1p20V_25C_1y at 6f92c36, tt_1p20V_25C_10y at 6f92c36, tt_0p90V_25C_fresh at 6f92c36, tt_0p55V_25C_fresh at 6f92c36 (doc/results.md, Timed paths).
 
 | corner | paths | over the input's own transition | to the input's threshold at the FO4 transition | over the whole swing |
 |---|---|---|---|---|
