@@ -511,7 +511,7 @@ The worst error of each corner by definition, and in size over all of them. The 
 
 ## Pin capacitance against the real receiver
 
-`python3 -m pytest -s tests/test_capacitance.py` at RUNCOMMIT on 2026-12-22. sg13g2_inv_1 drives sg13g2_inv_1 from its corner's FO4 edge (the FO4 transition over the library's slew share), and copies of the same driver drive fixed capacitors of sg13g2_inv_1 A's capacitance as the product measures it, by the written definition and by the charge to the 50% crossing at the FO4 transition; batch ngspice at a step of a two-hundredth of the shorter FO4 transition (tests/cases/capacitance_inv_chain.sp). The libraries carry the whole-swing charge, which is the charge signoff compares too (user guide, Pin capacitance), so the written column is signoff's. The bound is 2% on the driver's delay; every case misses it with the written definition and stands on signoff/pending. The charge to the threshold gives the driver's delay within 1.4% and times the paths worse (Timed paths).
+`python3 -m pytest -s tests/test_capacitance.py` at 975ec92 on 2026-12-22. sg13g2_inv_1 drives sg13g2_inv_1 from its corner's FO4 edge (the FO4 transition over the library's slew share), and copies of the same driver drive fixed capacitors of sg13g2_inv_1 A's capacitance as the product measures it, by the written definition and by the charge to the 50% crossing at the FO4 transition; batch ngspice at a step of a two-hundredth of the shorter FO4 transition (tests/cases/capacitance_inv_chain.sp). The libraries carry the whole-swing charge, which is the charge signoff compares too (user guide, Pin capacitance), so the written column is signoff's. The bound is 2% on the driver's delay; every case misses it with the written definition and stands on signoff/pending. The charge to the threshold gives the driver's delay within 1.4% and times the paths worse (Timed paths).
 
 | corner | FO4 transition, rise and fall (ns) | capacitance, whole swing and to the threshold, rise and fall (fF) | driver into the receiver, rise and fall (ps) | into the whole-swing charge | into the charge to the threshold |
 |---|---|---|---|---|---|
