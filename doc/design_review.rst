@@ -249,8 +249,8 @@ One reviewer who had no part in the revision read the requirements, the plan, th
    * - V2 A 'tool:' row for capacitance could never close
      - At 0.55 V the project's capacitance lies 1.54 to 1.69 times below signoff's whole-swing charge by its definition.
      - medium
-     - Every configuration declares ``differs`` for capacitance with its measured reason, and fixed-capacitor second simulations at 1.20, 0.90 and 0.55 V are the project's own check.
-     - Not built; the next issue's. The 0.55 V capacitance misses stand under ``design:corners:grid``.
+     - As the review asked, every corner's run measures the charge to the input's threshold at the corner's FO4 transition beside the other two definitions, and the timed paths choose: at the kit, aged and 25 C corners of 0.90 and 0.55 V the whole-swing charge has the smallest worst path error (8.89% against 19.96% and 17.37%), so the libraries carry it. That is signoff's own definition, so no configuration declares ``differs``: signoff compares capacitance at every corner, and the 0.55 V run passes it within 0.1%. The fixed-capacitor second simulations at 1.20, 0.90 and 0.55 V run beside it as the project's own check, and their misses stand on ``signoff/pending``.
+     - ``tests/test_path_logic.py`` (the choice over every corner, in both orders, and an optimistic path counted by its size); ``tests/test_capacitance.py`` (the fixed capacitor against the real receiver at four corners; the FO4 transition against a batch deck); ``tests/test_measure.py`` (each definition against a batch deck) with the ``capacitance_whole_swing``, ``midpoint_past_threshold`` and ``swing_at_ramp_end`` faults; doc/user-guide.md, Pin capacitance.
    * - V3 A failed chain job stranded its supply on Slurm
      - A failed sizing job leaves its 18 dependents waiting on a dependency that cannot be met.
      - medium
