@@ -265,8 +265,9 @@ def past_reach_end(slews, transition):
     """The sized index: extended until it holds the sizing corner's reach, then by one step of its last
     interval's width, so that a corner of the supply a little slower than the sizing corner stays inside."""
     slews = list(slews)
-    while max(slews) < EXTEND_MARGIN * transition:
-        slews.append(extension_point(slews, transition))
+    if max(slews) < EXTEND_MARGIN * transition:
+        # the reach rounded up: an index that already holds the transition but not its reach needs the point too
+        slews.append(extension_point([0.0], transition))
     slews.append(round_up(2 * slews[-1] - slews[-2]))
     return slews
 

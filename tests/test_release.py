@@ -539,3 +539,18 @@ def test_run_section_worst_item_in_both_orders(tmp_path):
         report.write_text(json.dumps(data))
         text = "\n".join(release.run_section(tmp_path, report))
         assert "the worst -4.00% (sg13g2_inv_1/tt_0p55V_25C_fresh/slew/A-Y/fall)" in text
+
+
+@pytest.mark.parametrize("slews, transition, ends", [
+    # the index ends short of the transition: the reach is added, then one step of the last interval
+    ([2.5074], 4.495, [2.5074, 5.4, 8.3]),
+    # past the transition but short of its reach (5.394 ns), as the 1.20 V sizing found at a52d7fd
+    ([2.5074, 5.4], 4.6, [2.5074, 5.4, 5.6, 5.8]),
+    # already past the reach: only the step
+    ([2.5074, 5.4], 4.495, [2.5074, 5.4, 8.3]),
+])
+def test_sized_index_holds_the_reach_and_one_step_more(slews, transition, ends):
+    found = release.past_reach_end(slews, transition)
+    print(f"index {slews} with transition {transition} ns ends {found}")
+    assert found == pytest.approx(ends)
+    assert found[-2] >= release.EXTEND_MARGIN * transition
