@@ -20,8 +20,7 @@ FO4_STEPS = 2000
 
 
 def capacitance_slew(header):
-    """Input slew in ns of the runs of the transition and whole-swing definitions: the middle of the shipped
-    index's first interval.
+    """Input slew of the transition definition's runs, in ns: the middle of the shipped index's first interval.
 
     The pin capacitance is the load that a driving cell sees, so it is taken at the transition a
     typical driver gives. The cells on the timed paths of the three kit corners drive output
