@@ -28,13 +28,17 @@ The release set is the architecture's grid: supplies of 1.20, 1.15, 1.10, 1.05, 
 | `make supplies` | runs the 18 fresh corners of `signoff/ivshift-supplies.toml` and then `signoff run` on them |
 | `make bench` | times the same table points on the engine and as batch ngspice runs (`build/bench/bench.json`) |
 
-The release runs of doc/results.md (Release grid, and The 0.55 V supply on per-cell grids) cost per supply:
+The release runs cost per supply (one grid for all cells: doc/results.md, Release grid; each cell's own grid: the records under `build/release/`, of which doc/results.md gives 0.55 V in The 0.55 V supply on per-cell grids):
 
 | supply | what it covers | core-seconds |
 |---|---|---|
 | 1.20 V | one grid for all cells: its 18 corners, the twelve not run taken at the mean of the reused corners that ran | 79,064 |
 | 0.90 V | one grid for all cells: its 18 corners, counted the same way | 55,309 |
 | 0.55 V | one grid for all cells at c00253c: its 18 corners, projected on the union grid of 26x23 | about 197,000 |
+| 1.20 V | each cell's own grid at 84fee9d: sizing and step probes | 3,181 |
+| 1.20 V | refined at -40 C fresh, 125 C fresh and 125 C at 10 years | 1,844, 2,199 and 3,947 |
+| 1.20 V | reused at 0, 25, 55 and 85 C fresh | 1,031, 893, 941 and 1,173 |
+| 1.20 V | its 18 corners, fifteen reused at the mean of those four | about 26,300 |
 | 0.90 V | each cell's own grid at c01cf88: sizing and step probes | 2,987 |
 | 0.90 V | refined at -40 C fresh, 125 C fresh and -40 C at 10 years | 2,559, 1,958 and 2,219 |
 | 0.90 V | reused at 25 C fresh | 682 |
@@ -44,7 +48,7 @@ The release runs of doc/results.md (Release grid, and The 0.55 V supply on per-c
 | 0.55 V | reused at 25 C fresh and at 10 years | 1,828 and 2,199 |
 | 0.55 V | its 18 corners, fifteen reused at the mean of those two | 51,212 |
 
-The 0.90 V and 0.55 V costs come from `make low` and `release --config signoff/ivshift-run-tt_0p55V.toml` at c01cf88's characterisation sources, which every corner ran again because the capacitance runs changed (section Pin capacitance); the 0.90 V ones from `build/release/` records, which no section of doc/results.md gives yet. 1.20 V ran on one grid for all six cells, before the step probes chose a truncation tolerance, and has not run again. On each cell's own grid a reused corner costs about a fifth of what one grid for all cells projected at 0.55 V, and the 0.90 V supply about a third of its earlier cost. With 0.55 V's cost for each of the three supplies below 0.90 V and 0.90 V's for the other six, the set would take about 273,000 core-seconds, 9.5 h on 8 cores, past the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`), and a release over several machines is not built (`design:release:machines`).
+The per-cell costs come from `make low`, `release --config signoff/ivshift-run-tt_0p55V.toml` and `release --config signoff/ivshift-supplies.toml` at c01cf88's characterisation sources (84fee9d holds the same sources), which every corner ran again because the capacitance runs changed (section Pin capacitance); they are read from the `build/release/` records, and no section of doc/results.md gives the 1.20 and 0.90 V ones yet. On each cell's own grid a supply costs a third to a quarter of what one grid for all cells cost or projected. With 1.20 V's cost for the four supplies from 1.15 to 1.00 V and 0.55 V's for 0.75 and 0.65 V, the set would take about 305,000 core-seconds, 10.6 h on 8 cores, past the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`), and a release over several machines is not built (`design:release:machines`).
 
 Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count and truncation tolerance of each cell are probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sized slew index ends one step of its last interval past the sizing corner's reach, so that a corner a little slower than the sizing corner stays inside it. Each cell's grid is then refined on its own at three corners: -40 and 125 C fresh, and the sizing corner, 10 years at the extreme temperature whose output transition set the index. Every other corner of the supply, of every age, runs each cell's union of its three refined grids. The sizing and the supply plan, with each cell's grid, are kept in `build/release/plan/ivshift_tt_<supply>.sizing.json` and `.plan.toml`.
 
