@@ -68,8 +68,10 @@ def pending_list(given):
 
 def run_release(args):
     if args.config_out:
-        for path, count in write_configurations(args.root):
+        limits, written = write_configurations(args.root)
+        for path, count in written:
             log(f"wrote {path}: {count} corners")
+        log(f"{limits}: the specification's limits, which every configuration includes")
         return 0
     if args.count is not None and args.count < 1:
         raise ValueError(f"--count must be at least 1, not {args.count}")
@@ -321,8 +323,9 @@ def main(argv=None):
                   "ROOT/lib/ivshift_<corner>.lib, each supply's sizing and plan to ROOT/plan/, and records and "
                   "journals to ROOT/char/, and resumes from them. The release set comes with the package; "
                   "--config runs the corners of a signoff configuration instead. With --config-out it writes "
-                  f"the release's signoff configurations ({RELEASE_CONFIG} and the supplies') into the current "
-                  "folder for ROOT, and runs nothing.")
+                  f"the release's signoff configurations ({RELEASE_CONFIG} and the supplies') for ROOT and the "
+                  "limits that they include (signoff/ivshift.limits.toml) into the current folder, and runs "
+                  "nothing.")
     rel.add_argument("--config",
                      help="signoff configuration whose corners run, in its order (default: the package's release "
                           "set, as --config-out writes it)")
@@ -332,7 +335,7 @@ def main(argv=None):
                                                         "supplies (default: the committed plans, %(default)s)")
     rel.add_argument("--config-out", action="store_true",
                      help=f"write {RELEASE_CONFIG}, signoff/ivshift-supplies.toml and one configuration per supply "
-                          "of it for ROOT, and run nothing")
+                          "of it for ROOT, with signoff/ivshift.limits.toml, and run nothing")
     rel.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     rel.add_argument("--root", default="build/release", help=ROOT_HELP)
     pending_options(rel)
@@ -406,9 +409,12 @@ def main(argv=None):
                                "inversion/ the sweeps are kept (default: %(default)s)")
     paths = command(commands, "paths", "time mapped designs with OpenSTA against ngspice",
                     "Maps designs onto each corner's library with Yosys, times their longest sensitised paths "
-                    "with OpenSTA and simulates the same paths in ngspice. It writes the mapped netlists, "
-                    "ROOT/paths/<corner>/paths.json and the whole-swing copy of the library "
-                    "ROOT/paths/<corner>/whole_swing.lib. The default designs (adder4, compare4, mux4) are "
+                    "with OpenSTA, on the library and on a copy of it for each other pin capacitance definition, and "
+                    "simulates the same paths in ngspice. It writes the mapped netlists ROOT/paths/<corner>/<design>.v "
+                    "with Yosys's cell statistics ROOT/paths/<corner>/<design>.v.stat and logs "
+                    "ROOT/paths/<corner>/<design>.yosys.log, the paths and their errors "
+                    "ROOT/paths/<corner>/paths.json, and the copies ROOT/paths/<corner>/capacitance_<definition>.lib. "
+                    "The default designs (adder4, compare4, mux4) are "
                     "tests/cases/ of the checkout; --design and --top time a design of your own, which must map "
                     "onto the six cells. Exit status 1 when a path misses the 10% bound.")
     paths.add_argument("--corner", action="append", help=f"corner name, repeatable (default: {' '.join(KIT_CORNERS)})")

@@ -1,7 +1,8 @@
-"""Where the deck templates, the Tcl scripts and the committed plans are
+"""Where the deck templates, the Tcl scripts, the committed plans and the locked limits are
 
-pip installs decks/, tcl/ and the plans of lib/ as ivshift.templates, ivshift.tcl and ivshift.plans beside
-the package (pyproject.toml); a run from the checkout reads them at its root.
+pip installs decks/, tcl/, the plans of lib/ and signoff/ivshift.limits.toml as ivshift.templates, ivshift.tcl,
+ivshift.plans and ivshift.limits beside the package (pyproject.toml); a run from the checkout reads them at its
+root.
 """
 
 from pathlib import Path
@@ -16,3 +17,6 @@ def shipped(folder, checkout=None):
 
 
 PLANS = shipped("plans", checkout="lib")
+# the specification's limits, which every signoff configuration of the project includes
+LIMITS = shipped("limits", checkout="signoff") / "ivshift.limits.toml"
+LIMITS_INCLUDE = "signoff/ivshift.limits.toml"

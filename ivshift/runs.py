@@ -10,6 +10,7 @@ import subprocess
 import time
 from pathlib import Path
 
+from ivshift.files import LIMITS, LIMITS_INCLUDE
 from ivshift.kit import KIT
 from ivshift.spice import Engine
 
@@ -53,6 +54,23 @@ def write_atomic(path, text):
     partial = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     partial.write_text(text)
     os.replace(partial, path)
+
+
+def write_limits(project="."):
+    """Write the limits that come with the package to PROJECT/signoff/ivshift.limits.toml, which every signoff
+    configuration of the project includes; returns its path.
+
+    A copy already there that differs is an error and is left as it is, because the limits are locked.
+    """
+    target = Path(project) / LIMITS_INCLUDE
+    locked = LIMITS.read_text(encoding="utf-8")
+    if target.is_file():
+        if target.read_text(encoding="utf-8") != locked:
+            raise ValueError(f"{target} differs from the limits that come with ivshift ({LIMITS}); the limits are "
+                             "locked, so it is left as it is")
+        return target
+    write_atomic(target, locked)
+    return target
 
 
 class Journal:

@@ -17,7 +17,7 @@ from listed import assert_listed
 from test_measure import side_by_side
 
 CASES = Path(__file__).parent / "cases"
-# the bound on the driver delay with the fixed capacitor
+# the bound of the project's own fixed-capacitor check on the driver delay (design review, V2)
 DRIVER_BOUND = 0.02
 # the corners of the fixed-capacitor check: 25 C at the kit's supply and two below it, and 0.55 V at -40 C
 CONDITIONS = ("tt_1p20V_25C_fresh", "tt_0p90V_25C_fresh", "tt_0p55V_25C_fresh", "tt_0p55V_m40C_fresh")

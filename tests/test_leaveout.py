@@ -9,6 +9,7 @@ import pytest
 
 from ivshift.char.arcs import sensitising_states
 from ivshift.corners import Corner
+from ivshift.files import LIMITS
 from ivshift.kit import Kit
 from ivshift.leaveout import (LeaveOutError, check_released, read_rows, run_signoff, settle, split,
                               timing_groups, write_released)
@@ -187,8 +188,7 @@ def test_missing_report_and_missing_items_fail(tmp_path):
 
 def test_listed_corner_judged_by_signoff(tmp_path):
     # about 2 s on 2 cores: signoff's arcs check on sg13g2_inv_1 alone, whose made-up tables miss by far
-    if shutil.which("signoff") is None:
-        pytest.skip("signoff is not installed")
+    assert shutil.which("signoff"), "signoff is not installed, so no companion can be judged"
     pending = tmp_path / "pending"
     shutil.copy(CASES / "corner.pending", pending)
     path = tmp_path / "lib" / f"ivshift_{CORNER}.lib"
@@ -211,3 +211,54 @@ def test_missing_signoff_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LeaveOutError, match="signoff is not installed"):
         run_signoff(config, tmp_path)
+
+
+def judged_from(project, pending, root):
+    """The listed corner of CORNER's made-up sg13g2_inv_1, judged from project with no project given."""
+    assert shutil.which("signoff"), "signoff is not installed, so no companion can be judged"
+    path = Path(root) / "lib" / f"ivshift_{CORNER}.lib"
+    write_released(CORNER, fake_records(["sg13g2_inv_1"], Path(root)), path, pending, NAME, root, jobs=2)
+    config = project / "build" / "companion" / f"ivshift-companion-{CORNER}.toml"
+    print(config.read_text())
+    assert (project / "signoff" / "ivshift.limits.toml").read_bytes() == LIMITS.read_bytes()
+    assert (project / "build" / "signoff" / config.stem / "report.json").is_file()
+    return config.read_text().splitlines()
+
+
+def test_companion_runs_from_a_folder_outside_the_checkout(tmp_path, monkeypatch):
+    project = tmp_path / "project"
+    (project / "signoff").mkdir(parents=True)
+    shutil.copy(CASES / "corner.pending", project / "signoff" / "pending")
+    monkeypatch.chdir(project)
+    config = judged_from(project, Path("signoff") / "pending", "build")
+    assert f'lib = ["build/companion/ivshift_{CORNER}.companion.lib"]' in config
+    assert 'netlist = "build/tt_1p20V_25C_fresh/{cell}.sp"' in config
+    assert read_rows(project / "signoff" / "pending")[0].figure != -9.0
+
+
+def test_companion_of_a_list_outside_signoff_runs_from_the_current_folder(tmp_path, monkeypatch):
+    # the list's grandparent, tmp_path, is not the project
+    (tmp_path / "scratch").mkdir()
+    pending = tmp_path / "scratch" / "rows"
+    shutil.copy(CASES / "corner.pending", pending)
+    project = tmp_path / "project"
+    project.mkdir()
+    monkeypatch.chdir(project)
+    config = judged_from(project, pending, "build")
+    assert f'lib = ["build/companion/ivshift_{CORNER}.companion.lib"]' in config
+    assert not (tmp_path / "build").exists() and not (tmp_path / "signoff").exists()
+    assert read_rows(pending)[0].figure != -9.0
+
+
+def test_companion_keeps_a_limits_copy_that_differs(tmp_path, monkeypatch):
+    project = tmp_path / "project"
+    (project / "signoff").mkdir(parents=True)
+    shutil.copy(CASES / "corner.pending", project / "signoff" / "pending")
+    edited = LIMITS.read_text().replace("arc_error_pct = 5", "arc_error_pct = 6")
+    (project / "signoff" / "ivshift.limits.toml").write_text(edited)
+    monkeypatch.chdir(project)
+    path = project / "build" / "lib" / f"ivshift_{CORNER}.lib"
+    with pytest.raises(ValueError, match="ivshift.limits.toml differs from the limits that come with ivshift"):
+        write_released(CORNER, fake_records(["sg13g2_inv_1"], project / "build"), path, Path("signoff/pending"),
+                       NAME, "build", jobs=2)
+    assert (project / "signoff" / "ivshift.limits.toml").read_text() == edited

@@ -271,6 +271,23 @@ def test_committed_configurations_are_the_generated_ones(tmp_path):
         assert text.count("unlike_kit = ") == len(aged)
 
 
+def test_configurations_come_with_their_limits(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    limits, written = release.write_configurations("build/release")
+    print(limits, [path for path, _ in written])
+    assert limits == Path("signoff/ivshift.limits.toml")
+    assert limits.read_bytes() == (ROOT / "signoff" / "ivshift.limits.toml").read_bytes()
+    assert len(written) == 7 and all(Path(path).is_file() for path, _ in written)
+
+    # an equal copy stays, one that differs is neither overwritten nor used
+    assert release.write_configurations("build/release")[0] == limits
+    edited = limits.read_text().replace("rebuilt_percent = 1", "rebuilt_percent = 2")
+    limits.write_text(edited)
+    with pytest.raises(ValueError, match="differs from the limits that come with ivshift"):
+        release.write_configurations("build/release")
+    assert limits.read_text() == edited
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "no such configuration"),
     ("[[corner]\nname = 1", "does not parse"),

@@ -24,7 +24,7 @@ The release set is the architecture's grid: supplies of 1.20, 1.15, 1.10, 1.05, 
 | `python3 -m ivshift release`, `make release` | runs the release set under `build/release/`, corner by corner, and writes `build/release/lib/ivshift_<corner>.lib` |
 | `python3 -m ivshift release --count N`, `make release COUNT=N` | stops after N corners have run, so that a 2-core machine can finish the set over several runs (cached corners do not count) |
 | `python3 -m ivshift release --config FILE` | runs the corners of a signoff configuration, in its order |
-| `python3 -m ivshift release --config-out` | writes the release's signoff configurations (`signoff/ivshift-release.toml`, `signoff/ivshift-supplies.toml` and one per supply) into the current folder, and runs nothing |
+| `python3 -m ivshift release --config-out` | writes the release's signoff configurations (`signoff/ivshift-release.toml`, `signoff/ivshift-supplies.toml` and one per supply) and the limits they include (`signoff/ivshift.limits.toml`) into the current folder, and runs nothing |
 | `make supplies` | runs the 18 fresh corners of `signoff/ivshift-supplies.toml` and then `signoff run` on them |
 | `make bench` | times the same table points on the engine and as batch ngspice runs (`build/bench/bench.json`) |
 
@@ -48,7 +48,7 @@ The release runs cost per supply (one grid for all cells: doc/results.md, Releas
 | 0.55 V | reused at 25 C fresh and at 10 years | 1,828 and 2,199 |
 | 0.55 V | its 18 corners, fifteen reused at the mean of those two | 51,212 |
 
-The per-cell costs come from `make low`, `release --config signoff/ivshift-run-tt_0p55V.toml` and `release --config signoff/ivshift-supplies.toml` at c01cf88's characterisation sources (84fee9d holds the same sources), which every corner ran again because the capacitance runs changed (section Pin capacitance); they are read from the `build/release/` records, and no section of doc/results.md gives the 1.20 and 0.90 V ones yet. On each cell's own grid a supply costs a third to a quarter of what one grid for all cells cost or projected. With 1.20 V's cost for the four supplies from 1.15 to 1.00 V and 0.55 V's for 0.75 and 0.65 V, the set would take about 305,000 core-seconds, 10.6 h on 8 cores, past the 3 h of the issue and the night of 8 h (`design:budget:release` on `signoff/pending`), and a release over several machines is not built (`design:release:machines`).
+The per-cell costs come from `make low`, `release --config signoff/ivshift-run-tt_0p55V.toml` and `release --config signoff/ivshift-supplies.toml` at c01cf88's characterisation sources (84fee9d holds the same sources), which every corner ran again because the capacitance runs changed (section Pin capacitance); they are read from the `build/release/` records, and no section of doc/results.md gives the 1.20 and 0.90 V ones yet. On each cell's own grid a supply costs a third to a quarter of what one grid for all cells cost or projected. With 1.20 V's cost for the four supplies from 1.15 to 1.00 V and 0.55 V's for 0.75 and 0.65 V, the set would take about 305,000 core-seconds, 10.6 h on 8 cores, past the project's release budget of one night, 8 h on 8 cores (`design:budget:release` on `signoff/pending`), and a release over several machines is not built (`design:release:machines`).
 
 Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count and truncation tolerance of each cell are probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sized slew index ends one step of its last interval past the sizing corner's reach, so that a corner a little slower than the sizing corner stays inside it. Each cell's grid is then refined on its own at three corners: -40 and 125 C fresh, and the sizing corner, 10 years at the extreme temperature whose output transition set the index. Every other corner of the supply, of every age, runs each cell's union of its three refined grids. The sizing and the supply plan, with each cell's grid, are kept in `build/release/plan/ivshift_tt_<supply>.sizing.json` and `.plan.toml`.
 
@@ -133,11 +133,11 @@ The libraries hold only the six cells, with no tie, buffer or sequential cell, s
 | `test:...` | a case of the project's own tests that misses its bound; the test stays in and passes only while its row is listed |
 | `energy:CORNER:CELL/STATE/TABLE/SLEW/LOAD` | a point of an internal energy table past the project's 5% against a settled run |
 
-A row whose key starts with `tool:` would name a fault of the `signoff` command itself, and none stands today. A cell, arc or corner whose model misses signoff's bound is left out of the written library by a row of its own, with its measured error: signoff's `NAME:liberty:CELL/CORNER/present` for a cell, `NAME:liberty:CORNER/present` for a corner, and the project's `arc:CORNER:CELL/PIN/WHEN/TABLE` for one arc's timing group (WHEN `-` for the default arc). `lib` and `release` read those rows before any run (`--pending`, by default `signoff/pending` of the current folder), write the listed parts into a companion library under `ROOT/companion/` that is never released, run `signoff run --only arcs` on it, write each row's figure again, and fail on a row whose part now passes (ivshift/leaveout.py, tests/test_leaveout.py). No accuracy check (signoff's arcs and reference checks, or the timed paths) may stand on the list, and CI fails if one does.
+A row whose key starts with `tool:` would name a fault of the `signoff` command itself, and none stands today. A cell, arc or corner whose model misses signoff's bound is left out of the written library by a row of its own, with its measured error: signoff's `NAME:liberty:CELL/CORNER/present` for a cell, `NAME:liberty:CORNER/present` for a corner, and the project's `arc:CORNER:CELL/PIN/WHEN/TABLE` for one arc's timing group (WHEN `-` for the default arc). `lib` and `release` read those rows before any run (`--pending`, by default `signoff/pending` of the current folder), write the listed parts into a companion library under `ROOT/companion/` that is never released, run `signoff run --only arcs` on it from the current folder, write each row's figure again, and fail on a row whose part now passes (ivshift/leaveout.py, tests/test_leaveout.py). The companion's configuration names its library and netlists relative to the current folder, wherever the list lies, and includes `signoff/ivshift.limits.toml`, which the build writes there from the package when it is missing. No accuracy check (signoff's arcs and reference checks, or the timed paths) may stand on the list, and CI fails if one does.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. `signoff/ivshift.toml` lists the CI sample of fresh corners, all six cells at the three kit corners. signoff judges every cell of a configuration at each of its corners, so the aged corners take their own: `signoff/ivshift-aged-ci.toml` holds the three cells that CI's budget allows at both aged corners, and `signoff/ivshift-aged.toml` holds all six, with the committed aged samples, for `make aged`. `signoff/ivshift-low.toml` holds the 25 C fresh corners of 0.90 and 0.55 V of `make low`. signoff compares pin capacitance too, as the charge over the whole swing, which is the definition the libraries carry (section Pin capacitance), so no configuration declares capacitance as differing. `signoff/pending` lists every unmet figure and every part not built yet.
+The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. It installs with the package, and `release --config-out` and a build that leaves parts out write it beside the configurations in a folder that lacks it, byte for byte, and stop with an error where a copy there differs. `signoff/ivshift.toml` lists the CI sample of fresh corners, all six cells at the three kit corners. signoff judges every cell of a configuration at each of its corners, so the aged corners take their own: `signoff/ivshift-aged-ci.toml` holds the three cells that CI's budget allows at both aged corners, and `signoff/ivshift-aged.toml` holds all six, with the committed aged samples, for `make aged`. `signoff/ivshift-low.toml` holds the 25 C fresh corners of 0.90 and 0.55 V of `make low`. signoff compares pin capacitance too, as the charge over the whole swing, which is the definition the libraries carry (section Pin capacitance), so no configuration declares capacitance as differing. `signoff/pending` lists every unmet figure and every part not built yet.
 
 ## Layout
 

@@ -762,7 +762,7 @@ The commit column is the checkout's HEAD when the corner began, or, from this re
 
 - tt_1p20V: 79064 core-seconds for its 18 corners (sizing, two refined, sixteen reused at the mean of those run).
 - tt_0p90V: 55309 core-seconds for its 18 corners (sizing, two refined, sixteen reused at the mean of those run).
-- The release set, 164 corners: 618597 core-seconds, 21.5 h on 8 cores and 85.9 h on 2, against the issue's budget of 3 h on 8 cores and the architecture's night of 8 h. A supply not run takes the dearer of the measured supplies next to it, or the nearest one past the ends (1.15 V from 1.20 V; 1.10 V from 1.20 V; 1.05 V from 1.20 V; 1.00 V from 1.20 V; 0.75 V from 0.90 V; 0.65 V from 0.90 V; 0.55 V from 0.90 V); the kit corners ss and ff are their planned runs under build. The supplies below 0.90 V are taken at its cost, which understates any whose sizing above shows a longer window or larger step counts.
+- The release set, 164 corners: 618597 core-seconds, 21.5 h on 8 cores and 85.9 h on 2, against the project's release budget of one night, 8 h on 8 cores. A supply not run takes the dearer of the measured supplies next to it, or the nearest one past the ends (1.15 V from 1.20 V; 1.10 V from 1.20 V; 1.05 V from 1.20 V; 1.00 V from 1.20 V; 0.75 V from 0.90 V; 0.65 V from 0.90 V; 0.55 V from 0.90 V); the kit corners ss and ff are their planned runs under build. The supplies below 0.90 V are taken at its cost, which understates any whose sizing above shows a longer window or larger step counts.
 
 ### Signoff of ivshift-supply-tt_0p55V
 
