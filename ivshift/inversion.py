@@ -10,6 +10,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 from scipy.interpolate import CubicSpline
 
+from ivshift.char import held as reference
 from ivshift.char.corner import SOURCE_DIGEST, Setup
 from ivshift.char.grid import bilinear
 from ivshift.char.measure import NS, measure_row
@@ -19,7 +20,7 @@ from ivshift.release import sizing_path, supply_name
 from ivshift.runs import Journal, Runner, git_commit, log, write_atomic
 
 # input slew in ns and load in pF: the shipped grid's third points
-REFERENCE = (0.174, 0.039)
+REFERENCE = reference.POINT
 EDGES = ("cell_rise", "cell_fall")
 RANGE = (float(min(GRID_TEMPERATURES)), float(max(GRID_TEMPERATURES)))
 SWEEP_STEP = 2.5
@@ -31,7 +32,7 @@ REPEAT_C = 1.0
 # Where the reference point's delay moves by less than SPREAD_PCT over the range, a step error that differs
 # between the ends of the range moves a turning point by degrees, so there every library and the reference
 # sweep must lie within HELD_PCT of a run with the step probes' 1 ps reference cap at each library temperature.
-SPREAD_PCT = 2.0
+SPREAD_PCT = reference.SPREAD_PCT
 HELD_PCT = 0.02
 # The sweep runs first at the supply's own step counts and tolerances, as its libraries did, and is
 # repeated at each count of TIGHTER over the window, at trtol 1, until a repeat moves no turning point by
@@ -39,7 +40,7 @@ HELD_PCT = 0.02
 # they do not move with temperature: sg13g2_inv_1 at 1.20 V, with the points left to truncation control,
 # gives five minima and six maxima of cell_rise between 10 and 60 C. The last count is the step probes'
 # reference, a 1 ps cap over 60 ns.
-TIGHTER = (24_000, 60_000)
+TIGHTER = (24_000, reference.STEPS)
 
 
 class InversionError(ValueError):

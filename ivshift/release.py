@@ -17,7 +17,7 @@ import tomllib
 from pathlib import Path
 
 from ivshift import ageing, leaveout
-from ivshift.char import grid
+from ivshift.char import grid, held as reference
 from ivshift.char.capacitance import FO4_CELL
 from ivshift.char.corner import (
     EXTEND_MARGIN, MAX_ROUNDS, PROBE_TEMPERATURES, PROVISIONAL_STEPS, SOURCE_DIGEST, Setup, cache_folder, cached_cells,
@@ -424,6 +424,8 @@ def write_supply_plan(plan, root, commit):
         f'index_corner = "{plan["index_corner"]}"',
         f'window_corner = "{plan["window_corner"]}"',
         "refined = [" + ", ".join(f'"{name}"' for name in plan["refined"]) + "]",
+        "# the cells whose fresh corners run the reference point at the step probes' reference count",
+        "held = [" + ", ".join(f'"{name}"' for name in plan.get("held", [])) + "]",
         "",
         "# the reach (ns) refined on each side of the temperature range, by its extreme temperature",
         "[checked_below]",
@@ -449,12 +451,17 @@ def corner_plan(plan, corner):
 # corners
 
 def build_corner(corner, cells, root, jobs, condition, plan=None, supply=None, pool=None, pending=None,
-                 name="ivshift"):
+                 name="ivshift", held=None):
     """Characterise one corner and write its library; returns the records of the cells run.
 
     With pending, the parts that its leave-out rows list for the signoff configuration name are left out of
-    the library and judged in a companion run (ivshift/leaveout.py); without, every part is written.
+    the library and judged in a companion run (ivshift/leaveout.py); without, every part is written. The cells
+    of held, or of the plan's held list, have their reference point run again at the step probes' reference
+    count in the library (ivshift/char/held.py); their records stay as they ran.
     """
+    if plan is not None and "held" in plan:
+        held = plan["held"] if held is None else held
+        plan = {key: value for key, value in plan.items() if key != "held"}
     shifts, record, notes = None, None, ()
     if corner.age != "fresh":
         # the shifts of cells characterised earlier too, so that their records can be judged for the library
@@ -481,6 +488,13 @@ def build_corner(corner, cells, root, jobs, condition, plan=None, supply=None, p
         left_out.append((name, f"its slew index ends at {max(kept.pop(name)['slews']):g} ns, short of the "
                                f"{drive:.4g} ns output transition of the cells just run"))
     library = {name: results.get(name) or kept[name] for name in CELLS if name in results or name in kept}
+    held = [name for name in held or () if name in library]
+    if held:
+        try:
+            library, note = reference.hold(corner, library, held, root, pool=pool, jobs=jobs)
+        except reference.HeldError as error:
+            raise ReleaseError(str(error)) from None
+        notes = (*notes, note)
     path = Path(root) / "lib" / f"{corner.library}.lib"
     if pending is None:
         write_library(corner, library, path, notes=notes)
@@ -524,8 +538,31 @@ def release(corners, cells=None, root="build/release", jobs=None, condition=None
     run, spent, done = 0, 0.0, 0
     left = list(corners)
     sizings, plans = {}, {}
+    # each supply's cells held at the reference point, known once both fresh extremes have run
+    held, extremes = {}, {}
     # run folders of this process's own, so that two releases over one root never share a deck file
     pool = Pool(jobs, root=Path(root) / "run" / f"release-{os.getpid()}")
+
+    def build(corner, **options):
+        sizing = sizings.get(supply_name(corner.process, corner.vdd)) if chained(corner) else None
+        if sizing is None or corner.age != "fresh":
+            return build_corner(corner, cells, root, jobs, condition, pool=pool, pending=pending, name=name,
+                                **options)
+        supply = sizing["supply"]
+        records = build_corner(corner, cells, root, jobs, condition, pool=pool, pending=pending, name=name,
+                               held=held.get(supply), **options)
+        if refined_at_extreme(corner) and supply not in held:
+            extremes.setdefault(supply, {})[corner.name] = records
+            if len(extremes[supply]) == len(PROBE_TEMPERATURES):
+                cold, hot = (extremes[supply][c.name] for c in refined_corners(sizing)[:2])
+                held[supply] = reference.flat_cells(cold, hot)
+                log(f"{supply}: reference point held for " + (", ".join(held[supply]) or "no cell"))
+                # the extremes ran before the held cells were known
+                for other in refined_corners(sizing)[:2] if held[supply] else ():
+                    build_corner(other, cells, root, jobs, condition, supply=sizing, pool=pool, pending=pending,
+                                 name=name, held=held[supply])
+        return records
+
     try:
         for position, corner in enumerate(corners):
             if count is not None and run >= count:
@@ -549,16 +586,14 @@ def release(corners, cells=None, root="build/release", jobs=None, condition=None
                     if supply not in plans:
                         refined = {}
                         for other in refined_corners(sizing):
-                            refined[other.name] = build_corner(other, cells, root, jobs, condition, supply=sizing,
-                                                               pool=pool, pending=pending, name=name)
-                        plans[supply] = union_plan(sizing, refined)
+                            refined[other.name] = build(other, supply=sizing)
+                        plans[supply] = union_plan(sizing, refined) | {"held": held.get(supply, [])}
                         log(f"wrote {write_supply_plan(plans[supply], root, git_commit())}")
                     plan = corner_plan(plans[supply], corner)
             else:
                 plan = read_plan(plan_folder, corner.name)
             before = record_times(root, corner, plan)
-            build_corner(corner, cells, root, jobs, condition, plan=plan, supply=refine_from, pool=pool,
-                         pending=pending, name=name)
+            build(corner, plan=plan, supply=refine_from)
             ran = record_times(root, corner, plan) != before
             cost = corner_cost(root, corner, plan)
             left.remove(corner)
@@ -650,7 +685,21 @@ def supply_costs(root, process, vdd):
             records = corner_records(root, corner, "refined")
             if records:
                 alone[corner.name] = records
-    return {"sizing": sizing, "refined": refined, "reused": reused, "alone": alone}
+    return {"sizing": sizing, "refined": refined, "reused": reused, "alone": alone, "held": held_runs(root, process, vdd)}
+
+
+def held_runs(root, process, vdd):
+    """The summary of each fresh corner of a supply whose reference point was held, by corner name."""
+    found = {}
+    for temperature in GRID_TEMPERATURES:
+        corner = Corner(process, vdd, float(temperature), "fresh")
+        path = Path(root) / "char" / corner.name / "held" / "held.json"
+        if path.is_file():
+            try:
+                found[corner.name] = json.loads(path.read_text())
+            except json.JSONDecodeError:
+                raise ReleaseError(f"{path}: unreadable summary of the held reference point") from None
+    return found
 
 
 def cost_of(records):
@@ -674,13 +723,22 @@ def supply_projection(costs, per_supply=18):
         return None
     reused = [cost_of(r) for r in costs["reused"].values()]
     mean = sum(reused) / len(reused)
-    return costs["sizing"]["core_seconds"] + sum(cost_of(r) for r in costs["refined"].values()) + \
+    total = costs["sizing"]["core_seconds"] + sum(cost_of(r) for r in costs["refined"].values()) + \
         (per_supply - refined) * mean
+    # a held reference point runs at each fresh corner, those not run yet at the mean of those that did
+    held = [summary["core_seconds"] for summary in costs.get("held", {}).values()]
+    if held:
+        total += sum(held) + (len(GRID_TEMPERATURES) - len(held)) * sum(held) / len(held)
+    return total
 
 
-def corner_notes(name, records):
-    """What a corner's records say beyond its cost: its past-reach checks and its doubled-window runs."""
+def corner_notes(name, records, held=None):
+    """What a corner's records say beyond its cost: its past-reach checks, its doubled-window runs and its
+    held reference point (held's summary)."""
     notes = []
+    if held:
+        notes.append(f"{name}: the reference point of {', '.join(held['cells'])} held at {held['steps']} steps, "
+                     f"trtol {held['trtol']:g}: {held['runs']} runs, {held['core_seconds']:.0f} core-seconds")
     past = next(iter(records.values())).get("past_reach")
     if past:
         misses = ", ".join(f"{cell} +{len(m['slews'])} slews/+{len(m['loads'])} loads"
@@ -816,7 +874,7 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
                              f"{grid_of(records)} | {sum(d['runs'] for d in records.values())} | "
                              f"{cost_of(records):.0f} | {first['commit']} |")
                 simulated.append(name)
-                notes += corner_notes(name, records)
+                notes += corner_notes(name, records, costs["held"].get(name))
         if notes:
             lines += [""] + [f"- {note}" for note in notes]
         projection = supply_projection(costs)
@@ -833,7 +891,7 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
     total, sources = release_projection(measured, kit) if len(kit) == 2 else (None, {})
     for supply, projection in rows:
         lines.append(f"- {supply}: {projection:.0f} core-seconds for its 18 corners (sizing, its refined corners, "
-                     f"the rest reused at the mean of those run).")
+                     f"the rest reused at the mean of those run, and any held reference points).")
     if total is None:
         lines.append("- The release set is not projected yet: no supply has run whole, or a kit corner has no "
                      "planned record.")

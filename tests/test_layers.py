@@ -14,7 +14,7 @@ LAYERS = {
     "ivshift.runs": 2, "ivshift.decks": 2,
     "ivshift.char.arcs": 3, "ivshift.char.grid": 3, "ivshift.char.measure": 3,
     "ivshift.char.capacitance": 4, "ivshift.char.plan": 4,
-    "ivshift.char.corner": 5, "ivshift.char.settled": 6, "ivshift.char.bench": 6,
+    "ivshift.char.corner": 5, "ivshift.char.settled": 6, "ivshift.char.bench": 6, "ivshift.char.held": 6,
     "ivshift.stress": 5, "ivshift.mapping": 3,
     "ivshift.ageing": 6, "ivshift.liberty": 6,
     "ivshift.release": 7, "ivshift.aged": 7, "ivshift.paths": 7, "ivshift.leaveout": 7,

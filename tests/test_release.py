@@ -346,6 +346,10 @@ def test_supply_projection_by_hand():
     assert release.supply_projection(dict(costs, reused={})) is None
     two = {name: costs["refined"][name] for name in ("tt_0p90V_m40C_fresh", "tt_0p90V_125C_fresh")}
     assert release.supply_projection(dict(costs, refined=two)) is None
+    # held reference points at two fresh corners, the other four at their mean
+    held = {"tt_0p90V_m40C_fresh": {"core_seconds": 100.0}, "tt_0p90V_25C_fresh": {"core_seconds": 140.0}}
+    assert release.supply_projection(dict(costs, held=held)) == pytest.approx(
+        6000 + 4000 + 5000 + 7000 + 15 * 1100 + 240 + 4 * 120)
 
 
 def test_corner_notes_name_past_reach_checks_and_doubled_runs():
@@ -354,6 +358,9 @@ def test_corner_notes_name_past_reach_checks_and_doubled_runs():
                                 "doubled_window": [{"state": "A_none", "slew": 690.0, "load": 0.3,
                                                     "error": "measure failed: cell_rise"}]}}
     notes = release.corner_notes("tt_0p55V_25C_10y", records)
+    held = {"cells": ["sg13g2_inv_1"], "steps": 60000, "trtol": 1, "runs": 2, "core_seconds": 6.4}
+    assert release.corner_notes("tt_1p20V_25C_fresh", {"sg13g2_inv_1": {}}, held) == [
+        "tt_1p20V_25C_fresh: the reference point of sg13g2_inv_1 held at 60000 steps, trtol 1: 2 runs, 6 core-seconds"]
     print(notes)
     assert notes == ["tt_0p55V_25C_10y: 40 past-reach checks from 31.76 to 80 ns, missed for sg13g2_inv_1 "
                      "+1 slews/+0 loads, refined on its own",

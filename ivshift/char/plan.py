@@ -170,6 +170,13 @@ def read_plan(folder, corner):
     tolerances = read_tolerances(data, steps, path)
     if tolerances:
         plan["trtol"] = tolerances
+    if "held" in data:
+        held = data["held"]
+        if not isinstance(held, list) or not all(isinstance(name, str) and name in steps for name in held):
+            raise PlanError(f"{path}: held must be a list of cells of the plan's [steps]")
+        if held and Corner.parse(data["corner"]).age != "fresh":
+            raise PlanError(f"{path}: only a fresh corner holds its reference point, not {data['corner']}")
+        plan["held"] = list(held)
     if "span_ns" in data:
         span = data["span_ns"]
         if not isinstance(span, (int, float)) or isinstance(span, bool) or not span > 0:
