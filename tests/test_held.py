@@ -8,9 +8,12 @@ import pytest
 
 from ivshift import release
 from ivshift.char import held
-from ivshift.char.corner import characterise
+from ivshift.char.corner import Setup, characterise
+from ivshift.char.measure import NS
 from ivshift.char.plan import PlanError, read_plan
 from ivshift.corners import Corner
+from ivshift.decks import TRTOL_FINE
+from ivshift.runs import Pool
 
 SLEWS = [0.0186, 0.174, 0.3294]
 LOADS = [0.0234, 0.039, 0.0648]
@@ -104,6 +107,16 @@ def test_hold_runs_the_point_again_and_leaves_the_rest(tmp_path):
         if table.startswith("cell_"):
             # the step probes' bound of 0.5% holds between the plan's count and the reference
             assert new[1][1] != old[1][1] and new[1][1] == pytest.approx(old[1][1], rel=0.005)
+
+    # a run of the same point built here, at the reference count and trtol 1, gives the same delays
+    setup = Setup(corner, ["sg13g2_inv_1"], tmp_path / "second", None, records["sg13g2_inv_1"]["span_ns"] * NS)
+    job = setup.arc_job("sg13g2_inv_1", setup.states["sg13g2_inv_1"][0], 0.174, [0.039], 60_000, trtol=TRTOL_FINE)
+    with Pool(1, root=tmp_path / "second" / "run") as pool:
+        second = pool.map(held.held_point, [(job,)])[0]
+    new = changed["sg13g2_inv_1"]["states"][state]["tables"]
+    print(f"cell_rise {new['cell_rise'][1][1]:.6g} held, {second['cell_rise']:.6g} from the second run")
+    assert [new[edge][1][1] for edge in held.EDGES] == pytest.approx([second[edge] for edge in held.EDGES], rel=1e-6), \
+        "test:held:second_run"
 
     summary = json.loads((tmp_path / "char" / corner.name / "held" / "held.json").read_text())
     assert summary["steps"] == held.STEPS and summary["cells"] == ["sg13g2_inv_1"] and summary["runs"] >= 2
