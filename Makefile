@@ -5,7 +5,7 @@ SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
 AGED ?= tt_1p20V_25C_1y tt_1p20V_25C_10y
 AGED_CI_CELLS ?= sg13g2_inv_1 sg13g2_nand2_2 sg13g2_nor3_1
 
-.PHONY: lib sample samples aged aged-lib aged-ci settled paths polarity k1 stress rd test pytest signoff report release supplies low bench inversion
+.PHONY: lib sample samples aged aged-lib aged-ci settled paths polarity k1 stress rd test pytest signoff report release supplies low bench inversion inversion-ci
 
 lib:
 	$(PYTHON) -m ivshift lib --refine -j $(JOBS) $(addprefix --corner ,$(SAMPLE))
@@ -55,7 +55,7 @@ signoff:
 		signoff run signoff/ivshift-aged-ci.toml || status=1; exit $$status
 
 # CI's items in order; each prints its wall-clock and CPU seconds, its children included
-CI_ITEMS = pytest sample aged-ci polarity paths signoff
+CI_ITEMS = pytest sample aged-ci polarity paths inversion-ci signoff
 
 test:
 	@for item in $(CI_ITEMS); do \
@@ -88,6 +88,16 @@ low:
 inversion:
 	$(PYTHON) -m ivshift inversion -j $(JOBS)
 	$(PYTHON) -m ivshift report --inversion build/release
+
+# sg13g2_inv_1 at the six temperatures of 1.20 V on the plans of tests/cases/inversion, written from a release by
+# python3 -m ivshift inversion --case-out, then its sweep and comparison; a miss must stand on signoff/pending
+INVERSION_CI ?= build/inversion-ci
+INVERSION_CI_CORNERS = $(foreach t,m40C 0C 25C 55C 85C 125C,tt_1p20V_$(t)_fresh)
+inversion-ci:
+	$(PYTHON) -m ivshift lib -j $(JOBS) --plan tests/cases/inversion --root $(INVERSION_CI) --cell sg13g2_inv_1 \
+		$(addprefix --corner ,$(INVERSION_CI_CORNERS))
+	mkdir -p $(INVERSION_CI)/plan && cp tests/cases/inversion/ivshift_tt_1p20V.sizing.json $(INVERSION_CI)/plan/
+	$(PYTHON) -m ivshift inversion -j $(JOBS) --vdd 1.20 --cell sg13g2_inv_1 --root $(INVERSION_CI)
 
 bench:
 	$(PYTHON) -m ivshift bench

@@ -205,15 +205,35 @@ def k1_sensitivity(args):
 
 
 def temperature_inversion(args):
+    """Exit status 1 when a miss stands on no row of the pending list, or a row of the supplies and cells run
+    no longer misses."""
     supplies = args.vdd or [1.20, 0.90, 0.55]
     cells = args.cell or CELLS
-    rows = []
+    if args.case_out:
+        for vdd in supplies:
+            for path in inversion.write_case(args.root, args.case_out, "tt", vdd, cells):
+                log(f"wrote {path}")
+        return 0
+    pending = Path(args.pending) if args.pending else DEFAULT_PENDING if DEFAULT_PENDING.is_file() else None
+    keys = inversion.listed(pending) if pending else None
+    if keys is None:
+        log(f"no {DEFAULT_PENDING} in {Path.cwd()} and no --pending given: the misses are printed, not compared")
+    wrong = []
     with Pool(args.jobs, root=Path(args.root) / "run" / f"inversion-{os.getpid()}") as pool:
         for vdd in supplies:
             outcome = inversion.supply_inversion(args.root, "tt", vdd, cells, pool)
-            rows += inversion.pending_rows(outcome)
-    for key, reason in rows:
-        log(f"misses: {key}  {reason}")
+            rows = inversion.pending_rows(outcome)
+            for key, reason in rows:
+                log(f"misses: {key}  {reason}")
+            if keys is not None:
+                unlisted, stale = inversion.against_list(rows, keys, outcome["supply"], cells)
+                wrong += [f"inversion miss not on {pending}: {key}" for key in unlisted]
+                wrong += [f"inversion row of {pending} no longer missed: {key}" for key in stale]
+    for line in wrong:
+        print(line, flush=True)
+    if wrong:
+        print(f"ivshift: {len(wrong)} inversion rows differ from {pending}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -399,7 +419,9 @@ def main(argv=None):
                        "Reads each default arc's delays at 0.174 ns and 0.039 pF from a supply's fresh release "
                        "libraries at the six grid temperatures, finds their turning points, sweeps the same arcs "
                        "in ngspice every 2.5 C, and writes the comparison to ROOT/inversion/tt_<supply>.json, "
-                       "with the sweeps' journals under ROOT/inversion/. A miss is printed as a pending row.")
+                       "with the sweeps' journals under ROOT/inversion/. A miss is printed as a pending row. Exit "
+                       "status 1 when a miss is not a row of the pending list, or a row of the supplies and cells "
+                       "run no longer misses.")
     inverted.add_argument("--vdd", type=float, action="append",
                           help="supply in volts, repeatable (default: 1.20, 0.90 and 0.55)")
     inverted.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
@@ -407,6 +429,12 @@ def main(argv=None):
     inverted.add_argument("--root", default="build/release",
                           help="the release's build folder, whose libraries and sizings are read and under whose "
                                "inversion/ the sweeps are kept (default: %(default)s)")
+    inverted.add_argument("--pending", help="pending list whose inversion rows the misses must equal (default: "
+                                            f"{DEFAULT_PENDING} of the current folder, when it has one)")
+    inverted.add_argument("--case-out", metavar="FOLDER",
+                          help="write the plans of each supply's six fresh corners for the cells, and its sizing "
+                               "for them, from the supply plans and sizings under --root into FOLDER, and run "
+                               "nothing")
     paths = command(commands, "paths", "time mapped designs with OpenSTA against ngspice",
                     "Maps designs onto each corner's library with Yosys, times their longest sensitised paths "
                     "with OpenSTA, on the library and on a copy of it for each other pin capacitance definition, and "

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from ivshift import inversion
+from ivshift.char.plan import read_plan
 from ivshift.inversion import BOUND_C, InversionError, compare, default_delays, fitted_turns, swept_turns
 
 LIBRARY_TEMPERATURES = [-40.0, 0.0, 25.0, 55.0, 85.0, 125.0]
@@ -300,3 +301,65 @@ def test_turning_points_of_the_sweep_against_batch_ngspice(tmp_path):
     # the fall edge has its minimum and the rise edge its maximum, about 17 C apart (design review L4)
     assert len(fall["minima"]) == 1 and len(rise["maxima"]) == 1
     assert 10.0 < rise["maxima"][0] - fall["minima"][0] < 25.0
+
+
+def test_misses_against_the_list_in_both_directions():
+    rows = [("inversion:tt_1p20V:sg13g2_inv_1/A/cell_rise", "+7.5 C"),
+            ("inversion:tt_1p20V:held:sweep:sg13g2_inv_1/A/cell_fall", "+0.03%")]
+    keys = {"inversion:tt_1p20V:sg13g2_inv_1/A/cell_rise", "inversion:tt_1p20V:held:library:sg13g2_inv_1/A/cell_rise",
+            "inversion:tt_1p20V:sg13g2_nand2_2/A/cell_rise", "inversion:tt_0p90V:sg13g2_inv_1/A/cell_rise",
+            "design:inversion"}
+    unlisted, stale = inversion.against_list(rows, keys, "tt_1p20V", ["sg13g2_inv_1"])
+    print(unlisted, stale)
+    # the other cell's and the other supply's rows lie outside the run
+    assert unlisted == ["inversion:tt_1p20V:held:sweep:sg13g2_inv_1/A/cell_fall"]
+    assert stale == ["inversion:tt_1p20V:held:library:sg13g2_inv_1/A/cell_rise"]
+    assert inversion.against_list(rows, {key for key, _ in rows}, "tt_1p20V", ["sg13g2_inv_1"]) == ([], [])
+    assert inversion.in_scope("inversion:tt_1p20V:sweep", "tt_1p20V", ["sg13g2_inv_1"])
+    assert not inversion.in_scope("inversion:tt_1p20Vx:sweep", "tt_1p20V", ["sg13g2_inv_1"])
+
+
+SUPPLY_PLAN = """supply = "tt_1p20V"
+span_ns = 72
+held = ["sg13g2_inv_1"]
+
+[steps]
+sg13g2_inv_1 = 25
+sg13g2_nand2_2 = 400
+
+[trtol]
+sg13g2_nand2_2 = 1
+
+[grid.sg13g2_inv_1]
+slews = [0.0186, 0.174, 6.0]
+loads = [0.001, 0.039, 0.3]
+
+[grid.sg13g2_nand2_2]
+slews = [0.0186, 0.174, 0.5, 6.0]
+loads = [0.001, 0.039, 0.3]
+"""
+
+
+def test_case_plans_written_from_a_supply_plan(tmp_path):
+    (tmp_path / "plan").mkdir()
+    (tmp_path / "plan" / "ivshift_tt_1p20V.plan.toml").write_text(SUPPLY_PLAN)
+    (tmp_path / "plan" / "ivshift_tt_1p20V.sizing.json").write_text(
+        '{"span_ns": 72, "steps": {"sg13g2_inv_1": 25, "sg13g2_nand2_2": 400}, "trtol": {"sg13g2_nand2_2": 1}}')
+    written = inversion.write_case(tmp_path, tmp_path / "case", "tt", 1.2, ["sg13g2_inv_1", "sg13g2_nand2_2"])
+    assert len(written) == 7
+    plan = read_plan(tmp_path / "case", "tt_1p20V_85C_fresh")
+    print(plan)
+    assert plan["held"] == ["sg13g2_inv_1"] and plan["trtol"] == {"sg13g2_nand2_2": 1} and plan["span_ns"] == 72
+    assert plan["grids"]["sg13g2_nand2_2"]["slews"] == [0.0186, 0.174, 0.5, 6.0]
+    # the case's sizing reads as a release's does
+    (tmp_path / "ci" / "plan").mkdir(parents=True)
+    (tmp_path / "case" / "ivshift_tt_1p20V.sizing.json").rename(tmp_path / "ci" / "plan" / "ivshift_tt_1p20V.sizing.json")
+    assert inversion.sizing_record(tmp_path / "ci", "tt", 1.2)[1:] == (
+        72.0, {"sg13g2_inv_1": 25, "sg13g2_nand2_2": 400}, {"sg13g2_nand2_2": 1})
+    with pytest.raises(InversionError, match="no grid or step count for sg13g2_xnor2_1"):
+        inversion.write_case(tmp_path, tmp_path / "case", "tt", 1.2, ["sg13g2_xnor2_1"])
+    (tmp_path / "plan" / "ivshift_tt_1p20V.plan.toml").write_text("supply = [")
+    with pytest.raises(InversionError, match="unreadable supply plan"):
+        inversion.write_case(tmp_path, tmp_path / "case", "tt", 1.2, ["sg13g2_inv_1"])
+    with pytest.raises(InversionError, match="no supply plan of tt_0p90V"):
+        inversion.write_case(tmp_path, tmp_path / "case", "tt", 0.9, ["sg13g2_inv_1"])
