@@ -5,7 +5,7 @@ SAMPLE ?= tt_1p20V_25C_fresh ss_1p08V_125C_fresh ff_1p32V_m40C_fresh
 AGED ?= tt_1p20V_25C_1y tt_1p20V_25C_10y
 AGED_CI_CELLS ?= sg13g2_inv_1 sg13g2_nand2_2 sg13g2_nor3_1
 
-.PHONY: lib sample samples aged aged-lib aged-ci settled paths polarity k1 stress rd test pytest signoff report release supplies low bench inversion inversion-ci
+.PHONY: lib sample samples aged aged-lib aged-ci settled paths polarity k1 stress rd study study-ci test pytest signoff report release supplies low bench inversion inversion-ci
 
 lib:
 	$(PYTHON) -m ivshift lib --refine -j $(JOBS) $(addprefix --corner ,$(SAMPLE))
@@ -47,6 +47,15 @@ stress:
 rd:
 	$(PYTHON) -m ivshift rd -j $(JOBS) --period 0.01 1 100
 
+# the method study on every PMOS of the six cells, its misses against signoff/pending, then its section of
+# doc/results.md
+study:
+	$(PYTHON) -m ivshift study -j $(JOBS)
+	$(PYTHON) -m ivshift report --study
+
+study-ci:
+	$(PYTHON) -m ivshift study -j $(JOBS) --cell sg13g2_nand2_2 --root build/study-ci
+
 pytest:
 	$(PYTHON) -m pytest -q -s tests
 
@@ -55,7 +64,7 @@ signoff:
 		signoff run signoff/ivshift-aged-ci.toml || status=1; exit $$status
 
 # CI's items in order; each prints its wall-clock and CPU seconds, its children included
-CI_ITEMS = pytest sample aged-ci polarity paths inversion-ci signoff
+CI_ITEMS = pytest sample aged-ci polarity paths inversion-ci study-ci signoff
 
 test:
 	@for item in $(CI_ITEMS); do \

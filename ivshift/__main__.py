@@ -21,11 +21,13 @@ from ivshift.release import (
 )
 from ivshift.report import (
     ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost, write_inversion, write_paths,
-    write_release, write_release_run,
+    write_release, write_release_run, write_study,
 )
 from ivshift.runs import Pool, log
 from ivshift.spice import EngineError, SpiceError
 from ivshift.stress import pmos_stress, read_workload, stress_table
+from ivshift.study import run as study_run
+from ivshift.study.config import CONFIG as STUDY_CONFIG, read_config as read_study_config
 
 KIT_CORNERS = ["tt_1p20V_25C_fresh", "ss_1p08V_125C_fresh", "ff_1p32V_m40C_fresh"]
 # the main job: the kit corners and the aged corners, at the committed plans
@@ -237,8 +239,41 @@ def temperature_inversion(args):
     return 0
 
 
+def method_study(args):
+    """Exit status 1 when a miss stands on no row of the pending list, or a row of the cells run no longer
+    misses."""
+    read_study_config(args.config)
+    cells = args.cell or CELLS
+    pending = Path(args.pending) if args.pending else DEFAULT_PENDING if DEFAULT_PENDING.is_file() else None
+    if pending is not None and not args.write_pending:
+        study_run.listed(pending)
+    command = "python3 -m ivshift study " + " ".join(args.argv)
+    record = study_run.run(cells, args.root, args.config, args.jobs, command.strip())
+    for line in study_run.console_lines(record):
+        print(line, flush=True)
+    log(f"study: wrote {study_run.record_path(args.root)}, {study_run.output_folder(args.root) / 'errors.csv'} and "
+        f"{study_run.output_folder(args.root) / 'histograms.txt'} in {record['wall_seconds']:.0f} s")
+    if pending is None:
+        log(f"no {DEFAULT_PENDING} in {Path.cwd()} and no --pending given: the misses are printed, not compared")
+        return 0
+    if args.write_pending:
+        log(f"study: wrote {len(record['pending'])} rows of {', '.join(cells)} into {study_run.write_pending(pending, record['pending'], cells)}")
+    unlisted, stale = study_run.against_list(record["pending"], study_run.listed(pending), cells)
+    wrong = [f"study miss not on {pending}: {key}" for key in unlisted]
+    wrong += [f"study row of {pending} no longer missed: {key}" for key in stale]
+    for line in wrong:
+        print(line, flush=True)
+    if wrong:
+        print(f"ivshift: {len(wrong)} study rows differ from {pending}", file=sys.stderr)
+        return 1
+    log(f"study: every one of the {len(record['pending'])} misses stands on {pending}")
+    return 0
+
+
 def write_report(args):
-    if args.inversion:
+    if args.study:
+        log(f"wrote {write_study(args.root)}")
+    elif args.inversion:
         log(f"wrote {write_inversion(args.inversion, args.supply or ['tt_1p20V', 'tt_0p90V', 'tt_0p55V'])}")
     elif args.ageing:
         log(f"wrote {write_ageing(args.root)}")
@@ -261,6 +296,7 @@ def write_report(args):
 COMMANDS = {
     "lib": characterise_corners, "settled": settle_corners, "paths": time_paths, "report": write_report,
     "stress": stress, "rd": age, "release": run_release, "inversion": temperature_inversion, "bench": run_bench, "polarity": check_polarity, "k1": k1_sensitivity,
+    "study": method_study,
 }
 
 
@@ -415,6 +451,31 @@ def main(argv=None):
                              "runs under ROOT (build/release)")
     report.add_argument("--supply", action="append",
                         help="supply of the inversion section, repeatable (default: tt_1p20V tt_0p90V tt_0p55V)")
+    report.add_argument("--study", action="store_true",
+                        help="rewrite only the method study section of doc/results.md, from ROOT/study/study.json")
+    studied = command(commands, "study", "shortcuts of NBTI estimation against full RD integration",
+                      "Runs the method study on every PMOS of the cells: full integration of each PMOS's "
+                      "pseudo-random stress waveform over 10 years against time slicing, waveform compression and "
+                      "extrapolation, scored at 1 day, 30 days, 1 year and 10 years against the study's 5% bound. "
+                      "It writes the stress table at the stress condition to ROOT/study/stress/tt.json, every figure "
+                      "to ROOT/study/study.json, the error of every method, cell, PMOS and time to "
+                      "ROOT/study/errors.csv and the error histograms to ROOT/study/histograms.txt, and keeps each "
+                      "finished PMOS in a journal under ROOT/study/, from which the same command resumes. It prints "
+                      "a histogram per method and cell, every miss and the verdict. Exit status 1 when a miss "
+                      "stands on no row of the pending list, or a row of the cells run no longer misses.")
+    studied.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
+    studied.add_argument("--config", default=str(STUDY_CONFIG),
+                         help="study configuration: seeds, period, scored times, slices, windows and bound "
+                              "(default: the package's, %(default)s)")
+    studied.add_argument("-j", "--jobs", type=int, default=1,
+                         help="worker processes, each running one PMOS at a time (default: %(default)s)")
+    studied.add_argument("--root", default="build", help="build folder; the study writes under ROOT/study/ "
+                                                         "(default: %(default)s)")
+    studied.add_argument("--pending", help="pending list whose study rows the misses must equal (default: "
+                                           f"{DEFAULT_PENDING} of the current folder, when it has one)")
+    studied.add_argument("--write-pending", action="store_true",
+                         help="replace the study rows of the cells run in the pending list by this run's misses "
+                              "before comparing")
     inverted = command(commands, "inversion", "turning points of delay over temperature",
                        "Reads each default arc's delays at 0.174 ns and 0.039 pF from a supply's fresh release "
                        "libraries at the six grid temperatures, finds their turning points, sweeps the same arcs "
@@ -491,6 +552,7 @@ def main(argv=None):
         each.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
         each.add_argument("--root", default="build", help=ROOT_HELP)
     args = parser.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)[1:]
     signal.signal(signal.SIGTERM, terminated)
 
     try:

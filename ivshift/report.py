@@ -16,6 +16,8 @@ from ivshift.corners import Corner
 from ivshift.kit import CELLS, Kit
 from ivshift.liberty import DEFINITION
 from ivshift.rd import RDError
+from ivshift.study import section as study_section
+from ivshift.study.config import StudyError
 
 RELEASE_CORNERS = 165
 # the release grid: its supplies, and the corners of each supply (six temperatures, three ages)
@@ -367,7 +369,7 @@ def kept_sections(path):
         return {}
     page = Path(path).read_text().rstrip("\n").split("\n")
     kept = {}
-    for title in (COST_TITLE, CI_TITLE):
+    for title in (COST_TITLE, CI_TITLE, study_section.TITLE):
         if title in page:
             start = page.index(title)
             end = next((i for i in range(start + 1, len(page)) if page[i].startswith("## ")), len(page))
@@ -381,7 +383,7 @@ def write(corners, root="build", path="doc/results.md"):
     for title, section in kept.items():
         while section and not section[-1]:
             section = section[:-1]
-        replace_section(path, title, section, "## Cost")
+        replace_section(path, title, section, COST_TITLE if title == study_section.TITLE else "## Cost")
     return path
 
 
@@ -586,6 +588,15 @@ def write_paths(corners, root="build", path="doc/results.md", release_root="buil
 
 def write_ageing(root="build", path="doc/results.md"):
     return replace_section(path, AGEING_TITLE, ageing_section(root), "## Cost")
+
+
+def write_study(root="build", path="doc/results.md"):
+    """The method study section after the stress and ΔVth section; the study simulates no corner."""
+    try:
+        lines, _ = study_section.section(root)
+    except StudyError as error:
+        raise ReportError(str(error)) from None
+    return replace_section(path, study_section.TITLE, lines, COST_TITLE)
 
 
 # aged corners

@@ -109,7 +109,8 @@ def test_inversion_bad_cell_and_missing_sizing(tmp_path):
              ["ivshift_tt_0p55V.sizing.json: no sizing of supply tt_0p55V"])
 
 
-COMMANDS = ["lib", "release", "bench", "settled", "paths", "stress", "rd", "polarity", "k1", "inversion", "report"]
+COMMANDS = ["lib", "release", "bench", "settled", "paths", "stress", "rd", "polarity", "k1", "inversion", "report",
+            "study"]
 
 
 def help_text(capsys, name):

@@ -166,7 +166,7 @@ def test_ci_section_puts_runs_side_by_side(tmp_path):
 
 
 def test_ci_items_from_the_makefile():
-    assert ci_items() == ["pytest", "sample", "aged-ci", "polarity", "paths", "signoff"]
+    assert ci_items() == ["pytest", "sample", "aged-ci", "polarity", "paths", "inversion-ci", "study-ci", "signoff"]
 
 
 def test_full_report_keeps_the_cost_and_ci_sections(tmp_path):
