@@ -48,9 +48,10 @@ rd:
 	$(PYTHON) -m ivshift rd -j $(JOBS) --period 0.01 1 100
 
 # the method study on every PMOS of the six cells, its misses against signoff/pending, then its section of
-# doc/results.md
+# doc/results.md; STUDY_FLAGS=--write-pending writes the run's misses into signoff/pending first
+STUDY_FLAGS ?=
 study:
-	$(PYTHON) -m ivshift study -j $(JOBS)
+	$(PYTHON) -m ivshift study -j $(JOBS) $(STUDY_FLAGS)
 	$(PYTHON) -m ivshift report --study
 
 study-ci:

@@ -230,6 +230,11 @@ def test_verdict_keeps_full_integration_when_every_shortcut_misses():
     assert score.verdict({"a": 1, "b": 4}, {"a": 9.0, "b": 2.0}, ["a", "b"]) == (score.FULL, None)
 
 
+@pytest.mark.parametrize("speed,chosen", [(0.99, score.FULL), (1.0, score.FULL), (1.01, "a")])
+def test_verdict_takes_no_shortcut_that_is_not_faster(speed, chosen):
+    assert score.verdict({"a": 0, "b": 3}, {"a": speed, "b": 50.0}, ["a", "b"])[0] == chosen
+
+
 def lookup_of(cell_inputs, stressed_keys):
     points = {}
     for index in range(1 << len(cell_inputs)):

@@ -66,15 +66,15 @@ def speedups(costs):
 
 
 def verdict(misses, speed, methods):
-    """The method the study would use: the fastest shortcut with no miss, else full integration.
+    """The method the study would use: the fastest shortcut with no miss that is faster than full
+    integration, else full integration.
 
     misses and speed are by method; methods lists the shortcuts in the study's order.
     """
-    clean = [m for m in methods if misses.get(m, 0) == 0]
-    if not clean:
-        return FULL, None
     best = None
-    for method in clean:
-        if best is None or speed[method] > speed[best]:
+    for method in methods:
+        if misses.get(method, 0) == 0 and speed[method] > 1 and (best is None or speed[method] > speed[best]):
             best = method
+    if best is None:
+        return FULL, None
     return best, speed[best]

@@ -62,15 +62,22 @@ def r_squared(record, method):
 
 def verdict_text(record):
     method, speedup = record["verdict"]["method"], record["verdict"]["speedup"]
-    misses, methods = record["misses"], record["methods"]
-    scored = sum(len(record["times"]) for _ in record["results"])
-    if method == FULL:
-        fewest = min(methods, key=lambda m: (misses[m], -record["speedups"][m]))
-        return (f"On these figures the study would keep full integration for the library, because no shortcut stays "
-                f"within {record['bound_pct']:g}% of it on every PMOS at every scored time. The fewest misses are "
-                f"those of {method_title(fewest, record)}, {misses[fewest]} of {scored}.")
-    return (f"On these figures the study would use {method_title(method, record)} for the library, because it is the "
-            f"fastest method with no miss, {speedup:.3g} times faster than full integration over the same PMOS.")
+    misses, methods, speed = record["misses"], record["methods"], record["speedups"]
+    if method != FULL:
+        return (f"On these figures the study would use {method_title(method, record)} for the library, because it "
+                f"is the fastest method with no miss, {speedup:.3g} times faster than full integration over the "
+                "same PMOS.")
+    clean = [m for m in methods if misses[m] == 0]
+    if clean:
+        return (f"On these figures the study would keep full integration for the library. Only "
+                f"{' and '.join(method_title(m, record) for m in clean)} stay within {record['bound_pct']:g}% of it on "
+                f"every PMOS at every scored time, and they are no faster (speed-up "
+                f"{' and '.join(f'{speed[m]:.3g}' for m in clean)}).")
+    scored = len(record["times"]) * len(record["results"])
+    fewest = min(methods, key=lambda m: (misses[m], -speed[m]))
+    return (f"On these figures the study would keep full integration for the library, because no shortcut stays "
+            f"within {record['bound_pct']:g}% of it on every PMOS at every scored time. The fewest misses are those "
+            f"of {method_title(fewest, record)}, {misses[fewest]} of {scored}.")
 
 
 def section(root="build"):
