@@ -419,3 +419,14 @@ def test_misses_must_stand_on_the_pending_list(tmp_path):
     assert written.returncode == 0 and rows and all(row_cell == "sg13g2_inv_1" for row_cell in map(study_run.row_cell, rows))
     assert "histogram time_slicing_k1000" in written.stdout and "verdict:" in written.stdout
     assert ivshift(*common).returncode == 0
+
+
+def test_errors_depend_on_xi2(tmp_path):
+    print("every method at one day on an inverter PMOS, with ξ2 as printed and with 0.5")
+    job = study_run.Job("sg13g2_inv_1", "XP0", ("A",), (True, False), KV, read_config(day_config(tmp_path)), CONSTANTS)
+    found = study_run.xi_sensitivity(job)
+    printed, beside = (found["xi2"][f"{v:g}"] for v in (CONSTANTS.xi2, study_run.XI2_BESIDE))
+    print({v: round(e["errors_pct"]["time_slicing_k1000"], 2) for v, e in found["xi2"].items()})
+    assert set(printed["errors_pct"]) == set(study_run.method_names(job.config))
+    assert beside["full_mv"] < printed["full_mv"]
+    assert abs(beside["errors_pct"]["time_slicing_k1000"]) < abs(printed["errors_pct"]["time_slicing_k1000"])

@@ -67,7 +67,7 @@ def read_config(path=CONFIG):
     def fail(message):
         raise StudyError(f"{path}: {message}")
 
-    # every table with exactly its keys
+    # check that every table holds exactly its keys
     for table, keys in KEYS.items():
         entry = data.get(table)
         if not isinstance(entry, dict):
@@ -101,7 +101,7 @@ def read_config(path=CONFIG):
     probability = number("waveform", "probability", 0, 1, open_low=True)
     seed = count("waveform", "seed", 0)
 
-    # scored times: whole periods, ascending
+    # read the scored times, whole periods in ascending order
     times = data.get("times")
     if not isinstance(times, dict) or not times:
         fail("no [times] table of scored times")
@@ -132,7 +132,7 @@ def read_config(path=CONFIG):
     if compression_window > CHUNK or fit_window > CHUNK:
         fail(f"the windows must not exceed {CHUNK} periods")
 
-    # none of the scored times may lie inside what a fit or statistic saw
+    # keep every scored time outside what a fit or statistic sees
     seen = max(compression_window, fit_window) * period
     inside = [name for name, value in scored.items() if value <= seen]
     if inside:

@@ -8,7 +8,7 @@ import math
 import multiprocessing
 import time
 import zlib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -75,7 +75,7 @@ def study_pmos(job):
     fit_marks = config.fit_times
     clock = time.process_time
 
-    # full integration and time slicing over the whole waveform
+    # integrate and slice the whole waveform
     full, full_record = phases.Integrator(temperature, constants), {}
     slicers = {k: methods.Slicer(k, period, temperature, constants) for k in config.slices}
     slice_records = {k: {} for k in config.slices}
@@ -113,7 +113,7 @@ def study_pmos(job):
             "dvth_mv": shifts(slice_records[k]), "phases": slicers[k].integrator.phases + 1,
             "cpu": seconds["draw"] + seconds[k]}
 
-    # extrapolation from points of the full integration over the fit window
+    # fit points of the full integration over the fit window
     began = clock()
     points = {}
     methods.full_piece(phases.Integrator(temperature, constants), head[:config.fit_window], period, fit_marks,
@@ -134,7 +134,7 @@ def study_pmos(job):
         result["methods"][f"extrapolation_{name}"] = {
             "dvth_mv": predicted, "cpu": seconds["draw_window"] + integration + clock() - began, **outcome}
 
-    # waveform compression, with statistics and regenerated runs, and by the mean alone
+    # compress with mean and deviation, then with the mean alone
     for method, mean_only in (("compression", False), ("compression_mean", True)):
         began = clock()
         stats = methods.statistics(head[:config.compression_window])
@@ -149,6 +149,25 @@ def study_pmos(job):
 
 def _study(job):
     return job.key, study_pmos(job)
+
+
+# ξ2 of the sensitivity run beside the one in use; with it the second design review (S3) found time slicing at
+# K = 1000 within about 1% at one day
+XI2_BESIDE = 0.5
+
+
+def xi_sensitivity(job):
+    """Every method's error at the first scored time on one PMOS, with ξ2 in use and with XI2_BESIDE."""
+    name, value = next(iter(job.config.times.items()))
+    config = replace(job.config, times={name: value})
+    errors = {}
+    for xi2 in (job.constants.xi2, XI2_BESIDE):
+        result = study_pmos(replace(job, config=config, constants=replace(job.constants, xi2=xi2)))
+        full = result["full"]["dvth_mv"][name]
+        errors[f"{xi2:g}"] = {"full_mv": full, "errors_pct": {
+            method: score.relative_error(entry["dvth_mv"][name], full)
+            for method, entry in result["methods"].items() if entry["dvth_mv"] is not None}}
+    return {"cell": job.cell, "device": job.device, "time": name, "xi2": errors}
 
 
 # scoring
@@ -329,7 +348,7 @@ def run(cells=CELLS, root="build", config_path=CONFIG, jobs=1, command="python3 
     commit = git_commit()
     folder = output_folder(root)
 
-    # operating points at the stress condition, the study's only ngspice runs
+    # simulate the operating points at the stress condition, the study's only ngspice runs
     table = stress_table("tt", [config.stress_vdd], [config.stress_temperature], cells, jobs=1, root=folder)
     work, unscored, duties = jobs_of(table, cells, config, constants)
     for entry in unscored:
@@ -361,6 +380,21 @@ def run(cells=CELLS, root="build", config_path=CONFIG, jobs=1, command="python3 
     for (cell, device), result in results.items():
         result["alpha"] = duties[(cell, device)]["alpha"]
         ordered.append(result)
+
+    # integrate the aged corners' square wave of each duty
+    scored = list(config.times.values())
+    cycles = rd.cycles_at(scored, config.period)
+    log(f"study: the square wave of each duty at a {config.period:g} s period, as the aged corners take it")
+    rd.prefetch([(r["alpha"], config.stress_temperature, config.period, cycles, constants) for r in ordered], jobs)
+    for result in ordered:
+        values = rd.shift(result["kv"], result["alpha"], config.period, config.stress_temperature, scored, constants)
+        result["square_wave_mv"] = dict(zip(config.times, (1000.0 * float(v) for v in values)))
+    probe = next((job for cell in cells for job in work[cell]), None)
+    sensitivity = None
+    if probe:
+        log(f"study: every method at {next(iter(config.times))} on {probe.cell} {probe.device} with ξ2 = "
+            f"{constants.xi2:g} and {XI2_BESIDE:g}")
+        sensitivity = xi_sensitivity(probe)
     rows, unfitted = score_rows(ordered, config)
     pending = pending_rows(rows, unfitted, config.bound_pct)
     table_summary = summary(rows, unfitted, config, cells)
@@ -406,6 +440,7 @@ def run(cells=CELLS, root="build", config_path=CONFIG, jobs=1, command="python3 
         "misses": misses,
         "pending": pending,
         "verdict": {"method": chosen, "speedup": chosen_speed},
+        "xi_sensitivity": sensitivity,
         "wall_seconds": round(time.time() - started, 1),
         "main_cpu_seconds": round(time.process_time() - cpu_start, 1),
     }

@@ -161,24 +161,30 @@ def section(root="build"):
             lines.append(f"| {method_title(method, record)} | {cell} | "
                          + " | ".join(cell_text(entries[name]) for name in times) + " |")
 
-    # speed
+    # time each method
+    draws = {FULL: "whole"} | {m: "whole" if m.startswith("time_slicing") else "window" for m in methods}
     lines += [
         "",
         f"CPU seconds of each method over the {devices} PMOS, measured side by side in the same run. Full "
-        "integration and time slicing read the whole waveform, so their figures include drawing it "
-        f"({sum(r['draw']['whole'] for r in record['results']):.0f} CPU seconds in all). Compression and "
-        f"extrapolation read only the first {window:,} periods, and their figures include that draw, the "
-        "statistics or the fit, and their own integration.",
+        "integration and time slicing read the whole waveform, so their first figure includes drawing its input "
+        f"patterns ({sum(r['draw']['whole'] for r in record['results']):.0f} CPU seconds in all). Compression and "
+        f"extrapolation read only the first {window:,} periods, and their first figure includes that draw, the "
+        "statistics or the fit and their own integration. The second figure leaves each method's draw of the input "
+        "patterns out.",
         "",
-        "| method | CPU seconds | speed-up over full integration | misses |",
-        "|---|---|---|---|",
-        f"| full integration | {record['costs'][FULL]:.1f} | 1 | - |",
+        "| method | CPU seconds | speed-up over full integration | CPU seconds without the draw | speed-up "
+        "without the draw | misses |",
+        "|---|---|---|---|---|---|",
     ]
+    own = {method: sum(r["methods"][method]["cpu"] if method != FULL else r["full"]["cpu"] for r in record["results"])
+           - sum(r["draw"][draws[method]] for r in record["results"]) for method in [FULL] + methods}
+    lines.append(f"| full integration | {record['costs'][FULL]:.1f} | 1 | {own[FULL]:.1f} | 1 | - |")
     for method in methods:
         lines.append(f"| {method_title(method, record)} | {record['costs'][method]:.2f} | "
-                     f"{record['speedups'][method]:.3g} | {record['misses'][method]} |")
+                     f"{record['speedups'][method]:.3g} | {own[method]:.2f} | {own[FULL] / own[method]:.3g} | "
+                     f"{record['misses'][method]} |")
 
-    # full integration per PMOS
+    # list full integration per PMOS
     lines += [
         "",
         "Full integration of each PMOS, with its cost:",
@@ -196,7 +202,44 @@ def section(root="build"):
         lines.append(f"| {entry['cell']} | {entry['device']} | {entry['alpha']:g} ({entry['kind']}, not scored) | 1 | "
                      + " | ".join("-" for _ in times) + " | - |")
 
-    # compression statistics
+    # compare the aged corners' square wave
+    lines += [
+        "",
+        "The aged corners take each PMOS's ΔVth from a square wave of its duty at the same period (ivshift/rd.py). "
+        "It is no method of the study, and its error against full integration of the pseudo-random waveform is "
+        "given beside:",
+        "",
+        "| cell | PMOS | duty | " + " | ".join(f"square wave {n} (mV)" for n in times) + " | "
+        + " | ".join(f"error {n}" for n in times) + " |",
+        "|---|---|---|" + "---|" * (2 * len(times)),
+    ]
+    for result in record["results"]:
+        square, full = result["square_wave_mv"], result["full"]["dvth_mv"]
+        lines.append(f"| {result['cell']} | {result['device']} | {result['alpha']:.4g} | "
+                     + " | ".join(f"{square[n]:.2f}" for n in times) + " | "
+                     + " | ".join(score.format_error(score.relative_error(square[n], full[n])) for n in times) + " |")
+
+    # show the errors' dependence on ξ2
+    sensitivity = record.get("xi_sensitivity")
+    if sensitivity:
+        values = list(sensitivity["xi2"])
+        lines += [
+            "",
+            f"The errors depend on ξ2. The same run scored every method on {sensitivity['cell']} "
+            f"{sensitivity['device']} at {sensitivity['time']} with ξ2 as printed and with {values[1]}, the value at "
+            "which the second design review (S3) found time slicing at K = 1,000 within about 1%, over a waveform "
+            f"that ends at {sensitivity['time']}:",
+            "",
+            "| method | " + " | ".join(f"error with ξ2 = {v}" for v in values) + " |",
+            "|---|" + "---|" * len(values),
+            "| full integration (mV) | " + " | ".join(f"{sensitivity['xi2'][v]['full_mv']:.2f}" for v in values) + " |",
+        ]
+        for method in methods:
+            found = [sensitivity["xi2"][v]["errors_pct"].get(method) for v in values]
+            lines.append(f"| {method_title(method, record)} | "
+                         + " | ".join("no fit" if e is None else score.format_error(e) for e in found) + " |")
+
+    # list the compression statistics
     lines += [
         "",
         f"Run lengths over the first {record['compression_window']:,} periods, in periods, and the draws taken "
@@ -214,7 +257,7 @@ def section(root="build"):
                      f"{stats['recovery']['mean']:.4f} | {stats['recovery']['sd']:.4f} | {entry['phases']:,} | "
                      f"{entry['redraws']:,} |")
 
-    # the reference's own figures
+    # print the reference's own figures
     lines += [
         "",
         "Figures of Online NBTI Wear-out Estimation, printed beside the project's and never used as pass marks. "
@@ -226,7 +269,7 @@ def section(root="build"):
     for text, where, kind in REFERENCE_FIGURES:
         lines.append(f"| {text} | {where} | {reference_counterpart(record, kind)} |")
 
-    # misses and verdict
+    # count the misses and give the verdict
     total = sum(record["misses"].values())
     lines += [
         "",
