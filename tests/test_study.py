@@ -430,3 +430,23 @@ def test_errors_depend_on_xi2(tmp_path):
     assert set(printed["errors_pct"]) == set(study_run.method_names(job.config))
     assert beside["full_mv"] < printed["full_mv"]
     assert abs(beside["errors_pct"]["time_slicing_k1000"]) < abs(printed["errors_pct"]["time_slicing_k1000"])
+
+
+def test_section_figures_by_hand():
+    from ivshift.study import section
+    assert section.accuracy([1.0, -3.0]) == pytest.approx(98.0)
+    assert section.accuracy([1.0, math.inf]) is None
+    record = {"methods": ["time_slicing_k10", "compression"], "compression_window": 100, "fit_window": 50,
+              "results": [{"full": {"cpu": 10.0}, "draw": {"whole": 6.0, "window": 0.5},
+                           "methods": {"time_slicing_k10": {"cpu": 8.0}, "compression": {"cpu": 3.0}}}] * 2}
+    assert section.own_seconds(record) == {score.FULL: 8.0, "time_slicing_k10": 4.0, "compression": 5.0}
+
+
+@pytest.mark.parametrize("text", [None, "{garbled"])
+def test_missing_or_garbled_study_record_fails(tmp_path, text):
+    from test_cli import ivshift, one_line
+    if text is not None:
+        (tmp_path / "study").mkdir()
+        (tmp_path / "study" / "study.json").write_text(text)
+    one_line(ivshift("report", "--study", "--root", str(tmp_path)), 2, "ivshift: error:",
+             ["study.json: " + ("no study record" if text is None else "unreadable study record")])

@@ -32,6 +32,19 @@ def method_title(method, record):
     return f"extrapolation, {record['families'][family]['title']}"
 
 
+def prose_title(method, record):
+    """A method's name inside a sentence."""
+    if method == "compression":
+        return "waveform compression by mean and standard deviation"
+    if method == "compression_mean":
+        return "waveform compression by the mean alone"
+    if method.startswith("time_slicing_k"):
+        return f"time slicing at K = {int(method.rsplit('k', 1)[1]):,}"
+    if method.startswith("extrapolation_"):
+        return f"extrapolation by the {record['families'][method.split('_', 1)[1]]['title']} fit"
+    return method_title(method, record)
+
+
 def cell_text(entry):
     if entry["count"] == 0:
         return f"no fit converged ({entry['unfitted']})"
@@ -64,20 +77,46 @@ def verdict_text(record):
     method, speedup = record["verdict"]["method"], record["verdict"]["speedup"]
     misses, methods, speed = record["misses"], record["methods"], record["speedups"]
     if method != FULL:
-        return (f"On these figures the study would use {method_title(method, record)} for the library, because it "
+        own = own_seconds(record)
+        return (f"On these figures the study would use {prose_title(method, record)} for the library, because it "
                 f"is the fastest method with no miss, {speedup:.3g} times faster than full integration over the "
-                "same PMOS.")
+                f"same PMOS. Its gain is the draw of the input patterns past the first {window_of(record):,} periods, "
+                f"which it does not need. Without the draws it runs {own[FULL] / own[method]:.3g} times as fast as "
+                "full integration.")
     clean = [m for m in methods if misses[m] == 0]
     if clean:
         return (f"On these figures the study would keep full integration for the library. Only "
-                f"{' and '.join(method_title(m, record) for m in clean)} stay within {record['bound_pct']:g}% of it on "
+                f"{' and '.join(prose_title(m, record) for m in clean)} stay within {record['bound_pct']:g}% of it on "
                 f"every PMOS at every scored time, and they are no faster (speed-up "
                 f"{' and '.join(f'{speed[m]:.3g}' for m in clean)}).")
     scored = len(record["times"]) * len(record["results"])
     fewest = min(methods, key=lambda m: (misses[m], -speed[m]))
     return (f"On these figures the study would keep full integration for the library, because no shortcut stays "
             f"within {record['bound_pct']:g}% of it on every PMOS at every scored time. The fewest misses are those "
-            f"of {method_title(fewest, record)}, {misses[fewest]} of {scored}.")
+            f"of {prose_title(fewest, record)}, {misses[fewest]} of {scored}.")
+
+
+def worst_square(record, times):
+    worst = []
+    for name in times:
+        errors = [score.relative_error(r["square_wave_mv"][name], r["full"]["dvth_mv"][name]) for r in record["results"]]
+        worst.append(f"{score.format_error(score.worst(errors))} at {name}")
+    return ", ".join(worst[:-1]) + " and " + worst[-1]
+
+
+def window_of(record):
+    return max(record["compression_window"], record["fit_window"])
+
+
+def own_seconds(record):
+    """CPU seconds of each method without its draw of the input patterns: the whole waveform's for full
+    integration and time slicing, the first window's for the others."""
+    own = {}
+    for method in [FULL] + record["methods"]:
+        draw = "whole" if method == FULL or method.startswith("time_slicing") else "window"
+        spent = sum(r["full"]["cpu"] if method == FULL else r["methods"][method]["cpu"] for r in record["results"])
+        own[method] = spent - sum(r["draw"][draw] for r in record["results"])
+    return own
 
 
 def section(root="build"):
@@ -87,7 +126,7 @@ def section(root="build"):
     cells = record["cells"]
     times = list(record["times"])
     devices = len(record["results"])
-    window = max(record["compression_window"], record["fit_window"])
+    window = window_of(record)
     stress = record["stress"]
     constants = record["constants"]
     families = record["families"]
@@ -108,7 +147,8 @@ def section(root="build"):
         "do not depend on K1 or Kv, but they do depend on ξ1 and ξ2, which as printed "
         f"({constants['xi1']:g} and {constants['xi2']:g}) make a 50% duty age a PMOS more than static stress. Every "
         "figure here is made with those constants, and the study's verdict stands on `signoff/pending` under "
-        "`design:rd:xi` until both have a cited source. The library keeps full integration until then.",
+        "`design:rd:xi` until both have a cited source. Until then the libraries keep full integration of a square "
+        "wave of each PMOS's duty, as the aged corners take it.",
         "",
         f"Every figure of this section was made by `{record['command']}` at commit {record['commit']} on "
         f"{record['date']}, with {record['jobs']} worker{'s' if record['jobs'] != 1 else ''}, in "
@@ -162,7 +202,7 @@ def section(root="build"):
                          + " | ".join(cell_text(entries[name]) for name in times) + " |")
 
     # time each method
-    draws = {FULL: "whole"} | {m: "whole" if m.startswith("time_slicing") else "window" for m in methods}
+    own = own_seconds(record)
     lines += [
         "",
         f"CPU seconds of each method over the {devices} PMOS, measured side by side in the same run. Full "
@@ -176,8 +216,6 @@ def section(root="build"):
         "without the draw | misses |",
         "|---|---|---|---|---|---|",
     ]
-    own = {method: sum(r["methods"][method]["cpu"] if method != FULL else r["full"]["cpu"] for r in record["results"])
-           - sum(r["draw"][draws[method]] for r in record["results"]) for method in [FULL] + methods}
     lines.append(f"| full integration | {record['costs'][FULL]:.1f} | 1 | {own[FULL]:.1f} | 1 | - |")
     for method in methods:
         lines.append(f"| {method_title(method, record)} | {record['costs'][method]:.2f} | "
@@ -207,7 +245,7 @@ def section(root="build"):
         "",
         "The aged corners take each PMOS's ΔVth from a square wave of its duty at the same period (ivshift/rd.py). "
         "It is no method of the study, and its error against full integration of the pseudo-random waveform is "
-        "given beside:",
+        f"given beside. Its worst error is {worst_square(record, times)}:",
         "",
         "| cell | PMOS | duty | " + " | ".join(f"square wave {n} (mV)" for n in times) + " | "
         + " | ".join(f"error {n}" for n in times) + " |",
@@ -226,9 +264,9 @@ def section(root="build"):
         lines += [
             "",
             f"The errors depend on ξ2. The same run scored every method on {sensitivity['cell']} "
-            f"{sensitivity['device']} at {sensitivity['time']} with ξ2 as printed and with {values[1]}, the value at "
-            "which the second design review (S3) found time slicing at K = 1,000 within about 1%, over a waveform "
-            f"that ends at {sensitivity['time']}:",
+            f"{sensitivity['device']} at {sensitivity['time']} with ξ2 as printed and with {values[1]}, over a "
+            f"waveform that ends at {sensitivity['time']}. With ξ2 = {values[1]} the second design review (S3) found "
+            "time slicing at K = 1,000 about 1% off on a 50% square wave of 1 s cycles:",
             "",
             "| method | " + " | ".join(f"error with ξ2 = {v}" for v in values) + " |",
             "|---|" + "---|" * len(values),
@@ -278,8 +316,8 @@ def section(root="build"):
         "them and an error histogram per method and cell, and writes the whole table to build/study/errors.csv "
         "and the histograms to build/study/histograms.txt.",
         "",
-        verdict_text(record) + " The verdict waits on `design:rd:xi`, and the library keeps full integration "
-        "until ξ1 and ξ2 have a cited source.",
+        verdict_text(record) + " The verdict waits on `design:rd:xi`, and the libraries keep full integration of "
+        "the square wave until ξ1 and ξ2 have a cited source.",
     ]
     return lines, []
 

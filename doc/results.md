@@ -643,6 +643,245 @@ The model depends on the stress period. The same PMOS at duty 0.5:
 
 One trajectory of 315,600,000 cycles (10 years at 1 s, duty 0.5, 125 C) took 7.2 CPU seconds and a peak of 313 MB in a fresh process, against a budget of 20 s and 2 GB. The whole run took 1133 s with 2 workers.
 
+## Method study
+
+The study compares three shortcuts of Online NBTI Wear-out Estimation with full integration of the RD model, every stress and recovery phase of the waveform to 10 years, on every PMOS of the six cells. Each PMOS's waveform comes from pseudo-random input patterns at a 1 s pattern period, each input high with probability 0.5, drawn from one generator per cell seeded with 20 and the cell's name, and passed through the cell's stress table at 1.20 V and 125 C. A stress phase is a run of consecutive stressed periods and a recovery phase a run of unstressed ones, and every phase runs through equations 2.7 and 2.8 of the RD model of section Stress and ΔVth. Each PMOS's Kv comes from its mean Vgs and Vth over its stressed states, as in the libraries.
+
+The RD model's constants come from a 90 nm study and were not fitted to SG13G2. The relative errors below do not depend on K1 or Kv, but they do depend on ξ1 and ξ2, which as printed (9e-10 and 5e-05) make a 50% duty age a PMOS more than static stress. Every figure here is made with those constants, and the study's verdict stands on `signoff/pending` under `design:rd:xi` until both have a cited source. Until then the libraries keep full integration of a square wave of each PMOS's duty, as the aged corners take it.
+
+Every figure of this section was made by `python3 -m ivshift study -j 1 --write-pending` at commit 7d00ac0 on 2026-12-23 05:07 UTC, with 1 worker, in 696 s wall-clock. The study simulates no corner with ngspice. Its only ngspice runs are the 58 operating points of the stress table at 1.20 V and 125 C (tt), which that run made at commit 7d00ac0.
+
+| method | reference | what it does |
+|---|---|---|
+| full integration | the reference | every stress and recovery phase of the waveform |
+| time slicing, K = 10, 100, 1,000 | Online NBTI Wear-out Estimation, Section 5.1 | each K periods merged into one stress phase of their stressed periods followed by one recovery phase of the rest; neighbouring phases of one kind join |
+| compression, mean and standard deviation | same, Section 6.1 | the mean and population standard deviation of the stress and recovery run lengths over the first 10,000 periods (the last run, cut by the window, left out), runs regenerated from normal distributions with seed 61 and the PMOS's name, a run at or below zero drawn again |
+| compression, mean only | same, Figure 6-2 | every run at its measured mean |
+| extrapolation | same, Section 6.2 and Table 5 | 20 points of the full integration at regular intervals over the first 10,000 periods, fitted by lmfit (leastsq) with each family below |
+
+The families of Table 5, whose formulas the transcription lost, are written with x = t / 10,000 s:
+
+| family | formula | R² median | R² lowest | converged |
+|---|---|---|---|---|
+| linear | ΔVth = a·x + b | 0.926070 | 0.923478 | 22 of 22 |
+| exponential | ΔVth = a·exp(b·x) | 0.880616 | 0.876556 | 22 of 22 |
+| quadratic polynomial | ΔVth = a·x² + b·x + c | 0.988232 | 0.986354 | 22 of 22 |
+| cubic polynomial | ΔVth = a·x³ + b·x² + c·x + d | 0.997554 | 0.995933 | 22 of 22 |
+| posynomial | ΔVth = a·x^b | 0.999320 | 0.998837 | 22 of 22 |
+| first-order logarithmic | ΔVth = a·ln(x) + b | 0.989717 | 0.986277 | 22 of 22 |
+| second-order logarithmic | ΔVth = a·ln(x) + b·ln(x)² + c | 0.999929 | 0.999580 | 22 of 22 |
+
+R² is printed beside each fit and is never used to rank one.
+
+Each method is scored by its relative error against full integration at 1d, 30d, 1y and 10y, none of which any fit or statistic saw (they see the first 10,000 s). The study's bound is 5%. Each entry gives the median error, the worst error and the count of misses over the cell's PMOS:
+
+| method | cell | 1d | 30d | 1y | 10y |
+|---|---|---|---|---|---|
+| time slicing, K = 10 | sg13g2_inv_1 | -4.87%, -4.87%, 0 | -0.82%, -0.82%, 0 | -0.23%, -0.23%, 0 | -0.07%, -0.07%, 0 |
+| time slicing, K = 10 | sg13g2_nand2_2 | -4.89%, -4.90%, 0 | -0.80%, -0.82%, 0 | -0.22%, -0.23%, 0 | -0.07%, -0.07%, 0 |
+| time slicing, K = 10 | sg13g2_nor3_1 | -4.86%, -5.29%, 1 | -1.95%, -2.99%, 0 | -1.50%, -2.80%, 0 | -1.38%, -2.76%, 0 |
+| time slicing, K = 10 | sg13g2_a221oi_1 | -5.04%, -5.28%, 3 | -1.43%, -2.72%, 0 | -0.87%, -2.35%, 0 | -0.73%, -2.26%, 0 |
+| time slicing, K = 10 | sg13g2_mux2_1 | -4.87%, -5.29%, 2 | -0.82%, -1.98%, 0 | -0.23%, -1.51%, 0 | -0.07%, -1.39%, 0 |
+| time slicing, K = 10 | sg13g2_xnor2_1 | -4.88%, -5.28%, 2 | -0.82%, -2.91%, 0 | -0.23%, -2.58%, 0 | -0.07%, -2.49%, 0 |
+| time slicing, K = 100 | sg13g2_inv_1 | -24.10%, -24.10%, 1 | -6.03%, -6.03%, 1 | -1.63%, -1.63%, 0 | -0.50%, -0.50%, 0 |
+| time slicing, K = 100 | sg13g2_nand2_2 | -24.13%, -24.16%, 2 | -5.99%, -6.04%, 2 | -1.62%, -1.62%, 0 | -0.50%, -0.51%, 0 |
+| time slicing, K = 100 | sg13g2_nor3_1 | -23.25%, -24.13%, 3 | -6.13%, -6.83%, 3 | -2.38%, -4.12%, 0 | -1.39%, -3.45%, 0 |
+| time slicing, K = 100 | sg13g2_a221oi_1 | -23.65%, -24.14%, 5 | -6.10%, -6.38%, 5 | -1.99%, -2.98%, 0 | -0.96%, -2.11%, 0 |
+| time slicing, K = 100 | sg13g2_mux2_1 | -24.02%, -24.14%, 6 | -6.03%, -6.19%, 6 | -1.62%, -2.40%, 0 | -0.51%, -1.42%, 0 |
+| time slicing, K = 100 | sg13g2_xnor2_1 | -24.01%, -24.11%, 5 | -6.02%, -6.51%, 5 | -1.63%, -3.21%, 0 | -0.50%, -2.36%, 0 |
+| time slicing, K = 1,000 | sg13g2_inv_1 | -45.00%, -45.00%, 1 | -20.15%, -20.15%, 1 | -6.29%, -6.29%, 1 | -1.89%, -1.89%, 0 |
+| time slicing, K = 1,000 | sg13g2_nand2_2 | -45.03%, -45.04%, 2 | -20.12%, -20.18%, 2 | -6.28%, -6.28%, 2 | -1.88%, -1.89%, 0 |
+| time slicing, K = 1,000 | sg13g2_nor3_1 | -44.03%, -45.03%, 3 | -19.14%, -20.12%, 3 | -6.44%, -7.22%, 3 | -2.58%, -4.20%, 0 |
+| time slicing, K = 1,000 | sg13g2_a221oi_1 | -44.47%, -45.03%, 5 | -19.65%, -20.21%, 5 | -6.33%, -6.68%, 5 | -2.24%, -3.17%, 0 |
+| time slicing, K = 1,000 | sg13g2_mux2_1 | -44.94%, -45.04%, 6 | -20.11%, -20.17%, 6 | -6.27%, -6.46%, 6 | -1.91%, -2.62%, 0 |
+| time slicing, K = 1,000 | sg13g2_xnor2_1 | -44.94%, -45.01%, 5 | -20.10%, -20.14%, 5 | -6.29%, -6.80%, 5 | -1.89%, -3.37%, 0 |
+| compression, mean and standard deviation | sg13g2_inv_1 | -0.43%, -0.43%, 0 | +0.13%, +0.13%, 0 | +0.25%, +0.25%, 0 | +0.28%, +0.28%, 0 |
+| compression, mean and standard deviation | sg13g2_nand2_2 | -0.23%, -0.24%, 0 | +0.31%, +0.38%, 0 | +0.40%, +0.41%, 0 | +0.41%, +0.42%, 0 |
+| compression, mean and standard deviation | sg13g2_nor3_1 | -3.02%, -6.14%, 1 | -2.47%, -5.30%, 1 | -2.51%, -5.19%, 1 | -2.47%, -5.25%, 1 |
+| compression, mean and standard deviation | sg13g2_a221oi_1 | -1.11%, -2.88%, 0 | -0.84%, -2.52%, 0 | -0.88%, -2.47%, 0 | -0.89%, -2.46%, 0 |
+| compression, mean and standard deviation | sg13g2_mux2_1 | -0.46%, -2.12%, 0 | -0.06%, -1.73%, 0 | -0.04%, -1.84%, 0 | -0.01%, -1.87%, 0 |
+| compression, mean and standard deviation | sg13g2_xnor2_1 | -0.60%, -4.00%, 0 | -0.07%, -3.70%, 0 | -0.01%, -3.67%, 0 | +0.06%, -3.65%, 0 |
+| compression, mean only | sg13g2_inv_1 | +0.54%, +0.54%, 0 | +0.26%, +0.26%, 0 | +0.19%, +0.19%, 0 | +0.22%, +0.22%, 0 |
+| compression, mean only | sg13g2_nand2_2 | +0.62%, +0.71%, 0 | +0.38%, +0.59%, 0 | +0.29%, +0.42%, 0 | +0.30%, +0.41%, 0 |
+| compression, mean only | sg13g2_nor3_1 | -1.10%, -2.59%, 0 | -1.31%, -2.93%, 0 | -1.46%, -3.04%, 0 | -1.45%, -3.10%, 0 |
+| compression, mean only | sg13g2_a221oi_1 | +0.21%, +0.59%, 0 | -0.27%, -0.65%, 0 | -0.36%, -0.80%, 0 | -0.37%, -0.81%, 0 |
+| compression, mean only | sg13g2_mux2_1 | +0.43%, +0.60%, 0 | -0.02%, -0.53%, 0 | -0.03%, -0.66%, 0 | -0.02%, -0.69%, 0 |
+| compression, mean only | sg13g2_xnor2_1 | +0.55%, -1.32%, 0 | +0.11%, -1.92%, 0 | +0.01%, -1.94%, 0 | +0.02%, -1.99%, 0 |
+| extrapolation, linear | sg13g2_inv_1 | +212.45%, +212.45%, 1 | +4.38e+03%, +4.38e+03%, 1 | +3.54e+04%, +3.54e+04%, 1 | +2.41e+05%, +2.41e+05%, 1 |
+| extrapolation, linear | sg13g2_nand2_2 | +208.01%, +208.94%, 2 | +4.31e+03%, +4.33e+03%, 2 | +3.48e+04%, +3.49e+04%, 2 | +2.37e+05%, +2.38e+05%, 2 |
+| extrapolation, linear | sg13g2_nor3_1 | +209.48%, +210.46%, 3 | +4.31e+03%, +4.38e+03%, 3 | +3.47e+04%, +3.54e+04%, 3 | +2.37e+05%, +2.41e+05%, 3 |
+| extrapolation, linear | sg13g2_a221oi_1 | +209.53%, +211.77%, 5 | +4.33e+03%, +4.37e+03%, 5 | +3.5e+04%, +3.53e+04%, 5 | +2.38e+05%, +2.4e+05%, 5 |
+| extrapolation, linear | sg13g2_mux2_1 | +209.63%, +211.96%, 6 | +4.33e+03%, +4.39e+03%, 6 | +3.5e+04%, +3.55e+04%, 6 | +2.38e+05%, +2.42e+05%, 6 |
+| extrapolation, linear | sg13g2_xnor2_1 | +210.25%, +211.98%, 5 | +4.35e+03%, +4.38e+03%, 5 | +3.51e+04%, +3.54e+04%, 5 | +2.39e+05%, +2.41e+05%, 5 |
+| extrapolation, exponential | sg13g2_inv_1 | +9.53e+03%, +9.53e+03%, 1 | +1.79e+75%, +1.79e+75%, 1 | +inf%, +inf%, 1 | +inf%, +inf%, 1 |
+| extrapolation, exponential | sg13g2_nand2_2 | +8.65e+03%, +8.76e+03%, 2 | +7.95e+73%, +1.07e+74%, 2 | +inf%, +inf%, 2 | +inf%, +inf%, 2 |
+| extrapolation, exponential | sg13g2_nor3_1 | +9.06e+03%, +1.07e+04%, 3 | +3.21e+74%, +1.91e+77%, 3 | +inf%, +inf%, 3 | +inf%, +inf%, 3 |
+| extrapolation, exponential | sg13g2_a221oi_1 | +8.77e+03%, +9.09e+03%, 5 | +8.19e+73%, +3.08e+74%, 5 | +inf%, +inf%, 5 | +inf%, +inf%, 5 |
+| extrapolation, exponential | sg13g2_mux2_1 | +8.96e+03%, +9.05e+03%, 6 | +2.05e+74%, +3.34e+74%, 6 | +inf%, +inf%, 6 | +inf%, +inf%, 6 |
+| extrapolation, exponential | sg13g2_xnor2_1 | +9.14e+03%, +9.52e+03%, 5 | +4.68e+74%, +1.75e+75%, 5 | +inf%, +inf%, 5 | +inf%, +inf%, 5 |
+| extrapolation, quadratic polynomial | sg13g2_inv_1 | -2e+03%, -2e+03%, 1 | -1.18e+06%, -1.18e+06%, 1 | -1.15e+08%, -1.15e+08%, 1 | -7.84e+09%, -7.84e+09%, 1 |
+| extrapolation, quadratic polynomial | sg13g2_nand2_2 | -1.92e+03%, -1.94e+03%, 2 | -1.14e+06%, -1.15e+06%, 2 | -1.11e+08%, -1.12e+08%, 2 | -7.54e+09%, -7.6e+09%, 2 |
+| extrapolation, quadratic polynomial | sg13g2_nor3_1 | -1.93e+03%, -1.96e+03%, 3 | -1.14e+06%, -1.15e+06%, 3 | -1.11e+08%, -1.12e+08%, 3 | -7.56e+09%, -7.62e+09%, 3 |
+| extrapolation, quadratic polynomial | sg13g2_a221oi_1 | -1.94e+03%, -1.95e+03%, 5 | -1.15e+06%, -1.15e+06%, 5 | -1.12e+08%, -1.12e+08%, 5 | -7.61e+09%, -7.62e+09%, 5 |
+| extrapolation, quadratic polynomial | sg13g2_mux2_1 | -1.91e+03%, -1.96e+03%, 6 | -1.14e+06%, -1.16e+06%, 6 | -1.11e+08%, -1.13e+08%, 6 | -7.52e+09%, -7.69e+09%, 6 |
+| extrapolation, quadratic polynomial | sg13g2_xnor2_1 | -1.92e+03%, -1.98e+03%, 5 | -1.14e+06%, -1.17e+06%, 5 | -1.11e+08%, -1.14e+08%, 5 | -7.56e+09%, -7.75e+09%, 5 |
+| extrapolation, cubic polynomial | sg13g2_inv_1 | +2.5e+04%, +2.5e+04%, 1 | +4.61e+08%, +4.61e+08%, 1 | +5.47e+11%, +5.47e+11%, 1 | +3.72e+14%, +3.72e+14%, 1 |
+| extrapolation, cubic polynomial | sg13g2_nand2_2 | +2.5e+04%, +2.5e+04%, 2 | +4.61e+08%, +4.61e+08%, 2 | +5.46e+11%, +5.47e+11%, 2 | +3.72e+14%, +3.72e+14%, 2 |
+| extrapolation, cubic polynomial | sg13g2_nor3_1 | +2.44e+04%, +2.48e+04%, 3 | +4.53e+08%, +4.57e+08%, 3 | +5.37e+11%, +5.42e+11%, 3 | +3.65e+14%, +3.68e+14%, 3 |
+| extrapolation, cubic polynomial | sg13g2_a221oi_1 | +2.47e+04%, +2.55e+04%, 5 | +4.55e+08%, +4.68e+08%, 5 | +5.4e+11%, +5.56e+11%, 5 | +3.67e+14%, +3.78e+14%, 5 |
+| extrapolation, cubic polynomial | sg13g2_mux2_1 | +2.49e+04%, +2.54e+04%, 6 | +4.57e+08%, +4.67e+08%, 6 | +5.43e+11%, +5.54e+11%, 6 | +3.69e+14%, +3.77e+14%, 6 |
+| extrapolation, cubic polynomial | sg13g2_xnor2_1 | +2.47e+04%, +2.68e+04%, 5 | +4.53e+08%, +4.91e+08%, 5 | +5.38e+11%, +5.83e+11%, 5 | +3.66e+14%, +3.96e+14%, 5 |
+| extrapolation, posynomial | sg13g2_inv_1 | +12.96%, +12.96%, 1 | +62.91%, +62.91%, 1 | +122.60%, +122.60%, 1 | +199.01%, +199.01%, 1 |
+| extrapolation, posynomial | sg13g2_nand2_2 | +11.11%, +11.48%, 2 | +56.59%, +57.71%, 2 | +110.24%, +112.00%, 2 | +177.87%, +180.66%, 2 |
+| extrapolation, posynomial | sg13g2_nor3_1 | +12.04%, +12.15%, 3 | +60.50%, +65.00%, 3 | +117.04%, +130.24%, 3 | +188.76%, +215.48%, 3 |
+| extrapolation, posynomial | sg13g2_a221oi_1 | +11.66%, +12.52%, 5 | +58.20%, +60.24%, 5 | +112.16%, +116.71%, 5 | +180.12%, +188.19%, 5 |
+| extrapolation, posynomial | sg13g2_mux2_1 | +11.73%, +12.49%, 6 | +58.50%, +60.18%, 6 | +114.04%, +116.08%, 6 | +183.81%, +187.60%, 6 |
+| extrapolation, posynomial | sg13g2_xnor2_1 | +11.97%, +12.68%, 5 | +59.31%, +62.23%, 5 | +115.45%, +121.42%, 5 | +186.82%, +196.60%, 5 |
+| extrapolation, first-order logarithmic | sg13g2_inv_1 | -15.42%, -15.42%, 1 | -33.32%, -33.32%, 1 | -45.92%, -45.92%, 1 | -56.62%, -56.62%, 1 |
+| extrapolation, first-order logarithmic | sg13g2_nand2_2 | -15.96%, -16.14%, 2 | -33.98%, -34.23%, 2 | -46.55%, -46.72%, 2 | -57.17%, -57.31%, 2 |
+| extrapolation, first-order logarithmic | sg13g2_nor3_1 | -16.17%, -17.26%, 3 | -34.13%, -35.19%, 3 | -46.67%, -47.44%, 3 | -57.26%, -57.84%, 3 |
+| extrapolation, first-order logarithmic | sg13g2_a221oi_1 | -15.54%, -16.14%, 5 | -33.66%, -34.26%, 5 | -46.25%, -46.71%, 5 | -56.94%, -57.32%, 5 |
+| extrapolation, first-order logarithmic | sg13g2_mux2_1 | -15.71%, -16.00%, 6 | -33.67%, -34.30%, 6 | -46.30%, -46.78%, 6 | -56.99%, -57.38%, 6 |
+| extrapolation, first-order logarithmic | sg13g2_xnor2_1 | -15.62%, -15.90%, 5 | -33.63%, -33.87%, 5 | -46.22%, -46.41%, 5 | -56.88%, -57.05%, 5 |
+| extrapolation, second-order logarithmic | sg13g2_inv_1 | -0.40%, -0.40%, 0 | -0.67%, -0.67%, 0 | -6.01%, -6.01%, 1 | -14.40%, -14.40%, 1 |
+| extrapolation, second-order logarithmic | sg13g2_nand2_2 | -0.69%, -0.76%, 0 | -0.76%, -0.79%, 0 | -5.95%, -6.07%, 2 | -14.23%, -14.42%, 2 |
+| extrapolation, second-order logarithmic | sg13g2_nor3_1 | -0.67%, -1.36%, 0 | -0.41%, +1.68%, 0 | -5.45%, -5.74%, 2 | -13.67%, -13.78%, 3 |
+| extrapolation, second-order logarithmic | sg13g2_a221oi_1 | +0.13%, +2.69%, 0 | +0.25%, +5.80%, 1 | -4.95%, -6.76%, 2 | -13.34%, -15.07%, 5 |
+| extrapolation, second-order logarithmic | sg13g2_mux2_1 | -0.51%, +1.39%, 0 | -0.60%, +3.27%, 0 | -5.73%, -6.01%, 4 | -14.03%, -14.38%, 6 |
+| extrapolation, second-order logarithmic | sg13g2_xnor2_1 | -0.08%, -0.36%, 0 | -0.00%, +1.08%, 0 | -5.14%, -5.48%, 3 | -13.43%, -13.88%, 5 |
+
+CPU seconds of each method over the 22 PMOS, measured side by side in the same run. Full integration and time slicing read the whole waveform, so their first figure includes drawing its input patterns (211 CPU seconds in all). Compression and extrapolation read only the first 10,000 periods, and their first figure includes that draw, the statistics or the fit and their own integration. The second figure leaves each method's draw of the input patterns out.
+
+| method | CPU seconds | speed-up over full integration | CPU seconds without the draw | speed-up without the draw | misses |
+|---|---|---|---|---|---|
+| full integration | 313.4 | 1 | 102.4 | 1 | - |
+| time slicing, K = 10 | 272.18 | 1.15 | 61.20 | 1.67 | 8 |
+| time slicing, K = 100 | 220.34 | 1.42 | 9.36 | 10.9 | 44 |
+| time slicing, K = 1,000 | 215.09 | 1.46 | 4.11 | 24.9 | 66 |
+| compression, mean and standard deviation | 163.31 | 1.92 | 163.30 | 0.627 | 4 |
+| compression, mean only | 111.86 | 2.8 | 111.85 | 0.915 | 0 |
+| extrapolation, linear | 0.08 | 3.78e+03 | 0.07 | 1.38e+03 | 88 |
+| extrapolation, exponential | 0.08 | 3.87e+03 | 0.07 | 1.42e+03 | 88 |
+| extrapolation, quadratic polynomial | 0.08 | 4.14e+03 | 0.07 | 1.53e+03 | 88 |
+| extrapolation, cubic polynomial | 0.08 | 3.95e+03 | 0.07 | 1.45e+03 | 88 |
+| extrapolation, posynomial | 0.08 | 4.09e+03 | 0.07 | 1.51e+03 | 88 |
+| extrapolation, first-order logarithmic | 0.07 | 4.42e+03 | 0.06 | 1.65e+03 | 88 |
+| extrapolation, second-order logarithmic | 0.08 | 4.16e+03 | 0.07 | 1.54e+03 | 37 |
+
+Full integration of each PMOS, with its cost:
+
+| cell | PMOS | duty | phases | ΔVth 1d (mV) | ΔVth 30d (mV) | ΔVth 1y (mV) | ΔVth 10y (mV) | CPU seconds (draw, integration) |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | XP0 | 0.5 | 157,805,847 | 22.25 | 42.22 | 64.73 | 95.24 | 15.5 (6.1, 9.4) |
+| sg13g2_nand2_2 | XP1 | 0.5 | 157,796,927 | 22.26 | 42.24 | 64.73 | 95.24 | 14.2 (7.3, 6.8) |
+| sg13g2_nand2_2 | XP0 | 0.5 | 157,808,800 | 22.27 | 42.17 | 64.71 | 95.26 | 15.3 (8.2, 7.1) |
+| sg13g2_nor3_1 | XP2 | 0.125 | 69,007,627 | 16.32 | 31.31 | 48.11 | 70.87 | 11.4 (9.3, 2.1) |
+| sg13g2_nor3_1 | XP1 | 0.375 | 147,922,959 | 20.10 | 37.84 | 58.01 | 85.35 | 15.7 (11.1, 4.6) |
+| sg13g2_nor3_1 | XP0 | 0.5 | 157,798,919 | 22.26 | 42.21 | 64.72 | 95.24 | 14.8 (10.0, 4.8) |
+| sg13g2_a221oi_1 | XP2 | 0.2812 | 127,585,146 | 19.40 | 36.70 | 56.28 | 82.82 | 18.9 (15.0, 3.9) |
+| sg13g2_a221oi_1 | XP4 | 0.4375 | 155,338,182 | 21.28 | 40.33 | 61.79 | 90.93 | 18.5 (13.9, 4.6) |
+| sg13g2_a221oi_1 | XP1 | 0.4375 | 155,329,673 | 21.29 | 40.31 | 61.79 | 90.95 | 17.8 (13.4, 4.4) |
+| sg13g2_a221oi_1 | XP3 | 0.5 | 157,800,628 | 22.25 | 42.25 | 64.71 | 95.25 | 17.6 (13.2, 4.4) |
+| sg13g2_a221oi_1 | XP0 | 0.5 | 157,787,613 | 22.25 | 42.19 | 64.71 | 95.25 | 17.9 (13.4, 4.5) |
+| sg13g2_mux2_1 | XP1 | 0.5 | 157,783,796 | 22.23 | 42.14 | 64.62 | 95.16 | 13.2 (8.8, 4.4) |
+| sg13g2_mux2_1 | XP5 | 0.5 | 157,798,707 | 22.22 | 42.24 | 64.72 | 95.25 | 12.8 (8.5, 4.2) |
+| sg13g2_mux2_1 | XP4 | 0.375 | 147,938,999 | 20.72 | 39.10 | 59.93 | 88.18 | 12.9 (8.8, 4.1) |
+| sg13g2_mux2_1 | XP0 | 0.5 | 157,783,796 | 22.18 | 42.04 | 64.46 | 94.92 | 14.7 (10.0, 4.6) |
+| sg13g2_mux2_1 | XP3 | 0.5 | 157,783,796 | 22.17 | 42.17 | 64.63 | 95.09 | 13.0 (8.6, 4.4) |
+| sg13g2_mux2_1 | XP2 | 0.375 | 147,935,917 | 20.74 | 39.09 | 59.93 | 88.21 | 12.4 (8.4, 4.0) |
+| sg13g2_xnor2_1 | XP4 | 0.25 | 118,343,357 | 18.92 | 35.85 | 54.90 | 80.84 | 10.4 (7.1, 3.3) |
+| sg13g2_xnor2_1 | XP3 | 0.25 | 118,349,027 | 18.92 | 35.83 | 54.92 | 80.82 | 10.2 (7.0, 3.2) |
+| sg13g2_xnor2_1 | XP2 | 0.5 | 157,798,538 | 22.25 | 42.21 | 64.71 | 95.24 | 12.2 (7.8, 4.3) |
+| sg13g2_xnor2_1 | XP1 | 0.5 | 157,796,456 | 22.13 | 42.04 | 64.47 | 94.88 | 12.2 (7.6, 4.6) |
+| sg13g2_xnor2_1 | XP0 | 0.5 | 157,798,538 | 22.16 | 42.05 | 64.46 | 94.87 | 11.8 (7.3, 4.5) |
+
+The aged corners take each PMOS's ΔVth from a square wave of its duty at the same period (ivshift/rd.py). It is no method of the study, and its error against full integration of the pseudo-random waveform is given beside. Its worst error is +5.23% at 1d, -1.60% at 30d, -2.48% at 1y and -2.74% at 10y:
+
+| cell | PMOS | duty | square wave 1d (mV) | square wave 30d (mV) | square wave 1y (mV) | square wave 10y (mV) | error 1d | error 30d | error 1y | error 10y |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | XP0 | 0.5 | 23.36 | 42.55 | 64.85 | 95.32 | +4.96% | +0.79% | +0.19% | +0.08% |
+| sg13g2_nand2_2 | XP1 | 0.5 | 23.36 | 42.55 | 64.85 | 95.32 | +4.94% | +0.72% | +0.19% | +0.09% |
+| sg13g2_nand2_2 | XP0 | 0.5 | 23.36 | 42.55 | 64.85 | 95.32 | +4.90% | +0.90% | +0.22% | +0.07% |
+| sg13g2_nor3_1 | XP2 | 0.125 | 17.06 | 30.81 | 46.91 | 68.93 | +4.53% | -1.60% | -2.48% | -2.74% |
+| sg13g2_nor3_1 | XP1 | 0.375 | 20.83 | 37.80 | 57.59 | 84.63 | +3.64% | -0.10% | -0.72% | -0.84% |
+| sg13g2_nor3_1 | XP0 | 0.5 | 23.36 | 42.55 | 64.85 | 95.32 | +4.92% | +0.80% | +0.20% | +0.08% |
+| sg13g2_a221oi_1 | XP2 | 0.2812 | 20.12 | 36.43 | 55.48 | 81.53 | +3.67% | -0.73% | -1.41% | -1.56% |
+| sg13g2_a221oi_1 | XP4 | 0.4375 | 22.25 | 40.44 | 61.62 | 90.57 | +4.54% | +0.28% | -0.26% | -0.40% |
+| sg13g2_a221oi_1 | XP1 | 0.4375 | 22.25 | 40.44 | 61.62 | 90.57 | +4.49% | +0.31% | -0.27% | -0.42% |
+| sg13g2_a221oi_1 | XP3 | 0.5 | 23.36 | 42.55 | 64.85 | 95.32 | +4.99% | +0.70% | +0.23% | +0.07% |
+| sg13g2_a221oi_1 | XP0 | 0.5 | 23.36 | 42.55 | 64.85 | 95.32 | +4.98% | +0.86% | +0.23% | +0.07% |
+| sg13g2_mux2_1 | XP1 | 0.5 | 23.33 | 42.49 | 64.77 | 95.19 | +4.92% | +0.82% | +0.22% | +0.03% |
+| sg13g2_mux2_1 | XP5 | 0.5 | 23.36 | 42.55 | 64.85 | 95.32 | +5.14% | +0.71% | +0.21% | +0.07% |
+| sg13g2_mux2_1 | XP4 | 0.375 | 21.52 | 39.05 | 59.49 | 87.43 | +3.86% | -0.12% | -0.73% | -0.85% |
+| sg13g2_mux2_1 | XP0 | 0.5 | 23.27 | 42.38 | 64.61 | 94.95 | +4.92% | +0.82% | +0.22% | +0.03% |
+| sg13g2_mux2_1 | XP3 | 0.5 | 23.33 | 42.49 | 64.76 | 95.19 | +5.23% | +0.75% | +0.21% | +0.10% |
+| sg13g2_mux2_1 | XP2 | 0.375 | 21.52 | 39.05 | 59.49 | 87.43 | +3.74% | -0.10% | -0.73% | -0.89% |
+| sg13g2_xnor2_1 | XP4 | 0.25 | 19.60 | 35.47 | 54.02 | 79.38 | +3.57% | -1.05% | -1.61% | -1.81% |
+| sg13g2_xnor2_1 | XP3 | 0.25 | 19.60 | 35.47 | 54.02 | 79.38 | +3.60% | -0.99% | -1.63% | -1.78% |
+| sg13g2_xnor2_1 | XP2 | 0.5 | 23.36 | 42.55 | 64.85 | 95.32 | +4.98% | +0.80% | +0.22% | +0.08% |
+| sg13g2_xnor2_1 | XP1 | 0.5 | 23.27 | 42.38 | 64.61 | 94.95 | +5.12% | +0.82% | +0.20% | +0.07% |
+| sg13g2_xnor2_1 | XP0 | 0.5 | 23.27 | 42.38 | 64.61 | 94.95 | +4.98% | +0.80% | +0.22% | +0.08% |
+
+The errors depend on ξ2. The same run scored every method on sg13g2_inv_1 XP0 at 1d with ξ2 as printed and with 0.5, over a waveform that ends at 1d. With ξ2 = 0.5 the second design review (S3) found time slicing at K = 1,000 about 1% off on a 50% square wave of 1 s cycles:
+
+| method | error with ξ2 = 5e-05 | error with ξ2 = 0.5 |
+|---|---|---|
+| full integration (mV) | 22.25 | 5.24 |
+| time slicing, K = 10 | -4.87% | -0.15% |
+| time slicing, K = 100 | -24.10% | -1.13% |
+| time slicing, K = 1,000 | -45.00% | -4.43% |
+| compression, mean and standard deviation | -0.32% | -1.73% |
+| compression, mean only | +0.54% | +0.02% |
+| extrapolation, linear | +212.45% | +157.09% |
+| extrapolation, exponential | +9.53e+03% | +1.29e+03% |
+| extrapolation, quadratic polynomial | -2e+03% | -2.01e+03% |
+| extrapolation, cubic polynomial | +2.5e+04% | +2.65e+04% |
+| extrapolation, posynomial | +12.96% | -0.58% |
+| extrapolation, first-order logarithmic | -15.42% | -10.96% |
+| extrapolation, second-order logarithmic | -0.40% | -9.29% |
+
+Run lengths over the first 10,000 periods, in periods, and the draws taken again because they came out at or below zero:
+
+| cell | PMOS | stress runs | stress mean | stress SD | recovery runs | recovery mean | recovery SD | regenerated phases | redraws |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | XP0 | 2485 | 2.0237 | 1.4554 | 2485 | 1.9996 | 1.4087 | 140,700,741 | 12,234,177 |
+| sg13g2_nand2_2 | XP1 | 2501 | 2.0084 | 1.4662 | 2502 | 1.9888 | 1.3758 | 141,652,809 | 12,286,631 |
+| sg13g2_nand2_2 | XP0 | 2515 | 2.0119 | 1.4284 | 2515 | 1.9634 | 1.3891 | 142,608,315 | 12,250,226 |
+| sg13g2_nor3_1 | XP2 | 1089 | 1.1313 | 0.3714 | 1089 | 8.0478 | 7.4870 | 56,699,553 | 4,697,035 |
+| sg13g2_nor3_1 | XP1 | 2356 | 1.5586 | 0.9266 | 2356 | 2.6855 | 2.0974 | 132,939,948 | 10,627,503 |
+| sg13g2_nor3_1 | XP0 | 2505 | 1.9840 | 1.4121 | 2506 | 2.0068 | 1.4340 | 141,756,748 | 12,401,264 |
+| sg13g2_a221oi_1 | XP2 | 1995 | 1.4602 | 0.8298 | 1995 | 3.5514 | 3.0435 | 109,126,585 | 9,778,699 |
+| sg13g2_a221oi_1 | XP4 | 2453 | 1.7713 | 1.1902 | 2452 | 2.3051 | 1.7540 | 138,103,854 | 12,258,338 |
+| sg13g2_a221oi_1 | XP1 | 2439 | 1.8003 | 1.1989 | 2438 | 2.2998 | 1.7237 | 137,903,688 | 11,829,842 |
+| sg13g2_a221oi_1 | XP3 | 2496 | 2.0060 | 1.4237 | 2496 | 1.9996 | 1.3955 | 141,837,266 | 11,946,076 |
+| sg13g2_a221oi_1 | XP0 | 2511 | 2.0016 | 1.3823 | 2510 | 1.9809 | 1.4261 | 142,554,958 | 12,085,643 |
+| sg13g2_mux2_1 | XP1 | 2498 | 2.0064 | 1.3784 | 2498 | 1.9960 | 1.3894 | 142,745,276 | 11,412,151 |
+| sg13g2_mux2_1 | XP5 | 2526 | 1.9786 | 1.4129 | 2526 | 1.9794 | 1.3835 | 143,367,914 | 12,211,092 |
+| sg13g2_mux2_1 | XP4 | 2354 | 1.6083 | 1.0002 | 2354 | 2.6389 | 2.0321 | 132,891,426 | 10,930,496 |
+| sg13g2_mux2_1 | XP0 | 2498 | 2.0064 | 1.3784 | 2498 | 1.9960 | 1.3894 | 142,747,129 | 11,422,531 |
+| sg13g2_mux2_1 | XP3 | 2498 | 1.9960 | 1.3894 | 2498 | 2.0064 | 1.3784 | 142,756,782 | 11,422,947 |
+| sg13g2_mux2_1 | XP2 | 2385 | 1.5874 | 0.9543 | 2385 | 2.6046 | 2.1008 | 133,516,342 | 11,415,198 |
+| sg13g2_xnor2_1 | XP4 | 1867 | 1.3315 | 0.6404 | 1867 | 4.0241 | 3.3450 | 103,193,932 | 7,653,773 |
+| sg13g2_xnor2_1 | XP3 | 1849 | 1.3629 | 0.7189 | 1849 | 4.0395 | 3.6052 | 99,634,877 | 9,010,057 |
+| sg13g2_xnor2_1 | XP2 | 2482 | 2.0286 | 1.4325 | 2483 | 1.9992 | 1.4446 | 140,383,270 | 12,341,969 |
+| sg13g2_xnor2_1 | XP1 | 2495 | 2.0032 | 1.4145 | 2494 | 2.0024 | 1.3974 | 141,962,276 | 11,866,205 |
+| sg13g2_xnor2_1 | XP0 | 2482 | 2.0286 | 1.4325 | 2483 | 1.9992 | 1.4446 | 140,380,532 | 12,336,144 |
+
+Figures of Online NBTI Wear-out Estimation, printed beside the project's and never used as pass marks. Its accuracies are read here as 100% less the mean size of the relative error:
+
+| figure of the reference | where | the project's figure |
+|---|---|---|
+| 80% accuracy of the tuned RD model against the RelXpert simulator | Section 5.1 | none: the project runs no reliability simulator to compare with |
+| 8 times faster than the RelXpert simulator | Section 5.1 | none: the project runs no reliability simulator to compare with |
+| 91% accuracy of waveform compression against the tuned RD model | Section 6.1, Figure 6-2 | 98.80% with mean and standard deviation, 99.40% with the mean only, over every PMOS and scored time |
+| 93% accuracy of extrapolation at one day | Section 6.2, Table 4 | 99.39% for the second-order logarithmic fit and 84.22% for the first-order one at 1d, over every PMOS |
+| extrapolation 10^2 times faster than the RD model | Section 6.2 | 4.16e+03 for the second-order logarithmic fit, draw included |
+| R² of 0.9947 for the logarithmic fit of one year of a 1 Hz square wave | Section 6.2, Figure 6-9 | median 0.9897 for the first-order and 0.9999 for the second-order logarithmic fit, over 10,000 s |
+
+687 misses stand on `signoff/pending`, one row each, keyed `study:METHOD:CELL:PMOS:TIME` with the measured error first (a fit that did not converge is keyed with the time `fit`). The run prints each of them and an error histogram per method and cell, and writes the whole table to build/study/errors.csv and the histograms to build/study/histograms.txt.
+
+On these figures the study would use waveform compression by the mean alone for the library, because it is the fastest method with no miss, 2.8 times faster than full integration over the same PMOS. Its gain is the draw of the input patterns past the first 10,000 periods, which it does not need. Without the draws it runs 0.915 times as fast as full integration. The verdict waits on `design:rd:xi`, and the libraries keep full integration of the square wave until ξ1 and ξ2 have a cited source.
+
 ## Cheaper arc runs
 
 One arc run's circuit is now loaded once per cell, process and supply and changed by `alter` without `reset`, the supply and load charge are integrated onto capacitors under truncation control, and the step probes run at -40 and 125 C with energy judged at 125 C. Both sides were run in this session on the same machine with 8 workers: before at commit 603e5dd, after at commit 297e4e7 with uncommitted changes (planned) and d7c6adb (refined). The planned runs use the plans committed on each side, so their grids and step counts are the refined runs' of that side.
