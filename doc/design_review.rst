@@ -84,7 +84,7 @@ First review
      - β depends on the cycle index, so each of the 3.156·10^8 cycles in 10 years needs its own value. A trajectory took 7 to 17 s against a plan of 2 s, and an unchunked float64 array is 2.5 GB.
      - low
      - One normalised trajectory per duty and temperature, scaled for each PMOS and supply, integrated in chunks of 10^7 cycles and budgeted at 20 s.
-     - The benchmark line of doc/results.md (``python -m ivshift rd``, one 10-year trajectory at a 1 s period in a fresh process), and ``tests/test_rd.py::test_integrator_against_a_plain_loop_across_chunks``.
+     - The benchmark line of doc/results.md (``python -m ivshift rd``, one 10-year trajectory at a 1 s period in a fresh process), ``tests/test_rd.py::test_integrator_against_a_plain_loop_across_chunks``, and the CPU seconds of the method study's full integration of every PMOS's pseudo-random waveform over 10 years (doc/results.md, Method study).
    * - B5 Worker memory grows with every run
      - ngspice keeps every transient as a plot, about 1.5 MB per 4,000-step ``sg13g2_a221oi_1`` run, so a worker passes 2 GB after about 1,400 runs, while a refined kit corner runs 21,830 to 44,714 simulations on 8 workers or fewer (doc/results.md).
      - medium
@@ -119,7 +119,7 @@ These cases were found by reading the design, and nothing was simulated for them
      - Time slicing (Online NBTI Wear-out Estimation, Section 5.1) with K = 1000 at 50% duty, scored at 1 day, is about 48% off with ξ2 = 0.5e-4 and about 1% off with ξ2 = 0.5.
      - high
      - The study's verdict, the aged corners and the ring ageing patterns stay pending until ξ1, ξ2 and K1 have a cited source and dynamic ageing stays at or below static.
-     - Not built yet. The method study will cover it. Pending keys ``design:study`` and ``design:rd:xi``.
+     - ``python -m ivshift study`` (``make study``; doc/results.md, Method study) prints every figure with the constants in use and scores every method on one PMOS with ξ2 as printed and with 0.5 (time slicing at K = 1000 on ``sg13g2_inv_1`` XP0 at 1 day: -45.00% and -4.43%). Its verdict stands under ``design:rd:xi``, and each miss stands on ``signoff/pending`` as a ``study:`` row, which ``make study-ci`` compares in CI for ``sg13g2_nand2_2``.
    * - S4 Held rings have no single arc ΔVth
      - An ``sg13g2_nand2_2`` ring held with B = 0 leaves every arc PMOS unstressed. An ``sg13g2_inv_1`` ring held at one stage has stressed and unstressed arc PMOS in alternate stages, a factor of 2 apart.
      - medium

@@ -13,7 +13,7 @@ The main job needs the tools and kit of section Set-up. It characterises six cel
 
 CI runs `bash .ci/run` with an empty HOME, and the script installs what it uses before it calls `make test`. On 2 cores it takes about 26 minutes (doc/results.md, CI).
 
-The method study and the ring oscillators are not built yet. Those parts, and every figure not met, stand on `signoff/pending`, one row each with its reason.
+The ring oscillators are not built yet. They, and every figure not met, stand on `signoff/pending`, one row each with its reason.
 
 ## The release grid
 
@@ -148,6 +148,7 @@ The project needs the machine's `signoff` command, which simulates the written l
 | `ivshift/decks.py` | fills the templates of `decks/` for a cell and corner |
 | `ivshift/char/` | characterises one corner, and imports neither the release nor the ageing |
 | `ivshift/release.py` | the release set, supply by supply, above `char/` |
+| `ivshift/study/` | the method study: waveforms, full integration, the shortcuts and their fits, scoring, and its section of doc/results.md |
 | `decks/` | SPICE deck templates for one arc edge, input capacitance, the FO4 transition, leakage and a whole path |
 | `tcl/` | the Yosys mapping script and the OpenSTA path script |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
@@ -218,6 +219,22 @@ In `build/<corner>/<cell>.sp` each PMOS gate source holds its ΔVth as a literal
 A weaker PMOS slows the output's rising edge. It also lowers the switching threshold of an inverting stage, so an aged `cell_fall` can be shorter than fresh. `make polarity` therefore judges output-rising delay only: `sg13g2_inv_1` at 10 years must rise at least 5% slower than fresh at 0.174 ns and at 2.5074 ns, both into 0.039 pF. It runs those two points, not a corner, and exits 1 when either misses. With the gate-offset source reversed (`tests/faults/offset_polarity.patch`) both points miss.
 
 `python3 -m ivshift report --aged` rewrites the aged-corner section of doc/results.md from the last aged runs, `make k1` and `make polarity`.
+
+## Method study
+
+`make study` asks which shortcut of Online NBTI Wear-out Estimation could give the libraries' ΔVth in place of full integration. It runs `python3 -m ivshift study`, then `python3 -m ivshift report --study`, which rewrites the Method study section of doc/results.md. For every PMOS of the six cells it draws pseudo-random input patterns at a 1 s period, each input high with probability 0.5, passes them through the cell's stress table at the stress condition (1.20 V, 125 C), and integrates every stress and recovery phase of the resulting waveform to 10 years through `ivshift/rd.py`. Beside that reference it runs:
+
+| method | reference | settings |
+|---|---|---|
+| time slicing | Online NBTI Wear-out Estimation, Section 5.1 | K = 10, 100 and 1000 periods merged into one stress and one recovery phase |
+| waveform compression | same, Section 6.1 | run-length mean and standard deviation over the first 10,000 periods, runs regenerated from normal distributions, and the mean-only variant of Figure 6-2 |
+| extrapolation | same, Section 6.2 and Table 5 | 20 points of the full integration over the first 10,000 periods, fitted with lmfit by the linear, exponential, quadratic, cubic, posynomial and first- and second-order logarithmic families |
+
+Every method is scored by its relative error against full integration at 1 day, 30 days, 1 year and 10 years, none of which any fit or statistic saw, against a bound of 5%. The seeds, the period, the scored times, the slices, the windows and the bound are in `ivshift/data/study.toml`, and `--config` takes another file. A missing or garbled configuration stops the run with one line. The run writes `build/study/study.json`, the whole error table `build/study/errors.csv` and `build/study/histograms.txt`, and prints an error histogram per method and cell, every miss and the verdict. Each finished PMOS is kept in a journal under `build/study/`, so a stopped run resumes.
+
+Every miss stands on `signoff/pending` as `study:METHOD:CELL:PMOS:TIME` with its measured error, and a fit that does not converge as `study:METHOD:CELL:PMOS:fit`. The run exits 1 when its misses and those rows differ, and `make study STUDY_FLAGS=--write-pending` replaces the rows of the cells it ran by its own. `make study JOBS=1 STUDY_FLAGS=--write-pending` at 7d00ac0 ran the 22 PMOS in 696 s wall-clock on one core and left 687 misses (doc/results.md, Method study). CI runs `make study-ci`, the same study on sg13g2_nand2_2 alone, which took 90 s wall-clock and 170 CPU seconds pinned to 2 cores with `taskset -c 0,1` at 41841b2.
+
+On that run the only method with no miss is compression by the mean alone, 2.8 times faster than full integration because it needs no input patterns past the first 10,000 periods, while its own integration is no faster. Time slicing misses by up to 45% at 1 day with K = 1000, and the second-order logarithmic fit, the extrapolation with the fewest misses, by up to 15.1% at 10 years. The errors depend on ξ1 and ξ2: with ξ2 = 0.5 in place of the printed 0.5e-4, time slicing at K = 1000 on sg13g2_inv_1 misses by 4.4% at 1 day instead of 45%. The verdict therefore stays on `signoff/pending` under `design:rd:xi`, and the libraries keep full integration of a square wave of each PMOS's duty until ξ1 and ξ2 have a cited source.
 
 ## Temperature inversion
 
