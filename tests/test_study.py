@@ -395,7 +395,9 @@ def test_a_stopped_run_resumes_from_its_journal(tmp_path, monkeypatch):
     monkeypatch.setattr(study_run, "study_pmos", lambda job: again.append(job.key) or original(job))
     record = study_run.run(cells, tmp_path / "build", config, jobs=1)
     print(f"first run {ran}, second run {again}")
-    assert ran[0] not in again and len(again) == 2
+    # the last two runs are the ξ2 sensitivity on the first PMOS, over one day
+    assert [key.split("/")[0] for key in again[:2]] == ["sg13g2_nand2_2"] * 2
+    assert again[2:] == [ran[0]] * 2
     assert [(r["cell"], r["device"]) for r in record["results"]] == [
         ("sg13g2_inv_1", "XP0"), ("sg13g2_nand2_2", "XP1"), ("sg13g2_nand2_2", "XP0")]
     assert not list((tmp_path / "build" / "study").glob("journal-*.jsonl"))
