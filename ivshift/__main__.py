@@ -456,7 +456,8 @@ def main(argv=None):
     studied = command(commands, "study", "shortcuts of NBTI estimation against full RD integration",
                       "Runs the method study on every PMOS of the cells: full integration of each PMOS's "
                       "pseudo-random stress waveform over 10 years against time slicing, waveform compression and "
-                      "extrapolation, scored at 1 day, 30 days, 1 year and 10 years against the study's 5% bound. "
+                      "extrapolation, scored (with the package's configuration) at 1 day, 30 days, 1 year and 10 years against "
+                      "the study's 5% bound. "
                       "It writes the stress table at the stress condition to ROOT/study/stress/tt.json, every figure "
                       "to ROOT/study/study.json, the error of every method, cell, PMOS and time to "
                       "ROOT/study/errors.csv and the error histograms to ROOT/study/histograms.txt, and keeps each "

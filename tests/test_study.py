@@ -452,3 +452,28 @@ def test_missing_or_garbled_study_record_fails(tmp_path, text):
         (tmp_path / "study" / "study.json").write_text(text)
     one_line(ivshift("report", "--study", "--root", str(tmp_path)), 2, "ivshift: error:",
              ["study.json: " + ("no study record" if text is None else "unreadable study record")])
+
+
+def test_summary_by_hand():
+    config = read_config()
+    methods_run = study_run.method_names(config)
+
+    def result(device, factor, converged=True):
+        full = {name: 10.0 for name in config.times}
+        entry = {method: {"dvth_mv": {name: 10.0 for name in config.times}} for method in methods_run}
+        entry["compression"]["dvth_mv"] = {name: 10.0 * factor for name in config.times}
+        if not converged:
+            entry["extrapolation_cubic"] = {"dvth_mv": None, "message": "stopped", "evaluations": 9}
+        return {"cell": "sg13g2_nand2_2", "device": device, "full": {"dvth_mv": full}, "methods": entry}
+
+    # compression 3% high on one PMOS and 7% low on the other
+    rows, unfitted = study_run.score_rows([result("XP0", 1.03), result("XP1", 0.93, converged=False)], config)
+    table = study_run.summary(rows, unfitted, config, ["sg13g2_nand2_2"])
+    entry = table["compression"]["sg13g2_nand2_2"]["1d"]
+    print(entry, table["extrapolation_cubic"]["sg13g2_nand2_2"]["1d"])
+    assert entry["median_pct"] == pytest.approx(-2.0) and entry["worst_pct"] == pytest.approx(-7.0)
+    assert entry["misses"] == 1 and entry["count"] == 2
+    assert table["extrapolation_cubic"]["sg13g2_nand2_2"]["1d"]["misses"] == 1
+    keys = [key for key, _ in study_run.pending_rows(rows, unfitted, config.bound_pct)]
+    assert keys == [f"study:compression:sg13g2_nand2_2:XP1:{name}" for name in config.times] + [
+        "study:extrapolation_cubic:sg13g2_nand2_2:XP1:fit"]

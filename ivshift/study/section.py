@@ -10,11 +10,12 @@ TITLE = "## Method study"
 LABELS = {"time_slicing": "time slicing", "compression": "waveform compression", "extrapolation": "extrapolation"}
 # figures that Online NBTI Wear-out Estimation gives for its own runs, printed beside and never used as pass marks
 REFERENCE_FIGURES = (
-    ("80% accuracy of the tuned RD model against the RelXpert simulator", "Section 5.1", "simulator"),
-    ("8 times faster than the RelXpert simulator", "Section 5.1", "simulator"),
+    ("80% accuracy of the RD model tuned by time slicing against the RelXpert simulator",
+     "Section 5.3, on the time slicing of Section 5.1", "simulator"),
+    ("the RD model 8 times faster than the RelXpert simulator", "Section 5.3", "simulator"),
     ("91% accuracy of waveform compression against the tuned RD model", "Section 6.1, Figure 6-2", "compression"),
     ("93% accuracy of extrapolation at one day", "Section 6.2, Table 4", "log2_1d"),
-    ("extrapolation 10^2 times faster than the RD model", "Section 6.2", "log2_speed"),
+    ("extrapolation 10^2 times faster than the RD model", "Sections 6.2 and 7.1.2", "log2_speed"),
     ("R² of 0.9947 for the logarithmic fit of one year of a 1 Hz square wave", "Section 6.2, Figure 6-9", "r2"),
 )
 

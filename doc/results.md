@@ -871,11 +871,11 @@ Figures of Online NBTI Wear-out Estimation, printed beside the project's and nev
 
 | figure of the reference | where | the project's figure |
 |---|---|---|
-| 80% accuracy of the tuned RD model against the RelXpert simulator | Section 5.1 | none: the project runs no reliability simulator to compare with |
-| 8 times faster than the RelXpert simulator | Section 5.1 | none: the project runs no reliability simulator to compare with |
+| 80% accuracy of the RD model tuned by time slicing against the RelXpert simulator | Section 5.3, on the time slicing of Section 5.1 | none: the project runs no reliability simulator to compare with |
+| the RD model 8 times faster than the RelXpert simulator | Section 5.3 | none: the project runs no reliability simulator to compare with |
 | 91% accuracy of waveform compression against the tuned RD model | Section 6.1, Figure 6-2 | 98.80% with mean and standard deviation, 99.40% with the mean only, over every PMOS and scored time |
 | 93% accuracy of extrapolation at one day | Section 6.2, Table 4 | 99.39% for the second-order logarithmic fit and 84.22% for the first-order one at 1d, over every PMOS |
-| extrapolation 10^2 times faster than the RD model | Section 6.2 | 4.16e+03 for the second-order logarithmic fit, draw included |
+| extrapolation 10^2 times faster than the RD model | Sections 6.2 and 7.1.2 | 4.16e+03 for the second-order logarithmic fit, draw included |
 | R² of 0.9947 for the logarithmic fit of one year of a 1 Hz square wave | Section 6.2, Figure 6-9 | median 0.9897 for the first-order and 0.9999 for the second-order logarithmic fit, over 10,000 s |
 
 687 misses stand on `signoff/pending`, one row each, keyed `study:METHOD:CELL:PMOS:TIME` with the measured error first (a fit that did not converge is keyed with the time `fit`). The run prints each of them and an error histogram per method and cell, and writes the whole table to build/study/errors.csv and the histograms to build/study/histograms.txt.
