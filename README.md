@@ -230,11 +230,11 @@ A weaker PMOS slows the output's rising edge. It also lowers the switching thres
 | waveform compression | same, Section 6.1 | run-length mean and standard deviation over the first 10,000 periods, runs regenerated from normal distributions, and the mean-only variant of Figure 6-2 |
 | extrapolation | same, Section 6.2 and Table 5 | 20 points of the full integration over the first 10,000 periods, fitted with lmfit by the linear, exponential, quadratic, cubic, posynomial and first- and second-order logarithmic families |
 
-Every method is scored by its relative error against full integration at 1 day, 30 days, 1 year and 10 years, none of which any fit or statistic saw, against a bound of 5%. The seeds, the period, the scored times, the slices, the windows and the bound are in `ivshift/data/study.toml`, and `--config` takes another file. A missing or garbled configuration stops the run with one line. The run writes `build/study/study.json`, the whole error table `build/study/errors.csv` and `build/study/histograms.txt`, and prints an error histogram per method and cell, every miss and the verdict. Each finished PMOS is kept in a journal under `build/study/`, so a stopped run resumes.
+Every method is scored by its relative error against full integration at 1 day, 30 days, 1 year and 10 years, none of which any fit or statistic saw, against a bound of 5%. The seeds, the period, the scored times, the slices, the windows and the bound are in `ivshift/data/study.toml`, and you can give another file with `--config`. A missing or garbled configuration stops the run with one line. The run writes `build/study/study.json`, the whole error table `build/study/errors.csv` and `build/study/histograms.txt`, and prints an error histogram per method and cell, every miss and the verdict. Each finished PMOS is kept in a journal under `build/study/`, so a stopped run resumes.
 
 Every miss stands on `signoff/pending` as `study:METHOD:CELL:PMOS:TIME` with its measured error, and a fit that does not converge as `study:METHOD:CELL:PMOS:fit`. The run exits 1 when its misses and those rows differ, and `make study STUDY_FLAGS=--write-pending` replaces the rows of the cells it ran by its own. `make study JOBS=1 STUDY_FLAGS=--write-pending` at 7d00ac0 ran the 22 PMOS in 696 s wall-clock on one core and left 687 misses (doc/results.md, Method study). CI runs `make study-ci`, the same study on sg13g2_nand2_2 alone, which took 90 s wall-clock and 170 CPU seconds pinned to 2 cores with `taskset -c 0,1` at 41841b2.
 
-On that run the only method with no miss is compression by the mean alone, 2.8 times faster than full integration because it needs no input patterns past the first 10,000 periods, while its own integration is no faster. Time slicing misses by up to 45% at 1 day with K = 1000, and the second-order logarithmic fit, the extrapolation with the fewest misses, by up to 15.1% at 10 years. The errors depend on ξ1 and ξ2: with ξ2 = 0.5 in place of the printed 0.5e-4, time slicing at K = 1000 on sg13g2_inv_1 misses by 4.4% at 1 day instead of 45%. The verdict therefore stays on `signoff/pending` under `design:rd:xi`, and the libraries keep full integration of a square wave of each PMOS's duty until ξ1 and ξ2 have a cited source.
+On that run the only method with no miss is compression by the mean alone, 2.8 times faster than full integration because it needs no input patterns past the first 10,000 periods, while its own integration is no faster. Time slicing misses by up to 45% at 1 day with K = 1000, and the second-order logarithmic fit, the extrapolation with the fewest misses, by up to 15.1% at 10 years. The errors depend on ξ1 and ξ2. With ξ2 = 0.5 in place of the printed 0.5e-4, time slicing at K = 1000 on sg13g2_inv_1 misses by 4.4% at 1 day instead of 45%. The verdict therefore stays on `signoff/pending` under `design:rd:xi`, and the libraries keep full integration of a square wave of each PMOS's duty until ξ1 and ξ2 have a cited source.
 
 ## Temperature inversion
 
