@@ -242,6 +242,10 @@ On that run the only method with no miss is compression by the mean alone, 2.8 t
 
 The reference is a direct sweep in ngspice at the same point every 2.5 C, taking at each temperature the slowest side state of each arc, as the library's default arc does. Each turning point of the sweep lies at the vertex of the parabola through the three samples around it. The sweep runs first at the supply's own step counts and truncation tolerances, the ones its libraries ran with, and then at 24,000 and, if needed, 60,000 steps over the window with `trtol=1`, until a repeat moves no turning point by more than 1 C. The last sweep is the reference, and 60,000 steps are the step probes' 1 ps cap over 60 ns. A sweep whose time points are left to truncation control is not smooth in temperature: sg13g2_inv_1 at 1.20 V, with `trtol=1` and anything from 25 to 1,600 steps over 60 ns, gives `cell_rise` five minima and six maxima between 10 and 60 C, and 6,000 steps still three turning points, while 24,000 steps give one maximum at 42.9 C and the 1 ps cap one at 42.7 C (runs of `run_sweep` outside the project's commands at c00253c's sources, before the sweep's counts were set). A library edge passes when it has the same turning points as the sweep, each within 5 C. doc/results.md (Temperature inversion) gives the reasons for that bound, which was fixed before any comparison. Because the delay moves by only a few percent over the range at 1.20 V, a step error that differs between the ends of the range moves a turning point by degrees. Where an edge moves by less than 2% over the range, the libraries and the reference sweep must therefore lie within 0.02% of runs with the step probes' 1 ps reference cap at each library temperature. Each edge that misses either stands on `signoff/pending` by supply, cell, arc and edge with its error.
 
+The release holds that point for you. Once a supply's two extreme temperatures have run fresh, every cell with a default-arc edge whose delay at 0.174 ns and 0.039 pF differs by less than 2% between them has that point of every sensitising state run again at 60,000 steps over the window with `trtol=1`, and the result replaces the table entries there in each fresh library of the supply (`ivshift/char/held.py`). A spread of under 2% over the six temperatures implies one of under 2% between the two ends, so every edge that needs the hold gets it. The records keep the supply's own step counts, the supply plan lists the held cells (`held = [...]`), each held library says so in its header, and the runs are kept in a journal under `ROOT/char/<corner>/held/` with their cost in `held.json`. Aged corners are not held, because the inversion reads fresh libraries only.
+
+CI runs `make inversion-ci`: sg13g2_inv_1 alone at the six temperatures of 1.20 V, characterised with `lib` on the plans of `tests/cases/inversion/` (written from a release by `python3 -m ivshift inversion --case-out tests/cases/inversion --vdd 1.20 --cell sg13g2_inv_1`), then its sweep and comparison. `inversion` exits with status 1 when a miss is not a row of `signoff/pending`, or when a row of the supplies and cells it ran no longer misses.
+
 ## Mapping and timed paths
 
 `make paths` proves that a written library works in a flow. For each library, Yosys maps three designs of `tests/cases/` onto it with `tcl/map.tcl`: a 4-bit ripple-carry adder (adder4), a 4-bit magnitude comparator (compare4), and a 4-to-1 multiplexer with an and-or-invert flag (mux4). Between them they use all six cells. `python3 -m ivshift paths --design FILE --top NAME` maps and times a design of your own in their place, from any folder, on the libraries in `--lib-dir` (`build/lib/`). It must map onto the library's cells, and ABC needs at least three cell kinds in the library. A mapped netlist that uses no cell of the library, keeps an unmapped gate, ties a net to a constant (the library has no tie cell) or leaves an output undriven stops the run.
