@@ -23,7 +23,7 @@ from ivshift.report import (
     ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost, write_inversion, write_paths,
     write_release, write_release_run, write_study,
 )
-from ivshift.runs import Pool, log
+from ivshift.runs import Pool, allocated_cores, log
 from ivshift.spice import EngineError, SpiceError
 from ivshift.stress import pmos_stress, read_workload, stress_table
 from ivshift.study import run as study_run
@@ -32,8 +32,8 @@ from ivshift.study.config import CONFIG as STUDY_CONFIG, read_config as read_stu
 KIT_CORNERS = ["tt_1p20V_25C_fresh", "ss_1p08V_125C_fresh", "ff_1p32V_m40C_fresh"]
 # the main job: the kit corners and the aged corners, at the committed plans
 MAIN_CORNERS = KIT_CORNERS + ["tt_1p20V_25C_1y", "tt_1p20V_25C_10y"]
-JOBS_HELP = ("worker processes, each running one ngspice thread in its own run folder (default: the number of "
-             "cores, %(default)s here)")
+JOBS_HELP = ("worker processes, each running one ngspice thread in its own run folder (default: the cores this "
+             "process may use, from SLURM_CPUS_PER_TASK or else its CPU affinity)")
 ROOT_HELP = ("build folder for netlists, records, journals, libraries and plans (default: %(default)s); a run "
              "resumes from the journal under the same folder")
 
@@ -366,7 +366,7 @@ def main(argv=None):
                            "simulated (default: the committed plans, %(default)s)")
     grid.add_argument("--refine", action="store_true",
                       help="refine each corner from the shipped grid and write its plan under ROOT/plan")
-    lib.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    lib.add_argument("-j", "--jobs", type=int, default=None, help=JOBS_HELP)
     lib.add_argument("--root", default="build", help=ROOT_HELP)
     pending_options(lib)
     lib.add_argument("--name", default="ivshift",
@@ -392,7 +392,7 @@ def main(argv=None):
     rel.add_argument("--config-out", action="store_true",
                      help=f"write {RELEASE_CONFIG}, signoff/ivshift-supplies.toml and one configuration per supply "
                           "of it for ROOT, with signoff/ivshift.limits.toml, and run nothing")
-    rel.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    rel.add_argument("-j", "--jobs", type=int, default=None, help=JOBS_HELP)
     rel.add_argument("--root", default="build/release", help=ROOT_HELP)
     pending_options(rel)
     stress_options(rel)
@@ -414,7 +414,7 @@ def main(argv=None):
     settled.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
     settled.add_argument("--plan", default=str(PLANS),
                          help="folder of plan files whose grids and step counts are used (default: %(default)s)")
-    settled.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    settled.add_argument("-j", "--jobs", type=int, default=None, help=JOBS_HELP)
     settled.add_argument("--root", default="build", help=ROOT_HELP)
     report = command(commands, "report", "write doc/results.md",
                      "Writes doc/results.md from the records, libraries and signoff reports of the last runs, or "
@@ -468,8 +468,9 @@ def main(argv=None):
     studied.add_argument("--config", default=str(STUDY_CONFIG),
                          help="study configuration: seeds, period, scored times, slices, windows and bound "
                               "(default: the package's, %(default)s)")
-    studied.add_argument("-j", "--jobs", type=int, default=1,
-                         help="worker processes, each running one PMOS at a time (default: %(default)s)")
+    studied.add_argument("-j", "--jobs", type=int, default=None,
+                         help="worker processes, each running one PMOS at a time (default: the cores this process "
+                              "may use, from SLURM_CPUS_PER_TASK or else its CPU affinity)")
     studied.add_argument("--root", default="build", help="build folder; the study writes under ROOT/study/ "
                                                          "(default: %(default)s)")
     studied.add_argument("--pending", help="pending list whose study rows the misses must equal (default: "
@@ -487,7 +488,7 @@ def main(argv=None):
     inverted.add_argument("--vdd", type=float, action="append",
                           help="supply in volts, repeatable (default: 1.20, 0.90 and 0.55)")
     inverted.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
-    inverted.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    inverted.add_argument("-j", "--jobs", type=int, default=None, help=JOBS_HELP)
     inverted.add_argument("--root", default="build/release",
                           help="the release's build folder, whose libraries and sizings are read and under whose "
                                "inversion/ the sweeps are kept (default: %(default)s)")
@@ -513,7 +514,7 @@ def main(argv=None):
     paths.add_argument("--top", help="top module of --design")
     paths.add_argument("--retime", action="store_true",
                        help="time the stored netlists and vectors again with the library, against the stored ngspice delays")
-    paths.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    paths.add_argument("-j", "--jobs", type=int, default=None, help=JOBS_HELP)
     paths.add_argument("--root", default="build", help=ROOT_HELP)
     stressed = command(commands, "stress", "PMOS stress per input state",
                        "Simulates the operating point of every input state of the cells over supplies and "
@@ -526,7 +527,7 @@ def main(argv=None):
     stressed.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
     stressed.add_argument("--process", default="tt", help="process corner: tt, ss or ff (default: tt)")
     stressed.add_argument("--workload", help="TOML file of the probability that each input is high (default: 0.5)")
-    stressed.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    stressed.add_argument("-j", "--jobs", type=int, default=None, help=JOBS_HELP)
     stressed.add_argument("--root", default="build", help=ROOT_HELP)
     aged = command(commands, "rd", "per-PMOS ΔVth by the RD model",
                    "Gives every PMOS its ΔVth after 1 and 10 years from the stress table ROOT/stress/tt.json by "
@@ -536,7 +537,7 @@ def main(argv=None):
                       help="stress periods in seconds for the period table (default: 1 100); 0.01 takes about 100 times longer")
     aged.add_argument("--k1-mantissa", type=float, help="K1 mantissa, 1 to 9.99 (default: the working value)")
     aged.add_argument("--workload", help="TOML file of the probability that each input is high (default: 0.5)")
-    aged.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    aged.add_argument("-j", "--jobs", type=int, default=None, help=JOBS_HELP)
     aged.add_argument("--root", default="build", help=ROOT_HELP)
     polarity = command(commands, "polarity", "aged sg13g2_inv_1 slower to rise than fresh",
                        "Checks that sg13g2_inv_1's cell_rise at 10 years lies above fresh by the stated margin at "
@@ -550,13 +551,15 @@ def main(argv=None):
     k1.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
     for each in (polarity, k1):
         stress_options(each)
-        each.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+        each.add_argument("-j", "--jobs", type=int, default=None, help=JOBS_HELP)
         each.add_argument("--root", default="build", help=ROOT_HELP)
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)[1:]
     signal.signal(signal.SIGTERM, terminated)
 
     try:
+        if hasattr(args, "jobs") and args.jobs is None:
+            args.jobs = allocated_cores()
         if getattr(args, "jobs", 1) < 1:
             raise ValueError(f"-j must be at least 1, not {args.jobs}")
         check_input(args)

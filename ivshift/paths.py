@@ -21,7 +21,7 @@ from ivshift.kit import Kit, KitError, read_header
 from ivshift.char.capacitance import DEFINITIONS
 from ivshift.liberty import CAPACITANCE_KEYS, number, write_library
 from ivshift.mapping import DESIGNS, MAP_SCRIPT, map_design, read_netlist
-from ivshift.runs import Journal, Pool, counted, git_commit, log, write_atomic
+from ivshift.runs import Journal, Pool, allocated_cores, counted, git_commit, log, write_atomic
 from ivshift.spice import SpiceError
 
 PATHS_SCRIPT = shipped("tcl") / "paths.tcl"
@@ -494,7 +494,7 @@ def time_corner(corner, liberty, root="build", jobs=None, pool=None, designs=Non
     started = time.time()
     prepared = prepare(corner, liberty, root, designs)
     log(f"{corner.name}: {len(prepared)} paths over {len(designs or DESIGNS)} designs, ngspice on "
-        f"{jobs or os.cpu_count()} workers")
+        f"{jobs or allocated_cores()} workers")
     folder = Path(root) / "paths" / corner.name
     journal = Journal(folder, input_hash(corner, liberty, root, designs))
     if journal.resumed:
@@ -520,7 +520,7 @@ def time_corner(corner, liberty, root="build", jobs=None, pool=None, designs=Non
                             for d, (_, arrivals) in found.items()}
     result = dict(corner=corner.name, library=str(liberty), definition=own,
                   libraries={d: path for d, (path, _) in found.items()}, commit=git_commit(),
-                  date=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), workers=jobs or os.cpu_count(),
+                  date=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), workers=jobs or allocated_cores(),
                   simulated=len(todo), core_seconds=round(sum(journal.get(i["job"].key)["seconds"] for i in prepared), 1),
                   slew_ns=SLEW, load_pf=LOAD, bound_pct=BOUND_PCT, steps=STEPS,
                   wall_seconds=round(time.time() - started, 1), paths=rows)

@@ -29,7 +29,7 @@ from ivshift.corners import GRID_SUPPLIES, GRID_TEMPERATURES, Corner
 from ivshift.files import LIMITS_INCLUDE
 from ivshift.kit import CELLS
 from ivshift.liberty import largest_transition, write_library
-from ivshift.runs import Journal, Pool, Runner, git_commit, log, write_atomic, write_limits
+from ivshift.runs import Journal, Pool, Runner, allocated_cores, git_commit, log, write_atomic, write_limits
 from ivshift.spice import SpiceError
 
 # The window is three times the time that the slowest point of the supply's slowest corner takes
@@ -525,7 +525,7 @@ def release(corners, cells=None, root="build/release", jobs=None, condition=None
     """
     cells = list(cells or CELLS)
     condition = condition or ageing.StressCondition()
-    jobs = jobs or os.cpu_count()
+    jobs = jobs or allocated_cores()
     kinds = {}
     # the kit corners that are not grid corners run on their committed plans
     grid_supplies = {f"{v:.2f}" for v in GRID_SUPPLIES}

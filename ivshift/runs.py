@@ -6,6 +6,7 @@ import json
 import multiprocessing
 import os
 import signal
+import socket
 import subprocess
 import time
 from pathlib import Path
@@ -49,9 +50,28 @@ def source_digest(paths):
     return hashlib.sha256(b"".join(Path(path).read_bytes() for path in paths)).hexdigest()
 
 
+def allocated_cores():
+    """Cores this process may use: its Slurm allocation's, else its CPU affinity's, never the node's count."""
+    given = os.environ.get("SLURM_CPUS_PER_TASK")
+    if given is None:
+        return len(os.sched_getaffinity(0))
+    try:
+        count = int(given)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise ValueError(f"SLURM_CPUS_PER_TASK={given!r} is not a positive whole number of cores")
+    return count
+
+
+def partial_name(path):
+    """A temporary name beside path, unique to this host and process, for a write that ends in a rename."""
+    return path.with_name(f".{path.name}.{socket.gethostname()}.{os.getpid()}.tmp")
+
+
 def write_atomic(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    partial = partial_name(path)
     partial.write_text(text)
     os.replace(partial, path)
 
@@ -183,7 +203,7 @@ class Pool:
     """Worker processes, each with one ngspice instance and its own run folder."""
 
     def __init__(self, jobs=None, root="build/run", pdk=KIT):
-        self.jobs = jobs or os.cpu_count()
+        self.jobs = jobs or allocated_cores()
         context = multiprocessing.get_context("spawn")
         manager_queue = context.Queue()
         for index in range(self.jobs):

@@ -146,3 +146,34 @@ def test_garbled_pending_row_names_its_line(tmp_path):
     one_line(ivshift("release", "--config", "signoff/ivshift-run-tt_0p55V.toml", "--pending", str(pending),
                      "--root", str(tmp_path / "build")),
              2, "ivshift: error:", [f"{pending}:2", "sg13g2_inv_1 has no arc B/-"])
+
+
+def test_worker_count_comes_from_the_allocation(monkeypatch):
+    from ivshift.runs import allocated_cores
+    monkeypatch.delenv("SLURM_CPUS_PER_TASK", raising=False)
+    assert allocated_cores() == len(os.sched_getaffinity(0))
+    monkeypatch.setenv("SLURM_CPUS_PER_TASK", "3")
+    assert allocated_cores() == 3
+    for garbled in ("0", "two", ""):
+        monkeypatch.setenv("SLURM_CPUS_PER_TASK", garbled)
+        with pytest.raises(ValueError, match="SLURM_CPUS_PER_TASK"):
+            allocated_cores()
+
+
+def test_garbled_allocation_stops_with_one_line(tmp_path):
+    env = dict(os.environ, SLURM_CPUS_PER_TASK="many")
+    one_line(ivshift("lib", "--corner", "tt_1p20V_25C_fresh", "--cell", "sg13g2_inv_1", "--root", str(tmp_path),
+                     env=env), 2, "ivshift: error:", ["SLURM_CPUS_PER_TASK='many'"])
+
+
+def test_two_cores_run_two_workers(tmp_path):
+    # three kit and aged corners of sg13g2_inv_1 on their committed plans, pinned to two cores
+    result = subprocess.run(["taskset", "-c", "0,1", sys.executable, "-m", "ivshift", "lib", "--corner",
+                             "tt_1p20V_25C_fresh", "--corner", "ss_1p08V_125C_fresh", "--corner",
+                             "ff_1p32V_m40C_fresh", "--cell", "sg13g2_inv_1", "--root", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout[-600:], result.stderr)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.count("1 cells, planned grid of") == 3 and "2 workers" in result.stdout
+    folders = {p.name for p in (tmp_path / "run").rglob("w*") if p.is_dir()}
+    assert folders == {"w00", "w01"}
