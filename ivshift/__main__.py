@@ -16,9 +16,12 @@ from ivshift.files import PLANS
 from ivshift.kit import CELLS, DEFAULT_PDK_ROOT, KIT, Kit, KitError
 from ivshift.mapping import MappingError
 from ivshift.paths import PathError, misses, retime, summary, time_corner
+from ivshift.cluster import submit
 from ivshift.release import (
-    RELEASE_CONFIG, ReleaseError, build_corner, read_corner_list, release, release_corners, write_configurations,
+    RELEASE_CONFIG, Options, ReleaseError, Step, build_corner, chained, read_corner_list, release, release_corners,
+    run_step, supply_name, write_configurations,
 )
+from ivshift.runs import LockError
 from ivshift.report import (
     ReportError, write as write_results, write_aged, write_ageing, write_ci, write_cost, write_inversion, write_paths,
     write_release, write_release_run, write_study,
@@ -77,14 +80,32 @@ def run_release(args):
         return 0
     if args.count is not None and args.count < 1:
         raise ValueError(f"--count must be at least 1, not {args.count}")
-    corners = read_corner_list(args.config) if args.config else release_corners()
+    if args.cores < 1:
+        raise ValueError(f"--cores must be at least 1, not {args.cores}")
     condition = ageing.StressCondition(args.stress_vdd, args.stress_temp)
     pending = pending_list(args.pending)
+    name = args.name or (Path(args.config).stem if args.config else Path(RELEASE_CONFIG).stem)
+    options = Options(root=args.root, condition=condition, cells=tuple(args.cell or ()), plan_folder=args.plan,
+                      pending=str(pending) if pending else None, name=name)
+
+    # one step, as a submitted job runs it
+    if args.chain or args.corner:
+        if args.chain:
+            supply = Corner.parse(f"{args.chain}_25C_fresh")
+            if not chained(supply) or supply_name(supply.process, supply.vdd) != args.chain:
+                raise ValueError(f"{args.chain} is not a supply of the release grid, such as tt_1p20V")
+        run_step(Step("chain", args.chain) if args.chain else Step("corner", Corner.parse(args.corner).name),
+                 options, args.jobs)
+        return 0
+
+    corners = read_corner_list(args.config) if args.config else release_corners()
+    if args.submit:
+        sent = submit(corners, options, args.cores)
+        log(f"release: {len(sent)} jobs sent to Slurm, {args.cores} cores each; records under {args.root}/submit")
+        return 0
     log(f"release: {len(corners)} corners of {args.config or 'the release set'}, {len(args.cell or CELLS)} cells, "
         f"{args.jobs} workers, under {args.root}" + (f", at most {args.count} corners this run" if args.count else ""))
-    name = Path(args.config).stem if args.config else Path(RELEASE_CONFIG).stem
-    release(corners, args.cell, args.root, args.jobs, condition, args.count, args.plan,
-            pending=pending, name=name)
+    release(corners, options, args.jobs, args.count)
     return 0
 
 
@@ -392,6 +413,17 @@ def main(argv=None):
     rel.add_argument("--config-out", action="store_true",
                      help=f"write {RELEASE_CONFIG}, signoff/ivshift-supplies.toml and one configuration per supply "
                           "of it for ROOT, with signoff/ivshift.limits.toml, and run nothing")
+    step = rel.add_mutually_exclusive_group()
+    step.add_argument("--chain", metavar="SUPPLY",
+                      help="run one supply's chain alone, as a submitted job does: its sizing, its refined corners "
+                           "and its plan ROOT/plan/ivshift_<supply>.<hash>.plan.toml, such as --chain tt_1p20V")
+    step.add_argument("--corner", help="run one corner alone, as a submitted job does, on its supply's plan")
+    step.add_argument("--submit", action="store_true",
+                      help="send every step that is not done, queued or running to Slurm through submitit, each "
+                           "corner of the grid behind its supply's chain; records under ROOT/submit/")
+    rel.add_argument("--cores", type=int, default=8, help="cores each submitted job asks for (default: %(default)s)")
+    rel.add_argument("--name", help="signoff configuration whose leave-out rows apply (default: the stem of "
+                                    "--config, else ivshift-release)")
     rel.add_argument("-j", "--jobs", type=int, default=None, help=JOBS_HELP)
     rel.add_argument("--root", default="build/release", help=ROOT_HELP)
     pending_options(rel)
@@ -565,7 +597,7 @@ def main(argv=None):
         check_input(args)
         return COMMANDS[args.command](args) or 0
     except (CornerError, KitError, PlanError, ReleaseError, ReportError, MappingError, PathError, ValueError, FileNotFoundError,
-            KeyError) as error:
+            KeyError, LockError) as error:
         print(f"ivshift: error: {error}", file=sys.stderr)
         return 2
     except (SpiceError, EngineError, RuntimeError) as error:

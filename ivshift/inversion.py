@@ -296,9 +296,12 @@ def write_case(root, folder, process, vdd, cells):
     """The plans of the supply's fresh corners at the six temperatures for the cells, and its sizing for them,
     from a release's supply plan and sizing under root, into folder; returns the paths written."""
     supply = supply_name(process, vdd)
-    source = supply_plan_path(root, supply)
-    if not source.is_file():
-        raise InversionError(f"{source}: no supply plan of {supply}; run its release corners first")
+    # the newest plan of the supply, the one its last chain wrote
+    plans = sorted(supply_plan_path(root, supply, "*").parent.glob(supply_plan_path(root, supply, "*").name),
+                   key=lambda path: path.stat().st_mtime_ns)
+    if not plans:
+        raise InversionError(f"{supply_plan_path(root, supply, '*')}: no supply plan of {supply}; run its chain first")
+    source = plans[-1]
     try:
         plan = tomllib.loads(source.read_text())
         grids, steps, span = plan["grid"], plan["steps"], float(plan["span_ns"])

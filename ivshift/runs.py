@@ -76,6 +76,104 @@ def write_atomic(path, text):
     os.replace(partial, path)
 
 
+def write_once(path, text):
+    """Create path with text unless it exists; returns whether this call wrote it. The file appears whole or not
+    at all, and an existing one is never replaced, so a reader never sees it change."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = partial_name(path)
+    partial.write_text(text)
+    try:
+        os.link(partial, path)
+        return True
+    except FileExistsError:
+        return False
+    finally:
+        partial.unlink()
+
+
+def process_alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+class LockError(RuntimeError):
+    pass
+
+
+class StepLock:
+    """A lock file per release step, created exclusively and holding its host, process and Slurm job.
+
+    A submission takes the lock before the job runs and writes its job id into it; the job then takes over its
+    own lock. A lock left by a dead process of this host is reported and cleared, and any other is an error
+    that names who holds it.
+    """
+
+    def __init__(self, root, key):
+        self.path = Path(root) / "locks" / f"{key}.lock"
+        self.key = key
+
+    def holder(self):
+        """The lock's fields, None without a lock; a lock cut off by a kill reads as held by nobody known."""
+        try:
+            return json.loads(self.path.read_text())
+        except FileNotFoundError:
+            return None
+        except json.JSONDecodeError:
+            return {"host": None, "pid": None, "job": None}
+
+    def mine(self, holder):
+        job = os.environ.get("SLURM_JOB_ID")
+        return job is not None and holder.get("job") == job
+
+    def stale(self, holder):
+        return holder.get("host") == socket.gethostname() and holder.get("job") is None and \
+            isinstance(holder.get("pid"), int) and not process_alive(holder["pid"])
+
+    def take(self, job=None):
+        fields = {"host": socket.gethostname(), "pid": os.getpid(), "job": job or os.environ.get("SLURM_JOB_ID")}
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        for _ in range(2):
+            try:
+                handle = os.open(self.path, os.O_CREAT | os.O_EXCL | os.O_WRONLY, 0o644)
+            except FileExistsError:
+                holder = self.holder()
+                if holder is not None and self.mine(holder):
+                    write_atomic(self.path, json.dumps(fields) + "\n")
+                    return fields
+                if holder is not None and self.stale(holder):
+                    log(f"{self.path}: left by process {holder['pid']} of this host, which has ended; cleared")
+                    self.path.unlink(missing_ok=True)
+                    continue
+                if holder is None:
+                    continue
+                raise LockError(f"{self.key} is held by {holder.get('host')}, process {holder.get('pid')}, job "
+                                f"{holder.get('job')} ({self.path})") from None
+            with os.fdopen(handle, "w") as stream:
+                stream.write(json.dumps(fields) + "\n")
+            return fields
+        raise LockError(f"{self.key}: its lock {self.path} keeps changing")
+
+    def record(self, job):
+        """Write the submitted job's id into a lock this process took."""
+        write_atomic(self.path, json.dumps({"host": socket.gethostname(), "pid": os.getpid(), "job": job}) + "\n")
+
+    def release(self):
+        self.path.unlink(missing_ok=True)
+
+    def __enter__(self):
+        self.take()
+        return self
+
+    def __exit__(self, *exc):
+        self.release()
+
+
 def write_limits(project="."):
     """Write the limits that come with the package to PROJECT/signoff/ivshift.limits.toml, which every signoff
     configuration of the project includes; returns its path.

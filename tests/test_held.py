@@ -170,18 +170,21 @@ def test_release_holds_the_flat_cells_of_every_fresh_corner_once_both_extremes_r
                 "sg13g2_nand2_2": record(corner.name, [("A", 1.1 if hot else 1.0)]) | {"reach_ns": 1.0}}
 
     monkeypatch.setattr(release, "size_supply", lambda *args: dict(SIZING))
+    monkeypatch.setattr(release, "sizing_of", lambda *args: dict(SIZING))
+    monkeypatch.setattr(release, "plan_key", lambda *args: "0123456789abcdef")
     monkeypatch.setattr(release, "build_corner", build_corner)
     monkeypatch.setattr(release, "corner_cost", lambda *args: 0.0)
     corners = [Corner.parse(n) for n in ("tt_1p20V_m40C_fresh", "tt_1p20V_125C_fresh", "tt_1p20V_25C_fresh",
                                          "tt_1p20V_25C_10y")]
-    release.release(corners, ["sg13g2_inv_1", "sg13g2_nand2_2"], root=tmp_path, jobs=1, out=lambda line: None,
-                    alone_path=tmp_path / "none")
+    options = release.Options(root=str(tmp_path), cells=("sg13g2_inv_1", "sg13g2_nand2_2"))
+    release.release(corners, options, jobs=1, out=lambda line: None, alone_path=tmp_path / "none")
     print(calls)
     inv = ["sg13g2_inv_1"]
-    assert calls == [("tt_1p20V_m40C_fresh", None), ("tt_1p20V_125C_fresh", None),
-                     # both extremes again, now that the held cells are known
+    assert calls == [# the chain: its refined corners, then both fresh extremes again once the held cells are known
+                     ("tt_1p20V_m40C_fresh", None), ("tt_1p20V_125C_fresh", None), ("tt_1p20V_125C_10y", None),
                      ("tt_1p20V_m40C_fresh", inv), ("tt_1p20V_125C_fresh", inv),
-                     # the supply plan's refined corners, then the reused ones
-                     ("tt_1p20V_m40C_fresh", inv), ("tt_1p20V_125C_fresh", inv), ("tt_1p20V_125C_10y", None),
+                     # then every corner on the supply plan, the fresh ones held
+                     ("tt_1p20V_m40C_fresh", inv), ("tt_1p20V_125C_fresh", inv),
                      ("tt_1p20V_25C_fresh", inv), ("tt_1p20V_25C_10y", None)]
-    assert 'held = ["sg13g2_inv_1"]' in (tmp_path / "plan" / "ivshift_tt_1p20V.plan.toml").read_text()
+    plan = tmp_path / "plan" / "ivshift_tt_1p20V.0123456789abcdef.plan.toml"
+    assert 'held = ["sg13g2_inv_1"]' in plan.read_text()

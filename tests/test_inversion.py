@@ -342,7 +342,7 @@ loads = [0.001, 0.039, 0.3]
 
 def test_case_plans_written_from_a_supply_plan(tmp_path):
     (tmp_path / "plan").mkdir()
-    (tmp_path / "plan" / "ivshift_tt_1p20V.plan.toml").write_text(SUPPLY_PLAN)
+    (tmp_path / "plan" / "ivshift_tt_1p20V.0123456789abcdef.plan.toml").write_text(SUPPLY_PLAN)
     (tmp_path / "plan" / "ivshift_tt_1p20V.sizing.json").write_text(
         '{"span_ns": 72, "steps": {"sg13g2_inv_1": 25, "sg13g2_nand2_2": 400}, "trtol": {"sg13g2_nand2_2": 1}}')
     written = inversion.write_case(tmp_path, tmp_path / "case", "tt", 1.2, ["sg13g2_inv_1", "sg13g2_nand2_2"])
@@ -358,7 +358,7 @@ def test_case_plans_written_from_a_supply_plan(tmp_path):
         72.0, {"sg13g2_inv_1": 25, "sg13g2_nand2_2": 400}, {"sg13g2_nand2_2": 1})
     with pytest.raises(InversionError, match="no grid or step count for sg13g2_xnor2_1"):
         inversion.write_case(tmp_path, tmp_path / "case", "tt", 1.2, ["sg13g2_xnor2_1"])
-    (tmp_path / "plan" / "ivshift_tt_1p20V.plan.toml").write_text("supply = [")
+    (tmp_path / "plan" / "ivshift_tt_1p20V.0123456789abcdef.plan.toml").write_text("supply = [")
     with pytest.raises(InversionError, match="unreadable supply plan"):
         inversion.write_case(tmp_path, tmp_path / "case", "tt", 1.2, ["sg13g2_inv_1"])
     with pytest.raises(InversionError, match="no supply plan of tt_0p90V"):

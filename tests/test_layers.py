@@ -21,7 +21,7 @@ LAYERS = {
     "ivshift.study.config": 6, "ivshift.study.phases": 6, "ivshift.study.waveform": 6, "ivshift.study.methods": 6,
     "ivshift.study.fits": 6, "ivshift.study.score": 6,
     "ivshift.study.run": 7, "ivshift.study.section": 8,
-    "ivshift.inversion": 8,
+    "ivshift.inversion": 8, "ivshift.cluster": 8,
     "ivshift.report": 9,
     "ivshift.__main__": 10,
 }
