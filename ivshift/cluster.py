@@ -122,6 +122,7 @@ def submit(corners, options, cores, executor=None):
         record(options.root, {"date": time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime()),
                               "host": socket.gethostname(), "pid": os.getpid(), "step": step.key,
                               "job": str(job.job_id), "after": after, "command": command,
+                              "stdout": str(job.paths.stdout).replace("%j", str(job.job_id)),
                               "cpus": parameters["cpus_per_task"], "mem": parameters["mem"],
                               "minutes": parameters["time"]})
         log(f"{step.key}: sent as job {job.job_id}" + (f" after job {after}" if after else "") +

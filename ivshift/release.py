@@ -674,7 +674,9 @@ def run_corner(corner, options, pool, jobs, alone=None):
     if chained(corner):
         supply = supply_name(corner.process, corner.vdd)
         sizing = sizing_of(options.root, supply)
-        supply_plan = read_supply_plan(options.root, supply, plan_key(options.root, sizing, cells))
+        key = plan_key(options.root, sizing, cells)
+        supply_plan = read_supply_plan(options.root, supply, key)
+        log(f"{corner.name}: on the plan {supply_plan_path(options.root, supply, key)}")
         held = supply_plan["held"] if corner.age == "fresh" else None
         if corner.name not in {c.name for c in refined_corners(sizing)} and corner.name not in alone:
             plan = corner_plan(supply_plan, corner)
