@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This page is the project's table of design-review findings. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A finding whose part is not built yet names the part that will cover it, and it stands on ``signoff/pending`` under the key given until that part passes. The findings are grouped by the review that raised them: the first review of the design, a second review by reading, a review after the first corner was characterised, and a review of the cost revision. Severity is high where a wrong library could pass signoff, medium where a check, a figure or a budget fails in a way you can see, and low where only cost is at stake.
+This page is the project's table of design-review findings. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A finding whose part is not built yet names the part that will cover it, and it stands on ``signoff/pending`` under the key given until that part passes. The findings are grouped by the review that raised them: the first review of the design, a second review by reading, a review after the first corner was characterised, a review of the cost revision, a review of the committed samples, a review of the release over several machines and a review of the low-supply release. Severity is high where a wrong library could pass signoff, medium where a check, a figure or a budget fails in a way you can see, and low where only cost is at stake.
 
 First review
 ------------
@@ -227,6 +227,61 @@ These cases were found by running the committed kit-corner samples at 81a298c as
      - At the grid's extreme temperatures (-40 and 125 C), where the release refines its grids, refinement checks the centre of every cell of every delay and slew table. A centre that misses adds the midpoint of the axis whose edge midpoints in that cell miss more, which turns the centre into a midpoint check, and of both axes when neither does.
      - ``tests/test_grid.py`` (a table that is bilinear on every grid line gains both midpoints only with centre checks; a bow along one axis sends the centre's miss to that axis alone, in both orders; a centre just inside and just past the bound). The refined ss and ff corners at 3c6f1d0 grew from 12x10 to 16x10 and from 10x10 to 12x11 (lib/*.plan.toml), and the worst delay or slew error that signoff found at ss is now -1.88% (doc/results.md). The larger grids raise the release projection from 7.9 to 10.5 hours on 8 cores (B1).
 
+Review of the release over several machines
+--------------------------------------------
+
+The fourth review added the results page written by each subject and the release over a batch scheduler. One reviewer who had no part in them read the requirements, the plan and the code, and reported these faults by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1 Submitted corners found no plan
+     - Every job ran ``lib --corner NAME --plan lib``, which reads one corner's committed plan, so 160 of 165 release corners would stop before their first run, and the job's command dropped ``--stress-vdd``, ``--stress-temp`` and ``--root``.
+     - high
+     - Each supply's chain writes one supply plan that every corner of the supply, of every age, reads, and each job's command is the one that ``make release`` runs for its step, built from the release's own arguments (``release --chain SUPPLY`` or ``release --corner NAME`` with ``--root``, ``--stress-vdd``, ``--stress-temp``, ``--name``, ``--plan``, ``--cell`` and ``--pending``).
+     - ``tests/test_cluster.py::test_step_command_carries_the_release_arguments``; ``tests/test_submit_slurm.py::test_release_through_slurm`` (the step commands that ``release`` prints equal the commands of the submitted jobs, and the 25 C corners fresh and at 1 year read one plan).
+   * - U2 The supply plan was sized from fresh corners
+     - At tt 1.20 V 25 C the fresh index ends at 4.5 ns while the 10-year corner needs 5.4 ns and three more loads, and a resubmission cannot repair a plan that every corner shares.
+     - high
+     - The chain sizes the index, window and step counts at the slowest corner (10 years at the slower extreme temperature) with the gate shifts of both ages, and the plan records the corner that set the index.
+     - The sizing of every supply run (doc/results.md, Release grid: the index and window of each supply and the corner that set them); the output-transition check of the Liberty writer on every library (``tests/test_liberty.py``).
+   * - U3 Jobs ignored the cores they were given
+     - submitit's local executor starts every job at once and each ``lib`` took ``os.cpu_count()`` workers, 128 workers on 8 cores, and the scheduler's default time limit ends each job long before it finishes.
+     - high
+     - Every command takes its default worker count from ``SLURM_CPUS_PER_TASK``, else the process's CPU affinity. A job asks for its cores, 2 GB a worker and one more, and twice the time of the dearest measured job of its kind on those cores (``ivshift/cluster.py``). ``--submit`` refuses in one line without Slurm.
+     - ``tests/test_cli.py::test_worker_count_comes_from_the_allocation``, ``test_garbled_allocation_stops_with_one_line`` and ``test_two_cores_run_two_workers`` (three corners pinned to 2 cores run the workers w00 and w01 only); ``tests/test_cluster.py::test_resources_by_hand`` and ``test_submit_without_slurm_refuses_in_one_line``.
+   * - U4 A second submission ran live corners twice
+     - After a node failure a second ``release --submit`` rewrote the plan while queued jobs read it and sent all 16 corners of a supply again, and two jobs of one corner appended to one journal.
+     - high
+     - A supply plan is written once under the hash of its inputs and never replaced. Each step has a lock file, created exclusively and holding host, process and job, and a record once it is done; a submission sends only the steps that are neither done nor held by a job that can still run, and it appends what it sent to ``ROOT/submit/submissions.jsonl``.
+     - ``tests/test_cluster.py`` (the lock in both hands, a dead process's lock cleared, a plan written once, a step done only with the same arguments and sources, a lock counted only while its job can run); ``tests/test_submit_slurm.py`` (a third submission sends nothing).
+   * - U5 Half of the release stayed on the submitting machine
+     - Step probes and refinement are 46% of the release's cost, 3.6 h on one 8-core machine whatever the number of nodes.
+     - medium
+     - Each supply's sizing and refinement is a job of its own, the chain, and the supply's corners wait on it through an ``afterok`` dependency, so the wall time is the longest supply chain.
+     - ``tests/test_submit_slurm.py`` (the corners sent behind their chain's job); the longest chain on 8-core nodes in doc/results.md, Release grid.
+   * - U6 (minor) Concurrent jobs shared run folders
+     - Every process numbered its workers from ``w00``, so two jobs rewrote one ``.spiceinit`` and one arc deck.
+     - low
+     - A job's workers run in ``ROOT/run/<step>/wNN/``, a release on one machine in ``ROOT/run/release-<pid>/``, and files are written through a rename to a name that carries the host and the process.
+     - ``tests/test_submit_slurm.py`` (each job's workers ran under ``ROOT/run/<step>/``); ``tests/test_cluster.py::test_write_once_never_replaces``.
+   * - U7 (minor) A kill during a write blocked the resume
+     - A cut ``<cell>.json`` stopped the next run with a JSON error naming no file, and the entry after a cut journal line was appended onto it and lost.
+     - low
+     - Records, plans, journals and libraries are written through a temporary file and a rename; a record that cannot be read counts as absent with a line naming it; a journal that does not end in a newline gets one before the next entry.
+     - ``tests/test_interrupt.py::test_cut_record_counts_as_absent`` and ``test_cut_journal_line_keeps_the_next_entry``.
+   * - U8 (minor) No section said which corners were simulated
+     - With sections written by each subject, the required statements (the 90 nm caveat and the corners actually simulated) belonged to none.
+     - low
+     - Each section names the corners that its runs simulated, and the results page opens with the RD model's caveat.
+     - Partly built: the sections name the runs that made them, and the stress and method study sections carry the caveat; the page's opening caveat and list of every simulated corner, and a report that stops on a section without its list, are not built (``design:results:corners``).
+
 Review of the low-supply release
 --------------------------------
 
@@ -255,7 +310,7 @@ One reviewer who had no part in the revision read the requirements, the plan, th
      - A failed sizing job leaves its 18 dependents waiting on a dependency that cannot be met.
      - medium
      - Dependents submitted to be killed on an invalid dependency, and a resubmission that sends the whole chain behind a failed job.
-     - Not built; ``design:release:machines``.
+     - ``tests/test_submit_slurm.py::test_release_through_slurm``: a chain job that exits non-zero takes its two corners with it, and a second submission sends the chain again with both corners behind the new job.
    * - V4 Leave-out rows outlived their cause
      - A listed part is never written, so nothing runs it again and its row's figure can name netlists that no longer exist.
      - medium

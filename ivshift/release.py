@@ -458,7 +458,7 @@ def read_supply_plan(root, supply, key):
                 "window_corner": data["window_corner"], "refined": list(data["refined"]),
                 "held": list(data["held"]), "checked_below": {t: float(v) for t, v in data["checked_below"].items()},
                 "steps": dict(data["steps"]), "trtol": dict(data.get("trtol", {})),
-                "grids": {name: {"slews": list(g["slews"]), "loads": list(g["loads"])}
+                "grids": {name: {axis: [float(value) for value in g[axis]] for axis in ("slews", "loads")}
                           for name, g in data["grid"].items()}}
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
         raise ReleaseError(f"{path}: unreadable supply plan: {error!r}") from None

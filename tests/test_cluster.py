@@ -137,3 +137,26 @@ def test_corner_without_its_chain_names_the_chain(tmp_path):
     print(result.stderr)
     assert result.returncode == 2 and "run its chain first (python3 -m ivshift release --chain tt_1p20V)" in \
         result.stderr
+
+
+def test_supply_plan_read_back_gives_each_corner_the_plan_it_was_written_from(tmp_path):
+    plan = {"supply": "tt_0p90V", "span_ns": 190.0, "index_corner": "tt_0p90V_m40C_10y",
+            "window_corner": "tt_0p90V_m40C_10y", "refined": ["tt_0p90V_m40C_fresh"], "held": ["sg13g2_inv_1"],
+            "checked_below": {"-40": 13.033741234567, "125": 7.7336331},
+            "steps": {"sg13g2_inv_1": 25}, "trtol": {"sg13g2_inv_1": 1},
+            "grids": {"sg13g2_inv_1": {"slews": [0.0186, 0.174, 6.0, 14.0], "loads": [0.001, 0.3]}}}
+    path, written = release.write_supply_plan(plan, tmp_path, "abc1234", "0123456789abcdef")
+    assert written and path.name == "ivshift_tt_0p90V.0123456789abcdef.plan.toml"
+    back = release.read_supply_plan(tmp_path, "tt_0p90V", "0123456789abcdef")
+    for name in ("tt_0p90V_25C_fresh", "tt_0p90V_85C_10y"):
+        corner = Corner.parse(name)
+        assert json.dumps(release.corner_plan(back, corner), sort_keys=True) == \
+            json.dumps(release.corner_plan(plan, corner), sort_keys=True)
+    assert back["held"] == ["sg13g2_inv_1"]
+    # written once: another plan under the same name leaves the first
+    assert not release.write_supply_plan(plan | {"span_ns": 200.0}, tmp_path, "abc1234", "0123456789abcdef")[1]
+    path.write_text("supply = 1\n")
+    with pytest.raises(release.ReleaseError, match="unreadable supply plan"):
+        release.read_supply_plan(tmp_path, "tt_0p90V", "0123456789abcdef")
+    with pytest.raises(release.ReleaseError, match="run its chain first"):
+        release.read_supply_plan(tmp_path, "tt_0p90V", "fedcba9876543210")

@@ -85,6 +85,8 @@ def test_release_through_slurm(tmp_path):
         print(f"{entry['step']} (job {entry['job']}): {log.read_text()[-600:]}")
     assert sorted(path.stem for path in (root / "done").glob("*.json")) == sorted(e["step"] for e in second)
     assert all((root / "lib" / f"ivshift_{name}.lib").is_file() for name in CORNERS)
+    # each job ran its workers in run folders of its own step
+    assert {"tt_1p20V", *CORNERS} <= {path.name for path in (root / "run").iterdir()}
     # corners of both ages read the one plan of their supply
     plans = {re.search(r"on the plan (\S+)", Path(entry["stdout"]).read_text())[1] for entry in second[1:]}
     assert len(plans) == 1 and Path(plans.pop()).is_file()
