@@ -14,8 +14,8 @@ from ivshift.runs import StepLock, log, process_alive
 
 # Core-seconds of the dearest measured job of each kind, from the release of the fresh corners of 1.20, 0.90 and
 # 0.55 V at e531efe (doc/results.md, Release grid): a chain is the 0.55 V sizing with its three refined corners,
-# a corner the 0.55 V reused corner at 25 C and 10 years.
-JOB_COST = {"chain": 21_007.0, "corner": 2_199.0}
+# a corner the 0.55 V reused corner at 55 C.
+JOB_COST = {"chain": 28_145.0, "corner": 3_258.0}
 # A job asks for twice the time that its kind's dearest run took on its cores, because a node can run slower
 # than the one measured and a job that the scheduler ends must start over from its journal.
 TIME_MARGIN = 2.0

@@ -826,8 +826,11 @@ def progress_line(corner, mode, wall, done, left, spent, kinds, jobs, sizings, c
 # the release's section of doc/results.md
 
 RELEASE_TITLE = "## Release grid"
-# the project's release budget on one machine of 8 cores: one night
+# the project's release budget on one machine of 8 cores, one night, and over several machines the wall time of
+# the longest supply chain on 8-core nodes
 NIGHT_HOURS = 8.0
+CHAIN_HOURS = 3.0
+NODE_CORES = 8
 
 
 def corner_records(root, corner, mode):
@@ -889,6 +892,15 @@ def grid_of(records):
     """Each cell's kept grid, slews by loads, and where its slew index ends."""
     return ", ".join(f"{name} {len(data['slews'])}x{len(data['loads'])} to {max(data['slews']):g} ns"
                      for name, data in records.items())
+
+
+def chain_wall(costs):
+    """Core-seconds of a supply's chain (its sizing and refined corners, with their held points) and of its dearest
+    reused corner (with its held point)."""
+    held = {name: summary["core_seconds"] for name, summary in costs.get("held", {}).items()}
+    chain = costs["sizing"]["core_seconds"] + sum(cost_of(r) + held.get(n, 0.0) for n, r in costs["refined"].items())
+    corner = max((cost_of(r) + held.get(n, 0.0) for n, r in costs["reused"].items()), default=0.0)
+    return chain, corner
 
 
 def supply_projection(costs, per_supply=18):
@@ -1059,7 +1071,7 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
         projection = supply_projection(costs)
         if projection is not None:
             measured[vdd] = projection
-            rows.append((sizing["supply"], projection))
+            rows.append((sizing["supply"], projection, chain_wall(costs)))
         lines.append("")
     kit = []
     for name in KIT_CORNERS[1:]:
@@ -1068,9 +1080,17 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
             kit.append(cost_of(records))
     lines += ["### Projection", ""]
     total, sources = release_projection(measured, kit) if len(kit) == 2 else (None, {})
-    for supply, projection in rows:
+    for supply, projection, (chain, corner) in rows:
         lines.append(f"- {supply}: {projection:.0f} core-seconds for its 18 corners (sizing, its refined corners, "
-                     f"the rest reused at the mean of those run, and any held reference points).")
+                     f"the rest reused at the mean of those run, and any held reference points); its chain "
+                     f"{chain:.0f} and its dearest reused corner {corner:.0f} core-seconds, so on 8-core nodes the "
+                     f"supply ends after {(chain + corner) / NODE_CORES / 3600:.2f} h.")
+    if rows:
+        supply, _, (chain, corner) = max(rows, key=lambda row: sum(row[2]))
+        lines.append(f"- Over several machines the release's wall time is its longest supply chain, {supply}: its "
+                     f"chain on one {NODE_CORES}-core node and then its corners side by side on others, "
+                     f"{(chain + corner) / NODE_CORES / 3600:.2f} h against the project's budget of "
+                     f"{CHAIN_HOURS:g} h (python3 -m ivshift release --submit).")
     if total is None:
         lines.append("- The release set is not projected yet: no supply has run whole, or a kit corner has no "
                      "planned record.")

@@ -43,9 +43,10 @@ def test_step_command_carries_the_release_arguments():
 
 
 def test_resources_by_hand():
-    # a chain on 8 cores: twice 21,007 core-seconds over 8 cores is 87.5 minutes, rounded up
-    assert cluster.resources("chain", 8) == {"cpus_per_task": 8, "mem": "18G", "time": 88}
-    assert cluster.resources("corner", 1) == {"cpus_per_task": 1, "mem": "4G", "time": 74}
+    # a chain on 8 cores: twice 28,145 core-seconds over 8 cores is 117.3 minutes, rounded up
+    assert cluster.resources("chain", 8) == {"cpus_per_task": 8, "mem": "18G", "time": 118}
+    # a corner on 1 core: twice 3,258 core-seconds is 108.6 minutes
+    assert cluster.resources("corner", 1) == {"cpus_per_task": 1, "mem": "4G", "time": 109}
 
 
 def test_lock_is_exclusive_and_a_dead_process_lock_clears(tmp_path, monkeypatch):

@@ -352,6 +352,16 @@ def test_supply_projection_by_hand():
         6000 + 4000 + 5000 + 7000 + 15 * 1100 + 240 + 4 * 120)
 
 
+@pytest.mark.parametrize("order", [(1000.0, 1200.0), (1200.0, 1000.0)])
+def test_chain_and_dearest_corner_by_hand_in_both_orders(order):
+    costs = {"sizing": dict(SIZING, core_seconds=6000.0),
+             "refined": {"tt_0p90V_m40C_fresh": records(4000.0), "tt_0p90V_125C_fresh": records(5000.0)},
+             "reused": {"tt_0p90V_0C_fresh": records(order[0]), "tt_0p90V_25C_fresh": records(order[1])},
+             "held": {"tt_0p90V_m40C_fresh": {"core_seconds": 100.0}, "tt_0p90V_0C_fresh": {"core_seconds": 300.0}}}
+    # the 0 C corner's held point makes it the dearer one when it costs 1000 core-seconds
+    assert release.chain_wall(costs) == pytest.approx((6000 + 4000 + 100 + 5000, max(order[0] + 300, order[1])))
+
+
 def test_corner_notes_name_past_reach_checks_and_doubled_runs():
     records = {"sg13g2_inv_1": {"past_reach": {"checks": 40, "checked_from_ns": 31.76, "reach_ns": 80.0,
                                                "misses": {"sg13g2_inv_1": {"slews": [100.0], "loads": []}}},
