@@ -25,6 +25,8 @@ The release set is the architecture's grid: supplies of 1.20, 1.15, 1.10, 1.05, 
 | `python3 -m ivshift release --count N`, `make release COUNT=N` | stops after N corners have run, so that a 2-core machine can finish the set over several runs (cached corners do not count) |
 | `python3 -m ivshift release --config FILE` | runs the corners of a signoff configuration, in its order |
 | `python3 -m ivshift release --config-out` | writes the release's signoff configurations (`signoff/ivshift-release.toml`, `signoff/ivshift-supplies.toml` and one per supply) and the limits they include (`signoff/ivshift.limits.toml`) into the current folder, and runs nothing |
+| `python3 -m ivshift release --submit` | sends the same steps to Slurm through submitit, each supply's corners behind its chain (section Over several machines) |
+| `python3 -m ivshift release --chain tt_1p20V`, `--corner NAME` | runs one step alone, as a submitted job does |
 | `make supplies` | runs the 18 fresh corners of `signoff/ivshift-supplies.toml` and then `signoff run` on them |
 | `make bench` | times the same table points on the engine and as batch ngspice runs (`build/bench/bench.json`) |
 
@@ -57,6 +59,16 @@ A corner's reach is the slew that a chain of its own cells sustains: 1.2 times t
 The six fresh corners of 1.20 V, run on one grid, pass `signoff run signoff/ivshift-supply-tt_1p20V.toml`. At 0.55 V the sizing put the window at 9.7 us and the slew index at 1400 ns, one step past the 685.9 ns reach of its -40 C, 10-year corner. `signoff run signoff/ivshift-run-tt_0p55V.toml` on the five corners that ran gives SIGNOFF PASS: all 1789 arcs items, the 1572 delay and slew items within +4.51%, and every pin capacitance within 0.1% of signoff's whole-swing charge. `signoff run signoff/ivshift-low.toml`, the 25 C fresh corners of 0.90 and 0.55 V, gives SIGNOFF PASS on all 710, the worst delay +2.43%.
 
 A release prints a line per corner with the corners done and left, the core-seconds so far and the hours left at the mean cost of each kind of run. A killed run resumes from its journals: the same command takes every finished job and runs no corner twice (tests/test_release_resume.py). SIGTERM, as a scheduler sends it, stops the workers as Ctrl-C does and exits with status 143.
+
+### Over several machines
+
+A release is a list of steps: each supply's chain, which sizes the supply, refines its three refined corners, decides which cells hold their reference point and writes the supply plan, and then one step per corner. The plan is written once, through a temporary file and a link, as `ROOT/plan/ivshift_<supply>.<hash>.plan.toml`, where the hash covers the sizing and every refined record of the cells run, so a corner reads the plan of exactly the inputs it was made from and never one that changes under it. Every corner of the supply, of every age, reads that plan, and says which in its log.
+
+`make release` runs the steps in turn on one machine. Before each step it prints the command that runs that step alone (`python3 -m ivshift release --chain tt_1p20V ...` or `--corner NAME ...`, with the release's `--root`, `--stress-vdd`, `--stress-temp`, `--name`, `--plan`, `--cell` and `--pending`), and that command is exactly the one a submitted job runs. `python3 -m ivshift release --submit` sends the steps to the site's Slurm through submitit, each corner of the grid behind its supply's chain by an `afterok` dependency with `kill-on-invalid-dep=yes`, so a chain that fails ends its corners at once. Without `sbatch` and `squeue` it refuses in one line that names `make release`. Each job asks for `--cores` cores (8 by default), 2 GB a worker and one worker more, and twice the time that the dearest measured job of its kind took on those cores: 28,145 core-seconds for a chain (0.55 V) and 3,258 for a corner (0.55 V, 55 C), from the release at e531efe (doc/results.md, Release grid), so a chain asks for 118 minutes on 8 cores. Inside a job the worker count comes from `SLURM_CPUS_PER_TASK`, and everywhere else from the process's CPU affinity, never from the node's core count.
+
+A step holds a lock file, `ROOT/locks/<step>.lock`, created exclusively and holding its host, process and Slurm job, and leaves a record in `ROOT/done/<step>.json` when it finishes. A second `--submit` sends only the steps that are neither done (with the same arguments and characterisation sources) nor held by a job that squeue still shows, or by a live process. A lock whose job has left the queue unfinished, or whose process on this host has ended, is reported and cleared, so after a failed chain the second submission sends the chain again and its corners behind the new job. Every submission is appended to `ROOT/submit/submissions.jsonl` with its command, job id, dependency and request, and each job's output lies under `ROOT/submit/jobs/`. A job that the scheduler ends resumes from its journals when it is sent again, and each job's workers run in `ROOT/run/<step>/`.
+
+CI starts a one-node Slurm with two CPUs (`tests/slurm.sh`, from Debian's slurm-wlm and munge) and sends a release of sg13g2_inv_1 at the 25 C corners of 1.20 V, fresh and at 1 year, with their chain: a chain that fails takes its corners with it, a second submission sends all three again, a third sends nothing, and the commands that `make release` prints equal those of the jobs (tests/test_submit_slurm.py).
 
 ## Set-up
 
