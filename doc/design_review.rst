@@ -200,7 +200,7 @@ Review of the cost revision
      - At 1.20 V a step error that differs by 0.17% between the ends of the temperature range moves a fitted delay minimum by 5 C.
      - medium
      - At supplies where the reference-point delay moves by less than 2% over temperature, the reference point's runs are held within 0.02% of a 1 ps run at every temperature, in the libraries and in the sweep.
-     - Each inversion run compares the libraries and the sweep with 1 ps runs at the six library temperatures, and holds edges that move by less than 2% to 0.02% (``tests/test_inversion.py::test_flat_edges_held_to_the_1ps_run``). Once a supply's two fresh extremes have run, every cell with a default-arc edge that moves by less than 2% between them has its reference point run again at 60,000 steps with ``trtol=1`` in each fresh library (``ivshift/char/held.py``; ``tests/test_held.py``, with the ``held_at_plan_steps`` fault). At 1.20 V that holds all six cells, and ``sg13g2_inv_1``'s libraries then lie within 0.0003% of the 1 ps runs and place the rise maximum at 42.81 C and the fall minimum at 25.25 C, against the sweep's 42.82 and 25.34 C, where the libraries at 25 steps had put the maximum 7.5 C off (``make inversion-ci``, in CI, at cba1a67).
+     - Each inversion run compares the libraries and the sweep with 1 ps runs at the six library temperatures, and holds edges that move by less than 2% to 0.02% (``tests/test_inversion.py::test_flat_edges_held_to_the_1ps_run``). Once a supply's two fresh extremes have run, every cell with a default-arc edge that moves by less than 2% between them has its reference point run again at 60,000 steps with ``trtol=1`` in each fresh library (``ivshift/char/held.py``; ``tests/test_held.py``, with the ``held_at_plan_steps`` fault). At 1.20 V that holds all six cells, and ``sg13g2_inv_1``'s libraries then lie within 0.0003% of the 1 ps runs and place the rise maximum at 42.81 C and the fall minimum at 25.25 C, against the sweep's 42.82 and 25.34 C, where the libraries at 25 steps had put the maximum 7.5 C off (``make inversion-ci``, which CI runs, here at ec59a39 with the case plans that cba1a67 commits).
 
 Review of the committed samples
 -------------------------------
