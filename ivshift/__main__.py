@@ -462,7 +462,7 @@ def main(argv=None):
                              "under --release (default build/release)")
     report.add_argument("--release", metavar="ROOT",
                         help="rewrite only the release grid section of doc/results.md from the release under ROOT "
-                             "(build/release), the signoff reports build/signoff/ivshift-supply*/ and "
+                             "(build/release), the signoff reports build/signoff/ivshift-suppl*/ (ivshift-supplies and ivshift-supply-SUPPLY) and "
                              "build/bench/bench.json")
     report.add_argument("--config", metavar="TOML",
                         help="with --release, rewrite only the section of the 0.55 V run on per-cell grids, from the "

@@ -1102,8 +1102,9 @@ def section(root, signoff_reports=(), bench=None, kit_root="build"):
             f"on 8 cores and {total / 2 / 3600:.1f} h on 2, against the project's release budget of one night, "
             f"{NIGHT_HOURS:g} h on 8 cores. A supply not run takes the dearer of the "
             f"measured supplies next to it, or the nearest one past the ends ({taken or 'none'}); the kit corners ss "
-            f"and ff are their planned runs under {kit_root}. The supplies below {lowest:.2f} V are taken at its cost, "
-            f"which understates any whose sizing above shows a longer window or larger step counts.")
+            f"and ff are their planned runs under {kit_root}." + (
+                f" The supplies below {lowest:.2f} V are taken at its cost, which understates any whose sizing above "
+                f"shows a longer window or larger step counts." if min(GRID_SUPPLIES) < lowest - 1e-9 else ""))
     lines.append("")
     for signoff_report in signoff_reports:
         report = json.loads(Path(signoff_report).read_text())

@@ -534,7 +534,8 @@ def write_release(release_root, root="build", path="doc/results.md", signoff=SIG
     """The release grid's section, from the release's records, the signoff reports of its supplies and the
     benchmark; a supply config that ran carries its report."""
     from ivshift import release
-    reports = sorted(Path(signoff).glob("ivshift-supply*/report.json"))
+    # the configuration of the three supplies' fresh corners, and any of one supply
+    reports = sorted(Path(signoff).glob("ivshift-suppl*/report.json"))
     if not reports:
         raise ReportError(f"no signoff report of a release supply under {signoff}: the release section needs one")
     if not Path(bench).is_file():

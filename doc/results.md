@@ -958,66 +958,94 @@ sg13g2_inv_1 at tt_1p20V_25C_fresh, 4.5 ns into 0.3 pF, against the settled run 
 
 ### tt_1p20V
 
-Sized at 351bfeb on 2026-12-21 20:57 UTC with 6 workers: window 72 ns, set by tt_1p20V_125C_10y settling at 23.81 ns; slew index to 5.4 ns, set by tt_1p20V_125C_10y (output transition 4.711 ns); steps sg13g2_inv_1 25, sg13g2_nand2_2 25, sg13g2_nor3_1 400, sg13g2_a221oi_1 1200, sg13g2_mux2_1 25, sg13g2_xnor2_1 25. Sizing and step probes: 1518 runs, 6022 core-seconds.
+Sized at e531efe on 2026-12-23 04:05 UTC with 7 workers: window 72 ns, set by tt_1p20V_125C_10y settling at 23.81 ns; slew index to 6 ns, set by tt_1p20V_125C_10y (output transition 4.711 ns); steps sg13g2_inv_1 25 at trtol 7, sg13g2_nand2_2 25 at trtol 7, sg13g2_nor3_1 25 at trtol 7, sg13g2_a221oi_1 25 at trtol 1, sg13g2_mux2_1 25 at trtol 7, sg13g2_xnor2_1 25 at trtol 7. Sizing and step probes: 2830 runs, 3774 core-seconds.
 
 The commit column is the checkout's HEAD when the corner began, or, from this revision on, when its process began. A release process runs the code it was started with, so in the older records a commit made while it ran shows in later rows without changing what ran; every record's input hash covers the characterisation sources.
 
-| corner | run | grid | checked below (ns) | runs | core-seconds | commit |
+Refined at tt_1p20V_m40C_fresh, tt_1p20V_125C_fresh, tt_1p20V_125C_10y. Each cell's grid is its kept slews by loads, its slew index ending at the first slew at or past the corner's reach; default_max_transition is the shortest of them.
+
+| corner | run | reach (ns) | each cell's grid | runs | core-seconds | commit |
 |---|---|---|---|---|---|---|
-| tt_1p20V_m40C_fresh | refined | 14x11 | 4.348 | 42032 | 9640 | 351bfeb |
-| tt_1p20V_125C_fresh | refined | 15x11 | 4.885 | 45140 | 10806 | 606da9c |
-| tt_1p20V_0C_fresh | reused | 16x11 | - | 13098 | 3731 | 0cf2036 |
-| tt_1p20V_25C_fresh | reused | 16x11 | - | 13098 | 2930 | 0cf2036 |
-| tt_1p20V_55C_fresh | reused | 16x11 | - | 13098 | 3252 | 0cf2036 |
-| tt_1p20V_85C_fresh | reused | 16x11 | - | 13098 | 3237 | 0cf2036 |
+| tt_1p20V_m40C_fresh | refined | 4.349 | sg13g2_a221oi_1 12x10 to 5.4 ns, sg13g2_inv_1 13x11 to 5.4 ns, sg13g2_mux2_1 9x11 to 5.4 ns, sg13g2_nand2_2 14x10 to 5.4 ns, sg13g2_nor3_1 14x10 to 5.4 ns, sg13g2_xnor2_1 11x10 to 5.4 ns | 32101 | 2314 | e531efe |
+| tt_1p20V_125C_fresh | refined | 4.759 | sg13g2_a221oi_1 13x12 to 5.4 ns, sg13g2_inv_1 11x11 to 5.4 ns, sg13g2_mux2_1 9x9 to 5.4 ns, sg13g2_nand2_2 13x11 to 5.4 ns, sg13g2_nor3_1 14x12 to 5.4 ns, sg13g2_xnor2_1 10x10 to 5.4 ns | 37305 | 2547 | e531efe |
+| tt_1p20V_125C_10y | refined | 5.654 | sg13g2_a221oi_1 18x16 to 5.7 ns, sg13g2_inv_1 17x15 to 5.7 ns, sg13g2_mux2_1 11x10 to 5.7 ns, sg13g2_nand2_2 15x11 to 5.7 ns, sg13g2_nor3_1 18x16 to 5.7 ns, sg13g2_xnor2_1 16x12 to 5.7 ns | 67013 | 4391 | e531efe |
+| tt_1p20V_0C_fresh | reused | 4.5 | sg13g2_a221oi_1 16x16 to 4.67685 ns, sg13g2_inv_1 15x15 to 4.67685 ns, sg13g2_mux2_1 10x11 to 5.4 ns, sg13g2_nand2_2 15x11 to 5.4 ns, sg13g2_nor3_1 16x16 to 4.67685 ns, sg13g2_xnor2_1 14x12 to 4.67685 ns | 16153 | 1184 | e531efe |
+| tt_1p20V_25C_fresh | reused | 4.576 | sg13g2_a221oi_1 16x16 to 4.67685 ns, sg13g2_inv_1 15x15 to 4.67685 ns, sg13g2_mux2_1 10x11 to 5.4 ns, sg13g2_nand2_2 15x11 to 5.4 ns, sg13g2_nor3_1 16x16 to 4.67685 ns, sg13g2_xnor2_1 14x12 to 4.67685 ns | 16153 | 1191 | e531efe |
+| tt_1p20V_55C_fresh | reused | 4.65 | sg13g2_a221oi_1 16x16 to 4.67685 ns, sg13g2_inv_1 15x15 to 4.67685 ns, sg13g2_mux2_1 10x11 to 5.4 ns, sg13g2_nand2_2 15x11 to 5.4 ns, sg13g2_nor3_1 16x16 to 4.67685 ns, sg13g2_xnor2_1 14x12 to 4.67685 ns | 16153 | 1091 | e531efe |
+| tt_1p20V_85C_fresh | reused | 4.832 | sg13g2_a221oi_1 17x16 to 5.4 ns, sg13g2_inv_1 16x15 to 5.4 ns, sg13g2_mux2_1 10x11 to 5.4 ns, sg13g2_nand2_2 15x11 to 5.4 ns, sg13g2_nor3_1 17x16 to 5.4 ns, sg13g2_xnor2_1 15x12 to 5.4 ns | 17047 | 1178 | e531efe |
+
+- tt_1p20V_m40C_fresh: the reference point of sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1 held at 60000 steps, trtol 1: 74 runs, 614 core-seconds
+- tt_1p20V_125C_fresh: the reference point of sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1 held at 60000 steps, trtol 1: 74 runs, 601 core-seconds
+- tt_1p20V_0C_fresh: the reference point of sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1 held at 60000 steps, trtol 1: 74 runs, 586 core-seconds
+- tt_1p20V_0C_fresh: 0 past-reach checks from 4.349 to 4.5 ns, none missed
+- tt_1p20V_25C_fresh: the reference point of sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1 held at 60000 steps, trtol 1: 74 runs, 621 core-seconds
+- tt_1p20V_25C_fresh: 0 past-reach checks from 4.349 to 4.576 ns, none missed
+- tt_1p20V_55C_fresh: the reference point of sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1 held at 60000 steps, trtol 1: 74 runs, 618 core-seconds
+- tt_1p20V_55C_fresh: 0 past-reach checks from 5.654 to 4.65 ns, none missed
+- tt_1p20V_85C_fresh: the reference point of sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1 held at 60000 steps, trtol 1: 74 runs, 581 core-seconds
+- tt_1p20V_85C_fresh: 0 past-reach checks from 5.654 to 4.832 ns, none missed
 
 ### tt_0p90V
 
-Sized at 0cf2036 with uncommitted changes on 2026-12-21 22:35 UTC with 8 workers: window 190 ns, set by tt_0p90V_m40C_10y settling at 60.26 ns; slew index to 14 ns, set by tt_0p90V_m40C_10y (output transition 10.97 ns); steps sg13g2_inv_1 1600, sg13g2_nand2_2 70, sg13g2_nor3_1 150, sg13g2_a221oi_1 400, sg13g2_mux2_1 25, sg13g2_xnor2_1 300. Sizing and step probes: 1692 runs, 6017 core-seconds.
+Sized at e531efe on 2026-12-23 04:49 UTC with 7 workers: window 190 ns, set by tt_0p90V_m40C_10y settling at 60.26 ns; slew index to 26 ns, set by tt_0p90V_m40C_10y (output transition 10.97 ns); steps sg13g2_inv_1 25 at trtol 1, sg13g2_nand2_2 70 at trtol 7, sg13g2_nor3_1 150 at trtol 7, sg13g2_a221oi_1 25 at trtol 1, sg13g2_mux2_1 25 at trtol 7, sg13g2_xnor2_1 25 at trtol 1. Sizing and step probes: 3024 runs, 3933 core-seconds.
 
 The commit column is the checkout's HEAD when the corner began, or, from this revision on, when its process began. A release process runs the code it was started with, so in the older records a commit made while it ran shows in later rows without changing what ran; every record's input hash covers the characterisation sources.
 
-| corner | run | grid | checked below (ns) | runs | core-seconds | commit |
+Refined at tt_0p90V_m40C_fresh, tt_0p90V_125C_fresh, tt_0p90V_m40C_10y. Each cell's grid is its kept slews by loads, its slew index ending at the first slew at or past the corner's reach; default_max_transition is the shortest of them.
+
+| corner | run | reach (ns) | each cell's grid | runs | core-seconds | commit |
 |---|---|---|---|---|---|---|
-| tt_0p90V_m40C_fresh | refined | 17x11 | 8.625 | 51356 | 6731 | 3933ea6 |
-| tt_0p90V_125C_fresh | refined | 19x11 | 7.911 | 55648 | 8018 | 3933ea6 |
-| tt_0p90V_0C_fresh | reused | 19x11 | - | 15540 | 2171 | 3933ea6 |
-| tt_0p90V_25C_fresh | reused | 19x11 | - | 15540 | 1840 | 3933ea6 |
-| tt_0p90V_55C_fresh | reused | 19x11 | - | 15540 | 2225 | 3933ea6 |
-| tt_0p90V_85C_fresh | reused | 19x11 | - | 15540 | 2400 | 3933ea6 |
+| tt_0p90V_m40C_fresh | refined | 8.62 | sg13g2_a221oi_1 17x10 to 14 ns, sg13g2_inv_1 14x11 to 14 ns, sg13g2_mux2_1 11x11 to 14 ns, sg13g2_nand2_2 12x10 to 14 ns, sg13g2_nor3_1 15x10 to 14 ns, sg13g2_xnor2_1 12x10 to 14 ns | 41401 | 2664 | e531efe |
+| tt_0p90V_125C_fresh | refined | 7.734 | sg13g2_a221oi_1 12x10 to 8.2537 ns, sg13g2_inv_1 15x11 to 8.2537 ns, sg13g2_mux2_1 11x11 to 8.2537 ns, sg13g2_nand2_2 16x11 to 8.2537 ns, sg13g2_nor3_1 15x10 to 8.2537 ns, sg13g2_xnor2_1 11x10 to 8.2537 ns | 35019 | 2272 | e531efe |
+| tt_0p90V_m40C_10y | refined | 13.03 | sg13g2_a221oi_1 16x10 to 14 ns, sg13g2_inv_1 16x11 to 14 ns, sg13g2_mux2_1 11x10 to 14 ns, sg13g2_nand2_2 14x10 to 14 ns, sg13g2_nor3_1 16x10 to 14 ns, sg13g2_xnor2_1 12x10 to 14 ns | 40001 | 2520 | e531efe |
+| tt_0p90V_0C_fresh | reused | 8.584 | sg13g2_a221oi_1 17x10 to 14 ns, sg13g2_inv_1 17x11 to 14 ns, sg13g2_mux2_1 13x11 to 14 ns, sg13g2_nand2_2 18x11 to 11.1269 ns, sg13g2_nor3_1 17x10 to 14 ns, sg13g2_xnor2_1 14x10 to 14 ns | 12253 | 866 | e531efe |
+| tt_0p90V_25C_fresh | reused | 8.523 | sg13g2_a221oi_1 17x10 to 14 ns, sg13g2_inv_1 17x11 to 14 ns, sg13g2_mux2_1 13x11 to 14 ns, sg13g2_nand2_2 18x11 to 11.1269 ns, sg13g2_nor3_1 17x10 to 14 ns, sg13g2_xnor2_1 14x10 to 14 ns | 12253 | 909 | e531efe |
+| tt_0p90V_55C_fresh | reused | 8.153 | sg13g2_a221oi_1 16x10 to 8.2537 ns, sg13g2_inv_1 16x11 to 8.2537 ns, sg13g2_mux2_1 12x11 to 8.2537 ns, sg13g2_nand2_2 17x11 to 8.2537 ns, sg13g2_nor3_1 16x10 to 8.2537 ns, sg13g2_xnor2_1 13x10 to 8.2537 ns | 11495 | 783 | e531efe |
+| tt_0p90V_85C_fresh | reused | 7.981 | sg13g2_a221oi_1 16x10 to 8.2537 ns, sg13g2_inv_1 16x11 to 8.2537 ns, sg13g2_mux2_1 12x11 to 8.2537 ns, sg13g2_nand2_2 17x11 to 8.2537 ns, sg13g2_nor3_1 16x10 to 8.2537 ns, sg13g2_xnor2_1 13x10 to 8.2537 ns | 11495 | 798 | e531efe |
+
+- tt_0p90V_0C_fresh: 0 past-reach checks from 13.03 to 8.584 ns, none missed
+- tt_0p90V_25C_fresh: 0 past-reach checks from 13.03 to 8.523 ns, none missed
+- tt_0p90V_55C_fresh: 0 past-reach checks from 7.734 to 8.153 ns, none missed
+- tt_0p90V_85C_fresh: 0 past-reach checks from 7.734 to 7.981 ns, none missed
 
 ### tt_0p55V
 
-Sized at c00253c on 2026-12-22 02:43 UTC with 7 workers: window 9700 ns, set by tt_0p55V_m40C_10y settling at 3231 ns; slew index to 690 ns, set by tt_0p55V_m40C_10y (output transition 571.5 ns); steps sg13g2_inv_1 800 at trtol 1, sg13g2_nand2_2 600 at trtol 1, sg13g2_nor3_1 800 at trtol 1, sg13g2_a221oi_1 600 at trtol 1, sg13g2_mux2_1 25 at trtol 1, sg13g2_xnor2_1 200 at trtol 1. Sizing and step probes: 6409 runs, 8077 core-seconds.
+Sized at e531efe on 2026-12-23 05:30 UTC with 7 workers: window 9700 ns, set by tt_0p55V_m40C_10y settling at 3231 ns; slew index to 1400 ns, set by tt_0p55V_m40C_10y (output transition 571.5 ns); steps sg13g2_inv_1 800 at trtol 1, sg13g2_nand2_2 600 at trtol 1, sg13g2_nor3_1 800 at trtol 1, sg13g2_a221oi_1 600 at trtol 1, sg13g2_mux2_1 25 at trtol 1, sg13g2_xnor2_1 200 at trtol 1. Sizing and step probes: 6409 runs, 5738 core-seconds.
 
 The commit column is the checkout's HEAD when the corner began, or, from this revision on, when its process began. A release process runs the code it was started with, so in the older records a commit made while it ran shows in later rows without changing what ran; every record's input hash covers the characterisation sources.
 
-| corner | run | grid | checked below (ns) | runs | core-seconds | commit |
+Refined at tt_0p55V_m40C_fresh, tt_0p55V_125C_fresh, tt_0p55V_m40C_10y. Each cell's grid is its kept slews by loads, its slew index ending at the first slew at or past the corner's reach; default_max_transition is the shortest of them.
+
+| corner | run | reach (ns) | each cell's grid | runs | core-seconds | commit |
 |---|---|---|---|---|---|---|
-| tt_0p55V_m40C_fresh | refined | 24x11 | 104.9 | 67636 | 13934 | c00253c |
-| tt_0p55V_125C_fresh | refined | 23x23 | 31.76 | 129352 | 26430 | c00253c |
+| tt_0p55V_m40C_fresh | refined | 104.9 | sg13g2_a221oi_1 17x10 to 131.413 ns, sg13g2_inv_1 20x11 to 131.413 ns, sg13g2_mux2_1 14x11 to 174.381 ns, sg13g2_nand2_2 18x10 to 131.413 ns, sg13g2_nor3_1 18x10 to 131.413 ns, sg13g2_xnor2_1 16x10 to 174.381 ns | 49327 | 5805 | e531efe |
+| tt_0p55V_125C_fresh | refined | 31.76 | sg13g2_a221oi_1 16x15 to 34.7337 ns, sg13g2_inv_1 18x15 to 34.7337 ns, sg13g2_mux2_1 13x15 to 45.4758 ns, sg13g2_nand2_2 17x18 to 34.7337 ns, sg13g2_nor3_1 17x12 to 34.7337 ns, sg13g2_xnor2_1 14x15 to 34.7337 ns | 71935 | 9069 | e531efe |
+| tt_0p55V_m40C_10y | refined | 685.9 | sg13g2_a221oi_1 22x10 to 690 ns, sg13g2_inv_1 25x11 to 690 ns, sg13g2_mux2_1 15x10 to 690 ns, sg13g2_nand2_2 23x10 to 690 ns, sg13g2_nor3_1 22x10 to 690 ns, sg13g2_xnor2_1 21x10 to 690 ns | 57629 | 7533 | e531efe |
+| tt_0p55V_0C_fresh | reused | 74.45 | sg13g2_a221oi_1 19x15 to 88.4442 ns, sg13g2_inv_1 22x15 to 88.4442 ns, sg13g2_mux2_1 16x15 to 88.4442 ns, sg13g2_nand2_2 21x18 to 88.4442 ns, sg13g2_nor3_1 20x12 to 88.4442 ns, sg13g2_xnor2_1 19x15 to 88.4442 ns | 20833 | 2367 | e531efe |
+| tt_0p55V_25C_fresh | reused | 61.33 | sg13g2_a221oi_1 18x15 to 66.96 ns, sg13g2_inv_1 21x15 to 66.96 ns, sg13g2_mux2_1 15x15 to 66.96 ns, sg13g2_nand2_2 20x18 to 66.96 ns, sg13g2_nor3_1 19x12 to 66.96 ns, sg13g2_xnor2_1 18x15 to 66.96 ns | 19729 | 2518 | e531efe |
+| tt_0p55V_55C_fresh | reused | 49.57 | sg13g2_a221oi_1 18x15 to 66.96 ns, sg13g2_inv_1 21x15 to 66.96 ns, sg13g2_mux2_1 15x15 to 66.96 ns, sg13g2_nand2_2 20x18 to 66.96 ns, sg13g2_nor3_1 19x12 to 66.96 ns, sg13g2_xnor2_1 17x15 to 56.2179 ns | 24559 | 3258 | e531efe |
+| tt_0p55V_85C_fresh | reused | 40.6 | sg13g2_a221oi_1 17x15 to 45.4758 ns, sg13g2_inv_1 20x15 to 45.4758 ns, sg13g2_mux2_1 14x15 to 45.4758 ns, sg13g2_nand2_2 19x18 to 45.4758 ns, sg13g2_nor3_1 18x12 to 45.4758 ns, sg13g2_xnor2_1 16x15 to 45.4758 ns | 21153 | 2868 | e531efe |
+
+- tt_0p55V_0C_fresh: 0 past-reach checks from 685.9 to 74.45 ns, none missed
+- tt_0p55V_25C_fresh: 0 past-reach checks from 685.9 to 61.33 ns, none missed
+- tt_0p55V_55C_fresh: 9900 past-reach checks from 31.76 to 49.57 ns, none missed
+- tt_0p55V_85C_fresh: 5296 past-reach checks from 31.76 to 40.6 ns, none missed
 
 ### Projection
 
-- tt_1p20V: 79064 core-seconds for its 18 corners (sizing, two refined, sixteen reused at the mean of those run).
-- tt_0p90V: 55309 core-seconds for its 18 corners (sizing, two refined, sixteen reused at the mean of those run).
-- The release set, 164 corners: 618597 core-seconds, 21.5 h on 8 cores and 85.9 h on 2, against the project's release budget of one night, 8 h on 8 cores. A supply not run takes the dearer of the measured supplies next to it, or the nearest one past the ends (1.15 V from 1.20 V; 1.10 V from 1.20 V; 1.05 V from 1.20 V; 1.00 V from 1.20 V; 0.75 V from 0.90 V; 0.65 V from 0.90 V; 0.55 V from 0.90 V); the kit corners ss and ff are their planned runs under build. The supplies below 0.90 V are taken at its cost, which understates any whose sizing above shows a longer window or larger step counts.
+- tt_1p20V: 34067 core-seconds for its 18 corners (sizing, its refined corners, the rest reused at the mean of those run, and any held reference points); its chain 14241 and its dearest reused corner 1812 core-seconds, so on 8-core nodes the supply ends after 0.56 h.
+- tt_0p90V: 23973 core-seconds for its 18 corners (sizing, its refined corners, the rest reused at the mean of those run, and any held reference points); its chain 11389 and its dearest reused corner 909 core-seconds, so on 8-core nodes the supply ends after 0.43 h.
+- tt_0p55V: 69435 core-seconds for its 18 corners (sizing, its refined corners, the rest reused at the mean of those run, and any held reference points); its chain 28145 and its dearest reused corner 3258 core-seconds, so on 8-core nodes the supply ends after 1.09 h.
+- Over several machines the release's wall time is its longest supply chain, tt_0p55V: its chain on one 8-core node and then its corners side by side on others, 1.09 h against the project's budget of 3 h (python3 -m ivshift release --submit).
+- The release set, 164 corners: 403455 core-seconds, 14.0 h on 8 cores and 56.0 h on 2, against the project's release budget of one night, 8 h on 8 cores. A supply not run takes the dearer of the measured supplies next to it, or the nearest one past the ends (1.15 V from 1.20 V; 1.10 V from 1.20 V; 1.05 V from 1.20 V; 1.00 V from 1.20 V; 0.75 V from 0.55 V; 0.65 V from 0.55 V); the kit corners ss and ff are their planned runs under build.
 
-### Signoff of ivshift-supply-tt_0p55V
+### Signoff of ivshift-supplies
 
-`signoff run signoff/ivshift-supply-tt_0p55V.toml` (build/signoff/ivshift-supply-tt_0p55V/report.json): FAIL. Corners that signoff found missing between points: tt_0p55V_125C_fresh (1 items).
-
-### Signoff of ivshift-supply-tt_0p90V
-
-`signoff run signoff/ivshift-supply-tt_0p90V.toml` (build/signoff/ivshift-supply-tt_0p90V/report.json): PASS. Corners that signoff found missing between points: none.
-
-### Signoff of ivshift-supply-tt_1p20V
-
-`signoff run signoff/ivshift-supply-tt_1p20V.toml` (build/signoff/ivshift-supply-tt_1p20V/report.json): PASS. Corners that signoff found missing between points: none.
+`signoff run signoff/ivshift-supplies.toml` (build/signoff/ivshift-supplies/report.json): PASS. Corners that signoff found missing between points: none.
 
 ### Engine against batch ngspice
 
-`python3 -m ivshift bench` at 7df9711 on 2026-12-21 20:52 UTC: 30 table points of sg13g2_inv_1 (A_none) at tt_1p20V_25C_fresh, 25 steps over 60 ns, both edges each, one core each side, one after the other (load average 8.49 at the end). The engine: 0.0388 core-seconds per point; one batch ngspice process per edge: 0.4670, 12 times as much. Delays agree within 0.0000%.
+`python3 -m ivshift bench` at 5d1379e on 2026-12-23 07:22 UTC: 30 table points of sg13g2_inv_1 (A_none) at tt_1p20V_25C_fresh, 25 steps over 60 ns, both edges each, one core each side, one after the other (load average 9.32 at the end). The engine: 0.0241 core-seconds per point; one batch ngspice process per edge: 0.3580, 15 times as much. Delays agree within 0.0000%.
 
 
 ## The 0.55 V supply on per-cell grids
