@@ -30,33 +30,21 @@ The release set is the architecture's grid: supplies of 1.20, 1.15, 1.10, 1.05, 
 | `make supplies` | runs the 18 fresh corners of `signoff/ivshift-supplies.toml` and then `signoff run` on them |
 | `make bench` | times the same table points on the engine and as batch ngspice runs (`build/bench/bench.json`) |
 
-The release runs cost per supply (one grid for all cells: doc/results.md, Release grid; each cell's own grid: the records under `build/release/`, of which doc/results.md gives 0.55 V in The 0.55 V supply on per-cell grids):
+The release of the 18 fresh corners of 1.20, 0.90 and 0.55 V on each cell's own grid, `python3 -m ivshift release -j 7 --config signoff/ivshift-supplies.toml` at e531efe, then again at 5d1379e to hold the reference points, gives these costs (doc/results.md, Release grid, from the records under `build/release/`). The run shared the machine's 8 cores with other runs, so its core-seconds lie 11 to 45% above those of c01cf88's runs of the same corners.
 
-| supply | what it covers | core-seconds |
-|---|---|---|
-| 1.20 V | one grid for all cells: its 18 corners, the twelve not run taken at the mean of the reused corners that ran | 79,064 |
-| 0.90 V | one grid for all cells: its 18 corners, counted the same way | 55,309 |
-| 0.55 V | one grid for all cells at c00253c: its 18 corners, projected on the union grid of 26x23 | about 197,000 |
-| 1.20 V | each cell's own grid at 84fee9d: sizing and step probes | 3,181 |
-| 1.20 V | refined at -40 C fresh, 125 C fresh and 125 C at 10 years | 1,844, 2,199 and 3,947 |
-| 1.20 V | reused at 0, 25, 55 and 85 C fresh | 1,031, 893, 941 and 1,173 |
-| 1.20 V | its 18 corners, fifteen reused at the mean of those four | about 26,300 |
-| 0.90 V | each cell's own grid at c01cf88: sizing and step probes | 2,987 |
-| 0.90 V | refined at -40 C fresh, 125 C fresh and -40 C at 10 years | 2,559, 1,958 and 2,219 |
-| 0.90 V | reused at 25 C fresh | 682 |
-| 0.90 V | its 18 corners, fifteen reused at that cost | about 19,950 |
-| 0.55 V | each cell's own grid at c01cf88: sizing and step probes | 3,966 |
-| 0.55 V | refined at -40 C fresh, 125 C fresh and -40 C at 10 years | 5,055, 6,922 and 5,064 |
-| 0.55 V | reused at 25 C fresh and at 10 years | 1,828 and 2,199 |
-| 0.55 V | its 18 corners, fifteen reused at the mean of those two | 51,212 |
+| supply | sizing and step probes | refined at -40 C fresh, 125 C fresh and the sizing corner | reused at 0, 25, 55 and 85 C fresh | held reference points | its 18 corners |
+|---|---|---|---|---|---|
+| 1.20 V | 3,774 | 2,314, 2,547 and 4,391 (125 C, 10 years) | 1,184, 1,191, 1,091 and 1,178 | 581 to 621 at each fresh corner | 34,067 |
+| 0.90 V | 3,933 | 2,664, 2,272 and 2,520 (-40 C, 10 years) | 866, 909, 783 and 798 | none | 23,973 |
+| 0.55 V | 5,738 | 5,805, 9,069 and 7,533 (-40 C, 10 years) | 2,367, 2,518, 3,258 and 2,868 | none | 69,435 |
 
-The per-cell costs come from `make low`, `release --config signoff/ivshift-run-tt_0p55V.toml` and `release --config signoff/ivshift-supplies.toml` at c01cf88's characterisation sources (84fee9d holds the same sources), which every corner ran again because the capacitance runs changed (section Pin capacitance); they are read from the `build/release/` records, and no section of doc/results.md gives the 1.20 and 0.90 V ones yet. On each cell's own grid a supply costs a third to a quarter of what one grid for all cells cost or projected. With 1.20 V's cost for the four supplies from 1.15 to 1.00 V and 0.55 V's for 0.75 and 0.65 V, the set would take about 305,000 core-seconds, 10.6 h on 8 cores, past the project's release budget of one night, 8 h on 8 cores (`design:budget:release` on `signoff/pending`), and a release over several machines is not built (`design:release:machines`).
+Each supply's 18 corners take the reused corners not run, aged ones included, at the mean of the four that ran. With 1.20 V's cost for the four supplies from 1.15 to 1.00 V and 0.55 V's for 0.75 and 0.65 V, the set projects to 403,455 core-seconds, 14.0 h on 8 cores, past the project's release budget of one night, 8 h on 8 cores (`design:budget:release` on `signoff/pending`). Over several machines the wall time is the longest supply chain, 0.55 V's: its chain of 28,145 core-seconds on one 8-core node and then its dearest corner of 3,258, about 1.1 h against the 3 h that the architecture allows (section Over several machines). `signoff run signoff/ivshift-supplies.toml` on the 18 libraries gives SIGNOFF PASS, 6410 of 6410 arcs items, with a kit median of 3.57% at tt 1.20 V 25 C. The engine costs 0.0241 core-seconds per table point of sg13g2_inv_1 at 25 steps, against 0.3580 for one batch ngspice process per edge (`python3 -m ivshift bench` at 5d1379e).
 
 Each supply is a chain. Its first step sizes it at its slowest corner: every sensitising state at the largest slew into the largest load, at -40 and 125 C, fresh and at 10 years. An output that has not settled doubles the window, a transition past the slew index extends it as a corner's own extension does, and the window is then three times the latest settling time, never shorter than 60 ns (at tt 1.20 V 25 C fresh the slowest point settles at 19.7 ns). The step count and truncation tolerance of each cell are probed once, at both extreme temperatures fresh, against a reference whose step cap is 1 ps over 60 ns and grows with the window. The sized slew index ends one step of its last interval past the sizing corner's reach, so that a corner a little slower than the sizing corner stays inside it. Each cell's grid is then refined on its own at three corners: -40 and 125 C fresh, and the sizing corner, 10 years at the extreme temperature whose output transition set the index. Every other corner of the supply, of every age, runs each cell's union of its three refined grids. The sizing and the supply plan, with each cell's grid, are kept in `build/release/plan/ivshift_tt_<supply>.sizing.json` and `.plan.toml`.
 
 A corner's reach is the slew that a chain of its own cells sustains: 1.2 times the largest output transition at any slew inside it, grown until it takes in no further grid slew. A corner runs each cell's slews in ascending order and stops once the reach is covered: every cell's index ends at the first slew of its grid at or past the larger of the reach and the largest output transition of any cell, and `default_max_transition` gives the shortest of those ends. Refinement checks the slew intervals that start below the reach, because past it, at 0.55 V and 125 C, slow ramps into small loads give delays that cross zero and no relative bound can be met. A reused corner runs the midpoint checks of the slew intervals that it keeps past the reach refined on its side of the temperature range (the nearer of -40 and 125 C), and where one misses it is refined on its own and listed. A reused corner whose reach passes the sized index stops with a line that names it and says to size the supply again; a kit or aged corner run on its own plan extends its index instead, as its refinement does. A point whose output has not crossed or settled inside the window runs once more over twice the window at twice the step count, and its record and the release's section name it.
 
-The six fresh corners of 1.20 V, run on one grid, pass `signoff run signoff/ivshift-supply-tt_1p20V.toml`. At 0.55 V the sizing put the window at 9.7 us and the slew index at 1400 ns, one step past the 685.9 ns reach of its -40 C, 10-year corner. `signoff run signoff/ivshift-run-tt_0p55V.toml` on the five corners that ran gives SIGNOFF PASS: all 1789 arcs items, the 1572 delay and slew items within +4.51%, and every pin capacitance within 0.1% of signoff's whole-swing charge. `signoff run signoff/ivshift-low.toml`, the 25 C fresh corners of 0.90 and 0.55 V, gives SIGNOFF PASS on all 710, the worst delay +2.43%.
+At 0.55 V the sizing put the window at 9.7 us and the slew index at 1400 ns, one step past the 685.9 ns reach of its -40 C, 10-year corner, and the reused corners at 55 and 85 C ran 9,900 and 5,296 past-reach checks, none of which missed. `signoff run signoff/ivshift-run-tt_0p55V.toml` on the five corners that ran gives SIGNOFF PASS: all 1789 arcs items, the 1572 delay and slew items within +4.51%, and every pin capacitance within 0.1% of signoff's whole-swing charge. `signoff run signoff/ivshift-low.toml`, the 25 C fresh corners of 0.90 and 0.55 V, gives SIGNOFF PASS on all 710, the worst delay +2.43%.
 
 A release prints a line per corner with the corners done and left, the core-seconds so far and the hours left at the mean cost of each kind of run. A killed run resumes from its journals: the same command takes every finished job and runs no corner twice (tests/test_release_resume.py). SIGTERM, as a scheduler sends it, stops the workers as Ctrl-C does and exits with status 143.
 
