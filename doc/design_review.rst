@@ -279,8 +279,8 @@ The fourth review added the results page written by each subject and the release
    * - U8 (minor) No section said which corners were simulated
      - With sections written by each subject, the required statements (the 90 nm caveat and the corners actually simulated) belonged to none.
      - low
-     - Each section names the corners that its runs simulated, and the results page opens with the RD model's caveat.
-     - Partly built: the sections name the runs that made them, and the stress and method study sections carry the caveat; the page's opening caveat and list of every simulated corner, and a report that stops on a section without its list, are not built (``design:results:corners``).
+     - Each section writer returns its text and the corners it simulated, and the results page opens with the RD model's caveat and the combined list, naming the release corners not run.
+     - Every section of doc/results.md ends with the corners that its runs simulated, and ``ivshift/report.py`` writes the page's opening from them each time it writes a section: the RD model's caveat, every corner simulated, and the release corners that no section simulated, supply by supply. A missing section, or one with no list or two, stops the report (``tests/test_report.py::test_opening_stops_on_a_missing_section_or_list``, ``test_replaced_section_needs_its_list`` and ``test_opening_names_the_caveat_every_corner_and_the_release_corners_not_run``).
 
 Review of the low-supply release
 --------------------------------

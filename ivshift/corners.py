@@ -64,3 +64,32 @@ class Corner:
 
     def __str__(self):
         return self.name
+
+
+# every section of the results page ends with the corners its runs simulated
+SIMULATED = "Corners simulated for this section: "
+
+
+def simulated_line(names=(), reason=None):
+    """The closing line of a results section: its corners, or none with the reason."""
+    names = list(dict.fromkeys(str(name) for name in names))
+    for name in names:
+        Corner.parse(name)
+    if names:
+        return SIMULATED + ", ".join(names) + "."
+    if not reason:
+        raise CornerError("a section that simulated no corner must say why")
+    return SIMULATED + f"none ({reason})."
+
+
+def simulated_corners(line):
+    """The corners of a section's closing line, none where it gives a reason instead."""
+    if not line.startswith(SIMULATED) or not line.endswith("."):
+        raise CornerError(f"not a line of simulated corners: {line[:80]}")
+    text = line[len(SIMULATED):-1]
+    if text.startswith("none (") and text.endswith(")"):
+        return []
+    names = [name.strip() for name in text.split(",")]
+    for name in names:
+        Corner.parse(name)
+    return names

@@ -12,10 +12,11 @@ from ivshift.char.arcs import sensitising_states
 from ivshift.char.capacitance import capacitance_section, pin_capacitance
 from ivshift.char.corner import default_tables
 from ivshift.char.grid import miss
-from ivshift.corners import Corner
+from ivshift.corners import GRID_TEMPERATURES, SIMULATED, Corner, CornerError, simulated_corners, simulated_line
 from ivshift.kit import CELLS, Kit
 from ivshift.liberty import DEFINITION
 from ivshift.rd import RDError
+from ivshift.runs import write_atomic
 from ivshift.study import section as study_section
 from ivshift.study.config import StudyError
 
@@ -32,6 +33,15 @@ PENDING = Path("signoff/pending")
 
 class ReportError(RuntimeError):
     pass
+
+
+KIT_CORNERS = ("tt_1p20V_25C_fresh", "ss_1p08V_125C_fresh", "ff_1p32V_m40C_fresh")
+# the corners of CI's items: the sample, the aged sample and sg13g2_inv_1 at the six temperatures of 1.20 V
+CI_CORNERS = KIT_CORNERS + ("tt_1p20V_25C_1y", "tt_1p20V_25C_10y") + tuple(
+    f"tt_1p20V_{'m' if t < 0 else ''}{abs(t)}C_fresh" for t in (-40, 0, 25, 55, 85, 125))
+AGEING_REASON = ("its ngspice runs are the stress table's operating points at the nine grid supplies and six "
+                 "temperatures, with no library corner")
+STUDY_REASON = "its only ngspice runs are the stress table's operating points at the stress condition"
 
 
 def load_corner(root, corner, mode="refined"):
@@ -283,7 +293,7 @@ def render(corners, root):
             corner, records, sample, signoff_run(corner), load_settled(root, corner), listed_energy(),
             kit_capacitance(corner),
         )
-        sections += lines + [""]
+        sections += closed(lines, [corner]) + [""]
         costs[corner] = core
     states = all_states()
     refined_all = {corner: load_corner(root, corner) for corner in corners}
@@ -314,10 +324,10 @@ def render(corners, root):
         "",
     ]
     lines += sections
-    lines += aged_section(root, ci_root=Path(root) / "aged-ci") + [""]
+    lines += closed(aged_section(root, ci_root=Path(root) / "aged-ci"), [*AGED_CORNERS, FRESH_CORNER]) + [""]
     lines += paths_lines(root, corners) + [""]
-    lines += ageing_section(root) + [""]
-    lines += cost_lines(states, projection) + [""]
+    lines += closed(ageing_section(root), [], AGEING_REASON) + [""]
+    lines += closed(cost_lines(states, projection), corners) + [""]
     return "\n".join(lines)
 
 
@@ -363,27 +373,21 @@ def cost_lines(states, projection):
     ]
 
 
-def kept_sections(path):
-    """Sections of the page that other report commands write and a full report keeps as they are."""
-    if not Path(path).exists():
-        return {}
-    page = Path(path).read_text().rstrip("\n").split("\n")
-    kept = {}
-    for title in (COST_TITLE, CI_TITLE, study_section.TITLE):
-        if title in page:
-            start = page.index(title)
-            end = next((i for i in range(start + 1, len(page)) if page[i].startswith("## ")), len(page))
-            kept[title] = page[start:end]
-    return kept
-
-
 def write(corners, root="build", path="doc/results.md"):
-    kept = kept_sections(path)
-    Path(path).write_text(render(corners, root))
-    for title, section in kept.items():
+    """The whole page from the kit corners' runs, keeping as they are the sections that other report commands
+    write, each ahead of the section that followed it."""
+    old = Path(path).read_text().rstrip("\n").split("\n") if Path(path).exists() else []
+    page = render(corners, root).rstrip("\n").split("\n")
+    titles = [line for line in old if line.startswith("## ")]
+    for position, title in enumerate(titles):
+        if title in page:
+            continue
+        section = page_sections(old)[title]
         while section and not section[-1]:
             section = section[:-1]
-        replace_section(path, title, section, COST_TITLE if title == study_section.TITLE else "## Cost")
+        after = next((later for later in titles[position + 1:] if later in page), None)
+        page = placed(page, title, [title] + section, after)
+    write_atomic(Path(path), "\n".join(with_opening(page, path)) + "\n")
     return path
 
 
@@ -502,9 +506,9 @@ def ageing_section(root):
     return lines
 
 
-def replace_section(path, title, section, before):
-    """Replace one section of an existing results page, or insert it ahead of another."""
-    page = Path(path).read_text().rstrip("\n").split("\n")
+def placed(page, title, section, before):
+    """The page's lines with one section replaced, or inserted ahead of another."""
+    page = list(page)
     if title in page:
         start = page.index(title)
         end = next((i for i in range(start + 1, len(page)) if page[i].startswith("## ")), len(page))
@@ -512,8 +516,107 @@ def replace_section(path, title, section, before):
     else:
         place = page.index(before) if before in page else len(page)
         page[place:place] = section + [""]
-    Path(path).write_text("\n".join(page) + "\n")
+    return page
+
+
+def replace_guide_section(path, title, section, before):
+    """Replace one section of a page of the user guide."""
+    page = Path(path).read_text().rstrip("\n").split("\n")
+    write_atomic(Path(path), "\n".join(placed(page, title, section, before)) + "\n")
     return path
+
+
+def replace_section(path, title, section, before):
+    """Replace one section of the results page, or insert it ahead of another, and write the page's opening
+    again from every section's corners."""
+    if not any(line.startswith(SIMULATED) for line in section):
+        raise ReportError(f"{path}: the new section {title[3:]} gives no list of the corners it simulated")
+    page = placed(Path(path).read_text().rstrip("\n").split("\n"), title, section, before)
+    write_atomic(Path(path), "\n".join(with_opening(page, path)) + "\n")
+    return path
+
+
+# the page's opening
+
+CAVEAT = ("The RD model's constants come from Table 5.1 of Simulation-Based Analysis For NBTI Degradation In "
+          "Combinational CMOS VLSI Circuits, a 90 nm study, and were not fitted to SG13G2, so every aged figure "
+          "on this page carries that caveat.")
+OPENING = "Corners simulated on this page:"
+RECEIVER_TITLE = "## Pin capacitance against the real receiver"
+
+
+def required_titles():
+    """Every section the page must hold, in no particular order."""
+    from ivshift import inversion, release
+    return [f"## {corner}" for corner in KIT_CORNERS] + [
+        AGED_TITLE, paths.PATHS_TITLE, RECEIVER_TITLE, AGEING_TITLE, study_section.TITLE, COST_TITLE,
+        release.RELEASE_TITLE, release.RUN_TITLE, inversion.SECTION_TITLE, CI_TITLE, "## Cost"]
+
+
+def page_sections(page):
+    """Each section's lines by its title."""
+    sections, title = {}, None
+    for line in page:
+        if line.startswith("## "):
+            title = line
+            sections[title] = []
+        elif title is not None:
+            sections[title].append(line)
+    return sections
+
+
+def not_run(simulated):
+    """The release corners that no section simulated, supply by supply and age by age."""
+    from ivshift.release import release_corners
+    left = [c for c in release_corners() if c.name not in simulated]
+    parts = []
+    for supply in dict.fromkeys((c.process, c.vdd) for c in left):
+        corners = [c for c in left if (c.process, c.vdd) == supply]
+        name = corners[0].name.split("_")[0] + "_" + corners[0].name.split("_")[1]
+        if len(corners) == CORNERS_PER_SUPPLY:
+            parts.append(f"{name} all {CORNERS_PER_SUPPLY}")
+            continue
+        ages = []
+        for age in ("fresh", "1y", "10y"):
+            temperatures = sorted(c.temperature for c in corners if c.age == age)
+            if not temperatures:
+                continue
+            where = ("at every temperature" if len(temperatures) == len(GRID_TEMPERATURES) else
+                     "at " + ", ".join(f"{t:g}" for t in temperatures) + " C")
+            ages.append(f"{age} {where}")
+        parts.append(f"{name} {', '.join(ages)}")
+    return parts
+
+
+def with_opening(page, path):
+    """The page with its opening written again: the RD model's caveat, and the corners that its sections
+    simulated with the release corners that none did. A missing section, or one without its list, stops it."""
+    sections = page_sections(page)
+    missing = [title[3:] for title in required_titles() if title not in sections]
+    if missing:
+        raise ReportError(f"{path}: no section {', '.join(missing)}")
+    simulated = []
+    for title, lines in sections.items():
+        found = [line for line in lines if line.startswith(SIMULATED)]
+        if len(found) != 1:
+            raise ReportError(f"{path}: section {title[3:]} gives {len(found)} lists of the corners it simulated, "
+                              "not one")
+        try:
+            simulated += simulated_corners(found[0])
+        except CornerError as error:
+            raise ReportError(f"{path}: section {title[3:]}: {error}") from None
+    simulated = list(dict.fromkeys(simulated))
+    left = not_run(set(simulated))
+    opening = [CAVEAT, "",
+               f"{OPENING} {', '.join(sorted(simulated))}. Release corners that no section simulated: "
+               + ("; ".join(left) if left else "none") + ".", ""]
+    start = page.index("# Results") + 1 if "# Results" in page else 0
+    rest = page[start:]
+    # drop the opening written before, and the blank lines around it
+    rest = [line for line in rest if not (line.startswith(CAVEAT[:40]) or line.startswith(OPENING))]
+    while rest and not rest[0]:
+        rest = rest[1:]
+    return page[:start] + [""] + opening + rest
 
 
 # the corners below the kit's supply whose timed paths, with the kit and aged corners', choose the pin
@@ -524,7 +627,7 @@ LOW_CORNERS = ("tt_0p90V_25C_fresh", "tt_0p55V_25C_fresh")
 def paths_lines(root, corners, release_root="build/release"):
     """The timed paths section: the kit and aged corners' paths under root, the low supplies' under the release's."""
     try:
-        return paths.section(path_sources(root, corners, release_root))[0]
+        return closed(*paths.section(path_sources(root, corners, release_root)))
     except paths.PathError as error:
         raise ReportError(str(error)) from None
 
@@ -541,7 +644,8 @@ def write_release(release_root, root="build", path="doc/results.md", signoff=SIG
     if not Path(bench).is_file():
         raise ReportError(f"{bench} is missing: the release section needs it")
     try:
-        lines = release.section(release_root, reports, bench, kit_root=root)[0]
+        lines, simulated = release.section(release_root, reports, bench, kit_root=root)
+        lines = closed(lines, simulated)
     except release.ReleaseError as error:
         raise ReportError(str(error)) from None
     return replace_section(path, release.RELEASE_TITLE, lines, CI_TITLE)
@@ -555,7 +659,7 @@ def write_release_run(release_root, config, path="doc/results.md", signoff=SIGNO
     if not report.is_file():
         raise ReportError(f"{report} is missing: run signoff run {config} first")
     try:
-        lines = release.run_section(release_root, report)
+        lines = closed(release.run_section(release_root, report), [c.name for c in release.read_corner_list(config)])
     except release.ReleaseError as error:
         raise ReportError(str(error)) from None
     return replace_section(path, release.RUN_TITLE, lines, "## Temperature inversion")
@@ -565,7 +669,9 @@ def write_inversion(release_root, supplies, path="doc/results.md"):
     """The temperature inversion section, from the inversion runs under the release's folder."""
     from ivshift import inversion
     try:
-        lines = inversion.section(release_root, supplies)
+        lines = closed(inversion.section(release_root, supplies),
+                       [f"{supply}_{'m' if t < 0 else ''}{abs(t)}C_fresh" for supply in supplies
+                        for t in GRID_TEMPERATURES])
     except inversion.InversionError as error:
         raise ReportError(str(error)) from None
     return replace_section(path, inversion.SECTION_TITLE, lines, CI_TITLE)
@@ -583,18 +689,28 @@ def write_paths(corners, root="build", path="doc/results.md", release_root="buil
         lines = paths.guide_lines(path_sources(root, corners, release_root))
     except paths.PathError as error:
         raise ReportError(str(error)) from None
-    replace_section(guide, paths.GUIDE_TITLE, lines, "## ")
+    replace_guide_section(guide, paths.GUIDE_TITLE, lines, "## ")
     return replace_section(path, paths.PATHS_TITLE, paths_lines(root, corners, release_root), AGEING_TITLE)
 
 
 def write_ageing(root="build", path="doc/results.md"):
-    return replace_section(path, AGEING_TITLE, ageing_section(root), "## Cost")
+    return replace_section(path, AGEING_TITLE, closed(ageing_section(root), [], AGEING_REASON), "## Cost")
+
+
+def closed(lines, corners, reason=None):
+    """A section's lines with its closing line of simulated corners."""
+    while lines and not lines[-1]:
+        lines = lines[:-1]
+    try:
+        return list(lines) + ["", simulated_line(corners, reason)]
+    except CornerError as error:
+        raise ReportError(str(error)) from None
 
 
 def write_study(root="build", path="doc/results.md"):
     """The method study section after the stress and ΔVth section; the study simulates no corner."""
     try:
-        lines, _ = study_section.section(root)
+        lines = closed(*study_section.section(root), reason=STUDY_REASON)
     except StudyError as error:
         raise ReportError(str(error)) from None
     return replace_section(path, study_section.TITLE, lines, COST_TITLE)
@@ -764,7 +880,8 @@ def aged_section(root, corners=AGED_CORNERS, fresh=FRESH_CORNER, ci_root=None):
 
 
 def write_aged(root="build", path="doc/results.md"):
-    return replace_section(path, AGED_TITLE, aged_section(root, ci_root=Path(root) / "aged-ci"), AGEING_TITLE)
+    return replace_section(path, AGED_TITLE, closed(aged_section(root, ci_root=Path(root) / "aged-ci"),
+                                                    [*AGED_CORNERS, FRESH_CORNER]), AGEING_TITLE)
 
 
 # cost of the arc runs, before and after a change of the engine
@@ -961,7 +1078,8 @@ def cost_section(before_root, root, corners):
 
 
 def write_cost(before_root, corners, root="build", path="doc/results.md"):
-    return replace_section(path, COST_TITLE, cost_section(before_root, root, list(corners)), "## Cost")
+    return replace_section(path, COST_TITLE, closed(cost_section(before_root, root, list(corners)), corners),
+                           "## Cost")
 
 
 # CI's own cost, item by item
@@ -1028,4 +1146,4 @@ def ci_section(logs, runs, makefile="Makefile"):
 
 
 def write_ci(logs, runs, path="doc/results.md"):
-    return replace_section(path, CI_TITLE, ci_section(logs, runs), "## Cost")
+    return replace_section(path, CI_TITLE, closed(ci_section(logs, runs), CI_CORNERS), "## Cost")

@@ -2,7 +2,7 @@
 
 import pytest
 
-from ivshift.report import ReportError, ci_items, ci_section, ci_times, kept_sections, release_projection, table_changes, time_rows
+from ivshift.report import ReportError, ci_items, ci_section, ci_times, release_projection, table_changes, time_rows
 
 
 def record(delay, slew=0.05, energy=0.002, slews=(0.01, 0.1), loads=(0.001, 0.01)):
@@ -167,11 +167,3 @@ def test_ci_section_puts_runs_side_by_side(tmp_path):
 
 def test_ci_items_from_the_makefile():
     assert ci_items() == ["pytest", "sample", "aged-ci", "polarity", "paths", "inversion-ci", "study-ci", "signoff"]
-
-
-def test_full_report_keeps_the_cost_and_ci_sections(tmp_path):
-    page = tmp_path / "results.md"
-    page.write_text("# Results\n\n## tt\n\nold\n\n## Cheaper arc runs\n\nsaved\n\n## CI\n\nlog\n\n## Cost\n\nend\n")
-    kept = kept_sections(page)
-    assert kept == {"## Cheaper arc runs": ["## Cheaper arc runs", "", "saved", ""], "## CI": ["## CI", "", "log", ""]}
-    assert kept_sections(tmp_path / "none.md") == {}
