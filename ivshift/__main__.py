@@ -237,7 +237,7 @@ def temperature_inversion(args):
             for path in inversion.write_case(args.root, args.case_out, "tt", vdd, cells):
                 log(f"wrote {path}")
         return 0
-    pending = Path(args.pending) if args.pending else DEFAULT_PENDING if DEFAULT_PENDING.is_file() else None
+    pending = compared_list(args.pending)
     keys = inversion.listed(pending) if pending else None
     if keys is None:
         log(f"no {DEFAULT_PENDING} in {Path.cwd()} and no --pending given: the misses are printed, not compared")
@@ -250,14 +250,28 @@ def temperature_inversion(args):
                 log(f"misses: {key}  {reason}")
             if keys is not None:
                 unlisted, stale = inversion.against_list(rows, keys, outcome["supply"], cells)
-                wrong += [f"inversion miss not on {pending}: {key}" for key in unlisted]
-                wrong += [f"inversion row of {pending} no longer missed: {key}" for key in stale]
+                wrong += differing("inversion", pending, unlisted, stale)
+    return 1 if told(wrong, "inversion", pending) else 0
+
+
+def compared_list(given):
+    """The pending list whose rows a check's misses must equal: the one given, else signoff/pending of the
+    current folder when it has one, else none."""
+    return Path(given) if given else DEFAULT_PENDING if DEFAULT_PENDING.is_file() else None
+
+
+def differing(kind, pending, unlisted, stale):
+    return ([f"{kind} miss not on {pending}: {key}" for key in unlisted] +
+            [f"{kind} row of {pending} no longer missed: {key}" for key in stale])
+
+
+def told(wrong, kind, pending):
+    """Print every row that differs from the list, and say how many on stderr; returns whether any did."""
     for line in wrong:
         print(line, flush=True)
     if wrong:
-        print(f"ivshift: {len(wrong)} inversion rows differ from {pending}", file=sys.stderr)
-        return 1
-    return 0
+        print(f"ivshift: {len(wrong)} {kind} rows differ from {pending}", file=sys.stderr)
+    return bool(wrong)
 
 
 def method_study(args):
@@ -265,7 +279,7 @@ def method_study(args):
     misses."""
     read_study_config(args.config)
     cells = args.cell or CELLS
-    pending = Path(args.pending) if args.pending else DEFAULT_PENDING if DEFAULT_PENDING.is_file() else None
+    pending = compared_list(args.pending)
     if pending is not None and not args.write_pending:
         study_run.listed(pending)
     command = "python3 -m ivshift study " + " ".join(args.argv)
@@ -280,12 +294,7 @@ def method_study(args):
     if args.write_pending:
         log(f"study: wrote {len(record['pending'])} rows of {', '.join(cells)} into {study_run.write_pending(pending, record['pending'], cells)}")
     unlisted, stale = study_run.against_list(record["pending"], study_run.listed(pending), cells)
-    wrong = [f"study miss not on {pending}: {key}" for key in unlisted]
-    wrong += [f"study row of {pending} no longer missed: {key}" for key in stale]
-    for line in wrong:
-        print(line, flush=True)
-    if wrong:
-        print(f"ivshift: {len(wrong)} study rows differ from {pending}", file=sys.stderr)
+    if told(differing("study", pending, unlisted, stale), "study", pending):
         return 1
     log(f"study: every one of the {len(record['pending'])} misses stands on {pending}")
     return 0

@@ -3,6 +3,7 @@
 import copy
 import hashlib
 import json
+from contextlib import nullcontext
 from pathlib import Path
 
 from ivshift.char.corner import SOURCE_DIGEST, Setup
@@ -102,17 +103,9 @@ def hold(corner, records, cells, root, pool=None, jobs=None, point=POINT):
             jobs_list.append((f"held/{name}/{state.key}", name, held_point,
                               setup.arc_job(name, state, point[0], [point[1]], STEPS)))
             owners.append((name, state.key))
-    own_pool = pool is None
-    pool = pool or Pool(jobs, root=Path(root) / "run" / f"{corner.name}-held")
-    try:
-        runner = Runner(pool, Journal(folder, digest.hexdigest()))
+    with nullcontext(pool) if pool else Pool(jobs, root=Path(root) / "run" / f"{corner.name}-held") as used:
+        runner = Runner(used, Journal(folder, digest.hexdigest()))
         results = runner.map(jobs_list, f"{corner.name}: reference point of {', '.join(cells)} at {STEPS} steps")
-    except BaseException:
-        if own_pool:
-            pool.terminate()
-        raise
-    if own_pool:
-        pool.close()
 
     # put each state's run in place of its table entries at the point
     held = copy.deepcopy(records)
