@@ -1,6 +1,6 @@
 # ivshift
 
-ivshift characterises IHP SG13G2 standard cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Ageing by NBTI enters the kit's transistor netlist as a DC source in series with every PMOS gate, so a fresh corner carries sources of 0 V and an aged corner carries the ΔVth of each device. Every number in a written library comes from the project's own ngspice runs on the kit's models. The kit's shipped libraries give the header facts and the starting index grid, and are compared with, but no table is copied from them.
+ivshift characterises IHP SG13G2 standard cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It characterises the kit's schematic netlist of each cell (`sg13g2_stdcell.spice`) with the devices at the models' pre-layout setting and no layout parasitics, so the tables describe the cells before layout and not the laid-out cells. Ageing by NBTI enters that netlist as a DC source in series with every PMOS gate, so a fresh corner carries sources of 0 V and an aged corner carries the ΔVth of each device. Every number in a written library comes from the project's own ngspice runs on the kit's models. The kit's shipped libraries give the header facts and the starting index grid, and are compared with, but no table is copied from them.
 
 ## Quick start
 
@@ -137,7 +137,7 @@ A row whose key starts with `tool:` would name a fault of the `signoff` command 
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. It installs with the package, and `release --config-out` and a build that leaves parts out write it beside the configurations in a folder that lacks it, byte for byte, and stop with an error where a copy there differs. `signoff/ivshift.toml` lists the CI sample of fresh corners, all six cells at the three kit corners. signoff judges every cell of a configuration at each of its corners, so the aged corners take their own: `signoff/ivshift-aged-ci.toml` holds the three cells that CI's budget allows at both aged corners, and `signoff/ivshift-aged.toml` holds all six, with the committed aged samples, for `make aged`. `signoff/ivshift-low.toml` holds the 25 C fresh corners of 0.90 and 0.55 V of `make low`. signoff compares pin capacitance too, as the charge over the whole swing, which is the definition the libraries carry (section Pin capacitance), so no configuration declares capacitance as differing. `signoff/pending` lists every unmet figure and every part not built yet.
+The project needs the machine's `signoff` command, which simulates the written libraries again and judges them against ngspice and the kit's own tables. Its last line decides, and only SIGNOFF PASS is signed off. The specification's limits are in `signoff/ivshift.limits.toml`, a locked copy that every configuration includes and nobody edits. It installs with the package, and `release --config-out` and a build that leaves parts out write it beside the configurations in a folder that lacks it, byte for byte, and stop with an error where a copy there differs. `signoff/ivshift.toml` lists the CI sample of fresh corners, all six cells at the three kit corners. signoff judges every cell of a configuration at each of its corners, so the aged corners take their own: `signoff/ivshift-aged-ci.toml` holds the three cells that CI's budget allows at both aged corners, and `signoff/ivshift-aged.toml` holds all six, with the committed aged samples, for `make aged`. `signoff/ivshift-low.toml` holds the 25 C fresh corners of 0.90 and 0.55 V of `make low`. The libraries describe the kit's schematic netlists, not cells extracted from the layout, so signoff holds the median error of their delays and slews against the kit's tables to the specification's bound for plain netlists, 25%, as doc/results.md gives it for each kit corner. signoff compares pin capacitance too, as the charge over the whole swing, which is the definition the libraries carry (section Pin capacitance), so no configuration declares capacitance as differing. `signoff/pending` lists every unmet figure and every part not built yet.
 
 ## Layout
 
@@ -216,7 +216,7 @@ An aged corner describes a part that spent its age at one stress condition and i
 
 In `build/<corner>/<cell>.sp` each PMOS gate source holds its ΔVth as a literal, so that the gate sees its input plus the shift and the PMOS is weaker. `build/<corner>/ageing.json` keeps each PMOS's duty, bias and shift with the stress condition, and the header comment of each aged library states the condition, the age and the stress period. signoff simulates the same netlists, and the aged corners set `unlike_kit` in `signoff/ivshift-aged.toml` and `signoff/ivshift-aged-ci.toml`, because the kit's tables describe fresh parts.
 
-A weaker PMOS slows the output's rising edge. It also lowers the switching threshold of an inverting stage, so an aged `cell_fall` can be shorter than fresh. `make polarity` therefore judges output-rising delay only: `sg13g2_inv_1` at 10 years must rise at least 5% slower than fresh at 0.174 ns and at 2.5074 ns, both into 0.039 pF. It runs those two points, not a corner, and exits 1 when either misses. With the gate-offset source reversed (`tests/faults/offset_polarity.patch`) both points miss.
+A weaker PMOS slows the rising edge of the stage whose PMOS drives the output. It also lowers the switching threshold of an inverting stage, so an aged `cell_fall` can be shorter than fresh. In sg13g2_mux2_1 and sg13g2_xnor2_1, whose output follows an internal stage, an aged `cell_rise` at slow input slews can be shorter than fresh too, because that internal stage's threshold falls with its weaker PMOS: at the slews and loads that the committed 10-year library (`lib/ivshift_tt_1p20V_25C_10y.lib`) shares with the committed fresh one, 35 of the 350 `cell_rise` entries of sg13g2_mux2_1 and 25 of the 432 of sg13g2_xnor2_1 are shorter than fresh, all at input slews of 0.6408 ns or more, and none of the other four cells' entries is. A0 of sg13g2_mux2_1 at 2.5074 ns into 0.001 pF rises in 0.308 ns at 10 years against 0.368 ns fresh. An aged rising output is therefore not always slower than fresh, which a hold check has to allow for. `make polarity` judges the output-rising delay of `sg13g2_inv_1`, whose PMOS drives its output: at 10 years it must rise at least 5% slower than fresh at 0.174 ns and at 2.5074 ns, both into 0.039 pF. It runs those two points, not a corner, and exits 1 when either misses. With the gate-offset source reversed (`tests/faults/offset_polarity.patch`) both points miss.
 
 `python3 -m ivshift report --aged` rewrites the aged-corner section of doc/results.md from the last aged runs, `make k1` and `make polarity`.
 
